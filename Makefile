@@ -1,0 +1,43 @@
+# vioclk: benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/vioclk.toml
+SIM := build/signoff/vioclk.sim
+PUMP_DIR := build/pump
+
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+# main job: the transistor loop at tt, the tuning curve at tt, and their plots
+main: setup loop-tt dco-tt plots
+
+loop-tt:
+	signoff sim $(CONFIG) loop --corner tt
+
+dco-tt:
+	signoff sim $(CONFIG) dco --corner tt
+
+plots:
+	$(PYTHON) model/plots.py --loop $(SIM).loop/spec/loop/tt --dco $(SIM).dco/spec/dco/tt --out doc/plots
+
+# pump transfer (output current against differential input) at tt
+pump:
+	$(PYTHON) benches/pump.py $(PUMP_DIR)
+
+# tests: the measurements' own tests, the pending list, then sign-off whole
+test: setup pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending (rows not met yet):"
+	@cat signoff/pending
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,75 @@
+sscp transfer, trim and leakage at tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7 rscale=1 cscale=1 wscale=1 vcm=0.25
+.temp 25
+.include /work/main/blocks/sscp.sp
+
+* supply, controls and the ideal 5 uA bias
+Vdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vcp CPEN 0 {vdd}
+Vt0 TRIM0 0 {vdd}
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 {vdd}
+Vt3 TRIM3 0 0
+Vbst BOOST 0 0
+Ibias VDD IB_CP 5u
+
+* differential input around the detector common mode
+Vd VD 0 0
+Vcm CM 0 {vcm}
+Ep VSP CM VD 0 0.5
+En VSN CM VD 0 -0.5
+Vout OUT 0 0.325
+
+X1 VDD 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp
+
+.control
+* TRIM 5
+dc Vd -0.5 0.5 0.05
+let iout = i(Vout)
+print iout
+let g5 = deriv(iout)
+print g5[10]
+op
+print -i(Vdd)
+* TRIM 0
+alter Vt0 dc=0
+alter Vt2 dc=0
+dc Vd -0.05 0.05 0.05
+let g0 = (i(Vout)[2]-i(Vout)[0])/0.1
+print g0
+* TRIM 15
+alter Vt0 dc=0.7
+alter Vt1 dc=0.7
+alter Vt2 dc=0.7
+alter Vt3 dc=0.7
+dc Vd -0.5 0.5 0.05
+let i15 = i(Vout)
+print i15
+let g15 = deriv(i15)
+print g15[10]
+* TRIM 5 with BOOST
+alter Vt1 dc=0
+alter Vt3 dc=0
+alter Vbst dc=0.7
+dc Vd -0.5 0.5 0.05
+let ib = i(Vout)
+print ib
+let gb = deriv(ib)
+print gb[10]
+op
+print -i(Vdd)
+* leakage with the window closed, TRIM 5 and no BOOST
+alter Vbst dc=0
+alter Vcp dc=0
+dc Vout 0.2 0.45 0.05
+print i(Vout)
+op
+print -i(Vdd)
+* off
+alter Ven dc=0
+op
+print -i(Vdd) i(Vout)
+.endc
+.end

@@ -1,0 +1,70 @@
+sscp pump charge behind the pulser and detector, tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7 rscale=1 cscale=1 wscale=1 vring=0.5
+.temp 25
+.include /work/main/blocks/pulser.sp
+.include /work/main/blocks/sspd.sp
+.include /work/main/blocks/sscp.sp
+.options method=trap
+
+* supplies, one a block
+Vdd1 VDD1 0 {vdd}
+Vdd2 VDD2 0 {vdd}
+Vdd3 VDD3 0 {vdd}
+
+* controls at TRIM 5, and the ideal 5 uA bias
+Ven EN 0 pwl(0 0 1n 0 1.02n {vdd})
+Vt0 TRIM0 0 {vdd}
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 {vdd}
+Vt3 TRIM3 0 0
+Vbst BOOST 0 0
+Ibias VDD3 IB_CP 5u
+
+* reference through 100 ohm
+Vref REFS 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
+Rref REFS REF 100
+
+* ring phase 0 at 6.25 GHz, delay 79.2 ps puts the sample on the crossing
+Vinp INPS 0 pulse(0 {vring} 79.2p 25p 25p 55p 160p)
+Vinn INNS 0 pulse({vring} 0 79.2p 25p 25p 55p 160p)
+Rinp INPS INP 200
+Rinn INNS INN 200
+
+* loop filter node held at mid range
+Vout OUT 0 0.325
+
+* port wire loads
+Cw_REF REF 0 {wscale*0.15f}
+Cw_SMP SMP 0 {wscale*0.15f}
+Cw_CPEN CPEN 0 {wscale*0.15f}
+Cw_INP INP 0 {wscale*0.15f}
+Cw_INN INN 0 {wscale*0.15f}
+Cw_VSP VSP 0 {wscale*0.15f}
+Cw_VSN VSN 0 {wscale*0.15f}
+Cw_IB IB_CP 0 {wscale*0.15f}
+
+X1 VDD1 0 EN REF SMP CPEN pulser
+X2 VDD2 0 INP INN SMP VSP VSN sspd
+X3 VDD3 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp
+
+.control
+let k = 0
+while k < 5
+  let td = 89.2p - 5p*k
+  alter @Vinp[pulse] = [ 0 0.5 $&td 25p 25p 55p 160p ]
+  alter @Vinn[pulse] = [ 0.5 0 $&td 25p 25p 55p 160p ]
+  tran 1p 12.5n 0 2p
+  meas tran vpa find v(VSP) at=8.61n
+  meas tran vna find v(VSN) at=8.61n
+  meas tran vpb find v(VSP) at=8.89n
+  meas tran vnb find v(VSN) at=8.89n
+  meas tran q integ i(Vout) from=8.5n to=12.5n
+  meas tran i1 avg i(Vdd1) from=4.5n to=12.5n
+  meas tran i2 avg i(Vdd2) from=4.5n to=12.5n
+  meas tran i3 avg i(Vdd3) from=4.5n to=12.5n
+  echo "case $&td $&vpa $&vna $&vpb $&vnb $&q $&i1 $&i2 $&i3" >> sscp_tran.txt
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""loop bench: the whole transistor deck, preset near N = 25, settling from a reference phase error."""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import bench, measure  # noqa: E402
+from model.dco_search import find_preset  # noqa: E402
+
+N_RATIO = 25
+F_TARGET = N_RATIO * bench.F_REF
+INITIAL_ERROR = 20e-12
+REF_CYCLES = 50
+JUDGED_CYCLES = 10
+SAVES = ["v(REF)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
+
+
+def closed_loop(corner, preset):
+    """Runs the loop from the preset with the first REF edge INITIAL_ERROR after a falling crossing.
+
+    Before the first REF edge the deck is the free-running one of the preset search, so the
+    crossing times of that run tell where the ring will be.
+    """
+    crossings = preset["falling"]
+    usable = crossings[crossings > 2.0e-9]
+    if usable.size == 0:
+        raise bench.BenchError("the free-running preset run shows no falling crossing after 2 ns")
+    first_edge = usable[0] + INITIAL_ERROR
+    stop = first_edge + REF_CYCLES * bench.T_REF + 0.2e-9
+    bench.simulate(corner.directory, "closed_loop", lambda step: bench.top_deck(
+        corner, "loop bench: closed loop from a reference phase error",
+        bench.Controls(code=preset["code"]), ref_first_edge=first_edge - 10e-12, stop=stop,
+        saves=SAVES, initial=preset["initial"], step=step, wave_file="closed_loop.txt"))
+    return measure.read_wrdata(corner.directory / "closed_loop.txt"), first_edge
+
+
+def figures(wave, corner):
+    time_axis = wave["time"]
+    ref = wave["v(ref)"]
+    lock = measure.lock_figures(time_axis, ref, wave["v(xpll.p0)"], wave["v(xpll.n0)"],
+                                N_RATIO, corner.vdd / 2, cycles=JUDGED_CYCLES)
+    edges = measure.crossings(time_axis, ref, corner.vdd / 2, +1)
+    start, stop = edges[-JUDGED_CYCLES - 1], edges[-1]
+    inside = (time_axis >= start) & (time_axis <= stop)
+    supply = -np.trapezoid(wave["i(vdd)"][inside], time_axis[inside]) / (stop - start)
+    return lock, supply * corner.vdd, edges
+
+
+def error_history(wave, corner, edges):
+    falling = measure.crossings(wave["time"], wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0, -1)
+    errors = measure.phase_errors(edges, falling, 1 / F_TARGET)
+    return errors
+
+
+def main():
+    started = time.time()
+    corner = bench.Corner.from_environment()
+    preset = find_preset(corner, F_TARGET)
+    wave, first_edge = closed_loop(corner, preset)
+    lock, power, edges = figures(wave, corner)
+    errors = error_history(wave, corner, edges)
+    np.savetxt(corner.directory / "phase_error.txt",
+               np.column_stack([edges, errors, np.interp(edges, wave["time"], wave["v(xpll.vctrl)"])]),
+               header="ref_edge_s phase_error_s vctrl_v")
+
+    print(f"preset_code = {preset['code']}")
+    print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
+    print(f"preset_f_ghz = {preset['f_free'] / 1e9:.5f}")
+    print(f"kfine_ghz_per_v = {preset['kfine'] / 1e9:.4f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"lock_cycles_off = {lock['cycles_off']}")
+    print(f"lock_wander_ps = {lock['wander_ps']:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_minutes = {bench.child_cpu_minutes():.1f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,213 @@
+"""Decks around the whole vioclk netlist, and the ngspice runs behind every command bench."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 250e6
+T_REF = 1 / F_REF
+UNARY_UNITS = 31
+BINARY_BITS = 5
+TRIM_BITS = 4
+NOMINAL_TRIM = 5
+KIT_INVERTER = "INVx1_ASAP7_75t_L"
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed, aborted or left no usable output."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    directory: Path
+    header: Path
+    netlist: Path
+    params: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not started by signoff: missing " + ", ".join(missing))
+        params = {}
+        for key in ("RSCALE", "CSCALE", "WSCALE", "VTSIGMA", "MCSEEDS"):
+            value = os.environ.get("SIGNOFF_" + key)
+            if value:
+                params[key.lower()] = float(value)
+        return cls(name=os.environ["SIGNOFF_CORNER"],
+                   vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temp=float(os.environ["SIGNOFF_TEMP"]),
+                   directory=Path(os.environ["SIGNOFF_DIR"]),
+                   header=Path(os.environ["SIGNOFF_HEADER"]),
+                   netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                   params=params)
+
+
+def code_lines(code):
+    """Thermometer and binary line levels (0 or 1) for a 10-bit DAC code."""
+    if not 0 <= code <= 1023:
+        raise BenchError(f"DAC code {code} is outside 0..1023")
+    unary = code >> BINARY_BITS
+    levels = {f"T{i}": int(i < unary) for i in range(UNARY_UNITS)}
+    levels.update({f"B{k}": (code >> k) & 1 for k in range(BINARY_BITS)})
+    return levels
+
+
+def trim_lines(trim):
+    if not 0 <= trim <= 15:
+        raise BenchError(f"pump trim {trim} is outside 0..15")
+    return {f"TRIM{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
+
+
+def top_ports():
+    ports = ["VDD", "0", "EN", "STBY", "REF", "HOLD", "PRESET", "CAL", "BOOST"]
+    ports += [f"TRIM{k}" for k in range(TRIM_BITS)]
+    ports += [f"T{i}" for i in range(UNARY_UNITS)]
+    ports += [f"B{k}" for k in range(BINARY_BITS)]
+    ports += ["DIV16", "OUTP", "OUTN"]
+    return ports
+
+
+@dataclass
+class Controls:
+    code: int
+    trim: int = NOMINAL_TRIM
+    enable: int = 1
+    standby: int = 0
+    hold: int = 0
+    preset: int = 0
+    cal: int = 0
+    boost: int = 0
+
+    def levels(self):
+        levels = {"EN": self.enable, "STBY": self.standby, "HOLD": self.hold,
+                  "PRESET": self.preset, "CAL": self.cal, "BOOST": self.boost}
+        levels.update(trim_lines(self.trim))
+        levels.update(code_lines(self.code))
+        return levels
+
+
+def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
+             step="3p", wave_file="wave.txt"):
+    """The whole IP with its bench around it.
+
+    REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
+    ref_first_edge (seconds), and it stays low before that. Every digital input comes from its own
+    kit inverter on a separate bench supply, so the IP's supply current is its own.
+    """
+    lines = [f"vioclk {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT / 'blocks' / 'vioclk.sp'}",
+             ".options method=gear rshunt=1e10",
+             "",
+             "* supplies",
+             "Vdd VDD 0 {vdd}",
+             "Vbench VDDB 0 {vdd}",
+             "",
+             "* reference through 100 ohm",
+             f"Vref REFSRC 0 PULSE(0 {{vdd}} {ref_first_edge:.6e} 20p 20p 1.98n 4n)",
+             "Rref REFSRC REF 100",
+             "",
+             "* digital inputs, each through its own kit inverter"]
+    for name, level in controls.levels().items():
+        drive = "0" if level else "{vdd}"
+        lines.append(f"Vd_{name} {name}_B 0 {drive}")
+        lines.append(f"Xd_{name} 0 VDDB {name}_B {name} {KIT_INVERTER}")
+    lines += ["",
+              "* the IP and its loads",
+              "Xpll " + " ".join(top_ports()) + " vioclk",
+              "Cload_p OUTP 0 100f",
+              "Cload_n OUTN 0 100f",
+              f"Xdiv_load 0 VDDB DIV16 DIV16_Y {KIT_INVERTER}",
+              ""]
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran {step} {stop:.6e} 0 {step}",
+              f"wrdata {wave_file} " + " ".join(saves),
+              "echo VIOCLK_RUN_COMPLETE",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(directory):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.exists():
+        raise BenchError(f"the kit's OSDI model is missing: {osdi}")
+    (directory / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n" f"osdi {osdi}\n")
+
+
+_FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|operating point could not|"
+                    r"error on line|unknown subckt|could not find|no such vector|fatal)", re.I)
+
+
+def run_ngspice(directory, name, deck, timeout_s=3000):
+    """Runs one deck in directory and returns its log; raises BenchError on any failure.
+
+    ASAP7 runs can abort with exit code 0, so the log must end with our completion marker.
+    """
+    directory.mkdir(parents=True, exist_ok=True)
+    spiceinit(directory)
+    deck_path = directory / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = directory / f"{name}.log"
+    start = time.process_time()
+    wall = time.time()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
+                                capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice did not finish in {timeout_s} s") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    if "VIOCLK_RUN_COMPLETE" not in result.stdout:
+        raise BenchError(f"{name}: the run did not reach its end, see {log_path}")
+    fatal = _FATAL.search(log)
+    if fatal:
+        raise BenchError(f"{name}: ngspice reported '{fatal.group(0)}', see {log_path}")
+    return log, time.time() - wall
+
+
+STEPS = ("3p", "2.9p", "2.7p")
+
+
+def simulate(directory, name, make_deck):
+    """Runs make_deck(step) at the first maximum step that completes.
+
+    About one run in five of the whole deck stops with 'timestep too small' at a point that moves
+    with the step sequence, so a failed run is repeated at a slightly smaller step before it counts
+    as a failure.
+    """
+    failures = []
+    for step in STEPS:
+        try:
+            log, wall = run_ngspice(directory, name, make_deck(step))
+            if failures:
+                print(f"{name}: ran at {step} after: " + "; ".join(failures), file=sys.stderr)
+            return log, wall
+        except BenchError as error:
+            failures.append(f"{step}: {error}")
+    raise BenchError(f"{name}: failed at every step: " + "; ".join(failures))
+
+
+def child_cpu_minutes():
+    usage = os.times()
+    return (usage.children_user + usage.children_system) / 60

@@ -1,0 +1,81 @@
+"""Finds the DAC code and VCTRL that put the DCO on a target frequency, on the whole transistor deck."""
+
+import numpy as np
+
+from model import bench, measure
+
+PROBE_STOP = 3.0e-9
+SETTLE = 1.0e-9
+NEVER = 1.0e-6
+# one stage switching, the other two settled, so the ring starts without a fight
+RING_START = {"xpll.p0": 0.4, "xpll.n0": 0.0, "xpll.p1": 0.4, "xpll.n1": 0.0,
+              "xpll.p2": 0.4, "xpll.n2": 0.0}
+SAVES = ["v(xpll.p0)", "v(xpll.n0)", "v(xpll.vmid)", "v(xpll.vcal)", "v(xpll.vctrl)",
+         "v(xpll.vring)", "i(Vdd)"]
+MAX_PROBES = 8
+
+
+def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP):
+    """A run with REF held low, so the loop is open; returns frequency, crossings and levels."""
+    initial = dict(RING_START)
+    if vctrl is not None:
+        initial["xpll.vctrl"] = vctrl
+    bench.simulate(corner.directory, name, lambda step: bench.top_deck(
+        corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=NEVER,
+        stop=stop, saves=SAVES, initial=initial, step=step, wave_file=f"{name}.txt"))
+    wave = measure.read_wrdata(corner.directory / f"{name}.txt")
+    time_axis = wave["time"]
+    differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
+    late = time_axis >= SETTLE
+    return {"f": measure.frequency(time_axis, differential, 0.0, start=SETTLE),
+            "falling": measure.crossings(time_axis, differential, 0.0, -1),
+            "vmid": float(np.mean(wave["v(xpll.vmid)"][late])),
+            "vcal": float(np.mean(wave["v(xpll.vcal)"][late])),
+            "vctrl": float(np.mean(wave["v(xpll.vctrl)"][late])),
+            "vring": float(np.mean(wave["v(xpll.vring)"][late]))}
+
+
+def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
+    """Secant search for the code whose frequency at VMID lies nearest below the target."""
+    probes = {}
+
+    def probe(code):
+        if code not in probes:
+            probes[code] = free_run(corner, f"probe_{code}", bench.Controls(code=code, preset=1))
+        return probes[code]["f"]
+
+    code = start_code
+    f_code = probe(code)
+    slope = lsb_guess
+    for _ in range(MAX_PROBES):
+        step = int(round((f_target - f_code) / slope))
+        if step == 0 or (f_code <= f_target and f_target - f_code < slope):
+            break
+        new_code = int(np.clip(code + step, 0, 1023))
+        if new_code == code:
+            break
+        f_new = probe(new_code)
+        slope = max((f_new - f_code) / (new_code - code), 0.5e6)
+        code, f_code = new_code, f_new
+    below = {c: p for c, p in probes.items() if p["f"] <= f_target}
+    if below:
+        code = max(below, key=lambda c: below[c]["f"])
+    else:
+        code = min(probes, key=lambda c: probes[c]["f"])
+    return code, probes[code], probes
+
+
+def find_preset(corner, f_target):
+    code, at_mid, _ = find_code(corner, f_target)
+    at_cal = free_run(corner, "probe_cal", bench.Controls(code=code, cal=1))
+    kfine = (at_cal["f"] - at_mid["f"]) / (at_cal["vctrl"] - at_mid["vctrl"])
+    if kfine <= 0:
+        raise bench.BenchError(f"the fine path has no positive gain at code {code} "
+                               f"({kfine / 1e9:.3f} GHz/V)")
+    vctrl = at_mid["vctrl"] + (f_target - at_mid["f"]) / kfine
+    free = free_run(corner, "preset_1", bench.Controls(code=code), vctrl=vctrl)
+    vctrl += (f_target - free["f"]) / kfine
+    free = free_run(corner, "preset_2", bench.Controls(code=code), vctrl=vctrl)
+    return {"code": code, "vctrl": vctrl, "kfine": kfine, "f_mid": at_mid["f"],
+            "f_free": free["f"], "falling": free["falling"], "vring": free["vring"],
+            "initial": {**RING_START, "xpll.vctrl": vctrl}}

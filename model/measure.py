@@ -1,0 +1,153 @@
+"""Waveform measurements for the vioclk benches."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform file or signal that cannot give a figure."""
+
+
+def read_wrdata(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read waveform file ({error})") from error
+
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: empty waveform file")
+
+    # header
+    names = [name.lower() for name in numbered[0][1].split()]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not time (is wr_vecnames set?)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in header (is wr_singlescale set?)")
+
+    # rows
+    rows = [_parse_row(path, number, line, len(names)) for number, line in numbered[1:]]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    table = np.array(rows)
+
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        stall = table[int(np.argmax(steps <= 0)), 0]
+        raise MeasureError(f"{path}: time does not increase after {stall:.6g} s")
+
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def _parse_row(path, number, line, width):
+    fields = line.split()
+    if len(fields) != width:
+        raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header has {width}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasureError(f"{path}:{number}: not a number ({error})") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}:{number}: value is not finite")
+    return values
+
+
+def _samples(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and signal differ in shape ({t.shape} and {v.shape})")
+    if t.size < 2:
+        raise MeasureError(f"{t.size} samples, at least 2 are needed")
+    if np.any(np.isnan(t)) or np.any(np.isnan(v)):
+        raise MeasureError("NaN in time or signal")
+    return t, v
+
+
+def crossings(t, v, level, direction):
+    t, v = _samples(t, v)
+    if direction not in (-1, 0, 1):
+        raise MeasureError(f"direction must be -1, 0 or 1, not {direction!r}")
+
+    # A sample exactly at the level counts as above it. A touch from below then gives a
+    # rising and a falling crossing at the same instant, which keeps the two counts paired.
+    above = v >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    selected = {1: rising, -1: falling, 0: rising | falling}[direction]
+
+    # linear interpolation
+    index = np.flatnonzero(selected)
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=None, stop=None):
+    times = crossings(t, v, level, 1)
+    if start is not None:
+        times = times[times >= start]
+    if stop is not None:
+        times = times[times <= stop]
+
+    if times.size < 3:
+        raise MeasureError(f"{times.size} rising crossings of {level:g}, at least 3 are needed")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def cycle_count(t, v, level, start, stop):
+    if not start < stop:
+        raise MeasureError(f"empty window from {start:g} to {stop:g} s")
+    times = crossings(t, v, level, 1)
+    return int(np.count_nonzero((times >= start) & (times < stop)))
+
+
+def phase_errors(ref_edges, crossings_times, period):
+    edges = np.asarray(ref_edges, dtype=float)
+    times = np.sort(np.asarray(crossings_times, dtype=float))
+    if times.size == 0:
+        raise MeasureError("no oscillator crossings to compare with the reference edges")
+
+    # nearest crossing either side
+    index = np.searchsorted(times, edges)
+    before = times[np.maximum(index - 1, 0)] - edges
+    after = times[np.minimum(index, times.size - 1)] - edges
+    errors = np.where(np.abs(after) < np.abs(before), after, before)
+
+    missing = np.abs(errors) > period
+    if np.any(missing):
+        edge = edges[int(np.argmax(missing))]
+        raise MeasureError(f"no oscillator crossing within {period:g} s of the edge at {edge:g} s")
+    return errors
+
+
+def wander(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no phase errors to take the wander of")
+    return float(np.max(np.abs(errors - errors.mean())))
+
+
+def lock_figures(t, ref, osc_p, osc_n, n_ratio, ref_level, cycles=10, f_ref=250e6):
+    edges = crossings(t, ref, ref_level, 1)
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} rising REF edges, {cycles + 1} are needed for {cycles} cycles")
+    edges = edges[-cycles - 1:]
+
+    # differential oscillator
+    positive = np.asarray(osc_p, dtype=float)
+    negative = np.asarray(osc_n, dtype=float)
+    if positive.shape != negative.shape:
+        raise MeasureError(f"osc_p and osc_n differ in shape ({positive.shape} and {negative.shape})")
+    differential = positive - negative
+    count = cycle_count(t, differential, 0.0, edges[0], edges[-1])
+
+    # The search spans a whole reference period, so a loop that is off frequency still
+    # gives figures. Only an oscillator that has stopped raises here.
+    falling = crossings(t, differential, 0.0, -1)
+    errors_ps = phase_errors(edges, falling, 1 / f_ref) * 1e12
+
+    return {
+        "cycles_off": abs(count - cycles * n_ratio),
+        "errors_ps": errors_ps,
+        "wander_ps": wander(errors_ps),
+    }

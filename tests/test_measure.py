@@ -1,0 +1,230 @@
+"""Tests of the waveform measurements on signals with known answers."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import (
+    MeasureError,
+    crossings,
+    cycle_count,
+    frequency,
+    lock_figures,
+    phase_errors,
+    read_wrdata,
+    wander,
+)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def trapezoid(t, period, delay, rise, high, fall, swing):
+    starts = delay + period * np.arange(-1, int(t[-1] / period) + 2)
+    corners = np.stack([starts, starts + rise, starts + rise + high, starts + rise + high + fall], axis=1)
+    levels = np.tile([0.0, swing, swing, 0.0], starts.size)
+    return np.interp(t, corners.ravel(), levels)
+
+
+# crossings and frequency
+
+def test_sine_crossings_and_frequency():
+    f, phase = 1e9, 0.6
+    t = np.linspace(0, 10e-9, 14001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * f * t + phase)
+
+    rising = (np.arange(1, 11) - phase / (2 * np.pi)) / f
+    falling = (np.arange(0, 10) + 0.5 - phase / (2 * np.pi)) / f
+    np.testing.assert_allclose(crossings(t, v, 0.35, 1), rising, rtol=0, atol=1e-4 / f)
+    np.testing.assert_allclose(crossings(t, v, 0.35, -1), falling, rtol=0, atol=1e-4 / f)
+    both = np.sort(np.concatenate([rising, falling]))
+    np.testing.assert_allclose(crossings(t, v, 0.35, 0), both, rtol=0, atol=1e-4 / f)
+    assert frequency(t, v, 0.35) == pytest.approx(f, rel=1e-4)
+
+
+def test_trapezoid_crossings_and_frequency():
+    period, delay, rise, high, fall = 4e-9, 0.37e-9, 100e-12, 1.1e-9, 60e-12
+    t = np.arange(0, 40e-9, 0.7e-12)
+    v = trapezoid(t, period, delay, rise, high, fall, 0.7)
+
+    # short high time to expose a swapped edge
+    rising = delay + rise / 2 + period * np.arange(10)
+    falling = delay + rise + high + fall / 2 + period * np.arange(10)
+    np.testing.assert_allclose(crossings(t, v, 0.35, 1), rising, rtol=0, atol=1e-4 * period)
+    np.testing.assert_allclose(crossings(t, v, 0.35, -1), falling, rtol=0, atol=1e-4 * period)
+    assert frequency(t, v, 0.35) == pytest.approx(1 / period, rel=1e-4)
+    assert frequency(t, v, 0.35, start=10e-9, stop=30e-9) == pytest.approx(1 / period, rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "t, v, message",
+    [
+        ([0, 1, 2], [0, 1], "shape"),
+        ([0, 1, 2], [0, np.nan, 1], "NaN"),
+        ([0], [1], "at least 2"),
+    ],
+)
+def test_crossings_bad_input(t, v, message):
+    with pytest.raises(MeasureError, match=message):
+        crossings(t, v, 0.5, 1)
+
+
+def test_frequency_needs_three_crossings():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
+    with pytest.raises(MeasureError, match="2 rising crossings"):
+        frequency(t, v, 0.0)
+
+
+# cycle count
+
+@pytest.mark.parametrize(
+    "start, stop, count",
+    [(0.5e-9, 7.6e-9, 7), (0.3e-9, 0.9e-9, 0), (0.1e-9, 9.9e-9, 10)],
+)
+def test_cycle_count(start, stop, count):
+    # rising crossings at 0.25 ns, 1.25 ns, ..., 9.25 ns
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
+    assert cycle_count(t, v, 0.0, start, stop) == count
+
+
+def test_cycle_count_window_is_half_open():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
+    times = crossings(t, v, 0.0, 1)
+    assert cycle_count(t, v, 0.0, times[2], times[5]) == 3
+
+
+# phase errors
+
+@pytest.mark.parametrize("step", [30e-12, -30e-12])
+def test_phase_step(step):
+    period_ref, period_osc, offset = 4e-9, 160e-12, 10e-12
+    edges = period_ref * np.arange(1, 11)
+    times = period_osc * np.arange(300) + offset
+    times[times > 18e-9] += step
+
+    errors = phase_errors(edges, times, period_ref)
+    np.testing.assert_allclose(errors[:4], offset, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(errors[4:], offset + step, rtol=0, atol=1e-15)
+
+
+def test_phase_errors_without_nearby_crossing():
+    edges = [1e-9, 5e-9, 9e-9]
+    times = [1.01e-9, 1.17e-9, 9.01e-9]
+    with pytest.raises(MeasureError, match="no oscillator crossing"):
+        phase_errors(edges, times, 1e-9)
+
+
+# wander
+
+@pytest.mark.parametrize(
+    "errors",
+    [[4.0, 0.0, 0.0, 0.0, -1.0], [-1.0, 0.0, 0.0, 0.0, 4.0], [-4.0, 0.0, 0.0, 0.0, 1.0], [1.0, 0.0, 0.0, 0.0, -4.0]],
+)
+def test_wander(errors):
+    # mean 0.6 or -0.6, largest deviation 3.4 either way
+    assert wander(errors) == pytest.approx(3.4, rel=1e-12)
+
+
+def test_wander_empty():
+    with pytest.raises(MeasureError, match="no phase errors"):
+        wander([])
+
+
+# lock figures
+
+F_REF, RATIO, OFFSET = 250e6, 25, 23e-12
+WANDER_AMPLITUDE, WANDER_FREQUENCY, WANDER_PHASE = 1.5e-12, 20e6, 0.4
+FIRST_EDGE = 1e-9
+
+
+def drift(t):
+    return WANDER_AMPLITUDE * np.sin(2 * np.pi * WANDER_FREQUENCY * t + WANDER_PHASE)
+
+
+def locked_waveform(extra_cycles=0):
+    t = np.arange(0, 46e-9, 0.9e-12)
+    ref = trapezoid(t, 1 / F_REF, FIRST_EDGE - 20e-12, 40e-12, 1.96e-9, 40e-12, 0.7)
+
+    # The extra cycle is added by a raised-cosine phase ramp from 20 ns to 30 ns.
+    ramp = 0.5 - 0.5 * np.cos(np.pi * np.clip((t - 20e-9) / 10e-9, 0, 1))
+    angle = 2 * np.pi * (F_REF * RATIO * (t - FIRST_EDGE - OFFSET - drift(t)) + extra_cycles * ramp) + np.pi / 2
+    osc_p = 0.35 + 0.25 * np.cos(angle)
+    osc_n = 0.35 - 0.25 * np.cos(angle)
+    return t, ref, osc_p, osc_n
+
+
+def test_lock_figures_locked():
+    figures = lock_figures(*locked_waveform(), RATIO, 0.35, cycles=10, f_ref=F_REF)
+
+    edges = FIRST_EDGE + np.arange(1, 12) / F_REF
+    expected = (OFFSET + drift(edges + OFFSET)) * 1e12
+    assert figures["cycles_off"] == 0
+    np.testing.assert_allclose(figures["errors_ps"], expected, rtol=0, atol=0.02)
+    assert figures["wander_ps"] == pytest.approx(np.max(np.abs(expected - expected.mean())), abs=0.02)
+
+
+@pytest.mark.parametrize("extra_cycles", [1, -1])
+def test_lock_figures_extra_cycle(extra_cycles):
+    figures = lock_figures(*locked_waveform(extra_cycles), RATIO, 0.35, cycles=10, f_ref=F_REF)
+    assert figures["cycles_off"] == 1
+
+
+def test_lock_figures_too_few_edges():
+    t, ref, osc_p, osc_n = locked_waveform()
+    short = t < 30e-9
+    with pytest.raises(MeasureError, match="11 are needed"):
+        lock_figures(t[short], ref[short], osc_p[short], osc_n[short], RATIO, 0.35)
+
+
+# waveform files
+
+def test_read_wrdata_good_case():
+    waves = read_wrdata(CASES / "wrdata_good.txt")
+    assert list(waves) == ["time", "v(ref)", "v(p0)", "v(n0)"]
+    np.testing.assert_array_equal(waves["time"], [0.0, 1e-12, 2e-12])
+    np.testing.assert_array_equal(waves["v(p0)"], [0.6, 0.35, 0.1])
+
+
+def test_read_wrdata_round_trip(tmp_path):
+    t = np.linspace(0, 1e-9, 101)
+    written = {"time": t, "v(p0)": np.sin(2e10 * t), "v(n0)": -np.sin(2e10 * t)}
+    path = tmp_path / "lock.data"
+    np.savetxt(path, np.column_stack(list(written.values())), fmt="% .15e", header=" ".join(written), comments=" ")
+
+    waves = read_wrdata(path)
+    assert list(waves) == list(written)
+    for name, values in written.items():
+        np.testing.assert_allclose(waves[name], values, rtol=1e-14, atol=0)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("wrdata_absent.txt", "cannot read"),
+        ("wrdata_empty.txt", "empty"),
+        ("wrdata_garbled.txt", "wrdata_garbled.txt:3: not a number"),
+        ("wrdata_short_row.txt", "wrdata_short_row.txt:3: 2 fields, the header has 3"),
+        ("wrdata_no_time.txt", "not time"),
+    ],
+)
+def test_read_wrdata_bad_case(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(CASES / name)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("time v(p0)\n0 0.1\n2e-12 0.2\n1e-12 0.3\n", "does not increase"),
+        ("time v(p0)\n0 0.1\n", "1 data rows"),
+        ("time v(p0) time v(n0)\n0 0.1 0 0.2\n1e-12 0.2 1e-12 0.3\n", "repeated column"),
+    ],
+)
+def test_read_wrdata_bad_text(tmp_path, text, message):
+    path = tmp_path / "bad.data"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(path)
