@@ -14,23 +14,24 @@ from model.dco_search import find_preset  # noqa: E402
 
 N_RATIO = 25
 F_TARGET = N_RATIO * bench.F_REF
-INITIAL_ERROR = 20e-12
-REF_CYCLES = 50
+SAMPLE_LEAD = 20e-12
+REF_CYCLES = 40
 JUDGED_CYCLES = 10
-SAVES = ["v(REF)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
+SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
 
 
 def closed_loop(corner, preset):
-    """Runs the loop from the preset with the first REF edge INITIAL_ERROR after a falling crossing.
+    """Runs the loop from the preset with the first sample SAMPLE_LEAD ahead of a falling crossing.
 
     Before the first REF edge the deck is the free-running one of the preset search, so the
-    crossing times of that run tell where the ring will be.
+    crossing times of that run tell where the ring will be. The loop locks the falling zero
+    crossing of P0 - N0 to the sampling instant, which trails REF by the pulser's delay.
     """
     crossings = preset["falling"]
-    usable = crossings[crossings > 2.0e-9]
+    usable = crossings[crossings > 2.0e-9 + preset["delay"] + SAMPLE_LEAD]
     if usable.size == 0:
         raise bench.BenchError("the free-running preset run shows no falling crossing after 2 ns")
-    first_edge = usable[0] + INITIAL_ERROR
+    first_edge = usable[0] - SAMPLE_LEAD - preset["delay"]
     stop = first_edge + REF_CYCLES * bench.T_REF + 0.2e-9
     bench.simulate(corner.directory, "closed_loop", lambda step: bench.top_deck(
         corner, "loop bench: closed loop from a reference phase error",
@@ -40,11 +41,12 @@ def closed_loop(corner, preset):
 
 
 def figures(wave, corner):
+    """Count, wander and power over the last JUDGED_CYCLES sampling instants (SMP falling)."""
     time_axis = wave["time"]
-    ref = wave["v(ref)"]
-    lock = measure.lock_figures(time_axis, ref, wave["v(xpll.p0)"], wave["v(xpll.n0)"],
+    sampling = corner.vdd - wave["v(xpll.smp)"]
+    lock = measure.lock_figures(time_axis, sampling, wave["v(xpll.p0)"], wave["v(xpll.n0)"],
                                 N_RATIO, corner.vdd / 2, cycles=JUDGED_CYCLES)
-    edges = measure.crossings(time_axis, ref, corner.vdd / 2, +1)
+    edges = measure.crossings(time_axis, sampling, corner.vdd / 2, +1)
     start, stop = edges[-JUDGED_CYCLES - 1], edges[-1]
     inside = (time_axis >= start) & (time_axis <= stop)
     supply = -np.trapezoid(wave["i(vdd)"][inside], time_axis[inside]) / (stop - start)
@@ -72,8 +74,11 @@ def main():
     print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
     print(f"preset_f_ghz = {preset['f_free'] / 1e9:.5f}")
     print(f"kfine_ghz_per_v = {preset['kfine'] / 1e9:.4f}")
+    print(f"sample_delay_ps = {preset['delay'] * 1e12:.1f}")
+    settled = np.mean(lock["errors_ps"])
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"settled_error_ps = {settled:.2f}")
+    print(f"initial_offset_ps = {errors[0] * 1e12 - settled:.2f}")
     print(f"lock_cycles_off = {lock['cycles_off']}")
     print(f"lock_wander_ps = {lock['wander_ps']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")

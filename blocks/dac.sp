@@ -22,8 +22,8 @@ Nnoff GATE ENB VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=
 Nnmin IDAC GATE VSS VSS nmos_lvt l=600n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06
 
 * unary units, 32 LSB each
-* Units are l=600n and 4 fins at 8 uA (0.52 V on the gate line), for about 6 % sigma a
-* device and 2 % a unit. A plain switch replaces the steering pair, so the off units
+* Units are l=600n and 4 fins at 8 uA (0.52 V on the gate line), for about 6.6 % sigma a
+* device and 2.3 % a unit at tt. A plain switch replaces the steering pair, so the off units
 * draw nothing and each unit costs one switch. The code is static while the loop runs.
 Nns0 IDAC T0 U0 VSS nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07
 Nnu0_0 U0 GATE VSS VSS nmos_lvt l=600n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07

@@ -7,9 +7,10 @@ Nnen ENB EN VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Cw_ENB ENB VSS {wscale*0.15f}
 
 * input buffer
-* CK only swings to VRING, so it is AC coupled into a NAND biased at its own trip point by
-* the feedback resistor. The coupling cap is 15 times the gate so little swing is lost, and
-* the resistor keeps the input droop small over a half period at 2 GHz.
+* CK only swings to VRING, so it is AC coupled into a NAND that the feedback resistor biases
+* at its own trip point. The coupling cap is about eight times the gate, and the resistor
+* keeps the droop of CKAC small over a half period at 2 GHz. While EN is low CKAC rests at
+* VDD, so the first 5 ns or so of DIV16 after enable are not a valid count.
 Ccouple CK CKAC {5f*cscale}
 Rbias CKAC CKB {1meg*rscale}
 * 2 + 2 fins: the whole load on CK
@@ -21,13 +22,13 @@ Npbe CKB EN VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Cw_CKAC CKAC VSS {wscale*0.15f}
 Cw_CKS CKS VSS {wscale*0.15f}
 Cw_CKB CKB VSS {wscale*0.15f}
-* 3 + 3 fins: squares the edge into the first stage clock
+* 3 + 3 fins: squares the edge for the four clocked gates of stage 1
 Npck CK1 CKB VDD VDD pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 Nnck CK1 CKB VSS VSS nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 Cw_CK1 CK1 VSS {wscale*0.15f}
 
-* stage 1, clock up to 9.5 GHz
-* 2 fins on the clocked path, 1 fin elsewhere
+* stage 1 at the ring rate
+* 2 fins in the evaluate and output stages, 1 fin in the input stage
 Np11 M11 Q1 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Np12 A1 CK1 M11 VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nn11 A1 Q1 VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -37,6 +38,7 @@ Nn13 M12 CK1 VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Np14 Q1 B1 VDD VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nn14 Q1 CK1 M13 VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nn15 M13 B1 VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+* EN low holds CK1 low, which leaves Q1 floating, so a 1-fin device clears it without a fight
 Nr1 Q1 ENB VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Cw_M11 M11 VSS {wscale*0.15f}
 Cw_A1 A1 VSS {wscale*0.15f}

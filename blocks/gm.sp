@@ -18,10 +18,10 @@ Cw_TAIL TAIL VSS {wscale*0.15f}
 
 * degenerated PMOS pair
 * A PMOS pair is used because VCTRL goes down to 0.2 V. It is wide so it runs near
-* 0.22 V of gate drive and leaves the tail its headroom, and 300 ohm is the most
-* degeneration that still gives 130 uA of span.
-Ra TAIL SA {300*rscale}
-Rb TAIL SB {300*rscale}
+* 0.22 V of gate drive and leaves the tail its headroom. The degeneration is light
+* because the pair must still steer 85 uA over 0.2 to 0.45 V at ss and 125 C.
+Ra TAIL SA {200*rscale}
+Rb TAIL SB {200*rscale}
 Npa VSS VCTRL SA VDD pmos_lvt l=40n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=5.536e-05 pdej=5.536e-05
 Npb FD VMID SB VDD pmos_lvt l=40n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=5.536e-05 pdej=5.536e-05
 Cw_SA SA VSS {wscale*0.15f}

@@ -13,9 +13,13 @@ Nswp_p INP SMPN VSP VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej
 Nswn_n INN SMP VSN VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nswn_p INN SMPN VSN VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
+* dummies, half size, take back the channel charge of the switches
+Ndmp_n VSP SMPN VSP VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndmp_p VSP SMP VSP VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndmn_n VSN SMPN VSN VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndmn_p VSN SMP VSN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+
 * hold capacitors
-* No dummy switches: BSIM-CMG through OSDI fails to converge with drain and source on
-* one node. The NMOS and PMOS halves inject charge of opposite sign, which cancels most of it.
 * 4 fF gives 1 mV of kT/C and a 16 ps track constant inside the 40 ps aperture
 Chp VSP VSS {4f*cscale}
 Chn VSN VSS {4f*cscale}

@@ -27,21 +27,64 @@ Pump window too wide after the RC delay
    mismatch add charge. The loop therefore settles with a small static phase offset. Still open:
    a replica that holds the dump nodes at OUT's voltage.
 
+Divider and output buffer
+-------------------------
+
+Buffer too weak for the converter's load
+   The first buffer of four stages with a 40 + 40 fin driver gave 0.49 V of swing and 40 % duty
+   at ss and 6.25 GHz into 120 fF. Five stages with a fanout of about 3 and a 112 + 90 fin
+   driver give full swing at every corner.
+
+Buffer duty cycle followed the PMOS to NMOS ratio
+   In the four-stage buffer, eight more PMOS fins in the last stage moved the duty from 47.8 % to
+   51.6 %, because the taper was uneven. An even fanout of about 3, with the two sides
+   cross-coupled at stages 2 to 4, gives 50.3 to 50.8 % at all three corners.
+
+Divider input load of 1.2 to 2 fF at 2 GHz
+   The input is AC coupled into a self-biased inverter, and with a 200 kOhm bias resistor its
+   current flowed back through the coupling capacitor. 1 MOhm with 5 fF brings the load to
+   0.5 fF.
+
 Simulation
 ----------
 
-Operating point fails on the whole deck
-   The detector's dummy switches have drain and source on the same node, which leaves internal
-   nodes of the BSIM-CMG model without a DC path. Every bench now sets rshunt = 1e10 ohm, which
-   adds 100 pA/V to each node. On the 4 fF hold capacitors that is a droop of 1e-4 of the held
-   value over one reference period, far below the detector's resolution.
+Runs stop with "timestep too small", whatever the step
+   About one run in three of the whole deck stopped at a point where the time step fell to
+   1e-24 s, always naming REF or EN, the nodes that are driven through a resistance (the 100 ohm
+   REF source, a kit inverter) and loaded only by gates. Gmin, trtol, vntol, abstol, more Newton
+   iterations, Gear integration, a smaller trap damping factor and two other divider designs each
+   moved the failure but did not remove it. Turning off BSIM-CMG's gate tunnelling current
+   (igcmod = 0 instead of the kit's 1) cured every failing case, including a closed loop that had
+   stopped at 4.6 ns. We take it that the gate current model as compiled for OSDI gives Newton a
+   wrong derivative, which only shows on gates with a weak driver. Every deck therefore runs
+   `altermod nmos_lvt igcmod=0` and the same for pmos_lvt. The gate current it removes is
+   0.8 pA a fin at 0.7 V, which the loop doesn't see, but the filter's leakage (the relock row)
+   must not be judged this way. That stays open.
 
-Trap integration aborts at ring start-up
-   Several free-running runs stopped with "timestep too small" in the first 150 ps, where the
-   768-fin ring leaves its initial condition. Trap rings on that step. Gear integration at a 3 ps
-   step (53 points a cycle at 6.25 GHz) runs every case, so the benches use it.
+Operating point singular with nodes on off devices only
+   With EN low, and at the detector's dummy switches, some nodes connect only to devices that
+   are off, and the operating point failed. Every deck sets rshunt = 1 GOhm, which adds 0.7 nA at
+   0.7 V to each node and droops the 4 fF hold capacitors by 0.1 % over one reference period.
 
 The whole deck costs 12 ms a time point
-   About 600 BSIM-CMG devices take about 15 µs each a step, so 3 ns of the whole deck at a 2 ps
-   step took 23 s. A 3 ps maximum step halves the time and moves the measured frequency by
-   0.1 %. Every run of a bench uses the same step, so the loop's preset and the loop agree.
+   About 650 BSIM-CMG devices take about 15 µs each a step, so 3 ns of the whole deck at a 2 ps
+   step took 23 s. A 3 ps maximum step (53 points a cycle at 6.25 GHz) halves the time and moves
+   the measured frequency by 0.1 %. Every run of a bench uses the same step and options, so the
+   loop's preset and the loop agree.
+
+Loop
+----
+
+First closed loop started 95 ps from lock
+   The bench placed the first REF edge 20 ps after a falling zero crossing of the ring. The
+   switch opens at the end of the aperture, about 75 ps after REF, so the loop started near the
+   opposite crossing and pulled slowly the wrong way. The preset search now gives one REF edge in
+   a free-running run and measures the delay from REF to the falling edge of SMP, and the bench
+   places that sampling instant 20 ps after a falling crossing.
+
+Track-and-hold follows the ring only in part
+   Within the 45 ps aperture the hold capacitors track with a time constant of about 16 ps, while
+   the ring's edge takes about 20 ps. The held value is therefore a weighted average over the
+   aperture, it keeps some of the previous sample, and its effective sampling instant lies inside
+   the aperture. The loop still locks through it, at a small static offset from the falling
+   edge of SMP. Still open: larger switches or a shorter aperture for a cleaner sample.

@@ -18,6 +18,11 @@ NOMINAL_TRIM = 5
 KIT_INVERTER = "INVx1_ASAP7_75t_L"
 
 
+# BSIM-CMG's gate tunnelling current (igcmod = 1 in the kit's cards) makes ngspice's Newton
+# iteration fail at random points of the whole deck, at any time step, so every deck turns it off.
+GATE_TUNNELLING_OFF = ("altermod nmos_lvt igcmod=0", "altermod pmos_lvt igcmod=0")
+
+
 class BenchError(RuntimeError):
     """A simulation that failed, aborted or left no usable output."""
 
@@ -109,7 +114,7 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {ROOT / 'blocks' / 'vioclk.sp'}",
-             ".options method=gear rshunt=1e10",
+             ".options method=trap rshunt=1e9",
              "",
              "* supplies",
              "Vdd VDD 0 {vdd}",
@@ -136,6 +141,7 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              *GATE_TUNNELLING_OFF,
               f"tran {step} {stop:.6e} 0 {step}",
               f"wrdata {wave_file} " + " ".join(saves),
               "echo VIOCLK_RUN_COMPLETE",
@@ -186,7 +192,7 @@ def run_ngspice(directory, name, deck, timeout_s=3000):
     return log, time.time() - wall
 
 
-STEPS = ("3p", "2.9p", "2.7p")
+STEPS = ("3p", "2.8p", "2.5p")
 
 
 def simulate(directory, name, make_deck):

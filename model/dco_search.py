@@ -10,24 +10,39 @@ NEVER = 1.0e-6
 # one stage switching, the other two settled, so the ring starts without a fight
 RING_START = {"xpll.p0": 0.4, "xpll.n0": 0.0, "xpll.p1": 0.4, "xpll.n1": 0.0,
               "xpll.p2": 0.4, "xpll.n2": 0.0}
-SAVES = ["v(xpll.p0)", "v(xpll.n0)", "v(xpll.vmid)", "v(xpll.vcal)", "v(xpll.vctrl)",
-         "v(xpll.vring)", "i(Vdd)"]
+SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vmid)", "v(xpll.vcal)",
+         "v(xpll.vctrl)", "v(xpll.vring)", "i(Vdd)"]
+DELAY_EDGE = 1.5e-9
 MAX_PROBES = 8
 
 
-def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP):
-    """A run with REF held low, so the loop is open; returns frequency, crossings and levels."""
+def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER):
+    """A run with REF held low, so the loop is open; returns frequency, crossings and levels.
+
+    With ref_edge inside the run, REF rises once there, and the result also gives the delay from
+    REF to the sampling instant (SMP falling). One pump window moves C1 by microvolts.
+    """
     initial = dict(RING_START)
     if vctrl is not None:
         initial["xpll.vctrl"] = vctrl
     bench.simulate(corner.directory, name, lambda step: bench.top_deck(
-        corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=NEVER,
+        corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=ref_edge,
         stop=stop, saves=SAVES, initial=initial, step=step, wave_file=f"{name}.txt"))
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     time_axis = wave["time"]
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
     late = time_axis >= SETTLE
-    return {"f": measure.frequency(time_axis, differential, 0.0, start=SETTLE),
+    delay = None
+    if ref_edge < stop:
+        half = corner.vdd / 2
+        ref_rise = measure.crossings(time_axis, wave["v(ref)"], half, +1)
+        sample = measure.crossings(time_axis, wave["v(xpll.smp)"], half, -1)
+        if ref_rise.size != 1 or sample.size != 1:
+            raise bench.BenchError(f"{name}: expected one REF edge and one sample, found "
+                                   f"{ref_rise.size} and {sample.size}")
+        delay = float(sample[0] - ref_rise[0])
+    return {"delay": delay,
+            "f": measure.frequency(time_axis, differential, 0.0, start=SETTLE),
             "falling": measure.crossings(time_axis, differential, 0.0, -1),
             "vmid": float(np.mean(wave["v(xpll.vmid)"][late])),
             "vcal": float(np.mean(wave["v(xpll.vcal)"][late])),
@@ -73,9 +88,11 @@ def find_preset(corner, f_target):
         raise bench.BenchError(f"the fine path has no positive gain at code {code} "
                                f"({kfine / 1e9:.3f} GHz/V)")
     vctrl = at_mid["vctrl"] + (f_target - at_mid["f"]) / kfine
-    free = free_run(corner, "preset_1", bench.Controls(code=code), vctrl=vctrl)
+    free = free_run(corner, "preset_1", bench.Controls(code=code), vctrl=vctrl,
+                    ref_edge=DELAY_EDGE)
+    delay = free["delay"]
     vctrl += (f_target - free["f"]) / kfine
     free = free_run(corner, "preset_2", bench.Controls(code=code), vctrl=vctrl)
     return {"code": code, "vctrl": vctrl, "kfine": kfine, "f_mid": at_mid["f"],
-            "f_free": free["f"], "falling": free["falling"], "vring": free["vring"],
+            "f_free": free["f"], "falling": free["falling"], "delay": delay, "vring": free["vring"],
             "initial": {**RING_START, "xpll.vctrl": vctrl}}

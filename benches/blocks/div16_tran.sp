@@ -30,6 +30,8 @@ Vsine s0 0 sin({vring/2} {vring/2} {fck})
 Xs1 0 vring s0 s1 ringinv
 Xs2 0 vring s1 s2 ringinv
 Xs3 0 vring s2 s3 ringinv
+* the chain sits at its trip points at t=0, which the OP only finds from a nodeset at ff
+.nodeset v(s1)={vring/2} v(s2)={vring/2} v(s3)={vring/2}
 Vck s3 ck 0
 Cw_ck ck 0 {wscale*0.15f}
 

@@ -35,6 +35,9 @@ Xp3 0 vring sp2 sp3 ringinv
 Xn1 0 vring sn0 sn1 ringinv
 Xn2 0 vring sn1 sn2 ringinv
 Xn3 0 vring sn2 sn3 ringinv
+* the chains sit at their trip points at t=0, which the OP only finds from a nodeset at ff
+.nodeset v(sp1)={vring/2} v(sp2)={vring/2} v(sp3)={vring/2}
+.nodeset v(sn1)={vring/2} v(sn2)={vring/2} v(sn3)={vring/2}
 Vinp sp3 inp 0
 Vinn sn3 inn 0
 Cw_inp inp 0 {wscale*0.15f}
@@ -95,10 +98,10 @@ let dutyn = thn/per
 * OUTP rising against OUTN falling, taken within half a period
 let sk = tpr1 - tnf1
 if sk > per/2
-  let sk = tpr1 - tnf2
+  let sk = sk - per
 end
 if sk < -per/2
-  let sk = tpr1 - tnf2
+  let sk = sk + per
 end
 let skew_ps = sk*1e12
 meas tran tp20r when v(outp)=$&v20 td=$&tpr1 rise=1

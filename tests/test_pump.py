@@ -1,0 +1,48 @@
+"""Tests of the pump bench's linear-range measurement and the bench's digital line levels."""
+
+import numpy as np
+import pytest
+
+from benches.pump import linear_range
+from model import bench
+
+
+def cubic(vd, gain, bend):
+    return gain * vd * (1 + bend * vd ** 2)
+
+
+def test_linear_range_of_a_known_cubic():
+    vd = np.round(np.arange(-0.5, 0.5001, 0.01), 10)
+    slope, reach = linear_range(vd, cubic(vd, 9e-6, 1.6))
+    assert slope == pytest.approx(9e-6, rel=1e-3)
+    # chord error 1.6 vd^2 reaches 10 % at vd = 0.25
+    assert reach == pytest.approx(0.25, abs=0.011)
+
+
+def test_linear_range_takes_the_worse_side():
+    vd = np.round(np.arange(-0.5, 0.5001, 0.01), 10)
+    bent_positive = np.where(vd > 0, cubic(vd, 9e-6, 6.4), cubic(vd, 9e-6, 0.4))
+    bent_negative = np.where(vd < 0, cubic(vd, 9e-6, 6.4), cubic(vd, 9e-6, 0.4))
+    assert linear_range(vd, bent_positive)[1] == pytest.approx(0.125, abs=0.011)
+    assert linear_range(vd, bent_negative)[1] == pytest.approx(0.125, abs=0.011)
+
+
+def test_linear_range_refuses_a_reversed_pump():
+    vd = np.round(np.arange(-0.5, 0.5001, 0.01), 10)
+    with pytest.raises(bench.BenchError):
+        linear_range(vd, -cubic(vd, 9e-6, 1.0))
+
+
+def test_code_lines_split_unary_and_binary():
+    levels = bench.code_lines(0b1011000101)
+    assert sum(levels[f"T{i}"] for i in range(31)) == 0b10110
+    assert [levels[f"B{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
+    assert levels["T21"] == 1 and levels["T22"] == 0
+    with pytest.raises(bench.BenchError):
+        bench.code_lines(1024)
+
+
+def test_trim_lines_are_binary_lsb_first():
+    assert bench.trim_lines(5) == {"TRIM0": 1, "TRIM1": 0, "TRIM2": 1, "TRIM3": 0}
+    with pytest.raises(bench.BenchError):
+        bench.trim_lines(16)

@@ -1,0 +1,70 @@
+# vioclk
+
+vioclk is the sampling-clock PLL of a multi-rate receiver's data converter. It takes a 250 MHz
+reference and makes 3.25 to 6.25 GHz in 250 MHz steps (N = 13 to 25) on ASAP7 low-threshold
+FinFETs at 0.7 V. The loop is a sub-sampling PLL: a track-and-hold samples the ring DCO itself at
+every reference edge, so there is no divider in the loop and the detector's and pump's noise
+reach the output without the N² of a classic PLL. A ÷16 divider only feeds the frequency-locked
+helper and the lock monitor of the logic, which are not built yet. This is a pre-layout design on
+predictive models.
+
+```
+REF ──► pulser ──SMP──► sspd ──VSP,VSN──► sscp ──► lpf ──VCTRL──► gm ──┐
+           └──────CPEN────────────────────┘                            │ IFINE
+                                                                       ▼
+        bias ──IB_DAC──► dac (31 unary + 5 binary + minimum) ──IDAC──► mirror 1:4
+                          ▲ T[30:0], B[4:0]                            │ VRING
+                          │                                            ▼
+        logic (to come) ──┘ ◄──DIV16── div16 ◄── phase 2 ─────── ring, 3 stages
+                                                 phase 0 ──► sspd
+                                                 phase 1 ──► outbuf ──► converter, 100 fF a side
+```
+
+## Results
+
+Every figure below is from the transistor schematic (no layout exists yet), simulated in
+ngspice 45 by the named bench through `signoff`. Rows that are not met, or not built yet, are in
+[signoff/pending](signoff/pending) with their reasons.
+
+RESULTS_TABLE
+
+The plots in [doc/plots](doc/plots) are made by `make main`: the tuning curve at tt
+(`tuning_tt.png`, dco bench) and the lock transient at tt (`lock_tt.png`, loop bench).
+
+## Running it
+
+Two commands do all the set-up and the work on a fresh machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make main` | installs the Python packages, runs the loop and dco benches at tt and draws the plots |
+| `make test` | installs the Python packages, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole |
+
+`.ci/run` calls `make test`. `make pump` prints the pump's output current against its
+differential input and its linear range at tt.
+
+### What the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
+| ngspice 45 with OSDI | every transistor bench |
+| the ASAP7 PDK under `$PDK_ROOT` | BSIM-CMG models (OSDI) and the kit's standard-cell netlists |
+| Python 3 with numpy, scipy, matplotlib and pytest | bench drivers, measurements and plots (installed by `make setup`) |
+
+## How the design is organised
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
+| `benches/` | the signoff benches (`dco.py`, `loop.py`), hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
+| `model/` | the bench drivers and the product's measurements (zero crossings, frequency, cycle count, phase error, wander) |
+| `tests/` | pytest tests of the measurements on signals with known answers, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
+| `doc/` | the design review table, the design failures and the plots |
+
+The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
+put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
+closed loop with the first reference edge 20 ps after the ring's zero crossing, and judges lock
+over the last 10 reference cycles. See [doc/design_review.rst](doc/design_review.rst) and
+[doc/failures.rst](doc/failures.rst).
