@@ -2,14 +2,13 @@
 """dco bench: tuning curve at VMID and the fine path's span, on the whole transistor deck with REF held."""
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench, measure  # noqa: E402
+from model import bench  # noqa: E402
 from model.dco_search import free_run  # noqa: E402
 
 CURVE_CODES = [0] + list(range(31, 1023, 32)) + [1023]
@@ -19,7 +18,6 @@ FINE_HIGH = 0.45
 
 
 def main():
-    started = time.time()
     corner = bench.Corner.from_environment()
 
     curve = []
@@ -44,14 +42,7 @@ def main():
     print(f"f_code_max_ghz = {frequencies[-1] / 1e9:.4f}")
     print(f"fine_span_min_mhz = {spans.min() / 1e6:.1f}")
     print(f"fine_span_max_mhz = {spans.max() / 1e6:.1f}")
-    print(f"cpu_minutes = {bench.child_cpu_minutes():.1f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, measure.MeasureError) as error:
-        print(f"dco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command_bench("dco", main)

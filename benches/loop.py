@@ -2,7 +2,6 @@
 """loop bench: the whole transistor deck, preset near N = 25, settling from a reference phase error."""
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +14,17 @@ from model.dco_search import find_preset  # noqa: E402
 N_RATIO = 25
 F_TARGET = N_RATIO * bench.F_REF
 SAMPLE_LEAD = 20e-12
-REF_CYCLES = 40
+REF_CYCLES = 50
 JUDGED_CYCLES = 10
+# fine gain at which the nominal pump trim gives the designed bandwidth at 6.25 GHz (tt)
+DESIGN_KFINE = 2.2e9
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
+
+
+def pump_trim(kfine):
+    """The trim that the logic sets from the measured fine gain: g_cp scales as 0.5 + 0.1 TRIM."""
+    scale = DESIGN_KFINE / kfine
+    return int(np.clip(round((scale - 0.5) / 0.1), 0, 15))
 
 
 def closed_loop(corner, preset):
@@ -35,7 +42,8 @@ def closed_loop(corner, preset):
     stop = first_edge + REF_CYCLES * bench.T_REF + 0.2e-9
     bench.simulate(corner.directory, "closed_loop", lambda step: bench.top_deck(
         corner, "loop bench: closed loop from a reference phase error",
-        bench.Controls(code=preset["code"]), ref_first_edge=first_edge - 10e-12, stop=stop,
+        bench.Controls(code=preset["code"], trim=pump_trim(preset["kfine"])),
+        ref_first_edge=first_edge - 10e-12, stop=stop,
         saves=SAVES, initial=preset["initial"], step=step, wave_file="closed_loop.txt"))
     return measure.read_wrdata(corner.directory / "closed_loop.txt"), first_edge
 
@@ -60,7 +68,6 @@ def error_history(wave, corner, edges):
 
 
 def main():
-    started = time.time()
     corner = bench.Corner.from_environment()
     preset = find_preset(corner, F_TARGET)
     wave, first_edge = closed_loop(corner, preset)
@@ -75,6 +82,7 @@ def main():
     print(f"preset_f_ghz = {preset['f_free'] / 1e9:.5f}")
     print(f"kfine_ghz_per_v = {preset['kfine'] / 1e9:.4f}")
     print(f"sample_delay_ps = {preset['delay'] * 1e12:.1f}")
+    print(f"pump_trim = {pump_trim(preset['kfine'])}")
     settled = np.mean(lock["errors_ps"])
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settled_error_ps = {settled:.2f}")
@@ -82,14 +90,7 @@ def main():
     print(f"lock_cycles_off = {lock['cycles_off']}")
     print(f"lock_wander_ps = {lock['wander_ps']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_minutes = {bench.child_cpu_minutes():.1f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command_bench("loop", main)

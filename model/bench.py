@@ -217,3 +217,18 @@ def simulate(directory, name, make_deck):
 def child_cpu_minutes():
     usage = os.times()
     return (usage.children_user + usage.children_system) / 60
+
+
+def run_command_bench(name, body):
+    """Runs a command bench's body, prints its CPU and wall minutes, and exits non-zero on failure."""
+    from model.measure import MeasureError
+
+    started = time.time()
+    try:
+        body()
+    except (BenchError, MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"cpu_minutes = {child_cpu_minutes():.1f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
+    sys.exit(0)

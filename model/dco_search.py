@@ -51,7 +51,7 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
 
 
 def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
-    """Secant search for the code whose frequency at VMID lies nearest below the target."""
+    """Secant search for the code whose frequency at VMID lies nearest the target."""
     probes = {}
 
     def probe(code):
@@ -72,11 +72,7 @@ def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
         f_new = probe(new_code)
         slope = max((f_new - f_code) / (new_code - code), 0.5e6)
         code, f_code = new_code, f_new
-    below = {c: p for c, p in probes.items() if p["f"] <= f_target}
-    if below:
-        code = max(below, key=lambda c: below[c]["f"])
-    else:
-        code = min(probes, key=lambda c: probes[c]["f"])
+    code = min(probes, key=lambda c: abs(probes[c]["f"] - f_target))
     return code, probes[code], probes
 
 

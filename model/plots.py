@@ -36,7 +36,7 @@ def lock_plot(folder, out):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
     top.plot(edges * 1e9, errors * 1e12, ".-", ms=3)
     top.axvspan(edges[-11] * 1e9, edges[-1] * 1e9, color="0.9", label="judged: last 10 cycles")
-    top.set_ylabel("phase error (ps)")
+    top.set_ylabel("error at sample (ps)")
     top.grid(True, lw=0.3)
     top.legend(fontsize=8)
     bottom.plot(edges * 1e9, vctrl * 1e3, ".-", ms=3, color="C1")

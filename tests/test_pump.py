@@ -46,3 +46,14 @@ def test_trim_lines_are_binary_lsb_first():
     assert bench.trim_lines(5) == {"TRIM0": 1, "TRIM1": 0, "TRIM2": 1, "TRIM3": 0}
     with pytest.raises(bench.BenchError):
         bench.trim_lines(16)
+
+
+def test_pump_trim_follows_the_inverse_fine_gain():
+    from benches.loop import pump_trim
+
+    assert pump_trim(2.2e9) == 5
+    assert pump_trim(1.1e9 * 2 / 1.5) == 10
+    assert pump_trim(4.4e9) == 0
+    assert pump_trim(1.1e9) == 15
+    assert pump_trim(0.5e9) == 15
+    assert pump_trim(3.3e9) < pump_trim(2.2e9) < pump_trim(1.5e9)
