@@ -80,11 +80,24 @@ First closed loop started 95 ps from lock
    switch opens at the end of the aperture, about 75 ps after REF, so the loop started near the
    opposite crossing and pulled slowly the wrong way. The preset search now gives one REF edge in
    a free-running run and measures the delay from REF to the falling edge of SMP, and the bench
-   places that sampling instant 20 ps after a falling crossing.
+   places that sampling instant relative to a falling crossing.
 
 Track-and-hold follows the ring only in part
    Within the 45 ps aperture the hold capacitors track with a time constant of about 16 ps, while
    the ring's edge takes about 20 ps. The held value is therefore a weighted average over the
    aperture, it keeps some of the previous sample, and its effective sampling instant lies inside
-   the aperture. The loop still locks through it, at a small static offset from the falling
-   edge of SMP. Still open: larger switches or a shorter aperture for a cleaner sample.
+   the aperture. The loop still locks through it, 8 to 24 ps ahead of the falling edge of SMP
+   depending on the corner. Still open: larger switches or a shorter aperture for a cleaner
+   sample.
+
+Loop at ff slipped cycles from a preset at the edge of the fine range
+   The code search kept the nearest code below 6.25 GHz. At ff the secant search ended one code
+   above the target and the only code below was 43 codes away, so VCTRL was preset at 0.438 V,
+   where the fine transconductor runs out of range, and the loop drifted 6 ps a cycle. The search
+   now keeps the nearest code on either side, and VCTRL starts within a few mV of VMID.
+
+Loop at ss too slow to settle at the nominal trim
+   The fine gain at 6.25 GHz is 0.9 GHz/V at ss against 2.2 at tt, so with the nominal pump trim
+   the loop gain was 0.4 of tt and the wander over the last 10 cycles was 2.6 ps. The bench now
+   sets the pump trim from the fine gain that the preset search measures, as the logic will,
+   and ss settles to 0.04 ps. The trim clips at 15 there (2.0x against the 2.5x wanted).

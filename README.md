@@ -26,11 +26,10 @@ Every figure below is from the transistor schematic (no layout exists yet), simu
 ngspice 45 by the named bench through `signoff`. Rows that are not met, or not built yet, are in
 [signoff/pending](signoff/pending) with their reasons.
 
-Each figure is the worst over what the bench ran at that corner (tt 0.70 V 25 °C, ss 0.665 V
-125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8). The lock figures come from one closed
-loop run that starts 20 ps ahead of the sampling instant (26 to 44 ps from where the loop settles)
-and runs 50 reference cycles; the table gives the 40-cycle runs made while the bench was set up,
-and CI reruns all of it.
+Each figure comes from the `signoff run` that `make test` makes, at each corner (tt 0.70 V
+25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8). The lock figures come
+from one closed-loop run a corner. It starts 20 ps ahead of the sampling instant, which is 28 to
+44 ps from where the loop settles, and runs 50 reference cycles.
 
 | Figure | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
@@ -38,10 +37,12 @@ and CI reruns all of it.
 | f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.292 | 7.276 | 10.418 | dco, schematic |
 | smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 311 | 159 | 444 | dco, schematic |
 | DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic, settling run |
-| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.26 | 0.35 | 1.52 | loop, schematic, settling run |
+| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.07 | 0.04 | 0.82 | loop, schematic, settling run |
 | supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.85 | 4.83 | 5.11 | loop, schematic, settling run |
 | DAC code / fine gain (GHz/V) / pump trim for 6.25 GHz | | 443 / 2.23 / 5 | 696 / 0.90 / 15 | 387 / 3.20 / 2 | loop, schematic, preset search |
-| CPU minutes of the loop bench | | 14.5 | 11.8 | 13.7 | loop |
+| CPU minutes of the loop bench | | 16.5 | 14.6 | 17.1 | loop |
+
+The whole `make test` took 17 minutes on 8 cores.
 
 Not built yet, so with no figure: the DAC steps under mismatch, the reference spur, the jitter
 estimate, bandwidth and peaking, cold lock and relock (model), the model's agreement with the
