@@ -8,7 +8,7 @@ div16 wake-up from EN with the ring already running
 .param tck={1/fck}
 .param ton=1n
 .param tstop=40n
-.include /work/main/blocks/div16.sp
+.include ../../blocks/div16.sp
 
 * copy of INVx1_ASAP7_75t_L with OSDI device names
 .subckt kitinv VSS VDD A Y

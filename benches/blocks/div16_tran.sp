@@ -9,7 +9,7 @@ div16 transient from a ring-like phase at one frequency and corner
 .param ncyc=96
 .param tstop={(ncyc+16)*tck}
 .param toff={(ncyc+2)*tck}
-.include /work/main/blocks/div16.sp
+.include ../../blocks/div16.sp
 
 * copy of INVx1_ASAP7_75t_L with OSDI device names
 .subckt kitinv VSS VDD A Y

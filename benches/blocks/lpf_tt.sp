@@ -2,7 +2,7 @@ lpf branch resistance, leakage and supply current at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
 .temp 25
-.include /work/main/blocks/lpf.sp
+.include ../../blocks/lpf.sp
 
 * supply, controls and the bias block's references
 Vdd VDD 0 {vdd}

@@ -8,7 +8,7 @@ outbuf wake-up from EN with the ring already running
 .param tck={1/fck}
 .param ton=1n
 .param tstop=12n
-.include /work/main/blocks/outbuf.sp
+.include ../../blocks/outbuf.sp
 
 * copy of INVx1_ASAP7_75t_L with OSDI device names
 .subckt kitinv VSS VDD A Y

@@ -9,7 +9,7 @@ outbuf transient from a ring-like phase pair at one frequency and corner
 .param ncyc=48
 .param tstop={(ncyc+12)*tck}
 .param toff={(ncyc+2)*tck}
-.include /work/main/blocks/outbuf.sp
+.include ../../blocks/outbuf.sp
 
 * copy of INVx1_ASAP7_75t_L with OSDI device names
 .subckt kitinv VSS VDD A Y

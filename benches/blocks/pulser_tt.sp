@@ -2,7 +2,7 @@ pulser aperture and window at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
 .temp 25
-.include /work/main/blocks/pulser.sp
+.include ../../blocks/pulser.sp
 .options method=trap
 
 * supply and controls

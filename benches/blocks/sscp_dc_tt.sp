@@ -2,7 +2,7 @@ sscp transfer, trim and leakage at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1 vcm=0.25
 .temp 25
-.include /work/main/blocks/sscp.sp
+.include ../../blocks/sscp.sp
 
 * supply, controls and the ideal 5 uA bias
 Vdd VDD 0 {vdd}

@@ -2,9 +2,9 @@ sscp pump charge behind the pulser and detector, tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1 vring=0.5
 .temp 25
-.include /work/main/blocks/pulser.sp
-.include /work/main/blocks/sspd.sp
-.include /work/main/blocks/sscp.sp
+.include ../../blocks/pulser.sp
+.include ../../blocks/sspd.sp
+.include ../../blocks/sscp.sp
 .options method=trap
 
 * supplies, one a block

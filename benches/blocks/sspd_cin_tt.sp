@@ -2,7 +2,7 @@ sspd input capacitance on the ring, tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
 .temp 25
-.include /work/main/blocks/sspd.sp
+.include ../../blocks/sspd.sp
 
 Vdd VDD 0 {vdd}
 Vsmp SMP 0 0

@@ -2,8 +2,8 @@ sspd detector gain at 6.25 GHz, tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1 vring=0.5
 .temp 25
-.include /work/main/blocks/pulser.sp
-.include /work/main/blocks/sspd.sp
+.include ../../blocks/pulser.sp
+.include ../../blocks/sspd.sp
 .options method=trap
 
 * supply, enable and reference through 100 ohm

@@ -69,7 +69,8 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 | `make test` | installs the Python packages, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole |
 
 `.ci/run` calls `make test`. `make pump` prints the pump's output current against its
-differential input and its linear range at tt.
+differential input and its linear range at tt. The hand decks of each block, used while sizing
+it, run from their folder: `cd benches/blocks && ngspice -b sscp_dc_tt.sp`.
 
 ### What the project needs
 
