@@ -85,12 +85,7 @@ def main(argv):
     print(f"g_cp_us = {slope * 1e6:.2f}")
     print(f"linear_range_v = {reach:.2f}")
     print(f"offset_ua = {np.interp(0.0, vd, current) * 1e6:.3f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except bench.BenchError as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command_bench("pump", lambda: main(sys.argv))

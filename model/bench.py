@@ -8,6 +8,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from model.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -221,8 +223,6 @@ def child_cpu_minutes():
 
 def run_command_bench(name, body):
     """Runs a command bench's body, prints its CPU and wall minutes, and exits non-zero on failure."""
-    from model.measure import MeasureError
-
     started = time.time()
     try:
         body()
