@@ -40,9 +40,9 @@ from one closed-loop run a corner. It starts 20 ps ahead of the sampling instant
 | phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.07 | 0.04 | 0.82 | loop, schematic, settling run |
 | supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.85 | 4.83 | 5.11 | loop, schematic, settling run |
 | DAC code / fine gain (GHz/V) / pump trim for 6.25 GHz | | 443 / 2.23 / 5 | 696 / 0.90 / 15 | 387 / 3.20 / 2 | loop, schematic, preset search |
-| CPU minutes of the loop bench | | 16.5 | 14.6 | 17.1 | loop |
+| CPU minutes of the loop bench | | 17.2 | 15.2 | 18.4 | loop |
 
-The whole `make test` took 17 minutes on 8 cores.
+The whole `make test` took 18.5 minutes on 8 cores.
 
 Not built yet, so with no figure: the DAC steps under mismatch, the reference spur, the jitter
 estimate, bandwidth and peaking, cold lock and relock (model), the model's agreement with the
