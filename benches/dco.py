@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench  # noqa: E402
-from model.dco_search import free_run  # noqa: E402
+from benches import deck  # noqa: E402
+from benches.preset import free_run  # noqa: E402
 
 CURVE_CODES = [0] + list(range(31, 1023, 32)) + [1023]
 SPAN_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
@@ -18,17 +18,17 @@ FINE_HIGH = 0.45
 
 
 def main():
-    corner = bench.Corner.from_environment()
+    corner = deck.Corner.from_environment()
 
     curve = []
     for code in CURVE_CODES:
-        run = free_run(corner, f"curve_{code}", bench.Controls(code=code, preset=1))
+        run = free_run(corner, f"curve_{code}", deck.Controls(code=code, preset=1))
         curve.append((code, run["f"], run["vring"], run["vctrl"]))
 
     span = []
     for code in SPAN_CODES:
-        low = free_run(corner, f"fine_low_{code}", bench.Controls(code=code), vctrl=FINE_LOW)
-        high = free_run(corner, f"fine_high_{code}", bench.Controls(code=code), vctrl=FINE_HIGH)
+        low = free_run(corner, f"fine_low_{code}", deck.Controls(code=code), vctrl=FINE_LOW)
+        high = free_run(corner, f"fine_high_{code}", deck.Controls(code=code), vctrl=FINE_HIGH)
         span.append((code, low["f"], high["f"], low["vctrl"], high["vctrl"]))
 
     np.savetxt(corner.directory / "tuning.csv", np.array(curve), delimiter=",",
@@ -45,4 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.run_command_bench("dco", main)
+    deck.run_command_bench("dco", main)

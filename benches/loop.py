@@ -8,11 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench, measure  # noqa: E402
-from model.dco_search import find_preset  # noqa: E402
+from benches import deck  # noqa: E402
+from model import measure  # noqa: E402
+from benches.preset import find_preset  # noqa: E402
 
 N_RATIO = 25
-F_TARGET = N_RATIO * bench.F_REF
+F_TARGET = N_RATIO * deck.F_REF
 SAMPLE_LEAD = 20e-12
 REF_CYCLES = 50
 JUDGED_CYCLES = 10
@@ -37,12 +38,12 @@ def closed_loop(corner, preset):
     crossings = preset["falling"]
     usable = crossings[crossings > 2.0e-9 + preset["delay"] + SAMPLE_LEAD]
     if usable.size == 0:
-        raise bench.BenchError("the free-running preset run shows no falling crossing after 2 ns")
+        raise deck.BenchError("the free-running preset run shows no falling crossing after 2 ns")
     first_edge = usable[0] - SAMPLE_LEAD - preset["delay"]
-    stop = first_edge + REF_CYCLES * bench.T_REF + 0.2e-9
-    bench.simulate(corner.directory, "closed_loop", lambda step: bench.top_deck(
+    stop = first_edge + REF_CYCLES * deck.T_REF + 0.2e-9
+    deck.simulate(corner.directory, "closed_loop", lambda step: deck.top_deck(
         corner, "loop bench: closed loop from a reference phase error",
-        bench.Controls(code=preset["code"], trim=pump_trim(preset["kfine"])),
+        deck.Controls(code=preset["code"], trim=pump_trim(preset["kfine"])),
         ref_first_edge=first_edge - 10e-12, stop=stop,
         saves=SAVES, initial=preset["initial"], step=step, wave_file="closed_loop.txt"))
     return measure.read_wrdata(corner.directory / "closed_loop.txt"), first_edge
@@ -68,7 +69,7 @@ def error_history(wave, corner, edges):
 
 
 def main():
-    corner = bench.Corner.from_environment()
+    corner = deck.Corner.from_environment()
     preset = find_preset(corner, F_TARGET)
     wave, first_edge = closed_loop(corner, preset)
     lock, power, edges = figures(wave, corner)
@@ -93,4 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.run_command_bench("loop", main)
+    deck.run_command_bench("loop", main)

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench  # noqa: E402
+from benches import deck  # noqa: E402
 
 LINEAR_TOLERANCE = 0.10
 SWING = 0.5
@@ -23,7 +23,7 @@ def deck():
 .include {pdk / 'asap7' / 'models' / 'ngspice' / '7nm_TT.pm'}
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
 .temp 25
-.include {bench.ROOT / 'blocks' / 'sscp.sp'}
+.include {deck.ROOT / 'blocks' / 'sscp.sp'}
 
 * supply, nominal trim (5), window held open
 Vdd VDD 0 {{vdd}}
@@ -61,7 +61,7 @@ def linear_range(vd, current, tolerance=LINEAR_TOLERANCE):
     centre = np.argmin(np.abs(vd))
     slope = (current[centre + 1] - current[centre - 1]) / (vd[centre + 1] - vd[centre - 1])
     if slope <= 0:
-        raise bench.BenchError(f"the pump's slope at zero input is not positive ({slope:g} A/V)")
+        raise deck.BenchError(f"the pump's slope at zero input is not positive ({slope:g} A/V)")
     reach = 0.0
     for index in np.argsort(np.abs(vd)):
         if index == centre:
@@ -74,8 +74,8 @@ def linear_range(vd, current, tolerance=LINEAR_TOLERANCE):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else bench.ROOT / "build" / "pump"
-    bench.run_ngspice(folder, "pump", deck())
+    folder = Path(argv[1]) if len(argv) > 1 else deck.ROOT / "build" / "pump"
+    deck.run_ngspice(folder, "pump", deck())
     data = np.loadtxt(folder / "transfer.txt", skiprows=1)
     vd, current = data[:, 0], data[:, 1]
     slope, reach = linear_range(vd, current)
@@ -88,4 +88,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    bench.run_command_bench("pump", lambda: main(sys.argv))
+    deck.run_command_bench("pump", lambda: main(sys.argv))

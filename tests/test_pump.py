@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.pump import linear_range
-from model import bench
+from benches import deck
 
 
 def cubic(vd, gain, bend):
@@ -29,23 +29,23 @@ def test_linear_range_takes_the_worse_side():
 
 def test_linear_range_refuses_a_reversed_pump():
     vd = np.round(np.arange(-0.5, 0.5001, 0.01), 10)
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(deck.BenchError):
         linear_range(vd, -cubic(vd, 9e-6, 1.0))
 
 
 def test_code_lines_split_unary_and_binary():
-    levels = bench.code_lines(0b1011000101)
+    levels = deck.code_lines(0b1011000101)
     assert sum(levels[f"T{i}"] for i in range(31)) == 0b10110
     assert [levels[f"B{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
     assert levels["T21"] == 1 and levels["T22"] == 0
-    with pytest.raises(bench.BenchError):
-        bench.code_lines(1024)
+    with pytest.raises(deck.BenchError):
+        deck.code_lines(1024)
 
 
 def test_trim_lines_are_binary_lsb_first():
-    assert bench.trim_lines(5) == {"TRIM0": 1, "TRIM1": 0, "TRIM2": 1, "TRIM3": 0}
-    with pytest.raises(bench.BenchError):
-        bench.trim_lines(16)
+    assert deck.trim_lines(5) == {"TRIM0": 1, "TRIM1": 0, "TRIM2": 1, "TRIM3": 0}
+    with pytest.raises(deck.BenchError):
+        deck.trim_lines(16)
 
 
 def test_pump_trim_follows_the_inverse_fine_gain():

@@ -196,6 +196,9 @@ def run_ngspice(directory, name, deck, timeout_s=3000):
 
 STEPS = ("3p", "2.8p", "2.5p")
 
+# runs of this bench process, and how many of them needed a smaller step
+RUN_COUNT = {"runs": 0, "reruns": 0}
+
 
 def simulate(directory, name, make_deck):
     """Runs make_deck(step) at the first maximum step that completes.
@@ -205,10 +208,12 @@ def simulate(directory, name, make_deck):
     as a failure.
     """
     failures = []
+    RUN_COUNT["runs"] += 1
     for step in STEPS:
         try:
             log, wall = run_ngspice(directory, name, make_deck(step))
             if failures:
+                RUN_COUNT["reruns"] += 1
                 print(f"{name}: ran at {step} after: " + "; ".join(failures), file=sys.stderr)
             return log, wall
         except BenchError as error:
@@ -229,6 +234,8 @@ def run_command_bench(name, body):
     except (BenchError, MeasureError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"runs = {RUN_COUNT['runs']}")
+    print(f"reruns = {RUN_COUNT['reruns']}")
     print(f"cpu_minutes = {child_cpu_minutes():.1f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
     sys.exit(0)

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from model import bench, measure
+from benches import deck
+from model import measure
 
 PROBE_STOP = 3.0e-9
 SETTLE = 1.0e-9
@@ -25,7 +26,7 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
     initial = dict(RING_START)
     if vctrl is not None:
         initial["xpll.vctrl"] = vctrl
-    bench.simulate(corner.directory, name, lambda step: bench.top_deck(
+    deck.simulate(corner.directory, name, lambda step: deck.top_deck(
         corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=ref_edge,
         stop=stop, saves=SAVES, initial=initial, step=step, wave_file=f"{name}.txt"))
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
@@ -38,7 +39,7 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
         ref_rise = measure.crossings(time_axis, wave["v(ref)"], half, +1)
         sample = measure.crossings(time_axis, wave["v(xpll.smp)"], half, -1)
         if ref_rise.size != 1 or sample.size != 1:
-            raise bench.BenchError(f"{name}: expected one REF edge and one sample, found "
+            raise deck.BenchError(f"{name}: expected one REF edge and one sample, found "
                                    f"{ref_rise.size} and {sample.size}")
         delay = float(sample[0] - ref_rise[0])
     return {"delay": delay,
@@ -56,7 +57,7 @@ def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
 
     def probe(code):
         if code not in probes:
-            probes[code] = free_run(corner, f"probe_{code}", bench.Controls(code=code, preset=1))
+            probes[code] = free_run(corner, f"probe_{code}", deck.Controls(code=code, preset=1))
         return probes[code]["f"]
 
     code = start_code
@@ -78,17 +79,17 @@ def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
 
 def find_preset(corner, f_target):
     code, at_mid, _ = find_code(corner, f_target)
-    at_cal = free_run(corner, "probe_cal", bench.Controls(code=code, cal=1))
+    at_cal = free_run(corner, "probe_cal", deck.Controls(code=code, cal=1))
     kfine = (at_cal["f"] - at_mid["f"]) / (at_cal["vctrl"] - at_mid["vctrl"])
     if kfine <= 0:
-        raise bench.BenchError(f"the fine path has no positive gain at code {code} "
+        raise deck.BenchError(f"the fine path has no positive gain at code {code} "
                                f"({kfine / 1e9:.3f} GHz/V)")
     vctrl = at_mid["vctrl"] + (f_target - at_mid["f"]) / kfine
-    free = free_run(corner, "preset_1", bench.Controls(code=code), vctrl=vctrl,
+    free = free_run(corner, "preset_1", deck.Controls(code=code), vctrl=vctrl,
                     ref_edge=DELAY_EDGE)
     delay = free["delay"]
     vctrl += (f_target - free["f"]) / kfine
-    free = free_run(corner, "preset_2", bench.Controls(code=code), vctrl=vctrl)
+    free = free_run(corner, "preset_2", deck.Controls(code=code), vctrl=vctrl)
     return {"code": code, "vctrl": vctrl, "kfine": kfine, "f_mid": at_mid["f"],
             "f_free": free["f"], "falling": free["falling"], "delay": delay, "vring": free["vring"],
             "initial": {**RING_START, "xpll.vctrl": vctrl}}
