@@ -17,7 +17,7 @@ COMMON_MODE = 0.25
 VCTRL = 0.325
 
 
-def deck():
+def pump_deck():
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     return f"""pump transfer at tt
 .include {pdk / 'asap7' / 'models' / 'ngspice' / '7nm_TT.pm'}
@@ -75,7 +75,7 @@ def linear_range(vd, current, tolerance=LINEAR_TOLERANCE):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else deck.ROOT / "build" / "pump"
-    deck.run_ngspice(folder, "pump", deck())
+    deck.run_ngspice(folder, "pump", pump_deck())
     data = np.loadtxt(folder / "transfer.txt", skiprows=1)
     vd, current = data[:, 0], data[:, 1]
     slope, reach = linear_range(vd, current)
