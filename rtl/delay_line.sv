@@ -1,0 +1,30 @@
+// about 100 ps of delay for the second DIV16 sample
+module delay_line (
+  input  logic in,
+  output logic out
+);
+
+`ifdef SYNTHESIS
+
+  // six BUFx2 of about 16 ps each at tt; keep stops synthesis from merging the chain
+  localparam int STAGES = 6;
+
+  (* keep *) logic [STAGES:0] tap;
+
+  assign tap[0] = in;
+
+  for (genvar i = 0; i < STAGES; i++) begin : g_stage
+    (* keep *) BUFx2_ASAP7_75t_L u_buf (.A(tap[i]), .Y(tap[i+1]));
+  end
+
+  assign out = tap[STAGES];
+
+`else
+
+  localparam realtime DELAY = 100ps;
+
+  assign #(DELAY) out = in;
+
+`endif
+
+endmodule

@@ -1,0 +1,11 @@
+rtl/vioclk_pkg.sv
+rtl/sync2.sv
+rtl/gray_counter.sv
+rtl/delay_line.sv
+rtl/dac_decode.sv
+rtl/trim.sv
+rtl/regs.sv
+rtl/sequencer.sv
+rtl/fll.sv
+rtl/monitor.sv
+rtl/vioclk_logic.sv

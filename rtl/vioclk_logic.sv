@@ -1,0 +1,282 @@
+// Control logic of vioclk, clocked by REF.
+// The sequencer steps the states, the fll searches and calibrates the DAC code, and the monitor
+// judges lock from DIV16, whose edge count crosses from its own domain in Gray code. Every line
+// to the analog blocks is a register, and the code only moves while PRESET or CAL has been high
+// for a cycle (or EN has been low), so the DAC never steps under a running loop.
+module vioclk_logic
+  import vioclk_pkg::*;
+(
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        div16,
+  input  logic [3:0]  addr,
+  input  logic [15:0] wdata,
+  input  logic        we,
+  output logic [15:0] rdata,
+  output logic        en,
+  output logic        stby,
+  output logic        hold,
+  output logic        preset,
+  output logic        cal,
+  output logic        boost,
+  output logic [3:0]  trim,
+  output logic [30:0] t,
+  output logic [4:0]  b,
+  output logic        locked,
+  output logic        fail
+);
+
+  logic [1:0]            reset_pipe;
+  logic                  rst_sync_n;
+
+  logic [COUNT_BITS-1:0] gray;
+  logic [COUNT_BITS-1:0] gray_sync;
+  logic [COUNT_BITS-1:0] count;
+
+  logic                  enable;
+  logic                  standby;
+  logic                  restart;
+  logic [4:0]            n;
+  logic                  n_written;
+  logic                  code_override;
+  logic [9:0]            code_value;
+  logic                  trim_override;
+  logic [3:0]            trim_value;
+  logic [63:0]           trim_table;
+
+  logic [2:0]            state;
+  logic                  enter;
+
+  logic [9:0]            fll_code;
+  logic                  cal_window;
+  logic                  search_done;
+  logic                  calibrate_done;
+  logic                  fll_fail;
+  logic signed [15:0]    gain;
+  logic [15:0]           lsb;
+  logic                  fll_window_valid;
+  logic [COUNT_BITS-1:0] fll_window_count;
+
+  logic                  confirmed;
+  logic                  unconfirmed;
+  logic                  harmonic;
+  logic                  lost;
+  logic                  monitor_window_valid;
+  logic [COUNT_BITS-1:0] monitor_window_count;
+  logic [COUNT_BITS-1:0] last_count;
+
+  logic [9:0]            code;
+  logic [9:0]            code_next;
+  logic                  code_may_move;
+  logic [30:0]           t_next;
+  logic [4:0]            b_next;
+  logic [3:0]            band_trim;
+  logic [3:0]            trim_next;
+  logic                  en_next;
+  logic                  stby_next;
+  logic                  hold_next;
+  logic                  preset_next;
+  logic                  cal_next;
+  logic                  boost_next;
+
+  // reset: asynchronous assert, release on REF
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_pipe <= '0;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign rst_sync_n = reset_pipe[1];
+
+  // DIV16 count into the REF domain
+  // The Gray word moves up to three steps a REF cycle at the top of the range, which is safe
+  // because only one bit is in flight at any instant, as long as the bus skew into the
+  // synchroniser stays well under a DIV16 period (1.8 ns).
+  gray_counter #(.WIDTH(COUNT_BITS)) u_counter (
+    .clk   (div16),
+    .rst_n (rst_n),
+    .gray  (gray)
+  );
+
+  sync2 #(.WIDTH(COUNT_BITS)) u_sync (
+    .clk   (ref_clk),
+    .rst_n (rst_sync_n),
+    .d     (gray),
+    .q     (gray_sync)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) count <= '0;
+    else
+      for (int i = 0; i < COUNT_BITS; i++)
+        count[i] <= ^(gray_sync >> i);
+
+  regs u_regs (
+    .clk            (ref_clk),
+    .rst_n          (rst_sync_n),
+    .addr           (addr),
+    .wdata          (wdata),
+    .we             (we),
+    .rdata          (rdata),
+    .state          (state),
+    .code           (code),
+    .trim           (trim),
+    .gain           (gain),
+    .count          (last_count),
+    .lsb            (lsb),
+    .harmonic_event (harmonic),
+    .lost_event     (lost),
+    .enable         (enable),
+    .standby        (standby),
+    .restart        (restart),
+    .n              (n),
+    .n_written      (n_written),
+    .code_override  (code_override),
+    .code_value     (code_value),
+    .trim_override  (trim_override),
+    .trim_value     (trim_value),
+    .trim_table     (trim_table)
+  );
+
+  sequencer u_sequencer (
+    .clk            (ref_clk),
+    .rst_n          (rst_sync_n),
+    .enable         (enable),
+    .standby        (standby),
+    .restart        (restart),
+    .n_written      (n_written),
+    .code_override  (code_override),
+    .search_done    (search_done),
+    .calibrate_done (calibrate_done),
+    .fll_fail       (fll_fail),
+    .confirmed      (confirmed),
+    .unconfirmed    (unconfirmed),
+    .harmonic       (harmonic),
+    .lost           (lost),
+    .state          (state),
+    .enter          (enter)
+  );
+
+  fll u_fll (
+    .clk            (ref_clk),
+    .rst_n          (rst_sync_n),
+    .state          (state),
+    .enter          (enter),
+    .n              (n),
+    .count          (count),
+    .code           (fll_code),
+    .cal_window     (cal_window),
+    .search_done    (search_done),
+    .calibrate_done (calibrate_done),
+    .fail           (fll_fail),
+    .gain           (gain),
+    .lsb            (lsb),
+    .window_valid   (fll_window_valid),
+    .window_count   (fll_window_count)
+  );
+
+  monitor u_monitor (
+    .clk            (ref_clk),
+    .rst_n          (rst_sync_n),
+    .div16          (div16),
+    .state          (state),
+    .enter          (enter),
+    .n              (n),
+    .count          (count),
+    .confirmed      (confirmed),
+    .unconfirmed    (unconfirmed),
+    .harmonic       (harmonic),
+    .lost           (lost),
+    .window_valid   (monitor_window_valid),
+    .window_count   (monitor_window_count)
+  );
+
+  trim u_trim (
+    .band       (code[9:7]),
+    .gain       (gain),
+    .trim_table (trim_table),
+    .value      (band_trim)
+  );
+
+  // control lines by state
+  always_comb begin
+    en_next     = 1'b1;
+    stby_next   = 1'b0;
+    hold_next   = 1'b0;
+    preset_next = 1'b0;
+    cal_next    = 1'b0;
+    boost_next  = 1'b0;
+    code_next   = code;
+    trim_next   = trim_override ? trim_value : band_trim;
+    case (state)
+      S_BIAS: begin
+        preset_next = 1'b1;
+        code_next   = code_override ? code_value : 10'd512;
+      end
+      S_SEARCH: begin
+        preset_next = 1'b1;
+        code_next   = fll_code;
+      end
+      S_CALIBRATE: begin
+        preset_next = !cal_window;
+        cal_next    = cal_window;
+        code_next   = fll_code;
+      end
+      S_ACQUIRE:
+        boost_next = 1'b1;
+      S_LOCKED: ;
+      S_STANDBY: begin
+        stby_next = 1'b1;
+        hold_next = 1'b1;
+      end
+      default: begin
+        en_next   = 1'b0;
+        stby_next = 1'b1;
+        code_next = 10'd0;
+        trim_next = 4'd0;
+      end
+    endcase
+  end
+
+  assign code_may_move = (preset && preset_next) || (cal && cal_next) || (!en && !en_next);
+
+  dac_decode u_decode (
+    .code (code_may_move ? code_next : code),
+    .t    (t_next),
+    .b    (b_next)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      en     <= 1'b0;
+      stby   <= 1'b1;
+      hold   <= 1'b0;
+      preset <= 1'b0;
+      cal    <= 1'b0;
+      boost  <= 1'b0;
+      trim   <= 4'd0;
+      code   <= 10'd0;
+      t      <= '0;
+      b      <= '0;
+      locked <= 1'b0;
+      fail   <= 1'b0;
+    end else begin
+      en     <= en_next;
+      stby   <= stby_next;
+      hold   <= hold_next;
+      preset <= preset_next;
+      cal    <= cal_next;
+      boost  <= boost_next;
+      trim   <= trim_next;
+      locked <= (state == S_LOCKED);
+      fail   <= (state == S_FAIL);
+      if (code_may_move) code <= code_next;
+      t <= t_next;
+      b <= b_next;
+    end
+
+  // last window, from the fll or the monitor
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n)               last_count <= '0;
+    else if (fll_window_valid)     last_count <= fll_window_count;
+    else if (monitor_window_valid) last_count <= monitor_window_count;
+
+endmodule
