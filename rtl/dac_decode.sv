@@ -5,6 +5,9 @@ module dac_decode (
   output logic [4:0]  b
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   for (genvar i = 0; i < 31; i++) begin : g_unit
     assign t[i] = (code[9:5] > 5'(i));
   end

@@ -4,6 +4,9 @@ module delay_line (
   output logic out
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
 `ifdef SYNTHESIS
 
   // six BUFx2 of about 16 ps each at tt; keep stops synthesis from merging the chain

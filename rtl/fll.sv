@@ -40,6 +40,9 @@ module fll
   output logic [COUNT_BITS-1:0] window_count
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   // window lengths in REF cycles; SAR_WINDOW and LSB_WINDOW must divide 1024
   localparam int SAR_SETTLE   = 8;
   localparam int SAR_WINDOW   = 64;

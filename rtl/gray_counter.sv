@@ -7,6 +7,9 @@ module gray_counter #(
   output logic [WIDTH-1:0] gray
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   logic [1:0]       reset_pipe;
   logic             local_rst_n;
   logic [WIDTH-1:0] binary;

@@ -23,6 +23,9 @@ module monitor
   output logic [COUNT_BITS-1:0] window_count
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   localparam int SETTLE = 32;
   localparam int WINDOW = 256;
 

@@ -31,6 +31,9 @@ module regs
   output logic [63:0] trim_table
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   logic running;
   logic harmonic;
   logic lost;

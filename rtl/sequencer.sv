@@ -28,6 +28,9 @@ module sequencer
   output logic       enter
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   localparam int BIAS_CYCLES      = 256;
   localparam int ACQUIRE_WINDOWS  = 4;
   localparam int ATTEMPTS         = 3;

@@ -8,6 +8,9 @@ module sync2 #(
   output logic [WIDTH-1:0] q
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   (* async_reg = "true" *) logic [WIDTH-1:0] meta;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -6,6 +6,9 @@ module trim (
   output logic [3:0]         value
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   logic [7:0]  entry;
   logic [11:0] k_counts;
   logic [13:0] numerator;

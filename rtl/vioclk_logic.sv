@@ -26,6 +26,9 @@ module vioclk_logic
   output logic        fail
 );
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   logic [1:0]            reset_pipe;
   logic                  rst_sync_n;
 

@@ -1,6 +1,9 @@
 // vioclk logic states and register addresses
 package vioclk_pkg;
 
+  timeunit 1ns;
+  timeprecision 1ps;
+
   localparam logic [2:0] S_OFF       = 3'd0;
   localparam logic [2:0] S_BIAS      = 3'd1;
   localparam logic [2:0] S_SEARCH    = 3'd2;
