@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""logic bench: the RTL closed around the real-number models, one self-checking case a run."""
+
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import rnm_sim  # noqa: E402
+from model.lock import LockError, lock_time, read_trace  # noqa: E402
+
+COLD_LOCK_LIMIT_S = 20e-6
+# a lock must hold this long at the end of the 30 us run to count
+COLD_LOCK_HOLD_S = 2e-6
+
+# bench case name, testbench case, extra plusargs
+CASES = [
+    ("cold_lock_13", "cold_lock", ["+n=13"]),
+    ("cold_lock_19", "cold_lock", ["+n=19"]),
+    ("cold_lock_25", "cold_lock", ["+n=25"]),
+    ("cal_out_of_reach_high", "cal_out_of_reach_high", []),
+    ("cal_out_of_reach_low", "cal_out_of_reach_low", []),
+    ("cal_dead_div16", "cal_dead_div16", []),
+    ("cal_dead_fine_path", "cal_dead_fine_path", []),
+    ("harmonic_handover", "harmonic_handover", []),
+    ("lost_ref_stopped", "lost_ref_stopped", []),
+    ("lost_frequency_step", "lost_frequency_step", []),
+    ("standby_wake", "standby_wake", []),
+    ("standby_new_n", "standby_new_n", []),
+    ("acquire_never_confirms", "acquire_never_confirms", []),
+    ("jitter_delay_sweep", "jitter_delay_sweep", []),
+    ("handover_15mhz_high", "handover_15mhz_high", []),
+    ("handover_15mhz_low", "handover_15mhz_low", []),
+    ("dac_step_below", "dac_step_below", []),
+    ("dac_step_above", "dac_step_above", []),
+    ("search_correction", "search_correction", []),
+    ("bad_register_writes", "bad_register_writes", []),
+]
+
+VERDICT = re.compile(r"^case (\S+): (pass|fail(?: \((.*)\))?)$")
+
+
+def parameter_file():
+    fitted = rnm_sim.ROOT / "rnm" / "params_tt.txt"
+    if fitted.is_file():
+        return fitted
+    return rnm_sim.ROOT / "rnm" / "params_draft.txt"
+
+
+def verdict(completed, testbench_case):
+    """(passed, reason) from the testbench's own case line."""
+    lines = [VERDICT.match(line) for line in completed.stdout.splitlines()]
+    lines = [match for match in lines if match]
+    if len(lines) != 1 or lines[0].group(1) != testbench_case:
+        raise rnm_sim.SimulationError(f"case {testbench_case}: no single verdict line in the output")
+    return lines[0].group(2) == "pass", lines[0].group(3) or ""
+
+
+def cold_lock_reason(workdir, completed, n):
+    """The phase-error judgement of a cold lock, or an empty string when it holds."""
+    trace = workdir / f"cold_lock_{n}.txt"
+    time_s, error_s = read_trace(trace)
+    start = rnm_sim.figure(completed, "en_time_s")
+    try:
+        lock_s = lock_time(time_s, error_s, start, hold_s=COLD_LOCK_HOLD_S)
+    except LockError as error:
+        return f"phase error: {error}"
+    print(f"cold_lock_us_{n} = {lock_s * 1e6:.2f}")
+    if lock_s > COLD_LOCK_LIMIT_S:
+        return f"phase lock {lock_s * 1e6:.2f} us after EN, limit {COLD_LOCK_LIMIT_S * 1e6:.0f} us"
+    return ""
+
+
+def main():
+    started = time.time()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or rnm_sim.ROOT / "build" / "logic")
+    params = parameter_file()
+    print(f"params = {params.relative_to(rnm_sim.ROOT)}")
+    executable = rnm_sim.compile(workdir)
+
+    failures = 0
+    for name, testbench_case, plusargs in CASES:
+        extra = list(plusargs)
+        if testbench_case == "cold_lock":
+            n = int(plusargs[0].split("=")[1])
+            extra.append(f"+trace={workdir / f'cold_lock_{n}.txt'}")
+        completed = rnm_sim.run(executable, workdir, params, [f"+case={testbench_case}"] + extra)
+        passed, reason = verdict(completed, testbench_case)
+        if testbench_case == "cold_lock":
+            phase_reason = cold_lock_reason(workdir, completed, n)
+            if phase_reason:
+                passed = False
+                reason = "; ".join(part for part in (reason, phase_reason) if part)
+        for line in completed.stdout.splitlines():
+            if " = " in line and not line.startswith("case "):
+                print(f"  {name}: {line.replace(' = ', ' ')}")
+        if passed:
+            print(f"case {name}: pass")
+        else:
+            failures += 1
+            print(f"case {name}: fail ({reason})")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rnm_sim.SimulationError, LockError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,458 @@
+// Logic testbench: the RTL around the real-number models, one case a run (+case=NAME)
+`timescale 1ps/1fs
+
+module tb_logic;
+  import rnm_params::*;
+
+  localparam real T_REF_S = 4e-9;
+  localparam real TOLERANCE_S = 10e-12;
+  localparam int  COLD_LOCK_CYCLES = 7500;
+
+  localparam int OFF = 0, BIAS = 1, SEARCH = 2, CALIBRATE = 3, ACQUIRE = 4, LOCKED = 5,
+                 STANDBY = 6, FAIL = 7;
+
+  // REF, stoppable
+  logic ref_clk = 1'b0;
+  bit   ref_running = 1;
+  initial forever begin
+    #2000;
+    if (ref_running) ref_clk = ~ref_clk;
+  end
+
+  logic        rst_n = 1'b1;
+  logic [3:0]  addr = '0;
+  logic [15:0] wdata = '0;
+  logic        we = 1'b0;
+  logic [15:0] rdata;
+  logic        en, stby, hold, preset, cal, boost, locked, fail, div16;
+  logic [3:0]  trim;
+  logic [30:0] t;
+  logic [4:0]  b;
+
+  vioclk_logic logic_i (.ref_clk, .rst_n, .div16, .addr, .wdata, .we, .rdata, .en, .stby, .hold,
+                        .preset, .cal, .boost, .trim, .t, .b, .locked, .fail);
+
+  vioclk_rnm analog (.ref_clk, .en, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .div16);
+
+  // state history
+  int   visits[8];
+  int   state_q = -1;
+  int   harmonic_events = 0, lost_events = 0;
+  real  en_time_s = -1.0, entered_s[8];
+  int   code_at_entry[8];
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (logic_i.state !== state_q) begin
+      state_q = logic_i.state;
+      visits[state_q]++;
+      entered_s[state_q] = $realtime * 1e-12;
+      code_at_entry[state_q] = logic_i.code;
+    end
+    if (logic_i.u_monitor.harmonic === 1'b1) harmonic_events++;
+    if (logic_i.u_monitor.lost === 1'b1) lost_events++;
+  end
+
+  always @(posedge en) if (en_time_s < 0) en_time_s = $realtime * 1e-12;
+
+  // phase error at every sampling instant
+  int  trace_file = 0;
+  real last_outside_s = 0.0;
+
+  always @(negedge analog.smp) begin
+    #1;
+    if (trace_file != 0)
+      $fwrite(trace_file, "%.6e %.6e\n", $realtime * 1e-12, analog.phase_error_s);
+    if (analog.phase_error_s > TOLERANCE_S || analog.phase_error_s < -TOLERANCE_S)
+      last_outside_s = $realtime * 1e-12;
+  end
+
+  // register port, driven away from the rising edge
+  task automatic write(input int address, input int data);
+    @(negedge ref_clk);
+    addr = address[3:0];
+    wdata = data[15:0];
+    we = 1'b1;
+    @(negedge ref_clk);
+    we = 1'b0;
+    addr = 4'd0;
+  endtask
+
+  task automatic read(input int address, output int data);
+    @(negedge ref_clk);
+    addr = address[3:0];
+    #1;
+    data = rdata;
+    addr = 4'd0;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  // waits for a state, up to a number of cycles
+  task automatic wait_state(input int wanted, input int limit, output bit reached);
+    reached = 0;
+    for (int i = 0; i < limit && !reached; i++) begin
+      @(posedge ref_clk);
+      #2;
+      reached = logic_i.state == wanted;
+    end
+  endtask
+
+  // reset with a falling edge, since the DIV16-domain counter resets only on one
+  task automatic start(input int n);
+    #1 rst_n = 1'b0;
+    cycles(4);
+    rst_n = 1'b1;
+    cycles(4);
+    write(1, n);
+    write(0, 1);
+  endtask
+
+  // verdict
+  string case_name, reason = "";
+  task automatic miss(input string why);
+    if (reason == "") reason = why;
+  endtask
+
+  task automatic verdict();
+    if (analog.assertion_count != 0)
+      miss($sformatf("%0d model assertions", analog.assertion_count));
+    if (reason == "") $display("case %s: pass", case_name);
+    else $display("case %s: fail (%s)", case_name, reason);
+    if (trace_file != 0) $fclose(trace_file);
+    $finish;
+  endtask
+
+  function automatic real target_hz(int n);
+    return n * 250e6;
+  endfunction
+
+  // DCO frequency once VCTRL has joined C1, which is where the loop starts from
+  function automatic real handover_hz();
+    return analog.dco.frequency(analog.lpf.v1);
+  endfunction
+
+  // code whose free-running frequency at VMID is nearest the target
+  function automatic int nearest_code(real hz);
+    int best = 0;
+    for (int c = 1; c < 1024; c++)
+      if ($abs(dco_lookup(c, 0) - hz) < $abs(dco_lookup(best, 0) - hz)) best = c;
+    return best;
+  endfunction
+
+  // checks shared by the cases
+  task automatic expect_locked(input int n, input string what);
+    if (logic_i.state != LOCKED) miss($sformatf("%s: state %0d, not LOCKED", what, logic_i.state));
+    else if ($abs(analog.f_dco_hz - target_hz(n)) > 1e5)
+      miss($sformatf("%s: DCO at %.3f MHz, not %0d x 250 MHz", what, analog.f_dco_hz / 1e6, n));
+    else if (locked !== 1'b1) miss($sformatf("%s: locked pin low in LOCKED", what));
+  endtask
+
+  task automatic expect_phase_settled(input string what);
+    if ($realtime * 1e-12 - last_outside_s < 1e-6)
+      miss($sformatf("%s: phase error outside 10 ps %.2f us before the end", what,
+                     ($realtime * 1e-12 - last_outside_s) * 1e6));
+  endtask
+
+  task automatic expect_off_outputs(input string what);
+    if ({en, stby, hold, preset, cal, boost} !== 6'b010000 || trim !== 4'd0 || t !== '0 || b !== '0
+        || locked !== 1'b0 || fail !== 1'b1)
+      miss($sformatf("%s: outputs en %b stby %b hold %b preset %b cal %b boost %b trim %0d t %h b %0d locked %b fail %b",
+                     what, en, stby, hold, preset, cal, boost, trim, t, b, locked, fail));
+  endtask
+
+  task automatic expect_fail(input int limit);
+    bit reached;
+    int word;
+    wait_state(FAIL, limit, reached);
+    if (!reached) begin
+      miss($sformatf("no FAIL within %0d cycles (state %0d)", limit, logic_i.state));
+      return;
+    end
+    if (visits[ACQUIRE] != 0 && case_name != "acquire_never_confirms")
+      miss("ACQUIRE entered before FAIL");
+    cycles(4);
+    read(2, word);
+    if (word[7] !== 1'b1 || word[2:0] !== 3'd7) miss($sformatf("STATUS %h without the fail flag", word));
+    expect_off_outputs("in FAIL");
+    // nothing moves afterwards
+    cycles(512);
+    expect_off_outputs("512 cycles into FAIL");
+    if (logic_i.state != FAIL) miss("left FAIL on its own");
+  endtask
+
+  // lock at N and wait for LOCKED
+  task automatic lock_at(input int n, output bit reached);
+    start(n);
+    wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+    if (!reached) miss($sformatf("no LOCKED at N = %0d within %0d cycles", n, COLD_LOCK_CYCLES));
+  endtask
+
+  int  n, word, earlier[16], later[16];
+  bit  reached;
+  real offset_hz, handover_error_hz, lsb_hz;
+  string trace_path;
+
+  initial begin
+    load();
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
+    if (!$value$plusargs("n=%d", n)) n = 25;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "cannot write %s", trace_path);
+      $fwrite(trace_file, "time_s phase_error_s\n");
+    end
+
+    // cold lock at N, judged on states here and on the phase trace by the runner
+    if (case_name == "cold_lock") begin
+      start(n);
+      wait_state(ACQUIRE, COLD_LOCK_CYCLES, reached);
+      #10;
+      if (reached) $display("handover_mhz = %.2f", (handover_hz() - target_hz(n)) / 1e6);
+      while ($realtime * 1e-12 < COLD_LOCK_CYCLES * T_REF_S) @(posedge ref_clk);
+      $display("en_time_s = %.9e", en_time_s);
+      $display("locked_at_s = %.9e", visits[LOCKED] ? entered_s[LOCKED] : -1.0);
+      expect_locked(n, "end of run");
+      if (visits[SEARCH] != 1) miss($sformatf("SEARCH entered %0d times", visits[SEARCH]));
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_phase_settled("end of run");
+    end
+
+    // target beyond the DAC at the top
+    else if (case_name == "cal_out_of_reach_high") begin
+      analog.dco.scale = 0.5;
+      start(25);
+      expect_fail(6000);
+    end
+
+    // target beyond the DAC at the bottom
+    else if (case_name == "cal_out_of_reach_low") begin
+      analog.dco.scale = 2.0;
+      start(13);
+      expect_fail(6000);
+    end
+
+    else if (case_name == "cal_dead_div16") begin
+      analog.divider.stuck = 1;
+      start(25);
+      expect_fail(6000);
+    end
+
+    else if (case_name == "cal_dead_fine_path") begin
+      analog.dco.fine_scale = 0.0;
+      start(25);
+      expect_fail(6000);
+    end
+
+    // sampling loop handed over one channel low
+    else if (case_name == "harmonic_handover") begin
+      start(25);
+      wait_state(ACQUIRE, 6000, reached);
+      if (!reached) miss("no ACQUIRE");
+      analog.dco.offset_hz = -250e6;
+      wait_state(SEARCH, 3000, reached);
+      if (!reached) miss("harmonic not acted on: no return to SEARCH");
+      wait_state(LOCKED, 6000, reached);
+      cycles(500);
+      read(2, word);
+      if (word[5] !== 1'b1) miss("harmonic flag not set");
+      expect_locked(25, "after the second search");
+      expect_phase_settled("after the second search");
+    end
+
+    // loss of lock by a stopped reference
+    else if (case_name == "lost_ref_stopped") begin
+      lock_at(25, reached);
+      cycles(600);
+      ref_running = 0;
+      #(50 * 4000);
+      ref_running = 1;
+      wait_state(SEARCH, 2000, reached);
+      if (!reached) miss("no return to SEARCH after the stop");
+      wait_state(LOCKED, 6000, reached);
+      cycles(500);
+      read(2, word);
+      if (word[6] !== 1'b1) miss("lost flag not set");
+      expect_locked(25, "after the stop");
+      expect_phase_settled("after the stop");
+    end
+
+    // loss of lock by a DCO step beyond the pull-in range
+    else if (case_name == "lost_frequency_step") begin
+      lock_at(25, reached);
+      cycles(600);
+      analog.dco.offset_hz = 150e6;
+      wait_state(SEARCH, 2000, reached);
+      if (!reached) miss("no return to SEARCH after the step");
+      wait_state(LOCKED, 6000, reached);
+      cycles(500);
+      read(2, word);
+      if (word[6] !== 1'b1) miss("lost flag not set");
+      expect_locked(25, "after the step");
+      expect_phase_settled("after the step");
+    end
+
+    // standby and wake-up with the monitor live
+    else if (case_name == "standby_wake") begin
+      lock_at(25, reached);
+      cycles(600);
+      write(0, 3);
+      wait_state(STANDBY, 16, reached);
+      if (!reached) miss("no STANDBY");
+      cycles(2500);
+      write(0, 1);
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after wake-up");
+      cycles(1000);
+      $display("relock_us = %.3f", (last_outside_s - entered_s[ACQUIRE]) * 1e6);
+      if (visits[SEARCH] != 1) miss($sformatf("wake-up searched (SEARCH entered %0d times)", visits[SEARCH]));
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_locked(25, "after wake-up");
+      expect_phase_settled("after wake-up");
+    end
+
+    // N written in standby: wake-up searches
+    else if (case_name == "standby_new_n") begin
+      lock_at(25, reached);
+      cycles(600);
+      write(0, 3);
+      wait_state(STANDBY, 16, reached);
+      cycles(500);
+      write(1, 13);
+      cycles(500);
+      write(0, 1);
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      cycles(500);
+      if (visits[SEARCH] != 2) miss($sformatf("SEARCH entered %0d times, 2 expected", visits[SEARCH]));
+      expect_locked(13, "after wake-up");
+      expect_phase_settled("after wake-up");
+    end
+
+    // ACQUIRE that never confirms: back to SEARCH, FAIL on the third attempt
+    else if (case_name == "acquire_never_confirms") begin
+      fork
+        forever begin
+          @(posedge ref_clk);
+          #3;
+          analog.dco.offset_hz = logic_i.state == ACQUIRE ? 100e6 : 0.0;
+        end
+      join_none
+      start(25);
+      expect_fail(30000);
+      if (visits[ACQUIRE] != 3) miss($sformatf("ACQUIRE entered %0d times, 3 expected", visits[ACQUIRE]));
+    end
+
+    // handover 15 MHz off the channel
+    else if (case_name == "handover_15mhz_high" || case_name == "handover_15mhz_low") begin
+      offset_hz = case_name == "handover_15mhz_high" ? 15e6 : -15e6;
+      start(25);
+      wait_state(ACQUIRE, 6000, reached);
+      if (!reached) miss("no ACQUIRE");
+      #10;
+      analog.dco.offset_hz = target_hz(25) + offset_hz - handover_hz();
+      wait_state(LOCKED, 3000, reached);
+      cycles(1000);
+      $display("pull_in_us = %.3f", (last_outside_s - entered_s[ACQUIRE]) * 1e6);
+      if (visits[SEARCH] != 1 || visits[ACQUIRE] != 1) miss("more than one attempt");
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_locked(25, "after the handover");
+      expect_phase_settled("after the handover");
+    end
+
+    // backward DAC step of 20 MHz next to the channel's code
+    else if (case_name == "dac_step_below" || case_name == "dac_step_above") begin
+      int centre;
+      centre = nearest_code(target_hz(25));
+      analog.dco.step_code = case_name == "dac_step_below" ? centre : centre + 1;
+      lsb_hz = dco_lookup(analog.dco.step_code, 0) - dco_lookup(analog.dco.step_code - 1, 0);
+      analog.dco.step_hz = -20e6 - lsb_hz;
+      start(25);
+      wait_state(ACQUIRE, 6000, reached);
+      if (!reached) miss("no ACQUIRE");
+      #10;
+      handover_error_hz = handover_hz() - target_hz(25);
+      $display("handover_mhz = %.2f (code %0d, step at %0d)", handover_error_hz / 1e6, logic_i.code,
+               analog.dco.step_code);
+      if ($abs(handover_error_hz) > 15e6) miss($sformatf("handover %.2f MHz off", handover_error_hz / 1e6));
+      wait_state(LOCKED, 3000, reached);
+      cycles(1000);
+      if (visits[SEARCH] != 1 || visits[ACQUIRE] != 1) miss("more than one attempt");
+      expect_locked(25, "after the handover");
+      expect_phase_settled("after the handover");
+    end
+
+    // search ending in a code correction, and the trim from the measured gain
+    else if (case_name == "search_correction") begin
+      int ideal, final_code;
+      real k_counts;
+      start(19);
+      wait_state(ACQUIRE, 6000, reached);
+      if (!reached) miss("no ACQUIRE");
+      #10;
+      final_code = logic_i.code;
+      handover_error_hz = handover_hz() - target_hz(19);
+      k_counts = dco_lookup(final_code, 1) * (vcal_v - vmid_v) * 1024 * T_REF_S / 16;
+      ideal = $rtoi($floor(10.0 * 56 / k_counts + 0.5)) - 5;
+      ideal = ideal < 0 ? 0 : (ideal > 15 ? 15 : ideal);
+      wait_state(LOCKED, 3000, reached);
+      cycles(500);
+      $display("search %0d, corrected %0d, handover %.2f MHz, gain %0d counts (true %.1f), trim %0d (true gain %0d)",
+               code_at_entry[CALIBRATE], final_code, handover_error_hz / 1e6, logic_i.gain, k_counts, trim, ideal);
+      if (final_code == code_at_entry[CALIBRATE]) miss("the search result needed no correction");
+      if ($abs(handover_error_hz) > 15e6) miss($sformatf("handover %.2f MHz off", handover_error_hz / 1e6));
+      if (trim > ideal + 1 || trim + 1 < ideal) miss($sformatf("trim %0d against %0d", trim, ideal));
+      expect_locked(19, "after the handover");
+    end
+
+    // refused writes set the error bit and change nothing else
+    else if (case_name == "bad_register_writes") begin
+      int bad_address[10], bad_data[10];
+      lock_at(25, reached);
+      cycles(300);
+      bad_address = '{1, 1, 3, 4, 9, 10, 11, 12, 13, 15};
+      bad_data = '{12, 26, 16'h8000 | 100, 16'h8003, 7, 7, 7, 1, 1, 1};
+      for (int i = 0; i < 10; i++) begin
+        for (int a = 0; a < 12; a++) read(a, earlier[a]);
+        write(bad_address[i], bad_data[i]);
+        for (int a = 0; a < 12; a++) read(a, later[a]);
+        if (later[2][8] !== 1'b1) miss($sformatf("write of %h to %0d not flagged", bad_data[i], bad_address[i]));
+        later[2][8] = 1'b0;
+        for (int a = 0; a < 12; a++)
+          if (a != 10 && later[a] !== earlier[a])
+            miss($sformatf("write of %h to %0d changed register %0d from %h to %h", bad_data[i],
+                           bad_address[i], a, earlier[a], later[a]));
+        if (logic_i.state != LOCKED) miss($sformatf("write to %0d left LOCKED", bad_address[i]));
+        write(2, 16'h0100);
+        read(2, word);
+        if (word[8] !== 1'b0) miss("error bit not cleared by writing 1");
+      end
+    end
+
+    // divider delay swept over a DIV16 period in 10 ps steps, 2 ps rms jitter
+    else if (case_name == "jitter_delay_sweep") begin
+      int steps, step_cycles;
+      real period_s;
+      if (!$value$plusargs("sweep_cycles=%d", step_cycles)) step_cycles = 10000;
+      lock_at(25, reached);
+      cycles(600);
+      analog.divider.jitter_rms_s = 2e-12;
+      analog.divider.seed = 7;
+      period_s = 16.0 / target_hz(25);
+      steps = $rtoi(period_s / 10e-12);
+      for (int i = 0; i < steps && reason == ""; i++) begin
+        analog.divider.delay_s = div_delay_s + i * 10e-12;
+        cycles(step_cycles);
+        if (lost_events || harmonic_events || logic_i.state != LOCKED)
+          miss($sformatf("loss flagged at a divider delay of %.0f ps", analog.divider.delay_s * 1e12));
+      end
+      $display("delays = %0d, cycles each = %0d", steps, step_cycles);
+    end
+
+    else $fatal(1, "unknown case %s", case_name);
+
+    verdict();
+  end
+
+endmodule

@@ -1,0 +1,101 @@
+"""Runs the RTL with the real-number models in Icarus Verilog: compile once, run with plusargs."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.lock import LockError, read_trace  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
+FILE_LISTS = (ROOT / "rtl" / "files.f", ROOT / "rnm" / "files.f")
+EXECUTABLE = "vioclk_rnm.vvp"
+
+
+class SimulationError(RuntimeError):
+    """A compile or run that failed or left no usable output."""
+
+
+def sources(extra_sources=()):
+    """Every source in compile order: the RTL, the models, the testbench, then any extras."""
+    paths = []
+    for listing in FILE_LISTS:
+        if not listing.is_file():
+            raise SimulationError(f"{listing} is missing")
+        for line in listing.read_text(encoding="ascii").splitlines():
+            if line.strip() and not line.lstrip().startswith("#"):
+                path = ROOT / line.strip()
+                if not path.is_file():
+                    raise SimulationError(f"{listing} names {line.strip()}, which is missing")
+                paths.append(path)
+    return paths + [TESTBENCH] + [Path(path) for path in extra_sources]
+
+
+def compile(workdir, extra_sources=()):
+    """Compiles once into workdir and returns the executable's path."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise SimulationError("iverilog and vvp must be on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    executable = workdir / EXECUTABLE
+    command = ["iverilog", "-g2012", "-o", str(executable)] + [str(p) for p in sources(extra_sources)]
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (workdir / "compile.log").write_text(completed.stdout + completed.stderr, encoding="utf-8")
+    if completed.returncode != 0 or not executable.is_file():
+        raise SimulationError(f"iverilog failed ({completed.returncode}):\n{completed.stderr[-2000:]}")
+    return executable
+
+
+def run(executable, workdir, params_path, plusargs):
+    """One simulation; returns the CompletedProcess with its output also kept in workdir."""
+    params_path = Path(params_path).resolve()
+    if not params_path.is_file():
+        raise SimulationError(f"parameter file {params_path} is missing")
+    command = ["vvp", "-n", str(executable), f"+params={params_path}"] + list(plusargs)
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    name = "_".join(arg.lstrip("+").replace("=", "-").replace("/", "-") for arg in plusargs
+                    if not arg.startswith("+trace"))
+    (Path(workdir) / f"{name or 'run'}.log").write_text(completed.stdout + completed.stderr,
+                                                        encoding="utf-8")
+    if completed.returncode != 0 or "FATAL" in completed.stdout + completed.stderr:
+        raise SimulationError(f"vvp {' '.join(plusargs)} failed ({completed.returncode}):\n"
+                              f"{(completed.stdout + completed.stderr)[-2000:]}")
+    return completed
+
+
+def figure(completed, name):
+    """A `name = value` line of a run's output, as a float."""
+    for line in completed.stdout.splitlines():
+        if line.startswith(name + " = "):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                break
+    raise SimulationError(f"the run printed no number for {name}")
+
+
+def cold_lock(params_path, n, workdir):
+    """Cold start at N from EN; returns (time_s, phase_error_s, en_time_s) of the model.
+
+    The run lasts 7500 REF cycles (30 us), the phase error is taken at every sampling instant,
+    and the run's own verdict on states and flags is kept in its log in workdir.
+    """
+    if not 13 <= int(n) <= 25:
+        raise SimulationError(f"N = {n} is outside 13..25")
+    workdir = Path(workdir)
+    executable = workdir / EXECUTABLE
+    if not executable.is_file():
+        executable = compile(workdir)
+    trace = workdir / f"cold_lock_{n}.txt"
+    completed = run(executable, workdir, params_path, ["+case=cold_lock", f"+n={n}", f"+trace={trace}"])
+    en_time = figure(completed, "en_time_s")
+    if en_time < 0:
+        raise SimulationError("EN never rose")
+    try:
+        time_s, error_s = read_trace(trace)
+    except LockError as error:
+        raise SimulationError(str(error)) from error
+    return time_s, error_s, en_time

@@ -1,0 +1,67 @@
+"""Lock time from the model's phase error at each sampling instant."""
+
+import numpy as np
+
+
+class LockError(ValueError):
+    """A phase-error trace that gives no lock time."""
+
+
+def read_trace(path):
+    """Reads the `time_s phase_error_s` trace that the logic testbench writes, one sample a line."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise LockError(f"{path}: cannot read the trace ({error})") from error
+    if not lines or lines[0].split() != ["time_s", "phase_error_s"]:
+        raise LockError(f"{path}: the header is not 'time_s phase_error_s'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2:
+            raise LockError(f"{path}:{number}: {len(fields)} fields, 2 expected")
+        try:
+            rows.append([float(fields[0]), float(fields[1])])
+        except ValueError:
+            raise LockError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise LockError(f"{path}: {len(rows)} samples, at least 2 are needed")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
+def lock_time(time_s, phase_error_s, start_s, tolerance_s=10e-12, hold_s=0.0):
+    """Time from start_s to the first sample after which |phase error| stays within tolerance_s.
+
+    The error is only defined at the sampling instants, so lock is the first sample of the
+    final run inside the tolerance. That run must reach the end of the trace and last at least
+    hold_s; a trace that ends outside the tolerance raises LockError.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    error = np.asarray(phase_error_s, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != error.shape:
+        raise LockError(f"time and phase error differ in shape ({time_s.shape} and {error.shape})")
+    if time_s.size < 2:
+        raise LockError(f"{time_s.size} samples, at least 2 are needed")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(error))):
+        raise LockError("the trace holds a value that is not finite")
+    if np.any(np.diff(time_s) <= 0):
+        raise LockError("time does not increase")
+    if not (np.isfinite(start_s) and np.isfinite(tolerance_s) and tolerance_s > 0):
+        raise LockError("start and tolerance must be finite, and the tolerance positive")
+
+    after = time_s >= start_s
+    if np.count_nonzero(after) < 2:
+        raise LockError(f"fewer than 2 samples after the start at {start_s:.6g} s")
+    time_s, error = time_s[after], error[after]
+
+    outside = np.flatnonzero(np.abs(error) > tolerance_s)
+    if outside.size and outside[-1] == error.size - 1:
+        raise LockError(f"the phase error ends at {error[-1] * 1e12:.2f} ps, outside "
+                        f"{tolerance_s * 1e12:.2f} ps")
+    first = outside[-1] + 1 if outside.size else 0
+    if time_s[-1] - time_s[first] < hold_s:
+        raise LockError(f"inside the tolerance for only {(time_s[-1] - time_s[first]) * 1e6:.3f} us "
+                        f"at the end, {hold_s * 1e6:.3f} us needed")
+    return time_s[first] - start_s
