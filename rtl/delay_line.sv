@@ -1,4 +1,4 @@
-// about 100 ps of delay for the second DIV16 sample
+// about 65 ps of delay for the second DIV16 sample
 module delay_line (
   input  logic in,
   output logic out
@@ -9,8 +9,8 @@ module delay_line (
 
 `ifdef SYNTHESIS
 
-  // six BUFx2 of about 16 ps each at tt; keep stops synthesis from merging the chain
-  localparam int STAGES = 6;
+  // four BUFx2 of about 16 ps each at tt; keep stops synthesis from merging the chain
+  localparam int STAGES = 4;
 
   (* keep *) logic [STAGES:0] tap;
 
@@ -24,7 +24,7 @@ module delay_line (
 
 `else
 
-  localparam realtime DELAY = 100ps;
+  localparam realtime DELAY = 65ps;
 
   assign #(DELAY) out = in;
 

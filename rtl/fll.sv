@@ -1,22 +1,21 @@
 // Frequency-locked helper: code search, fine-gain measurement and code correction.
-// In SEARCH it counts DIV16 against REF and binary-searches the DAC code from the MSB down with
-// short windows, then takes one long window at VMID. In CALIBRATE it takes the VCAL window at
-// that same code, measures the LSB with a short window 64 codes away, and only then moves the
-// code by the measured error over the measured LSB. VCTRL sits at VMID throughout except in the
-// VCAL window.
+// It counts both DIV16 edges against REF. SEARCH binary-searches the DAC code from the MSB down
+// with short windows and ends with window A at the result c0. CALIBRATE takes the VCAL window
+// at c0 with C1 held, window B eight codes toward the target for the LSB, moves the code by
+// the error of A over that LSB, and verifies the new code with one or two more windows.
 //
 // Timeline from EN in REF cycles (4 ns), N fixed:
-//   0     BIAS, code 512, DIV16 ignored                     256 (+1 entry cycle)
-//   257   SEARCH, 10 steps of 8 settle + 64 counted           720
-//   977   long VMID window, 8 settle + 1024                  1032
-//   2009  CALIBRATE, VCAL 128 settle + 1024                  1152
-//   3161  LSB window at code +-64, 64 settle + 256            320
-//   3481  division and correction, 20 + 8 settle               ~30
-//   3511  ACQUIRE (14.0 us), then about 0.5 us of pull-in; the first
-//         monitor window ends 288 cycles later
-// One count is 62.5 MHz in a 64-cycle window and 3.9 MHz in the long one. The search ends
-// within about 11 codes of the target, and the correction then leaves 3.9 MHz of counting,
-// half an LSB of rounding and the LSB error times the correction.
+//   BIAS, code 512, DIV16 ignored                          257
+//   successive approximation, 10 x (8 settle + 64)         720
+//   window A at c0, 8 + 512                                520
+//   VCAL window at c0 with hold, 32 + 512                  544
+//   window B at c0 +-8, 8 + 512                            520
+//   division                                                18
+//   verify window, 8 + 512                                 520
+//   ACQUIRE after 3099 cycles (12.4 us); a second verify
+//   and its settle add 528 (14.5 us)
+// Both edges counted, one count is 31 MHz in a 64-cycle window and 3.9 MHz in a 512-cycle
+// window, the scale of GAIN and LSB.
 module fll
   import vioclk_pkg::*;
 (
@@ -35,6 +34,7 @@ module fll
   output logic                  fail,
 
   output logic signed [15:0]    gain,
+  output logic                  gain_valid,
   output logic [15:0]           lsb,
   output logic                  window_valid,
   output logic [COUNT_BITS-1:0] window_count
@@ -43,44 +43,44 @@ module fll
   timeunit 1ns;
   timeprecision 1ps;
 
-  // window lengths in REF cycles; SAR_WINDOW and LSB_WINDOW must divide 1024
-  localparam int SAR_SETTLE   = 8;
-  localparam int SAR_WINDOW   = 64;
-  localparam int LONG_SETTLE  = 8;
-  localparam int LONG_WINDOW  = 1024;
-  localparam int CAL_SETTLE   = 128;
-  localparam int LSB_SETTLE   = 64;
-  localparam int LSB_WINDOW   = 256;
-  localparam int LSB_STEP     = 64;
-  localparam int FINAL_SETTLE = 8;
+  localparam int SAR_SETTLE = 8;
+  localparam int SAR_WINDOW = 64;
+  localparam int SETTLE     = 8;
+  localparam int CAL_SETTLE = 32;
+  localparam int WINDOW     = 512;
+  localparam int LSB_STEP   = 8;
 
-  // fault limits: counts of the long window, codes, counts per LSB_STEP codes
+  // fault limits in counts of a long window
   localparam int REACH_COUNTS = 16;
-  localparam int REACH_CODES  = 3;
+  localparam int FINAL_COUNTS = 4;
   localparam int GAIN_MIN     = 8;
-  localparam int SLOPE_MIN    = 16;
+  localparam int SLOPE_MIN    = 4;
+  localparam int SLOPE_SPARE  = 13;
+  localparam int VERIFY_OK    = 2;
 
-  localparam int DIVIDE_BITS  = 20;
+  localparam int DIVIDE_BITS  = 17;
 
   typedef enum logic [3:0] {
     P_IDLE,
     P_SAR_SETTLE,
     P_SAR_COUNT,
-    P_LONG_SETTLE,
-    P_LONG_COUNT,
-    P_SEARCH_DONE,
+    P_A_SETTLE,
+    P_A_COUNT,
+    P_WAIT,
     P_CAL_SETTLE,
     P_CAL_COUNT,
-    P_LSB_SETTLE,
-    P_LSB_COUNT,
+    P_B_SETTLE,
+    P_B_COUNT,
     P_DIVIDE,
+    P_VERIFY_SETTLE,
+    P_VERIFY_COUNT,
     P_FINAL_SETTLE,
     P_CALIBRATE_DONE
   } phase_t;
 
   phase_t phase;
 
-  logic [10:0]           timer;
+  logic [9:0]            timer;
   logic [COUNT_BITS-1:0] start;
   logic [COUNT_BITS-1:0] measured;
   logic                  active;
@@ -88,70 +88,89 @@ module fll
 
   logic [3:0]            bit_index;
   logic [9:0]            bit_mask;
-  logic [9:0]            decided;
   logic                  too_high;
-  logic [9:0]            search_code;
 
-  logic [COUNT_BITS-1:0] vmid_count;
-  logic signed [13:0]    gain_next;
+  logic [COUNT_BITS-1:0] target;
+  logic [COUNT_BITS-1:0] count_a;
+  logic [9:0]            search_code;
   logic                  step_up;
-  logic [14:0]           scaled;
-  logic signed [14:0]    slope_raw;
-  logic signed [14:0]    slope;
-  logic signed [13:0]    error_counts;
-  logic [12:0]           error_magnitude;
-  logic                  error_negative;
+  logic [9:0]            step_code;
+  logic signed [13:0]    gain_next;
+  logic signed [13:0]    slope_raw;
+  logic signed [13:0]    slope;
+  logic [12:0]           slope_used;
+
+  logic signed [13:0]    error;
+  logic                  error_low;
+  logic [12:0]           error_size;
+  logic [12:0]           error_a_size;
+  logic                  error_a_low;
 
   logic [DIVIDE_BITS-1:0] quotient;
-  logic [14:0]            remainder;
-  logic [14:0]            divisor;
-  logic [15:0]            remainder_shifted;
+  logic [13:0]            remainder;
+  logic [13:0]            divisor;
+  logic [14:0]            remainder_shifted;
   logic                   subtract;
   logic [4:0]             divide_steps;
   logic [10:0]            delta;
   logic signed [12:0]     corrected;
 
+  logic                  second_verify;
+  logic [9:0]            best_code;
+  logic [12:0]           best_size;
+  logic                  at_end;
+
   assign active   = (state == S_SEARCH || state == S_CALIBRATE) && !enter;
   assign measured = count - start;
 
-  // end of the current settle or count phase
   always_comb
     case (phase)
-      P_SAR_SETTLE:   window_end = (timer == 11'(SAR_SETTLE - 1));
-      P_SAR_COUNT:    window_end = (timer == 11'(SAR_WINDOW - 1));
-      P_LONG_SETTLE:  window_end = (timer == 11'(LONG_SETTLE - 1));
-      P_LONG_COUNT:   window_end = (timer == 11'(LONG_WINDOW - 1));
-      P_CAL_SETTLE:   window_end = (timer == 11'(CAL_SETTLE - 1));
-      P_CAL_COUNT:    window_end = (timer == 11'(LONG_WINDOW - 1));
-      P_LSB_SETTLE:   window_end = (timer == 11'(LSB_SETTLE - 1));
-      P_LSB_COUNT:    window_end = (timer == 11'(LSB_WINDOW - 1));
-      P_FINAL_SETTLE: window_end = (timer == 11'(FINAL_SETTLE - 1));
-      default:        window_end = 1'b0;
+      P_SAR_SETTLE:    window_end = (timer == 10'(SAR_SETTLE - 1));
+      P_SAR_COUNT:     window_end = (timer == 10'(SAR_WINDOW - 1));
+      P_CAL_SETTLE:    window_end = (timer == 10'(CAL_SETTLE - 1));
+      P_A_SETTLE,
+      P_B_SETTLE,
+      P_VERIFY_SETTLE,
+      P_FINAL_SETTLE:  window_end = (timer == 10'(SETTLE - 1));
+      P_A_COUNT,
+      P_CAL_COUNT,
+      P_B_COUNT,
+      P_VERIFY_COUNT:  window_end = (timer == 10'(WINDOW - 1));
+      default:         window_end = 1'b0;
     endcase
 
-  // search decision: a count above N * W / 16 means the trial code is too high
+  // both edges: N * W / 8 counts at the target
   assign bit_mask = 10'(1) << bit_index;
-  assign too_high = measured > COUNT_BITS'(n * (SAR_WINDOW / 16));
-  assign decided  = too_high ? (code & ~bit_mask) : code;
+  assign too_high = measured > COUNT_BITS'(n * (SAR_WINDOW / 8));
+  assign target   = COUNT_BITS'(n * (WINDOW / 8));
 
-  // fine gain and slope, both in counts of a long window
-  assign gain_next = $signed({2'b00, measured}) - $signed({2'b00, vmid_count});
-  assign scaled    = 15'(measured) * 15'(LONG_WINDOW / LSB_WINDOW);
-  assign slope_raw = $signed(scaled) - $signed(15'(vmid_count));
+  // error of the window just counted, positive when the code must rise
+  assign error      = $signed({2'b00, target}) - $signed({2'b00, measured});
+  assign error_low  = !error[13];
+  assign error_size = error[13] ? 13'(-error) : 13'(error);
+
+  // fine gain, and the slope over LSB_STEP codes, both in counts
+  assign gain_next = $signed({2'b00, measured}) - $signed({2'b00, count_a});
+  assign slope_raw = $signed({2'b00, measured}) - $signed({2'b00, count_a});
   assign slope     = step_up ? slope_raw : -slope_raw;
 
-  // frequency error of the long VMID window, positive when the code must rise
-  assign error_counts    = $signed({2'b00, COUNT_BITS'(n * (LONG_WINDOW / 16))})
-                         - $signed({2'b00, vmid_count});
-  assign error_negative  = error_counts[13];
-  assign error_magnitude = error_negative ? 13'(-error_counts) : 13'(error_counts);
+  // A backward DAC step inside window B can leave almost no slope. We then divide by the slope
+  // of a typical LSB (6.5 MHz) and leave the rest to the verify windows.
+  assign slope_used = (slope < $signed(14'(SLOPE_MIN))) ? 13'(SLOPE_SPARE) : slope[12:0];
 
-  // restoring division, one quotient bit a cycle
+  // window B goes toward the target and turns back at either end of the DAC
+  always_comb
+    if (step_up) step_code = search_code + 10'(LSB_STEP);
+    else         step_code = search_code - 10'(LSB_STEP);
+
+  // restoring division: delta = round(error_a * LSB_STEP / slope)
   assign remainder_shifted = {remainder, quotient[DIVIDE_BITS-1]};
   assign subtract          = remainder_shifted >= {1'b0, divisor};
-  assign delta             = (quotient > 20'd2047) ? 11'd2047 : quotient[10:0];
-  assign corrected         = error_negative ? $signed({3'b000, search_code}) - $signed({2'b00, delta})
-                                            : $signed({3'b000, search_code}) + $signed({2'b00, delta});
+  assign delta             = (quotient > 17'd2047) ? 11'd2047 : quotient[10:0];
+  assign corrected         = error_a_low ? $signed({3'b000, search_code}) + $signed({2'b00, delta})
+                                         : $signed({3'b000, search_code}) - $signed({2'b00, delta});
+
+  assign at_end = (code == 10'd0) || (code == 10'd1023);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -165,14 +184,20 @@ module fll
       search_done    <= 1'b0;
       calibrate_done <= 1'b0;
       fail           <= 1'b0;
-      vmid_count     <= '0;
-      gain           <= 16'sd56;
+      count_a        <= '0;
+      error_a_size   <= '0;
+      error_a_low    <= 1'b0;
+      gain           <= '0;
+      gain_valid     <= 1'b0;
       lsb            <= '0;
       step_up        <= 1'b0;
       quotient       <= '0;
       remainder      <= '0;
       divisor        <= '0;
       divide_steps   <= '0;
+      second_verify  <= 1'b0;
+      best_code      <= '0;
+      best_size      <= '0;
       window_valid   <= 1'b0;
       window_count   <= '0;
     end else begin
@@ -214,37 +239,35 @@ module fll
               if (measured == '0)
                 fail <= 1'b1;
               else if (bit_index == 4'd0) begin
-                code  <= decided;
-                phase <= P_LONG_SETTLE;
+                code  <= too_high ? (code & ~bit_mask) : code;
+                phase <= P_A_SETTLE;
               end else begin
-                code      <= decided | (bit_mask >> 1);
+                code      <= (too_high ? (code & ~bit_mask) : code) | (bit_mask >> 1);
                 bit_index <= bit_index - 1'b1;
                 phase     <= P_SAR_SETTLE;
               end
             end
 
-          P_LONG_SETTLE:
-            if (window_end) phase <= P_LONG_COUNT;
+          P_A_SETTLE:
+            if (window_end) phase <= P_A_COUNT;
 
-          // out of reach when the search ends at either end of the DAC far from the target
-          P_LONG_COUNT:
+          // out of reach: the search ran into an end of the DAC far from the target
+          P_A_COUNT:
             if (window_end) begin
               window_valid <= 1'b1;
               window_count <= measured;
-              vmid_count   <= measured;
+              count_a      <= measured;
+              error_a_size <= error_size;
+              error_a_low  <= error_low;
               search_code  <= code;
-              step_up      <= !code[9];
+              step_up      <= error_low ? (code <= 10'(1023 - LSB_STEP)) : (code < 10'(LSB_STEP));
               if (measured == '0)
                 fail <= 1'b1;
-              else if (code == 10'd1023 &&
-                       measured + COUNT_BITS'(REACH_COUNTS) < COUNT_BITS'(n * (LONG_WINDOW / 16)))
-                fail <= 1'b1;
-              else if (code == 10'd0 &&
-                       measured > COUNT_BITS'(n * (LONG_WINDOW / 16)) + COUNT_BITS'(REACH_COUNTS))
+              else if (at_end && error_size > 13'(REACH_COUNTS) && (error_low == (code == 10'd1023)))
                 fail <= 1'b1;
               else begin
                 search_done <= 1'b1;
-                phase       <= P_SEARCH_DONE;
+                phase       <= P_WAIT;
               end
             end
 
@@ -256,30 +279,30 @@ module fll
               window_valid <= 1'b1;
               window_count <= measured;
               gain         <= 16'(gain_next);
+              gain_valid   <= (gain_next >= $signed(14'(GAIN_MIN)));
               if (gain_next < $signed(14'(GAIN_MIN)))
                 fail <= 1'b1;
               else begin
                 cal_window <= 1'b0;
-                code       <= step_up ? search_code + 10'(LSB_STEP) : search_code - 10'(LSB_STEP);
-                phase      <= P_LSB_SETTLE;
+                code       <= step_code;
+                phase      <= P_B_SETTLE;
               end
             end
 
-          P_LSB_SETTLE:
-            if (window_end) phase <= P_LSB_COUNT;
+          P_B_SETTLE:
+            if (window_end) phase <= P_B_COUNT;
 
-          // delta = round(error * LSB_STEP / slope)
-          P_LSB_COUNT:
+          P_B_COUNT:
             if (window_end) begin
               window_valid <= 1'b1;
               window_count <= measured;
-              lsb          <= (slope < 15'sd0) ? 16'd0 : 16'(slope[14:0] * 16 / LSB_STEP);
-              if (measured == '0 || slope < $signed(15'(SLOPE_MIN)))
+              lsb          <= (slope < 14'sd0) ? 16'd0 : 16'(slope * (16 / LSB_STEP));
+              if (measured == '0)
                 fail <= 1'b1;
               else begin
-                quotient     <= DIVIDE_BITS'({error_magnitude, 1'b0} * LSB_STEP) + DIVIDE_BITS'(slope[13:0]);
+                quotient     <= DIVIDE_BITS'(error_a_size * (2 * LSB_STEP)) + DIVIDE_BITS'(slope_used);
                 remainder    <= '0;
-                divisor      <= {slope[13:0], 1'b0};
+                divisor      <= {slope_used, 1'b0};
                 divide_steps <= '0;
                 phase        <= P_DIVIDE;
               end
@@ -287,27 +310,60 @@ module fll
 
           P_DIVIDE:
             if (divide_steps == 5'(DIVIDE_BITS)) begin
-              timer <= '0;
-              if (corrected < -$signed(13'(REACH_CODES)) || corrected > $signed(13'(1023 + REACH_CODES)))
-                fail <= 1'b1;
-              else begin
-                code  <= (corrected < 13'sd0) ? 10'd0
-                       : (corrected > 13'sd1023) ? 10'd1023
-                       : corrected[9:0];
-                phase <= P_FINAL_SETTLE;
-              end
+              timer         <= '0;
+              second_verify <= 1'b0;
+              code          <= (corrected < 13'sd0) ? 10'd0
+                             : (corrected > 13'sd1023) ? 10'd1023
+                             : corrected[9:0];
+              phase         <= P_VERIFY_SETTLE;
             end else begin
               divide_steps <= divide_steps + 1'b1;
               quotient     <= {quotient[DIVIDE_BITS-2:0], subtract};
-              remainder    <= subtract ? 15'(remainder_shifted - {1'b0, divisor})
-                                       : remainder_shifted[14:0];
+              remainder    <= subtract ? 14'(remainder_shifted - {1'b0, divisor})
+                                       : remainder_shifted[13:0];
+            end
+
+          P_VERIFY_SETTLE:
+            if (window_end) phase <= P_VERIFY_COUNT;
+
+          // keep a code within VERIFY_OK counts, else try one code toward the target once
+          P_VERIFY_COUNT:
+            if (window_end) begin
+              window_valid <= 1'b1;
+              window_count <= measured;
+              if (measured == '0)
+                fail <= 1'b1;
+              else if (!second_verify) begin
+                best_code <= code;
+                best_size <= error_size;
+                if (error_size <= 13'(VERIFY_OK) ||
+                    (error_low && code == 10'd1023) || (!error_low && code == 10'd0))
+                  phase <= P_CALIBRATE_DONE;
+                else begin
+                  second_verify <= 1'b1;
+                  code          <= error_low ? code + 1'b1 : code - 1'b1;
+                  phase         <= P_VERIFY_SETTLE;
+                end
+              end else if (error_size < best_size) begin
+                best_size <= error_size;
+                phase     <= P_CALIBRATE_DONE;
+              end else begin
+                code  <= best_code;
+                phase <= P_FINAL_SETTLE;
+              end
             end
 
           P_FINAL_SETTLE:
-            if (window_end) begin
+            if (window_end) phase <= P_CALIBRATE_DONE;
+
+          // out of reach: the kept code sits at an end of the DAC and still misses
+          P_CALIBRATE_DONE: begin
+            if (at_end && best_size > 13'(FINAL_COUNTS))
+              fail <= 1'b1;
+            else
               calibrate_done <= 1'b1;
-              phase          <= P_CALIBRATE_DONE;
-            end
+            phase <= P_WAIT;
+          end
 
           default: ;
         endcase

@@ -1,7 +1,7 @@
 // Lock monitor: DIV16 count and 16-cycle pattern over 256-cycle windows.
 // DIV16 is sampled on the falling REF edge directly and through the delay line, so the two
-// samples sit about 100 ps apart and a DIV16 edge can sit next to only one of them. Each
-// sequence is compared with itself 16 cycles earlier. Windows start 32 cycles after every
+// samples sit about 65 ps apart and a DIV16 edge can sit next to only one of them. Each
+// sequence is compared with itself 16 cycles earlier. Windows start 64 cycles after every
 // change of state, so no window straddles one and the ring restart after standby is skipped.
 module monitor
   import vioclk_pkg::*;
@@ -19,6 +19,7 @@ module monitor
   output logic                  unconfirmed,
   output logic                  harmonic,
   output logic                  lost,
+  output logic                  dead,
   output logic                  window_valid,
   output logic [COUNT_BITS-1:0] window_count
 );
@@ -26,7 +27,7 @@ module monitor
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam int SETTLE = 32;
+  localparam int SETTLE = 64;
   localparam int WINDOW = 256;
 
   logic                  div16_late;
@@ -47,6 +48,7 @@ module monitor
   logic                  late_now;
   logic                  early_previous;
   logic                  late_previous;
+  logic                  harmonic_previous;
 
   logic [COUNT_BITS-1:0] expected;
   logic                  count_ok;
@@ -87,15 +89,17 @@ module monitor
       start          <= '0;
       early_now      <= 1'b0;
       late_now       <= 1'b0;
-      early_previous <= 1'b0;
-      late_previous  <= 1'b0;
+      early_previous    <= 1'b0;
+      late_previous     <= 1'b0;
+      harmonic_previous <= 1'b0;
     end else if (!active) begin
       settling       <= 1'b1;
       timer          <= '0;
       early_now      <= 1'b0;
       late_now       <= 1'b0;
-      early_previous <= 1'b0;
-      late_previous  <= 1'b0;
+      early_previous    <= 1'b0;
+      late_previous     <= 1'b0;
+      harmonic_previous <= 1'b0;
     end else if (settling) begin
       timer <= timer + 1'b1;
       if (timer == 8'(SETTLE - 1)) begin
@@ -108,15 +112,16 @@ module monitor
       start          <= count;
       early_now      <= 1'b0;
       late_now       <= 1'b0;
-      early_previous <= early_now || changed_early;
-      late_previous  <= late_now || changed_late;
+      early_previous    <= early_now || changed_early;
+      late_previous     <= late_now || changed_late;
+      harmonic_previous <= count_harmonic;
     end else begin
       timer     <= timer + 1'b1;
       early_now <= early_now || changed_early;
       late_now  <= late_now || changed_late;
     end
 
-  // judgement at the end of a window
+  // judgement at the end of a window; ACQUIRE acts on a harmonic only when two windows in a row show it
   assign expected       = COUNT_BITS'({n, 4'd0});
   assign count_ok       = (measured + 1'b1 >= expected) && (measured <= expected + 1'b1);
   assign count_harmonic = ((measured + 1'b1 >= expected - 12'd16) && (measured <= expected - 12'd15)) ||
@@ -130,13 +135,17 @@ module monitor
     unconfirmed = 1'b0;
     harmonic    = 1'b0;
     lost        = 1'b0;
+    dead        = 1'b0;
     if (window_end) begin
-      if (count_harmonic)
-        harmonic = 1'b1;
+      if (measured == '0)
+        dead = 1'b1;
       else if (state == S_ACQUIRE) begin
+        harmonic    = count_harmonic && harmonic_previous;
         confirmed   = count_ok && pattern_kept;
-        unconfirmed = !(count_ok && pattern_kept);
-      end else
+        unconfirmed = !(count_ok && pattern_kept) && !harmonic;
+      end else if (count_harmonic)
+        harmonic = 1'b1;
+      else
         lost = !count_ok || pattern_broken;
     end
   end

@@ -3,6 +3,8 @@
 // ACQUIRE on the boosted pump until the monitor confirms lock by count and pattern. Lock faults
 // and ACQUIRE time-outs go back to SEARCH, and the third failed attempt ends in FAIL. Standby
 // is taken from LOCKED only, and wake-up goes straight to ACQUIRE unless N was written meanwhile.
+// With the code override there is no search, and BIAS lasts 512 cycles longer so that C1 settles
+// to VMID through R before the loop closes.
 module sequencer
   import vioclk_pkg::*;
 (
@@ -23,6 +25,7 @@ module sequencer
   input  logic       unconfirmed,
   input  logic       harmonic,
   input  logic       lost,
+  input  logic       dead,
 
   output logic [2:0] state,
   output logic       enter
@@ -32,12 +35,14 @@ module sequencer
   timeprecision 1ps;
 
   localparam int BIAS_CYCLES      = 256;
+  localparam int OVERRIDE_CYCLES  = 768;
   localparam int ACQUIRE_WINDOWS  = 4;
   localparam int ATTEMPTS         = 3;
 
   logic [2:0] state_next;
   logic       reenter;
-  logic [7:0] bias_timer;
+  logic [9:0] bias_timer;
+  logic [9:0] bias_last;
   logic       bias_done;
   logic [2:0] retry_state;
   logic [1:0] windows;
@@ -45,7 +50,8 @@ module sequencer
   logic       acquire_failed;
   logic       code_dropped;
 
-  assign bias_done      = (bias_timer == 8'(BIAS_CYCLES - 1)) && !enter;
+  assign bias_last      = code_override ? 10'(OVERRIDE_CYCLES - 1) : 10'(BIAS_CYCLES - 1);
+  assign bias_done      = (bias_timer >= bias_last) && !enter;
   assign retry_state    = code_override ? S_ACQUIRE : S_SEARCH;
   assign acquire_failed = (state == S_ACQUIRE) &&
                           (harmonic || (unconfirmed && windows == 2'(ACQUIRE_WINDOWS - 1)));
@@ -74,7 +80,9 @@ module sequencer
           else if (n_written)      state_next = S_SEARCH;
           else if (calibrate_done) state_next = S_ACQUIRE;
         S_ACQUIRE:
-          if (n_written) begin
+          if (dead)
+            state_next = S_FAIL;
+          else if (n_written) begin
             state_next = retry_state;
             reenter    = 1'b1;
           end else if (confirmed)
@@ -84,8 +92,9 @@ module sequencer
             reenter    = 1'b1;
           end
         S_LOCKED:
-          if (n_written || harmonic || lost) state_next = retry_state;
-          else if (standby)                  state_next = S_STANDBY;
+          if (dead)                               state_next = S_FAIL;
+          else if (n_written || harmonic || lost) state_next = retry_state;
+          else if (standby)                       state_next = S_STANDBY;
         S_STANDBY:
           if (!standby) state_next = (code_dropped && !code_override) ? S_SEARCH : S_ACQUIRE;
         default: ;
@@ -105,7 +114,7 @@ module sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                          bias_timer <= '0;
     else if (enter || state != S_BIAS)   bias_timer <= '0;
-    else if (bias_timer != 8'(BIAS_CYCLES - 1)) bias_timer <= bias_timer + 1'b1;
+    else if (!bias_done)                 bias_timer <= bias_timer + 1'b1;
 
   // ACQUIRE windows and attempts
   always_ff @(posedge clk or negedge rst_n)

@@ -2,6 +2,7 @@
 module trim (
   input  logic [2:0]         band,
   input  logic signed [15:0] gain,
+  input  logic               gain_valid,
   input  logic [63:0]        trim_table,
   output logic [3:0]         value
 );
@@ -17,7 +18,7 @@ module trim (
 
   assign entry = trim_table[8*band +: 8];
 
-  // a gain below one count only occurs on the way to FAIL; clamp it so the divider stays defined
+  // the divider sees at least one count even before the first valid measurement
   assign k_counts = (gain < 16'sd1) ? 12'd1
                   : (gain > 16'sd4095) ? 12'd4095
                   : gain[11:0];
@@ -28,7 +29,8 @@ module trim (
   assign rounded     = numerator / 14'(denominator);
 
   always_comb
-    if (rounded <= 14'd5)       value = 4'd0;
+    if (!gain_valid)            value = 4'd5;
+    else if (rounded <= 14'd5)  value = 4'd0;
     else if (rounded >= 14'd20) value = 4'd15;
     else                        value = 4'(rounded - 14'd5);
 

@@ -1,6 +1,6 @@
 // Control logic of vioclk, clocked by REF.
 // The sequencer steps the states, the fll searches and calibrates the DAC code, and the monitor
-// judges lock from DIV16, whose edge count crosses from its own domain in Gray code. Every line
+// judges lock from DIV16, whose edge counts cross from their own domains in Gray code. Every line
 // to the analog blocks is a register, and the code only moves while PRESET or CAL has been high
 // for a cycle (or EN has been low), so the DAC never steps under a running loop.
 module vioclk_logic
@@ -32,9 +32,14 @@ module vioclk_logic
   logic [1:0]            reset_pipe;
   logic                  rst_sync_n;
 
-  logic [COUNT_BITS-1:0] gray;
-  logic [COUNT_BITS-1:0] gray_sync;
-  logic [COUNT_BITS-1:0] count;
+  logic                  div16_n;
+  logic [COUNT_BITS-1:0] gray_rise;
+  logic [COUNT_BITS-1:0] gray_fall;
+  logic [COUNT_BITS-1:0] sync_rise;
+  logic [COUNT_BITS-1:0] sync_fall;
+  logic [COUNT_BITS-1:0] count_rise;
+  logic [COUNT_BITS-1:0] count_fall;
+  logic [COUNT_BITS-1:0] count_both;
 
   logic                  enable;
   logic                  standby;
@@ -56,6 +61,7 @@ module vioclk_logic
   logic                  calibrate_done;
   logic                  fll_fail;
   logic signed [15:0]    gain;
+  logic                  gain_valid;
   logic [15:0]           lsb;
   logic                  fll_window_valid;
   logic [COUNT_BITS-1:0] fll_window_count;
@@ -64,6 +70,7 @@ module vioclk_logic
   logic                  unconfirmed;
   logic                  harmonic;
   logic                  lost;
+  logic                  dead;
   logic                  monitor_window_valid;
   logic [COUNT_BITS-1:0] monitor_window_count;
   logic [COUNT_BITS-1:0] last_count;
@@ -89,28 +96,49 @@ module vioclk_logic
 
   assign rst_sync_n = reset_pipe[1];
 
-  // DIV16 count into the REF domain
-  // The Gray word moves up to three steps a REF cycle at the top of the range, which is safe
+  // DIV16 edge counts into the REF domain
+  // A Gray word moves up to three steps a REF cycle at the top of the range. That is safe
   // because only one bit is in flight at any instant, as long as the bus skew into the
   // synchroniser stays well under a DIV16 period (1.8 ns).
-  gray_counter #(.WIDTH(COUNT_BITS)) u_counter (
+  assign div16_n = ~div16;
+
+  gray_counter #(.WIDTH(COUNT_BITS)) u_counter_rise (
     .clk   (div16),
     .rst_n (rst_n),
-    .gray  (gray)
+    .gray  (gray_rise)
   );
 
-  sync2 #(.WIDTH(COUNT_BITS)) u_sync (
+  gray_counter #(.WIDTH(COUNT_BITS)) u_counter_fall (
+    .clk   (div16_n),
+    .rst_n (rst_n),
+    .gray  (gray_fall)
+  );
+
+  sync2 #(.WIDTH(COUNT_BITS)) u_sync_rise (
     .clk   (ref_clk),
     .rst_n (rst_sync_n),
-    .d     (gray),
-    .q     (gray_sync)
+    .d     (gray_rise),
+    .q     (sync_rise)
+  );
+
+  sync2 #(.WIDTH(COUNT_BITS)) u_sync_fall (
+    .clk   (ref_clk),
+    .rst_n (rst_sync_n),
+    .d     (gray_fall),
+    .q     (sync_fall)
   );
 
   always_ff @(posedge ref_clk or negedge rst_sync_n)
-    if (!rst_sync_n) count <= '0;
-    else
-      for (int i = 0; i < COUNT_BITS; i++)
-        count[i] <= ^(gray_sync >> i);
+    if (!rst_sync_n) begin
+      count_rise <= '0;
+      count_fall <= '0;
+    end else
+      for (int i = 0; i < COUNT_BITS; i++) begin
+        count_rise[i] <= ^(sync_rise >> i);
+        count_fall[i] <= ^(sync_fall >> i);
+      end
+
+  assign count_both = count_rise + count_fall;
 
   regs u_regs (
     .clk            (ref_clk),
@@ -154,6 +182,7 @@ module vioclk_logic
     .unconfirmed    (unconfirmed),
     .harmonic       (harmonic),
     .lost           (lost),
+    .dead           (dead),
     .state          (state),
     .enter          (enter)
   );
@@ -164,13 +193,14 @@ module vioclk_logic
     .state          (state),
     .enter          (enter),
     .n              (n),
-    .count          (count),
+    .count          (count_both),
     .code           (fll_code),
     .cal_window     (cal_window),
     .search_done    (search_done),
     .calibrate_done (calibrate_done),
     .fail           (fll_fail),
     .gain           (gain),
+    .gain_valid     (gain_valid),
     .lsb            (lsb),
     .window_valid   (fll_window_valid),
     .window_count   (fll_window_count)
@@ -183,11 +213,12 @@ module vioclk_logic
     .state          (state),
     .enter          (enter),
     .n              (n),
-    .count          (count),
+    .count          (count_rise),
     .confirmed      (confirmed),
     .unconfirmed    (unconfirmed),
     .harmonic       (harmonic),
     .lost           (lost),
+    .dead           (dead),
     .window_valid   (monitor_window_valid),
     .window_count   (monitor_window_count)
   );
@@ -195,6 +226,7 @@ module vioclk_logic
   trim u_trim (
     .band       (code[9:7]),
     .gain       (gain),
+    .gain_valid (gain_valid),
     .trim_table (trim_table),
     .value      (band_trim)
   );
@@ -218,7 +250,9 @@ module vioclk_logic
         preset_next = 1'b1;
         code_next   = fll_code;
       end
+      // C1 is held through the VCAL window, so CAL moves only VCTRL and C2
       S_CALIBRATE: begin
+        hold_next   = cal_window;
         preset_next = !cal_window;
         cal_next    = cal_window;
         code_next   = fll_code;
