@@ -17,10 +17,19 @@ COMMON_MODE = 0.25
 VCTRL = 0.325
 
 
+def kit_card(pdk_root):
+    if not pdk_root:
+        raise deck.BenchError("PDK_ROOT is not set")
+    card = Path(pdk_root) / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    if not card.is_file():
+        raise deck.BenchError(f"the kit's tt model card is missing: {card}")
+    return card
+
+
 def pump_deck():
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    card = kit_card(os.environ.get("PDK_ROOT"))
     return f"""pump transfer at tt
-.include {pdk / 'asap7' / 'models' / 'ngspice' / '7nm_TT.pm'}
+.include {card}
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
 .temp 25
 .include {deck.ROOT / 'blocks' / 'sscp.sp'}

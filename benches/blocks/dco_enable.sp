@@ -1,9 +1,6 @@
-* DCO bias start-up and DAC settling after enable at tt
-* Run from a folder whose .spiceinit loads the BSIM-CMG OSDI model.
-
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+DCO bias start-up and DAC settling after enable
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
 .include ../../blocks/bias.sp
 .include ../../blocks/dac.sp
 .include ../../blocks/gm.sp
@@ -53,7 +50,7 @@ Vb3 B3 VSS {floor(code/8) - 2*floor(code/16) > 0.5 ? vdd : 0}
 Vb4 B4 VSS {floor(code/16) - 2*floor(code/32) > 0.5 ? vdd : 0}
 
 * DCO without the ring
-* A 60 ohm resistor stands in for the ring, close to its 0.38 V at 6 mA.
+* A 60 ohm resistor stands in for the ring, close to its 0.38 V at 6 mA at tt.
 Xbias VDD VSS EN IB_DAC IB_GM IB_CP VMID VCAL bias
 Xdac VDD VSS EN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IIN dac
 Xgm VDD VSS EN VMID VMID IB_GM IIN gm
@@ -78,7 +75,9 @@ Cw_VCAL VCAL VSS {wscale*0.15f}
 tran 0.2n 3u 0 0.2n
 meas tran idd_off avg i(Vdd) from=10n to=45n
 meas tran iring_end find i(Vpring) at=3u
-meas tran t_dac when v(IB_DAC)=0.4 rise=1
+meas tran vibdac find v(IB_DAC) at=3u
+let vdac90 = 0.9*vibdac
+meas tran t_dac when v(IB_DAC)=$&vdac90 rise=1
 let ifinal = iring_end
 meas tran t_1pct when i(Vpring)={0.99*ifinal} rise=1
 meas tran t_01pct when i(Vpring)={0.999*ifinal} rise=1
@@ -87,6 +86,7 @@ meas tran vcal find v(VCAL) at=3u
 meas tran idd_on avg i(Vdd) from=2.9u to=3u
 let ioff_ua = -idd_off*1e6
 let iring_ma = iring_end*1e3
-echo idd_off_ua=$&ioff_ua iring_ma=$&iring_ma t_ibdac=$&t_dac t_1pct=$&t_1pct t_01pct=$&t_01pct vmid=$&vmid vcal=$&vcal
+echo idd_off_ua=$&ioff_ua iring_ma=$&iring_ma t_ibdac_10pct=$&t_dac t_1pct=$&t_1pct t_01pct=$&t_01pct vmid=$&vmid vcal=$&vcal
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end

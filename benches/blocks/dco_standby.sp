@@ -1,24 +1,24 @@
-* DCO standby and restart at tt, code 448
-* Run from a folder whose .spiceinit loads the BSIM-CMG OSDI model.
-
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+DCO standby and restart, code 448
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
 .include ../../blocks/bias.sp
 .include ../../blocks/dac.sp
 .include ../../blocks/gm.sp
 .include ../../blocks/mirror.sp
 .include ../../blocks/ring.sp
 
-.param code=448 vctrl=0.324
+* STBY is high from tsb_on to tsb_off. tsb_on leaves room for the 12 ring cycles before
+* it at a slow corner, and the deck stops with an error if they overrun it.
+.param code=448 vctrl=0.325
+.param tsb_on=4n tsb_off=9n
+.csparam tsbon={tsb_on} tsboff={tsb_off} tstop={tsb_off+6n}
 
 * supplies and static controls
 * The code lines are static DC levels because no edge of them is measured here.
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ven EN VSS {vdd}
-* STBY is high from 3 ns to 8 ns with 20 ps edges
-Vsb STBY VSS pwl(0 0 3n 0 3.02n {vdd} 8n {vdd} 8.02n 0)
+Vsb STBY VSS pwl(0 0 {tsb_on} 0 {tsb_on+20p} {vdd} {tsb_off} {vdd} {tsb_off+20p} 0)
 Vt0 T0 VSS {floor(code/32) > 0.5 ? vdd : 0}
 Vt1 T1 VSS {floor(code/32) > 1.5 ? vdd : 0}
 Vt2 T2 VSS {floor(code/32) > 2.5 ? vdd : 0}
@@ -120,21 +120,42 @@ Cw_LD5 LD5 VSS {wscale*0.15f}
 .options method=trap
 
 .control
-tran 1p 14n 0 2p
+* fine input at the bias block's VMID
+op
+let vm = v(VMID)
+set vmid = $&vm
+alterparam vctrl=$vmid
+reset
+
+tran 1p $&tstop 0 2p
 meas tran t1 when v(P0)=0.15 rise=4
 meas tran t2 when v(P0)=0.15 rise=12
+if t2 > tsbon
+  echo error: STBY rises before the 12th ring cycle, so tsb_on must come later
+end
 let f_before = 8/(t2-t1)/1e9
-meas tran vring_sb find v(VRING) at=7.9n
-meas tran vgate_sb find v(IIN) at=7.9n
-meas tran idd_sb avg i(Vdd) from=7n to=7.9n
-meas tran iring_sb avg i(Vpring) from=7n to=7.9n
-meas tran p0_pp pp v(P0) from=6n to=7.9n
-meas tran t_first when v(P0)=0.15 rise=1 td=8.02n
-meas tran u1 when v(P0)=0.15 rise=1 td=11n
-meas tran u2 when v(P0)=0.15 rise=13 td=11n
+
+* standby state, the last 1 ns before STBY falls
+let tsb_end = tsboff - 0.1n
+let tsb_from = tsboff - 1n
+let tsb_pp = tsboff - 2n
+meas tran vring_sb find v(VRING) at=$&tsb_end
+meas tran vgate_sb find v(IIN) at=$&tsb_end
+meas tran idd_sb avg i(Vdd) from=$&tsb_from to=$&tsb_end
+meas tran iring_sb avg i(Vpring) from=$&tsb_from to=$&tsb_end
+meas tran p0_pp pp v(P0) from=$&tsb_pp to=$&tsb_end
+
+* restart
+let tsb_fall = tsboff + 20p
+let tsb_late = tsboff + 3n
+meas tran t_first when v(P0)=0.15 rise=1 td=$&tsb_fall
+meas tran u1 when v(P0)=0.15 rise=1 td=$&tsb_late
+meas tran u2 when v(P0)=0.15 rise=13 td=$&tsb_late
 let f_after = 12/(u2-u1)/1e9
+let t_restart = t_first - tsboff
 let ma_sb = -idd_sb*1e3
 let ua_ring = iring_sb*1e6
-echo f_before=$&f_before f_after=$&f_after vring_sb=$&vring_sb viin_sb=$&vgate_sb p0_pp_sb=$&p0_pp idd_sb_ma=$&ma_sb iring_sb_ua=$&ua_ring t_first=$&t_first
+echo f_before=$&f_before f_after=$&f_after vring_sb=$&vring_sb viin_sb=$&vgate_sb p0_pp_sb=$&p0_pp idd_sb_ma=$&ma_sb iring_sb_ua=$&ua_ring t_first=$&t_first t_restart=$&t_restart
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end

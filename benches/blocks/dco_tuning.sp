@@ -1,9 +1,6 @@
-* DCO tuning and fine gain at tt, every block on transistors
-* Run from a folder whose .spiceinit loads the BSIM-CMG OSDI model.
-
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+DCO tuning and fine gain, every block on transistors
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
 .include ../../blocks/bias.sp
 .include ../../blocks/dac.sp
 .include ../../blocks/gm.sp
@@ -160,5 +157,6 @@ foreach c 0 256 448 512 768 1023
     echo code=$c vctrl=$vc f_ghz=$&f vring=$&vr_avg viin=$&vi_avg vrpp=$&vrpp idd_ma=$&ma iring_ma=$&ua idac_ma=$&ub ifine_ma=$&uc
   end
 end
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end

@@ -1,9 +1,9 @@
 div16 wake-up from EN with the ring already running
-* Change the corner with the model file and the params below. fck is the ring frequency
-* and vring its swing (0.35 V at 2 GHz, 0.6 V at 9.5 GHz).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
+
+* fck is the ring frequency and vring its swing, which at tt is 0.35 V at 2 GHz and
+* 0.6 V at 9.5 GHz. Take both from the dco_tuning deck at the other corners.
 .param fck=6.25g vring=0.5
 .param tck={1/fck}
 .param ton=1n
@@ -51,7 +51,9 @@ Xload 0 vdd div16 dl kitinv
 
 .control
 run
-* DIV16 edges after EN, in ring cycles. A failed meas keeps its old value, so tk is cleared.
+* DIV16 edges after EN, in ring cycles. The last edges can fall after the end at a slow
+* corner, and a failed meas keeps its old value, so tk is cleared.
+* may fail: tk
 let vh = vecmax(v(vdd))/2
 let vs = (vecmax(v(s0)) + vecmin(v(s0)))/2
 meas tran tck1 when v(s0)=$&vs rise=5
@@ -70,6 +72,7 @@ while k < 12
   end
   let k = k + 1
 end
+echo VIOCLK_RUN_COMPLETE
 quit
 .endc
 .end

@@ -1,9 +1,9 @@
 div16 transient from a ring-like phase at one frequency and corner
-* Change the corner with the model file and the params below. fck is the ring frequency
-* and vring its swing (0.35 V at 2 GHz, 0.6 V at 9.5 GHz).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
+
+* fck is the ring frequency and vring its swing, which at tt is 0.35 V at 2 GHz and
+* 0.6 V at 9.5 GHz. Take both from the dco_tuning deck at the other corners.
 .param fck=6.25g vring=0.5
 .param tck={1/fck}
 .param ncyc=96
@@ -84,6 +84,7 @@ meas tran vhi find v(ck) at=$&t1
 meas tran qin integ i(vck) from=$&t0 to=$&t1
 let cin_ff = qin/(vhi - vlo)*1e15
 print cin_ff
+echo VIOCLK_RUN_COMPLETE
 quit
 .endc
 .end

@@ -1,19 +1,23 @@
-lpf branch resistance, leakage and supply current at tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+lpf branch resistance, leakage and supply current
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
 .include ../../blocks/lpf.sp
+
+* VMID and VCAL are the bias block's levels at tt. The dco_tuning deck prints them at
+* the other corners.
+.param vmid=0.325 vcal=0.425
+.csparam vsup={vdd} vmid={vmid}
 
 * supply, controls and the bias block's references
 Vdd VDD 0 {vdd}
 Vhold HOLD 0 0
 Vpre PRESET 0 0
 Vcal CAL 0 0
-Vmid VMID 0 0.325
-Vvcal VCAL 0 0.425
+Vmid VMID 0 {vmid}
+Vvcal VCAL 0 {vcal}
 
 * pump side
-Vin IN 0 dc 0.325 ac 1
+Vin IN 0 dc {vmid} ac 1
 
 X1 VDD 0 IN HOLD PRESET CAL VMID VCAL VCTRL lpf
 
@@ -35,9 +39,9 @@ while k < 6
   let k = k + 1
 end
 
-* hold, C1 forced at 0.325 V, control node swept
-alter Vhold dc=0.7
-alter Vc1 dc=0.325
+* hold, C1 forced at VMID, control node swept
+alter Vhold dc=$&vsup
+alter Vc1 dc=$&vmid
 let k = 0
 while k < 6
   let vc = 0.2 + 0.05*k
@@ -45,12 +49,13 @@ while k < 6
   op
   let ic1 = -i(Vc1)
   let idd = -i(Vdd)
-  let offs = v(x1.m) - 0.325
+  let offs = v(x1.m) - vmid
   echo "hold_leak $&vc $&ic1 $&idd $&offs"
   let k = k + 1
 end
+echo VIOCLK_RUN_COMPLETE
 .endc
 
 * probe on the held capacitor node
-Vc1 x1.c1t 0 0.325
+Vc1 x1.c1t 0 {vmid}
 .end

@@ -1,9 +1,9 @@
 outbuf wake-up from EN with the ring already running
-* Change the corner with the model file and the params below. fck is the ring frequency
-* and vring its swing (0.35 V at 2 GHz, 0.6 V at 9.5 GHz).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
+
+* fck is the ring frequency and vring its swing, which at tt is 0.35 V at 2 GHz and
+* 0.6 V at 9.5 GHz. Take both from the dco_tuning deck at the other corners.
 .param fck=6.25g vring=0.5
 .param tck={1/fck}
 .param ton=1n
@@ -62,8 +62,9 @@ Cloadn outn 0 {100f*cscale}
 
 .control
 run
-* OUTP high time of each cycle after EN, as a duty cycle. A failed meas keeps its old
-* value, so the times are cleared first.
+* OUTP high time of each cycle after EN, as a duty cycle. The loop runs past the last
+* full cycle, and a failed meas keeps its old value, so the times are cleared first.
+* may fail: tr tf tn
 let vh = vecmax(v(vdd))/2
 let k = 1
 while k < 80
@@ -73,13 +74,14 @@ while k < 80
   meas tran tr when v(outp)=$&vh rise=$&k
   meas tran tf when v(outp)=$&vh td=$&tr fall=1
   meas tran tn when v(outp)=$&vh td=$&tf rise=1
-  if tr > 0 and tn > tf
+  if tr > 0 and tf > tr and tn > tf
     let duty = (tf - tr)/(tn - tr)
     let tns = tr*1e9
     echo cycle $&k at $&tns ns duty $&duty
   end
   let k = k + 1
 end
+echo VIOCLK_RUN_COMPLETE
 quit
 .endc
 .end

@@ -1,7 +1,6 @@
-pulser aperture and window at tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1
-.temp 25
+pulser aperture and window
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
 .include ../../blocks/pulser.sp
 .options method=trap
 
@@ -24,15 +23,20 @@ X1 VDD 0 EN REF SMP CPEN pulser
 
 .control
 tran 1p 13n 0 2p
-meas tran smp_w trig v(SMP) val=0.35 td=8.4n rise=1 targ v(SMP) val=0.35 td=8.4n fall=1
-meas tran smp_tr trig v(SMP) val=0.07 td=8.4n rise=1 targ v(SMP) val=0.63 td=8.4n rise=1
-meas tran cp_w trig v(CPEN) val=0.35 td=8.4n rise=1 targ v(CPEN) val=0.35 td=8.4n fall=1
-meas tran gap trig v(SMP) val=0.35 td=8.4n fall=1 targ v(CPEN) val=0.35 td=8.4n rise=1
-meas tran ref_to_smp trig v(REF) val=0.35 td=8.4n rise=1 targ v(SMP) val=0.35 td=8.4n rise=1
+let vsup = vecmax(v(VDD))
+let vh = vsup/2
+let v10 = 0.1*vsup
+let v90 = 0.9*vsup
+meas tran smp_w trig v(SMP) val=$&vh td=8.4n rise=1 targ v(SMP) val=$&vh td=8.4n fall=1
+meas tran smp_tr trig v(SMP) val=$&v10 td=8.4n rise=1 targ v(SMP) val=$&v90 td=8.4n rise=1
+meas tran cp_w trig v(CPEN) val=$&vh td=8.4n rise=1 targ v(CPEN) val=$&vh td=8.4n fall=1
+meas tran gap trig v(SMP) val=$&vh td=8.4n fall=1 targ v(CPEN) val=$&vh td=8.4n rise=1
+meas tran ref_to_smp trig v(REF) val=$&vh td=8.4n rise=1 targ v(SMP) val=$&vh td=8.4n rise=1
 meas tran smp_early max v(SMP) from=0 to=1n
 meas tran cp_early max v(CPEN) from=0 to=1n
 meas tran idd avg i(Vdd) from=4.5n to=12.5n
-let pw = -idd*0.7
+let pw = -idd*vsup
 print pw
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end

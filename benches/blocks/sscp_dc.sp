@@ -1,7 +1,10 @@
-sscp transfer, trim and leakage at tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1 vcm=0.25
-.temp 25
+sscp transfer, trim and leakage
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
+
+* vcm is the detector's common mode and vmid the bias block's VMID, both at tt
+.param vcm=0.25 vmid=0.325
+.csparam vsup={vdd}
 .include ../../blocks/sscp.sp
 
 * supply, controls and the ideal 5 uA bias
@@ -20,7 +23,7 @@ Vd VD 0 0
 Vcm CM 0 {vcm}
 Ep VSP CM VD 0 0.5
 En VSN CM VD 0 -0.5
-Vout OUT 0 0.325
+Vout OUT 0 {vmid}
 
 X1 VDD 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp
 
@@ -40,10 +43,10 @@ dc Vd -0.05 0.05 0.05
 let g0 = (i(Vout)[2]-i(Vout)[0])/0.1
 print g0
 * TRIM 15
-alter Vt0 dc=0.7
-alter Vt1 dc=0.7
-alter Vt2 dc=0.7
-alter Vt3 dc=0.7
+alter Vt0 dc=$&vsup
+alter Vt1 dc=$&vsup
+alter Vt2 dc=$&vsup
+alter Vt3 dc=$&vsup
 dc Vd -0.5 0.5 0.05
 let i15 = i(Vout)
 print i15
@@ -52,7 +55,7 @@ print g15[10]
 * TRIM 5 with BOOST
 alter Vt1 dc=0
 alter Vt3 dc=0
-alter Vbst dc=0.7
+alter Vbst dc=$&vsup
 dc Vd -0.5 0.5 0.05
 let ib = i(Vout)
 print ib
@@ -71,5 +74,6 @@ print -i(Vdd)
 alter Ven dc=0
 op
 print -i(Vdd) i(Vout)
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end

@@ -1,7 +1,10 @@
-sscp pump charge behind the pulser and detector, tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1 vring=0.5
-.temp 25
+sscp pump charge behind the pulser and detector
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
+
+* The ring delays and the hold times at 8.61 and 8.89 ns follow the pulser's timing at tt,
+* so this deck sizes at tt only.
+.param vring=0.5 delay=79.2p vmid=0.325
 .include ../../blocks/pulser.sp
 .include ../../blocks/sspd.sp
 .include ../../blocks/sscp.sp
@@ -26,13 +29,13 @@ Vref REFS 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
 Rref REFS REF 100
 
 * ring phase 0 at 6.25 GHz, delay 79.2 ps puts the sample on the crossing
-Vinp INPS 0 pulse(0 {vring} 79.2p 25p 25p 55p 160p)
-Vinn INNS 0 pulse({vring} 0 79.2p 25p 25p 55p 160p)
+Vinp INPS 0 pulse(0 {vring} {delay} 25p 25p 55p 160p)
+Vinn INNS 0 pulse({vring} 0 {delay} 25p 25p 55p 160p)
 Rinp INPS INP 200
 Rinn INNS INN 200
 
 * loop filter node held at mid range
-Vout OUT 0 0.325
+Vout OUT 0 {vmid}
 
 * port wire loads
 Cw_REF REF 0 {wscale*0.15f}
@@ -49,11 +52,12 @@ X2 VDD2 0 INP INN SMP VSP VSN sspd
 X3 VDD3 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp
 
 .control
+echo case td vpa vna vpb vnb q i1 i2 i3
 let k = 0
 while k < 5
   let td = 89.2p - 5p*k
-  alter @Vinp[pulse] = [ 0 0.5 $&td 25p 25p 55p 160p ]
-  alter @Vinn[pulse] = [ 0.5 0 $&td 25p 25p 55p 160p ]
+  alterparam delay=$&td
+  reset
   tran 1p 12.5n 0 2p
   meas tran vpa find v(VSP) at=8.61n
   meas tran vna find v(VSN) at=8.61n
@@ -63,8 +67,9 @@ while k < 5
   meas tran i1 avg i(Vdd1) from=4.5n to=12.5n
   meas tran i2 avg i(Vdd2) from=4.5n to=12.5n
   meas tran i3 avg i(Vdd3) from=4.5n to=12.5n
-  echo "case $&td $&vpa $&vna $&vpb $&vnb $&q $&i1 $&i2 $&i3" >> sscp_tran.txt
+  echo "case $&td $&vpa $&vna $&vpb $&vnb $&q $&i1 $&i2 $&i3"
   let k = k + 1
 end
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end

@@ -1,7 +1,11 @@
-sspd detector gain at 6.25 GHz, tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1 wscale=1 vring=0.5
-.temp 25
+sspd detector gain at 6.25 GHz
+* corner.sp and .spiceinit come from header.py in the run folder
+.include corner.sp
+
+* The first ring edge at 104 ps puts the 31 samples around the crossing with the pulser's
+* timing at tt, so this deck sizes at tt only.
+.param vring=0.5
+.csparam vsup={vdd}
 .include ../../blocks/pulser.sp
 .include ../../blocks/sspd.sp
 .options method=trap
@@ -34,21 +38,24 @@ X2 VDD 0 INP INN SMP VSP VSN sspd
 
 .control
 tran 1p 130n 0 2p
+let vh = vsup/2
+echo sample k tfall hp hn ep en ip in
 let k = 0
 while k < 31
   let ts = 4.5n + 4n*k
   let tm = ts + 0.25n
   let te = ts + 3.95n
-  meas tran tfall when v(SMP)=0.35 fall=1 td=$&ts
+  meas tran tfall when v(SMP)=$&vh fall=1 td=$&ts
   meas tran hp find v(VSP) at=$&tm
   meas tran hn find v(VSN) at=$&tm
   meas tran ep find v(VSP) at=$&te
   meas tran en find v(VSN) at=$&te
   meas tran ip find v(INPS) at=$&tfall
   meas tran in find v(INNS) at=$&tfall
-  echo "sample $&k $&tfall $&hp $&hn $&ep $&en $&ip $&in" >> sspd_kpd.txt
+  echo "sample $&k $&tfall $&hp $&hn $&ep $&en $&ip $&in"
   let k = k + 1
 end
 meas tran idd avg i(Vdd) from=8.5n to=128.5n
+echo VIOCLK_RUN_COMPLETE
 .endc
 .end
