@@ -79,7 +79,7 @@ def main():
     started = time.time()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or rnm_sim.ROOT / "build" / "logic")
     params = parameter_file()
-    print(f"params = {params.relative_to(rnm_sim.ROOT)}")
+    print(f"params: {params.relative_to(rnm_sim.ROOT)}")
     executable = rnm_sim.compile(workdir)
 
     failures = 0
