@@ -12,10 +12,11 @@
 //   window B at c0 +-8, 8 + 512                            520
 //   division                                                18
 //   verify window, 8 + 512                                 520
-//   ACQUIRE after 3099 cycles (12.4 us); a second verify
-//   and its settle add 528 (14.5 us)
-// Both edges counted, one count is 31 MHz in a 64-cycle window and 3.9 MHz in a 512-cycle
-// window, the scale of GAIN and LSB.
+//   handshakes between the steps                            ~5
+//   ACQUIRE after about 3100 cycles (12.4 us)
+// A second verify window and the settle after it add up to 528 cycles (14.5 us). With both
+// edges counted, one count is 31 MHz in a 64-cycle window and 3.9 MHz in a 512-cycle window,
+// which is also the scale of GAIN and LSB.
 module fll
   import vioclk_pkg::*;
 (
@@ -95,16 +96,15 @@ module fll
   logic [9:0]            search_code;
   logic                  step_up;
   logic [9:0]            step_code;
-  logic signed [13:0]    gain_next;
-  logic signed [13:0]    slope_raw;
+  logic signed [13:0]    from_a;
   logic signed [13:0]    slope;
   logic [12:0]           slope_used;
 
   logic signed [13:0]    error;
-  logic                  error_low;
+  logic                  count_low;
   logic [12:0]           error_size;
   logic [12:0]           error_a_size;
-  logic                  error_a_low;
+  logic                  count_a_low;
 
   logic [DIVIDE_BITS-1:0] quotient;
   logic [13:0]            remainder;
@@ -146,19 +146,17 @@ module fll
 
   // error of the window just counted, positive when the code must rise
   assign error      = $signed({2'b00, target}) - $signed({2'b00, measured});
-  assign error_low  = !error[13];
+  assign count_low  = !error[13];
   assign error_size = error[13] ? 13'(-error) : 13'(error);
 
-  // fine gain, and the slope over LSB_STEP codes, both in counts
-  assign gain_next = $signed({2'b00, measured}) - $signed({2'b00, count_a});
-  assign slope_raw = $signed({2'b00, measured}) - $signed({2'b00, count_a});
-  assign slope     = step_up ? slope_raw : -slope_raw;
+  // against window A: the fine gain in the VCAL window, the slope over LSB_STEP codes in window B
+  assign from_a = $signed({2'b00, measured}) - $signed({2'b00, count_a});
+  assign slope  = step_up ? from_a : -from_a;
 
   // A backward DAC step inside window B can leave almost no slope. We then divide by the slope
   // of a typical LSB (6.5 MHz) and leave the rest to the verify windows.
   assign slope_used = (slope < $signed(14'(SLOPE_MIN))) ? 13'(SLOPE_SPARE) : slope[12:0];
 
-  // window B goes toward the target and turns back at either end of the DAC
   always_comb
     if (step_up) step_code = search_code + 10'(LSB_STEP);
     else         step_code = search_code - 10'(LSB_STEP);
@@ -167,7 +165,7 @@ module fll
   assign remainder_shifted = {remainder, quotient[DIVIDE_BITS-1]};
   assign subtract          = remainder_shifted >= {1'b0, divisor};
   assign delta             = (quotient > 17'd2047) ? 11'd2047 : quotient[10:0];
-  assign corrected         = error_a_low ? $signed({3'b000, search_code}) + $signed({2'b00, delta})
+  assign corrected         = count_a_low ? $signed({3'b000, search_code}) + $signed({2'b00, delta})
                                          : $signed({3'b000, search_code}) - $signed({2'b00, delta});
 
   assign at_end = (code == 10'd0) || (code == 10'd1023);
@@ -186,7 +184,7 @@ module fll
       fail           <= 1'b0;
       count_a        <= '0;
       error_a_size   <= '0;
-      error_a_low    <= 1'b0;
+      count_a_low    <= 1'b0;
       gain           <= '0;
       gain_valid     <= 1'b0;
       lsb            <= '0;
@@ -258,12 +256,13 @@ module fll
               window_count <= measured;
               count_a      <= measured;
               error_a_size <= error_size;
-              error_a_low  <= error_low;
+              count_a_low  <= count_low;
               search_code  <= code;
-              step_up      <= error_low ? (code <= 10'(1023 - LSB_STEP)) : (code < 10'(LSB_STEP));
+              // window B goes toward the target and turns back at either end of the DAC
+              step_up      <= count_low ? (code <= 10'(1023 - LSB_STEP)) : (code < 10'(LSB_STEP));
               if (measured == '0)
                 fail <= 1'b1;
-              else if (at_end && error_size > 13'(REACH_COUNTS) && (error_low == (code == 10'd1023)))
+              else if (at_end && error_size > 13'(REACH_COUNTS) && (count_low == (code == 10'd1023)))
                 fail <= 1'b1;
               else begin
                 search_done <= 1'b1;
@@ -278,9 +277,9 @@ module fll
             if (window_end) begin
               window_valid <= 1'b1;
               window_count <= measured;
-              gain         <= 16'(gain_next);
-              gain_valid   <= (gain_next >= $signed(14'(GAIN_MIN)));
-              if (gain_next < $signed(14'(GAIN_MIN)))
+              gain         <= 16'(from_a);
+              gain_valid   <= (from_a >= $signed(14'(GAIN_MIN)));
+              if (from_a < $signed(14'(GAIN_MIN)))
                 fail <= 1'b1;
               else begin
                 cal_window <= 1'b0;
@@ -337,11 +336,11 @@ module fll
                 best_code <= code;
                 best_size <= error_size;
                 if (error_size <= 13'(VERIFY_OK) ||
-                    (error_low && code == 10'd1023) || (!error_low && code == 10'd0))
+                    (count_low && code == 10'd1023) || (!count_low && code == 10'd0))
                   phase <= P_CALIBRATE_DONE;
                 else begin
                   second_verify <= 1'b1;
-                  code          <= error_low ? code + 1'b1 : code - 1'b1;
+                  code          <= count_low ? code + 1'b1 : code - 1'b1;
                   phase         <= P_VERIFY_SETTLE;
                 end
               end else if (error_size < best_size) begin
