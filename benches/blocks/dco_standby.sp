@@ -7,10 +7,10 @@ DCO standby and restart, code 448
 .include ../../blocks/mirror.sp
 .include ../../blocks/ring.sp
 
-* STBY is high from tsb_on to tsb_off. tsb_on leaves room for the 12 ring cycles before
-* it at a slow corner, and the deck stops with an error if they overrun it.
+* STBY is high from tsb_on to tsb_off. The 12 ring cycles of f_before must end before
+* tsb_on, and the deck stops with an error where a slow corner overruns it.
 .param code=448 vctrl=0.325
-.param tsb_on=4n tsb_off=9n
+.param tsb_on=3n tsb_off=8n
 .csparam tsbon={tsb_on} tsboff={tsb_off} tstop={tsb_off+6n}
 
 * supplies and static controls
