@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -25,6 +25,11 @@ plots:
 # pump transfer (output current against differential input) at tt
 pump:
 	$(PYTHON) benches/pump.py $(PUMP_DIR)
+
+# hand decks of every block at one corner
+CORNER ?= tt
+blocks:
+	$(PYTHON) benches/blocks/run.py $(CORNER) $(DECKS)
 
 # tests: the measurements' own tests, the pending list, then sign-off whole
 test: setup pytest pending signoff

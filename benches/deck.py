@@ -153,7 +153,9 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
 
 
 def spiceinit(directory):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set, so the kit's OSDI model can't be found")
     osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.exists():
         raise BenchError(f"the kit's OSDI model is missing: {osdi}")
