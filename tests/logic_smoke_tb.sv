@@ -102,11 +102,8 @@ module logic_smoke_tb;
   endtask
 
   task automatic wait_state(input logic [2:0] s, input real limit_us);
-    fork : waiting
-      wait (dut.state == s);
-      #(limit_us * 1e6);
-    join_any
-    disable waiting;
+    real deadline = $realtime + limit_us * 1e6;
+    while (dut.state != s && $realtime < deadline) @(posedge ref_clk);
   endtask
 
   // the code may move only while PRESET or CAL has been high for a cycle, or EN has been low
