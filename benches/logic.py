@@ -33,6 +33,10 @@ CASES = [
     ("standby_new_n", "standby_new_n", []),
     ("acquire_never_confirms", "acquire_never_confirms", []),
     ("jitter_delay_sweep", "jitter_delay_sweep", []),
+    # Shifting the divider delay by one DCO period (160 ps at N = 25) only permutes the 16
+    # sampling positions, so one DCO period of 10 ps steps covers every geometry here.
+    ("jitter_second_sample_40ps", "jitter_delay_sweep", ["+late_ps=40", "+sweep_steps=16"]),
+    ("jitter_second_sample_120ps", "jitter_delay_sweep", ["+late_ps=120", "+sweep_steps=16"]),
     ("handover_15mhz_high", "handover_15mhz_high", []),
     ("handover_15mhz_low", "handover_15mhz_low", []),
     ("dac_step_below", "dac_step_below", []),

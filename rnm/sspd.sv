@@ -30,8 +30,8 @@ module sspd (
     phase_error_s = -offset / last_freq_hz;
     if (running !== 1'b1) vd = 0.0;
     else begin
-      theta = 6.283185307179586 * offset;
-      v = -kpd_v_per_rad * $asin($sin(theta));
+      theta = 6.283185307179586 * (offset > 0.25 ? offset - 0.5 : (offset < -0.25 ? offset + 0.5 : -offset));
+      v = kpd_v_per_rad * theta;
       vd = v > pd_swing_v ? pd_swing_v : (v < -pd_swing_v ? -pd_swing_v : v);
     end
   end

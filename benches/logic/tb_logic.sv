@@ -67,6 +67,11 @@ module tb_logic;
       last_outside_s = $realtime * 1e-12;
   end
 
+  // stand-in for the delay line's output, used only with +late_ps
+  real  late_ps = 0.0;
+  logic late_copy = 1'b0;
+  always @(div16) late_copy <= #(late_ps) div16;
+
   // register port, driven away from the rising edge
   task automatic write(input int address, input int data);
     @(negedge ref_clk);
@@ -101,11 +106,15 @@ module tb_logic;
   endtask
 
   // reset with a falling edge, since the DIV16-domain counter resets only on one
-  task automatic start(input int n);
+  task automatic reset();
     #1 rst_n = 1'b0;
     cycles(4);
     rst_n = 1'b1;
     cycles(4);
+  endtask
+
+  task automatic start(input int n);
+    reset();
     write(1, n);
     write(0, 1);
   endtask
@@ -116,8 +125,12 @@ module tb_logic;
     if (reason == "") reason = why;
   endtask
 
+  bit expect_assertions = 0;
+
   task automatic verdict();
-    if (analog.assertion_count != 0)
+    if (expect_assertions && analog.assertion_count == 0)
+      miss("the model raised no assertion");
+    else if (!expect_assertions && analog.assertion_count != 0)
       miss($sformatf("%0d model assertions", analog.assertion_count));
     if (reason == "") $display("case %s: pass", case_name);
     else $display("case %s: fail (%s)", case_name, reason);
@@ -431,16 +444,22 @@ module tb_logic;
     end
 
     // divider delay swept over a DIV16 period in 10 ps steps, 2 ps rms jitter
+    // +late_ps replaces the delay line's second sample, and +sweep_steps shortens the sweep.
     else if (case_name == "jitter_delay_sweep") begin
       int steps, step_cycles;
       real period_s;
       if (!$value$plusargs("sweep_cycles=%d", step_cycles)) step_cycles = 10000;
+      if ($value$plusargs("late_ps=%f", late_ps)) begin
+        force logic_i.u_monitor.div16_late = late_copy;
+        $display("second_sample_ps = %.0f", late_ps);
+      end
       lock_at(25, reached);
       cycles(600);
       analog.divider.jitter_rms_s = 2e-12;
       analog.divider.seed = 7;
       period_s = 16.0 / target_hz(25);
       steps = $rtoi(period_s / 10e-12);
+      void'($value$plusargs("sweep_steps=%d", steps));
       for (int i = 0; i < steps && reason == ""; i++) begin
         analog.divider.delay_s = div_delay_s + i * 10e-12;
         cycles(step_cycles);
@@ -448,6 +467,28 @@ module tb_logic;
           miss($sformatf("loss flagged at a divider delay of %.0f ps", analog.divider.delay_s * 1e12));
       end
       $display("delays = %0d, cycles each = %0d", steps, step_cycles);
+    end
+
+    // the model's own checks, each provoked once
+    else if (case_name == "check_code_change" || case_name == "check_unknown_line"
+             || case_name == "check_vctrl_range") begin
+      expect_assertions = 1;
+      reset();
+      write(3, 16'h8000 | 443);
+      write(0, 1);
+      wait_state(ACQUIRE, 2000, reached);
+      if (!reached) miss("no ACQUIRE with the code override");
+      cycles(50);
+      if (analog.assertion_count != 0) miss("assertion before the fault");
+      if (case_name == "check_code_change") force t = t ^ 31'h1;
+      else if (case_name == "check_unknown_line") force b = 5'bx;
+      // a stuck pump current, moved by 1 nA a cycle so that the filter sees events
+      else
+        for (int i = 0; i < 1000; i++) begin
+          force analog.i_pump = 20e-6 + 1e-9 * (i % 2);
+          @(posedge ref_clk);
+        end
+      cycles(1000);
     end
 
     else $fatal(1, "unknown case %s", case_name);
