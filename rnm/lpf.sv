@@ -24,10 +24,6 @@ module lpf (
   logic hold_q, preset_q, cal_q, en_q;
   bit  outside = 0;
 
-  function real segment_value(real age);
-    return seg_a + seg_c * age + (seg_tau_s > 0 ? seg_b * $exp(-age / seg_tau_s) : 0.0);
-  endfunction
-
   function real segment_integral(real age);
     return seg_int0 + seg_a * age + 0.5 * seg_c * age * age
            + (seg_tau_s > 0 ? seg_b * seg_tau_s * (1.0 - $exp(-age / seg_tau_s)) : 0.0);

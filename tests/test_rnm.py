@@ -1,6 +1,5 @@
 """The real-number models' own checks and the runner, on faults with a known outcome."""
 
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +8,6 @@ import pytest
 from benches import rnm_sim
 
 ROOT = Path(__file__).resolve().parent.parent
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                reason="Icarus Verilog is not installed")
 
 
 def parameters():

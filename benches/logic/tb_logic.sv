@@ -411,7 +411,7 @@ module tb_logic;
       ideal = ideal < 0 ? 0 : (ideal > 15 ? 15 : ideal);
       wait_state(LOCKED, 3000, reached);
       cycles(500);
-      $display("search %0d, corrected %0d, handover %.2f MHz, gain %0d counts (true %.1f), trim %0d (true gain %0d)",
+      $display("search %0d, corrected %0d, handover %.2f MHz, gain %0d counts (true %.1f), trim %0d (%0d from the true gain)",
                code_at_entry[CALIBRATE], final_code, handover_error_hz / 1e6, logic_i.gain, k_counts, trim, ideal);
       if (final_code == code_at_entry[CALIBRATE]) miss("the search result needed no correction");
       if ($abs(handover_error_hz) > 15e6) miss($sformatf("handover %.2f MHz off", handover_error_hz / 1e6));
