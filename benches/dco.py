@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""dco bench: tuning curve at VMID and the fine path's span, on the whole transistor deck with REF held."""
+"""dco bench: tuning curve, fine span and DAC steps under mismatch, on the whole transistor deck with REF held."""
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -8,13 +9,67 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from benches import deck, mismatch  # noqa: E402
 from benches.preset import free_run  # noqa: E402
+from model import steps  # noqa: E402
 
 CURVE_CODES = [0] + list(range(31, 1023, 32)) + [1023]
 SPAN_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
 FINE_LOW = 0.20
 FINE_HIGH = 0.45
+# longer than the curve runs, because the shown step is a difference of two frequencies
+STEP_RUN_STOP = 4.0e-9
+
+
+def dac_steps(corner, curve):
+    """Largest DAC step over every code and mismatch seed, from DC sweeps mapped through f(I).
+
+    f(I) is the curve's frequency against the nominal DC current of the mirror's outputs at
+    the curve's codes. At DC the ring sits at its balance point with VRING higher than when
+    it runs, so the transient of the worst step shows how well the map holds.
+    """
+    missing = [name for name in ("mcseeds", "vtsigma") if name not in corner.params]
+    if missing:
+        raise deck.BenchError("no corner parameter " + ", ".join(missing) + " for the mismatch seeds")
+    seeds = list(range(1, int(corner.params["mcseeds"]) + 1))
+    sigma = corner.params["vtsigma"]
+    netlists = mismatch.write_seed_netlists(corner, seeds, sigma)
+
+    nominal = mismatch.sweep(corner, corner.netlist, "codes_nominal")
+    codes = np.array([row[0] for row in curve], dtype=int)
+    f_of_i = steps.frequency_of_current(nominal[codes], [row[1] for row in curve])
+
+    currents = {seed: mismatch.sweep(corner, netlists[seed], f"codes_seed{seed}") for seed in seeds}
+    frequencies = {seed: f_of_i(current) for seed, current in currents.items()}
+    nominal_step, nominal_code = steps.largest_step(f_of_i(nominal))
+    seed, code, step = steps.worst_seed(frequencies)
+
+    columns = ([np.arange(mismatch.CODES), nominal] + [currents[number] for number in seeds]
+               + [f_of_i(nominal)] + [frequencies[number] for number in seeds])
+    names = (["code", "i_out_nominal_a"] + [f"i_out_seed{number}_a" for number in seeds]
+             + ["f_nominal_hz"] + [f"f_seed{number}_hz" for number in seeds])
+    np.savetxt(corner.directory / "dac_codes.csv", np.column_stack(columns), delimiter=",",
+               header=",".join(names), comments="")
+
+    # worst step in a transient, with the seed's mismatch
+    seeded = dataclasses.replace(corner, netlist=netlists[seed])
+    below = free_run(seeded, f"step_seed{seed}_{code}", deck.Controls(code=code, preset=1),
+                     stop=STEP_RUN_STOP)
+    above = free_run(seeded, f"step_seed{seed}_{code + 1}", deck.Controls(code=code + 1, preset=1),
+                     stop=STEP_RUN_STOP)
+    transient = above["f"] - below["f"]
+    mapped = frequencies[seed][code]
+
+    print(f"dac_step_max_mhz = {abs(step) / 1e6:.2f}")
+    print(f"dac_step_worst_seed = {seed}")
+    print(f"dac_step_worst_code = {code}")
+    print(f"dac_step_worst_sign = {int(np.sign(step))}")
+    print(f"dac_step_nominal_mhz = {abs(nominal_step) / 1e6:.2f}")
+    print(f"dac_step_nominal_code = {nominal_code}")
+    print(f"dac_step_seeds = {len(seeds)}")
+    print(f"dac_step_transient_mhz = {transient / 1e6:.2f}")
+    print(f"dac_step_gap_mhz = {(transient - step) / 1e6:.2f}")
+    print(f"dac_step_f_gap_pct = {(below['f'] / mapped - 1) * 100:.2f}")
 
 
 def main():
@@ -42,6 +97,8 @@ def main():
     print(f"f_code_max_ghz = {frequencies[-1] / 1e9:.4f}")
     print(f"fine_span_min_mhz = {spans.min() / 1e6:.1f}")
     print(f"fine_span_max_mhz = {spans.max() / 1e6:.1f}")
+
+    dac_steps(corner, curve)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,164 @@
+"""Tests of the DAC step measurement on sequences and sweeps with known answers."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.mismatch import seed_netlist
+from benches.deck import BenchError
+from model.measure import MeasureError
+from model.steps import frequency_of_current, largest_step, read_sweep, worst_seed
+
+CASES = Path(__file__).parent / "cases"
+
+
+# largest step
+
+def test_known_step_sequence():
+    frequency = np.array([2.0, 2.1, 2.25, 2.27, 2.30]) * 1e9
+    step, code = largest_step(frequency)
+    assert step == pytest.approx(150e6)
+    assert code == 1
+
+
+@pytest.mark.parametrize("steps, worst, code", [
+    ([10e6, 30e6, -45e6, 20e6], -45e6, 2),
+    ([10e6, -30e6, 45e6, 20e6], 45e6, 2),
+    ([-45e6, 30e6, 10e6, 44e6], -45e6, 0),
+    ([45e6, -30e6, 10e6, -44e6], 45e6, 0),
+])
+def test_forward_and_backward_steps(steps, worst, code):
+    frequency = 3e9 + np.concatenate([[0.0], np.cumsum(steps)])
+    step, found = largest_step(frequency)
+    assert step == pytest.approx(worst)
+    assert found == code
+
+
+@pytest.mark.parametrize("frequency", [[], [3e9], [3e9, np.nan, 3.1e9], [[3e9, 3.1e9]]])
+def test_largest_step_bad_input(frequency):
+    with pytest.raises(MeasureError):
+        largest_step(frequency)
+
+
+def test_worst_seed_picks_largest_magnitude_either_sign():
+    base = np.linspace(2e9, 3e9, 11)
+    up = base.copy()
+    up[3:] += 130e6
+    down = base.copy()
+    down[6:] -= 400e6
+    seed, code, step = worst_seed({1: base, 2: up, 3: down})
+    assert (seed, code) == (3, 5)
+    assert step == pytest.approx(-300e6)
+
+    down[6:] += 150e6
+    seed, code, step = worst_seed({1: base, 2: down, 3: up})
+    assert (seed, code) == (3, 2)
+    assert step == pytest.approx(230e6)
+
+
+def test_worst_seed_needs_seeds():
+    with pytest.raises(MeasureError):
+        worst_seed({})
+
+
+# f(I) map
+
+def test_map_reproduces_square_root_ring():
+    current = np.linspace(0.5e-3, 7e-3, 33)
+    frequency = 3.5e12 * np.sqrt(current)
+    mapped = frequency_of_current(current, frequency)
+    probe = np.array([0.61e-3, 2.345e-3, 6.9e-3])
+    np.testing.assert_allclose(mapped(probe), 3.5e12 * np.sqrt(probe), rtol=1e-3)
+
+    # a step of one LSB keeps its local slope
+    lsb = 6e-6
+    step = mapped(np.array([1e-3 + lsb]))[0] - mapped(np.array([1e-3]))[0]
+    assert step == pytest.approx(3.5e12 * lsb / (2 * np.sqrt(1e-3)), rel=5e-3)
+
+
+def test_map_extends_straight_beyond_the_ends():
+    current = np.array([1.0, 2.0, 3.0, 4.0])
+    frequency = np.array([10.0, 20.0, 30.0, 40.0])
+    mapped = frequency_of_current(current, frequency)
+    np.testing.assert_allclose(mapped(np.array([0.5, 4.5])), [5.0, 45.0])
+    assert mapped(2.5) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("current, frequency", [
+    ([1.0, 2.0], [10.0, 20.0]),
+    ([1.0, 3.0, 2.0], [10.0, 20.0, 30.0]),
+    ([1.0, 2.0, 3.0], [10.0, 30.0, 20.0]),
+    ([1.0, 2.0, np.inf], [10.0, 20.0, 30.0]),
+    ([1.0, 2.0, 3.0], [10.0, 20.0]),
+])
+def test_map_bad_points(current, frequency):
+    with pytest.raises(MeasureError):
+        frequency_of_current(current, frequency)
+
+
+# sweep files
+
+def test_read_sweep_good_case():
+    current = read_sweep(CASES / "sweep_good.txt", codes=4)
+    np.testing.assert_allclose(current, [1.0e-3, 1.1e-3, 1.3e-3, 1.35e-3])
+
+
+@pytest.mark.parametrize("name", ["sweep_missing_code.txt", "sweep_garbled.txt",
+                                  "sweep_no_current.txt", "wrdata_empty.txt", "no_such_file.txt"])
+def test_read_sweep_bad_case(name):
+    with pytest.raises(MeasureError):
+        read_sweep(CASES / name, codes=4)
+
+
+def test_read_sweep_wrong_code_count():
+    with pytest.raises(MeasureError):
+        read_sweep(CASES / "sweep_good.txt", codes=1024)
+
+
+# mismatch netlist
+
+NETLIST = """* cells
+.subckt dac VDD VSS IDAC
+Nnu0 IDAC G VSS VSS nmos_lvt l=600n nfin=4
+Nnu1 IDAC G VSS VSS nmos_lvt l=600n
++ nfin=4
+Cw IDAC VSS 1f
+.ends dac
+.subckt ring VDD VSS VRING
+Nna VRING VRING VSS VSS nmos_lvt l=40n nfin=8
+.ends ring
+"""
+
+
+def test_seed_netlist_marks_only_the_chosen_cells():
+    text, offsets = seed_netlist(NETLIST, seed=3, sigma=0.01, cells=("dac",))
+    lines = text.splitlines()
+    assert offsets.size == 2
+    assert lines[2].endswith(f"delvtrand={offsets[0]:.6e}")
+    assert "delvtrand" not in lines[3]
+    assert lines[4].endswith(f"delvtrand={offsets[1]:.6e}")
+    assert "delvtrand" not in lines[5] and "delvtrand" not in lines[8]
+
+    again, same = seed_netlist(NETLIST, seed=3, sigma=0.01, cells=("dac",))
+    assert again == text
+    _, other = seed_netlist(NETLIST, seed=4, sigma=0.01, cells=("dac",))
+    assert not np.allclose(other, offsets)
+
+
+def test_seed_netlist_sigma():
+    many = NETLIST.replace("Nnu1", "\n".join(f"Nx{k} A G VSS VSS nmos_lvt nfin=1" for k in range(4000))
+                           + "\nNnu1")
+    _, offsets = seed_netlist(many, seed=1, sigma=0.01, cells=("dac",))
+    assert np.std(offsets) == pytest.approx(0.01, rel=0.05)
+    assert abs(np.mean(offsets)) < 1e-3
+
+
+@pytest.mark.parametrize("text, cells, sigma", [
+    (NETLIST, ("dac", "mirror"), 0.01),
+    (NETLIST.replace("nfin=8", "nfin=8 delvtrand=0.002"), ("ring",), 0.01),
+    (NETLIST, ("dac",), 0.0),
+])
+def test_seed_netlist_refuses(text, cells, sigma):
+    with pytest.raises(BenchError):
+        seed_netlist(text, seed=1, sigma=sigma, cells=cells)
