@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks logic reset lint clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -30,6 +30,16 @@ pump:
 CORNER ?= tt
 blocks:
 	$(PYTHON) benches/blocks/run.py $(CORNER) $(DECKS)
+
+# logic: self-checking bench around the real-number models, reset test, lint
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
+
+lint:
+	verilator --lint-only -Wall -f rtl/files.f --top-module vioclk_logic
 
 # tests: the measurements' own tests, the pending list, then sign-off whole
 test: setup pytest pending signoff
