@@ -50,9 +50,9 @@ VERDICT = re.compile(r"^case (\S+): (pass|fail(?: \((.*)\))?)$")
 
 def parameter_file():
     fitted = rnm_sim.ROOT / "rnm" / "params_tt.txt"
-    if fitted.is_file():
-        return fitted
-    return rnm_sim.ROOT / "rnm" / "params_draft.txt"
+    if not fitted.is_file():
+        raise SystemExit(f"logic bench: the fitted parameter file {fitted} is missing")
+    return fitted
 
 
 def verdict(completed, testbench_case):

@@ -11,10 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def parameters():
-    for name in ("params_tt.txt", "params_draft.txt"):
-        if (ROOT / "rnm" / name).is_file():
-            return ROOT / "rnm" / name
-    raise FileNotFoundError("no parameter file in rnm/")
+    return ROOT / "rnm" / "params_tt.txt"
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +53,9 @@ def test_cold_lock_returns_the_trace(executable):
     assert en_time == pytest.approx(50e-9, abs=8e-9)
     assert time_s.size > 7000
     assert np.all(np.diff(time_s) > 3.9e-9)
-    assert np.all(np.abs(error_s) <= 0.5 / 2.0e9)
+    # wrapped to half a DCO period, once the DAC has settled above 2 GHz
+    settled = time_s > en_time + 2e-6
+    assert np.all(np.abs(error_s[settled]) <= 0.5 / 2.0e9)
     assert abs(error_s[-1]) <= 0.5 / 6.25e9
 
 
