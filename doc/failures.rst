@@ -101,3 +101,57 @@ Loop at ss too slow to settle at the nominal trim
    the loop gain was 0.4 of tt and the wander over the last 10 cycles was 2.6 ps. The bench now
    sets the pump trim from the fine gain that the preset search measures, as the logic will,
    and ss settles to 0.04 ps. The trim clips at 15 there (2.0x against the 2.5x wanted).
+
+DAC steps under mismatch
+------------------------
+
+DC sweep of every code stalled in gmin stepping
+   With the 36 code lines driven through kit inverters, each new code point of the DC sweep
+   started from a state where some inverters were mid-switch, and ngspice fell back to gmin
+   stepping at many codes. The dco bench now drives the code lines with B-sources at the rails.
+   At codes 0 to 3 the two forms agree to 3e-5 LSB, so the steps do not depend on the choice.
+
+Frequency mapped from the DAC current was wrong at low codes
+   Under mismatch the 1:4 mirror's ratio differs from 4 by up to about 9 % at low codes, so a
+   map from the DAC's own current to frequency gave the wrong steps there. The ring's f(I) is
+   now taken against the mirror's output current (the sum of its four outputs), which the same
+   run measures at about 33 codes, and every code is mapped through it.
+
+Logic
+-----
+
+First handover ran 12 MHz high
+   The first logic let C1 follow the VCAL level through R during the gain calibration, so the
+   loop was handed over from a VCTRL above VMID. HOLD is now raised during VCAL and C1 keeps its
+   VMID preset.
+
+Window B across a backward DAC step
+   The slope window B steps the code by a few LSBs toward the target. Where a backward DAC step
+   lies inside that span, the measured slope is near zero or negative, and dividing the first
+   window's error by it gave a correction of hundreds of codes. Below 4 counts the fll now
+   divides by 13 counts, the slope of a typical LSB (6.5 MHz), and leaves the rest to the verify
+   windows.
+
+Yosys could not read the delay line
+   Under SYNTHESIS the delay line instantiates the kit's BUFx2 cells, and read_slang stopped on
+   the unknown module. The kit's INVBUF Liberty is now read with `read_liberty -lib` before
+   read_slang.
+
+Gray counter of the DIV16 domain reset only on a falling rst_n
+   The counter in the DIV16 domain resets asynchronously on the falling edge of rst_n, so a
+   testbench that starts with rst_n already low never resets it, and it stays unknown. Every
+   testbench drives rst_n high and then low at the start.
+
+Cold-lock trace test failed before the DAC settled
+   The test held the model's phase error within half a 2 GHz period over the whole cold lock,
+   but right after EN the DAC's current is still settling and the ring runs below 2 GHz, so the
+   wrapped error is larger. The bound now holds from 2 µs after EN, past the DAC's settling
+   time of about 1 µs.
+
+Search-correction case found nothing to correct
+   On the fitted tt parameters the search at N = 19 ended on code 248, which the slope window
+   left as it was, so the logic bench's search_correction case failed without testing a
+   correction (whole CI run, logic bench). The search ends within about two LSBs of the target,
+   so some channels need no correction. The case now writes the next N in ACQUIRE until a
+   search needs one: N = 20 goes from 281 to 278, with a handover 0.93 MHz off and the trim
+   equal to the one that the true fine gain calls for (run of that case alone in Icarus).

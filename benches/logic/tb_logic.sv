@@ -397,26 +397,38 @@ module tb_logic;
     end
 
     // search ending in a code correction, and the trim from the measured gain
+    // The search ends within about two LSBs of the target, so some channels need no correction.
+    // The case starts at N = 19 and writes the next N in ACQUIRE until a search needs one.
     else if (case_name == "search_correction") begin
-      int ideal, final_code;
+      int ideal, final_code, n;
       real k_counts;
-      start(19);
-      wait_state(ACQUIRE, 6000, reached);
-      if (!reached) miss("no ACQUIRE");
-      #10;
-      final_code = logic_i.code;
-      handover_error_hz = handover_hz() - target_hz(19);
-      k_counts = dco_lookup(final_code, 1) * (vcal_v - vmid_v) * 1024 * T_REF_S / 16;
-      ideal = $rtoi($floor(10.0 * 56 / k_counts + 0.5)) - 5;
-      ideal = ideal < 0 ? 0 : (ideal > 15 ? 15 : ideal);
-      wait_state(LOCKED, 3000, reached);
-      cycles(500);
-      $display("search %0d, corrected %0d, handover %.2f MHz, gain %0d counts (true %.1f), trim %0d (%0d from the true gain)",
-               code_at_entry[CALIBRATE], final_code, handover_error_hz / 1e6, logic_i.gain, k_counts, trim, ideal);
-      if (final_code == code_at_entry[CALIBRATE]) miss("the search result needed no correction");
-      if ($abs(handover_error_hz) > 15e6) miss($sformatf("handover %.2f MHz off", handover_error_hz / 1e6));
-      if (trim > ideal + 1 || trim + 1 < ideal) miss($sformatf("trim %0d against %0d", trim, ideal));
-      expect_locked(19, "after the handover");
+      n = 19;
+      start(n);
+      forever begin
+        wait_state(ACQUIRE, 6000, reached);
+        if (!reached) break;
+        #10;
+        final_code = logic_i.code;
+        if (final_code != code_at_entry[CALIBRATE] || n == 25) break;
+        $display("N = %0d: search %0d needed no correction", n, final_code);
+        n++;
+        write(1, n);
+      end
+      if (!reached) miss($sformatf("no ACQUIRE at N = %0d", n));
+      else begin
+        handover_error_hz = handover_hz() - target_hz(n);
+        k_counts = dco_lookup(final_code, 1) * (vcal_v - vmid_v) * 1024 * T_REF_S / 16;
+        ideal = $rtoi($floor(10.0 * 56 / k_counts + 0.5)) - 5;
+        ideal = ideal < 0 ? 0 : (ideal > 15 ? 15 : ideal);
+        wait_state(LOCKED, 3000, reached);
+        cycles(500);
+        $display("N = %0d: search %0d, corrected %0d, handover %.2f MHz, gain %0d counts (true %.1f), trim %0d (%0d from the true gain)",
+                 n, code_at_entry[CALIBRATE], final_code, handover_error_hz / 1e6, logic_i.gain, k_counts, trim, ideal);
+        if (final_code == code_at_entry[CALIBRATE]) miss("no search from N = 19 to 25 needed a correction");
+        if ($abs(handover_error_hz) > 15e6) miss($sformatf("handover %.2f MHz off", handover_error_hz / 1e6));
+        if (trim > ideal + 1 || trim + 1 < ideal) miss($sformatf("trim %0d against %0d", trim, ideal));
+        expect_locked(n, "after the handover");
+      end
     end
 
     // refused writes set the error bit and change nothing else

@@ -4,49 +4,82 @@ vioclk is the sampling-clock PLL of a multi-rate receiver's data converter. It t
 reference and makes 3.25 to 6.25 GHz in 250 MHz steps (N = 13 to 25) on ASAP7 low-threshold
 FinFETs at 0.7 V. The loop is a sub-sampling PLL: a track-and-hold samples the ring DCO itself at
 every reference edge, so there is no divider in the loop and the detector's and pump's noise
-reach the output without the N² of a classic PLL. A ÷16 divider only feeds the frequency-locked
-helper and the lock monitor of the logic, which are not built yet. This is a pre-layout design on
-predictive models.
+reach the output without the N² of a classic PLL. A ÷16 divider feeds only the logic: its
+frequency-locked search sets the DAC code and measures the fine gain, and its lock monitor
+checks the DIV16 count and pattern. This is a pre-layout design on predictive models.
 
 ```
 REF ──► pulser ──SMP──► sspd ──VSP,VSN──► sscp ──► lpf ──VCTRL──► gm ──┐
-           └──────CPEN────────────────────┘                            │ IFINE
-                                                                       ▼
+           └──────CPEN────────────────────┘  ▲        ▲               │ IFINE
+                                        TRIM, BOOST  HOLD, PRESET, CAL ▼
         bias ──IB_DAC──► dac (31 unary + 5 binary + minimum) ──IDAC──► mirror 1:4
                           ▲ T[30:0], B[4:0]                            │ VRING
                           │                                            ▼
-        logic (to come) ──┘ ◄──DIV16── div16 ◄── phase 2 ─────── ring, 3 stages
-                                                 phase 0 ──► sspd
-                                                 phase 1 ──► outbuf ──► converter, 100 fF a side
+ REF ──► logic (rtl/) ────┘ ◄──DIV16── div16 ◄── phase 2 ─────── ring, 3 stages
+         sequencer, fll, monitor,                phase 0 ──► sspd
+         trim, regs, dac_decode                  phase 1 ──► outbuf ──► converter, 100 fF a side
+         EN, STBY to every block
 ```
+
+The logic runs on REF. After EN it holds BIAS for 256 cycles, searches the DAC code by
+successive approximation on DIV16 counts, measures the fine gain from a window at VCAL, corrects
+the code once by the measured slope, checks it in a verify window and hands over to the boosted
+sampling loop in ACQUIRE. The monitor confirms lock by count and by the DIV16 pattern sampled at
+two instants about 65 ps apart; LOCKED drops the boost. Loss of lock, a harmonic or an ACQUIRE
+that never confirms goes back to SEARCH, and the third failed attempt ends in FAIL. Standby
+keeps the code, trim and C1, and wake-up goes straight to ACQUIRE unless N was written.
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout exists yet), simulated in
-ngspice 45 by the named bench through `signoff`. Rows that are not met, or not built yet, are in
+The transistor figures are from the schematic (no layout exists yet), simulated in ngspice 45 by
+the named bench through `signoff`. The model figures are from the RTL in Icarus Verilog around
+the real-number models of rnm/, whose parameters the fit measures on the transistor blocks at
+the same corner. Rows that are not met, or not built yet, are in
 [signoff/pending](signoff/pending) with their reasons.
 
-Each figure comes from the `signoff run` that `make test` makes, at each corner (tt 0.70 V
-25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8). The lock figures come
-from one closed-loop run a corner. It starts 20 ps ahead of the sampling instant, which is 28 to
-44 ps from where the loop settles, and runs 50 reference cycles.
+Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8.
+The lock figures come from one closed-loop transistor run a corner. It starts 20 ps ahead of the
+sampling instant, which is 28 to 44 ps from where the loop settles, and runs 50 reference cycles.
+The DCO tuning and loop rows come from the `signoff run` of the loop's first release; the DAC
+step, cold-lock, logic and reset rows from one `signoff sim` of each bench at each corner
+(run names below).
 
-| Figure | Limit | tt | ss | ff | Bench, run |
+| Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | f at code 0, VCTRL at VMID (GHz) | ≤ 3.25 | 2.117 | 1.844 | 2.098 | dco, schematic |
 | f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.292 | 7.276 | 10.418 | dco, schematic |
 | smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 311 | 159 | 444 | dco, schematic |
+| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 35.49 | 27.09 | FF_STEP | dco, schematic, DC sweeps mapped through f(I) |
+| the same worst step in a transient (MHz) | | 35.45 | 27.10 | FF_TRAN | dco, schematic |
+| largest DAC step without mismatch (MHz) | | 13.76 | 11.68 | FF_NOM | dco, schematic |
 | DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic, settling run |
 | phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.07 | 0.04 | 0.82 | loop, schematic, settling run |
 | supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.85 | 4.83 | 5.11 | loop, schematic, settling run |
+| cold lock, worst of N = 13 to 25, from EN to the phase error within 10 ps (µs) | ≤ 20 | 12.55 (N 19) | 12.74 (N 16) | 12.98 (N 16) | model, RTL with models fitted at the corner |
+| logic cases failed, of 22 | 0 | LOGIC_FAIL | | | logic, RTL with models on the committed tt fit |
+| output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
 | DAC code / fine gain (GHz/V) / pump trim for 6.25 GHz | | 443 / 2.23 / 5 | 696 / 0.90 / 15 | 387 / 3.20 / 2 | loop, schematic, preset search |
-| CPU minutes of the loop bench | | 17.2 | 15.2 | 18.4 | loop |
+| DAC code for 6.25 GHz / fine gain (GHz/V) / detector gain (V/rad) | | 444 / 2.23 / 0.57 | 698 / 0.90 / 0.43 | 387 / 3.21 / 0.71 | model, fit on the schematic blocks |
+| pump window / sample delay (ps) | | 299 / 75.7 | 438 / 104.7 | 190 / 56.7 | model, fit on the schematic blocks |
 
-The whole `make test` took 18.5 minutes on 8 cores.
+Run names: `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), the same for `model`,
+and `logic` and `reset` once each at tt, since no transistor corner bears on them. The DAC step
+from the DC sweeps and the same step in a transient differ by at most 0.04 MHz at tt and ss and
+FF_GAP MHz at ff; [doc/dac_steps.rst](doc/dac_steps.rst) gives the method.
 
-Not built yet, so with no figure: the DAC steps under mismatch, the reference spur, the jitter
-estimate, bandwidth and peaking, cold lock and relock (model), the model's agreement with the
-transistors, and the logic. They are all in the pending list.
+Cost of each bench and its runs (CPU minutes, from the bench's own lines; ngspice runs, and how
+many of them needed a rerun at a smaller step):
+
+| Bench | tt | ss | ff | ngspice runs, reruns |
+|---|---|---|---|---|
+| dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 27.3 (on a loaded machine) | 12.4 | FF_CPU | 0 reruns at each corner |
+| loop (preset search and settling run) | 17.2 | 15.2 | 18.4 | |
+| model (fit, then cold lock over 13 channels) | 3.4 fit + 3.4 | 4.1 + 4.3 | 3.2 + 3.8 | 24 runs a corner, 0 reruns |
+| logic (22 cases, 8.6 minutes of it the jitter sweep) | 11 | | | no ngspice |
+
+Not built yet, so with no figure: the reference spur, the jitter estimate, bandwidth and peaking,
+relock, the model's agreement with the transistors, and the logic's flow through OpenROAD. They
+are all in the pending list.
 
 The plots in [doc/plots](doc/plots) are made by `make main`: the tuning curve at tt
 (`tuning_tt.png`, dco bench) and the lock transient at tt (`lock_tt.png`, loop bench).
@@ -58,6 +91,12 @@ rshunt = 1 GOhm, and BSIM-CMG's gate tunnelling current turned off with `altermo
 in place of the kit's 1). Without the last, ngspice's Newton iteration fails at random points of
 the whole deck whatever the step, so the figures above leave out gate leakage (0.8 pA a fin at
 0.7 V). That is listed as open, and the reasons are in [doc/failures.rst](doc/failures.rst).
+Every transistor bench prints `runs` and `reruns`: how many ngspice runs it made and how many of
+them ended in 'timestep too small' and were run again at a smaller step.
+
+The logic bench runs in Icarus Verilog rather than Verilator. Verilator is two-state, so an
+unknown control line would read as 0 or 1 and the models' checks for unknown lines could not
+fire; the RTL itself is linted with `verilator --lint-only -Wall` (`make lint`).
 
 ## Running it
 
@@ -68,9 +107,18 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 | `make main` | installs the Python packages, runs the loop and dco benches at tt and draws the plots |
 | `make test` | installs the Python packages, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole |
 
-`.ci/run` calls `make test`. `make pump` prints the pump's output current against its
-differential input and its linear range at tt. The hand decks of each block, used while sizing
-it, run from their folder: `cd benches/blocks && ngspice -b sscp_dc_tt.sp`.
+`.ci/run` calls `make test`. Other targets:
+
+| Command | What it does |
+|---|---|
+| `make logic`, `make reset` | the logic bench and the reset test (`signoff sim` at tt) |
+| `make lint` | Verilator lint of the RTL |
+| `make pump` | the pump's output current against its differential input, and its linear range, at tt |
+| `make blocks CORNER=ss` | every hand deck of the blocks, used while sizing them, at one corner |
+| `make blocks CORNER=tt DECKS=sscp_dc` | one hand deck |
+
+The hand decks take the kit from a header that `benches/blocks/header.py` writes from
+`$PDK_ROOT` and the corner table, in `build/blocks/CORNER/`, so one deck serves every corner.
 
 ### What the project needs
 
@@ -78,6 +126,8 @@ it, run from their folder: `cd benches/blocks && ngspice -b sscp_dc_tt.sp`.
 |---|---|
 | `signoff` | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with OSDI | every transistor bench |
+| Icarus Verilog 13 | the logic bench, the reset test and the model bench |
+| Verilator 5 | lint of the RTL (`make lint`) |
 | the ASAP7 PDK under `$PDK_ROOT` | BSIM-CMG models (OSDI) and the kit's standard-cell netlists |
 | Python 3 with numpy, scipy, matplotlib and pytest | bench drivers, measurements and plots (installed by `make setup`) |
 
@@ -86,11 +136,13 @@ it, run from their folder: `cd benches/blocks && ngspice -b sscp_dc_tt.sp`.
 | Folder | Contents |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
-| `benches/` | the signoff benches (`dco.py`, `loop.py`), hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
-| `model/` | the bench drivers and the product's measurements (zero crossings, frequency, cycle count, phase error, wander) |
-| `tests/` | pytest tests of the measurements on signals with known answers, with their inputs in `tests/cases/` |
+| `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, dac_decode and the top `vioclk_logic` |
+| `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
+| `benches/` | the signoff benches (`dco.py`, `loop.py`, `model.py`, `logic.py`, `reset.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
+| `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps) and the plots |
+| `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design failures and the plots |
+| `doc/` | the design review table, the design failures, the DAC step method and the plots |
 
 The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
 put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
