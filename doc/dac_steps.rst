@@ -58,7 +58,7 @@ From `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), on the sche
      - 35.49
      - 3, 31 to 32, rising
      - 35.45
-     - 0.04
+     - −0.04
      - 13.76
    * - ss
      - 27.09
@@ -67,14 +67,46 @@ From `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), on the sche
      - 0.01
      - 11.68
    * - ff
-     - FF_STEP
-     - FF_WORST
-     - FF_TRAN
-     - FF_GAP
-     - FF_NOM
+     - 45.11
+     - 3, 31 to 32, rising
+     - 45.28
+     - 0.18
+     - 14.66
 
-The worst step sits where the binary part (B[4:0] = 31) hands over to the first unary unit, as
-expected of a segmented DAC whose unary unit is 32 LSBs: the binary units' mismatch adds up at
-the carry. The limit is 50 MHz. The loop's search and verify windows are sized for a local step
-of 26 MHz in the plan; the logic bench's dac_step_below and dac_step_above cases run a 20 MHz
-backward step beside a channel.
+The gap is the transient's step less the mapped one. Each run made 62 ngspice runs (9 DC sweeps,
+the tuning curve, the fine span and the two step transients) with no rerun, in 18.5, 13.7 and
+19.6 CPU minutes at tt, ss and ff.
+
+At every corner the worst step sits where the binary part (B[4:0] = 31) hands over to the first
+unary unit, as expected of a segmented DAC whose unary unit is 32 LSBs: the binary units'
+mismatch adds up at the carry. The limit is 50 MHz, so ff keeps 10 % of margin.
+
+Code 31 lies below the band (about 2.3 GHz). Within the codes whose frequency lies between 3.2
+and 6.3 GHz, the same runs' per-code tables (dac_codes.csv in each run folder, read by a short
+script that is not part of the bench) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step in the band (MHz)
+     - Seed, code, frequency
+     - Largest backward step in the band (MHz)
+   * - tt
+     - +28.97
+     - 6, 95, 3.43 GHz
+     - −15.98
+   * - ss
+     - +19.46
+     - 3, 127, 3.30 GHz
+     - −8.32
+   * - ff
+     - +39.01
+     - 6, 95, 3.55 GHz
+     - −25.97
+
+The plan budgets the handover at ±15 MHz, and the logic bench's dac_step_below and
+dac_step_above cases run a 20 MHz backward step beside a channel. At ff a channel that falls
+inside a 39 MHz forward gap would be handed over up to about 20 MHz off, and a 26 MHz backward
+step is beyond the case that the logic bench runs. Neither is run yet; both are in the pending
+list under dac-step-handover.

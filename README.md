@@ -40,23 +40,23 @@ the same corner. Rows that are not met, or not built yet, are in
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8.
 The lock figures come from one closed-loop transistor run a corner. It starts 20 ps ahead of the
 sampling instant, which is 28 to 44 ps from where the loop settles, and runs 50 reference cycles.
-The DCO tuning and loop rows come from the `signoff run` of the loop's first release; the DAC
-step, cold-lock, logic and reset rows from one `signoff sim` of each bench at each corner
-(run names below).
+The loop rows come from the `signoff run` of the loop's first release; the DCO, cold-lock,
+logic and reset rows from one `signoff sim` of each bench at each corner on the present design
+(run names below); the DCO's tuning figures came out the same in both.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | f at code 0, VCTRL at VMID (GHz) | ≤ 3.25 | 2.117 | 1.844 | 2.098 | dco, schematic |
 | f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.292 | 7.276 | 10.418 | dco, schematic |
 | smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 311 | 159 | 444 | dco, schematic |
-| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 35.49 | 27.09 | FF_STEP | dco, schematic, DC sweeps mapped through f(I) |
-| the same worst step in a transient (MHz) | | 35.45 | 27.10 | FF_TRAN | dco, schematic |
-| largest DAC step without mismatch (MHz) | | 13.76 | 11.68 | FF_NOM | dco, schematic |
+| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 35.49 | 27.09 | 45.11 | dco, schematic, DC sweeps mapped through f(I) |
+| the same worst step in a transient (MHz) | | 35.45 | 27.10 | 45.28 | dco, schematic |
+| largest DAC step without mismatch (MHz) | | 13.76 | 11.68 | 14.66 | dco, schematic |
 | DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic, settling run |
 | phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.07 | 0.04 | 0.82 | loop, schematic, settling run |
 | supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.85 | 4.83 | 5.11 | loop, schematic, settling run |
 | cold lock, worst of N = 13 to 25, from EN to the phase error within 10 ps (µs) | ≤ 20 | 12.55 (N 19) | 12.74 (N 16) | 12.98 (N 16) | model, RTL with models fitted at the corner |
-| logic cases failed, of 22 | 0 | LOGIC_FAIL | | | logic, RTL with models on the committed tt fit |
+| logic cases failed, of 22 | 0 | 0 | | | logic, RTL with models on the committed tt fit |
 | output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
 | DAC code / fine gain (GHz/V) / pump trim for 6.25 GHz | | 443 / 2.23 / 5 | 696 / 0.90 / 15 | 387 / 3.20 / 2 | loop, schematic, preset search |
 | DAC code for 6.25 GHz / fine gain (GHz/V) / detector gain (V/rad) | | 444 / 2.23 / 0.57 | 698 / 0.90 / 0.43 | 387 / 3.21 / 0.71 | model, fit on the schematic blocks |
@@ -65,17 +65,19 @@ step, cold-lock, logic and reset rows from one `signoff sim` of each bench at ea
 Run names: `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), the same for `model`,
 and `logic` and `reset` once each at tt, since no transistor corner bears on them. The DAC step
 from the DC sweeps and the same step in a transient differ by at most 0.04 MHz at tt and ss and
-FF_GAP MHz at ff; [doc/dac_steps.rst](doc/dac_steps.rst) gives the method.
+0.18 MHz at ff; [doc/dac_steps.rst](doc/dac_steps.rst) gives the method and the steps within
+the band. At ff the margin is 10 %, and the steps within the band (+39 and −26 MHz) exceed the
+handover budget of ±15 MHz; that is open in the pending list.
 
 Cost of each bench and its runs (CPU minutes, from the bench's own lines; ngspice runs, and how
 many of them needed a rerun at a smaller step):
 
 | Bench | tt | ss | ff | ngspice runs, reruns |
 |---|---|---|---|---|
-| dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 27.3 (on a loaded machine) | 12.4 | FF_CPU | 0 reruns at each corner |
+| dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 18.5 | 13.7 | 19.6 | 62 runs a corner, 0 reruns |
 | loop (preset search and settling run) | 17.2 | 15.2 | 18.4 | |
-| model (fit, then cold lock over 13 channels) | 3.4 fit + 3.4 | 4.1 + 4.3 | 3.2 + 3.8 | 24 runs a corner, 0 reruns |
-| logic (22 cases, 8.6 minutes of it the jitter sweep) | 11 | | | no ngspice |
+| model (fit, then cold lock over 13 channels in Icarus) | 4.5, of it the fit 4.2 | 3.9, fit 3.6 | 4.5, fit 4.3 | 24 ngspice runs a corner, 0 reruns |
+| logic (22 cases in Icarus, most of it the jitter sweeps) | 8.4 | | | no ngspice |
 
 Not built yet, so with no figure: the reference spur, the jitter estimate, bandwidth and peaking,
 relock, the model's agreement with the transistors, and the logic's flow through OpenROAD. They
