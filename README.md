@@ -77,7 +77,7 @@ many of them needed a rerun at a smaller step):
 | dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 18.5 | 13.7 | 19.6 | 62 runs a corner, 0 reruns |
 | loop (preset search and settling run) | 17.2 | 15.2 | 18.4 | |
 | model (fit, then cold lock over 13 channels in Icarus) | 4.5, of it the fit 4.2 | 3.9, fit 3.6 | 4.5, fit 4.3 | 24 ngspice runs a corner, 0 reruns |
-| logic (22 cases in Icarus, most of it the jitter sweeps) | 8.4 | | | no ngspice |
+| logic (22 cases in Icarus, most of it the jitter sweeps) | 8.0 | | | no ngspice |
 
 Not built yet, so with no figure: the reference spur, the jitter estimate, bandwidth and peaking,
 relock, the model's agreement with the transistors, and the logic's flow through OpenROAD. They
