@@ -17,6 +17,9 @@ CURVE_CODES = [0] + list(range(31, 1023, 32)) + [1023]
 SPAN_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
 FINE_LOW = 0.20
 FINE_HIGH = 0.45
+# the channels, 13 to 25 times 250 MHz
+BAND_LOW = 3.25e9
+BAND_HIGH = 6.25e9
 # longer than the curve runs, because the shown step is a difference of two frequencies
 STEP_RUN_STOP = 4.0e-9
 
@@ -43,6 +46,7 @@ def dac_steps(corner, curve):
     frequencies = {seed: f_of_i(current) for seed, current in currents.items()}
     nominal_step, nominal_code = steps.largest_step(f_of_i(nominal))
     seed, code, step = steps.worst_seed(frequencies)
+    forward, backward = steps.band_steps(frequencies, BAND_LOW, BAND_HIGH)
 
     columns = ([np.arange(mismatch.CODES), nominal] + [currents[number] for number in seeds]
                + [f_of_i(nominal)] + [frequencies[number] for number in seeds])
@@ -67,6 +71,16 @@ def dac_steps(corner, curve):
     print(f"dac_step_nominal_mhz = {abs(nominal_step) / 1e6:.2f}")
     print(f"dac_step_nominal_code = {nominal_code}")
     print(f"dac_step_seeds = {len(seeds)}")
+    # the steps that a channel can meet, for the handover
+    print(f"dac_step_band_forward_mhz = {forward[2] / 1e6:.2f}")
+    print(f"dac_step_band_forward_seed = {forward[0]}")
+    print(f"dac_step_band_forward_code = {forward[1]}")
+    if backward is None:
+        print("dac_step_band_backward_mhz = 0.00")
+    else:
+        print(f"dac_step_band_backward_mhz = {backward[2] / 1e6:.2f}")
+        print(f"dac_step_band_backward_seed = {backward[0]}")
+        print(f"dac_step_band_backward_code = {backward[1]}")
     print(f"dac_step_transient_mhz = {transient / 1e6:.2f}")
     print(f"dac_step_gap_mhz = {(transient - step) / 1e6:.2f}")
     print(f"dac_step_f_gap_pct = {(below['f'] / mapped - 1) * 100:.2f}")

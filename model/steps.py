@@ -92,3 +92,32 @@ def worst_seed(frequencies):
         if worst is None or abs(step) > abs(worst[2]):
             worst = (seed, code, step)
     return worst
+
+
+def band_steps(frequencies, low, high):
+    """Largest forward and largest backward step over every seed among the steps that reach
+    into the band [low, high], as ((seed, code, step), (seed, code, step)).
+
+    A step reaches into the band when the span from f(c) to f(c+1) overlaps it, so a gap
+    that a channel could fall into counts even where one end lies outside.
+    """
+    if not frequencies:
+        raise MeasureError("no seeds to take the steps of")
+    if not low < high:
+        raise MeasureError(f"band from {low} to {high} is empty")
+    forward = backward = None
+    for seed, frequency in frequencies.items():
+        frequency = np.asarray(frequency, dtype=float)
+        largest_step(frequency)  # the same checks of the input
+        steps = np.diff(frequency)
+        reach = ((np.minimum(frequency[:-1], frequency[1:]) <= high)
+                 & (np.maximum(frequency[:-1], frequency[1:]) >= low))
+        for code in np.flatnonzero(reach):
+            step = float(steps[code])
+            if step > 0 and (forward is None or step > forward[2]):
+                forward = (seed, int(code), step)
+            if step < 0 and (backward is None or step < backward[2]):
+                backward = (seed, int(code), step)
+    if forward is None:
+        raise MeasureError("no rising step reaches into the band")
+    return forward, backward

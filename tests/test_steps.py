@@ -8,7 +8,7 @@ import pytest
 from benches.mismatch import seed_netlist
 from benches.deck import BenchError
 from model.measure import MeasureError
-from model.steps import frequency_of_current, largest_step, read_sweep, worst_seed
+from model.steps import band_steps, frequency_of_current, largest_step, read_sweep, worst_seed
 
 CASES = Path(__file__).parent / "cases"
 
@@ -162,3 +162,39 @@ def test_seed_netlist_sigma():
 def test_seed_netlist_refuses(text, cells, sigma):
     with pytest.raises(BenchError):
         seed_netlist(text, seed=1, sigma=sigma, cells=cells)
+
+
+# steps that reach into the band
+
+def test_band_steps_keep_only_steps_that_reach_the_band():
+    # 2.0, 2.5 (+500 outside), 3.2, 3.3 (+100 across 3.25), 3.28 (-20), 6.2, 6.4 (+200 across
+    # 6.25), 7.0 (+600 outside), 6.9 (-100 outside)
+    f = np.array([2.0, 2.5, 3.2, 3.3, 3.28, 6.2, 6.4, 7.0, 6.9]) * 1e9
+    forward, backward = band_steps({1: f}, 3.25e9, 6.25e9)
+    assert forward[:2] == (1, 4) and forward[2] == pytest.approx(2.92e9)
+    assert backward[:2] == (1, 3) and backward[2] == pytest.approx(-20e6)
+
+
+def test_band_steps_over_seeds():
+    a = np.array([3.3, 3.32, 3.31, 3.35]) * 1e9
+    b = np.array([3.3, 3.34, 3.30, 3.33]) * 1e9
+    forward, backward = band_steps({1: a, 2: b}, 3.25e9, 6.25e9)
+    assert forward[:2] == (1, 2) and forward[2] == pytest.approx(40e6)
+    assert backward[:2] == (2, 1) and backward[2] == pytest.approx(-40e6)
+
+
+def test_band_steps_without_a_backward_step():
+    forward, backward = band_steps({1: np.array([3.3, 3.4, 3.5]) * 1e9}, 3.25e9, 6.25e9)
+    assert forward[2] == pytest.approx(100e6)
+    assert backward is None
+
+
+@pytest.mark.parametrize("frequencies, low, high", [
+    ({}, 3.25e9, 6.25e9),
+    ({1: np.array([2.0, 2.1, 2.2]) * 1e9}, 3.25e9, 6.25e9),
+    ({1: np.array([3.3, 3.4, 3.5]) * 1e9}, 6.25e9, 3.25e9),
+    ({1: np.array([3.3, np.nan, 3.5]) * 1e9}, 3.25e9, 6.25e9),
+])
+def test_band_steps_refuse(frequencies, low, high):
+    with pytest.raises(MeasureError):
+        band_steps(frequencies, low, high)

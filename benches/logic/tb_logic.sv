@@ -401,6 +401,7 @@ module tb_logic;
     // The case starts at N = 19 and writes the next N in ACQUIRE until a search needs one.
     else if (case_name == "search_correction") begin
       int ideal, final_code, n;
+      logic [7:0] table_entry;
       real k_counts;
       n = 19;
       start(n);
@@ -418,7 +419,9 @@ module tb_logic;
       else begin
         handover_error_hz = handover_hz() - target_hz(n);
         k_counts = dco_lookup(final_code, 1) * (vcal_v - vmid_v) * 1024 * T_REF_S / 16;
-        ideal = $rtoi($floor(10.0 * 56 / k_counts + 0.5)) - 5;
+        // the band's entry of the trim table (code bits 9 to 7), as the logic holds it
+        table_entry = logic_i.trim_table >> (8 * (final_code >> 7));
+        ideal = $rtoi($floor(10.0 * table_entry / k_counts + 0.5)) - 5;
         ideal = ideal < 0 ? 0 : (ideal > 15 ? 15 : ideal);
         wait_state(LOCKED, 3000, reached);
         cycles(500);
