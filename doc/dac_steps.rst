@@ -43,7 +43,8 @@ Transient of the worst step
 Results
 -------
 
-From `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), on the schematic:
+From the dco bench in the whole run of `.ci/run` on a clean clone of commit 585e11a, on the
+schematic (single `signoff sim` runs of the bench at each corner gave the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -73,17 +74,19 @@ From `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), on the sche
      - 0.18
      - 14.66
 
-The gap is the transient's step less the mapped one. Each run made 62 ngspice runs (9 DC sweeps,
-the tuning curve, the fine span and the two step transients) with no rerun, in 18.5, 13.7 and
-19.6 CPU minutes at tt, ss and ff.
+The gap is the transient's step less the mapped one. Each corner made 62 ngspice runs (9 DC
+sweeps, the tuning curve, the fine span and the two step transients) with no rerun, in 17.9,
+13.4 and 19.9 CPU minutes at tt, ss and ff.
 
 At every corner the worst step sits where the binary part (B[4:0] = 31) hands over to the first
 unary unit, as expected of a segmented DAC whose unary unit is 32 LSBs: the binary units'
 mismatch adds up at the carry. The limit is 50 MHz, so ff keeps 10 % of margin.
 
-Code 31 lies below the band (about 2.3 GHz). Within the codes whose frequency lies between 3.2
-and 6.3 GHz, the same runs' per-code tables (dac_codes.csv in each run folder, read by a short
-script that is not part of the bench) give:
+Code 31 lies below the band (about 2.3 GHz). Over the steps whose span from f(c) to f(c+1)
+reaches into the channels' band, 3.25 to 6.25 GHz, the same run's per-code tables
+(dac_codes.csv in each run folder), read through model/steps.py's band_steps, give the figures
+below. The dco bench now prints them itself, through the same function, as
+dac_step_band_forward_mhz and dac_step_band_backward_mhz with their seed and code.
 
 .. list-table::
    :header-rows: 1
@@ -91,19 +94,19 @@ script that is not part of the bench) give:
    * - Corner
      - Largest step in the band (MHz)
      - Seed, code, frequency
-     - Largest backward step in the band (MHz)
+     - Largest backward step in the band (MHz), seed, code
    * - tt
      - +28.97
      - 6, 95, 3.43 GHz
-     - −15.98
+     - −15.98; 2, 287, 4.24 GHz
    * - ss
      - +19.46
      - 3, 127, 3.30 GHz
-     - −8.32
+     - −8.32; 2, 287, 3.91 GHz
    * - ff
      - +39.01
      - 6, 95, 3.55 GHz
-     - −25.97
+     - −25.97; 2, 287, 4.07 GHz
 
 The plan budgets the handover at ±15 MHz, and the logic bench's dac_step_below and
 dac_step_above cases run a 20 MHz backward step beside a channel. At ff a channel that falls

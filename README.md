@@ -40,9 +40,9 @@ the same corner. Rows that are not met, or not built yet, are in
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8.
 The lock figures come from one closed-loop transistor run a corner. It starts 20 ps ahead of the
 sampling instant, which is 28 to 44 ps from where the loop settles, and runs 50 reference cycles.
-The loop rows come from the `signoff run` of the loop's first release; the DCO, cold-lock,
-logic and reset rows from one `signoff sim` of each bench at each corner on the present design
-(run names below); the DCO's tuning figures came out the same in both.
+Every figure in the two tables below comes from one whole run of `.ci/run` (`make test`, and
+so `signoff run signoff/vioclk.toml`) on a clean clone of commit 585e11a, which took 22 minutes
+on 8 cores. Single `signoff sim` runs of each bench on the same design gave the same figures.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -62,21 +62,23 @@ logic and reset rows from one `signoff sim` of each bench at each corner on the 
 | DAC code for 6.25 GHz / fine gain (GHz/V) / detector gain (V/rad) | | 444 / 2.23 / 0.57 | 698 / 0.90 / 0.43 | 387 / 3.21 / 0.71 | model, fit on the schematic blocks |
 | pump window / sample delay (ps) | | 299 / 75.7 | 438 / 104.7 | 190 / 56.7 | model, fit on the schematic blocks |
 
-Run names: `signoff sim signoff/vioclk.toml dco --corner tt` (and ss, ff), the same for `model`,
-and `logic` and `reset` once each at tt, since no transistor corner bears on them. The DAC step
+The logic and reset benches run once, at tt, since no transistor corner bears on them. The DAC step
 from the DC sweeps and the same step in a transient differ by at most 0.04 MHz at tt and ss and
 0.18 MHz at ff; [doc/dac_steps.rst](doc/dac_steps.rst) gives the method and the steps within
-the band. At ff the margin is 10 %, and the steps within the band (+39 and −26 MHz) exceed the
-handover budget of ±15 MHz; that is open in the pending list.
+the band. At ff the margin is 10 %, and the steps that reach into the band (+39.01 and
+−25.97 MHz, from that run's per-code tables) exceed the handover budget of ±15 MHz; that is
+open in the pending list. The dco bench now prints these in-band steps itself
+(dac_step_band_forward_mhz and dac_step_band_backward_mhz); in the run named here they were read
+from its per-code tables through the same function.
 
 Cost of each bench and its runs (CPU minutes, from the bench's own lines; ngspice runs, and how
 many of them needed a rerun at a smaller step):
 
 | Bench | tt | ss | ff | ngspice runs, reruns |
 |---|---|---|---|---|
-| dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 18.5 | 13.7 | 19.6 | 62 runs a corner, 0 reruns |
-| loop (preset search and settling run) | 17.2 | 15.2 | 18.4 | |
-| model (fit, then cold lock over 13 channels in Icarus) | 4.5, of it the fit 4.2 | 3.9, fit 3.6 | 4.5, fit 4.3 | 24 ngspice runs a corner, 0 reruns |
+| dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 17.9 | 13.4 | 19.9 | 62 runs a corner, 0 reruns |
+| loop (preset search and settling run) | 16.6 | 15.2 | 18.1 | 8, 7 and 8 runs, 0 reruns |
+| model (fit, then cold lock over 13 channels in Icarus) | 4.6, of it the fit 4.4 | 3.5, fit 3.3 | 4.4, fit 4.2 | 24 ngspice runs a corner, 0 reruns |
 | logic (22 cases in Icarus, most of it the jitter sweeps) | 8.0 | | | no ngspice |
 
 Not built yet, so with no figure: the reference spur, the jitter estimate, bandwidth and peaking,
