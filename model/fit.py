@@ -76,6 +76,7 @@ class Fit:
     pd_offset: float = 0.0
     sample_delay: float = 0.0
     cp_window: float = 0.0
+    cp_delay: float = 0.0
     cp: list = field(default_factory=list)
     cp_scale: list = field(default_factory=list)
     cp_boost: float = 0.0
@@ -323,7 +324,8 @@ def write_params(path, fit, run):
     lines += [f"kpd_v_per_rad {fit.kpd:.6g}",
               f"pd_swing_v {fit.pd_swing:.6g}",
               f"sample_delay_s {fit.sample_delay:.6e}",
-              f"cp_window_s {fit.cp_window:.6e}"]
+              f"cp_window_s {fit.cp_window:.6e}",
+              f"cp_delay_s {fit.cp_delay:.6e}"]
     lines += [f"cp {vin:+.4f} {current:+.6e}" for vin, current in fit.cp]
     lines += [f"cp_scale {trim} {scale:.5f}" for trim, scale in fit.cp_scale]
     lines += [f"cp_boost {fit.cp_boost:.5f}",
@@ -339,7 +341,7 @@ def write_params(path, fit, run):
 
 
 SCALARS = ("vdd_v", "vmid_v", "vcal_v", "kpd_v_per_rad", "pd_swing_v", "sample_delay_s",
-           "cp_window_s", "cp_boost", "vctrl_min_v", "vctrl_max_v", "lpf_r_ohm", "lpf_c1_f",
+           "cp_window_s", "cp_delay_s", "cp_boost", "vctrl_min_v", "vctrl_max_v", "lpf_r_ohm", "lpf_c1_f",
            "lpf_c2_f", "div_delay_s", "ring_restart_s", "dac_settle_s")
 TABLES = {"dco": 3, "cp": 2, "cp_scale": 2}
 
@@ -636,7 +638,8 @@ def pulser_timing(wave, count, vdd):
         raise MeasureError("the samples and pump windows do not follow the REF edges in order")
     delay = float(np.mean((sample - ref_rise)[count:]))
     width = float(np.mean((window_shut - window_open)[count:]))
-    return delay, width, sample, window_open, window_shut
+    opening = float(np.mean((window_open - sample)[count:]))
+    return delay, width, opening, sample, window_open, window_shut
 
 
 def measure_detector(corner, top_wave, fit):
@@ -652,7 +655,7 @@ def measure_detector(corner, top_wave, fit):
     deck.simulate(corner.directory, "detector",
                   lambda step: detector_deck(corner, fit, ring, estimate, phases, step))
     wave = measure.read_wrdata(corner.directory / "detector.txt")
-    fit.sample_delay, fit.cp_window, sample, window_open, window_shut = pulser_timing(
+    fit.sample_delay, fit.cp_window, fit.cp_delay, sample, window_open, window_shut = pulser_timing(
         wave, DETECTOR_SKIPPED, corner.vdd)
     if sample.size != phases.size:
         raise MeasureError(f"{sample.size} samples in the detector run, {phases.size} programmed")

@@ -9,9 +9,8 @@ module pulser (
   import rnm_params::*;
 
   localparam real APERTURE_S = 40e-12;
-  localparam real GUARD_S = 15e-12;
 
-  real open_ps, sample_ps, window_ps;
+  real open_ps, sample_ps, delay_ps, window_ps;
 
   initial begin
     load();
@@ -19,14 +18,15 @@ module pulser (
     cpen = 1'b0;
     sample_ps = sample_delay_s * 1e12;
     open_ps = sample_ps > APERTURE_S * 1e12 ? sample_ps - APERTURE_S * 1e12 : 0.0;
+    delay_ps = cp_delay_s * 1e12;
     window_ps = cp_window_s * 1e12;
   end
 
   always @(posedge ref_clk) if (en === 1'b1) begin
     smp <= #(open_ps) 1'b1;
     smp <= #(sample_ps) 1'b0;
-    cpen <= #(sample_ps + GUARD_S * 1e12) 1'b1;
-    cpen <= #(sample_ps + GUARD_S * 1e12 + window_ps) 1'b0;
+    cpen <= #(sample_ps + delay_ps) 1'b1;
+    cpen <= #(sample_ps + delay_ps + window_ps) 1'b0;
   end
 
 endmodule
