@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""loop bench: the whole transistor deck, preset near N = 25, settling from a reference phase error."""
+"""loop bench: the block fit at the corner, the whole transistor deck preset near N = 25 settling
+from a reference phase error, and the loop model's answer to the same error."""
 
 import sys
 from pathlib import Path
@@ -9,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
-from model import measure  # noqa: E402
+from model import compare, fit, measure  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from benches.preset import find_preset  # noqa: E402
 
 N_RATIO = 25
@@ -68,22 +70,56 @@ def error_history(wave, corner, edges):
     return errors
 
 
+def model_history(params, preset, trim, measured):
+    """The loop model's phase error after the same step, with the measured detector swing and
+    pump transfer, and the gap to the transistors' history about its final phase."""
+    final, distance, tau = compare.tail_fit(measured)
+    step = measured[0] - final
+    table = np.array(params["dco"], dtype=float)
+    kfine = float(np.interp(preset["code"], table[:, 0], table[:, 2]))
+    loop = loop_model.from_params(params, kfine, trim)
+    scale = {int(row[0]): row[1] for row in params["cp_scale"]}[trim]
+
+    # the pump's offset only moves the final phase, which the tail fit removes
+    pump = np.array(params["cp"], dtype=float)
+    pump[:, 1] -= np.interp(0.0, pump[:, 0], pump[:, 1])
+    predicted = loop_model.settle(
+        loop, F_TARGET, step, measured.size - 1,
+        detector=loop_model.triangle_detector(params["kpd_v_per_rad"], params["pd_swing_v"]),
+        pump=loop_model.table_pump(pump, scale))
+    gap = compare.largest_gap_pct(measured - final, predicted, step)
+    return {"final": final, "distance": distance, "tau": tau, "step": step, "gap": gap,
+            "model_end": abs(predicted[-1]), "kfine": kfine, "predicted": predicted}
+
+
 def main():
     corner = deck.Corner.from_environment()
+    params_path = corner.directory / "params.txt"
+    fit.write_params(params_path, fit.characterise(corner),
+                     "bench loop through signoff, " + fit.describe_run(corner))
+    params = fit.read_params(params_path)
+    print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
+
     preset = find_preset(corner, F_TARGET)
     wave, first_edge = closed_loop(corner, preset)
     lock, power, edges = figures(wave, corner)
     errors = error_history(wave, corner, edges)
+    trim = pump_trim(preset["kfine"])
+    try:
+        model = model_history(params, preset, trim, errors)
+    except (compare.CompareError, loop_model.LoopError) as error:
+        raise deck.BenchError(f"the model comparison gives no figure: {error}") from error
     np.savetxt(corner.directory / "phase_error.txt",
-               np.column_stack([edges, errors, np.interp(edges, wave["time"], wave["v(xpll.vctrl)"])]),
-               header="ref_edge_s phase_error_s vctrl_v")
+               np.column_stack([edges, errors, np.interp(edges, wave["time"], wave["v(xpll.vctrl)"]),
+                                model["predicted"] + model["final"]]),
+               header="ref_edge_s phase_error_s vctrl_v model_phase_error_s")
 
     print(f"preset_code = {preset['code']}")
     print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
     print(f"preset_f_ghz = {preset['f_free'] / 1e9:.5f}")
     print(f"kfine_ghz_per_v = {preset['kfine'] / 1e9:.4f}")
     print(f"sample_delay_ps = {preset['delay'] * 1e12:.1f}")
-    print(f"pump_trim = {pump_trim(preset['kfine'])}")
+    print(f"pump_trim = {trim}")
     settled = np.mean(lock["errors_ps"])
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settled_error_ps = {settled:.2f}")
@@ -91,6 +127,13 @@ def main():
     print(f"lock_cycles_off = {lock['cycles_off']}")
     print(f"lock_wander_ps = {lock['wander_ps']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"final_error_ps = {model['final'] * 1e12:.2f}")
+    print(f"step_ps = {model['step'] * 1e12:.2f}")
+    print(f"tail_tau_cycles = {model['tau']:.1f}")
+    print(f"tail_distance_ps = {model['distance'] * 1e12:.3f}")
+    print(f"model_distance_ps = {model['model_end'] * 1e12:.3f}")
+    print(f"model_kfine_ghz_per_v = {model['kfine'] / 1e9:.4f}")
+    print(f"model_error_pct = {model['gap']:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""model bench: every block fitted at the corner, then cold lock of the logic with the real-number models."""
+"""model bench: every block fitted at the corner, cold lock of the logic with the real-number
+models, and the sampled loop at the channels' ends with the trim that the logic chose."""
 
 import sys
 from pathlib import Path
@@ -10,13 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck, rnm_sim  # noqa: E402
 from model import fit  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model.lock import LockError, lock_time  # noqa: E402
 
 CHANNELS = range(13, 26)
+LOOP_CHANNELS = (13, 25)
 
 
 def cold_lock(params_path, folder):
-    """Lock time of every channel from EN, taken from the model's phase error."""
+    """Lock time of every channel from EN, taken from the model's phase error, and the logic's
+    code, gain and trim at the end of each run."""
     # one folder, so the RTL and the models compile once for every channel
     workdir = folder / "cold_lock"
     try:
@@ -24,10 +28,10 @@ def cold_lock(params_path, folder):
     except rnm_sim.SimulationError as error:
         raise deck.BenchError(f"the RTL with the models does not compile: {error}") from error
 
-    times, failures = {}, []
+    times, finals, failures = {}, {}, []
     for n in CHANNELS:
         try:
-            time_s, phase_error_s, en_time_s = rnm_sim.cold_lock(params_path, n, workdir)
+            time_s, phase_error_s, en_time_s, finals[n] = rnm_sim.cold_lock(params_path, n, workdir)
             locked = float(lock_time(time_s, phase_error_s, en_time_s))
         except (rnm_sim.SimulationError, LockError) as error:
             failures.append(f"N = {n}: {error}")
@@ -43,6 +47,36 @@ def cold_lock(params_path, folder):
     worst = max(times, key=times.get)
     print(f"cold_lock_us = {times[worst] * 1e6:.3f}")
     print(f"cold_lock_worst_n = {worst}")
+    return finals
+
+
+def fine_gain_at(params, code):
+    table = np.array(params["dco"], dtype=float)
+    return float(np.interp(code, table[:, 0], table[:, 2]))
+
+
+def loop_figures(params, finals):
+    """Bandwidth and peaking of the sampled loop at each end of the range, after trim."""
+    bandwidths, peakings = {}, {}
+    for n in LOOP_CHANNELS:
+        state = finals[n]
+        kfine = fine_gain_at(params, state["final_code"])
+        try:
+            loop = loop_model.from_params(params, kfine, state["final_trim"])
+            bandwidths[n] = loop_model.bandwidth(loop)
+            peakings[n] = loop_model.peaking_db(loop)
+            crossover, margin = loop_model.phase_margin(loop)
+        except loop_model.LoopError as error:
+            raise deck.BenchError(f"the loop at N = {n} gives no figure: {error}") from error
+        print(f"loop_n{n}: code {state['final_code']}, gain {state['final_gain_counts']} counts, "
+              f"trim {state['final_trim']}, kfine {kfine / 1e9:.3f} GHz/V")
+        print(f"bw_mhz_n{n} = {bandwidths[n] / 1e6:.3f}")
+        print(f"peaking_db_n{n} = {peakings[n]:.3f}")
+        print(f"crossover_mhz_n{n} = {crossover / 1e6:.3f}")
+        print(f"phase_margin_deg_n{n} = {margin:.1f}")
+    print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(bandwidths.values()) / 1e6:.3f}")
+    print(f"peaking_max_db = {max(peakings.values()):.3f}")
 
 
 def main():
@@ -53,7 +87,8 @@ def main():
     for name, value in fit.figures(result).items():
         print(f"{name} = {value:.4g}")
     print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
-    cold_lock(params_path, corner.directory)
+    finals = cold_lock(params_path, corner.directory)
+    loop_figures(fit.read_params(params_path), finals)
 
 
 if __name__ == "__main__":

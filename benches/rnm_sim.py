@@ -77,8 +77,12 @@ def figure(completed, name):
     raise SimulationError(f"the run printed no number for {name}")
 
 
+FINALS = ("final_code", "final_gain_counts", "final_trim")
+
+
 def cold_lock(params_path, n, workdir):
-    """Cold start at N from EN; returns (time_s, phase_error_s, en_time_s) of the model.
+    """Cold start at N from EN; returns (time_s, phase_error_s, en_time_s, finals) of the model,
+    with finals the logic's code, measured gain and pump trim at the end of the run.
 
     The run lasts 7500 REF cycles (30 us), the phase error is taken at every sampling instant,
     and the run's own verdict on states and flags is kept in its log in workdir.
@@ -92,10 +96,11 @@ def cold_lock(params_path, n, workdir):
     trace = workdir / f"cold_lock_{n}.txt"
     completed = run(executable, workdir, params_path, ["+case=cold_lock", f"+n={n}", f"+trace={trace}"])
     en_time = figure(completed, "en_time_s")
+    finals = {name: int(figure(completed, name)) for name in FINALS}
     if en_time < 0:
         raise SimulationError("EN never rose")
     try:
         time_s, error_s = read_trace(trace)
     except LockError as error:
         raise SimulationError(str(error)) from error
-    return time_s, error_s, en_time
+    return time_s, error_s, en_time, finals

@@ -34,7 +34,9 @@ def lock_plot(folder, out):
     history = np.loadtxt(folder / "phase_error.txt", ndmin=2)
     edges, errors, vctrl = history[:, 0], history[:, 1], history[:, 2]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    top.plot(edges * 1e9, errors * 1e12, ".-", ms=3)
+    top.plot(edges * 1e9, errors * 1e12, ".-", ms=3, label="transistors")
+    if history.shape[1] > 3:
+        top.plot(edges * 1e9, history[:, 3] * 1e12, "-", lw=1, color="C2", label="loop model")
     top.axvspan(edges[-11] * 1e9, edges[-1] * 1e9, color="0.9", label="judged: last 10 cycles")
     top.set_ylabel("error at sample (ps)")
     top.grid(True, lw=0.3)

@@ -49,7 +49,7 @@ def test_missing_parameter_file_fails(executable, tmp_path):
 
 
 def test_cold_lock_returns_the_trace(executable):
-    time_s, error_s, en_time = rnm_sim.cold_lock(parameters(), 25, executable.parent)
+    time_s, error_s, en_time, finals = rnm_sim.cold_lock(parameters(), 25, executable.parent)
     assert en_time == pytest.approx(50e-9, abs=8e-9)
     assert time_s.size > 7000
     assert np.all(np.diff(time_s) > 3.9e-9)
@@ -57,6 +57,9 @@ def test_cold_lock_returns_the_trace(executable):
     settled = time_s > en_time + 2e-6
     assert np.all(np.abs(error_s[settled]) <= 0.5 / 2.0e9)
     assert abs(error_s[-1]) <= 0.5 / 6.25e9
+    assert 0 < finals["final_code"] < 1024
+    assert finals["final_gain_counts"] > 0
+    assert 0 <= finals["final_trim"] <= 15
 
 
 def test_cold_lock_refuses_a_channel_outside_the_range(tmp_path):
