@@ -225,12 +225,21 @@ def pump_slope(table, around=0.0, points=5):
     return float(slope)
 
 
-def from_params(params, kfine, trim, boost=False):
-    """The loop of a fitted corner with the DCO's fine gain at the channel and the pump at trim."""
+def at_code(params, code):
+    """The DCO's fine gain and the detector's gain at a DAC code, between the fitted codes."""
+    dco = np.array(params["dco"], dtype=float)
+    detector = np.array(params["kpd"], dtype=float)
+    return (float(np.interp(code, dco[:, 0], dco[:, 2])),
+            float(np.interp(code, detector[:, 0], detector[:, 1])))
+
+
+def from_params(params, kfine, trim, boost=False, kpd=None):
+    """The loop of a fitted corner with the DCO's fine gain at the channel and the pump at trim;
+    the detector's gain is the one measured at the top code unless kpd is given."""
     scale = {int(row[0]): row[1] for row in params["cp_scale"]}
     if int(trim) not in scale:
         raise LoopError(f"no pump scale for trim {trim}")
     gain = pump_slope(params["cp"]) * scale[int(trim)] * (params["cp_boost"] if boost else 1.0)
-    return Loop(kpd=params["kpd_v_per_rad"], gcp=gain, window=params["cp_window_s"],
+    return Loop(kpd=params["kpd_v_per_rad"] if kpd is None else kpd, gcp=gain, window=params["cp_window_s"],
                 delay=params["cp_delay_s"], r=params["lpf_r_ohm"], c1=params["lpf_c1_f"],
                 c2=params["lpf_c2_f"], kfine=kfine).check()

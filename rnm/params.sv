@@ -16,6 +16,11 @@ package rnm_params;
   real dco_f_hz[TABLE_MAX];
   real dco_k_hz_per_v[TABLE_MAX];
 
+  // detector gain at each dco code, kept for the loop model; the detector model uses the scalar
+  int  kpd_count = 0;
+  real kpd_code[TABLE_MAX];
+  real kpd_table_v[TABLE_MAX];
+
   int  cp_count = 0;
   real cp_vin_v[TABLE_MAX];
   real cp_iout_a[TABLE_MAX];
@@ -72,6 +77,13 @@ package rnm_params;
         dco_count++;
         continue;
       end
+      if (name == "kpd") begin
+        if (fields != 3) $fatal(1, "%s:%0d: kpd needs CODE KPD", path, number);
+        if (kpd_count == TABLE_MAX) $fatal(1, "%s:%0d: kpd table too long", path, number);
+        kpd_code[kpd_count] = x; kpd_table_v[kpd_count] = y;
+        kpd_count++;
+        continue;
+      end
       if (name == "cp") begin
         if (fields != 3) $fatal(1, "%s:%0d: cp needs VIN IOUT", path, number);
         if (cp_count == TABLE_MAX) $fatal(1, "%s:%0d: cp table too long", path, number);
@@ -126,6 +138,7 @@ package rnm_params;
       $fatal(1, "%s: dco table must run from code 0 to 1023", path);
     for (int i = 1; i < dco_count; i++)
       if (dco_code[i] <= dco_code[i - 1]) $fatal(1, "%s: dco codes do not ascend", path);
+    if (kpd_count != dco_count) $fatal(1, "%s: kpd table has %0d rows, dco %0d", path, kpd_count, dco_count);
     if (cp_count < 21) $fatal(1, "%s: cp table has %0d rows, 21 or more needed", path, cp_count);
     for (int i = 1; i < cp_count; i++)
       if (cp_vin_v[i] <= cp_vin_v[i - 1]) $fatal(1, "%s: cp inputs do not ascend", path);

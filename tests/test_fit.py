@@ -205,12 +205,23 @@ def test_settle_time_refuses_a_run_that_is_too_short():
         fit.settle_time(t, 1 - np.exp(-t / 0.13e-6), 0.0)
 
 
+def test_ring_slope_of_a_sine_is_its_amplitude():
+    frequency, amplitude = 6.25e9, 0.4
+    t = np.arange(0, 2e-9, 0.1e-12)
+    wave = {"time": t, "v(xpll.p0)": amplitude / 2 * np.sin(2 * np.pi * frequency * t),
+            "v(xpll.n0)": -amplitude / 2 * np.sin(2 * np.pi * frequency * t)}
+    assert fit.ring_slope(wave, frequency) == pytest.approx(amplitude, rel=2e-3)
+    assert fit.ring_slope(wave, 2 * frequency) == pytest.approx(amplitude / 2, rel=2e-3)
+
+
 # parameter file
 
 def sample_fit():
     result = fit.Fit(corner="tt", vdd=0.7, vmid=0.324, vcal=0.422)
     result.dco = [(code, 2e9 + 7e6 * code, 2e9) for code in (0, 100, 200, 300, 400, 500, 600, 700, 1023)]
     result.kpd, result.pd_swing, result.sample_delay, result.cp_window = 0.57, 0.38, 75e-12, 0.3e-9
+    result.kpd_table = [(code, 0.45 + 0.0002 * code) for code, _, _ in result.dco]
+    result.cp_delay = 20e-12
     result.cp = [(vin, 8.7e-6 * vin) for vin in np.linspace(-0.46, 0.46, 31)]
     result.cp_scale = [(trim, (5 + trim) / 10) for trim in range(16)]
     result.cp_boost, result.vctrl_min, result.vctrl_max = 3.6, 0.16, 0.53
@@ -237,6 +248,7 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda text: text.replace("cp_boost", "cp_bost"), "unknown"),
     (lambda text: text.replace("corner tt", "vdd_v 0.7"), "corner"),
     (lambda text: text.replace("cp_scale 3 ", "cp_scale 2 "), "cp_scale"),
+    (lambda text: text.replace("kpd 500 ", "kpd 501 "), "kpd"),
 ])
 def test_parameter_file_refuses_a_broken_file(tmp_path, edit, message):
     path = tmp_path / "params.txt"
