@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from benches import deck, trim_law  # noqa: E402
 from model import compare, fit, measure  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from benches.preset import find_preset  # noqa: E402
@@ -19,18 +19,19 @@ F_TARGET = N_RATIO * deck.F_REF
 SAMPLE_LEAD = 20e-12
 REF_CYCLES = 50
 JUDGED_CYCLES = 10
-# fine gain at which the nominal pump trim gives the designed bandwidth at 6.25 GHz (tt)
-DESIGN_KFINE = 2.2e9
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
 
 
-def pump_trim(kfine):
-    """The trim that the logic sets from the measured fine gain: g_cp scales as 0.5 + 0.1 TRIM."""
-    scale = DESIGN_KFINE / kfine
-    return int(np.clip(round((scale - 0.5) / 0.1), 0, 15))
+def pump_trim(params, preset, folder):
+    """The trim that the logic sets at the preset code from the gain count its VCAL window reads."""
+    counts = trim_law.gain_counts(preset["kfine"], params["vcal_v"], params["vmid_v"])
+    try:
+        return trim_law.trim_at(preset["code"], counts, folder), counts
+    except trim_law.TrimError as error:
+        raise deck.BenchError(f"the logic's trim law gives no trim: {error}") from error
 
 
-def closed_loop(corner, preset):
+def closed_loop(corner, preset, trim):
     """Runs the loop from the preset with the first sample SAMPLE_LEAD ahead of a falling crossing.
 
     Before the first REF edge the deck is the free-running one of the preset search, so the
@@ -45,7 +46,7 @@ def closed_loop(corner, preset):
     stop = first_edge + REF_CYCLES * deck.T_REF + 0.2e-9
     deck.simulate(corner.directory, "closed_loop", lambda step: deck.top_deck(
         corner, "loop bench: closed loop from a reference phase error",
-        deck.Controls(code=preset["code"], trim=pump_trim(preset["kfine"])),
+        deck.Controls(code=preset["code"], trim=trim),
         ref_first_edge=first_edge - 10e-12, stop=stop,
         saves=SAVES, initial=preset["initial"], step=step, wave_file="closed_loop.txt"))
     return measure.read_wrdata(corner.directory / "closed_loop.txt"), first_edge
@@ -75,9 +76,8 @@ def model_history(params, preset, trim, measured):
     pump transfer, and the gap to the transistors' history about its final phase."""
     final, distance, tau = compare.tail_fit(measured)
     step = measured[0] - final
-    table = np.array(params["dco"], dtype=float)
-    kfine = float(np.interp(preset["code"], table[:, 0], table[:, 2]))
-    loop = loop_model.from_params(params, kfine, trim)
+    kfine, kpd = loop_model.at_code(params, preset["code"])
+    loop = loop_model.from_params(params, kfine, trim, kpd=kpd)
     scale = {int(row[0]): row[1] for row in params["cp_scale"]}[trim]
 
     # the pump's offset only moves the final phase, which the tail fit removes
@@ -85,7 +85,7 @@ def model_history(params, preset, trim, measured):
     pump[:, 1] -= np.interp(0.0, pump[:, 0], pump[:, 1])
     predicted = loop_model.settle(
         loop, F_TARGET, step, measured.size - 1,
-        detector=loop_model.triangle_detector(params["kpd_v_per_rad"], params["pd_swing_v"]),
+        detector=loop_model.triangle_detector(kpd, params["pd_swing_v"]),
         pump=loop_model.table_pump(pump, scale))
     gap = compare.largest_gap_pct(measured - final, predicted, step)
     return {"final": final, "distance": distance, "tau": tau, "step": step, "gap": gap,
@@ -101,10 +101,10 @@ def main():
     print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
 
     preset = find_preset(corner, F_TARGET)
-    wave, first_edge = closed_loop(corner, preset)
+    trim, counts = pump_trim(params, preset, corner.directory)
+    wave, first_edge = closed_loop(corner, preset, trim)
     lock, power, edges = figures(wave, corner)
     errors = error_history(wave, corner, edges)
-    trim = pump_trim(preset["kfine"])
     try:
         model = model_history(params, preset, trim, errors)
     except (compare.CompareError, loop_model.LoopError) as error:
@@ -119,6 +119,7 @@ def main():
     print(f"preset_f_ghz = {preset['f_free'] / 1e9:.5f}")
     print(f"kfine_ghz_per_v = {preset['kfine'] / 1e9:.4f}")
     print(f"sample_delay_ps = {preset['delay'] * 1e12:.1f}")
+    print(f"gain_counts = {counts}")
     print(f"pump_trim = {trim}")
     settled = np.mean(lock["errors_ps"])
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")

@@ -50,26 +50,21 @@ def cold_lock(params_path, folder):
     return finals
 
 
-def fine_gain_at(params, code):
-    table = np.array(params["dco"], dtype=float)
-    return float(np.interp(code, table[:, 0], table[:, 2]))
-
-
 def loop_figures(params, finals):
     """Bandwidth and peaking of the sampled loop at each end of the range, after trim."""
     bandwidths, peakings = {}, {}
     for n in LOOP_CHANNELS:
         state = finals[n]
-        kfine = fine_gain_at(params, state["final_code"])
+        kfine, kpd = loop_model.at_code(params, state["final_code"])
         try:
-            loop = loop_model.from_params(params, kfine, state["final_trim"])
+            loop = loop_model.from_params(params, kfine, state["final_trim"], kpd=kpd)
             bandwidths[n] = loop_model.bandwidth(loop)
             peakings[n] = loop_model.peaking_db(loop)
             crossover, margin = loop_model.phase_margin(loop)
         except loop_model.LoopError as error:
             raise deck.BenchError(f"the loop at N = {n} gives no figure: {error}") from error
         print(f"loop_n{n}: code {state['final_code']}, gain {state['final_gain_counts']} counts, "
-              f"trim {state['final_trim']}, kfine {kfine / 1e9:.3f} GHz/V")
+              f"trim {state['final_trim']}, kfine {kfine / 1e9:.3f} GHz/V, kpd {kpd:.3f} V/rad")
         print(f"bw_mhz_n{n} = {bandwidths[n] / 1e6:.3f}")
         print(f"peaking_db_n{n} = {peakings[n]:.3f}")
         print(f"crossover_mhz_n{n} = {crossover / 1e6:.3f}")

@@ -71,7 +71,7 @@ module regs
       code_value    <= 10'd0;
       trim_override <= 1'b0;
       trim_value    <= 4'd0;
-      trim_table    <= {8{8'd56}};
+      trim_table    <= TRIM_TABLE_RESET;
     end else begin
       restart   <= 1'b0;
       n_written <= 1'b0;

@@ -26,4 +26,7 @@ package vioclk_pkg;
   // width of the DIV16 count and of every window count
   localparam int COUNT_BITS = 12;
 
+  // reset value of the trim table, one entry a band (code bits 9 to 7), band 0 lowest
+  localparam logic [63:0] TRIM_TABLE_RESET = {8{8'd56}};
+
 endpackage

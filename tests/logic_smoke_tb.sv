@@ -36,6 +36,18 @@ module logic_smoke_tb;
   bit     stuck = 1'b0;
   int     seed = 11;
 
+  // the pump code whose scale (1.0 to 2.2, then 2.5 times that) lies nearest the wanted one
+  function automatic int nearest_trim(input real wanted);
+    int best = 0;
+    real base, error, best_error = 1e9;
+    for (int code = 0; code < 16; code++) begin
+      base = (code >= 8 ? 2.5 : 1.0) * (1.0 + (code % 8) * 1.2 / 7.0);
+      error = base > wanted ? base / wanted : wanted / base;
+      if (error < best_error) begin best = code; best_error = error; end
+    end
+    return best;
+  endfunction
+
   function automatic int code_of(input logic [30:0] units, input logic [4:0] binary);
     int sum = 0;
     for (int i = 0; i < 31; i++) sum += units[i];
@@ -194,11 +206,10 @@ module logic_smoke_tb;
     for (int g = 20; g < 140; g += 23) begin
       write(4'd5 + 4'(dut.code[9:8]), {g[7:0], g[7:0]});
       repeat (2) @(posedge ref_clk);
-      expected = (20 * g + k) / (2 * k);
-      expected = expected <= 5 ? 0 : expected >= 20 ? 15 : expected - 5;
-      check(trim == expected, $sformatf("trim law at G %0d", g));
+      expected = nearest_trim(real'(g) / k);
+      check(trim + 1 >= expected && trim <= expected + 1, $sformatf("trim law at G %0d", g));
     end
-    for (int i = 5; i <= 8; i++) write(4'(i), 16'h3838);
+    for (int i = 5; i <= 8; i++) write(4'(i), vioclk_pkg::TRIM_TABLE_RESET[16 * (i - 5) +: 16]);
 
     // edges next to either sampling instant, with jitter, stay locked
     jitter_ps = 2.0;

@@ -138,6 +138,19 @@ module tb_logic;
     $finish;
   endtask
 
+  // the code whose pump scale lies nearest the wanted one: 1.0 to 2.2 in TRIM 0 to 7, and 2.5
+  // times that in TRIM 8 to 15
+  function automatic int ideal_trim(real wanted);
+    int best = 0;
+    real base, error, best_error = 1e9;
+    for (int code = 0; code < 16; code++) begin
+      base = (code >= 8 ? 2.5 : 1.0) * (1.0 + (code % 8) * 1.2 / 7.0);
+      error = (base > wanted ? base / wanted : wanted / base);
+      if (error < best_error) begin best = code; best_error = error; end
+    end
+    return best;
+  endfunction
+
   function automatic real target_hz(int n);
     return n * 250e6;
   endfunction
@@ -424,8 +437,7 @@ module tb_logic;
         k_counts = dco_lookup(final_code, 1) * (vcal_v - vmid_v) * 1024 * T_REF_S / 16;
         // the band's entry of the trim table (code bits 9 to 7), as the logic holds it
         table_entry = logic_i.trim_table >> (8 * (final_code >> 7));
-        ideal = $rtoi($floor(10.0 * table_entry / k_counts + 0.5)) - 5;
-        ideal = ideal < 0 ? 0 : (ideal > 15 ? 15 : ideal);
+        ideal = ideal_trim(table_entry / k_counts);
         wait_state(LOCKED, 3000, reached);
         cycles(500);
         $display("N = %0d: search %0d, corrected %0d, handover %.2f MHz, gain %0d counts (true %.1f), trim %0d (%0d from the true gain)",
