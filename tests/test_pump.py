@@ -48,12 +48,11 @@ def test_trim_lines_are_binary_lsb_first():
         deck.trim_lines(16)
 
 
-def test_pump_trim_follows_the_inverse_fine_gain():
+def test_loop_bench_trim_comes_from_the_logic(tmp_path):
     from benches.loop import pump_trim
 
-    assert pump_trim(2.2e9) == 5
-    assert pump_trim(1.1e9 * 2 / 1.5) == 10
-    assert pump_trim(4.4e9) == 0
-    assert pump_trim(1.1e9) == 15
-    assert pump_trim(0.5e9) == 15
-    assert pump_trim(3.3e9) < pump_trim(2.2e9) < pump_trim(1.5e9)
+    params = {"vcal_v": 0.42214, "vmid_v": 0.32394}
+    low = pump_trim(params, {"kfine": 4.4e9, "code": 100}, tmp_path)
+    high = pump_trim(params, {"kfine": 1.1e9, "code": 100}, tmp_path)
+    assert low[1] == 111 and high[1] == 28
+    assert low[0] < high[0]
