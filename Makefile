@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks logic reset lint clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks crossings crossings-table logic reset lint clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -30,6 +30,14 @@ pump:
 CORNER ?= tt
 blocks:
 	$(PYTHON) benches/blocks/run.py $(CORNER) $(DECKS)
+
+# shortest hand deck of each block at the crossings of the corners, two crossings at a time;
+# not part of CI. CROSSINGS=ss_cold picks one, and crossings-table reprints the last results.
+crossings: setup
+	$(PYTHON) benches/blocks/crossings.py run $(CROSSINGS)
+
+crossings-table:
+	$(PYTHON) benches/blocks/crossings.py table $(CROSSINGS)
 
 # logic: self-checking bench around the real-number models, reset test, lint
 logic:

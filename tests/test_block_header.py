@@ -118,3 +118,21 @@ def test_command_line_fails_plainly_on_nokit(kit, tmp_path):
                          capture_output=True, text=True, env=env)
     assert bad.returncode != 0
     assert "missing" in bad.stderr
+
+
+def test_overrides_replace_only_what_they_name(kit, tmp_path):
+    out = header.write_header("ss", tmp_path / "run", pdk_root=str(kit),
+                              overrides={"temp": -40, "cscale": 0.8})
+    lines = header_lines(out)
+    assert lines[0].startswith("* corner ss with temp=-40 cscale=0.8:")
+    assert any(line.endswith("7nm_SS.pm") for line in lines)
+    assert deck_values(lines) == (-40, {"vdd": 0.665, "rscale": 1.2, "cscale": 0.8, "wscale": 1.0})
+
+
+@pytest.mark.parametrize("overrides, message", [
+    ({"process": 1}, "cannot be overridden"),
+    ({"vdd": "low"}, "not a number"),
+])
+def test_bad_override_fails(kit, tmp_path, overrides, message):
+    with pytest.raises(header.HeaderError, match=message):
+        header.write_header("tt", tmp_path / "run", pdk_root=str(kit), overrides=overrides)

@@ -60,3 +60,28 @@ def test_unknown_corner_stops_before_any_run(capsys):
 def test_unknown_deck_fails(capsys):
     assert run.main(["run.py", "tt", "nodeck"]) == 1
     assert "no hand deck nodeck.sp" in capsys.readouterr().err
+
+
+def test_deck_copy_takes_params_last_and_finds_its_includes(tmp_path):
+    decks = tmp_path / "benches" / "blocks"
+    decks.mkdir(parents=True)
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "div16.sp").write_text("* block\n")
+    deck = decks / "div16_tran.sp"
+    deck.write_text("title\n.include corner.sp\n.param fck=6.25g vring=0.5\n"
+                    ".include ../../blocks/div16.sp\n.control\n.endc\n.end\n")
+    folder = tmp_path / "build" / "crossings" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "corner.sp").write_text("* corner\n")
+
+    copy = run.deck_with_params(deck, folder, {"fck": 7.5e9}, "div16_tran_high")
+    lines = copy.read_text().splitlines()
+    assert copy == folder / "div16_tran_high.sp"
+    assert ".include corner.sp" in lines
+    assert f".include {(tmp_path / 'blocks' / 'div16.sp').resolve()}" in lines
+    assert lines[-2:] == [".param fck=7.5e+09", ".end"]
+
+
+def test_deck_copy_refuses_a_param_the_deck_lacks(tmp_path):
+    with pytest.raises(run.RunError, match="no .param fck"):
+        run.deck_with_params(DECK, tmp_path, {"fck": 1e9}, "copy")

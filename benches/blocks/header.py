@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "vioclk.limits.toml"
 DECK_PARAMS = ("rscale", "cscale", "wscale")
+OVERRIDES = ("vdd", "temp") + DECK_PARAMS
 
 
 class HeaderError(RuntimeError):
@@ -46,15 +47,40 @@ def kit_files(process, pdk_root):
     return card, osdi
 
 
-def write_header(name, directory, pdk_root=None, limits=LIMITS):
-    """Writes corner.sp and .spiceinit for corner name into directory and returns directory."""
+def apply_overrides(corner, overrides):
+    """The corner with vdd, temp or a deck parameter replaced, as for a crossing of two corners."""
+    corner = dict(corner, params=dict(corner["params"]))
+    for key, value in (overrides or {}).items():
+        if key not in OVERRIDES:
+            raise HeaderError(f"'{key}' cannot be overridden (only {', '.join(OVERRIDES)})")
+        try:
+            value = float(value)
+        except (TypeError, ValueError) as error:
+            raise HeaderError(f"override {key}={value!r} is not a number") from error
+        if key in DECK_PARAMS:
+            corner["params"][key] = value
+        else:
+            corner[key] = value
+    return corner
+
+
+def describe(name, overrides):
+    if not overrides:
+        return name
+    return name + " with " + " ".join(f"{key}={float(value):g}" for key, value in overrides.items())
+
+
+def write_header(name, directory, pdk_root=None, limits=LIMITS, overrides=None):
+    """Writes corner.sp and .spiceinit for corner name, with any overrides, into directory and
+    returns directory."""
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
-    corner = load_corner(name, limits)
+    corner = apply_overrides(load_corner(name, limits), overrides)
     card, osdi = kit_files(corner["process"], pdk_root)
 
     params = " ".join(f"{key}={corner['params'][key]:g}" for key in DECK_PARAMS)
-    header = [f"* corner {name}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C",
+    header = [f"* corner {describe(name, overrides)}: {corner['process']}, {corner['vdd']:g} V, "
+              f"{corner['temp']:g} C",
               f".include {card}",
               f".temp {corner['temp']:g}",
               f".param vdd={corner['vdd']:g} {params}"]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Runs the hand decks of the blocks at one corner, one after another."""
 
+import argparse
 import re
 import resource
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from header import ROOT, HeaderError, write_header  # noqa: E402
+from header import ROOT, HeaderError, describe, write_header  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 MARKER = "VIOCLK_RUN_COMPLETE"
@@ -25,6 +26,8 @@ FATAL = re.compile(r"error|abort|timestep too small|cannot|could not|unknown sub
                    r"failed!", re.I)
 FAILED_MEASURE = re.compile(r"meas(?:ure)?\s+(?:(?:tran|ac|dc|op)\s+)?(\w+)", re.I)
 MAY_FAIL = re.compile(r"^\*\s*may fail:(.*)$", re.I | re.M)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+END = re.compile(r"^\.end\s*$", re.I)
 
 
 class RunError(RuntimeError):
@@ -55,12 +58,60 @@ def check_log(deck, returncode, stdout, log):
         raise RunError(f"{deck.name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(deck, directory):
-    """Runs deck with directory as the working folder and returns its result lines and CPU seconds."""
-    log_path = directory / f"{deck.stem}.log"
+def defines(text, name):
+    return any(re.search(rf"(^|\s){re.escape(name)}\s*=", line, re.I)
+               for line in text.splitlines() if line.lower().startswith(".param"))
+
+
+def deck_with_params(deck, directory, params, label, options=None):
+    """Writes a copy of deck into directory with params and ngspice options set, and returns
+    its path.
+
+    The values go in as a last .param line, since ngspice keeps the last definition of a
+    parameter. Relative includes that the run folder does not hold are pointed back beside the
+    deck, because ngspice would otherwise look for them beside the copy."""
+    text = deck.read_text()
+    unknown = [name for name in params if not defines(text, name)]
+    if unknown:
+        raise RunError(f"{deck.name} has no .param " + ", ".join(unknown))
+
+    lines = []
+    for line in text.splitlines():
+        include = INCLUDE.match(line)
+        if include and not Path(include.group(1)).is_absolute():
+            beside = (deck.parent / include.group(1)).resolve()
+            if not (directory / include.group(1)).exists() and beside.is_file():
+                line = f".include {beside}"
+        lines.append(line)
+
+    added = []
+    if params:
+        added.append(".param " + " ".join(f"{name}={value:g}" for name, value in params.items()))
+    if options:
+        added.append(".options " + " ".join(f"{name}={value:g}" for name, value in options.items()))
+    ends = [index for index, line in enumerate(lines) if END.match(line)]
+    at = ends[-1] if ends else len(lines)
+    lines[at:at] = added
+
+    copy = directory / f"{label}.sp"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def run_deck(deck, directory, params=None, label=None, options=None):
+    """Runs deck with directory as the working folder and returns its result lines and CPU seconds.
+
+    params sets the deck's own .param values for this run, options adds ngspice options, and
+    label names its log."""
+    label = label or deck.stem
+    log_path = directory / f"{label}.log"
+    if params or options:
+        netlist = deck_with_params(deck, directory, params or {}, label, options)
+    else:
+        netlist = deck
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
+        result = subprocess.run(["ngspice", "-b", str(netlist)], cwd=directory,
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
         raise RunError(f"{deck.name}: ngspice did not finish in {TIMEOUT_S} s") from error
@@ -101,22 +152,47 @@ def find_deck(name):
     return deck
 
 
+def assignment(text):
+    name, sep, value = text.partition("=")
+    try:
+        if not sep or not name:
+            raise ValueError
+        return name.strip(), float(value)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=NUMBER") from error
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog=Path(argv[0]).name)
+    parser.add_argument("corner")
+    parser.add_argument("decks", nargs="*", metavar="DECK")
+    parser.add_argument("--at", type=assignment, action="append", default=[],
+                        help="override vdd, temp, rscale, cscale or wscale of the corner")
+    parser.add_argument("--param", type=assignment, action="append", default=[],
+                        help="set a .param of every deck run")
+    parser.add_argument("--out", type=Path, help="run folder (build/blocks/CORNER by default)")
+    return parser.parse_intermixed_args(argv[1:])
+
+
 def main(argv):
-    if len(argv) < 2:
-        print(f"usage: {Path(argv[0]).name} CORNER [DECK...]", file=sys.stderr)
-        return 2
-    corner = argv[1]
-    directory = ROOT / "build" / "blocks" / corner
+    args = parse(argv)
+    corner = args.corner
+    overrides = dict(args.at)
+    params = dict(args.param)
+    name = describe(corner, overrides)
+    directory = args.out or ROOT / "build" / "blocks" / (
+        corner + "".join(f".{key}={value:g}" for key, value in overrides.items()))
+    directory = directory.resolve()
 
     # ngspice looks for a relative .include in the working folder first and then in the deck's
     # own folder, so corner.sp comes from the run folder and ../../blocks from beside the deck.
     # Nothing may be written to build/blocks itself, where a block's name would shadow it.
     try:
-        decks = [find_deck(name) for name in argv[2:]] or sorted(DECKS.glob("*.sp"))
-        write_header(corner, directory)
+        decks = [find_deck(deck) for deck in args.decks] or sorted(DECKS.glob("*.sp"))
+        write_header(corner, directory, overrides=overrides)
         for deck in decks:
-            lines, cpu = run_deck(deck, directory)
-            print(f"== {deck.name} at {corner}: {cpu:.1f} s CPU")
+            lines, cpu = run_deck(deck, directory, params)
+            print(f"== {deck.name} at {name}: {cpu:.1f} s CPU")
             print("\n".join(lines))
     except (HeaderError, RunError) as error:
         print(f"blocks: {error}", file=sys.stderr)
