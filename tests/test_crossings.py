@@ -31,13 +31,18 @@ def test_dco_measures_of_a_known_curve():
     assert found["kfine_max_ghz_v"] == pytest.approx(2.0, rel=1e-4)
 
 
-def test_missing_point_leaves_its_span_unknown():
+def test_missing_point_fails_its_row_and_leaves_the_other_codes():
     found = crossings.dco_measures(tuning_lines(drop=(0, 0.2)))
     assert found["points"] == 11
-    assert math.isnan(found["fine_span_min_mhz"])
+    assert found["fine_span_min_code"] == 512
+    assert found["fine_span_min_mhz"] == pytest.approx(375, abs=0.5)
     assert found["f_code_min_ghz"] == pytest.approx(2.0)
-    assert crossings.judge("min", 150, found["fine_span_min_mhz"]) == "FAIL"
     assert crossings.judge("equal", 24, found["points"]) == "FAIL"
+
+
+def test_no_complete_code_leaves_no_span():
+    lines = [line for line in tuning_lines() if "vctrl=0.2 " not in line]
+    assert crossings.judge("min", 150, crossings.dco_measures(lines)["fine_span_min_mhz"]) == "FAIL"
 
 
 def test_dco_measures_fail_without_an_end_code():

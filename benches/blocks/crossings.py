@@ -264,7 +264,8 @@ def dco_measures(lines):
     if 0 not in codes or 1023 not in codes:
         raise TableError(f"dco_tuning gave no point at code 0 or 1023 (codes {codes})")
 
-    # A point whose ring made too few cycles is missing, and so is any figure that needs it.
+    # A point whose ring made too few cycles in the deck's window is missing. The points row
+    # then fails, and the smallest span is taken over the codes that are complete.
     def at(code, vctrl):
         for row in rows:
             if row["code"] == code and abs(row["vctrl"] - vctrl) < 1e-4:
@@ -272,7 +273,8 @@ def dco_measures(lines):
         return math.nan
 
     spans = {code: (at(code, 0.45) - at(code, 0.2)) * 1e3 for code in codes}
-    narrowest = min(spans, key=lambda code: spans[code] if not math.isnan(spans[code]) else -1)
+    spans = {code: span for code, span in spans.items() if not math.isnan(span)} or {-1: math.nan}
+    narrowest = min(spans, key=spans.get)
     gains = [(at(code, bias["vcal"]) - at(code, bias["vmid"])) / (bias["vcal"] - bias["vmid"])
              for code in codes]
     return {"points": len(rows),
@@ -361,6 +363,8 @@ def sscp_measures(lines):
 
 
 SEPARATE_POINTS = {"dco_tuning"}
+LEAKAGES = {"lpf_leak": ("hold_leak_max_na", "track_leak_max_na"),
+            "sscp_dc": ("closed_leak_max_na",)}
 
 MEASURES = {"dco_tuning": dco_measures, "dco_enable": enable_measures,
             "pulser_window": pulser_measures, "sspd_cin": sspd_measures,
@@ -376,7 +380,7 @@ LIMITS = [
     ("dco_tuning", "points", "tuning points measured, of 24", "{:.0f}", "equal", 24, "deck"),
     ("dco_tuning", "f_code_min_ghz", "f at code 0, VMID (GHz)", "{:.3f}", "max", 3.25, "spec"),
     ("dco_tuning", "f_code_max_ghz", "f at code 1023, VMID (GHz)", "{:.3f}", "min", 6.25, "spec"),
-    ("dco_tuning", "fine_span_min_mhz", "smallest fine span, 0.2 to 0.45 V (MHz)", "{:.0f}",
+    ("dco_tuning", "fine_span_min_mhz", "smallest fine span of the complete codes (MHz)", "{:.0f}",
      "min", 150, "spec"),
     ("dco_tuning", "fine_span_min_code", "code of the smallest span", "{:.0f}", None, None, ""),
     ("dco_tuning", "f_lowest_ghz", "lowest f measured (GHz)", "{:.3f}", None, None, ""),
@@ -416,9 +420,10 @@ LIMITS = [
     ("sscp_dc", "trim_ratio", "gain TRIM 15 / TRIM 0", "{:.2f}", None, None, ""),
     ("sscp_dc", "boost_ratio", "gain with BOOST / without", "{:.2f}", None, None, ""),
     ("sscp_dc", "offset_ua", "pump output at zero input (uA)", "{:.3f}", None, None, ""),
-    ("sscp_dc", "closed_leak_max_na", "pump leakage, window closed (nA)", "{:.3f}", None, None, ""),
+    ("sscp_dc", "closed_leak_max_na", "pump leakage, window closed (nA)", "{:.3f}", "present", None,
+     "present"),
     ("lpf_leak", "hold_leak_max_na", "C1 leakage in hold (nA)", "{:.4f}", "max", 2, "plan"),
-    ("lpf_leak", "track_leak_max_na", "leakage in track (nA)", "{:.4f}", None, None, ""),
+    ("lpf_leak", "track_leak_max_na", "leakage in track (nA)", "{:.4f}", "present", None, "present"),
     ("lpf_leak", "r_min_kohm", "zero branch R, lowest (kOhm)", "{:.2f}", None, None, ""),
 ]
 
@@ -452,6 +457,10 @@ def measures_of(record):
         except (TableError, KeyError, ValueError, ZeroDivisionError) as error:
             errors.setdefault(label, f"output not readable: {error}")
             found[label] = {}
+        # rshunt draws about 0.3 nA from every node, so a retried run measures no leakage
+        if entry.get("options", {}).get("rshunt"):
+            for key in LEAKAGES.get(label, ()):
+                found[label].pop(key, None)
     return found, errors, cpu
 
 
@@ -561,11 +570,14 @@ def render_text(header, rows):
 
 
 def render_rst(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}" if cell else "     -" for cell in row[1:]]
-    return "\n".join(out)
+    """An RST simple table."""
+    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
+    border = "  ".join("=" * width for width in widths)
+    lines = [border, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)),
+             border]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+              for row in rows]
+    return "\n".join(lines + [border])
 
 
 def show_table(names):
