@@ -117,6 +117,28 @@ Frequency mapped from the DAC current was wrong at low codes
    now taken against the mirror's output current (the sum of its four outputs), which the same
    run measures at about 33 codes, and every code is mapped through it.
 
+Crossings
+---------
+
+These were found by the crossing runs (Crossing runs, Failures) and are not mended yet.
+
+Fine span of 148 MHz at code 1023 with ss devices and passives at 0.8
+   The fine transconductor swings 0.093 mA over VCTRL 0.2 to 0.45 V, against 0.146 mA at tt,
+   and still sources 0.027 mA at 0.2 V. The ring's gain per mA is as at tt. Still open.
+
+DAC settles to 0.1 % after the BIAS state at −40 °C
+   With ss devices it takes 1.17 µs and with ff devices and passives at 1.2 it takes 1.45 µs,
+   against 1.024 µs. The cause is not found yet.
+
+Pump gain 28 % above tt with ss devices at −40 °C
+   g_cp·rscale leaves the plan's ±15 %, and the trim's span falls from 4.6 to 3.1 times. The
+   cause is not found yet.
+
+Hand decks find no operating point at −40 °C
+   div16_tran, lpf_leak and sscp_dc have no rshunt, and at −40 °C gmin and source stepping
+   fail. The crossing runs retry them with rshunt = 1 GOhm, which leaves the filter's and the
+   pump's leakage unmeasured there. The decks are not changed yet.
+
 Logic
 -----
 
