@@ -155,3 +155,15 @@ Search-correction case found nothing to correct
    so some channels need no correction. The case now writes the next N in ACQUIRE until a
    search needs one: N = 20 goes from 281 to 278, with a handover 0.93 MHz off and the trim
    equal to the one that the true fine gain calls for (run of that case alone in Icarus).
+
+Noise
+-----
+
+Jitter estimate over the limit from the DAC's reference
+   The first noise estimate gave 7.0 ps at tt, 4.5 at ss and 11.6 at ff against the
+   specification's 4 ps (noise estimate at each corner, model). Nearly all of it is the noise of
+   the bias generator and of the 60 kΩ gate-line resistor in the DAC. Their filter's corner lies
+   inside the loop's bandwidth, so the DAC's gain and the 1:4 mirror carry the noise to the
+   ring. Still open: a gate-line corner near 100 kHz, with a bypass during BIAS so that the DAC
+   still settles in time. Scaling the estimate's own bias and resistor noise by such a pole
+   gives about 1.7, 1.4 and 2.2 ps, which is a calculation and not yet a run.
