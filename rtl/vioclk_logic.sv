@@ -14,6 +14,7 @@ module vioclk_logic
   input  logic        we,
   output logic [15:0] rdata,
   output logic        en,
+  output logic        fast,
   output logic        stby,
   output logic        hold,
   output logic        preset,
@@ -83,6 +84,7 @@ module vioclk_logic
   logic [3:0]            band_trim;
   logic [3:0]            trim_next;
   logic                  en_next;
+  logic                  fast_next;
   logic                  stby_next;
   logic                  hold_next;
   logic                  preset_next;
@@ -234,6 +236,7 @@ module vioclk_logic
   // control lines by state
   always_comb begin
     en_next     = 1'b1;
+    fast_next   = 1'b0;
     stby_next   = 1'b0;
     hold_next   = 1'b0;
     preset_next = 1'b0;
@@ -243,15 +246,18 @@ module vioclk_logic
     trim_next   = trim_override ? trim_value : band_trim;
     case (state)
       S_BIAS: begin
+        fast_next   = 1'b1;
         preset_next = 1'b1;
         code_next   = code_override ? code_value : 10'd512;
       end
       S_SEARCH: begin
+        fast_next   = 1'b1;
         preset_next = 1'b1;
         code_next   = fll_code;
       end
       // C1 is held through the VCAL window, so CAL moves only VCTRL and C2
       S_CALIBRATE: begin
+        fast_next   = 1'b1;
         hold_next   = cal_window;
         preset_next = !cal_window;
         cal_next    = cal_window;
@@ -266,6 +272,7 @@ module vioclk_logic
       end
       default: begin
         en_next   = 1'b0;
+        fast_next = 1'b1;
         stby_next = 1'b1;
         code_next = 10'd0;
         trim_next = 4'd0;
@@ -284,6 +291,7 @@ module vioclk_logic
   always_ff @(posedge ref_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       en     <= 1'b0;
+      fast   <= 1'b1;
       stby   <= 1'b1;
       hold   <= 1'b0;
       preset <= 1'b0;
@@ -297,6 +305,7 @@ module vioclk_logic
       fail   <= 1'b0;
     end else begin
       en     <= en_next;
+      fast   <= fast_next;
       stby   <= stby_next;
       hold   <= hold_next;
       preset <= preset_next;

@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CHECKS = 39
+CHECKS = 40
 
 
 def test_logic_smoke(tmp_path):
