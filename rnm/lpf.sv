@@ -16,8 +16,11 @@ module lpf (
   // Preset and calibration gates, two fins of each polarity near 0.33 V. Not fitted yet.
   localparam real SWITCH_OHM = 2e3;
 
-  // test hook: C1 leakage while HOLD is high (A, positive discharges C1)
+  // Leakage from the filter's own bench (A, positive discharges the node), given as
+  // +c1_leak_a and +vctrl_leak_a. C1 leaks only while HOLD isolates it, since in track its
+  // leakage joins the pump current and only moves the static phase. VCTRL leaks whenever EN is high.
   real c1_leak_a = 0.0;
+  real vctrl_leak_a = 0.0;
 
   real v1, v2, last_s, current_a;
   real r, c1, c2, ct;
@@ -99,6 +102,8 @@ module lpf (
 
   initial begin
     load();
+    void'($value$plusargs("c1_leak_a=%g", c1_leak_a));
+    void'($value$plusargs("vctrl_leak_a=%g", vctrl_leak_a));
     r = lpf_r_ohm; c1 = lpf_c1_f; c2 = lpf_c2_f; ct = c1 + c2;
     v1 = 0.0; v2 = 0.0; last_s = 0.0; current_a = 0.0;
     hold_q = 0; preset_q = 0; cal_q = 0; en_q = 0;
@@ -110,7 +115,7 @@ module lpf (
   always @(i_in or en or hold or preset or cal) begin
     advance();
     en_q = en; hold_q = hold; preset_q = preset; cal_q = cal;
-    current_a = en === 1'b1 ? i_in : 0.0;
+    current_a = en === 1'b1 ? i_in - vctrl_leak_a : 0.0;
     check_range();
     publish();
   end

@@ -3,6 +3,7 @@
 
 module pulser (
   input  logic ref_clk, en,
+  input  logic stby,       // holds SMP and CPEN low, so the detector holds and the pump is off
   output logic smp,        // falls at the sampling instant
   output logic cpen
 );
@@ -22,7 +23,7 @@ module pulser (
     window_ps = cp_window_s * 1e12;
   end
 
-  always @(posedge ref_clk) if (en === 1'b1) begin
+  always @(posedge ref_clk) if (en === 1'b1 && stby === 1'b0) begin
     smp <= #(open_ps) 1'b1;
     smp <= #(sample_ps) 1'b0;
     cpen <= #(sample_ps + delay_ps) 1'b1;

@@ -24,7 +24,7 @@ module vioclk_rnm (
 
   bias bias (.en, .settle);
 
-  pulser pulser (.ref_clk, .en, .smp, .cpen);
+  pulser pulser (.ref_clk, .en, .stby, .smp, .cpen);
 
   sspd sspd (.smp, .phase_cycles, .phase_time_s, .freq_hz(f_dco_hz), .running, .vd, .phase_error_s);
 

@@ -308,21 +308,50 @@ module tb_logic;
     end
 
     // standby and wake-up with the monitor live
+    // The relock bench sets +standby_cycles, the leakage of the filter and +wake_phase, the
+    // ring's phase in cycles when it restarts, which the stopped ring does not keep.
     else if (case_name == "standby_wake") begin
-      lock_at(25, reached);
+      int standby_cycles;
+      real wake_phase, wake_s, c1_held_v, c1_woken_v, vctrl_held_v, vctrl_woken_v;
+      if (!$value$plusargs("standby_cycles=%d", standby_cycles)) standby_cycles = 2500;
+      lock_at(n, reached);
       cycles(600);
+
+      // Filter state once the last pump window before standby has closed, and as HOLD falls.
+      // The pulser reads STBY before the edge that raises it, so one window still lands in hold.
+      fork
+        begin
+          @(posedge hold);
+          @(posedge ref_clk);
+          #1 c1_held_v = analog.lpf.v1;
+          vctrl_held_v = analog.lpf.v2;
+          @(negedge hold);
+          #1 c1_woken_v = analog.lpf.v1;
+          vctrl_woken_v = analog.lpf.v2;
+        end
+      join_none
+
       write(0, 3);
       wait_state(STANDBY, 16, reached);
       if (!reached) miss("no STANDBY");
-      cycles(2500);
+      cycles(standby_cycles);
+      if ($value$plusargs("wake_phase=%g", wake_phase))
+        analog.dco.phase_cycles = $floor(analog.dco.phase_cycles) + wake_phase;
       write(0, 1);
+      // the write's first edge is a reference period before it returns
+      wake_s = $realtime * 1e-12 - T_REF_S;
       wait_state(LOCKED, 3000, reached);
       if (!reached) miss("no LOCKED after wake-up");
       cycles(1000);
-      $display("relock_us = %.3f", (last_outside_s - entered_s[ACQUIRE]) * 1e6);
+      $display("wake_s = %.9e", wake_s);
+      $display("c1_droop_v = %.6e", c1_held_v - c1_woken_v);
+      $display("vctrl_move_v = %.6e", vctrl_woken_v - vctrl_held_v);
+      $display("relock_code = %0d", logic_i.code);
+      $display("relock_trim = %0d", trim);
+      $display("relock_gain_counts = %0d", logic_i.gain);
       if (visits[SEARCH] != 1) miss($sformatf("wake-up searched (SEARCH entered %0d times)", visits[SEARCH]));
       if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
-      expect_locked(25, "after wake-up");
+      expect_locked(n, "after wake-up");
       expect_phase_settled("after wake-up");
     end
 
