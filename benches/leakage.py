@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Filter leakage in standby: C1's node and VCTRL at DC with HOLD high, over the pump's range."""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
+from model import fit, standby  # noqa: E402
+
+SWEEP_POINTS = 21
+SWEEP_FILE = "leak_hold.txt"
+
+
+@dataclass
+class Leakage:
+    table: dict
+    vmid: float
+    gate_tunnelling: bool
+    reason: str = ""
+
+    def at_vmid(self, key):
+        return float(np.interp(self.vmid, self.table["vctrl"], self.table[key]))
+
+
+def leakage_deck(corner, result, tunnelling):
+    """Standby as the logic leaves it (EN and STBY high, HOLD high, CPEN low, the DAC at its
+    code for 6.25 GHz), with C1's node held at VMID and VCTRL swept over the pump's range.
+
+    The detector's held outputs are sources at its common mode in lock, since at DC a held
+    capacitor has no level of its own.
+    """
+    code = int(round(fit.code_at(result.dco, fit.F_TOP)[0]))
+    step = (result.vctrl_max - result.vctrl_min) / (SWEEP_POINTS - 1)
+    level = fit.level
+    lines = [f"leakage, filter in hold at {'kit gate tunnelling' if tunnelling else 'igcmod = 0'}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             # rshunt would put 1 GOhm on every node, 0.3 nA at VCTRL, more than the leakage
+             ".options method=trap",
+             "",
+             "Vdd VDD 0 {vdd}",
+             "",
+             "* controls in standby",
+             "Ven EN 0 {vdd}",
+             "Vstby STBY 0 {vdd}",
+             "Vhold HOLD 0 {vdd}",
+             "Vpreset PRESET 0 0",
+             "Vcal CAL 0 0",
+             "Vcpen CPEN 0 0",
+             "Vboost BOOST 0 0"]
+    lines += [f"Vtrim{k} TRIM{k} 0 {level((deck.NOMINAL_TRIM >> k) & 1)}" for k in range(deck.TRIM_BITS)]
+    lines += [f"Vcode_{name} {name} 0 {level(bit)}" for name, bit in deck.code_lines(code).items()]
+    lines += ["",
+              "* detector outputs as held",
+              f"Vsp VSP 0 {result.pd_common:.6f}",
+              f"Vsn VSN 0 {result.pd_common:.6f}",
+              "",
+              "* DCO side",
+              "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
+              "Xdac VDD 0 EN " + " ".join(f"T{i}" for i in range(deck.UNARY_UNITS)) + " "
+              + " ".join(f"B{k}" for k in range(deck.BINARY_BITS)) + " IB_DAC IIN dac",
+              "Xmirror VDD 0 STBY IIN VRING mirror",
+              "Xring VDD 0 VRING P0 N0 P1 N1 P2 N2 ring",
+              "",
+              "* every block on VCTRL through its own probe",
+              "Vam_gm VCTRL GM_IN 0",
+              "Xgm VDD 0 EN GM_IN VMID IB_GM IIN gm",
+              "Vam_cp PUMP CP_OUT 0",
+              "Xsscp VDD 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP CP_OUT sscp",
+              "Vam_lpf VCTRL LPF_OUT 0",
+              "Xlpf VDD 0 PUMP HOLD PRESET CAL VMID VCAL LPF_OUT lpf",
+              "",
+              "* C1's node held at VMID, VCTRL swept",
+              f"Vc1 xlpf.c1t 0 {result.vmid:.6f}",
+              f"Vvctrl VCTRL 0 {result.vmid:.6f}",
+              "",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    if not tunnelling:
+        lines += list(deck.GATE_TUNNELLING_OFF)
+    lines += [f"dc Vvctrl {result.vctrl_min:.6f} {result.vctrl_max + step / 2:.6f} {step:.6f}",
+              f"wrdata {SWEEP_FILE} i(Vc1) i(Vam_lpf) i(Vam_cp) i(Vam_gm) i(Vvctrl)",
+              "echo VIOCLK_RUN_COMPLETE",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(corner, result, tunnelling):
+    name = "leak_hold" if tunnelling else "leak_hold_igcmod0"
+    folder = corner.directory / name
+    deck.RUN_COUNT["runs"] += 1
+    deck.run_ngspice(folder, name, leakage_deck(corner, result, tunnelling))
+    return standby.read_leakage(folder / SWEEP_FILE)
+
+
+def measure(corner, result):
+    """The sweep with the kit's gate tunnelling, or with igcmod = 0 and the reason if that fails,
+    and the igcmod = 0 sweep beside it for the gate current's share."""
+    without = Leakage(sweep(corner, result, False), result.vmid, False)
+    try:
+        return Leakage(sweep(corner, result, True), result.vmid, True), without
+    except (deck.BenchError, standby.MeasureError) as error:
+        reason = f"the sweep with gate tunnelling failed, so igcmod = 0 stands in: {error}"
+        print(f"leakage: {reason}")
+        return Leakage(without.table, result.vmid, False, reason), without
+
+
+def print_figures(leakage, without):
+    table = leakage.table
+    print(f"gate_tunnelling = {int(leakage.gate_tunnelling)}")
+    print(f"c1_leak_pa = {standby.worst_signed(table['c1']) * 1e12:.3f}")
+    print(f"c1_leak_min_pa = {np.min(table['c1']) * 1e12:.3f}")
+    print(f"c1_leak_max_pa = {np.max(table['c1']) * 1e12:.3f}")
+    print(f"vctrl_leak_pa = {leakage.at_vmid('vctrl_total') * 1e12:.3f}")
+    for block in ("lpf", "pump", "gm"):
+        print(f"vctrl_leak_{block}_pa = {leakage.at_vmid(block) * 1e12:.3f}")
+    print(f"vctrl_leak_worst_pa = {standby.worst_signed(table['vctrl_total']) * 1e12:.3f}")
+    if leakage.gate_tunnelling:
+        print(f"c1_leak_igcmod0_pa = {standby.worst_signed(without.table['c1']) * 1e12:.3f}")
+        print(f"vctrl_leak_igcmod0_pa = {without.at_vmid('vctrl_total') * 1e12:.3f}")
+
+
+def main():
+    corner = deck.Corner.from_environment()
+    result = fit.characterise(corner)
+    print_figures(*measure(corner, result))
+
+
+if __name__ == "__main__":
+    deck.run_command_bench("leakage", main)
