@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks logic reset lint clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks logic reset relock lint clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -37,6 +37,10 @@ logic:
 
 reset:
 	signoff sim $(CONFIG) reset --corner tt
+
+# wake-up after standby, at the corner of its row
+relock:
+	signoff sim $(CONFIG) relock --corner ff --at temp=125
 
 lint:
 	verilator --lint-only -Wall -f rtl/files.f --top-module vioclk_logic

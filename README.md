@@ -81,8 +81,15 @@ many of them needed a rerun at a smaller step):
 | model (fit, then cold lock over 13 channels in Icarus) | 4.6, of it the fit 4.4 | 3.5, fit 3.3 | 4.4, fit 4.2 | 24 ngspice runs a corner, 0 reruns |
 | logic (22 cases in Icarus, most of it the jitter sweeps) | 8.0 | | | no ngspice |
 
+Relock after 100 µs of standby takes 0.38 µs at ff and 125 °C (limit 2 µs). That figure is
+from the model, with the filter's leakage, the gains and the ring's restart taken from the
+schematic blocks at that corner, in one run of
+`signoff sim signoff/vioclk.toml relock --corner ff --at temp=125` on commit bd06cf9, which took
+5.3 CPU minutes (3.3 of them the fit). It is not part of the whole run above, and
+[doc/relock.rst](doc/relock.rst) gives the method and the rest of that run's figures.
+
 Not built yet, so with no figure: the reference spur, the jitter estimate, bandwidth and peaking,
-relock, the model's agreement with the transistors, and the logic's flow through OpenROAD. They
+the model's agreement with the transistors, and the logic's flow through OpenROAD. They
 are all in the pending list.
 
 The plots in [doc/plots](doc/plots) are made by `make main`: the tuning curve at tt
@@ -116,6 +123,7 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 | Command | What it does |
 |---|---|
 | `make logic`, `make reset` | the logic bench and the reset test (`signoff sim` at tt) |
+| `make relock` | the relock bench at ff and 125 °C, the corner of its row |
 | `make lint` | Verilator lint of the RTL |
 | `make pump` | the pump's output current against its differential input, and its linear range, at tt |
 | `make blocks CORNER=ss` | every hand deck of the blocks, used while sizing them, at one corner |
@@ -142,11 +150,11 @@ The hand decks take the kit from a header that `benches/blocks/header.py` writes
 | `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
 | `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, dac_decode and the top `vioclk_logic` |
 | `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
-| `benches/` | the signoff benches (`dco.py`, `loop.py`, `model.py`, `logic.py`, `reset.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
+| `benches/` | the signoff benches (`dco.py`, `loop.py`, `model.py`, `relock.py`, `logic.py`, `reset.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
 | `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps) and the plots |
 | `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design failures, the DAC step method and the plots |
+| `doc/` | the design review table, the design failures, the DAC step method, relock after standby and the plots |
 
 The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
 put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
