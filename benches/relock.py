@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""relock bench: block fit and filter leakage at the corner, then wake-up after standby in the RTL
-with the real-number models."""
+"""relock bench: fit and filter leakage at the corner, then wake-up from standby in the RTL."""
 
 import statistics
 import sys

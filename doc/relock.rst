@@ -111,6 +111,10 @@ BSIM-CMG's gate tunnelling on (igcmod = 1), which converged at DC.
      - 5.3, 3.3
      - 26 ngspice runs with no rerun, 74 runs of the RTL
 
+The row is judged at ff alone. The same bench run with ``--corner tt`` and ``--corner ss``
+(signoff applies the row's 125 °C there too) gave 0.29 µs at tt and 0.26 µs at ss, with C1
+leaking 6.6 and 4.3 pA and a bandwidth of 5.11 and 5.28 MHz at trims 10 and 15.
+
 The leakage is far below the 2 nA that the plan budgeted, so the droop of C1 plays no part.
 Most of the VCTRL current is gate tunnelling into the gm's wide PMOS input pair, which charges
 VCTRL up by about 5 mV over the standby. After wake-up that step is shared with C1 and shrinks
