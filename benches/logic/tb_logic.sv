@@ -24,13 +24,13 @@ module tb_logic;
   logic [15:0] wdata = '0;
   logic        we = 1'b0;
   logic [15:0] rdata;
-  logic        en, stby, hold, preset, cal, boost, locked, fail, div16;
+  logic        en, fast, stby, hold, preset, cal, boost, locked, fail, div16;
   logic [3:0]  trim;
   logic [30:0] t;
   logic [4:0]  b;
 
-  vioclk_logic logic_i (.ref_clk, .rst_n, .div16, .addr, .wdata, .we, .rdata, .en, .stby, .hold,
-                        .preset, .cal, .boost, .trim, .t, .b, .locked, .fail);
+  vioclk_logic logic_i (.ref_clk, .rst_n, .div16, .addr, .wdata, .we, .rdata, .en, .fast, .stby,
+                        .hold, .preset, .cal, .boost, .trim, .t, .b, .locked, .fail);
 
   vioclk_rnm analog (.ref_clk, .en, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .div16);
 
