@@ -5,13 +5,16 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt plots pump blocks crossings crossings-table logic reset relock lint clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots pump blocks crossings crossings-table logic reset relock lint clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-# main job: the transistor loop at tt, the tuning curve at tt, and their plots
-main: setup loop-tt dco-tt plots
+# main job: the transistor loop at tt, the tuning curve at tt, the model at tt, and their plots
+main: setup loop-tt dco-tt model-tt plots
+
+model-tt:
+	signoff sim $(CONFIG) model --corner tt
 
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt
@@ -21,6 +24,8 @@ dco-tt:
 
 plots:
 	$(PYTHON) model/plots.py --loop $(SIM).loop/spec/loop/tt --dco $(SIM).dco/spec/dco/tt --out doc/plots
+	$(PYTHON) model/noise.py $(SIM).model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
+		--run "model bench at tt (signoff sim $(CONFIG) model --corner tt)"
 
 # pump transfer (output current against differential input) at tt
 pump:

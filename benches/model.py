@@ -10,9 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck, rnm_sim  # noqa: E402
-from model import fit  # noqa: E402
+from model import fit, noise  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.lock import LockError, lock_time  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 
 CHANNELS = range(13, 26)
 LOOP_CHANNELS = (13, 25)
@@ -51,13 +52,14 @@ def cold_lock(params_path, folder):
 
 
 def loop_figures(params, finals):
-    """Bandwidth and peaking of the sampled loop at each end of the range, after trim."""
-    bandwidths, peakings = {}, {}
+    """Bandwidth and peaking of the sampled loop at each end of the range, after trim; returns
+    the loops."""
+    bandwidths, peakings, loops = {}, {}, {}
     for n in LOOP_CHANNELS:
         state = finals[n]
         kfine, kpd = loop_model.at_code(params, state["final_code"])
         try:
-            loop = loop_model.from_params(params, kfine, state["final_trim"], kpd=kpd)
+            loop = loops[n] = loop_model.from_params(params, kfine, state["final_trim"], kpd=kpd)
             bandwidths[n] = loop_model.bandwidth(loop)
             peakings[n] = loop_model.peaking_db(loop)
             crossover, margin = loop_model.phase_margin(loop)
@@ -72,6 +74,17 @@ def loop_figures(params, finals):
     print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(bandwidths.values()) / 1e6:.3f}")
     print(f"peaking_max_db = {max(peakings.values()):.3f}")
+    return loops
+
+
+def jitter(corner, params, loop):
+    """The random-jitter estimate at 6.25 GHz through the loop that the logic trimmed at N = 25."""
+    try:
+        figures = noise.estimate(corner, params, loop, corner.directory)
+    except (MeasureError, loop_model.LoopError) as error:
+        raise deck.BenchError(f"the noise estimate gives no figure: {error}") from error
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 def main():
@@ -83,7 +96,9 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
     finals = cold_lock(params_path, corner.directory)
-    loop_figures(fit.read_params(params_path), finals)
+    params = fit.read_params(params_path)
+    loops = loop_figures(params, finals)
+    jitter(corner, params, loops[25])
 
 
 if __name__ == "__main__":
