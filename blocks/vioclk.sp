@@ -8,7 +8,7 @@
 
 * reference path
 Xbias VDD VSS EN IB_DAC IB_GM IB_CP VMID VCAL bias
-Xpulser VDD VSS EN REF SMP CPEN pulser
+Xpulser VDD VSS EN STBY REF SMP CPEN pulser
 Xsspd VDD VSS P0 N0 SMP VSP VSN sspd
 Xsscp VDD VSS EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP PUMP sscp
 Xlpf VDD VSS PUMP HOLD PRESET CAL VMID VCAL VCTRL lpf

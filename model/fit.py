@@ -30,6 +30,10 @@ RING_POINTS = 64
 RING_HARMONICS = 11
 LINEAR_FRACTION = 0.3
 
+# cp and cp_scale are taken against the weakest setting, which has no output units switched in
+PUMP_REFERENCE_TRIM = 0
+# BOOST must hold its ratio with the TRIM3 output units switched in as well
+PUMP_BOOST_TRIMS = (PUMP_REFERENCE_TRIM, 8)
 PUMP_TRIM_STEP = 0.02
 PUMP_POINTS = 31
 PUMP_REACH = 1.2
@@ -71,6 +75,7 @@ class Fit:
     vcal: float = 0.0
     dco: list = field(default_factory=list)
     kpd: float = 0.0
+    ring_slope: float = 0.0
     pd_swing: float = 0.0
     pd_common: float = 0.0
     pd_offset: float = 0.0
@@ -80,6 +85,7 @@ class Fit:
     cp: list = field(default_factory=list)
     cp_scale: list = field(default_factory=list)
     cp_boost: float = 0.0
+    cp_boost_trim3: float = 0.0
     vctrl_min: float = 0.0
     vctrl_max: float = 0.0
     lpf_r: float = 0.0
@@ -313,7 +319,8 @@ def write_params(path, fit, run):
              f"# Run: {run}",
              "# dco: code, f at VMID (Hz), fine gain from VMID to VCAL at that code (Hz/V).",
              "# kpd: VSP - VSN = kpd * 2 pi f * (DCO falling zero crossing - sampling instant).",
-             "# cp: VSP - VSN (V) against the current into VCTRL (A) with the window open.",
+             f"# cp: VSP - VSN (V) against the current into VCTRL (A) with the window open, at TRIM "
+             f"{PUMP_REFERENCE_TRIM}.",
              f"# The held VSP - VSN is zero with the DCO's falling crossing {fit.pd_offset * 1e12:+.1f} ps "
              "from SMP falling.",
              f"corner {fit.corner}",
@@ -542,6 +549,26 @@ def detector_phases():
     return np.concatenate([[-2.4] * DETECTOR_SKIPPED, [-2.4, -2.0, -1.6], slope, [0.8, 1.2]])
 
 
+def ring_slope(wave, frequency):
+    """Slope of P0 - N0 through its settled falling zero crossings, in V per rad of the ring.
+
+    Each slope is a straight line through the samples within 2 ps of the crossing.
+    """
+    t = wave["time"]
+    differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
+    falling = measure.crossings(t, differential, 0.0, -1)
+    falling = falling[falling > SETTLE]
+    slopes = []
+    for moment in falling:
+        near = np.abs(t - moment) <= 2e-12
+        if np.count_nonzero(near) < 2:
+            near = np.argsort(np.abs(t - moment))[:3]
+        slopes.append(np.polyfit(t[near], differential[near], 1)[0])
+    if not slopes:
+        raise MeasureError("no settled falling crossing of the ring")
+    return -float(np.mean(slopes)) / (2 * np.pi * frequency)
+
+
 def divider_delay(wave):
     """Ring phase 2 rising (the divider's clock) to the last DIV16 edge, through the ripple."""
     t = wave["time"]
@@ -594,8 +621,9 @@ def detector_deck(corner, fit, ring, delay, phases, step, wave_file="detector.tx
     lines += ["",
               "* controls",
               "Ven EN 0 {vdd}",
+              "Vstby STBY 0 0",
               "Vboost BOOST 0 0"]
-    lines += [f"Vtrim{k} TRIM{k} 0 {level((deck.NOMINAL_TRIM >> k) & 1)}" for k in range(4)]
+    lines += [f"Vtrim{k} TRIM{k} 0 {level((PUMP_REFERENCE_TRIM >> k) & 1)}" for k in range(4)]
     lines += ["",
               "* reference through 100 ohm",
               f"Vref REFSRC 0 PULSE(0 {{vdd}} {DETECTOR_FIRST_EDGE:.6e} 20p 20p 1.98n 4n)",
@@ -607,7 +635,7 @@ def detector_deck(corner, fit, ring, delay, phases, step, wave_file="detector.tx
               f"Binn INN 0 V = {harmonic_expression(negative, angle)}",
               "",
               "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
-              "Xpulser VDD 0 EN REF SMP CPEN pulser",
+              "Xpulser VDD 0 EN STBY REF SMP CPEN pulser",
               "Xsspd VDD 0 INP INN SMP VSP VSN sspd",
               "Xsscp VDD 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP PUMP sscp",
               f"Vpump PUMP 0 {fit.vmid:.6f}",
@@ -623,21 +651,39 @@ def detector_deck(corner, fit, ring, delay, phases, step, wave_file="detector.tx
 
 
 def pulser_timing(wave, count, vdd):
-    """Mean REF-to-sample delay and pump window width over the edges after the first count."""
+    """Mean REF-to-sample delay, pump window width and sample-to-window gap over the edges after
+    the first count, with the edge times of the samples and windows.
+
+    The window runs from just after each hold to the next REF edge, so it is open before the
+    first edge and the last window of a run may still be open at its end. A close before the
+    first opening and an opening left open at the end are dropped, so window_shut can be one
+    shorter than window_open. Any other mismatch fails.
+    """
     t = wave["time"]
     half = vdd / 2
     ref_rise = measure.crossings(t, wave["v(ref)"], half, 1)
     sample = measure.crossings(t, wave["v(smp)"], half, -1)
     window_open = measure.crossings(t, wave["v(cpen)"], half, 1)
     window_shut = measure.crossings(t, wave["v(cpen)"], half, -1)
+    if window_open.size and np.count_nonzero(window_shut <= window_open[0]) == 1:
+        window_shut = window_shut[1:]
     edges = ref_rise.size
-    if edges <= count or not sample.size == window_open.size == window_shut.size == edges:
+    if (edges <= count or not sample.size == window_open.size == edges
+            or window_shut.size not in (edges - 1, edges)):
         raise MeasureError(f"{edges} REF edges, {sample.size} samples and {window_open.size}, "
                            f"{window_shut.size} window edges: they must agree and exceed {count}")
-    if np.any(sample <= ref_rise) or np.any(window_open <= sample) or np.any(window_shut <= window_open):
+    closed = window_shut.size
+    # every closing window lies before the next sample
+    before_next = min(closed, edges - 1)
+    following = np.append(ref_rise[1:], np.inf)
+    if (np.any(sample <= ref_rise) or np.any(window_open <= sample)
+            or np.any(window_open >= following) or np.any(window_shut <= window_open[:closed])
+            or np.any(window_shut[:before_next] >= sample[1:before_next + 1])):
         raise MeasureError("the samples and pump windows do not follow the REF edges in order")
+    if closed <= count:
+        raise MeasureError(f"no closed pump window after the first {count}")
     delay = float(np.mean((sample - ref_rise)[count:]))
-    width = float(np.mean((window_shut - window_open)[count:]))
+    width = float(np.mean((window_shut - window_open[:closed])[count:]))
     opening = float(np.mean((window_open - sample)[count:]))
     return delay, width, opening, sample, window_open, window_shut
 
@@ -649,7 +695,7 @@ def measure_detector(corner, top_wave, fit):
     # a short first run with the ring's phase held places the samples of the second
     still = (ring[0], ring[1][:1], ring[2][:1])
     deck.simulate(corner.directory, "pulser", lambda step: detector_deck(
-        corner, fit, still, 0.0, np.zeros(2), step, "pulser.txt"))
+        corner, fit, still, 0.0, np.zeros(3), step, "pulser.txt"))
     estimate = pulser_timing(measure.read_wrdata(corner.directory / "pulser.txt"), 1, corner.vdd)[0]
 
     deck.simulate(corner.directory, "detector",
@@ -665,7 +711,8 @@ def measure_detector(corner, top_wave, fit):
     falling = measure.crossings(t, differential, 0.0, -1)
     held, leads = [], []
     for index in range(DETECTOR_SKIPPED, phases.size):
-        inside = (t >= window_open[index]) & (t <= window_shut[index])
+        shut = window_shut[index] if index < window_shut.size else t[-1]
+        inside = (t >= window_open[index]) & (t <= shut)
         if np.count_nonzero(inside) < 2:
             raise MeasureError("too few points inside a pump window")
         held.append(float(np.mean(wave["v(vsp)"][inside] - wave["v(vsn)"][inside])))
@@ -686,7 +733,7 @@ def pump_deck(corner, fit, reach):
     lines += ["Ven EN 0 {vdd}",
               "Vcpen CPEN 0 {vdd}",
               "Vboost BOOST 0 0"]
-    lines += [f"Vtrim{k} TRIM{k} 0 {level((deck.NOMINAL_TRIM >> k) & 1)}" for k in range(4)]
+    lines += [f"Vtrim{k} TRIM{k} 0 {level((PUMP_REFERENCE_TRIM >> k) & 1)}" for k in range(4)]
     lines += ["",
               "* differential input around the detector's common mode",
               "Vd VD 0 0",
@@ -707,12 +754,14 @@ def pump_deck(corner, fit, reach):
     small = f"dc Vd {-PUMP_TRIM_STEP:.4f} {PUMP_TRIM_STEP * 1.5:.4f} {PUMP_TRIM_STEP:.4f}"
     for trim in range(16):
         analysis += set_trim(trim) + [small, f"wrdata pump_trim_{trim}.txt i(Vout)"]
-    analysis += set_trim(deck.NOMINAL_TRIM) + [f"alter Vboost dc={corner.vdd}", small,
-                                               "wrdata pump_boost.txt i(Vout)"]
+    analysis += [f"alter Vboost dc={corner.vdd}"]
+    for trim in PUMP_BOOST_TRIMS:
+        analysis += set_trim(trim) + [small, f"wrdata pump_boost_{trim}.txt i(Vout)"]
+    analysis += [f"alter Vboost dc=0"]
 
     # output range at the nominal setting and at the strongest one
     sweep = f"dc Vout 0 {corner.vdd + 0.005:.4f} 0.01"
-    for label, trim, boost in (("nominal", deck.NOMINAL_TRIM, 0), ("strongest", 15, 1)):
+    for label, trim, boost in (("weakest", PUMP_REFERENCE_TRIM, 0), ("strongest", 15, 1)):
         analysis += set_trim(trim) + [f"alter Vboost dc={corner.vdd if boost else 0}"]
         for sign, tag in ((1, "up"), (-1, "down")):
             analysis += [f"alter Vd dc={sign * PUMP_RANGE_INPUT * fit.pd_swing:.6f}", sweep,
@@ -734,15 +783,19 @@ def measure_pump(corner, fit):
     for trim in range(16):
         table = read_table(folder / f"pump_trim_{trim}.txt", 2)
         slopes.append(small_signal_slope(table[:, 0], table[:, 1]))
-    nominal = slopes[deck.NOMINAL_TRIM]
-    if nominal <= 0:
-        raise MeasureError(f"the pump's gain at nominal trim is not positive ({nominal:g} A/V)")
-    fit.cp_scale = [(trim, slope / nominal) for trim, slope in enumerate(slopes)]
-    boost = read_table(folder / "pump_boost.txt", 2)
-    fit.cp_boost = small_signal_slope(boost[:, 0], boost[:, 1]) / nominal
+    reference = slopes[PUMP_REFERENCE_TRIM]
+    if reference <= 0:
+        raise MeasureError(f"the pump's gain at TRIM {PUMP_REFERENCE_TRIM} is not positive "
+                           f"({reference:g} A/V)")
+    fit.cp_scale = [(trim, slope / reference) for trim, slope in enumerate(slopes)]
+    boosts = []
+    for trim in PUMP_BOOST_TRIMS:
+        boost = read_table(folder / f"pump_boost_{trim}.txt", 2)
+        boosts.append(small_signal_slope(boost[:, 0], boost[:, 1]) / slopes[trim])
+    fit.cp_boost, fit.cp_boost_trim3 = boosts
 
     lows, highs = [], []
-    for label in ("nominal", "strongest"):
+    for label in ("weakest", "strongest"):
         for tag in ("up", "down"):
             table = read_table(folder / f"pump_range_{label}_{tag}.txt", 2)
             low, high = output_range(table[:, 0], table[:, 1], fit.vmid)
@@ -831,6 +884,7 @@ def characterise(corner):
     top, points, waves = measure_dco(corner, fit)
     fit.div_delay = divider_delay(waves[top])
     measure_detector(corner, waves[top], fit)
+    fit.ring_slope = ring_slope(waves[top], points[top]["f"])
     measure_pump(corner, fit)
     measure_filter(corner, fit)
     measure_dac(corner, points[DAC_SETTLE_CODE]["vring"], fit)
@@ -838,12 +892,23 @@ def characterise(corner):
     return fit
 
 
+def reference_gain(table, points=5):
+    """Small-signal gain of the pump transfer (V, A rows) from the points nearest zero input."""
+    table = np.asarray(table, dtype=float)
+    nearest = np.argsort(np.abs(table[:, 0]))[:points]
+    return small_signal_slope(table[nearest, 0], table[nearest, 1])
+
+
 def figures(fit):
     code, kfine = code_at(fit.dco, F_TOP)
     return {"fit_code_6g25": code,
             "fit_kfine_ghz_per_v": kfine / 1e9,
             "fit_kpd_v_per_rad": fit.kpd,
+            "fit_ring_slope_v_per_rad": fit.ring_slope,
             "fit_cp_window_ps": fit.cp_window * 1e12,
+            "fit_cp_gain_ua_per_v": reference_gain(fit.cp) * 1e6,
+            "fit_cp_boost": fit.cp_boost,
+            "fit_cp_boost_trim3": fit.cp_boost_trim3,
             "fit_sample_delay_ps": fit.sample_delay * 1e12}
 
 

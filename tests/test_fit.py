@@ -205,6 +205,61 @@ def test_settle_time_refuses_a_run_that_is_too_short():
         fit.settle_time(t, 1 - np.exp(-t / 0.13e-6), 0.0)
 
 
+# pulser timing
+
+def pulser_wave(edges=4, first=1e-9, stop_after=1e-9, extra_close=False):
+    """REF, SMP and CPEN of the pulser at 0.7 V: a 38 ps aperture ending 78 ps after each REF edge,
+    and a pump window from 93 ps after the edge to 30 ps after the next one."""
+    vdd, ramp = 0.7, 10e-12
+    rises = first + 4e-9 * np.arange(edges)
+    stop = rises[-1] + stop_after
+    t = np.arange(0.0, stop, 1e-12)
+
+    def pulses(starts, ends, high_at_start=False):
+        corners = [(0.0, vdd if high_at_start else 0.0)]
+        for start, end in zip(starts, ends):
+            corners += [(start, corners[-1][1]), (start + ramp, vdd), (end, vdd), (end + ramp, 0.0)]
+        corners.append((stop, corners[-1][1]))
+        times, levels = zip(*corners)
+        return np.interp(t, times, levels)
+
+    ref = pulses(rises, rises + 2e-9)
+    smp = pulses(rises + 40e-12, rises + 78e-12)
+    # the window is open from the start of the run up to the first edge
+    closes = list(rises + 30e-12)
+    opens = [0.0] + list(rises + 93e-12)
+    if extra_close:
+        closes.insert(2, rises[1] + 1e-9)
+        opens.insert(3, rises[1] + 1.1e-9)
+    corners = []
+    for start, end in zip(opens, closes + [stop + 1]):
+        corners += [(start, 0.0), (start + ramp, vdd), (end, vdd), (end + ramp, 0.0)]
+    corners = corners[1:]
+    corners[0] = (0.0, vdd)
+    times, levels = zip(*[(time, level) for time, level in corners if time <= stop])
+    cpen = np.interp(t, times, levels)
+    return {"time": t, "v(ref)": ref, "v(smp)": smp, "v(cpen)": cpen}
+
+
+def test_pulser_timing_drops_the_first_close_and_the_open_last_window():
+    delay, width, opening, sample, window_open, window_shut = fit.pulser_timing(
+        pulser_wave(), 1, 0.7)
+    assert delay == pytest.approx(78e-12, abs=1e-12)
+    assert opening == pytest.approx(15e-12, abs=1e-12)
+    assert width == pytest.approx(4e-9 - 63e-12, abs=1e-12)
+    assert sample.size == window_open.size == 4 and window_shut.size == 3
+
+
+def test_pulser_timing_refuses_a_window_that_closes_twice():
+    with pytest.raises(MeasureError):
+        fit.pulser_timing(pulser_wave(extra_close=True), 1, 0.7)
+
+
+def test_pulser_timing_needs_a_closed_window_after_the_skipped_ones():
+    with pytest.raises(MeasureError, match="closed"):
+        fit.pulser_timing(pulser_wave(edges=2), 1, 0.7)
+
+
 # parameter file
 
 def sample_fit():
@@ -214,6 +269,7 @@ def sample_fit():
     result.cp = [(vin, 8.7e-6 * vin) for vin in np.linspace(-0.46, 0.46, 31)]
     result.cp_scale = [(trim, (5 + trim) / 10) for trim in range(16)]
     result.cp_boost, result.vctrl_min, result.vctrl_max = 3.6, 0.16, 0.53
+    result.cp_boost_trim3 = 3.6
     result.lpf_r, result.lpf_c1, result.lpf_c2 = 5050.0, 80e-12, 1.5e-12
     result.div_delay, result.ring_restart, result.dac_settle = 141e-12, 0.2e-9, 0.97e-6
     return result

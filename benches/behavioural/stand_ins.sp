@@ -2,7 +2,7 @@
 * Same names and ports as blocks/; used to close the loop before the transistor blocks existed.
 
 .func sw(x) {0.5 * (1 + tanh(40 * (x - vdd / 2)))}
-.param bh_ilsb=2u bh_imin=300u bh_gm=250u bh_igm0=50u bh_kf=1e12 bh_fnom=6.25e9 bh_gcp=9u
+.param bh_ilsb=2u bh_imin=300u bh_gm=250u bh_igm0=50u bh_kf=1e12 bh_fnom=6.25e9 bh_gcp=0.33u
 
 .subckt bias VDD VSS EN IB_DAC IB_GM IB_CP VMID VCAL
 Vmid VMID VSS 0.325
@@ -54,15 +54,13 @@ Rn2 N2I N2 1k
 Bn2 N2I VSS V = v(VRING) * 0.5 * (1 - tanh(2 * sin(6.283185307 * (bh_fnom * time + v(PH) - 0.3333))))
 .ends ring
 
-.subckt pulser VDD VSS EN REF SMP CPEN
+.subckt pulser VDD VSS EN STBY REF SMP CPEN
 Rd1 REF D1 1k
 Cd1 D1 VSS 57.7f
 Rd2 REF D2 1k
 Cd2 D2 VSS 144f
-Rd3 REF D3 1k
-Cd3 D3 VSS 577f
-Bsmp SMP VSS V = vdd * sw(v(EN)) * sw(v(REF)) * (1-sw(v(D1)))
-Bcpen CPEN VSS V = vdd * sw(v(EN)) * sw(v(D2)) * (1-sw(v(D3)))
+Bsmp SMP VSS V = vdd * sw(v(EN)) * (1-sw(v(STBY))) * sw(v(REF)) * (1-sw(v(D1)))
+Bcpen CPEN VSS V = vdd * sw(v(EN)) * (1-sw(v(STBY))) * (1 - (1-sw(v(D2))) * sw(v(REF)))
 .ends pulser
 
 .subckt sspd VDD VSS INP INN SMP VSP VSN

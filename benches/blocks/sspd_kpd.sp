@@ -13,6 +13,7 @@ sspd detector gain at 6.25 GHz
 * supply, enable and reference through 100 ohm
 Vdd VDD 0 {vdd}
 Ven EN 0 pwl(0 0 1n 0 1.02n {vdd})
+Vstby STBY 0 0
 Vref REFS 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
 Rref REFS REF 100
 
@@ -33,7 +34,7 @@ Cw_VSN VSN 0 {wscale*0.15f}
 Cl_VSP VSP 0 0.3f
 Cl_VSN VSN 0 0.3f
 
-X1 VDD 0 EN REF SMP CPEN pulser
+X1 VDD 0 EN STBY REF SMP CPEN pulser
 X2 VDD 0 INP INN SMP VSP VSN sspd
 
 .control
