@@ -19,15 +19,22 @@ F_TARGET = N_RATIO * deck.F_REF
 SAMPLE_LEAD = 20e-12
 REF_CYCLES = 50
 JUDGED_CYCLES = 10
-# fine gain at which the nominal pump trim gives the designed bandwidth at 6.25 GHz (tt)
-DESIGN_KFINE = 2.2e9
+# the pump scale that puts the crossover at 3 MHz at 6.25 GHz (tt), and the fine gain there
+DESIGN_SCALE = 2.1
+DESIGN_KFINE = 2.23e9
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
 
 
+def trim_scale(trim):
+    """The pump's design scale at a trim: TRIM[2:0] steps 1.0 to 2.2 and TRIM3 multiplies by 2.5."""
+    step = 1 + 1.2 / 7 * (trim & 7)
+    return step * (2.5 if trim & 8 else 1.0)
+
+
 def pump_trim(kfine):
-    """The trim that the logic sets from the measured fine gain: g_cp scales as 0.5 + 0.1 TRIM."""
-    scale = DESIGN_KFINE / kfine
-    return int(np.clip(round((scale - 0.5) / 0.1), 0, 15))
+    """The trim that the logic sets from the measured fine gain: the nearest scale in ratio."""
+    target = DESIGN_SCALE * DESIGN_KFINE / kfine
+    return min(range(16), key=lambda trim: abs(np.log(trim_scale(trim) / target)))
 
 
 def closed_loop(corner, preset):

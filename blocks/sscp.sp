@@ -15,52 +15,144 @@ Nt2b_n TRIMB2 TRIM2 VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 ps
 Nt3b_p TRIMB3 TRIM3 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nt3b_n TRIMB3 TRIM3 VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* bias, 5 uA diode to a 1 uA PMOS diode, long l for matching
+* bias, 5 uA diode to a 1 uA PMOS diode
 Nbd IB_CP IB_CP VSS VSS nmos_lvt l=100n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
 Nbm PB IB_CP BS VSS nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nben BS EN VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Npd PB PB VDD VDD pmos_lvt l=200n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+* 28 fins at l=500n, so each 1-fin tail unit carries about 36 nA
+Npd PB PB VDD VDD pmos_lvt l=500n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
 * pulls the tail gates up while EN is low
 Npu PB EN VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* tails, 3 uA a side
-* l=200n puts 2 ro near 6 Mohm, well above the degeneration
-Ntp SP PB VDD VDD pmos_lvt l=200n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=7.16e-07 pdej=7.16e-07
-Ntn SN PB VDD VDD pmos_lvt l=200n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=7.16e-07 pdej=7.16e-07
+* tails, 6 units a side and 1, 2 and 4 more with TRIM0 to TRIM2
+* The tail follows the degeneration, so the largest signal current stays about 0.85 of the
+* tail at every trim. A smaller tail is a smaller offset from the mirrors' mismatch.
+* Separate 1-fin units at l=500n average the tails' threshold mismatch.
+Ntp1 SP PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp2 SP PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp3 SP PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp4 SP PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp5 SP PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp6 SP PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nts0p TS0P TRIMB0 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp7 SP PB TS0P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nts1p TS1P TRIMB1 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp8 SP PB TS1P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp9 SP PB TS1P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nts2p TS2P TRIMB2 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp10 SP PB TS2P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp11 SP PB TS2P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp12 SP PB TS2P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntp13 SP PB TS2P VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn1 SN PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn2 SN PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn3 SN PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn4 SN PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn5 SN PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn6 SN PB VDD VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nts0n TS0N TRIMB0 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn7 SN PB TS0N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nts1n TS1N TRIMB1 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn8 SN PB TS1N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn9 SN PB TS1N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nts2n TS2N TRIMB2 VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn10 SN PB TS2N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn11 SN PB TS2N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn12 SN PB TS2N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ntn13 SN PB TS2N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * input followers, 6 fins keep the source low at the top of the swing
 Ninp DP VSP SP VDD pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 Ninn DN VSN SN VDD pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 
-* degeneration, binary trim units of 3.33 Mohm
-* The fixed part is smaller than 5 units because the tails' output conductance adds about 0.5 uS.
-Rdf SP SN {2.02meg*rscale}
-Rd0 SP RT0 {3.33meg*rscale}
-Rd1 SP RT1 {1.667meg*rscale}
-Rd2 SP RT2 {833k*rscale}
-Rd3 SP RT3 {417k*rscale}
-* 1-fin switches stay below 2 % of their resistor
+* degeneration, 0.45 uS at TRIM 0 and 0.171 of it for each step of TRIM[2:0]
+Rdf SP SN {2.231meg*rscale}
+Rd0 SP RT0 {11.86meg*rscale}
+Rd1 SP RT1 {5.93meg*rscale}
+Rd2 SP RT2 {2.971meg*rscale}
+* 1-fin switches stay below 1 % of their resistor
 Nst0 RT0 TRIMB0 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nst1 RT1 TRIMB1 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nst2 RT2 TRIMB2 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nst3 RT3 TRIMB3 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* input loads
-* 6 fins hold the drains near 0.2 V so the followers still work with a gate at 0 V
-Ndp DP DP VSS VSS nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-Ndn DN DN VSS VSS nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+* input loads, 12 separate 1-fin units a side, so the mirrors average their mismatch
+* Every mirror device is l=40n. At l=20n the copies, whose drains sit 0.2 to 0.4 V above their
+* diodes, gave 90 mV of input offset.
+Ndp1 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp2 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp3 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp4 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp5 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp6 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp7 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp8 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp9 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp10 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp11 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndp12 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn1 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn2 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn3 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn4 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn5 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn6 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn7 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn8 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn9 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn10 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn11 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ndn12 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* sink side, 1:2 and three times more under BOOST
-Nsk PLD DP VSS VSS nmos_lvt l=20n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=7.16e-07 pdej=7.16e-07
-Nskb PLB DP VSS VSS nmos_lvt l=20n nfin=36 asej=3.3048e-14 adej=3.3048e-14 psej=2.012e-06 pdej=2.012e-06
-Nskb_en PLD BOOST PLB VSS nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.00e-07 pdej=5.00e-07
+* sink side, 1:6 from DP, 3 more units with TRIM3 (x2.5) and four times the sum with BOOST
+Nsk1 PLD DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsk2 PLD DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsk3 PLT DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsk4 PLT DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsk5 PLT DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nskt_en PLD TRIM3 PLT VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nskb PLB DP VSS VSS nmos_lvt l=40n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+Nskb_en PLD BOOST PLB VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+* the BOOST share of the TRIM3 units takes both enables
+Nskc PLC DP VSS VSS nmos_lvt l=40n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
+Nskc_t PLE TRIM3 PLC VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nskc_b PLD BOOST PLE VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
-* source side, unity copy into a PMOS diode, then 1:2 and three times more under BOOST
-Nsc PD DN VSS VSS nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-Nsd PD PD VDD VDD pmos_lvt l=40n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.30e-07 pdej=2.30e-07
-Nso PSD PD VDD VDD pmos_lvt l=40n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
-Nsob PSB PD VDD VDD pmos_lvt l=40n nfin=18 asej=1.6524e-14 adej=1.6524e-14 psej=1.040e-06 pdej=1.040e-06
-Nsob_en PSD BOOSTB PSB VDD pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.00e-07 pdej=5.00e-07
+* source side, 1:1 copy of DN into a 12-unit PMOS diode, then the same ratios as the sink side
+Nsc1 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc2 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc3 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc4 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc5 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc6 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc7 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc8 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc9 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc10 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc11 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc12 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd1 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd2 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd3 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd4 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd5 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd6 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd7 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd8 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd9 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd10 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd11 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd12 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso1 PSD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso2 PSD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso3 PST PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso4 PST PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso5 PST PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsot_en PSD TRIMB3 PST VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nsob PSB PD VDD VDD pmos_lvt l=40n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+Nsob_en PSD BOOSTB PSB VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nsoc PSC PD VDD VDD pmos_lvt l=40n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
+Nsoc_t PSE TRIMB3 PSC VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nsoc_b PSD BOOSTB PSE VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
 * steering, l=40n cuts the off leakage at OUT
 Nout_n OUT CPEN PLD VSS nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
@@ -80,15 +172,26 @@ Cw_PB PB VSS {wscale*0.15f}
 Cw_BS BS VSS {wscale*0.15f}
 Cw_SP SP VSS {wscale*0.15f}
 Cw_SN SN VSS {wscale*0.15f}
+Cw_TS0P TS0P VSS {wscale*0.15f}
+Cw_TS1P TS1P VSS {wscale*0.15f}
+Cw_TS2P TS2P VSS {wscale*0.15f}
+Cw_TS0N TS0N VSS {wscale*0.15f}
+Cw_TS1N TS1N VSS {wscale*0.15f}
+Cw_TS2N TS2N VSS {wscale*0.15f}
 Cw_RT0 RT0 VSS {wscale*0.15f}
 Cw_RT1 RT1 VSS {wscale*0.15f}
 Cw_RT2 RT2 VSS {wscale*0.15f}
-Cw_RT3 RT3 VSS {wscale*0.15f}
 Cw_DP DP VSS {wscale*0.15f}
 Cw_DN DN VSS {wscale*0.15f}
 Cw_PLD PLD VSS {wscale*0.15f}
+Cw_PLT PLT VSS {wscale*0.15f}
 Cw_PLB PLB VSS {wscale*0.15f}
+Cw_PLC PLC VSS {wscale*0.15f}
+Cw_PLE PLE VSS {wscale*0.15f}
 Cw_PD PD VSS {wscale*0.15f}
 Cw_PSD PSD VSS {wscale*0.15f}
+Cw_PST PST VSS {wscale*0.15f}
 Cw_PSB PSB VSS {wscale*0.15f}
+Cw_PSC PSC VSS {wscale*0.15f}
+Cw_PSE PSE VSS {wscale*0.15f}
 .ends sscp

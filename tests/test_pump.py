@@ -49,11 +49,12 @@ def test_trim_lines_are_binary_lsb_first():
 
 
 def test_pump_trim_follows_the_inverse_fine_gain():
-    from benches.loop import pump_trim
+    from benches.loop import pump_trim, trim_scale
 
-    assert pump_trim(2.2e9) == 5
-    assert pump_trim(1.1e9 * 2 / 1.5) == 10
-    assert pump_trim(4.4e9) == 0
-    assert pump_trim(1.1e9) == 15
-    assert pump_trim(0.5e9) == 15
+    assert [round(trim_scale(trim), 3) for trim in (0, 7, 8, 15)] == [1.0, 2.2, 2.5, 5.5]
+    assert pump_trim(2.23e9) == 6
+    assert pump_trim(2.23e9 * 2.1) == 0
+    assert pump_trim(2.23e9 * 2.1 / 2.5) == 8
+    assert pump_trim(0.9e9) == 14
+    assert pump_trim(0.3e9) == 15
     assert pump_trim(3.3e9) < pump_trim(2.2e9) < pump_trim(1.5e9)

@@ -7,13 +7,13 @@ sscp transfer, trim and leakage
 .csparam vsup={vdd}
 .include ../../blocks/sscp.sp
 
-* supply, controls and the ideal 5 uA bias
+* supply, controls at TRIM 0, and the ideal 5 uA bias
 Vdd VDD 0 {vdd}
 Ven EN 0 {vdd}
 Vcp CPEN 0 {vdd}
-Vt0 TRIM0 0 {vdd}
+Vt0 TRIM0 0 0
 Vt1 TRIM1 0 0
-Vt2 TRIM2 0 {vdd}
+Vt2 TRIM2 0 0
 Vt3 TRIM3 0 0
 Vbst BOOST 0 0
 Ibias VDD IB_CP 5u
@@ -28,42 +28,59 @@ Vout OUT 0 {vmid}
 X1 VDD 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp
 
 .control
-* TRIM 5
+* TRIM 0
 dc Vd -0.5 0.5 0.05
-let iout = i(Vout)
-print iout
-let g5 = deriv(iout)
-print g5[10]
+let i0 = i(Vout)
+print i0
+let g0 = deriv(i0)
+print g0[10]
 op
 print -i(Vdd)
-* TRIM 0
+* TRIM 7, top of the degeneration segment
+alter Vt0 dc=$&vsup
+alter Vt1 dc=$&vsup
+alter Vt2 dc=$&vsup
+dc Vd -0.5 0.5 0.05
+let i7 = i(Vout)
+print i7
+let g7 = deriv(i7)
+print g7[10]
+* TRIM 8, bottom of the output segment
 alter Vt0 dc=0
+alter Vt1 dc=0
 alter Vt2 dc=0
+alter Vt3 dc=$&vsup
 dc Vd -0.05 0.05 0.05
-let g0 = (i(Vout)[2]-i(Vout)[0])/0.1
-print g0
+let g8 = (i(Vout)[2]-i(Vout)[0])/0.1
+print g8
 * TRIM 15
 alter Vt0 dc=$&vsup
 alter Vt1 dc=$&vsup
 alter Vt2 dc=$&vsup
-alter Vt3 dc=$&vsup
 dc Vd -0.5 0.5 0.05
 let i15 = i(Vout)
 print i15
 let g15 = deriv(i15)
 print g15[10]
-* TRIM 5 with BOOST
+* TRIM 0 and TRIM 8 with BOOST
+alter Vt0 dc=0
 alter Vt1 dc=0
+alter Vt2 dc=0
 alter Vt3 dc=0
 alter Vbst dc=$&vsup
+dc Vd -0.05 0.05 0.05
+let gb0 = (i(Vout)[2]-i(Vout)[0])/0.1
+print gb0
+alter Vt3 dc=$&vsup
 dc Vd -0.5 0.5 0.05
-let ib = i(Vout)
-print ib
-let gb = deriv(ib)
-print gb[10]
+let ib8 = i(Vout)
+print ib8
+let gb8 = deriv(ib8)
+print gb8[10]
 op
 print -i(Vdd)
-* leakage with the window closed, TRIM 5 and no BOOST
+* leakage with the window closed, TRIM 0 and no BOOST
+alter Vt3 dc=0
 alter Vbst dc=0
 alter Vcp dc=0
 dc Vout 0.2 0.45 0.05

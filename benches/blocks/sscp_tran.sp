@@ -3,7 +3,7 @@ sscp pump charge behind the pulser and detector
 .include corner.sp
 
 * The ring delays and the hold times at 8.61 and 8.89 ns follow the pulser's timing at tt,
-* so this deck sizes at tt only.
+* so this deck sizes at tt only. The window closes about 40 ps after the REF edge at 12.5 ns.
 .param vring=0.5 delay=79.2p vmid=0.325
 .include ../../blocks/pulser.sp
 .include ../../blocks/sspd.sp
@@ -15,11 +15,12 @@ Vdd1 VDD1 0 {vdd}
 Vdd2 VDD2 0 {vdd}
 Vdd3 VDD3 0 {vdd}
 
-* controls at TRIM 5, and the ideal 5 uA bias
+* controls at TRIM 0, and the ideal 5 uA bias
 Ven EN 0 pwl(0 0 1n 0 1.02n {vdd})
-Vt0 TRIM0 0 {vdd}
+Vstby STBY 0 0
+Vt0 TRIM0 0 0
 Vt1 TRIM1 0 0
-Vt2 TRIM2 0 {vdd}
+Vt2 TRIM2 0 0
 Vt3 TRIM3 0 0
 Vbst BOOST 0 0
 Ibias VDD3 IB_CP 5u
@@ -47,7 +48,7 @@ Cw_VSP VSP 0 {wscale*0.15f}
 Cw_VSN VSN 0 {wscale*0.15f}
 Cw_IB IB_CP 0 {wscale*0.15f}
 
-X1 VDD1 0 EN REF SMP CPEN pulser
+X1 VDD1 0 EN STBY REF SMP CPEN pulser
 X2 VDD2 0 INP INN SMP VSP VSN sspd
 X3 VDD3 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp
 
@@ -58,12 +59,12 @@ while k < 5
   let td = 89.2p - 5p*k
   alterparam delay=$&td
   reset
-  tran 1p 12.5n 0 2p
+  tran 1p 12.58n 0 2p
   meas tran vpa find v(VSP) at=8.61n
   meas tran vna find v(VSN) at=8.61n
   meas tran vpb find v(VSP) at=8.89n
   meas tran vnb find v(VSN) at=8.89n
-  meas tran q integ i(Vout) from=8.5n to=12.5n
+  meas tran q integ i(Vout) from=8.5n to=12.58n
   meas tran i1 avg i(Vdd1) from=4.5n to=12.5n
   meas tran i2 avg i(Vdd2) from=4.5n to=12.5n
   meas tran i3 avg i(Vdd3) from=4.5n to=12.5n
