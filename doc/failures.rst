@@ -27,6 +27,35 @@ Pump window too wide after the RC delay
    mismatch add charge. The loop therefore settles with a small static phase offset. Still open:
    a replica that holds the dump nodes at OUT's voltage.
 
+Loop gain spread over corners from the detector, the window and the trim
+   With the landed blocks the loop gain after the trim spread from 0.50 to 1.26 of tt over
+   the corners, against a window of 0.75 to 1.35. Three blocks caused it. The track-and-hold
+   (2-fin switches, 4 fF) settled only in part, so K_pd was 0.56 to 0.84 of the ring's own
+   slope and spread with the switch speed. The RC pump window spread with the devices and with
+   rscale times cscale (189 to 438 ps). The pump stayed live in standby, because nothing but EN
+   gated it. The detector now has 4-fin switches, 2-fin dummies and 0.7 fF holds, and K_pd is
+   0.96 to 1.0 of the ring's slope at every corner. The pulser's window opens a gate after the
+   hold and closes at the next REF edge, so T_cp is the period less about five gate delays
+   (3.91 to 3.95 ns), and STBY gates both the aperture and the window. The pump's output is 12
+   times smaller for the 13 times longer window, with a two-segment trim (fit runs
+   build/fit3_tt, build/fit3_ss and build/fit3_ff against the whole CI run's fit).
+
+Hold capacitors of 2 fF still too slow at ss
+   With the switches doubled and 2 fF, K_pd at ss was 0.87 of the ring's slope, because the
+   switches are weakest at 0.665 V and 125 °C and the ring's edge carries harmonics up to
+   20 GHz. 8-fin switches helped at ss but lost 9 % at ff, where the heavier load shortens the
+   27 ps aperture. 0.7 fF with 4-fin switches gives 0.96 or more at every corner (detector deck
+   of the fit runs build/fit2 with the hold varied). kT/C rises to 2.4 mV a side.
+
+Pump offset under threshold mismatch
+   With 10 mV of delvtrand on every pump device, the input offset was 0.33 V sigma at TRIM 0
+   over 8 seeds (benches/pump_offset.py). The whole bias current runs through the tails and
+   mirrors in weak inversion, where 10 mV moves a current by about 30 %, and the signal current
+   is a small part of it. Longer devices can't help where the gates sit at 0.15 V. The tails
+   now follow the degeneration through TRIM[2:0], so the bias is only about 1.2 times the
+   largest signal current, and every tail, diode and base output is split into 1-fin units
+   that average their mismatch. The sigma is now 0.12 V at TRIM 0 and 0.09 to 0.11 V above it.
+
 Divider and output buffer
 -------------------------
 
