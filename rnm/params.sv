@@ -162,7 +162,7 @@ package rnm_params;
     return dco_f_hz[i - 1] + w * (dco_f_hz[i] - dco_f_hz[i - 1]);
   endfunction
 
-  // pump output at TRIM 5 without BOOST, flat beyond the table
+  // pump output at TRIM 0 without BOOST, flat beyond the table
   function automatic real cp_lookup(real vin);
     int i;
     if (vin <= cp_vin_v[0]) return cp_iout_a[0];
