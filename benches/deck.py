@@ -77,7 +77,7 @@ def trim_lines(trim):
 
 
 def top_ports():
-    ports = ["VDD", "0", "EN", "STBY", "REF", "HOLD", "PRESET", "CAL", "BOOST"]
+    ports = ["VDD", "0", "EN", "FAST", "STBY", "REF", "HOLD", "PRESET", "CAL", "BOOST"]
     ports += [f"TRIM{k}" for k in range(TRIM_BITS)]
     ports += [f"T{i}" for i in range(UNARY_UNITS)]
     ports += [f"B{k}" for k in range(BINARY_BITS)]
@@ -90,6 +90,8 @@ class Controls:
     code: int
     trim: int = NOMINAL_TRIM
     enable: int = 1
+    # FAST low is the locked state, with the DAC's gate line filtered
+    fast: int = 0
     standby: int = 0
     hold: int = 0
     preset: int = 0
@@ -97,7 +99,7 @@ class Controls:
     boost: int = 0
 
     def levels(self):
-        levels = {"EN": self.enable, "STBY": self.standby, "HOLD": self.hold,
+        levels = {"EN": self.enable, "FAST": self.fast, "STBY": self.standby, "HOLD": self.hold,
                   "PRESET": self.preset, "CAL": self.cal, "BOOST": self.boost}
         levels.update(trim_lines(self.trim))
         levels.update(code_lines(self.code))

@@ -296,8 +296,9 @@ def supply_noise(corner, folder, code, vring, vctrl):
     current at low frequency (A/V).
     """
     parent = vioclk()
-    body = ["* controls",
+    body = ["* controls, with the DAC's gate line filtered as in lock",
             "Ven EN 0 {vdd}",
+            "Vfast FAST 0 0",
             "Vstby STBY 0 0"]
     body += [f"V{name} {name} 0 {fit.level(bit)}" for name, bit in deck.code_lines(code).items()]
     body += ["", "* loop held open at VCTRL, ring replaced by its supply voltage",

@@ -1,5 +1,5 @@
 * 10-bit current-steering sink with a minimum source
-.subckt dac VDD VSS EN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IDAC
+.subckt dac VDD VSS EN FAST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IDAC
 
 * enable inverter
 Nnen ENB EN VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
@@ -9,13 +9,35 @@ Cw_ENB ENB VSS {wscale*0.15f}
 * reference diode, 8 units of 8 uA
 Nnref IB_DAC IB_DAC VSS VSS nmos_lvt l=600n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06
 
+* disable
+* The pull-down sits on the diode side, so its off leakage never flows through Rflt.
+Nnoff IB_DAC ENB VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+
+* FAST inverters
+* The dummy's gate comes from the second inverter, so it only turns on after the
+* switch has opened and takes back the charge that the switch left on GATE.
+Nnfb FASTB FAST VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Npfb FASTB FAST VDD VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnfd FASTD FASTB VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npfd FASTD FASTB VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Cw_FASTB FASTB VSS {wscale*0.15f}
+Cw_FASTD FASTD VSS {wscale*0.15f}
+
 * gate line filter
-* The corner is near 1 MHz rather than 100 kHz, so the DAC current settles to 0.1 %
-* about 1 us after enable and the search can start on time.
-Rflt IB_DAC GATE {60k*rscale}
-Cflt GATE VSS {1p*cscale}
+* With the 2.1 pF of unit gates the corner is 36 kHz at tt and 55 kHz at ff passives, far
+* below the loop's bandwidth, so the bias generator's noise is cut before the loop stops
+* removing it. Above the corner the resistor's own noise goes as kT/C, so C is large and R
+* moderate. A larger R would also widen the drop that gate leakage makes across it.
+Rflt IB_DAC GATE {200k*rscale}
+Cflt GATE VSS {20p*cscale}
 Cw_GATE GATE VSS {wscale*0.15f}
-Nnoff GATE ENB VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+
+* bypass while the code may move
+* IB_DAC sits near 0.52 V, where an NMOS would see under 0.2 V of drive, so the switch is a
+* PMOS. The half-size dummy takes back the switch's channel charge when FAST falls, because
+* the loop is acquiring from then on.
+Npbyp IB_DAC FASTB GATE VDD pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Npdum GATE FASTD GATE VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 
 * minimum source, always on
 * One wide device instead of 16 units, because its mismatch only moves f(0).

@@ -1,7 +1,7 @@
 * vioclk: the analog IP, every block joined
 * Included by the benches, never listed as a cell.
 
-.subckt vioclk VDD VSS EN STBY REF HOLD PRESET CAL BOOST TRIM0 TRIM1 TRIM2 TRIM3
+.subckt vioclk VDD VSS EN FAST STBY REF HOLD PRESET CAL BOOST TRIM0 TRIM1 TRIM2 TRIM3
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + B0 B1 B2 B3 B4
 + DIV16 OUTP OUTN
@@ -14,7 +14,7 @@ Xsscp VDD VSS EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP PUMP sscp
 Xlpf VDD VSS PUMP HOLD PRESET CAL VMID VCAL VCTRL lpf
 
 * DCO
-Xdac VDD VSS EN
+Xdac VDD VSS EN FAST
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + B0 B1 B2 B3 B4 IB_DAC IIN dac
 Xgm VDD VSS EN VCTRL VMID IB_GM IIN gm
@@ -58,6 +58,7 @@ Cw_DUMP0 DUMP0 VSS {wscale*0.15f}
 Cw_DUMN0 DUMN0 VSS {wscale*0.15f}
 Cw_DUMN2 DUMN2 VSS {wscale*0.15f}
 Cw_EN EN VSS {wscale*0.15f}
+Cw_FAST FAST VSS {wscale*0.15f}
 Cw_STBY STBY VSS {wscale*0.15f}
 Cw_REF REF VSS {wscale*0.15f}
 Cw_HOLD HOLD VSS {wscale*0.15f}

@@ -818,16 +818,21 @@ def read_ac_table(path):
 def dac_deck(corner, vring, step):
     # the current must settle to 0.1 %, below the solver's default relative tolerance
     lines = block_header(corner, "fit, DAC current after enable", options="reltol=1e-4")
+    # Trap integration rings on the current through Vsense after a fast step, so this run
+    # uses Gear.
+    lines = [line.replace("method=trap", "method=gear") for line in lines]
     lines += ["Vbench VDDB 0 {vdd}",
-              "* EN through a kit inverter",
+              "* EN through a kit inverter, FAST held high as in the BIAS state",
               f"Venb EN_B 0 PWL(0 {{vdd}} {DAC_ENABLE:.6e} {{vdd}} {DAC_ENABLE + 20e-12:.6e} 0)",
               f"Xen 0 VDDB EN_B EN {deck.KIT_INVERTER}",
+              "Vfastb FAST_B 0 0",
+              f"Xfast 0 VDDB FAST_B FAST {deck.KIT_INVERTER}",
               "Vstby STBY 0 0"]
     lines += [f"V{name} {name} 0 {level(bit)}"
               for name, bit in deck.code_lines(DAC_SETTLE_CODE).items()]
     lines += ["",
               "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
-              "Xdac VDD 0 EN " + " ".join(f"T{i}" for i in range(deck.UNARY_UNITS)) + " "
+              "Xdac VDD 0 EN FAST " + " ".join(f"T{i}" for i in range(deck.UNARY_UNITS)) + " "
               + " ".join(f"B{k}" for k in range(deck.BINARY_BITS)) + " IB_DAC IDAC dac",
               "Vsense IIN IDAC 0",
               "Xgm VDD 0 EN VMID VMID IB_GM IIN gm",

@@ -12,7 +12,7 @@ Igm VDD IB_GM 10u
 Icp VDD IB_CP 5u
 .ends bias
 
-.subckt dac VDD VSS EN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
+.subckt dac VDD VSS EN FAST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
 + T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IDAC
 Rref IB_DAC VSS 5k
 Bsink IDAC VSS I = sw(v(EN)) * (bh_imin + bh_ilsb * (32 * (sw(v(T0)) + sw(v(T1))

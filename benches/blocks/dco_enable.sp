@@ -6,11 +6,13 @@ DCO bias start-up and DAC settling after enable
 .include ../../blocks/gm.sp
 .include ../../blocks/mirror.sp
 
-* EN rises at 50 ns through a kit-like 20 ps edge, code 448
+* EN rises at 50 ns through a kit-like 20 ps edge, code 448, with FAST high as
+* in the BIAS state
 .param code=448
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ven EN VSS pwl(0 0 50n 0 50.02n {vdd})
+Vfast FAST VSS {vdd}
 Vsb STBY VSS 0
 Vt0 T0 VSS {floor(code/32) > 0.5 ? vdd : 0}
 Vt1 T1 VSS {floor(code/32) > 1.5 ? vdd : 0}
@@ -52,7 +54,7 @@ Vb4 B4 VSS {floor(code/16) - 2*floor(code/32) > 0.5 ? vdd : 0}
 * DCO without the ring
 * A 60 ohm resistor stands in for the ring, close to its 0.38 V at 6 mA at tt.
 Xbias VDD VSS EN IB_DAC IB_GM IB_CP VMID VCAL bias
-Xdac VDD VSS EN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IIN dac
+Xdac VDD VSS EN FAST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IIN dac
 Xgm VDD VSS EN VMID VMID IB_GM IIN gm
 Xmirror VDD VSS STBY IIN VRING mirror
 Rring VRING RGND 60

@@ -18,6 +18,7 @@ DCO standby and restart, code 448
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ven EN VSS {vdd}
+Vfast FAST VSS 0
 Vsb STBY VSS pwl(0 0 {tsb_on} 0 {tsb_on+20p} {vdd} {tsb_off} {vdd} {tsb_off+20p} 0)
 Vt0 T0 VSS {floor(code/32) > 0.5 ? vdd : 0}
 Vt1 T1 VSS {floor(code/32) > 1.5 ? vdd : 0}
@@ -61,7 +62,7 @@ Vctl VCTRL VSS {vctrl}
 
 * DCO
 Xbias VDD VSS EN IB_DAC IB_GM IB_CP VMID VCAL bias
-Xdac VDD VSS EN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IDAC dac
+Xdac VDD VSS EN FAST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 B0 B1 B2 B3 B4 IB_DAC IDAC dac
 Xgm VDD VSS EN VCTRL VMID IB_GM IFINE gm
 Xmirror VDD VSS STBY IIN VMIR mirror
 Xring VDD VSS VRING P0 N0 P1 N1 P2 N2 ring
