@@ -128,7 +128,13 @@ Fine span of 148 MHz at code 1023 with ss devices and passives at 0.8
 
 DAC settles to 0.1 % after the BIAS state at −40 °C
    With ss devices it takes 1.17 µs and with ff devices and passives at 1.2 it takes 1.45 µs,
-   against 1.024 µs. The cause is not found yet.
+   against 1.024 µs. The cause was the time constant of the gate-line filter (60 kΩ with 3.1 pF
+   of capacitor and unit gates, 185 ns at tt and 240 ns with passives at 1.2), which the current
+   had to follow after the bias started. Mended: the FAST bypass now ties the gate line to the
+   diode during BIAS, and the current settles in 0.97 µs with ss devices at −40 °C and 0.92 µs
+   with ff devices and passives at 1.2 (hand runs of bias, dac, gm and mirror after enable,
+   commit 0a316f2). The margin is small because the diode's 64 µA must now charge the filter's
+   20 pF.
 
 Pump gain 28 % above tt with ss devices at −40 °C
    g_cp·rscale leaves the plan's ±15 %, and the trim's span falls from 4.6 to 3.1 times. The
@@ -186,6 +192,30 @@ Jitter estimate over the limit from the DAC's reference
    specification's 4 ps (noise estimate at each corner, model). Nearly all of it is the noise of
    the bias generator and of the 60 kΩ gate-line resistor in the DAC. Their filter's corner lies
    inside the loop's bandwidth, so the DAC's gain and the 1:4 mirror carry the noise to the
-   ring. Still open: a gate-line corner near 100 kHz, with a bypass during BIAS so that the DAC
-   still settles in time. Scaling the estimate's own bias and resistor noise by such a pole
-   gives about 1.7, 1.4 and 2.2 ps, which is a calculation and not yet a run.
+   ring. The gate line is now filtered by 200 kΩ and 20 pF (36 kHz at tt with the unit gates),
+   and a PMOS switch with a half-size dummy bypasses the resistor while FAST is high, so the DAC
+   still settles within BIAS. The estimate is now 2.99, 1.51 and 3.59 ps (noise runs of commit
+   0a316f2 with the fit at each corner). A first cut with 10 pF gave 4.62 ps at ff, because the
+   trim law's low pump trim leaves the loop at about 2 MHz there, so the bias generator's
+   flicker below the corner still counts.
+
+DAC code steps settle in 140 to 200 ns with FAST high
+   The search needs the current within 0.1 % eight reference cycles (32 ns) after each step. A
+   step of 16 units takes 160 ns at tt and 200 ns with ff devices and passives at 1.2 (hand runs
+   of bias, dac, gm and mirror, code 256 to 768 and back). Each unit that switches moves about
+   3 fC into the gate line through its gate-drain capacitance, and the diode (about 2.3 kΩ) must
+   then recharge the whole 22 pF of the line. With the unit gates alone on the line the same
+   step settles in 18 to 21 ns at tt. Still open: the filter capacitor could hang from the gate
+   line through a switch at its bottom plate, attached in BIAS, ACQUIRE and after, and detached
+   in SEARCH and CALIBRATE. That needs a second control from the logic, because FAST is already
+   high in BIAS, where the capacitor must charge.
+
+Gate tunnelling would shift the filtered gate line
+   Every bench runs with gate tunnelling off, so none of them sees this. A DC operating point of
+   bias and dac at code 444 with tunnelling on gives a drop of 0.59, 1.73 and 0.17 mV across the
+   200 kΩ at tt, ss and ff, which lowers the DAC current by 3.9, 7.2 and 1.6 µA once FAST falls.
+   At the 6.25 GHz code that is a drift of about 11, 27 and 4 MHz with the filter's time constant of 3 to
+   6 µs, which the boosted loop must follow and which takes that much of the fine range. The
+   bypass step itself is under 0.3 MHz at every corner. In the hand runs the 1 GΩ rshunt on GATE
+   adds a drift of 2 to 4 MHz of its own, which is an artefact of the option. Still open: a
+   smaller resistor with a larger capacitor, or a replica that supplies the unit gates' leakage.

@@ -45,8 +45,9 @@ DAC with mirror, bias and gm
    .noise of the current that the mirror drives into VRING, with VRING held at its mean in the
    ring transient and VCTRL held at VMID, at the same code. It is referred to VCTRL through the
    gain G_m from VCTRL to that current in the same deck, so the bias generator's noise (design
-   review R2-3), the DAC's gate-line filter, the 1:4 mirror and the gm all count. The fitted fine
-   gain turns it into frequency: L = K_fine² S_v(f) / (2 f²).
+   review R2-3), the DAC's gate-line filter, the 1:4 mirror and the gm all count. FAST is low, as
+   in lock, so the gate line is filtered. The fitted fine gain turns it into frequency:
+   L = K_fine² S_v(f) / (2 f²).
 
 Filter resistor
    4kTR of the fitted R (which carries rscale and the T-switch) reaches VCTRL as
@@ -94,11 +95,13 @@ tunnelling off. The kick is 2 fC, and the shift it leaves is taken as linear in 
 Results
 -------
 
-From `noise.estimate` of commit 0c0c3a6, run once at each corner through `signoff sim` of a
-configuration whose only bench calls it, on the schematic, with the fitted parameter files of
-the model bench from the last whole CI run (cp_delay_s set to 20 ps, which those files predate)
-and the pump trim that the loop bench's preset search gives (5, 15 and 2). All figures are estimates from the
-model, in ps rms from 10 kHz to 100 MHz at 6.25 GHz.
+The figures below come from the blocks and benches of commit 0a316f2, where the DAC's gate line
+is filtered by 200 kΩ and 20 pF (a corner of 36 kHz at tt with the unit gates). Each corner ran
+once through `signoff sim` of a private configuration whose only bench calls
+`fit.characterise` at the corner and then `noise.estimate`. The loop is taken at the code that
+the fit gives for 6.25 GHz, with the fine and detector gains there, and with the pump trim that
+the logic's trim law sets from the fine gain it would measure (0, 8 and 0). All figures are
+estimates from the model, in ps rms from 10 kHz to 100 MHz at 6.25 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -113,41 +116,71 @@ model, in ps rms from 10 kHz to 100 MHz at 6.25 GHz.
      - Total (limit 4, stretch 3)
      - Ring, free running, at 1 MHz (dBc/Hz)
    * - tt
-     - 0.54
-     - 6.98
-     - 0.32
-     - 0.22
+     - 0.81
+     - 2.81
+     - 0.51
+     - 0.38
      - 0.04
      - 0.02
-     - 7.01
-     - −93.0
+     - 2.99
+     - −93.2
    * - ss
-     - 0.62
-     - 4.43
+     - 0.73
+     - 1.29
+     - 0.21
      - 0.17
-     - 0.14
      - 0.05
      - 0.02
-     - 4.48
-     - −92.4
+     - 1.51
+     - −92.6
    * - ff
-     - 0.71
-     - 11.53
-     - 0.43
-     - 0.26
-     - 0.03
+     - 0.88
+     - 3.42
+     - 0.57
+     - 0.36
+     - 0.04
      - 0.02
-     - 11.56
-     - −92.0
+     - 3.59
+     - −92.3
 
-The estimate misses the specification's limit at every corner. The DAC row carries almost all
-of it, and within that row the bias generator gives 57 to 89 % of the noise power (summed over
-the analysis frequencies) and the 60 kΩ resistor of the DAC's gate-line filter most of the
-rest. At 1 MHz the two together make 98 % of it at every corner. The gate-line filter (60 kΩ
-with 1 pF) has its corner in the megahertz range, inside the loop's bandwidth, so this noise
-passes the DAC's gain and the 1:4 mirror and reaches the ring where the loop only partly removes
-it (design review R2-3). The ring and the detector are within their budgets at every corner, and
-the filter resistor is too except at ff (0.43 ps against 0.4).
+The estimate meets the specification's limit at every corner and the stretch row at tt and ss.
+The DAC row still carries most of it. Split by device from the same runs, it is made of the
+following, each in ps rms alone:
 
-The noise runs took 1.1, 0.9 and 1.1 CPU minutes at tt, ss and ff (six ngspice runs a corner),
-nearly all of it the kicked transient.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias generator
+     - Gate-line resistor
+     - DAC units and diode
+     - Mirror
+     - gm
+   * - tt
+     - 2.02
+     - 1.16
+     - 0.69
+     - 1.11
+     - 0.85
+   * - ss
+     - 0.48
+     - 0.59
+     - 0.53
+     - 0.81
+     - 0.35
+   * - ff
+     - 2.63
+     - 1.44
+     - 0.66
+     - 1.10
+     - 0.97
+
+What is left of the bias generator is its flicker noise below the filter's corner, where the
+loop removes it only in part. The trim law picks trim 0 at tt and ff, because the fine gain
+there is 2.2 and 3.2 GHz/V against the 1 GHz/V that the trim table was drawn for, and the loop's
+bandwidth at 6.25 GHz then falls to 2.1 and 2.3 MHz. With trim 5 (5.5 MHz) the DAC row at tt
+would be 1.6 ps on the same spectra. Earlier runs with 10 pF in the filter gave 3.78, 1.79 and
+4.62 ps, so the capacitor was doubled.
+
+The noise runs took 6.4, 5.6 and 6.7 CPU minutes at tt, ss and ff (30 ngspice runs a corner),
+of which the fit took 5.2, 4.3 and 5.6.
