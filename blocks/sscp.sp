@@ -19,8 +19,8 @@ Nt3b_n TRIMB3 TRIM3 VSS VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 ps
 Nbd IB_CP IB_CP VSS VSS nmos_lvt l=100n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
 Nbm PB IB_CP BS VSS nmos_lvt l=100n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nben BS EN VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-* 28 fins at l=500n, so each 1-fin tail unit carries about 36 nA
-Npd PB PB VDD VDD pmos_lvt l=500n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=1.58e-06 pdej=1.58e-06
+* 26 fins at l=500n, so each 1-fin tail unit carries about 39 nA
+Npd PB PB VDD VDD pmos_lvt l=500n nfin=26 asej=2.3868e-14 adej=2.3868e-14 psej=1.472e-06 pdej=1.472e-06
 * pulls the tail gates up while EN is low
 Npu PB EN VDD VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
@@ -65,19 +65,21 @@ Ntn13 SN PB TS2N VDD pmos_lvt l=500n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.2
 Ninp DP VSP SP VDD pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 Ninn DN VSN SN VDD pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 
-* degeneration, 0.45 uS at TRIM 0 and 0.171 of it for each step of TRIM[2:0]
-Rdf SP SN {2.231meg*rscale}
-Rd0 SP RT0 {11.86meg*rscale}
-Rd1 SP RT1 {5.93meg*rscale}
-Rd2 SP RT2 {2.971meg*rscale}
+* degeneration, 0.49 uS at TRIM 0 and 0.171 of it for each step of TRIM[2:0]
+* The fixed part is split to give the cascode gate the followers' common mode (SC).
+Rdf1 SP SC {1.026meg*rscale}
+Rdf2 SC SN {1.026meg*rscale}
+Rd0 SP RT0 {10.91meg*rscale}
+Rd1 SP RT1 {5.456meg*rscale}
+Rd2 SP RT2 {2.733meg*rscale}
 * 1-fin switches stay below 1 % of their resistor
 Nst0 RT0 TRIMB0 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nst1 RT1 TRIMB1 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nst2 RT2 TRIMB2 SN VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * input loads, 12 separate 1-fin units a side, so the mirrors average their mismatch
-* Every mirror device is l=40n. At l=20n the copies, whose drains sit 0.2 to 0.4 V above their
-* diodes, gave 90 mV of input offset.
+* The NMOS mirror devices are l=40n. At l=20n the copies, whose drains sit 0.2 to 0.4 V above
+* their diodes, gave 90 mV of input offset.
 Ndp1 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ndp2 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ndp3 DP DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -116,43 +118,60 @@ Nskb_en PLD BOOST PLB VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 ps
 Nskc PLC DP VSS VSS nmos_lvt l=40n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
 Nskc_t PLE TRIM3 PLC VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 Nskc_b PLD BOOST PLE VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+* Disabled segments are pulled up, so their off switches see a negative Vgs. Left to the
+* mirrors they sat at VSS with Vgs = 0 and leaked 13 nA into PLD at ss and 125 C.
+Nskt_d VDD TRIMB3 PLT VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nskb_d VDD BOOSTB PLB VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nskc_d VDD TRIMB3 PLC VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nske_d VDD BOOSTB PLE VSS nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * source side, 1:1 copy of DN into a 12-unit PMOS diode, then the same ratios as the sink side
-Nsc1 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc2 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc3 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc4 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc5 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc6 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc7 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc8 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc9 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc10 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc11 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsc12 PD DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd1 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd2 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd3 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd4 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd5 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd6 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd7 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd8 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd9 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd10 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd11 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsd12 PD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nso1 PSD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nso2 PSD PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nso3 PST PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nso4 PST PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nso5 PST PD VDD VDD pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* The copy of DN is cascoded, so its drain sits near DN and not near PD. Without the cascode
+* it carried 19 % more than DN at ss and 125 C, which the sink side has no match for.
+Nsc1 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc2 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc3 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc4 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc5 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc6 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc7 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc8 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc9 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc10 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc11 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsc12 PC DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 12 fins, one per copy, so its drop from SC about equals DN and PC sits near DN
+Ncas PD SC PC VSS nmos_lvt l=40n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=7.16e-07 pdej=7.16e-07
+* PMOS mirror devices at l=160n. At l=40n the diode sat only 90 mV below VDD at ss and 125 C,
+* and its copies ran 19 % above it.
+Nsd1 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd2 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd3 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd4 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd5 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd6 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd7 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd8 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd9 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd10 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd11 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsd12 PD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso1 PSD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso2 PSD PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso3 PST PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso4 PST PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nso5 PST PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsot_en PSD TRIMB3 PST VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nsob PSB PD VDD VDD pmos_lvt l=40n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+Nsob PSB PD VDD VDD pmos_lvt l=160n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
 Nsob_en PSD BOOSTB PSB VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-Nsoc PSC PD VDD VDD pmos_lvt l=40n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
+Nsoc PSC PD VDD VDD pmos_lvt l=160n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
 Nsoc_t PSE TRIMB3 PSC VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 Nsoc_b PSD BOOSTB PSE VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+* disabled segments pulled to VSS, as on the sink side
+Nsot_d VSS TRIM3 PST VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsob_d VSS BOOST PSB VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsoc_d VSS TRIM3 PSC VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsoe_d VSS BOOST PSE VDD pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * steering, l=40n cuts the off leakage at OUT
 Nout_n OUT CPEN PLD VSS nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
@@ -189,6 +208,8 @@ Cw_PLB PLB VSS {wscale*0.15f}
 Cw_PLC PLC VSS {wscale*0.15f}
 Cw_PLE PLE VSS {wscale*0.15f}
 Cw_PD PD VSS {wscale*0.15f}
+Cw_PC PC VSS {wscale*0.15f}
+Cw_SC SC VSS {wscale*0.15f}
 Cw_PSD PSD VSS {wscale*0.15f}
 Cw_PST PST VSS {wscale*0.15f}
 Cw_PSB PSB VSS {wscale*0.15f}

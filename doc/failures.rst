@@ -56,6 +56,31 @@ Pump offset under threshold mismatch
    largest signal current, and every tail, diode and base output is split into 1-fin units
    that average their mismatch. The sigma is now 0.12 V at TRIM 0 and 0.09 to 0.11 V above it.
 
+Pump offset growing with temperature after the current was cut
+   At a twelfth of the old current the pump's zero-current input moved to -0.24 V at ss and
+   125 °C (+32 nA at zero input), against -0.02 V at tt. There were two causes, both in the
+   output mirrors. The mirrors that feed the disabled TRIM3 and BOOST segments pulled their
+   nodes to the rail, so the 20 nm enable switches sat at Vgs = 0 with 0.36 V across them and
+   leaked 34 nA into PSD and 13 nA out of PLD. The source side also copies its current twice
+   (DN into PD, PD into OUT), and both copies carried 19 % more than their diodes, because the
+   copies' drains sat 0.2 to 0.4 V further from the rail. The PMOS diode was only 90 mV below
+   VDD, so it was deep in weak inversion. The sink side copies once and ran 12 % high, so the
+   source side won.
+
+   Every disabled segment node is now pulled to the opposite rail, which leaves its enable
+   switch with about -0.3 V of Vgs. The copy of DN is cascoded from the followers' common mode
+   (the midpoint of the split fixed resistor), and the PMOS mirror is 160 nm long. With the
+   copies accurate the gain fell by 8 %, so the degeneration resistors are 8 % smaller and the
+   tails 8 % larger. The zero-current input is now within ±0.035 V at tt, ss and ff over
+   -40 to 125 °C, and at the crossings, with the gain and trim steps as before. The decks that
+   show it are the fit's pump transfer at ss and 125 °C, and benches/pump_offset.py for the
+   mismatch (0.07 to 0.10 V sigma at tt and ss).
+
+   Without rshunt, the DC sweep at -40 °C (ss and ff) does not converge, with or without this
+   change. The nodes behind the off tail switches are held only by femtoamps of leakage, and
+   the kit's BSIM-CMG gets no gmin from ngspice. With rshunt = 1e9, as the fit runs it, the
+   pump works there with the right sign.
+
 Divider and output buffer
 -------------------------
 
