@@ -105,17 +105,18 @@ Ndn10 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Ndn11 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ndn12 DN DN VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* sink side, 1:6 from DP, 3 more units with TRIM3 (x2.5) and four times the sum with BOOST
+* sink side, 1:6 from DP, 3 more units with TRIM3 (x2.5) and six times the sum with BOOST
+* Six, not four, so the boosted loop pulls in a handover error of 15 MHz at 3 MHz of crossover.
 Nsk1 PLD DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsk2 PLD DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsk3 PLT DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsk4 PLT DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsk5 PLT DP VSS VSS nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nskt_en PLD TRIM3 PLT VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nskb PLB DP VSS VSS nmos_lvt l=40n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+Nskb PLB DP VSS VSS nmos_lvt l=40n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
 Nskb_en PLD BOOST PLB VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 * the BOOST share of the TRIM3 units takes both enables
-Nskc PLC DP VSS VSS nmos_lvt l=40n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
+Nskc PLC DP VSS VSS nmos_lvt l=40n nfin=15 asej=1.377e-14 adej=1.377e-14 psej=8.78e-07 pdej=8.78e-07
 Nskc_t PLE TRIM3 PLC VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 Nskc_b PLD BOOST PLE VSS nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 * Disabled segments are pulled up, so their off switches see a negative Vgs. Left to the
@@ -162,9 +163,9 @@ Nso3 PST PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22
 Nso4 PST PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nso5 PST PD VDD VDD pmos_lvt l=160n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsot_en PSD TRIMB3 PST VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nsob PSB PD VDD VDD pmos_lvt l=160n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07
+Nsob PSB PD VDD VDD pmos_lvt l=160n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
 Nsob_en PSD BOOSTB PSB VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
-Nsoc PSC PD VDD VDD pmos_lvt l=160n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07
+Nsoc PSC PD VDD VDD pmos_lvt l=160n nfin=15 asej=1.377e-14 adej=1.377e-14 psej=8.78e-07 pdej=8.78e-07
 Nsoc_t PSE TRIMB3 PSC VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 Nsoc_b PSD BOOSTB PSE VDD pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 * disabled segments pulled to VSS, as on the sink side
