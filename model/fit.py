@@ -96,6 +96,7 @@ class Fit:
     div_delay: float = 0.0
     ring_restart: float = 0.0
     dac_settle: float = 0.0
+    fine_local_ratio: float = 0.0
 
 
 # fitting functions
@@ -347,13 +348,14 @@ def write_params(path, fit, run):
               f"lpf_c2_f {fit.lpf_c2:.6e}",
               f"div_delay_s {fit.div_delay:.6e}",
               f"ring_restart_s {fit.ring_restart:.6e}",
-              f"dac_settle_s {fit.dac_settle:.6e}"]
+              f"dac_settle_s {fit.dac_settle:.6e}",
+              f"fine_local_ratio {fit.fine_local_ratio:.5f}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 SCALARS = ("vdd_v", "vmid_v", "vcal_v", "kpd_v_per_rad", "pd_swing_v", "sample_delay_s",
            "cp_window_s", "cp_delay_s", "cp_boost", "vctrl_min_v", "vctrl_max_v", "lpf_r_ohm", "lpf_c1_f",
-           "lpf_c2_f", "div_delay_s", "ring_restart_s", "dac_settle_s")
+           "lpf_c2_f", "div_delay_s", "ring_restart_s", "dac_settle_s", "fine_local_ratio")
 TABLES = {"dco": 3, "kpd": 2, "cp": 2, "cp_scale": 2}
 
 
@@ -889,6 +891,47 @@ def measure_dac(corner, vring, fit):
     fit.dac_settle = settle_time(wave["time"], wave["i(vsense)"], DAC_ENABLE)
 
 
+# fine transconductor's local gain
+
+FINE_SWEEP_STEP = 0.002
+
+
+def fine_deck(corner, fit):
+    # the mirror's input sits near the middle of the supply in lock
+    lines = block_header(corner, "fit, fine transconductor's current against VCTRL")
+    lines += ["Ven EN 0 {vdd}",
+              "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
+              "Ndac IB_DAC IB_DAC 0 0 nmos_lvt l=600n nfin=32",
+              "Ncp IB_CP IB_CP 0 0 nmos_lvt l=200n nfin=2",
+              f"Vctrl VCTRL 0 {fit.vmid:.6f}",
+              "Vout IFINE 0 {vdd/2}",
+              "Xgm VDD 0 EN VCTRL VMID IB_GM IFINE gm",
+              ""]
+    low, high = fit.vmid - 0.1, fit.vcal + 0.05
+    lines += control([f"dc Vctrl {low:.4f} {high:.4f} {FINE_SWEEP_STEP}"],
+                     ["wrdata fine.txt i(Vout) v(VMID) v(VCAL)"])
+    return "\n".join(lines) + "\n"
+
+
+def local_ratio(vctrl, current, vmid, vcal):
+    """Slope of the fine current at VMID over its secant from VMID to VCAL."""
+    vctrl, current = np.asarray(vctrl, dtype=float), np.asarray(current, dtype=float)
+    if vctrl.size < 5 or np.any(np.diff(vctrl) <= 0) or not vctrl[0] < vmid < vcal < vctrl[-1]:
+        raise MeasureError("the fine sweep must rise and cover VMID to VCAL")
+    secant = (np.interp(vcal, vctrl, current) - np.interp(vmid, vctrl, current)) / (vcal - vmid)
+    near = np.argsort(np.abs(vctrl - vmid))[:5]
+    local = np.polyfit(vctrl[near], current[near], 1)[0]
+    if secant == 0 or not np.isfinite(local / secant) or local / secant <= 0:
+        raise MeasureError("the fine transconductor has no gain between VMID and VCAL")
+    return float(local / secant)
+
+
+def measure_fine(corner, fit):
+    run_fixed(corner, "fine", fine_deck(corner, fit))
+    table = read_table(corner.directory / "fine.txt", 4)
+    fit.fine_local_ratio = local_ratio(table[:, 0], table[:, 1], fit.vmid, fit.vcal)
+
+
 # the whole fit
 
 def characterise(corner):
@@ -903,6 +946,7 @@ def characterise(corner):
     measure_pump(corner, fit)
     measure_filter(corner, fit)
     measure_dac(corner, points[DAC_SETTLE_CODE]["vring"], fit)
+    measure_fine(corner, fit)
     measure_restart(corner, top, fit)
     return fit
 

@@ -235,11 +235,15 @@ def at_code(params, code):
 
 def from_params(params, kfine, trim, boost=False, kpd=None):
     """The loop of a fitted corner with the DCO's fine gain at the channel and the pump at trim;
-    the detector's gain is the one measured at the top code unless kpd is given."""
+    the detector's gain is the one measured at the top code unless kpd is given.
+
+    kfine is the secant from VMID to VCAL, as the dco table and the logic's count have it. The
+    loop works on the slope at VMID, which is fine_local_ratio times that.
+    """
     scale = {int(row[0]): row[1] for row in params["cp_scale"]}
     if int(trim) not in scale:
         raise LoopError(f"no pump scale for trim {trim}")
     gain = pump_slope(params["cp"]) * scale[int(trim)] * (params["cp_boost"] if boost else 1.0)
     return Loop(kpd=params["kpd_v_per_rad"] if kpd is None else kpd, gcp=gain, window=params["cp_window_s"],
                 delay=params["cp_delay_s"], r=params["lpf_r_ohm"], c1=params["lpf_c1_f"],
-                c2=params["lpf_c2_f"], kfine=kfine).check()
+                c2=params["lpf_c2_f"], kfine=kfine * params["fine_local_ratio"]).check()

@@ -205,6 +205,19 @@ def test_settle_time_refuses_a_run_that_is_too_short():
         fit.settle_time(t, 1 - np.exp(-t / 0.13e-6), 0.0)
 
 
+def test_local_ratio_of_a_cubic_transfer():
+    vmid, vcal = 0.32, 0.42
+    v = np.arange(0.2, 0.5, 0.002)
+    x = (v - vmid) / (vcal - vmid)
+    current = 1e-3 * (1.3 * x - 0.3 * x ** 3)
+    assert fit.local_ratio(v, current, vmid, vcal) == pytest.approx(1.3, rel=1e-3)
+    assert fit.local_ratio(v, -current, vmid, vcal) == pytest.approx(1.3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        fit.local_ratio(v[::-1], current[::-1], vmid, vcal)
+    with pytest.raises(MeasureError):
+        fit.local_ratio(v, current, vmid, 0.6)
+
+
 def test_ring_slope_of_a_sine_is_its_amplitude():
     frequency, amplitude = 6.25e9, 0.4
     t = np.arange(0, 2e-9, 0.1e-12)
@@ -277,6 +290,7 @@ def sample_fit():
     result.kpd, result.pd_swing, result.sample_delay, result.cp_window = 0.57, 0.38, 75e-12, 0.3e-9
     result.kpd_table = [(code, 0.45 + 0.0002 * code) for code, _, _ in result.dco]
     result.cp_delay = 20e-12
+    result.fine_local_ratio = 1.25
     result.cp = [(vin, 8.7e-6 * vin) for vin in np.linspace(-0.46, 0.46, 31)]
     result.cp_scale = [(trim, (5 + trim) / 10) for trim in range(16)]
     result.cp_boost, result.vctrl_min, result.vctrl_max = 3.6, 0.16, 0.53

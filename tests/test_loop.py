@@ -146,9 +146,11 @@ def test_from_params_takes_the_trim_scale():
     params = {"cp": np.column_stack([vin, 1e-6 * vin]).tolist(),
               "cp_scale": [[t, 0.5 + 0.1 * t] for t in range(16)], "cp_boost": 4.0,
               "kpd_v_per_rad": 0.8, "cp_window_s": 3.9e-9, "cp_delay_s": 2e-11,
-              "lpf_r_ohm": 5e3, "lpf_c1_f": 8e-11, "lpf_c2_f": 1.5e-12}
+              "fine_local_ratio": 1.0, "lpf_r_ohm": 5e3, "lpf_c1_f": 8e-11, "lpf_c2_f": 1.5e-12}
     loop = lp.from_params(params, 2e9, 9)
     assert loop.gcp == pytest.approx(1.4e-6)
+    assert loop.kfine == pytest.approx(2e9)
+    assert lp.from_params({**params, "fine_local_ratio": 1.5}, 2e9, 9).kfine == pytest.approx(3e9)
     assert lp.from_params(params, 2e9, 5, boost=True).gcp == pytest.approx(4e-6)
     with pytest.raises(lp.LoopError):
         lp.from_params(params, 2e9, 16)

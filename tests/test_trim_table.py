@@ -17,7 +17,7 @@ def params(kpd_of_code):
             "cp": np.column_stack([vin, 0.5e-6 * vin]).tolist(),
             "cp_scale": [[t, 1.0 + 0.1 * t] for t in range(16)], "cp_boost": 4.0,
             "kpd_v_per_rad": 0.8, "cp_window_s": 3.9e-9, "cp_delay_s": 2e-11,
-            "lpf_r_ohm": 5e3, "lpf_c1_f": 8e-11, "lpf_c2_f": 1.5e-12,
+            "fine_local_ratio": 1.0, "lpf_r_ohm": 5e3, "lpf_c1_f": 8e-11, "lpf_c2_f": 1.5e-12,
             "vcal_v": 0.42, "vmid_v": 0.32}
 
 
