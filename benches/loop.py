@@ -17,7 +17,7 @@ from benches.preset import find_preset  # noqa: E402
 N_RATIO = 25
 F_TARGET = N_RATIO * deck.F_REF
 SAMPLE_LEAD = 20e-12
-REF_CYCLES = 50
+REF_CYCLES = 60
 JUDGED_CYCLES = 10
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
 

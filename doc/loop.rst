@@ -52,8 +52,10 @@ entry over that count, so what the trim can't see must hold by design:
 - The trim has two segments on its four lines, 1.0 to 2.2 in TRIM[2:0] and 2.5 times that with
   TRIM[3], so the nearest code is within about 9 % of any wanted scale from 1.0 to 5.5.
 
-The table's reset value comes from ``model/trim_table.py``, which puts the crossover at 3 MHz
-at each band's middle code on the fit at tt. An entry only has to carry :math:`K_{pd}`, because
+The table's reset value comes from ``model/trim_table.py``, which puts the crossover at 3.3 MHz
+at each band's middle code on the fit at tt. The aim sits 10 % above the 3 MHz of the plan
+because the fine transconductor's slope at VMID is 1.28 times its VMID-to-VCAL secant at tt but
+only 1.13 times at ss, so the logic's count, which reads the secant, leaves ss about 12 % low. An entry only has to carry :math:`K_{pd}`, because
 the gain count already carries :math:`K_{fine}`. The rows hold for a loop gain from about 0.75
 to 1.35 of that (design review R4-2), and the figures in the datasheet's table show where each
 corner and channel end lands.

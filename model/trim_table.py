@@ -20,7 +20,7 @@ from benches.trim_law import gain_counts  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as lp  # noqa: E402
 
-CROSSOVER = 3e6
+CROSSOVER = 3.3e6
 BANDS = 8
 BAND_CODES = 128
 

@@ -21,14 +21,14 @@ def params(kpd_of_code):
             "vcal_v": 0.42, "vmid_v": 0.32}
 
 
-def test_entry_puts_the_crossover_at_3_mhz():
+def test_entry_puts_the_crossover_at_its_aim():
     fitted = params(lambda c: 0.8)
     for band in (0, 3, 7):
         code = 128 * band + 64
         kfine, kpd = lp.at_code(fitted, code)
         counts = gain_counts(kfine, 0.42, 0.32)
         loop = lp.from_params(fitted, kfine, 0, kpd=kpd).scaled(trim_table.entry(fitted, band) / counts)
-        assert lp.phase_margin(loop)[0] == pytest.approx(3e6, rel=0.02)
+        assert lp.phase_margin(loop)[0] == pytest.approx(trim_table.CROSSOVER, rel=0.02)
 
 
 def test_entry_carries_the_detector_gain_only():
