@@ -156,6 +156,25 @@ Loop at ss too slow to settle at the nominal trim
    sets the pump trim from the fine gain that the preset search measures, as the logic will,
    and ss settles to 0.04 ps. The trim clips at 15 there (2.0x against the 2.5x wanted).
 
+Boosted loop could not pull in a 15 MHz handover
+   With the trim table aimed at 3 MHz of crossover, BOOST's four times gave about 11 MHz of
+   boosted crossover, and the logic bench's handover_15mhz_high case at tt slipped cycles
+   through four monitor windows and went back to SEARCH (the RTL with the models on the fit at
+   tt). The lock-in range of the boosted loop follows its crossover, and the earlier design had
+   passed only because its trimmed crossover was 4 MHz. BOOST is now six times (10 and 15
+   more output fins in sscp), which pulls that case in within 1.4 µs at tt, with 38 to 53° of
+   boosted phase margin over the three corners in the loop model.
+
+Loop model slower than the transistors at ff
+   The loop bench's first comparison on the present blocks gave a gap of 10, 17 and 27 % at tt,
+   ss and ff (loop bench at each corner, settling run of 50 cycles): the transistors left the
+   step faster than the model while VCTRL moved the same in both. The dco table's fine gain is
+   the secant from VMID to VCAL, as the logic's count reads it, but the fine transconductor's
+   slope at VMID is 1.28, 1.13 and 1.41 times that secant at tt, ss and ff (DC sweep of bias
+   and gm). The fit now measures that ratio, the loop model works on the slope, and the trim
+   table is aimed with it. The real-number DCO keeps the secant, which the pending list
+   records under fine-gain-local.
+
 DAC steps under mismatch
 ------------------------
 
