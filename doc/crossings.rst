@@ -246,3 +246,86 @@ pulser's timing at tt and would sample off the crossing elsewhere. The detector'
 therefore not covered at the crossings. dco_standby, div16_enable and outbuf_enable are longer
 decks of blocks already covered and were not run. No crossing was run with mismatch or with the
 wire loads doubled, and no deck ran the whole loop.
+
+Rerun on the present blocks
+---------------------------
+
+``make crossings`` was run again on the blocks of commit 3f79735, which carry the track-and-hold
+that settles fully, the pump window that runs to the next REF edge, the pump at a twelfth of its
+current with the two-segment trim, and the DAC's gate-line filter with its bypass. The five runs
+took 61.8 CPU minutes. The figures are from the schematic.
+
+===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
+Run              Measure                                         Limit                     tt         ss_cold      ff_hot_low  ss_passives_low  ff_passives_high
+===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
+dco_tuning       run ended cleanly                               yes                       yes        no FAIL      yes         yes              no FAIL
+dco_tuning       tuning points measured, of 24                   24 ± 1 % (deck)           24         23 FAIL      24          24               23 FAIL
+dco_tuning       f at code 0, VMID (GHz)                         ≤ 3.25 (spec)             2.103      1.440        2.710       1.983            1.374
+dco_tuning       f at code 1023, VMID (GHz)                      ≥ 6.25 (spec)             9.260      7.590        9.754       7.551            7.460
+dco_tuning       smallest fine span of the complete codes (MHz)  ≥ 150 (spec)              312        281          207         149 FAIL         390
+dco_tuning       code of the smallest span                                                 1023       1023         1023        1023             1023
+dco_tuning       lowest f measured (GHz)                                                   1.487      1.440        2.191       1.622            1.374
+dco_tuning       highest f measured (GHz)                                                  9.405      7.720        9.857       7.628            7.650
+dco_tuning       fine gain VMID to VCAL, lowest (GHz/V)                                    1.31       1.28         0.81        0.59             1.82
+dco_tuning       fine gain VMID to VCAL, highest (GHz/V)                                   4.41       3.51         3.81        2.87             4.11
+dco_enable       run ended cleanly                               yes                       yes        yes          yes         yes              yes
+dco_enable       ring current within 0.1 % after EN (us)         ≤ 1.024 (BIAS state)      0.619      0.940        0.387       0.462            0.895
+dco_enable       ring current within 1 % after EN (us)                                     0.471      0.733        0.280       0.338            0.708
+dco_enable       IB_DAC at 90 % after EN (ns)                                              204.0      330.5        113.6       126.7            326.5
+dco_enable       VMID (V)                                                                  0.324      0.308        0.306       0.300            0.344
+dco_enable       VCAL - VMID (mV)                                                          98.2       93.4         92.8        91.0             104.2
+dco_enable       ring current at code 448 (mA)                                             4.41       3.02         5.49        3.88             2.87
+div16_tran_low   run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              rshunt FAIL
+div16_tran_low   DIV16 period at the lowest f (ring cycles)      16 ± 1 % (÷16)            16.000     16.000       16.000      16.000           16.000
+div16_tran_low   next DIV16 period at the lowest f               16 ± 1 % (÷16)            16.000     16.000       16.000      16.000           16.000
+div16_tran_high  run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
+div16_tran_high  DIV16 period at the highest f (ring cycles)     16 ± 1 % (÷16)            16.005     16.005       15.995      15.998           16.004
+div16_tran_high  next DIV16 period at the highest f              16 ± 1 % (÷16)            16.003     16.003       15.998      15.999           16.003
+div16_tran_high  divider power at the highest f (uW)                                       18.0       12.3         19.2        13.2             17.4
+outbuf_tran      run ended cleanly                               yes                       yes        yes          yes         yes              yes
+outbuf_tran      buffer output f, 6.25 GHz in (GHz)              6.25 ± 1 % (input)        6.251      6.258        6.250       6.250            6.253
+outbuf_tran      buffer swing at 100 fF (V)                                                0.715      0.677        0.680       0.676            0.751
+outbuf_tran      OUTP duty (%)                                   47 to 53 (stretch)        50.9       50.6         50.6        50.6             50.6
+outbuf_tran      OUTN duty (%)                                   47 to 53 (stretch)        50.7       50.5         50.6        50.5             50.5
+outbuf_tran      buffer power (uW)                                                         860        861          699         653              1115
+pulser_window    run ended cleanly                               yes                       yes        yes          yes         yes              yes
+pulser_window    aperture SMP (ps)                               present                   37.9       41.8         39.7        54.4             27.3
+pulser_window    pump window CPEN (ps)                           present                   3936       3928         3934        3910             3953
+pulser_window    SMP falling to CPEN rising (ps)                 ≥ 0 (after hold)          15.1       17.8         15.0        21.9             10.7
+pulser_window    pump window against the plan (ps)               200 to 400 (plan)         3936 FAIL  3928 FAIL    3934 FAIL   3910 FAIL        3953 FAIL
+pulser_window    REF to SMP rising (ps)                                                    77.8       88.5         78.4        107.5            58.2
+sspd_cin         run ended cleanly                               yes                       yes        yes          yes         yes              yes
+sspd_cin         input C in hold (fF)                                                      0.351      0.346        0.358       0.346            0.356
+sspd_cin         input C in track (fF)                                                     2.02       2.05         1.97        1.83             2.21
+sscp_dc          run ended cleanly                               yes                       no FAIL    rshunt FAIL  no FAIL     no FAIL          rshunt FAIL
+sscp_dc          pump gain at TRIM 5 (uS)                                                  —          —            —           —                —
+sscp_dc          g_cp x rscale against tt                        within ±15% of tt (plan)  — FAIL     — FAIL       — FAIL      — FAIL           — FAIL
+sscp_dc          pump linear range, 10 % (V)                     ≥ 0.5 (plan)              — FAIL     — FAIL       — FAIL      — FAIL           — FAIL
+sscp_dc          gain TRIM 15 / TRIM 0                                                     —          —            —           —                —
+sscp_dc          gain with BOOST / without                                                 —          —            —           —                —
+sscp_dc          pump output at zero input (uA)                                            —          —            —           —                —
+sscp_dc          pump leakage, window closed (nA)                present                   — FAIL     — FAIL       — FAIL      — FAIL           — FAIL
+lpf_leak         run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
+lpf_leak         C1 leakage in hold (nA)                         ≤ 2 (plan)                0.0051     — FAIL       0.0084      0.0041           0.0090
+lpf_leak         leakage in track (nA)                           present                   0.0256     — FAIL       0.0920      0.0681           0.0193
+lpf_leak         zero branch R, lowest (kOhm)                                              4.93       5.96         4.05        4.45             5.51
+all              CPU minutes                                                               11.7       14.5         10.9        10.4             14.3
+===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
+
+What changed, and what the rerun leaves open:
+
+- The DAC's current now settles within the BIAS state at every crossing (0.94 µs at ss_cold
+  and 0.90 µs at ff_passives_high against 1.024 µs), because FAST bypasses the gate-line filter.
+- The pump window is 3.91 to 3.95 ns at every crossing, within 0.6 % of tt. The table still
+  judges it against the first plan's 0.2 to 0.4 ns, so those five rows fail on a limit that no
+  longer applies.
+- The table could not read the pump's hand deck, whose output changed with the pump (it now
+  prints the transfer at TRIM 0, 7, 8 and 15), so the sscp_dc rows give no figure. The pump's
+  transfer was measured at the crossings on its own deck while it was repaired (doc/failures.rst,
+  pump offset growing with temperature): the zero-current input stays within ±0.035 V and the
+  gain at TRIM 0 within 0.129 to 0.196 µA/V at ss −40 °C, ss 125 °C, ff −40 °C and ff 125 °C at
+  0.665 V.
+- The fine span at code 1023 with ss devices and passives at 0.8 is 149 MHz against 150 MHz, as
+  before. It is not mended and stays in the pending list.
+- At −40 °C the divider, filter and pump decks still need rshunt to find an operating point, and
+  the tuning deck misses one slow point at code 0, as before.

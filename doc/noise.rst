@@ -184,3 +184,20 @@ would be 1.6 ps on the same spectra. Earlier runs with 10 pF in the filter gave 
 
 The noise runs took 6.4, 5.6 and 6.7 CPU minutes at tt, ss and ff (30 ngspice runs a corner),
 of which the fit took 5.2, 4.3 and 5.6.
+
+Present blocks
+--------------
+
+In the whole CI run of commit 3f79735 the model bench gave the estimate through the loop that the
+logic trimmed at N = 25 at each corner:
+
+========  =====  =====  ========  ========  ======  =========  =====
+corner    ring   DAC    resistor  detector  buffer  reference  total
+========  =====  =====  ========  ========  ======  =========  =====
+tt        0.59   2.32   0.45      0.07      0.04    0.02       2.44
+ss        0.73   1.46   0.24      0.07      0.05    0.02       1.65
+ff        0.54   3.10   0.57      0.07      0.03    0.02       3.20
+========  =====  =====  ========  ========  ======  =========  =====
+
+The figures are in ps rms from 10 kHz to 100 MHz at 6.25 GHz, and they are an estimate from
+simulated sensitivities and device noise. The stretch row of 3 ps is missed at ff.

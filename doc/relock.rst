@@ -131,3 +131,13 @@ edges, and the detector's held value does not droop. C2 is the filter's own, wit
 input capacitance, which overstates the move of VCTRL. On transistors the pulser has no STBY
 input yet, so the pump is still live in standby there, and no transistor run covers the
 wake-up.
+
+Present blocks
+--------------
+
+On the present blocks (track-and-hold, pump window to the next REF edge, pump at a twelfth of its
+current with BOOST six times, and the DAC's filtered gate line), the whole CI run of commit
+3f79735 gave a relock of 0.238 µs at ff and 125 °C, with C1 leaking 10.9 pA (0.017 mV of droop
+over 100 µs), a bandwidth of 3.31 MHz at the locked trim and 24.1 MHz with BOOST. That figure is
+from the model, with the leakage, gains and ring restart taken from the schematic blocks at that
+corner.

@@ -31,69 +31,55 @@ keeps the code, trim and C1, and wake-up goes straight to ACQUIRE unless N was w
 
 ## Results
 
-The transistor figures are from the schematic (no layout exists yet), simulated in ngspice 45 by
-the named bench through `signoff`. The model figures are from the RTL in Icarus Verilog around
-the real-number models of rnm/, whose parameters the fit measures on the transistor blocks at
-the same corner. Rows that are not met, or not built yet, are in
-[signoff/pending](signoff/pending) with their reasons.
+Every figure below comes from one whole run of `.ci/run` (`make test`, and so
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 3f79735, which took 39 minutes on
+8 cores while the crossing runs shared them. That run ended in **SIGNOFF FAIL**: 18 of the 25
+specification items passed, and the DAC step at ff (50.89 MHz against 50 MHz), a row met before,
+failed. Changing the DAC's netlist (the gate-line filter's bypass devices) moved every
+mismatch offset that the dco bench draws in file order, so its eight fixed seeds are now eight
+other dies, and one of them has a 50.89 MHz step at code 127. The DAC is not mended yet. The
+other failed items (reference spur and the logic's flow) are on the pending list and not built.
 
-Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, passives at 1.0, 1.2 and 0.8.
-The lock figures come from one closed-loop transistor run a corner. It starts 20 ps ahead of the
-sampling instant, which is 28 to 44 ps from where the loop settles, and runs 50 reference cycles.
-Every figure in the two tables below comes from one whole run of `.ci/run` (`make test`, and
-so `signoff run signoff/vioclk.toml`) on a clean clone of commit 585e11a, which took 22 minutes
-on 8 cores. Single `signoff sim` runs of each bench on the same design gave the same figures.
+Transistor figures are from the schematic (no layout exists), simulated in ngspice 45. Model
+figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog around the
+real-number models, both with parameters that the bench's own fit measured on the transistor
+blocks at the same corner. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
+passives at 1.0, 1.2 and 0.8.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| f at code 0, VCTRL at VMID (GHz) | ≤ 3.25 | 2.117 | 1.844 | 2.098 | dco, schematic |
-| f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.292 | 7.276 | 10.418 | dco, schematic |
-| smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 311 | 159 | 444 | dco, schematic |
-| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 35.49 | 27.09 | 45.11 | dco, schematic, DC sweeps mapped through f(I) |
-| the same worst step in a transient (MHz) | | 35.45 | 27.10 | 45.28 | dco, schematic |
-| largest DAC step without mismatch (MHz) | | 13.76 | 11.68 | 14.66 | dco, schematic |
-| DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic, settling run |
-| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.07 | 0.04 | 0.82 | loop, schematic, settling run |
-| supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.85 | 4.83 | 5.11 | loop, schematic, settling run |
-| cold lock, worst of N = 13 to 25, from EN to the phase error within 10 ps (µs) | ≤ 20 | 12.55 (N 19) | 12.74 (N 16) | 12.98 (N 16) | model, RTL with models fitted at the corner |
+| f at code 0, VCTRL at VMID (GHz) | ≤ 3.25 | 2.115 | 1.842 | 2.095 | dco, schematic |
+| f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.281 | 7.273 | 10.403 | dco, schematic |
+| smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 312 | 159 | 445 | dco, schematic |
+| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 36.40 | 24.37 | **50.89** | dco, schematic |
+| bandwidth after trim, N = 13 / 25 (MHz) | 3 to 6 | 4.66 / 4.77 | 3.46 / 3.40 | 4.88 / 4.61 | model, sampled loop with the logic's trim |
+| peaking after trim, largest (dB) | ≤ 1.5 | 0.76 | 0.70 | 1.11 | model |
+| random jitter, 10 kHz to 100 MHz at 6.25 GHz, estimate (ps rms) | ≤ 4 (stretch 3) | 2.44 | 1.65 | 3.20 | model, estimate from .noise and the ring's ISF |
+| cold lock, worst of N = 13 to 25 (µs) | ≤ 20 | 12.59 | 12.52 | 12.56 | model, RTL with the models |
+| relock after 100 µs of standby, ff and 125 °C (µs) | ≤ 2 | | | 0.238 | relock, model with leakage from the schematic |
+| DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic |
+| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.11 | 0.30 | 0.32 | loop, schematic |
+| model against transistors, largest gap as a share of the step (%) | ≤ 20 | 9.36 | 9.08 | 19.09 | loop, schematic and model |
+| distance from the final phase at the end of the settling run (ps) | | 0.28 | 0.73 | 0.86 | loop, schematic, fit of the tail |
+| supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.83 | 4.81 | 5.09 | loop, schematic |
 | logic cases failed, of 22 | 0 | 0 | | | logic, RTL with models on the committed tt fit |
 | output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
-| DAC code / fine gain (GHz/V) / pump trim for 6.25 GHz | | 443 / 2.23 / 5 | 696 / 0.90 / 15 | 387 / 3.20 / 2 | loop, schematic, preset search |
-| DAC code for 6.25 GHz / fine gain (GHz/V) / detector gain (V/rad) | | 444 / 2.23 / 0.57 | 698 / 0.90 / 0.43 | 387 / 3.21 / 0.71 | model, fit on the schematic blocks |
-| pump window / sample delay (ps) | | 299 / 75.7 | 438 / 104.7 | 190 / 56.7 | model, fit on the schematic blocks |
 
-The logic and reset benches run once, at tt, since no transistor corner bears on them. The DAC step
-from the DC sweeps and the same step in a transient differ by at most 0.04 MHz at tt and ss and
-0.18 MHz at ff; [doc/dac_steps.rst](doc/dac_steps.rst) gives the method and the steps within
-the band. At ff the margin is 10 %, and the steps that reach into the band (+39.01 and
-−25.97 MHz, from that run's per-code tables) exceed the handover budget of ±15 MHz; that is
-open in the pending list. The dco bench now prints these in-band steps itself
-(dac_step_band_forward_mhz and dac_step_band_backward_mhz); in the run named here they were read
-from its per-code tables through the same function.
+The jitter estimate by source is in [Noise estimate](doc/noise.rst), and the loop model and the
+way the loop gain is held over corners in [Loop model and loop gain](doc/loop.rst). The
+comparison at ff is close to its limit. The plots in [doc/plots](doc/plots) are the tuning
+curve and lock transient at tt of an earlier design (commit 585e11a) and the phase noise by
+source at tt of the run above.
 
-Cost of each bench and its runs (CPU minutes, from the bench's own lines; ngspice runs, and how
-many of them needed a rerun at a smaller step):
+CPU minutes of each bench in that run:
 
-| Bench | tt | ss | ff | ngspice runs, reruns |
-|---|---|---|---|---|
-| dco (tuning curve, fine span, DC sweeps of 1024 codes for 9 netlists, worst step in a transient) | 17.9 | 13.4 | 19.9 | 62 runs a corner, 0 reruns |
-| loop (preset search and settling run) | 16.6 | 15.2 | 18.1 | 8, 7 and 8 runs, 0 reruns |
-| model (fit, then cold lock over 13 channels in Icarus) | 4.6, of it the fit 4.4 | 3.5, fit 3.3 | 4.4, fit 4.2 | 24 ngspice runs a corner, 0 reruns |
-| logic (22 cases in Icarus, most of it the jitter sweeps) | 8.0 | | | no ngspice |
-
-Relock after 100 µs of standby takes 0.38 µs at ff and 125 °C (limit 2 µs). That figure is
-from the model, with the filter's leakage, the gains and the ring's restart taken from the
-schematic blocks at that corner, in one run of
-`signoff sim signoff/vioclk.toml relock --corner ff --at temp=125` on commit bd06cf9, which took
-5.3 CPU minutes (3.3 of them the fit). It is not part of the whole run above, and
-[doc/relock.rst](doc/relock.rst) gives the method and the rest of that run's figures.
-
-Not built yet, so with no figure: the reference spur, the jitter estimate, bandwidth and peaking,
-the model's agreement with the transistors, and the logic's flow through OpenROAD. They
-are all in the pending list.
-
-The plots in [doc/plots](doc/plots) are made by `make main`: the tuning curve at tt
-(`tuning_tt.png`, dco bench) and the lock transient at tt (`lock_tt.png`, loop bench).
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| dco | 22.0 | 18.5 | 23.8 |
+| loop (fit, preset search, 60-cycle settling run) | 29.6 | 25.9 | 29.7 |
+| model (fit, cold lock over 13 channels, loop figures, noise) | 8.2 | 7.0 | 8.6 |
+| relock (ff and 125 °C) | | | 7.6 |
+| logic | 8.3 | | |
 
 ### Simulation settings
 
@@ -115,7 +101,7 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the Python packages, runs the loop and dco benches at tt and draws the plots |
+| `make main` | installs the Python packages, runs the loop, dco and model benches at tt and draws the plots |
 | `make test` | installs the Python packages, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole |
 
 `.ci/run` calls `make test`. Other targets:
