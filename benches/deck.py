@@ -60,6 +60,12 @@ class Corner:
                    params=params)
 
 
+def dac_instance(output):
+    """The DAC's instance line, its output on the named node."""
+    return ("Xdac VDD 0 EN FAST " + " ".join(f"T{i}" for i in range(UNARY_UNITS)) + " "
+            + " ".join(f"B{k}" for k in range(BINARY_BITS)) + f" IB_DAC {output} dac")
+
+
 def code_lines(code):
     """Thermometer and binary line levels (0 or 1) for a 10-bit DAC code."""
     if not 0 <= code <= 1023:

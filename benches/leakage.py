@@ -63,8 +63,7 @@ def leakage_deck(corner, result, tunnelling):
               "",
               "* DCO side",
               "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
-              "Xdac VDD 0 EN FAST " + " ".join(f"T{i}" for i in range(deck.UNARY_UNITS)) + " "
-              + " ".join(f"B{k}" for k in range(deck.BINARY_BITS)) + " IB_DAC IIN dac",
+              deck.dac_instance("IIN"),
               "Xmirror VDD 0 STBY IIN VRING mirror",
               "Xring VDD 0 VRING P0 N0 P1 N1 P2 N2 ring",
               "",

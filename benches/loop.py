@@ -94,11 +94,8 @@ def model_history(params, preset, trim, measured):
 
 def main():
     corner = deck.Corner.from_environment()
-    params_path = corner.directory / "params.txt"
-    fit.write_params(params_path, fit.characterise(corner),
-                     "bench loop through signoff, " + fit.describe_run(corner))
+    params_path, _ = fit.fit_at_corner(corner, "loop")
     params = fit.read_params(params_path)
-    print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
 
     preset = find_preset(corner, F_TARGET)
     trim, counts = pump_trim(params, preset, corner.directory)

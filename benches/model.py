@@ -89,12 +89,7 @@ def jitter(corner, params, loop):
 
 def main():
     corner = deck.Corner.from_environment()
-    params_path = corner.directory / "params.txt"
-    result = fit.characterise(corner)
-    fit.write_params(params_path, result, "bench model through signoff, " + fit.describe_run(corner))
-    for name, value in fit.figures(result).items():
-        print(f"{name} = {value:.4g}")
-    print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
+    params_path, _ = fit.fit_at_corner(corner, "model")
     finals = cold_lock(params_path, corner.directory)
     params = fit.read_params(params_path)
     loops = loop_figures(params, finals)

@@ -94,14 +94,7 @@ def one_setting(results, name):
 
 def main():
     corner = deck.Corner.from_environment()
-    params_path = corner.directory / "params.txt"
-
-    # block fit
-    result = fit.characterise(corner)
-    fit.write_params(params_path, result, "bench relock through signoff, " + fit.describe_run(corner))
-    for name, value in fit.figures(result).items():
-        print(f"{name} = {value:.4g}")
-    print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
+    params_path, result = fit.fit_at_corner(corner, "relock")
     print(f"ring_restart_ns = {result.ring_restart * 1e9:.2f}")
 
     # leakage in hold

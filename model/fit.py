@@ -872,8 +872,7 @@ def dac_deck(corner, vring, step):
               for name, bit in deck.code_lines(DAC_SETTLE_CODE).items()]
     lines += ["",
               "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
-              "Xdac VDD 0 EN FAST " + " ".join(f"T{i}" for i in range(deck.UNARY_UNITS)) + " "
-              + " ".join(f"B{k}" for k in range(deck.BINARY_BITS)) + " IB_DAC IDAC dac",
+              deck.dac_instance("IDAC"),
               "Vsense IIN IDAC 0",
               "Xgm VDD 0 EN VMID VMID IB_GM IIN gm",
               "Xmirror VDD 0 STBY IIN VRING mirror",
@@ -969,6 +968,18 @@ def figures(fit):
             "fit_cp_boost": fit.cp_boost,
             "fit_cp_boost_trim3": fit.cp_boost_trim3,
             "fit_sample_delay_ps": fit.sample_delay * 1e12}
+
+
+def fit_at_corner(corner, bench):
+    """Fits every block at the bench's corner, writes params.txt in its folder and prints the
+    fit's figures; returns the file's path and the fit."""
+    path = corner.directory / "params.txt"
+    result = characterise(corner)
+    write_params(path, result, f"bench {bench} through signoff, " + describe_run(corner))
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.4g}")
+    print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
+    return path, result
 
 
 def describe_run(corner):
