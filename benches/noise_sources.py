@@ -173,16 +173,8 @@ def read_spectra(path):
     names = [name.lower() for name in lines[0].split()]
     if names[0] != "frequency":
         raise MeasureError(f"{path}: first column is {names[0]!r}, not frequency")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} fields, the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    table = np.array(rows)
+    table = np.array([measure.parse_row(path, number, line, len(names))
+                      for number, line in enumerate(lines[1:], start=2)])
     if not np.all(np.isfinite(table)) or np.any(table < 0) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: densities must be finite and not negative, frequencies rising")
     spectra = {}

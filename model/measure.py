@@ -26,7 +26,7 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: repeated column name in header (is wr_singlescale set?)")
 
     # rows
-    rows = [_parse_row(path, number, line, len(names)) for number, line in numbered[1:]]
+    rows = [parse_row(path, number, line, len(names)) for number, line in numbered[1:]]
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 are needed")
     table = np.array(rows)
@@ -39,8 +39,9 @@ def read_wrdata(path):
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 
 
-def _parse_row(path, number, line, width):
-    fields = line.split()
+def parse_row(path, number, line, width, separator=None):
+    """One row of a numeric table: width finite numbers split at separator (None: white space)."""
+    fields = line.split(separator)
     if len(fields) != width:
         raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header has {width}")
     try:

@@ -423,16 +423,8 @@ def read_table(path):
     expected = ["frequency_hz"] + [f"{name}_dbc" for name in SOURCES + ("total",)]
     if not lines or lines[0].split(",") != expected:
         raise MeasureError(f"{path}: the header must be {','.join(expected)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path}: row {number} has {len(fields)} fields, not {len(expected)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}: row {number} is not numbers: {line!r}") from None
-    data = np.array(rows)
+    data = np.array([measure.parse_row(path, number, line, len(expected), ",")
+                     for number, line in enumerate(lines[1:], start=2)])
     if data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: two rows or more of finite values at rising frequencies are needed")
     return {name.removesuffix("_dbc").removesuffix("_hz"): data[:, index]
