@@ -17,7 +17,9 @@ from benches.preset import find_preset  # noqa: E402
 N_RATIO = 25
 F_TARGET = N_RATIO * deck.F_REF
 SAMPLE_LEAD = 20e-12
-REF_CYCLES = 60
+# The tail's time constant reaches 16 reference cycles at ff, where 60 cycles left the run
+# 1.00 ps from its final phase; 66 bring that to about 0.7 ps.
+REF_CYCLES = 66
 JUDGED_CYCLES = 10
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
 

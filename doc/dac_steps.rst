@@ -43,8 +43,9 @@ Transient of the worst step
 Results
 -------
 
-From the dco bench in the whole run of `.ci/run` on a clean clone of commit 585e11a, on the
-schematic (single `signoff sim` runs of the bench at each corner gave the same figures):
+From single `signoff sim signoff/vioclk.toml dco --corner CORNER` runs at each corner on commit
+a797fad, on the schematic, with each unary unit built of 16 two-fin devices and each binary
+weight of one-fin devices:
 
 .. list-table::
    :header-rows: 1
@@ -56,37 +57,39 @@ schematic (single `signoff sim` runs of the bench at each corner gave the same f
      - Gap (MHz)
      - Largest step without mismatch (MHz)
    * - tt
-     - 35.49
-     - 3, 31 to 32, rising
-     - 35.45
-     - −0.04
-     - 13.76
+     - 23.30
+     - 5, 223 to 224, rising
+     - 23.29
+     - −0.02
+     - 13.73
    * - ss
-     - 27.09
-     - 3, 31 to 32, rising
-     - 27.10
-     - 0.01
+     - 17.37
+     - 1, 15 to 16, rising
+     - 17.33
+     - −0.04
      - 11.68
    * - ff
-     - 45.11
-     - 3, 31 to 32, rising
-     - 45.28
-     - 0.18
-     - 14.66
+     - 32.94
+     - 5, 223 to 224, rising
+     - 33.00
+     - 0.06
+     - 14.63
 
 The gap is the transient's step less the mapped one. Each corner made 62 ngspice runs (9 DC
-sweeps, the tuning curve, the fine span and the two step transients) with no rerun, in 17.9,
-13.4 and 19.9 CPU minutes at tt, ss and ff.
+sweeps, the tuning curve, the fine span and the two step transients) with no rerun, in 31.3,
+26.2 and 33.9 CPU minutes at tt, ss and ff, with six other benches sharing the 8 cores.
 
-At every corner the worst step sits where the binary part (B[4:0] = 31) hands over to the first
-unary unit, as expected of a segmented DAC whose unary unit is 32 LSBs: the binary units'
-mismatch adds up at the carry. The limit is 50 MHz, so ff keeps 10 % of margin.
+The limit is 50 MHz, so ff keeps 34 % of margin. The worst steps are still carries: at tt and ff
+from B[4:0] = 31 into the seventh unit, and at ss from B[3:0] = 15 into B4. With the earlier DAC
+(units of 8 four-fin devices, fin-scaled binary devices) the same bench gave 35.49, 27.09 and
+45.11 MHz in the whole CI run of commit 585e11a, and 36.40, 24.37 and 50.89 MHz in that of
+commit 3f79735, after devices added ahead of the units had moved every seed's draw. The design
+failures give the cause and the choice of the unit.
 
-Code 31 lies below the band (about 2.3 GHz). Over the steps whose span from f(c) to f(c+1)
-reaches into the channels' band, 3.25 to 6.25 GHz, the same run's per-code tables
-(dac_codes.csv in each run folder), read through model/steps.py's band_steps, give the figures
-below. The dco bench now prints them itself, through the same function, as
-dac_step_band_forward_mhz and dac_step_band_backward_mhz with their seed and code.
+Over the steps whose span from f(c) to f(c+1) reaches into the channels' band, 3.25 to
+6.25 GHz, the bench prints the largest forward and backward step, through model/steps.py's
+band_steps, as dac_step_band_forward_mhz and dac_step_band_backward_mhz with their seed and
+code. The frequency is the seed's own at the lower code, read from the run's dac_codes.csv.
 
 .. list-table::
    :header-rows: 1
@@ -94,22 +97,32 @@ dac_step_band_forward_mhz and dac_step_band_backward_mhz with their seed and cod
    * - Corner
      - Largest step in the band (MHz)
      - Seed, code, frequency
-     - Largest backward step in the band (MHz), seed, code
+     - Largest backward step in the band (MHz), seed, code, frequency
    * - tt
-     - +28.97
-     - 6, 95, 3.43 GHz
-     - −15.98; 2, 287, 4.24 GHz
+     - +23.30
+     - 5, 223, 5.55 GHz
+     - −5.58; 4, 127, 3.33 GHz
    * - ss
-     - +19.46
-     - 3, 127, 3.30 GHz
-     - −8.32; 2, 287, 3.91 GHz
+     - +16.38
+     - 5, 223, 4.26 GHz
+     - −0.06; 4, 671, 6.22 GHz
    * - ff
-     - +39.01
-     - 6, 95, 3.55 GHz
-     - −25.97; 2, 287, 4.07 GHz
+     - +28.02
+     - 6, 319, 5.27 GHz
+     - −6.67; 6, 159, 3.70 GHz
 
-The plan budgets the handover at ±15 MHz, and the logic bench's dac_step_below and
-dac_step_above cases run a 20 MHz backward step beside a channel. At ff a channel that falls
-inside a 39 MHz forward gap would be handed over up to about 20 MHz off, and a 26 MHz backward
-step is beyond the case that the logic bench runs. Neither is run yet; both are in the pending
-list under dac-step-handover.
+The plan budgets the handover at ±15 MHz: the logic bench's handover_15mhz_high and
+handover_15mhz_low cases hand over 15 MHz off, and its dac_step_below and dac_step_above cases
+run a 20 MHz backward step beside a channel. A channel inside the largest forward gap, 28.02 MHz
+at ff, is at most 14.01 MHz from a code, and the largest backward step, 6.67 MHz, is smaller
+than the one those cases run. With the earlier DAC the gaps were 39 to 51 MHz at ff and a
+backward step reached 30 MHz, beyond both cases.
+
+The same tables show how far mismatch moves the whole tuning curve, not only its steps. The
+current that the ring gets at code 0 ranges from 0.63 to 1.80 times the nominal one over the
+eight seeds at ff, and at code 1023 from 0.74 to 1.30 times, so seed 5 at ff maps to 3.32 GHz
+at code 0, above the band's 3.25 GHz, while the range rows are judged without mismatch. Most
+of it comes from the constant-gm bias core: at code 0 and ff its current is 8.23 µA on the
+nominal netlist, 11.82 µA on seed 5 and 7.20 µA on seed 2 (DC operating points of the same
+run's netlists), and the DAC's reference and the fine transconductor follow it. This is in the
+pending list under range-under-mismatch.
