@@ -32,13 +32,12 @@ keeps the code, trim and C1, and wake-up goes straight to ACQUIRE unless N was w
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 3f79735, which took 39 minutes on
-8 cores while the crossing runs shared them. That run ended in **SIGNOFF FAIL**: 18 of the 25
-specification items passed, and the DAC step at ff (50.89 MHz against 50 MHz), a row met before,
-failed. Changing the DAC's netlist (the gate-line filter's bypass devices) moved every
-mismatch offset that the dco bench draws in file order, so its eight fixed seeds are now eight
-other dies, and one of them has a 50.89 MHz step at code 127. The DAC is not mended yet. The
-other failed items (reference spur and the logic's flow) are on the pending list and not built.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit aa8dc54, which took 46 minutes on
+8 cores. That run ended in **SIGNOFF OPEN**: 19 of the 25 specification items passed, and the
+six that failed (the reference spur and the five rows of the logic's flow) are on the pending
+list and not built yet. Only SIGNOFF PASS is signed off. In that commit each DAC unit is 16
+devices of 2 fins and each binary weight is built of one-fin devices; the DAC before it gave a
+50.89 MHz step at ff (see the design failures).
 
 Transistor figures are from the schematic (no layout exists), simulated in ngspice 45. Model
 figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog around the
@@ -51,16 +50,16 @@ passives at 1.0, 1.2 and 0.8.
 | f at code 0, VCTRL at VMID (GHz) | ≤ 3.25 | 2.115 | 1.842 | 2.095 | dco, schematic |
 | f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.281 | 7.273 | 10.403 | dco, schematic |
 | smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 312 | 159 | 445 | dco, schematic |
-| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 36.40 | 24.37 | **50.89** | dco, schematic |
-| bandwidth after trim, N = 13 / 25 (MHz) | 3 to 6 | 4.66 / 4.77 | 3.46 / 3.40 | 4.88 / 4.61 | model, sampled loop with the logic's trim |
+| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 23.30 | 17.37 | 32.94 | dco, schematic |
+| bandwidth after trim, N = 13 / 25 (MHz) | 3 to 6 | 4.67 / 4.78 | 3.44 / 3.40 | 4.85 / 4.60 | model, sampled loop with the logic's trim |
 | peaking after trim, largest (dB) | ≤ 1.5 | 0.76 | 0.70 | 1.11 | model |
-| random jitter, 10 kHz to 100 MHz at 6.25 GHz, estimate (ps rms) | ≤ 4 (stretch 3) | 2.44 | 1.65 | 3.20 | model, estimate from .noise and the ring's ISF |
-| cold lock, worst of N = 13 to 25 (µs) | ≤ 20 | 12.59 | 12.52 | 12.56 | model, RTL with the models |
-| relock after 100 µs of standby, ff and 125 °C (µs) | ≤ 2 | | | 0.238 | relock, model with leakage from the schematic |
+| random jitter, 10 kHz to 100 MHz at 6.25 GHz, estimate (ps rms) | ≤ 4 (stretch 3) | 2.43 | 1.64 | 3.20 | model, estimate from .noise and the ring's ISF |
+| cold lock, worst of N = 13 to 25 (µs) | ≤ 20 | 12.73 | 12.52 | 12.61 | model, RTL with the models |
+| relock after 100 µs of standby, ff and 125 °C (µs) | ≤ 2 | | | 0.230 | relock, model with leakage from the schematic |
 | DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic |
-| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.11 | 0.30 | 0.32 | loop, schematic |
-| model against transistors, largest gap as a share of the step (%) | ≤ 20 | 9.36 | 9.08 | 19.09 | loop, schematic and model |
-| distance from the final phase at the end of the settling run (ps) | | 0.28 | 0.73 | 0.86 | loop, schematic, fit of the tail |
+| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.04 | 0.15 | 0.09 | loop, schematic |
+| model against transistors, largest gap as a share of the step (%) | ≤ 20 | 8.88 | 8.78 | 19.67 | loop, schematic and model |
+| distance from the final phase at the end of the 66-cycle settling run (ps) | | 0.20 | 0.39 | 0.72 | loop, schematic, fit of the tail |
 | supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.83 | 4.81 | 5.09 | loop, schematic |
 | logic cases failed, of 22 | 0 | 0 | | | logic, RTL with models on the committed tt fit |
 | output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
@@ -68,18 +67,21 @@ passives at 1.0, 1.2 and 0.8.
 The jitter estimate by source is in [Noise estimate](doc/noise.rst), and the loop model and the
 way the loop gain is held over corners in [Loop model and loop gain](doc/loop.rst). The
 comparison at ff is close to its limit. The plots in [doc/plots](doc/plots) are the tuning
-curve and lock transient at tt of an earlier design (commit 585e11a) and the phase noise by
-source at tt of the run above.
+curve, the lock transient with the model's history beside it, and the phase noise by source, all
+at tt from the run above (`make plots` draws them from a bench run's folders).
 
 CPU minutes of each bench in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 22.0 | 18.5 | 23.8 |
-| loop (fit, preset search, 60-cycle settling run) | 29.6 | 25.9 | 29.7 |
-| model (fit, cold lock over 13 channels, loop figures, noise) | 8.2 | 7.0 | 8.6 |
-| relock (ff and 125 °C) | | | 7.6 |
-| logic | 8.3 | | |
+| dco | 27.2 | 22.9 | 29.2 |
+| loop (fit, preset search, 66-cycle settling run) | 37.3 | 32.9 | 37.7 |
+| model (fit, cold lock over 13 channels, loop figures, noise) | 9.6 | 8.1 | 10.0 |
+| relock (ff and 125 °C) | | | 7.9 |
+| logic | 7.3 | | |
+
+The 16-device DAC units make every transient of the whole deck about 1.5 times as long as
+before, so the whole run now takes 46 minutes against the 30 that CI aims at.
 
 ### Simulation settings
 
