@@ -247,13 +247,15 @@ therefore not covered at the crossings. dco_standby, div16_enable and outbuf_ena
 decks of blocks already covered and were not run. No crossing was run with mismatch or with the
 wire loads doubled, and no deck ran the whole loop.
 
-Rerun on the present blocks
----------------------------
+Rerun on the blocks of commit 3f79735
+-------------------------------------
 
 ``make crossings`` was run again on the blocks of commit 3f79735, which carry the track-and-hold
 that settles fully, the pump window that runs to the next REF edge, the pump at a twelfth of its
 current with the two-segment trim, and the DAC's gate-line filter with its bypass. The five runs
-took 61.8 CPU minutes. The figures are from the schematic.
+took 61.8 CPU minutes. The figures are from the schematic. The DAC's units were split into 16
+two-fin devices afterwards (commit a797fad), with the same fins and currents; ``make crossings``
+has not been run on that DAC.
 
 ===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
 Run              Measure                                         Limit                     tt         ss_cold      ff_hot_low  ss_passives_low  ff_passives_high

@@ -208,7 +208,8 @@ DAC step of 50.89 MHz at ff, over the limit of 50
    gave back 50.89 MHz; 16 of 2 fins with one-fin binary devices 32.94; 16 of 2 fins with two-
    fin binary devices 32.16; 32 of 1 fin 30.23. The 16-device unit was kept because a transient
    of the whole deck costs about 1.5 times as long as before with it and 2.3 times with 32
-   (curve run at code 127, ff: 16.6, 25.2 and 37.5 s).
+   (curve run at code 127, ff: 16.6, 25.2 and 37.5 s). The whole CI run of commit aa8dc54 gives
+   23.30, 17.37 and 32.94 MHz at tt, ss and ff.
 
 Crossings
 ---------

@@ -200,4 +200,7 @@ ff        0.54   3.10   0.57      0.07      0.03    0.02       3.20
 ========  =====  =====  ========  ========  ======  =========  =====
 
 The figures are in ps rms from 10 kHz to 100 MHz at 6.25 GHz, and they are an estimate from
-simulated sensitivities and device noise. The stretch row of 3 ps is missed at ff.
+simulated sensitivities and device noise. The stretch row of 3 ps is missed at ff. With the DAC's units
+split into 16 two-fin devices (commit a797fad), the whole CI run of commit aa8dc54 gave 2.43,
+1.64 and 3.20 ps in total, with the DAC's share at 2.32, 1.46 and 3.10 ps; the area of the
+units is unchanged, and their share hardly moved.

@@ -135,9 +135,12 @@ wake-up.
 Present blocks
 --------------
 
-On the present blocks (track-and-hold, pump window to the next REF edge, pump at a twelfth of its
-current with BOOST six times, and the DAC's filtered gate line), the whole CI run of commit
-3f79735 gave a relock of 0.238 µs at ff and 125 °C, with C1 leaking 10.9 pA (0.017 mV of droop
+On the blocks of commit 3f79735 (track-and-hold, pump window to the next REF edge, pump at a twelfth of its
+current with BOOST six times, and the DAC's filtered gate line), the whole CI run of that
+commit gave a relock of 0.238 µs at ff and 125 °C, with C1 leaking 10.9 pA (0.017 mV of droop
 over 100 µs), a bandwidth of 3.31 MHz at the locked trim and 24.1 MHz with BOOST. That figure is
 from the model, with the leakage, gains and ring restart taken from the schematic blocks at that
 corner.
+
+With the DAC's units split into 16 two-fin devices (commit a797fad), the whole CI run of
+commit aa8dc54 gave 0.230 µs, with the same leakage (10.9 pA), 3.31 MHz and 24.0 MHz.
