@@ -165,18 +165,19 @@ def noise_analysis(output, source, sweep, table, vectors, current=None):
 def read_spectra(path):
     """A wrdata table of noise densities: frequency first, then named columns (V or A per rtHz)."""
     try:
-        lines = [line for line in Path(path).read_text(encoding="ascii").splitlines() if line.strip()]
+        lines = [(number, line) for number, line in
+                 enumerate(Path(path).read_text(encoding="ascii").splitlines(), start=1) if line.strip()]
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read noise table ({error})") from error
     if len(lines) < 3:
         raise MeasureError(f"{path}: {max(len(lines) - 1, 0)} frequencies, at least 2 are needed")
-    names = [name.lower() for name in lines[0].split()]
+    names = [name.lower() for name in lines[0][1].split()]
     if names[0] != "frequency":
         raise MeasureError(f"{path}: first column is {names[0]!r}, not frequency")
-    table = np.array([measure.parse_row(path, number, line, len(names))
-                      for number, line in enumerate(lines[1:], start=2)])
-    if not np.all(np.isfinite(table)) or np.any(table < 0) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: densities must be finite and not negative, frequencies rising")
+    # parse_row already rejects a value that is not finite
+    table = np.array([measure.parse_row(path, number, line, len(names)) for number, line in lines[1:]])
+    if np.any(table < 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: densities must not be negative, and frequencies must rise")
     spectra = {}
     for column, name in enumerate(names):
         spectra.setdefault(name, table[:, column])

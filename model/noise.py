@@ -416,17 +416,18 @@ def write_table(path, frequency, table, corner):
 
 def read_table(path):
     try:
-        lines = [line for line in Path(path).read_text(encoding="ascii").splitlines()
+        lines = [(number, line) for number, line in
+                 enumerate(Path(path).read_text(encoding="ascii").splitlines(), start=1)
                  if line.strip() and not line.startswith("#")]
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read phase noise table ({error})") from error
     expected = ["frequency_hz"] + [f"{name}_dbc" for name in SOURCES + ("total",)]
-    if not lines or lines[0].split(",") != expected:
+    if not lines or lines[0][1].split(",") != expected:
         raise MeasureError(f"{path}: the header must be {','.join(expected)}")
-    data = np.array([measure.parse_row(path, number, line, len(expected), ",")
-                     for number, line in enumerate(lines[1:], start=2)])
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: two rows or more of finite values at rising frequencies are needed")
+    # parse_row already rejects a value that is not finite
+    data = np.array([measure.parse_row(path, number, line, len(expected), ",") for number, line in lines[1:]])
+    if data.shape[0] < 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: two rows or more at rising frequencies are needed")
     return {name.removesuffix("_dbc").removesuffix("_hz"): data[:, index]
             for index, name in enumerate(expected)}
 
