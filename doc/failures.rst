@@ -199,18 +199,18 @@ DAC step of 50.89 MHz at ff, over the limit of 50
    the binary weights were fin-scaled devices (four, two and one of 4 fins, one of 2, one of
    1). The offset is per device whatever its size, so the carry's error had a sigma of about
    1.3 LSB at ff (0.9 from the unit, 0.9 from the binary sum; read from the per-seed DC sweeps
-   of the dco bench in the whole run of commit 12f5ccb, whose DAC is that of 3f79735 and which
-   gave the same 50.89 MHz), and a LSB is up to 14 MHz at the lowest codes at ff. Each unit is
-   now 16 devices of 2 fins, and each binary weight is 2^k copies of a one-fin device at the
-   same current density, so the same fins and current give the carry about 0.8 LSB. A unit's
-   sigma is now about 1.65 % at tt, within the plan's 2 % budget for σ(I)/I, which the 8-device
-   unit (2.3 %) did not meet. Tried before the choice, on that run's ff deck with only the DAC
-   changed (DC sweeps of the eight seeds, mapped through that run's f(I)): 8 devices of 4 fins
-   gave back 50.89 MHz; 16 of 2 fins with one-fin binary devices 32.94; 16 of 2 fins with two-
-   fin binary devices 32.16; 32 of 1 fin 30.23. The 16-device unit was kept because a transient
-   of the whole deck costs about 1.5 times as long as before with it and 2.3 times with 32
-   (curve run at code 127, ff: 16.6, 25.2 and 37.5 s). The whole CI run of commit aa8dc54 gives
-   23.30, 17.37 and 32.94 MHz at tt, ss and ff.
+   of the dco bench in a run of .ci/run on commit 12f5ccb, whose DAC is that of 3f79735 and
+   which gave the same 50.89 MHz), and a LSB is up to 14 MHz at the lowest codes at ff. Each
+   unit is now 16 devices of 2 fins, and each binary weight is 2^k copies of a one-fin device
+   at the same current density, so the same fins and current give the carry about 0.8 LSB. A
+   unit's sigma is now about 1.65 % at tt, within the plan's 2 % budget for σ(I)/I, which the
+   8-device unit (2.3 %) did not meet. Tried before the choice, on that run's ff deck with only
+   the DAC changed (DC sweeps of the eight seeds, mapped through that run's f(I)): 8 devices of
+   4 fins gave back 50.89 MHz; 16 of 2 fins with one-fin binary devices 32.94; 16 of 2 fins
+   with two- fin binary devices 32.16; 32 of 1 fin 30.23. The 16-device unit was kept because a
+   transient of the whole deck costs about 1.5 times as long as before with it and 2.3 times
+   with 32 (curve run at code 127, ff: 16.6, 25.2 and 37.5 s). The whole CI run of commit
+   aa8dc54 gives 23.30, 17.37 and 32.94 MHz at tt, ss and ff.
 
 Crossings
 ---------
