@@ -37,7 +37,9 @@ Every figure below comes from one whole run of `.ci/run` (`make test`, and so
 six that failed (the reference spur and the five rows of the logic's flow) are on the pending
 list and not built yet. Only SIGNOFF PASS is signed off. In that commit each DAC unit is 16
 devices of 2 fins and each binary weight is built of one-fin devices; the DAC before it gave a
-50.89 MHz step at ff (see the design failures).
+50.89 MHz step at ff (see the design failures). A second whole run, on a clean clone of commit
+253c72d (which changes only how the noise tables report a bad line), gave every figure below
+again and the same verdict in 53 minutes.
 
 Transistor figures are from the schematic (no layout exists), simulated in ngspice 45. Model
 figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog around the
@@ -81,7 +83,7 @@ CPU minutes of each bench in that run:
 | logic | 7.3 | | |
 
 The 16-device DAC units make every transient of the whole deck about 1.5 times as long as
-before, so the whole run now takes 46 minutes against the 30 that CI aims at.
+before, so the whole run now takes 46 to 53 minutes against the 30 that CI aims at.
 
 ### Simulation settings
 
