@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots pump blocks crossings crossings-table logic reset relock lint clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -43,6 +43,15 @@ crossings: setup
 
 crossings-table:
 	$(PYTHON) benches/blocks/crossings.py table $(CROSSINGS)
+
+# every bench with corners rerun with all wire loads doubled (--at wscale=2), and the change of
+# every margin against the last signoff run in doc/wire2_table.rst; not part of CI.
+# WIRE2_BENCHES="loop dco" runs some of them; wire2-table rebuilds the table from earlier runs.
+wire2: setup
+	$(PYTHON) benches/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES))
+
+wire2-table:
+	$(PYTHON) benches/wire2.py --no-run
 
 # logic: self-checking bench around the real-number models, reset test, lint
 logic:
