@@ -20,4 +20,10 @@ Npo4 VRING IIN VDD VDD pmos_lvt l=40n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=2.
 * stays settled for a fast restart. 128 fins hold the gate within 0.1 V of VDD at 2 mA.
 Npup IIN STBYB VDD VDD pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.98e-06 pdej=6.98e-06
 
+* ring supply clamp
+* At the top code the DAC's 2 mA through the pull-up leaves the outputs' gates 0.1 V (tt) or
+* more (ss, 125 C) below VDD, and the 2048 output fins then leak up to about 0.4 mA, which held
+* VRING near 0.2 V with the ring still running in standby. 128 fins keep VRING near 10 mV there.
+Nclamp VRING STBY VSS VSS nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6.98e-06 pdej=6.98e-06
+
 .ends

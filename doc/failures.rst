@@ -314,3 +314,13 @@ Gate tunnelling would shift the filtered gate line
    bypass step itself is under 0.3 MHz at every corner. In the hand runs the 1 GΩ rshunt on GATE
    adds a drift of 2 to 4 MHz of its own, which is an artefact of the option. Still open: a
    smaller resistor with a larger capacitor, or a replica that supplies the unit gates' leakage.
+
+The ring kept running in standby at high codes
+   The mirror's standby pull-up carries the whole DAC current, so at code 1023 it leaves the
+   outputs' gates about 0.1 V below VDD at tt and more at ss and 125 °C. The 2048 output fins
+   then leak enough to hold VRING near 0.2 V, and the ring ran at about 100 MHz at tt and
+   725 MHz at ss in standby (standby bench at code 1023, whole transistor deck). The first
+   transient of that bench showed it; no earlier run held the ring in standby above code 448.
+   An NMOS clamp from VRING to VSS, on in standby, now holds VRING at 0.8 mV at tt and 22 mV at
+   ss with 128 fins, where 8 fins still left 190 mV at ss and the ring running. The clamp is
+   off in normal running, where it adds only its junction to VRING.
