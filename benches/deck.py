@@ -152,12 +152,19 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
               "set wr_singlescale",
               "set wr_vecnames",
               *GATE_TUNNELLING_OFF,
+              *device_saves(saves),
               f"tran {step} {stop:.6e} 0 {step}",
               f"wrdata {wave_file} " + " ".join(saves),
               "echo VIOCLK_RUN_COMPLETE",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def device_saves(saves):
+    """A save line for device quantities (@device[name]), which ngspice keeps only when asked."""
+    devices = [name for name in saves if name.startswith("@")]
+    return ["save all " + " ".join(devices)] if devices else []
 
 
 def spiceinit(directory):

@@ -17,18 +17,19 @@ DELAY_EDGE = 1.5e-9
 MAX_PROBES = 8
 
 
-def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER):
+def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER, extra=()):
     """A run with REF held low, so the loop is open; returns frequency, crossings and levels.
 
     With ref_edge inside the run, REF rises once there, and the result also gives the delay from
-    REF to the sampling instant (SMP falling). One pump window moves C1 by microvolts.
+    REF to the sampling instant (SMP falling). One pump window moves C1 by microvolts. The mean of
+    each extra saved vector after the settling time is in "means".
     """
     initial = dict(RING_START)
     if vctrl is not None:
         initial["xpll.vctrl"] = vctrl
     deck.simulate(corner.directory, name, lambda step: deck.top_deck(
         corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=ref_edge,
-        stop=stop, saves=SAVES, initial=initial, step=step, wave_file=f"{name}.txt"))
+        stop=stop, saves=SAVES + list(extra), initial=initial, step=step, wave_file=f"{name}.txt"))
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     time_axis = wave["time"]
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
@@ -48,16 +49,18 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
             "vmid": float(np.mean(wave["v(xpll.vmid)"][late])),
             "vcal": float(np.mean(wave["v(xpll.vcal)"][late])),
             "vctrl": float(np.mean(wave["v(xpll.vctrl)"][late])),
-            "vring": float(np.mean(wave["v(xpll.vring)"][late]))}
+            "vring": float(np.mean(wave["v(xpll.vring)"][late])),
+            "means": {vector: float(np.mean(wave[vector.lower()][late])) for vector in extra}}
 
 
-def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
+def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6, extra=()):
     """Secant search for the code whose frequency at VMID lies nearest the target."""
     probes = {}
 
     def probe(code):
         if code not in probes:
-            probes[code] = free_run(corner, f"probe_{code}", deck.Controls(code=code, preset=1))
+            probes[code] = free_run(corner, f"probe_{code}", deck.Controls(code=code, preset=1),
+                                    extra=extra)
         return probes[code]["f"]
 
     code = start_code
@@ -77,9 +80,9 @@ def find_code(corner, f_target, start_code=640, lsb_guess=6.5e6):
     return code, probes[code], probes
 
 
-def find_preset(corner, f_target):
-    code, at_mid, _ = find_code(corner, f_target)
-    at_cal = free_run(corner, "probe_cal", deck.Controls(code=code, cal=1))
+def find_preset(corner, f_target, extra=()):
+    code, at_mid, _ = find_code(corner, f_target, extra=extra)
+    at_cal = free_run(corner, "probe_cal", deck.Controls(code=code, cal=1), extra=extra)
     kfine = (at_cal["f"] - at_mid["f"]) / (at_cal["vctrl"] - at_mid["vctrl"])
     if kfine <= 0:
         raise deck.BenchError(f"the fine path has no positive gain at code {code} "
@@ -92,4 +95,4 @@ def find_preset(corner, f_target):
     free = free_run(corner, "preset_2", deck.Controls(code=code), vctrl=vctrl)
     return {"code": code, "vctrl": vctrl, "kfine": kfine, "f_mid": at_mid["f"],
             "f_free": free["f"], "falling": free["falling"], "delay": delay, "vring": free["vring"],
-            "initial": {**RING_START, "xpll.vctrl": vctrl}}
+            "initial": {**RING_START, "xpll.vctrl": vctrl}, "at_mid": at_mid, "at_cal": at_cal}
