@@ -66,7 +66,7 @@ passives at 1.0, 1.2 and 0.8.
 | logic cases failed, of 22 | 0 | 0 | | | logic, RTL with models on the committed tt fit |
 | output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
 
-The jitter estimate by source is in [Noise estimate](doc/noise.rst), and the loop model and the
+The spur bench and its figures at each corner are in [Reference spur](doc/spur.rst). The jitter estimate by source is in [Noise estimate](doc/noise.rst), and the loop model and the
 way the loop gain is held over corners in [Loop model and loop gain](doc/loop.rst). The
 comparison at ff is close to its limit. The plots in [doc/plots](doc/plots) are the tuning
 curve, the lock transient with the model's history beside it, and the phase noise by source, all
@@ -145,8 +145,8 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
 | `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, dac_decode and the top `vioclk_logic` |
 | `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
-| `benches/` | the signoff benches (`dco.py`, `loop.py`, `model.py`, `relock.py`, `logic.py`, `reset.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
-| `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps) and the plots |
+| `benches/` | the signoff benches (`dco.py`, `spur.py`, `loop.py`, `model.py`, `relock.py`, `logic.py`, `reset.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
+| `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps, reference sidebands) and the plots |
 | `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
 | `doc/` | the design review table, the design failures, the DAC step method, relock after standby and the plots |
