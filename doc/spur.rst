@@ -15,7 +15,8 @@ we measure is a few nA of fine current.
 
 The sampling switches also act on the ring itself. They load phase 0 for the aperture and take
 charge from it (kick-back), which moves the ring's phase directly and never passes through the
-fine path. The bench therefore also takes the sidebands of the ring's own zero crossings.
+fine path. The bench therefore also takes the sidebands of the ring's own zero crossings and
+compares them with the fine-current figure.
 
 Bench
 -----
@@ -60,22 +61,42 @@ In the same run the bench takes the falling crossings of P0 − N0 over the judg
 crossings), takes each one's distance from an ideal 6.25 GHz carrier through the first, and
 turns it into a phase. The same fit (fifth-order trend and 12 harmonics) gives the phase
 amplitude φ_k at each k·f_ref, and ``ref_spur_output_dbc`` is the largest of 20·log10(φ_k / 2).
-The bench prints the gap between it and ``ref_spur_dbc``.
+The bench prints the gap between it and ``ref_spur_dbc``, which is 19 dB at tt, 31 dB at ss
+and 6 dB at ff.
 
-Folded over the reference period, the phase of the crossings is a sawtooth at every corner.
-It jumps back by 50 to 100 fs at the sampling instant, and the ring runs fast by 1 to 3·10⁻⁵
-between samples to make that up, because the loop holds the mean frequency at exactly
-N·f_ref. That is the detector's kick-back, and it is what the fine path can't see. The gap is
-19 dB at tt, 31 dB at ss and 6 dB at ff.
+At the bench's 3 ps maximum step the output figure is set by the simulator and not by the
+circuit. Folded over the reference period, the phase of the crossings is a sawtooth at every
+corner. It jumps back by 50 to 100 fs at the REF rising edge, and the ring runs fast by 1 to
+3·10⁻⁵ between edges to make that up, because the loop holds the mean frequency at exactly
+N·f_ref. ngspice cuts the step from 3 ps to 0.3 ps at each corner of the REF source's edges,
+and the ring's trapezoidal integration error changes over those short steps. At the falling
+REF edge, where no circuit switches (SMP moves by about half a millivolt there), the phase
+still jumps by up to 20 fs.
 
-The crossing times are limited by the simulator. Every bench runs at a 3 ps maximum step, and
-ngspice cuts the step to 0.3 ps at each corner of the REF source's edges, at the rising and at
-the falling edge. The ring's trapezoidal integration error changes over those short steps, and
-its phase moves by up to 20 fs at the falling REF edge, where no circuit switches (SMP moves by
-about half a millivolt there). A share of that size is in the jump at the rising edge too, so the
-output estimate carries an error of that order at each REF edge, about −80 dBc on its own. The
-linear interpolation between 3 ps points adds an error that repeats with the step grid. The
-grid restarts at every REF edge, so that error should also fall on the harmonics of f_ref.
+To see how much of this is the circuit, the locked deck of an earlier tt run of the bench
+(the same code, trim and preset VCTRL, with 12 cycles in lock) was run again by hand in ngspice
+with the maximum step halved to 1.5 ps. Over the bench's window the figures are:
+
++----------------------------------------+---------------+---------------+
+| Figure at tt                           | 3 ps step     | 1.5 ps step   |
++========================================+===============+===============+
+| ``ref_spur_dbc``, fine current (dBc)   | −83.45        | −81.19        |
++----------------------------------------+---------------+---------------+
+| output sideband at f_ref (dBc)         | −64.4         | −82.5         |
++----------------------------------------+---------------+---------------+
+| ``ref_spur_output_dbc``, worst (dBc)   | −64.45 (k = 1)| −77.17 (k = 6)|
++----------------------------------------+---------------+---------------+
+
+At 1.5 ps the sawtooth is gone. What is left is one crossing, the one at the sampling instant,
+which comes about 60 fs early while the crossings after it are back in line. That is the
+detector's kick-back on the ring. It moves the crossing that is being sampled but leaves no
+lasting phase step, so it spreads over every harmonic at about −77 to −80 dBc. The fine-current
+figure moves by only 2.3 dB with the step, and it agrees with the output's within 4 dB at the
+smaller step. The output figure at the bench's step is therefore a bound set by the time step
+and not a measure of the circuit, which is why the row is judged on the fine current. The
+linear interpolation between time points adds an error that repeats with the step grid, and
+the grid restarts at every REF edge, so that error also falls on the harmonics of f_ref. A
+smaller step should shrink it too.
 
 Results
 -------
@@ -110,3 +131,15 @@ runs = 7, 7 and 8 and no reruns. The limit is the specification's −35 dBc on `
 
 The three runs shared the machine with other jobs (a load of about 14 on 8 cores), so their
 CPU minutes are higher than a quiet machine would give.
+
+Planted faults
+--------------
+
+The row has about 40 dB of margin at the worst corner, and we have not found a single slip in
+the pulser, detector, pump or filter that takes it past −35 dBc. The pump's range bounds the
+ripple it can make (about −53 dBc at tt, as above). A pump window that overlaps the aperture,
+with CPEN's late term taken from the second delay stage (D2) in place of the guard stage (D4),
+was run once at tt on a patched copy (``signoff sim signoff/vioclk.toml spur --corner tt``). It
+gave ``ref_spur_dbc`` = −82.57 dBc against −83.45 dBc on the clean design and
+``ref_spur_output_dbc`` = −63.24 dBc against −64.45 dBc, so it is not caught and the bench has
+no fault entry.
