@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dco bench: tuning curve, fine span and DAC steps under mismatch, on the whole transistor deck with REF held."""
+"""dco bench: tuning curve, fine span, DAC steps and output duty under mismatch, on the whole transistor deck with REF held."""
 
 import dataclasses
 import sys
@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck, mismatch  # noqa: E402
-from benches.preset import free_run  # noqa: E402
-from model import steps  # noqa: E402
+from benches.preset import SAVES, free_run  # noqa: E402
+from model import measure, steps  # noqa: E402
 
 CURVE_CODES = [0] + list(range(31, 1023, 32)) + [1023]
 SPAN_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
@@ -22,6 +22,16 @@ BAND_LOW = 3.25e9
 BAND_HIGH = 6.25e9
 # longer than the curve runs, because the shown step is a difference of two frequencies
 STEP_RUN_STOP = 4.0e-9
+
+# output duty at the top channel
+DUTY_TARGET = 6.25e9
+DUTY_SETTLE = 0.4e-9
+DUTY_CYCLES = 8
+PRESET_STOP = 1.0e-9
+PRESET_SETTLE = 0.3e-9
+PRESET_STEP = 0.015
+BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1)",
+                        "v(xpll.xbuf.xn)", "v(xpll.xbuf.n1)"]
 
 
 def dac_steps(corner, curve):
@@ -84,6 +94,105 @@ def dac_steps(corner, curve):
     print(f"dac_step_transient_mhz = {transient / 1e6:.2f}")
     print(f"dac_step_gap_mhz = {(transient - step) / 1e6:.2f}")
     print(f"dac_step_f_gap_pct = {(below['f'] / mapped - 1) * 100:.2f}")
+    return netlists, frequencies, f_of_i(nominal)
+
+
+def bias_error(corner, name, code, start):
+    """Mean of (stage output - gate) of the buffer's two input stages over whole ring cycles of a
+    short run from the given start levels of ring phase 1."""
+    free_run(corner, name, deck.Controls(code=code, preset=1), stop=PRESET_STOP, start=start,
+             saves=BUFFER_SAVES, settle=PRESET_SETTLE)
+    wave = measure.read_wrdata(corner.directory / f"{name}.txt")
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0, 1)
+    edges = edges[edges >= PRESET_SETTLE]
+    if edges.size < 3:
+        raise deck.BenchError(f"{name}: {edges.size} ring cycles after {PRESET_SETTLE:g} s")
+    return np.array([measure.window_mean(t, wave[f"v(xpll.xbuf.{stage})"] - wave[f"v(xpll.xbuf.{gate})"],
+                                         edges[0], edges[-1])
+                     for stage, gate in (("p1", "xp"), ("n1", "xn"))])
+
+
+def ring_start(levels):
+    return {"xpll.p1": float(levels[0]), "xpll.n1": float(levels[1])}
+
+
+def output_duty(corner, curve, netlists, frequencies, nominal):
+    """Duty of OUTP, OUTN and OUTP - OUTN at the code whose mapped frequency is nearest
+    6.25 GHz, without mismatch and for each seed with mismatch on every device of the IP's cells.
+
+    Each side of the buffer feeds its own CMOS clock tree, which switches near VDD/2, and a
+    differential receiver switches where OUTP - OUTN crosses zero, so all three are judged.
+
+    Each input stage of the buffer is AC coupled and biased at its trip point by a 1 MOhm
+    feedback resistor, and that bias settles over a few nanoseconds, longer than a run. Every judged
+    run therefore starts with ring phase 1 (P1, N1) at levels that charge the coupling
+    capacitors to their running values: the operating point then puts each gate at its trip
+    point, and the levels lie below the ring's running mean by the few millivolts that the gate
+    sits away from it when running. They come from the bias error of the input stages, which
+    is zero in the running state: one secant step between two short runs of the nominal die,
+    then one correction for each seed from one short run at the nominal levels.
+    """
+    sigma = corner.params["vtsigma"]
+    output_netlists = mismatch.write_output_netlists(corner, netlists, sigma)
+    codes = {seed: int(np.argmin(np.abs(frequency - DUTY_TARGET)))
+             for seed, frequency in frequencies.items()}
+    nominal_code = int(np.argmin(np.abs(nominal - DUTY_TARGET)))
+
+    # start levels of the nominal die, the first guess half the running VRING
+    ring = np.interp(DUTY_TARGET, [row[1] for row in curve], [row[2] for row in curve])
+    guess = np.full(2, ring / 2)
+    low = bias_error(corner, "duty_preset_low", nominal_code, ring_start(guess - PRESET_STEP))
+    high = bias_error(corner, "duty_preset_high", nominal_code, ring_start(guess))
+    slope = (high - low) / PRESET_STEP
+    if np.any(slope <= 0):
+        raise deck.BenchError("buffer bias error does not rise with the start level "
+                              f"(slopes {slope[0]:.3g} and {slope[1]:.3g})")
+    levels = guess - high / slope
+
+    stop = DUTY_SETTLE + (DUTY_CYCLES + 2) / DUTY_TARGET
+
+    def judge(run_corner, name, code, start):
+        free_run(run_corner, name, deck.Controls(code=code, preset=1), stop=stop, start=start,
+                 saves=BUFFER_SAVES, settle=DUTY_SETTLE)
+        return measure.output_duty(corner.directory / f"{name}.txt", corner.vdd, DUTY_SETTLE,
+                                   DUTY_CYCLES)
+
+    nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code,
+                                                   ring_start(levels))
+    duties, drifts, runs = {}, {}, {}
+    for seed, code in codes.items():
+        seeded = dataclasses.replace(corner, netlist=output_netlists[seed])
+        error = bias_error(seeded, f"duty_preset_seed{seed}", code, ring_start(levels))
+        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code,
+                                        ring_start(levels - error / slope))
+        duties.update({(seed, output): value for output, value in duty.items()})
+        drifts.update({(seed, output): value for output, value in drift.items()})
+    (seed, output), duty, error = measure.worst_duty(duties)
+    _, _, nominal_error = measure.worst_duty(nominal_duty)
+    drift = max(abs(value) for value in [*drifts.values(), *nominal_drift.values()])
+
+    outputs = list(nominal_duty)
+    rows = [["nominal", nominal_code, nominal_f] + [nominal_duty[name] for name in outputs]]
+    rows += [[number, codes[number], runs[number]] + [duties[(number, name)] for name in outputs]
+             for number in codes]
+    with open(corner.directory / "duty.csv", "w", encoding="ascii") as handle:
+        handle.write("seed,code,f_hz," + ",".join(f"duty_{name}_pct" for name in outputs) + "\n")
+        handle.writelines(",".join(f"{value}" for value in row) + "\n" for row in rows)
+
+    # the worst output by its place: 1 OUTP, 2 OUTN, 3 OUTP - OUTN
+    print(f"duty_error_max_pct = {error:.2f}")
+    print(f"duty_worst_pct = {duty:.2f}")
+    print(f"duty_worst_seed = {seed}")
+    print(f"duty_worst_output = {outputs.index(output) + 1}")
+    print(f"duty_worst_f_ghz = {runs[seed] / 1e9:.4f}")
+    print(f"duty_nominal_error_pct = {nominal_error:.2f}")
+    for name, label in zip(outputs, ("outp", "outn", "diff")):
+        print(f"duty_nominal_{label}_pct = {nominal_duty[name]:.2f}")
+    print(f"duty_nominal_f_ghz = {nominal_f / 1e9:.4f}")
+    print(f"duty_drift_max_pct = {drift:.3f}")
+    print(f"duty_cycles = {DUTY_CYCLES}")
+    print(f"duty_seeds = {len(codes)}")
 
 
 def main():
@@ -112,7 +221,8 @@ def main():
     print(f"fine_span_min_mhz = {spans.min() / 1e6:.1f}")
     print(f"fine_span_max_mhz = {spans.max() / 1e6:.1f}")
 
-    dac_steps(corner, curve)
+    netlists, frequencies, nominal = dac_steps(corner, curve)
+    output_duty(corner, curve, netlists, frequencies, nominal)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ from benches import deck
 from model.steps import read_sweep
 
 MISMATCH_CELLS = ("bias", "dac", "mirror", "gm")
+# the other cells, for the runs that judge the ring and the buffer
+OUTPUT_CELLS = ("ring", "outbuf", "div16", "sspd", "pulser", "sscp", "lpf")
 CODES = 1024
 
 
@@ -58,6 +60,22 @@ def write_seed_netlists(corner, seeds, sigma):
     for seed in seeds:
         text, _ = seed_netlist(source, seed, sigma)
         path = corner.directory / f"cells_seed{seed}.spice"
+        path.write_text(text)
+        paths[seed] = path
+    return paths
+
+
+def write_output_netlists(corner, netlists, sigma):
+    """Adds delvtrand to every device of OUTPUT_CELLS in each seed's netlist from
+    write_seed_netlists, so the DAC's own offsets, and so its codes, stay as they were.
+
+    These offsets are drawn from default_rng([seed, 1]), a stream apart from the first.
+    The dummy loads placed in the vioclk subcircuit itself carry none.
+    """
+    paths = {}
+    for seed, netlist in netlists.items():
+        text, _ = seed_netlist(netlist.read_text(), [seed, 1], sigma, cells=OUTPUT_CELLS)
+        path = corner.directory / f"cells_output_seed{seed}.spice"
         path.write_text(text)
         paths[seed] = path
     return paths

@@ -17,22 +17,25 @@ DELAY_EDGE = 1.5e-9
 MAX_PROBES = 8
 
 
-def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER):
+def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER, start=None,
+             saves=SAVES, settle=SETTLE):
     """A run with REF held low, so the loop is open; returns frequency, crossings and levels.
 
     With ref_edge inside the run, REF rises once there, and the result also gives the delay from
-    REF to the sampling instant (SMP falling). One pump window moves C1 by microvolts.
+    REF to the sampling instant (SMP falling). One pump window moves C1 by microvolts. The
+    entries of start replace those of RING_START, levels and frequency are taken after settle,
+    and the waveform stays in NAME.txt.
     """
-    initial = dict(RING_START)
+    initial = {**RING_START, **(start or {})}
     if vctrl is not None:
         initial["xpll.vctrl"] = vctrl
     deck.simulate(corner.directory, name, lambda step: deck.top_deck(
         corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=ref_edge,
-        stop=stop, saves=SAVES, initial=initial, step=step, wave_file=f"{name}.txt"))
+        stop=stop, saves=saves, initial=initial, step=step, wave_file=f"{name}.txt"))
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     time_axis = wave["time"]
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
-    late = time_axis >= SETTLE
+    late = time_axis >= settle
     delay = None
     if ref_edge < stop:
         half = corner.vdd / 2
@@ -43,7 +46,7 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
                                    f"{ref_rise.size} and {sample.size}")
         delay = float(sample[0] - ref_rise[0])
     return {"delay": delay,
-            "f": measure.frequency(time_axis, differential, 0.0, start=SETTLE),
+            "f": measure.frequency(time_axis, differential, 0.0, start=settle),
             "falling": measure.crossings(time_axis, differential, 0.0, -1),
             "vmid": float(np.mean(wave["v(xpll.vmid)"][late])),
             "vcal": float(np.mean(wave["v(xpll.vcal)"][late])),

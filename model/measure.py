@@ -152,3 +152,98 @@ def lock_figures(t, ref, osc_p, osc_n, n_ratio, ref_level, cycles=10, f_ref=250e
         "errors_ps": errors_ps,
         "wander_ps": wander(errors_ps),
     }
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v from start to stop, with v interpolated at both ends."""
+    t, v = _samples(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window from {start:g} to {stop:g} s is empty or outside the "
+                           f"signal's {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+# largest share of the median by which a judged period may differ from it
+IRREGULAR = 0.25
+
+
+def high_times(t, v, level, start, cycles):
+    """High time and period (s) of each of cycles whole periods of v about level, from the
+    first rising crossing at or after start."""
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"duty needs a whole number of cycles, not {cycles!r}")
+    cycles = int(cycles)
+    rising = crossings(t, v, level, 1)
+    falling = crossings(t, v, level, -1)
+    rising = rising[rising >= start]
+    if rising.size < cycles + 1:
+        raise MeasureError(f"{rising.size} rising crossings of {level:g} after {start:g} s, "
+                           f"{cycles + 1} are needed for {cycles} cycles")
+    edges = rising[:cycles + 1]
+    periods = np.diff(edges)
+
+    # A runt pulse would split one period in two, so every period must be near the median.
+    median = np.median(periods)
+    if np.any(np.abs(periods - median) > IRREGULAR * median):
+        raise MeasureError(f"periods of {level:g} crossings from {periods.min():.4g} to "
+                           f"{periods.max():.4g} s are irregular")
+
+    # crossings alternate, so one falls inside every period
+    falls = falling[(falling > edges[0]) & (falling < edges[-1])]
+    return falls - edges[:-1], periods
+
+
+def duty_cycle(t, v, level, start, cycles):
+    """Duty cycle (%) of v about level over cycles whole periods from the first rising crossing
+    at or after start."""
+    high, period = high_times(t, v, level, start, cycles)
+    return float(100 * high.sum() / period.sum())
+
+
+OUTPUT_COLUMNS = ("v(outp)", "v(outn)")
+
+
+def output_duty(path, vdd, start, cycles):
+    """Duty cycles of the buffer's outputs from a wrdata file with v(outp) and v(outn).
+
+    OUTP and OUTN are judged at vdd / 2 and OUTP - OUTN at zero, over the same count of whole
+    periods from start. Returns {output: duty %}, {output: duty of the second half of the
+    periods less that of the first, %} and the frequency of OUTP - OUTN over those periods.
+    """
+    if int(cycles) != cycles or cycles < 2:
+        raise MeasureError(f"output duty needs 2 whole cycles or more, not {cycles!r}")
+    wave = read_wrdata(path)
+    missing = [name for name in OUTPUT_COLUMNS if name not in wave]
+    if missing:
+        raise MeasureError(f"{path}: no column " + ", ".join(missing))
+    t = wave["time"]
+    positive, negative = wave["v(outp)"], wave["v(outn)"]
+    signals = {"OUTP": (positive, vdd / 2), "OUTN": (negative, vdd / 2),
+               "OUTP-OUTN": (positive - negative, 0.0)}
+
+    duties, drifts, periods = {}, {}, {}
+    half = int(cycles) // 2
+    for output, (signal, level) in signals.items():
+        high, period = high_times(t, signal, level, start, cycles)
+        duties[output] = float(100 * high.sum() / period.sum())
+        drifts[output] = float(100 * (high[half:].sum() / period[half:].sum()
+                                      - high[:half].sum() / period[:half].sum()))
+        periods[output] = period
+    return duties, drifts, float(cycles / periods["OUTP-OUTN"].sum())
+
+
+def worst_duty(duties):
+    """The duty farthest from 50 %, as (key, duty %, |duty - 50| %), from {key: duty %}."""
+    if not duties:
+        raise MeasureError("no duty cycles to take the worst of")
+    worst = None
+    for key, duty in duties.items():
+        if not np.isfinite(duty):
+            raise MeasureError(f"duty cycle of {key} is not finite")
+        error = abs(duty - 50.0)
+        if worst is None or error > worst[2]:
+            worst = (key, float(duty), float(error))
+    return worst

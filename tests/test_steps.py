@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.mismatch import seed_netlist
+from types import SimpleNamespace
+
+from benches.mismatch import MISMATCH_CELLS, OUTPUT_CELLS, seed_netlist, write_output_netlists, write_seed_netlists
 from benches.deck import BenchError
 from model.measure import MeasureError
 from model.steps import band_steps, frequency_of_current, largest_step, read_sweep, worst_seed
@@ -152,6 +154,29 @@ def test_seed_netlist_sigma():
     _, offsets = seed_netlist(many, seed=1, sigma=0.01, cells=("dac",))
     assert np.std(offsets) == pytest.approx(0.01, rel=0.05)
     assert abs(np.mean(offsets)) < 1e-3
+
+
+def test_output_netlists_keep_the_dac_offsets(tmp_path):
+    cells = MISMATCH_CELLS + OUTPUT_CELLS
+    source = tmp_path / "cells.spice"
+    source.write_text("".join(f".subckt {cell} A B\nN{cell} A B B B nmos_lvt nfin=2\n.ends {cell}\n"
+                              for cell in cells))
+    corner = SimpleNamespace(netlist=source, directory=tmp_path)
+    steps = write_seed_netlists(corner, [1, 2], 0.01)
+    outputs = write_output_netlists(corner, steps, 0.01)
+
+    for seed in (1, 2):
+        step_lines = steps[seed].read_text().splitlines()
+        output_lines = outputs[seed].read_text().splitlines()
+        for number, line in enumerate(output_lines):
+            if not line.startswith("N"):
+                continue
+            assert line.count("delvtrand") == 1
+            if line.split()[0][1:] in MISMATCH_CELLS:
+                assert line == step_lines[number]
+            else:
+                assert "delvtrand" not in step_lines[number]
+    assert outputs[1].read_text() != outputs[2].read_text()
 
 
 @pytest.mark.parametrize("text, cells, sigma", [
