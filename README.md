@@ -149,7 +149,7 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps) and the plots |
 | `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design failures, the DAC step method, relock after standby and the plots |
+| `doc/` | the design review table, the design failures, the DAC step method, the output duty method, relock after standby and the plots |
 
 The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
 put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
