@@ -46,9 +46,10 @@ crossings-table:
 
 # every bench with corners rerun with all wire loads doubled (--at wscale=2), and the change of
 # every margin against the last signoff run in doc/wire2_table.rst; not part of CI.
-# WIRE2_BENCHES="loop dco" runs some of them; wire2-table rebuilds the table from earlier runs.
+# WIRE2_BENCHES="loop dco" runs some of them and WIRE2_JOBS=4 four at a time; wire2-table
+# rebuilds the table from earlier runs.
 wire2: setup
-	$(PYTHON) benches/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES))
+	$(PYTHON) benches/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES)) $(if $(WIRE2_JOBS),--jobs $(WIRE2_JOBS))
 
 wire2-table:
 	$(PYTHON) benches/wire2.py --no-run
