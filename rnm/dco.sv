@@ -22,6 +22,9 @@ module dco (
 
   localparam real MAX_STEP_S = 4e-9;
   localparam real WAKE_MARGIN_S = 0.5e-12;
+  // The restart time can sit a rounding error after the present step, and a shorter wait
+  // rounds to zero, so the loop would never leave that instant. Every wait is one fs or more.
+  localparam real MIN_STEP_S = 1e-15;
 
   // test hooks
   real offset_hz = 0.0;     // added to the frequency
@@ -141,6 +144,7 @@ module dco (
         to_edge = (8.0 * ($floor(phase_cycles / 8.0) + 1.0) - phase_cycles) / freq_hz + WAKE_MARGIN_S;
         if (to_edge < wait_s) wait_s = to_edge;
       end
+      if (wait_s < MIN_STEP_S) wait_s = MIN_STEP_S;
       #(wait_s * 1e12);
     end
   end
