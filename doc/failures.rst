@@ -279,6 +279,17 @@ Search-correction case found nothing to correct
    search needs one: N = 20 goes from 281 to 278, with a handover 0.93 MHz off and the trim
    equal to the one that the true fine gain calls for (run of that case alone in Icarus).
 
+Real-number DCO hung at the ring's restart
+   A what-if run of the standby_wake case in Icarus, on the fitted parameters of the relock
+   bench at ff and 125 °C with the pump's boost ratio set to 1.0, stopped advancing at the
+   ring's restart after standby. The restart time is a real number, and it sat a rounding error
+   after the DCO's present step, so the wait to it rounded to zero and the DCO's loop never
+   left that instant. Every wait of the DCO now lasts at least 1 fs, and the same run
+   completes. Rerun with the fix on the relock bench's own fit and leakage at ff and 125 °C,
+   the 75 wake-up runs give the same worst relock, 0.230 µs. The fitted and committed parameter
+   files had not met it, because the instant of the restart depends on how long the lock before
+   standby took.
+
 Noise
 -----
 

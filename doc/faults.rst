@@ -1,0 +1,66 @@
+Planted faults
+==============
+
+Each planted fault is a slip that a designer could make in one of the parts that the sign-off
+checks, kept as a patch under ``tests/faults/`` and listed as a ``[[fault]]`` entry in the
+sign-off configuration. signoff applies the patch to a copy of the project, reruns the row
+that the entry names at every corner of that row, and passes only if the row turns from pass
+to fail. A crash of the bench is no catch, so each slip must leave the benches running and
+move a figure past its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 12 14 24
+
+   * - Fault
+     - Part
+     - Slip
+     - Row
+     - Figure without / with
+     - Run
+   * - ``filter_c1_value``
+     - loop filter (circuit, model row)
+     - C1 written as 8 pF in place of 80 pF
+     - peaking (model bench), at most 1.5 dB
+     - 0.760 / 5.751 dB at tt
+     - model bench at tt, schematic blocks and model
+   * - ``monitor_harmonic_low``
+     - lock monitor (logic)
+     - the band for a harmonic one channel low ends at 16(N − 1) − 1, not 16(N − 1) + 1
+     - logic_failures (logic bench), at most 0
+     - 0 / 1 failed cases of 22
+     - logic bench, RTL with the models on the committed tt fit
+
+How each is caught
+------------------
+
+``filter_c1_value``
+   The block fit measures R, C1 and C2 from the filter's impedance, so the loop model and the
+   real-number filter both get the 8 pF C1 (8.01 pF and 5.05 kΩ in the fit at tt). The zero
+   1/(2π R C1) moves up tenfold, from about 0.4 MHz, a ninth of the 3.4 MHz crossover, to
+   3.9 MHz, next to the 4.0 MHz crossover that the loop then has. The phase margin of the
+   trimmed loop falls from 72° to 34°, and its jitter-transfer peaking rises from 0.76 to
+   5.75 dB. The boosted loop in ACQUIRE crosses over six times higher, so it still pulls in, the
+   cold lock still takes 12.5 µs, and the bench reaches its loop figures rather than stopping on
+   a failed lock. The bandwidth rises too, from 4.67 to 4.78 MHz to 6.59 to 6.69 MHz, which also
+   misses the 6 MHz limit at tt, but by far less, so the entry names the peaking row.
+
+``monitor_harmonic_low``
+   The monitor takes a count of 16(N ± 1), give or take one, as a harmonic false lock. The slip
+   writes the low band with the high band's bounds and their signs flipped, which leaves only
+   16(N − 1) − 1 in it. The logic bench's ``harmonic_handover`` case moves the DCO one channel
+   down in ACQUIRE, so the loop locks on 24 × 250 MHz at N = 25 and the monitor counts exactly
+   384 (a run of that case alone in Icarus with the window counts printed). ACQUIRE then times out after four windows and goes back to SEARCH as an unconfirmed
+   lock, and the case fails because the harmonic flag is never set. Every other case still
+   passes.
+
+Runs
+----
+
+Each figure comes from ``signoff sim signoff/vioclk.toml BENCH --corner tt``, run once on a
+clone of commit b35b62a with the patch applied and once on a clean clone of it. The
+figures of ``filter_c1_value`` are from the model, with its parameters fitted to the schematic
+blocks at tt (no layout exists). Its faulted model run took 12.3 CPU minutes (31 ngspice runs
+with no rerun), and the logic bench's faulted run took 9.3. Only tt was run for the filter
+fault here. signoff's own fault run repeats the peaking row at ss and ff as well, so the
+faults add about 35 CPU minutes of model bench and 10 of logic bench to a whole run.

@@ -147,9 +147,9 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
 | `benches/` | the signoff benches (`dco.py`, `loop.py`, `model.py`, `relock.py`, `logic.py`, `reset.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
 | `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps) and the plots |
-| `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design failures, the DAC step method, relock after standby and the plots |
+| `doc/` | the design review table, the design failures, the DAC step method, relock after standby, the planted faults and the plots |
 
 The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
 put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
