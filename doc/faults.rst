@@ -58,9 +58,9 @@ Runs
 ----
 
 Each figure comes from ``signoff sim signoff/vioclk.toml BENCH --corner tt``, run once on a
-clone of commit b35b62a with the patch applied and once on a clean clone of it. The
-figures of ``filter_c1_value`` are from the model, with its parameters fitted to the schematic
-blocks at tt (no layout exists). The model bench took 12.3 CPU minutes with the fault and 11.3
-without it (31 ngspice runs each, no rerun), and the logic bench 9.3 and 8.6. Only tt was run for the filter
-fault here. signoff's own fault run repeats the peaking row at ss and ff as well, so the
+clone of commit b35b62a with the patch applied and once on a clean clone of it. The figures of
+``filter_c1_value`` are from the model, with its parameters fitted to the schematic blocks at
+tt (no layout exists). The model bench took 12.3 CPU minutes with the fault and 11.3 without it
+(31 ngspice runs each, no rerun), and the logic bench 9.3 and 8.6. Only tt was run for the
+filter fault here. signoff's own fault run repeats the peaking row at ss and ff as well, so the
 faults add about 35 CPU minutes of model bench and 10 of logic bench to a whole run.
