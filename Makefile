@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots pump blocks crossings crossings-table logic reset relock lint clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots pump blocks crossings crossings-table logic reset relock lint flow layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -50,6 +50,16 @@ logic:
 
 reset:
 	signoff sim $(CONFIG) reset --corner tt
+
+# the logic through the stock OpenROAD flow, and the picture of its routed layout from that run
+FLOW_RUN ?= $(SIM).flow/spec/flow/tt
+PYTHON_EXE ?= $(PYTHON)
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/flow/results/asap7/vioclk_logic/base/6_final.gds \
+		doc/plots/logic_layout.png
 
 # wake-up after standby, at the corner of its row
 relock:
