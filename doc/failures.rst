@@ -279,6 +279,19 @@ Search-correction case found nothing to correct
    search needs one: N = 20 goes from 281 to 278, with a handover 0.93 MHz off and the trim
    equal to the one that the true fine gain calls for (run of that case alone in Icarus).
 
+Trim division missed setup by 3.6 ns at the slow Liberty
+   The band's trim divides the table entry by the measured gain in one combinational step,
+   about 7.7 ns at the slow Liberty against the 4 ns REF period (stock flow, routed, with single
+   cycle timing). Its inputs only move in SEARCH and CALIBRATE or on a register write, and TRIM
+   is first used in ACQUIRE at least 520 REF cycles later, so the SDC gives that path three
+   cycles. Still open: a registered or sequential divider would remove the exception.
+
+Tree builder stopped on the kept delay line
+   The first buffer of the DIV16 delay line hangs on the DIV16 clock net, and the tree builder
+   stopped (ODB-0370) when it moved that input onto a tree net of a dont_touch instance. The
+   flow now releases that one buffer for the tree builder and keeps it again before the repair
+   that follows.
+
 Noise
 -----
 

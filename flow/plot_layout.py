@@ -10,8 +10,11 @@ try:
 except ImportError:
     import klayout.lay as pya
 
-WIDTH = 900
-HEIGHT = 900
+WIDTH = 700
+HEIGHT = 700
+
+# routing metals M2 to M7 of the kit's GDS map, with the cells' own layers hidden
+ROUTING_LAYERS = {20: 0x1f5fbf, 30: 0xc0392b, 40: 0x27ae60, 50: 0xd68910, 60: 0x7d3c98, 70: 0x5d4037}
 
 
 def main():
@@ -29,6 +32,19 @@ def main():
     view.load_layout(str(arguments.gds), True)
     view.load_layer_props(str(layer_properties))
     view.max_hier()
+    shown = 0
+    properties = view.begin_layers()
+    while not properties.at_end():
+        layer = properties.current()
+        layer.visible = layer.source_layer in ROUTING_LAYERS and layer.source_datatype == 0
+        if layer.visible:
+            layer.fill_color = ROUTING_LAYERS[layer.source_layer]
+            layer.frame_color = ROUTING_LAYERS[layer.source_layer]
+            layer.dither_pattern = 0
+        shown += layer.visible
+        properties.next()
+    if shown == 0:
+        sys.exit("plot_layout: no routing layer in the layer properties")
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
