@@ -256,7 +256,8 @@ def main():
     reports = work / "reports" / "asap7" / DESIGN / "base"
     logs = work / "logs" / "asap7" / DESIGN / "base"
     results = work / "results" / "asap7" / DESIGN / "base"
-    read(results / "6_final.gds")
+    if not (results / "6_final.gds").is_file():
+        raise FlowReportError(f"the flow left no final GDS in {results}")
     figures = {"route_violations": route_violations(read(reports / "5_route_drc.rpt"),
                                                     read(logs / "5_2_route.json"))}
     figures.update(timing_figures(read(reports / "6_vioclk_timing.rpt")))

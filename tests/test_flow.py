@@ -42,7 +42,7 @@ def test_listed_unconstrained_endpoints_count():
     assert figures["unconstrained_endpoints"] == 2
 
 
-def test_derate_of_one_fails_the_row():
+def test_derate_follows_the_underated_delay():
     text = case("flow_timing_good.rpt").replace("Delay = 17.", "Delay = 18.")
     assert timing_figures(text)["derate_pct"] < 1
 

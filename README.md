@@ -115,6 +115,8 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 | `make logic`, `make reset` | the logic bench and the reset test (`signoff sim` at tt) |
 | `make relock` | the relock bench at ff and 125 °C, the corner of its row |
 | `make lint` | Verilator lint of the RTL |
+| `make flow` | the logic through the kit's stock OpenROAD flow and its figures (`signoff sim` of the flow bench) |
+| `make layout-plot` | the PNG of the routed logic, drawn from the final GDS of a flow bench run (`FLOW_RUN=` its folder) |
 | `make pump` | the pump's output current against its differential input, and its linear range, at tt |
 | `make blocks CORNER=ss` | every hand deck of the blocks, used while sizing them, at one corner |
 | `make blocks CORNER=tt DECKS=sscp_dc` | one hand deck |
@@ -137,6 +139,8 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | Verilator 5 | lint of the RTL (`make lint`) |
 | the ASAP7 PDK under `$PDK_ROOT` | BSIM-CMG models (OSDI) and the kit's standard-cell netlists |
 | Python 3 with numpy, scipy, matplotlib and pytest | bench drivers, measurements and plots (installed by `make setup`) |
+| OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad` and `yosys` | the logic's layout on the kit's asap7 platform (flow bench) |
+| KLayout's Python module (`$PYTHON_EXE`) | the picture of the routed logic |
 
 ## How the design is organised
 
@@ -148,6 +152,7 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | `benches/` | the signoff benches (`dco.py`, `loop.py`, `model.py`, `relock.py`, `logic.py`, `reset.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
 | `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps) and the plots |
 | `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/` |
+| `flow/` | the logic's configuration, SDC and hooks for the stock OpenROAD flow, the script that runs it, and the layout plot |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
 | `doc/` | the design review table, the design failures, the DAC step method, relock after standby and the plots |
 
