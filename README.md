@@ -66,6 +66,12 @@ passives at 1.0, 1.2 and 0.8.
 | logic cases failed, of 22 | 0 | 0 | | | logic, RTL with models on the committed tt fit |
 | output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
 
+The five rows of the logic's layout were met later, in a single run of the flow bench on the
+routed logic (stock OpenROAD flow), not in a whole run of `.ci/run`: no route violation, worst
+setup slack 0.364 ns and hold slack 0.011 ns over the slow and fast Liberty with a 5 % derate,
+and no unconstrained endpoint. The set-up, the constraints and the figures are in
+[Logic layout](doc/flow.rst), and the routed logic is drawn in doc/plots/logic_layout.png.
+
 The jitter estimate by source is in [Noise estimate](doc/noise.rst), and the loop model and the
 way the loop gain is held over corners in [Loop model and loop gain](doc/loop.rst). The
 comparison at ff is close to its limit. The plots in [doc/plots](doc/plots) are the tuning
