@@ -104,7 +104,7 @@ Results
 
 The figures below are from the routed layout of the logic (stock flow, with OpenRCX
 parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out build/flow_tt``
-of the commit that added this page.
+on commit a72fe9b. The flow's files have not changed since.
 
 =====================================================  ==========  ===========
 Figure                                                 Limit       Routed
