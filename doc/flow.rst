@@ -126,6 +126,14 @@ jitter sweep.
 The plot ``doc/plots/logic_layout.png`` shows the routing metals M2 to M7 of that run's final
 GDS. ``make layout-plot FLOW_RUN=build/flow_tt/spec/flow/tt`` draws it with KLayout.
 
+Planted fault
+-------------
+
+The fault ``flow_status_unconstrained`` leaves the output delays of rdata, locked and fail out of
+the SDC, a slip that is easy to make when the register port is added late. Applied to a clone of
+commit 69ea27e, the flow bench ran to the end and printed ``unconstrained_endpoints = 18`` (every
+other row met), so the unconstrained row fails.
+
 Not covered
 -----------
 
