@@ -131,7 +131,7 @@ Planted fault
 
 The fault ``flow_status_unconstrained`` leaves the output delays of rdata, locked and fail out of
 the SDC, a slip that is easy to make when the register port is added late. Applied to a clone of
-commit 69ea27e, the flow bench ran to the end and printed ``unconstrained_endpoints = 18`` (every
+commit a72fe9b, the flow bench ran to the end and printed ``unconstrained_endpoints = 18`` (every
 other row met), so the unconstrained row fails.
 
 Not covered
