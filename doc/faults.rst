@@ -30,6 +30,18 @@ move a figure past its limit.
      - logic_failures (logic bench), at most 0
      - 0 / 1 failed cases of 22
      - logic bench, RTL with the models on the committed tt fit
+   * - ``mirror_clamp_8_fins``
+     - mirror's standby clamp (circuit)
+     - the VRING clamp drawn with 8 fins in place of 128
+     - the standby bench at ss, which fails where the ring still swings in standby
+     - 0 / 380.7 mV of ring swing at code 1023
+     - standby bench at ss, schematic
+   * - ``flow_status_unconstrained``
+     - the logic's SDC (layout)
+     - the output delays of rdata, locked and fail left out
+     - unconstrained (flow bench), at most 0
+     - 0 / 18 endpoints
+     - flow bench, routed logic
 
 How each is caught
 ------------------
@@ -54,6 +66,20 @@ How each is caught
    lock, and the case fails because the harmonic flag is never set. Every other case still
    passes.
 
+``mirror_clamp_8_fins``
+   At code 1023 the DAC's current through the mirror's standby pull-up leaves the outputs'
+   gates about 0.1 V below VDD, and at ss and 125 °C the outputs then leak about 0.4 mA into
+   VRING. Eight fins of clamp hold VRING only near 0.2 V, where the ring still runs, while at
+   tt they hold it at 13 mV, so the slip looks safe at the typical corner. The entry runs the
+   standby bench at ss with its own command, because no row of the specification judges
+   standby. The bench fails when P0 − N0 swings more than 50 mV in standby.
+
+``flow_status_unconstrained``
+   Without output delays, the register read port and the two status outputs are endpoints
+   that no constraint reaches, and the flow's own check of unconstrained endpoints counts 18 of
+   them. Every other flow row is still met, so the bench runs to its end and only the
+   unconstrained row fails. The run and its figures are in the logic layout notes.
+
 Runs
 ----
 
@@ -64,3 +90,8 @@ tt (no layout exists). The model bench took 12.3 CPU minutes with the fault and 
 (31 ngspice runs each, no rerun), and the logic bench 9.3 and 8.6. Only tt was run for the
 filter fault here. signoff's own fault run repeats the peaking row at ss and ff as well, so the
 faults add about 35 CPU minutes of model bench and 10 of logic bench to a whole run.
+
+The ``mirror_clamp_8_fins`` figure is from ``signoff sim signoff/vioclk.toml standby --corner ss``
+on a clone of commit 6c0b30a with the patch applied (the ring swung 380.7 mV at code 1023); the
+same bench without it, on the blocks of commit 7d423fd, gave a swing under 1 mV and VRING at
+22 mV. The flow fault's run is described with the flow.

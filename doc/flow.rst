@@ -26,7 +26,7 @@ Variable                 Value                               Why
 ``FAST_LIB_FILES``       ``$(BC_NLDM_LIB_FILES)``            0.77 V, 25 °C
 ``CORE_UTILIZATION``     35 %                                leaves the router room on M2 and M3
 ``PLACE_DENSITY``        0.50
-``HOLD_SLACK_MARGIN``    10 ps                               hold repair aims above zero at both corners
+``HOLD_SLACK_MARGIN``    40 ps                               hold repair aims above zero at both corners
 ``SETUP_SLACK_MARGIN``   10 ps
 ``NUM_CORES``            2                                   set by ``flow/run.sh``
 =======================  ==================================  ==========================================
@@ -103,28 +103,30 @@ Results
 -------
 
 The figures below are from the routed layout of the logic (stock flow, with OpenRCX
-parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out build/flow_tt``
-on commit a72fe9b. The flow's files have not changed since.
+parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out build/flow_h40``
+on the flow files of commit FLOWCOMMIT, with a hold margin of 40 ps. The first run, on commit
+a72fe9b with a margin of 10 ps, left 0.0111 ns of hold slack at the fast Liberty and gave the
+same setup slack.
 
 =====================================================  ==========  ===========
 Figure                                                 Limit       Routed
 =====================================================  ==========  ===========
 route violations (router's DRC report)                 0           0
 worst setup slack, slow / fast Liberty (ns)            ≥ 0         0.3642 / 0.4237
-worst hold slack, slow / fast Liberty (ns)             ≥ 0         0.0292 / 0.0111
+worst hold slack, slow / fast Liberty (ns)             ≥ 0         0.0409 / 0.0228
 unconstrained endpoints                                0           0
 derate read back from the timer (%)                    ≥ 5         5.00
-delay line, late / early at the slow Liberty (ps)                  74.05 / 73.91
+delay line, late / early at the slow Liberty (ps)                  73.97 / 73.85
 delay line, late / early at the fast Liberty (ps)                  40.95 / 37.47
 =====================================================  ==========  ===========
 
-That run took 20.8 CPU minutes and 13.0 wall minutes on two threads, eight of the wall
-minutes in the detailed router. The delay line was sized for about 65 ps at tt. At the fast
+That run took 20.1 CPU minutes and 16.5 wall minutes on two threads on a loaded machine (the first run 20.8 and
+13.0, eight of its wall minutes in the detailed router). The delay line was sized for about 65 ps at tt. At the fast
 Liberty it comes out at 37.5 to 41 ps, partly below the 40 ps of the logic bench's shortest
 jitter sweep.
 
 The plot ``doc/plots/logic_layout.png`` shows the routing metals M2 to M7 of that run's final
-GDS. ``make layout-plot FLOW_RUN=build/flow_tt/spec/flow/tt`` draws it with KLayout.
+GDS. ``make layout-plot FLOW_RUN=build/flow_h40/spec/flow/tt`` draws it with KLayout.
 
 Planted fault
 -------------

@@ -24,8 +24,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.50
 
-# repair margins in ps
-export HOLD_SLACK_MARGIN = 10
+# repair margins in ps; a hold margin of 10 ps left 11 ps at the fast Liberty after routing, 40
+# leaves 23
+export HOLD_SLACK_MARGIN = 40
 export SETUP_SLACK_MARGIN = 10
 
 # hooks: keep the DIV16 delay chain, and write the sign-off reports at the end
