@@ -104,7 +104,7 @@ Results
 
 The figures below are from the routed layout of the logic (stock flow, with OpenRCX
 parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out build/flow_h40``
-on the flow files of commit FLOWCOMMIT, with a hold margin of 40 ps. The first run, on commit
+on the flow files of commit 02e7d35, with a hold margin of 40 ps. The first run, on commit
 a72fe9b with a margin of 10 ps, left 0.0111 ns of hold slack at the fast Liberty and gave the
 same setup slack.
 
