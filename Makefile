@@ -36,10 +36,11 @@ CORNER ?= tt
 blocks:
 	$(PYTHON) benches/blocks/run.py $(CORNER) $(DECKS)
 
-# shortest hand deck of each block at the crossings of the corners, two crossings at a time;
+# shortest hand deck of each block at the crossings of the corners, JOBS crossings at a time;
 # not part of CI. CROSSINGS=ss_cold picks one, and crossings-table reprints the last results.
+JOBS ?= 2
 crossings: setup
-	$(PYTHON) benches/blocks/crossings.py run $(CROSSINGS)
+	$(PYTHON) benches/blocks/crossings.py run --jobs $(JOBS) $(CROSSINGS)
 
 crossings-table:
 	$(PYTHON) benches/blocks/crossings.py table $(CROSSINGS)

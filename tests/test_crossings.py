@@ -69,20 +69,139 @@ def test_garbled_tuning_row_fails():
         crossings.dco_measures(lines)
 
 
-def test_pump_table_and_its_linear_range():
-    rows = [f"{index}\t{-0.5 + 0.05 * index:.6e}\t{1e-5 * (-0.5 + 0.05 * index):.6e}"
+def pump_lines(leak_rows=6, drop=None):
+    """sscp_dc output of a pump with 0.1 uS at TRIM 0, linear over the whole 0.5 V, trim steps of
+    2.2, 2.5 and 5.5, a sixfold BOOST and 1 nA at zero input."""
+    rows = [f"{index}\t{-0.5 + 0.05 * index:.6e}\t{1e-7 * (-0.5 + 0.05 * index):.6e}"
             for index in range(21)]
-    lines = (["Index   v-sweep         iout", "-" * 20] + rows + ["g5[10] = 1.0e-05",
-             "g0 = 4e-06", "g15[10] = 1.6e-05", "gb[10] = 4e-05",
-             "Index   v-sweep         i(vout)", "-" * 20, "0\t2e-01\t-2e-12", "1\t2.5e-01\t3e-12"])
-    found = crossings.sscp_measures(lines)
-    assert found["g_cp_us"] == pytest.approx(10)
+    lines = ["Index   v-sweep         i0", "-" * 20] + rows
+    values = {"g0[10]": 1e-7, "g7[10]": 2.2e-7, "g8": 2.5e-7, "g15[10]": 5.5e-7,
+              "gb0": 6e-7, "gb8[10]": 1.5e-6, "izero": 1e-9}
+    lines += [f"{name} = {value:e}" for name, value in values.items() if name != drop]
+    leaks = [-2e-12, 1e-12, 3e-12, -4e-12, 1e-12, 2e-12][:leak_rows]
+    lines += [f"closed_leak {0.2 + 0.05 * k:g} {leak:e}" for k, leak in enumerate(leaks)]
+    return lines
+
+
+def test_pump_table_of_a_known_transfer():
+    found = crossings.sscp_measures(pump_lines())
+    assert found["g_cp_us"] == pytest.approx(0.1)
     assert found["linear_range_v"] == pytest.approx(0.5)
-    assert found["trim_ratio"] == pytest.approx(4)
-    assert found["boost_ratio"] == pytest.approx(4)
-    assert found["closed_leak_max_na"] == pytest.approx(0.003)
+    assert found["trim7_ratio"] == pytest.approx(2.2)
+    assert found["trim8_ratio"] == pytest.approx(2.5)
+    assert found["trim15_ratio"] == pytest.approx(5.5)
+    assert found["boost_ratio"] == pytest.approx(6)
+    assert found["boost8_ratio"] == pytest.approx(6)
+    # 1 nA out at zero input on 0.1 uS is 10 mV of input the other way
+    assert found["offset_mv"] == pytest.approx(-10)
+    assert found["closed_leak_max_na"] == pytest.approx(0.004)
+
+
+def test_pump_table_fails_on_missing_output():
     with pytest.raises(crossings.TableError, match="21-point"):
-        crossings.sscp_measures(lines[:10])
+        crossings.sscp_measures(pump_lines()[:10])
+    with pytest.raises(crossings.TableError, match="izero"):
+        crossings.sscp_measures(pump_lines(drop="izero"))
+    with pytest.raises(crossings.TableError, match="5 of 6"):
+        crossings.sscp_measures(pump_lines(leak_rows=5))
+    lines = pump_lines()
+    lines[-1] = "closed_leak 0.45 2e-12 7"
+    with pytest.raises(crossings.TableError, match="garbled"):
+        crossings.sscp_measures(lines)
+
+
+def charge_lines(crossing=87.2e-12, held_slope=-0.04e12, charge_slope=-0.03e-15 / 1e-12,
+                 delays=(95e-12, 91e-12, 87e-12, 83e-12, 79e-12)):
+    """sscp_tran output where the held difference and the charge fall linearly with the edge's
+    delay through the crossing, and the outer cases are clipped as on the flat of the edge."""
+    lines = ["case td vpa vna vpb vnb q i1 i2 i3"]
+    for delay in delays:
+        held = max(-0.2, min(0.2, held_slope * (delay - crossing)))
+        charge = max(-0.2e-15, min(0.2e-15, charge_slope * (delay - crossing)))
+        vpb, vnb = 0.25 + held / 2, 0.25 - held / 2
+        # the first reading is 1 mV higher, before the droop
+        lines.append(f"case {delay:e} {vpb + 0.0005:.6f} {vnb - 0.0005:.6f} {vpb:.6f} {vnb:.6f} "
+                     f"{charge:e} -2e-06 -1.5e-07 -7.5e-06")
+    return lines
+
+
+def test_charge_table_of_a_known_sweep():
+    found = crossings.charge_measures(charge_lines())
+    assert found["charge_per_ps_fc"] == pytest.approx(0.03, rel=1e-3)
+    assert found["charge_per_volt_fc"] == pytest.approx(0.75, rel=1e-3)
+    # the source edge is 2 x 0.5 V in 25 ps, 0.04 V/ps
+    assert found["held_over_edge"] == pytest.approx(1.0, rel=1e-3)
+    assert found["crossing_ps"] == pytest.approx(87.2, abs=0.01)
+    assert found["droop_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert found["supply_ua"] == pytest.approx(9.65)
+
+
+def test_charge_table_uses_the_cases_nearest_the_crossing():
+    # with the crossing moved by 4 ps the clipped cases change, and the slope must not
+    found = crossings.charge_measures(charge_lines(crossing=83.5e-12))
+    assert found["charge_per_ps_fc"] == pytest.approx(0.03, rel=1e-3)
+    assert found["crossing_ps"] == pytest.approx(83.5, abs=0.01)
+
+
+def test_charge_table_fails_off_the_crossing_or_with_the_wrong_sign():
+    with pytest.raises(crossings.TableError, match="missed"):
+        crossings.charge_measures(charge_lines(crossing=120e-12))
+    with pytest.raises(crossings.TableError, match="later edge"):
+        crossings.charge_measures(charge_lines(held_slope=0.04e12))
+    with pytest.raises(crossings.TableError, match="later edge"):
+        crossings.charge_measures(charge_lines(charge_slope=0.03e-3))
+    with pytest.raises(crossings.TableError, match="4 of 5"):
+        crossings.charge_measures(charge_lines()[:-1])
+    lines = charge_lines()
+    lines[2] = lines[2].replace("e-11", "e-1x", 1)
+    with pytest.raises(crossings.TableError, match="garbled"):
+        crossings.charge_measures(lines)
+
+
+def pulser_lines(smp_standby, cp_standby):
+    return ["smp_w = 3.8e-11", "ref_to_smp = 7.8e-11", "gap = 1.5e-11", "cp_w = 3.94e-09",
+            "lead = 1.1e-11", f"smp_standby = {smp_standby}", f"cp_standby = {cp_standby}"]
+
+
+def test_pulser_table_takes_the_higher_standby_level():
+    for smp, cp in ((2e-4, 8e-4), (8e-4, 2e-4)):
+        found = crossings.pulser_measures(pulser_lines(smp, cp))
+        assert found["standby_mv"] == pytest.approx(0.8)
+    assert found["cp_w_ps"] == pytest.approx(3940)
+    assert found["lead_ps"] == pytest.approx(11)
+    assert found["ref_to_smp_ps"] == pytest.approx(78)
+    assert math.isnan(crossings.pulser_measures(pulser_lines(2e-4, 8e-4)[:-1])["standby_mv"])
+
+
+def test_figures_against_tt_follow_rscale():
+    measured = {
+        "tt": ({"sscp_tran": {"charge_per_ps_fc": 0.03}, "sscp_dc": {"g_cp_us": 0.16},
+                "pulser_window": {"cp_w_ps": 3936.0}}, {}, 0),
+        # passives at 0.8 raise the pump's gain by 1/0.8, which the row must take out
+        "ss_passives_low": ({"sscp_tran": {"charge_per_ps_fc": 0.0375},
+                             "sscp_dc": {"g_cp_us": 0.2},
+                             "pulser_window": {"cp_w_ps": 3900.0}}, {}, 0),
+        "ff_passives_high": ({"sscp_tran": {"charge_per_ps_fc": 0.02},
+                              "sscp_dc": {"g_cp_us": 0.16 / 1.2},
+                              "pulser_window": {"cp_w_ps": 4100.0}}, {}, 0),
+    }
+    crossings.against_reference(measured)
+    low = measured["ss_passives_low"][0]
+    high = measured["ff_passives_high"][0]
+    assert low["sscp_tran"]["charge_r"] == pytest.approx(0.0)
+    assert low["sscp_dc"]["g_cp_r"] == pytest.approx(0.0)
+    assert high["sscp_tran"]["charge_r"] == pytest.approx(-0.2)
+    assert crossings.judge("tt", 0.15, high["sscp_tran"]["charge_r"]) == "FAIL"
+    # the window is not scaled by the passives
+    assert low["pulser_window"]["cp_w_r"] == pytest.approx(3900 / 3936 - 1)
+    assert crossings.judge("tt", 0.02, high["pulser_window"]["cp_w_r"]) == "FAIL"
+    assert crossings.judge("tt", 0.02, low["pulser_window"]["cp_w_r"]) == "pass"
+
+
+def test_no_reference_leaves_the_relative_rows_missing():
+    measured = {"ss_cold": ({"sscp_tran": {"charge_per_ps_fc": 0.03}}, {}, 0)}
+    crossings.against_reference(measured)
+    assert "charge_r" not in measured["ss_cold"][0]["sscp_tran"]
 
 
 def test_filter_rows_must_all_be_there():

@@ -160,17 +160,23 @@ def run_crossing(name):
     # the DCO first, since the divider, buffer, filter and pump decks take its levels
     tuning = run_one(find_deck("dco_tuning"), directory, record)
     run_one(find_deck("dco_enable"), directory, record)
-    run_one(find_deck("pulser_window"), directory, record)
+    pulser = run_one(find_deck("pulser_window"), directory, record)
     run_one(find_deck("sspd_cin"), directory, record)
+
+    # the pump's charge deck samples its ring edge at the crossing's own hold instant
+    hold = named_values(pulser["lines"]).get("ref_to_smp") if not pulser["error"] else None
+    if hold is None or not 0 < hold < 1e-9:
+        not_run(directory, record, ["sscp_tran"],
+                f"pulser_window gave no hold instant (ref_to_smp = {hold})")
+    else:
+        run_one(find_deck("sscp_tran"), directory, record, {"hold": hold})
 
     try:
         ring = ring_conditions(tuning["lines"])
     except TableError as error:
-        for label in ("div16_tran_low", "div16_tran_high", "outbuf_tran", "lpf_leak", "sscp_dc"):
-            record["runs"].append({"deck": label.replace("_low", "").replace("_high", ""),
-                                   "label": label, "params": {}, "lines": [], "cpu_s": None,
-                                   "error": f"not run, because dco_tuning gave no levels: {error}"})
-        save(directory, record)
+        not_run(directory, record,
+                ["div16_tran_low", "div16_tran_high", "outbuf_tran", "lpf_leak", "sscp_dc"],
+                f"dco_tuning gave no levels: {error}")
         return record
 
     record["ring"] = ring
@@ -185,14 +191,22 @@ def run_crossing(name):
     return record
 
 
-def run_all(names):
-    """Runs the crossings as child processes, at most PARALLEL at once."""
+def not_run(directory, record, labels, reason):
+    for label in labels:
+        record["runs"].append({"deck": label.replace("_low", "").replace("_high", ""),
+                               "label": label, "params": {}, "lines": [], "cpu_s": None,
+                               "error": f"not run, because {reason}"})
+    save(directory, record)
+
+
+def run_all(names, jobs=PARALLEL):
+    """Runs the crossings as child processes, at most jobs at once."""
     BUILD.mkdir(parents=True, exist_ok=True)
     waiting = list(names)
     running = {}
     failed = []
     while waiting or running:
-        while waiting and len(running) < PARALLEL:
+        while waiting and len(running) < jobs:
             name = waiting.pop(0)
             out = (BUILD / f"{name}.out").open("w")
             running[name] = (subprocess.Popen([sys.executable, __file__, "one", name],
@@ -304,7 +318,11 @@ def pulser_measures(lines):
     return {"smp_w_ps": values.get("smp_w", math.nan) * 1e12,
             "cp_w_ps": values.get("cp_w", math.nan) * 1e12,
             "gap_ps": values.get("gap", math.nan) * 1e12,
-            "ref_to_smp_ps": values.get("ref_to_smp", math.nan) * 1e12}
+            "lead_ps": values.get("lead", math.nan) * 1e12,
+            "ref_to_smp_ps": values.get("ref_to_smp", math.nan) * 1e12,
+            "standby_mv": max(values.get("smp_standby", math.nan),
+                              values.get("cp_standby", math.nan)) * 1e3
+            if "smp_standby" in values and "cp_standby" in values else math.nan}
 
 
 def sspd_measures(lines):
@@ -339,27 +357,92 @@ def lpf_measures(lines):
             "r_max_kohm": max(row[1] for row in branch) / 1e3}
 
 
+TRANSFER_POINTS = 21
+
+
 def sscp_measures(lines):
+    """Gain, linear range and trim steps of the pump's DC transfer, its output at zero input
+    and its leakage with the window closed, from the sscp_dc deck."""
     from benches.pump import linear_range
     import numpy as np
 
     values = named_values(lines)
     vectors = tables(lines)
-    transfer = vectors.get("iout")
-    if not transfer or len(transfer) != 21:
-        raise TableError("sscp_dc printed no 21-point transfer at TRIM 5")
+    transfer = vectors.get("i0")
+    if not transfer or len(transfer) != TRANSFER_POINTS:
+        raise TableError(f"sscp_dc printed no {TRANSFER_POINTS}-point transfer at TRIM 0")
     vd, current = np.array(transfer).T
     _, reach = linear_range(vd, current)
-    leak = vectors.get("i(vout)")
-    if not leak:
-        raise TableError("sscp_dc printed no leakage with the window closed")
-    gain = values.get("g5[10]", math.nan)
+    leak = rows_starting(lines, "closed_leak", 3)
+    if len(leak) != 6:
+        raise TableError(f"sscp_dc gave {len(leak)} of 6 leakage rows with the window closed")
+    for name in ("g0[10]", "g7[10]", "g8", "g15[10]", "gb0", "gb8[10]", "izero"):
+        if name not in values:
+            raise TableError(f"sscp_dc printed no {name}")
+    gain = values["g0[10]"]
     return {"g_cp_us": gain * 1e6,
             "linear_range_v": reach,
-            "trim_ratio": values.get("g15[10]", math.nan) / values.get("g0", math.nan),
-            "boost_ratio": values.get("gb[10]", math.nan) / gain,
-            "offset_ua": float(np.interp(0.0, vd, current)) * 1e6,
+            "trim7_ratio": values["g7[10]"] / gain,
+            "trim8_ratio": values["g8"] / gain,
+            "trim15_ratio": values["g15[10]"] / gain,
+            "boost_ratio": values["gb0"] / gain,
+            "boost8_ratio": values["gb8[10]"] / values["g8"],
+            "offset_mv": -values["izero"] / gain * 1e3,
             "closed_leak_max_na": max(abs(row[1]) for row in leak) * 1e9}
+
+
+CHARGE_CASES = 5
+SOURCE_SWING_V = 0.5
+SOURCE_RISE_S = 25e-12
+
+
+def charge_measures(lines):
+    """Detector and pump together from the sscp_tran deck: the held difference and the pump's
+    charge a cycle against the ring edge's delay, fitted over the three cases nearest the
+    crossing, where the held difference changes sign. A later edge gives a lower held
+    difference and less charge, so both slopes are given per ps of an earlier edge."""
+    import numpy as np
+
+    rows = rows_starting_numbers(lines, "case", 10)
+    if len(rows) != CHARGE_CASES:
+        raise TableError(f"sscp_tran gave {len(rows)} of {CHARGE_CASES} cases")
+    delay, vpa, vna, vpb, vnb, charge = (np.array(column) for column in list(zip(*rows))[:6])
+    held = vpb - vnb
+    if not held.min() < 0 < held.max():
+        raise TableError("the held difference keeps one sign over the sweep, so the sweep "
+                         "missed the crossing")
+    nearest = np.argsort(np.abs(held))[:3]
+    slope_held, intercept = np.polyfit(delay[nearest], held[nearest], 1)
+    slope_charge = np.polyfit(delay[nearest], charge[nearest], 1)[0]
+    if slope_held >= 0 or slope_charge >= 0:
+        raise TableError(f"a later edge should lower the held difference and the charge "
+                         f"(slopes {slope_held:g} V/s and {slope_charge:g} C/s)")
+    supply = -np.mean([sum(row[6:9]) for row in rows])
+    edge = 2 * SOURCE_SWING_V / SOURCE_RISE_S
+    return {"charge_per_ps_fc": -slope_charge * 1e-12 * 1e15,
+            "charge_per_volt_fc": slope_charge / slope_held * 1e15,
+            "held_over_edge": -slope_held / edge,
+            "crossing_ps": -intercept / slope_held * 1e12,
+            "droop_mv": float(np.max(np.abs((vpa - vna) - held))) * 1e3,
+            "supply_ua": supply * 1e6}
+
+
+def rows_starting_numbers(lines, word, width):
+    """Rows that start with word and hold numbers only. A title row of names is skipped."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0] != word:
+            continue
+        if len(words) == width and not any(character.isdigit() for character in words[1]):
+            continue
+        if len(words) != width:
+            raise TableError(f"garbled line '{line}'")
+        try:
+            found.append([float(value) for value in words[1:]])
+        except ValueError as error:
+            raise TableError(f"garbled line '{line}'") from error
+    return found
 
 
 SEPARATE_POINTS = {"dco_tuning"}
@@ -369,7 +452,14 @@ LEAKAGES = {"lpf_leak": ("hold_leak_max_na", "track_leak_max_na"),
 MEASURES = {"dco_tuning": dco_measures, "dco_enable": enable_measures,
             "pulser_window": pulser_measures, "sspd_cin": sspd_measures,
             "div16_tran_low": div16_measures, "div16_tran_high": div16_measures,
-            "outbuf_tran": outbuf_measures, "lpf_leak": lpf_measures, "sscp_dc": sscp_measures}
+            "outbuf_tran": outbuf_measures, "lpf_leak": lpf_measures, "sscp_dc": sscp_measures,
+            "sscp_tran": charge_measures}
+
+# Figures judged against the same figure at tt, as (run, measure, new measure). The pump's gain
+# and charge follow 1/R, so they are scaled by the crossing's rscale first.
+AGAINST_REFERENCE = [("sscp_dc", "g_cp_us", "g_cp_r", True),
+                     ("sscp_tran", "charge_per_ps_fc", "charge_r", True),
+                     ("pulser_window", "cp_w_ps", "cp_w_r", False)]
 
 
 # ---- limits --------------------------------------------------------------------------------
@@ -408,20 +498,39 @@ LIMITS = [
     ("outbuf_tran", "pwr_uw", "buffer power (uW)", "{:.0f}", None, None, ""),
     ("pulser_window", "smp_w_ps", "aperture SMP (ps)", "{:.1f}", "present", None, "present"),
     ("pulser_window", "cp_w_ps", "pump window CPEN (ps)", "{:.0f}", "present", None, "present"),
+    ("pulser_window", "cp_w_r", "pump window against tt", "{:+.2%}", "tt", 0.02, "plan"),
     ("pulser_window", "gap_ps", "SMP falling to CPEN rising (ps)", "{:.1f}", "min", 0, "after hold"),
-    ("pulser_window", "cp_w_ps", "pump window against the plan (ps)", "{:.0f}", "range",
-     (200, 400), "plan"),
-    ("pulser_window", "ref_to_smp_ps", "REF to SMP rising (ps)", "{:.1f}", None, None, ""),
+    ("pulser_window", "lead_ps", "CPEN falling to the next SMP rising (ps)", "{:.1f}", "min", 0,
+     "before the next sample"),
+    ("pulser_window", "ref_to_smp_ps", "REF to SMP falling (ps)", "{:.1f}", None, None, ""),
+    ("pulser_window", "standby_mv", "SMP and CPEN in standby, highest (mV)", "{:.2f}", "max", 1,
+     "design review"),
     ("sspd_cin", "cin_hold_ff", "input C in hold (fF)", "{:.3f}", None, None, ""),
     ("sspd_cin", "cin_track_ff", "input C in track (fF)", "{:.2f}", None, None, ""),
-    ("sscp_dc", "g_cp_us", "pump gain at TRIM 5 (uS)", "{:.2f}", None, None, ""),
+    ("sscp_dc", "g_cp_us", "pump gain at TRIM 0 (uS)", "{:.4f}", None, None, ""),
     ("sscp_dc", "g_cp_r", "g_cp x rscale against tt", "{:+.1%}", "tt", 0.15, "plan"),
-    ("sscp_dc", "linear_range_v", "pump linear range, 10 % (V)", "{:.2f}", "min", 0.5, "plan"),
-    ("sscp_dc", "trim_ratio", "gain TRIM 15 / TRIM 0", "{:.2f}", None, None, ""),
-    ("sscp_dc", "boost_ratio", "gain with BOOST / without", "{:.2f}", None, None, ""),
-    ("sscp_dc", "offset_ua", "pump output at zero input (uA)", "{:.3f}", None, None, ""),
-    ("sscp_dc", "closed_leak_max_na", "pump leakage, window closed (nA)", "{:.3f}", "present", None,
+    ("sscp_dc", "linear_range_v", "pump linear range at TRIM 0, 10 % (V)", "{:.2f}", "min", 0.5,
+     "plan"),
+    ("sscp_dc", "trim7_ratio", "gain TRIM 7 / TRIM 0", "{:.2f}", None, None, ""),
+    ("sscp_dc", "trim8_ratio", "gain TRIM 8 / TRIM 0", "{:.2f}", None, None, ""),
+    ("sscp_dc", "trim15_ratio", "gain TRIM 15 / TRIM 0", "{:.2f}", None, None, ""),
+    ("sscp_dc", "boost_ratio", "gain with BOOST / without, TRIM 0", "{:.2f}", None, None, ""),
+    ("sscp_dc", "boost8_ratio", "gain with BOOST / without, TRIM 8", "{:.2f}", None, None, ""),
+    ("sscp_dc", "offset_mv", "input for zero output, TRIM 0 (mV)", "{:+.1f}", None, None, ""),
+    ("sscp_dc", "closed_leak_max_na", "pump leakage, window closed (nA)", "{:.4f}", "present", None,
      "present"),
+    ("sscp_tran", "charge_per_ps_fc", "pump charge a cycle per ps of earlier edge (fC/ps)", "{:.4f}",
+     None, None, ""),
+    ("sscp_tran", "charge_r", "charge per ps x rscale against tt", "{:+.1%}", "tt", 0.15, "plan"),
+    ("sscp_tran", "charge_per_volt_fc", "pump charge a cycle per V held (fC/V)", "{:.1f}", None,
+     None, ""),
+    ("sscp_tran", "held_over_edge", "held slope over the source edge's slope", "{:.3f}", None,
+     None, ""),
+    ("sscp_tran", "crossing_ps", "edge delay of zero held difference (ps)", "{:.1f}", None, None, ""),
+    ("sscp_tran", "droop_mv", "held difference change over the hold, largest (mV)", "{:.2f}",
+     None, None, ""),
+    ("sscp_tran", "supply_ua", "pulser, detector and pump supply current (uA)", "{:.2f}", None,
+     None, ""),
     ("lpf_leak", "hold_leak_max_na", "C1 leakage in hold (nA)", "{:.4f}", "max", 2, "plan"),
     ("lpf_leak", "track_leak_max_na", "leakage in track (nA)", "{:.4f}", "present", None, "present"),
     ("lpf_leak", "r_min_kohm", "zero branch R, lowest (kOhm)", "{:.2f}", None, None, ""),
@@ -506,14 +615,7 @@ def build_table(names):
     for name, record in records.items():
         measured[name] = measures_of(record) if record else ({}, {"all": "not run"}, 0.0)
 
-    # pump gain times rscale, against the reference
-    reference = measured.get(REFERENCE, ({}, {}, 0))[0].get("sscp_dc", {}).get("g_cp_us")
-    for name, (found, _, _) in measured.items():
-        base, overrides = CROSSINGS[name]
-        rscale = overrides.get("rscale", load_corner(base)["params"]["rscale"])
-        pump = found.get("sscp_dc", {})
-        if reference and "g_cp_us" in pump:
-            pump["g_cp_r"] = pump["g_cp_us"] * rscale / reference - 1
+    against_reference(measured)
 
     header = ["Run", "Measure", "Limit"] + names
     rows = []
@@ -543,6 +645,22 @@ def build_table(names):
             error_lines.append(f"{name}, {label}: {error}")
     rows.append(cpu_row)
     return header, rows, failures, error_lines
+
+
+def against_reference(measured):
+    """Adds each AGAINST_REFERENCE figure as its relative change from the reference run. With
+    no reference figure the new measure stays missing, so its row fails."""
+    reference_found = measured.get(REFERENCE, ({}, {}, 0))[0]
+    for label, key, new_key, scaled in AGAINST_REFERENCE:
+        reference = reference_found.get(label, {}).get(key)
+        if reference is None or math.isnan(reference) or reference == 0:
+            continue
+        for name, (found, _, _) in measured.items():
+            base, overrides = CROSSINGS[name]
+            rscale = overrides.get("rscale", load_corner(base)["params"]["rscale"]) if scaled else 1
+            run = found.get(label, {})
+            if key in run and not math.isnan(run[key]):
+                run[new_key] = run[key] * rscale / reference - 1
 
 
 def run_row(label, names, measured, failures):
@@ -599,6 +717,8 @@ def main(argv):
     parser = argparse.ArgumentParser(prog=Path(argv[0]).name)
     parser.add_argument("action", choices=("run", "one", "table"))
     parser.add_argument("names", nargs="*", metavar="CROSSING")
+    parser.add_argument("--jobs", type=int, default=PARALLEL,
+                        help=f"crossings run at once, one core each ({PARALLEL} by default)")
     args = parser.parse_args(argv[1:])
     names = args.names or list(CROSSINGS)
     unknown = [name for name in names if name not in CROSSINGS]
@@ -615,7 +735,7 @@ def main(argv):
                 print(f"{name}: {len(record['runs'])} runs, failed: {', '.join(bad) or 'none'}")
             return 0
         if args.action == "run":
-            failed = run_all(names)
+            failed = run_all(names, max(1, args.jobs))
             if failed:
                 print(f"crossings: {', '.join(failed)} stopped early", file=sys.stderr)
         return show_table(names)

@@ -127,8 +127,13 @@ echo vmid=$vmid vcal=$vcal
 
 * tuning curve and fine span
 * A vctrl of 0 or 1 stands for VMID or VCAL. Periods are taken over five
-* cycles after 2.5 ns, when VRING has settled.
+* cycles after 2.5 ns, when VRING has settled. Code 0 runs for 11 ns, because at
+* -40 C and VCTRL = 0.2 V the ring runs near 0.9 GHz and makes too few cycles in 7 ns.
 foreach c 0 256 448 512 768 1023
+  set tstop = 7n
+  if $c = 0
+    set tstop = 11n
+  end
   foreach v 0 0.2 1 0.45
     set vc = $v
     if $v = 0
@@ -140,7 +145,7 @@ foreach c 0 256 448 512 768 1023
     alterparam code=$c
     alterparam vctrl=$vc
     reset
-    tran 1p 7n 0 2p
+    tran 1p $tstop 0 2p
     meas tran t1 when v(P0)=0.15 td=2.5n rise=1
     meas tran t2 when v(P0)=0.15 td=2.5n rise=6
     meas tran vr_avg avg v(VRING) from=t1 to=t2

@@ -44,7 +44,8 @@ Xdut vdd 0 en ck div16 div16
 Cw_div16 div16 0 {wscale*0.15f}
 Xload 0 vdd div16 dl kitinv
 
-.options method=trap
+* At -40 C the nodes held only by off devices leave no operating point without rshunt
+.options method=trap rshunt=1e9
 .tran 1p {tstop} 0 1p
 
 * division ratio, power and duty after the input coupling has settled

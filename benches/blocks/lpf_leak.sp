@@ -8,6 +8,11 @@ lpf branch resistance, leakage and supply current
 .param vmid=0.325 vcal=0.425
 .csparam vsup={vdd} vmid={vmid}
 
+* At -40 C the nodes held only by off devices leave no operating point, so every node gets
+* 1 GOhm. Each leakage is taken at 1 and 0.5 GOhm and carried on to no shunt, since the
+* current goes linearly with 1/rshunt.
+.options rshunt=1e9
+
 * supply, controls and the bias block's references
 Vdd VDD 0 {vdd}
 Vhold HOLD 0 0
@@ -33,7 +38,12 @@ while k < 6
   let rb = real(zb)
   echo "branch $&vc $&rb"
   op
-  let ileak = -i(Vin) - i(Vc1)
+  let a = -i(Vin) - i(Vc1)
+  set ia = "$&a"
+  option rshunt=5e8
+  op
+  let ileak = 2*$ia + i(Vin) + i(Vc1)
+  option rshunt=1e9
   let idd = -i(Vdd)
   echo "track_leak $&vc $&ileak $&idd"
   let k = k + 1
@@ -47,7 +57,12 @@ while k < 6
   let vc = 0.2 + 0.05*k
   alter Vin dc=$&vc
   op
-  let ic1 = -i(Vc1)
+  let a = -i(Vc1)
+  set ia = "$&a"
+  option rshunt=5e8
+  op
+  let ic1 = 2*$ia + i(Vc1)
+  option rshunt=1e9
   let idd = -i(Vdd)
   let offs = v(x1.m) - vmid
   echo "hold_leak $&vc $&ic1 $&idd $&offs"

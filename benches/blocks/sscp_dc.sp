@@ -4,7 +4,12 @@ sscp transfer, trim and leakage
 
 * vcm is the detector's common mode and vmid the bias block's VMID, both at tt
 .param vcm=0.25 vmid=0.325
-.csparam vsup={vdd}
+.csparam vsup={vdd} vmid={vmid}
+
+* At -40 C the nodes behind the off tail and segment switches leave no operating point, so
+* every node gets 1 GOhm. The output at zero input and the leakage are each taken at 1 and
+* 0.5 GOhm and carried on to no shunt, since the current goes linearly with 1/rshunt.
+.options rshunt=1e9
 .include ../../blocks/sscp.sp
 
 * supply, controls at TRIM 0, and the ideal 5 uA bias
@@ -36,6 +41,13 @@ let g0 = deriv(i0)
 print g0[10]
 op
 print -i(Vdd)
+let a = i(Vout)
+set ia = "$&a"
+option rshunt=5e8
+op
+let izero = 2*$ia - i(Vout)
+print izero
+option rshunt=1e9
 * TRIM 7, top of the degeneration segment
 alter Vt0 dc=$&vsup
 alter Vt1 dc=$&vsup
@@ -83,8 +95,18 @@ print -i(Vdd)
 alter Vt3 dc=0
 alter Vbst dc=0
 alter Vcp dc=0
-dc Vout 0.2 0.45 0.05
-print i(Vout)
+foreach vo 0.2 0.25 0.3 0.35 0.4 0.45
+  alter Vout dc=$vo
+  op
+  let a = i(Vout)
+  set ia = "$&a"
+  option rshunt=5e8
+  op
+  let ileak = 2*$ia - i(Vout)
+  echo "closed_leak $vo $&ileak"
+  option rshunt=1e9
+end
+alter Vout dc=$&vmid
 op
 print -i(Vdd)
 * off
