@@ -249,3 +249,10 @@ def test_a_crossing_that_never_ran_fails(tmp_path, monkeypatch):
     assert judged and all(row[-1].endswith("FAIL") for row in judged)
     assert len(failures) == len(judged)
     assert errors == ["ss_cold, all: not run"]
+
+
+def test_named_crossings_follow_the_jobs_option(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path)
+    assert crossings.main(["crossings.py", "table", "--jobs", "1", "ss_cold", "tt"]) == 1
+    assert (tmp_path / "table.txt").read_text().split("\n")[0].split()[-2:] == ["ss_cold", "tt"]
+    assert crossings.main(["crossings.py", "table", "nowhere"]) == 2

@@ -498,7 +498,7 @@ LIMITS = [
     ("outbuf_tran", "pwr_uw", "buffer power (uW)", "{:.0f}", None, None, ""),
     ("pulser_window", "smp_w_ps", "aperture SMP (ps)", "{:.1f}", "present", None, "present"),
     ("pulser_window", "cp_w_ps", "pump window CPEN (ps)", "{:.0f}", "present", None, "present"),
-    ("pulser_window", "cp_w_r", "pump window against tt", "{:+.2%}", "tt", 0.02, "plan"),
+    ("pulser_window", "cp_w_r", "pump window against tt", "{:+.2%}", "tt", 0.02, "loop design"),
     ("pulser_window", "gap_ps", "SMP falling to CPEN rising (ps)", "{:.1f}", "min", 0, "after hold"),
     ("pulser_window", "lead_ps", "CPEN falling to the next SMP rising (ps)", "{:.1f}", "min", 0,
      "before the next sample"),
@@ -719,7 +719,7 @@ def main(argv):
     parser.add_argument("names", nargs="*", metavar="CROSSING")
     parser.add_argument("--jobs", type=int, default=PARALLEL,
                         help=f"crossings run at once, one core each ({PARALLEL} by default)")
-    args = parser.parse_args(argv[1:])
+    args = parser.parse_intermixed_args(argv[1:])
     names = args.names or list(CROSSINGS)
     unknown = [name for name in names if name not in CROSSINGS]
     if unknown:
