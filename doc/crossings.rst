@@ -46,7 +46,8 @@ Decks and their conditions
 --------------------------
 
 Each block is covered by its shortest hand deck. The DCO's deck runs first, because the
-divider, buffer, filter and pump decks take their levels from it at the same crossing.
+divider, buffer, filter and pump decks take their levels from it at the same crossing, and the
+pulser's deck runs before the pump's charge deck, which takes its hold instant.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,8 @@ divider, buffer, filter and pump decks take their levels from it at the same cro
      - Conditions at the crossing
    * - ring, DAC, mirror, gm
      - dco_tuning
-     - codes 0, 256, 448, 512, 768 and 1023, each at VCTRL = VMID, 0.2 V, VCAL and 0.45 V
+     - codes 0, 256, 448, 512, 768 and 1023, each at VCTRL = VMID, 0.2 V, VCAL and 0.45 V. Code
+       0 runs for 11 ns and the other codes for 7 ns.
    * - bias, with the DAC
      - dco_enable
      - EN at 50 ns, code 448
@@ -73,106 +75,140 @@ divider, buffer, filter and pump decks take their levels from it at the same cro
    * - pulser
      - pulser_window
      - as written
+   * - sspd
+     - sspd_cin
+     - as written
    * - sscp
      - sscp_dc
      - VMID of the crossing. The detector's common mode stays at the deck's 0.25 V and the bias
        is the deck's ideal 5 µA.
-   * - sspd
-     - sspd_cin
-     - as written
+   * - pulser, sspd and sscp together
+     - sscp_tran
+     - a 6.25 GHz ring-like edge (0.5 V in 25 ps through 200 Ω) at five delays 4 ps apart,
+       centred on the crossing's own hold instant from pulser_window. VCTRL is held at the
+       deck's 0.325 V and the pump has the deck's ideal 5 µA.
 
 The limits come from the specification where it has a row (the DCO's range and fine span) and
-otherwise from the plan or the deck. The divider must divide by 16 at both ends of the range.
-The DAC's current must be within 0.1 % of its final value by the end of the BIAS state, which
-is 256 reference cycles (1.024 µs) after EN. The pulser's aperture and window must both be
-present, with the window opening after the hold. The pump's gain times rscale must stay within
-±15 % of tt, since the plan holds g_cp·R over the passive spread and leaves ±15 % for K_pd,
-g_cp and T_cp together. The filter's leakage in hold must stay below 2 nA. The plan's pump window
-of 0.2 to 0.4 ns, the pump's linear range of 0.5 V and the buffer's duty cycle of 50 ± 3 % (a
-stretch row) are judged as well. Rows with no limit are printed for comparison.
+otherwise from the plan, the loop design, the design review or the deck. The divider must divide
+by 16 at both ends of the range. The DAC's current must be within 0.1 % of its final value by
+the end of the BIAS state, which is 256 reference cycles (1.024 µs) after EN. The pulser's
+aperture and window must both be present, the window must open after the hold and close before
+the next aperture opens, and SMP and CPEN must stay below 1 mV in standby (design review, R3-6).
+The pump window runs from the hold to the next REF edge, so the loop design takes it as the
+period less a few gate delays. It must stay within 2 % of tt, because the trim can't see it and it
+shares the ±15 % that the plan leaves after the trim with K_pd and g_cp. The pump's gain at TRIM 0
+times rscale must stay within ±15 % of tt, since the plan holds g_cp·R over the passive spread.
+The pump's charge a cycle per picosecond of the ring edge (sscp_tran), which carries the
+detector's settling, g_cp and T_cp together, must also stay within ±15 % of tt once it is
+multiplied by rscale. The filter's leakage in hold must stay below 2 nA. The pump's linear range
+of 0.5 V and the buffer's duty cycle of 50 ± 3 % (a stretch row) are judged as well. Rows with
+no limit are printed for comparison.
+
+The pump's charge deck drives the detector from an ideal edge of fixed slope, so its held slope
+is that of the track-and-hold on a 40 mV/ps edge and not the ring's own. K_pd on the ring's edge
+is in the model bench's fit at the three sign-off corners.
 
 Running it
 ----------
 
 ``make crossings`` runs every crossing and prints the table. ``make crossings CROSSINGS=ss_cold``
-runs one, and ``make crossings-table`` prints the table of the last runs again. The command is
-not part of CI and takes about 50 CPU minutes, or about 25 minutes on two cores. Each crossing
-has its own run folder under ``build/crossings/`` with its header, logs, deck copies and
-``record.json``, and runs one ngspice job at a time. At most two crossings run at once. The
-table is also written to ``build/crossings/table.txt`` and ``table.rst``, and the command exits
-with an error when any row fails.
+runs one, ``JOBS=1`` runs one crossing at a time (two by default, one core each), and
+``make crossings-table`` prints the table of the last runs again. The command is not part of CI.
+Each crossing has its own run folder under ``build/crossings/`` with its header, logs, deck
+copies and ``record.json``, and runs one ngspice job at a time. The table is also written to
+``build/crossings/table.txt`` and ``table.rst``, and the command exits with an error when any
+row fails.
 
 A deck whose parameters are set at the crossing runs as a copy in the run folder, with the
-values in a last ``.param`` line and its includes pointed back at ``blocks/``. Where ngspice
-finds no operating point, the deck is run once more with rshunt = 1 GOhm, as every sign-off
-bench is. Its "run ended cleanly" row still fails, and its figures are those of the retry. The
-retry draws about 0.3 nA from every node, so its leakage figures are dropped and fail.
+values in a last ``.param`` line and its includes pointed back at ``blocks/``. div16_tran,
+lpf_leak, sscp_dc and sscp_tran set rshunt = 1 GOhm themselves, because at −40 °C they find no
+operating point without it (design failures, Hand decks find no operating point at −40 °C). The
+filter's and the pump's leakage and the pump's output at zero input are each solved at 1 and
+0.5 GOhm and carried on to no shunt. Where any other deck finds no operating point, the runner
+runs it once more with rshunt = 1 GOhm. Its "run ended cleanly" row still fails, its figures are
+those of the retry, and its leakage figures are dropped and fail.
 
 Results
 -------
 
-The figures are from the schematic. They come from one run of ``make crossings`` on the blocks
-of commit 1fa110b (the blocks that ``ff3a5f9`` carries unchanged). ss_cold was run again alone,
-by ``python3 benches/blocks/crossings.py one ss_cold``, once the rshunt retry was in, and the
-table was then printed by ``make crossings-table``. The five runs took 49.4 CPU minutes in all.
-"—" marks a figure that the run did not give.
+The figures are from the schematic. They come from ``make crossings`` on commit b141c87, whose
+blocks are those of commit a797fad (the DAC units of 16 two-fin devices). It was run as two
+invocations of one core each, ``make crossings JOBS=1 CROSSINGS="tt ss_cold ff_hot_low"`` and,
+26 minutes later and beside it, ``make crossings JOBS=1 CROSSINGS="ss_passives_low
+ff_passives_high"``. The table was then printed by ``make crossings-table``. The five runs took
+114.2 CPU minutes, most of it the 24 transients of dco_tuning (17 to 20 minutes a crossing).
+Every deck ran to its end as written at every crossing. "—" would mark a figure that a run did
+not give.
 
-===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
-Run              Measure                                         Limit                     tt         ss_cold      ff_hot_low  ss_passives_low  ff_passives_high
-===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
-dco_tuning       run ended cleanly                               yes                       yes        no FAIL      yes         yes              no FAIL
-dco_tuning       tuning points measured, of 24                   24 ± 1 % (deck)           24         23 FAIL      24          24               23 FAIL
-dco_tuning       f at code 0, VMID (GHz)                         ≤ 3.25 (spec)             2.107      1.442        2.713       1.988            1.375
-dco_tuning       f at code 1023, VMID (GHz)                      ≥ 6.25 (spec)             9.266      7.594        9.753       7.555            7.463
-dco_tuning       smallest fine span of the complete codes (MHz)  ≥ 150 (spec)              312        281          207         148 FAIL         389
-dco_tuning       code of the smallest span                                                 1023       1023         1023        1023             1023
-dco_tuning       lowest f measured (GHz)                                                   1.491      1.442        2.195       1.627            1.375
-dco_tuning       highest f measured (GHz)                                                  9.410      7.724        9.857       7.632            7.653
-dco_tuning       fine gain VMID to VCAL, lowest (GHz/V)                                    1.31       1.28         0.81        0.59             1.81
-dco_tuning       fine gain VMID to VCAL, highest (GHz/V)                                   4.40       3.51         3.80        2.86             4.11
-dco_enable       run ended cleanly                               yes                       yes        yes          yes         yes              yes
-dco_enable       ring current within 0.1 % after EN (us)         ≤ 1.024 (BIAS state)      0.962      1.170 FAIL   0.779       0.587            1.453 FAIL
-dco_enable       ring current within 1 % after EN (us)                                     0.664      0.822        0.524       0.400            1.014
-dco_enable       IB_DAC at 90 % after EN (ns)                                              4.7        6.2          3.3         3.0              5.4
-dco_enable       VMID (V)                                                                  0.324      0.308        0.306       0.300            0.344
-dco_enable       VCAL - VMID (mV)                                                          98.2       93.4         92.8        91.0             104.2
-dco_enable       ring current at code 448 (mA)                                             4.41       3.02         5.47        3.87             2.87
-div16_tran_low   run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              rshunt FAIL
-div16_tran_low   DIV16 period at the lowest f (ring cycles)      16 ± 1 % (÷16)            16.000     16.000       16.000      16.000           16.000
-div16_tran_low   next DIV16 period at the lowest f               16 ± 1 % (÷16)            16.000     16.000       16.000      16.000           16.000
-div16_tran_high  run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
-div16_tran_high  DIV16 period at the highest f (ring cycles)     16 ± 1 % (÷16)            16.005     16.005       15.995      15.998           16.004
-div16_tran_high  next DIV16 period at the highest f              16 ± 1 % (÷16)            16.003     16.003       15.998      15.999           16.002
-div16_tran_high  divider power at the highest f (uW)                                       18.0       12.3         19.2        13.2             17.4
-outbuf_tran      run ended cleanly                               yes                       yes        yes          yes         yes              yes
-outbuf_tran      buffer output f, 6.25 GHz in (GHz)              6.25 ± 1 % (input)        6.251      6.258        6.250       6.250            6.253
-outbuf_tran      buffer swing at 100 fF (V)                                                0.715      0.677        0.680       0.676            0.751
-outbuf_tran      OUTP duty (%)                                   47 to 53 (stretch)        50.9       50.6         50.6        50.6             50.6
-outbuf_tran      OUTN duty (%)                                   47 to 53 (stretch)        50.7       50.5         50.6        50.5             50.5
-outbuf_tran      buffer power (uW)                                                         860        861          699         653              1115
-pulser_window    run ended cleanly                               yes                       yes        yes          yes         yes              yes
-pulser_window    aperture SMP (ps)                               present                   43.3       49.0         44.2        62.0             31.5
-pulser_window    pump window CPEN (ps)                           present                   298        417          216         297              324
-pulser_window    SMP falling to CPEN rising (ps)                 ≥ 0 (after hold)          14.0       16.5         13.9        19.8             9.9
-pulser_window    pump window against the plan (ps)               200 to 400 (plan)         298        417 FAIL     216         297              324
-pulser_window    REF to SMP rising (ps)                                                    35.6       41.9         34.3        47.7             27.2
-sspd_cin         run ended cleanly                               yes                       yes        yes          yes         yes              yes
-sspd_cin         input C in hold (fF)                                                      0.206      0.204        0.210       0.204            0.209
-sspd_cin         input C in track (fF)                                                     3.52       2.86         3.36        2.70             4.46
-sscp_dc          run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
-sscp_dc          pump gain at TRIM 5 (uS)                                                  9.36       9.99         11.01       10.79            8.15
-sscp_dc          g_cp x rscale against tt                        within ±15% of tt (plan)  +0.0%      +28.0% FAIL  -5.9%       -7.8%            +4.4%
-sscp_dc          pump linear range, 10 % (V)                     ≥ 0.5 (plan)              0.25 FAIL  0.10 FAIL    0.30 FAIL   0.25 FAIL        0.25 FAIL
-sscp_dc          gain TRIM 15 / TRIM 0                                                     4.62       3.05         4.92        4.30             4.88
-sscp_dc          gain with BOOST / without                                                 3.67       3.65         3.55        3.11             3.80
-sscp_dc          pump output at zero input (uA)                                            0.392      0.113        0.717       0.469            0.447
-sscp_dc          pump leakage, window closed (nA)                present                   0.005      — FAIL       0.032       0.020            0.006
-lpf_leak         run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
-lpf_leak         C1 leakage in hold (nA)                         ≤ 2 (plan)                0.0051     — FAIL       0.0084      0.0041           0.0090
-lpf_leak         leakage in track (nA)                           present                   0.0256     — FAIL       0.0920      0.0681           0.0193
-lpf_leak         zero branch R, lowest (kOhm)                                              4.93       5.96         4.05        4.45             5.51
-all              CPU minutes                                                               10.0       10.2         9.6         9.2              10.3
-===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
+===============  ==================================================  ==============================  ======  =======  ==========  ===============  ================
+Run              Measure                                             Limit                           tt      ss_cold  ff_hot_low  ss_passives_low  ff_passives_high
+===============  ==================================================  ==============================  ======  =======  ==========  ===============  ================
+dco_tuning       run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+dco_tuning       tuning points measured, of 24                       24 ± 1 % (deck)                 24      24       24          24               24
+dco_tuning       f at code 0, VMID (GHz)                             ≤ 3.25 (spec)                   2.103   1.440    2.710       1.983            1.374
+dco_tuning       f at code 1023, VMID (GHz)                          ≥ 6.25 (spec)                   9.261   7.590    9.754       7.551            7.459
+dco_tuning       smallest fine span of the complete codes (MHz)      ≥ 150 (spec)                    312     280      207         149 FAIL         390
+dco_tuning       code of the smallest span                                                           1023    1023     1023        1023             1023
+dco_tuning       lowest f measured (GHz)                                                             1.487   0.998    2.191       1.622            0.883
+dco_tuning       highest f measured (GHz)                                                            9.405   7.720    9.857       7.628            7.650
+dco_tuning       fine gain VMID to VCAL, lowest (GHz/V)                                              1.31    1.29     0.80        0.59             1.81
+dco_tuning       fine gain VMID to VCAL, highest (GHz/V)                                             4.41    3.51     3.81        2.87             4.11
+dco_enable       run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+dco_enable       ring current within 0.1 % after EN (us)             ≤ 1.024 (BIAS state)            0.619   0.940    0.387       0.462            0.895
+dco_enable       ring current within 1 % after EN (us)                                               0.471   0.733    0.280       0.338            0.708
+dco_enable       IB_DAC at 90 % after EN (ns)                                                        204.0   330.5    113.6       126.7            326.5
+dco_enable       VMID (V)                                                                            0.324   0.308    0.306       0.300            0.344
+dco_enable       VCAL - VMID (mV)                                                                    98.2    93.4     92.8        91.0             104.2
+dco_enable       ring current at code 448 (mA)                                                       4.41    3.02     5.49        3.88             2.87
+div16_tran_low   run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+div16_tran_low   DIV16 period at the lowest f (ring cycles)          16 ± 1 % (÷16)                  16.000  16.000   16.000      16.000           16.000
+div16_tran_low   next DIV16 period at the lowest f                   16 ± 1 % (÷16)                  16.000  16.000   16.000      16.000           16.000
+div16_tran_high  run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+div16_tran_high  DIV16 period at the highest f (ring cycles)         16 ± 1 % (÷16)                  16.005  16.005   15.995      15.997           16.004
+div16_tran_high  next DIV16 period at the highest f                  16 ± 1 % (÷16)                  16.003  16.003   15.998      15.999           16.002
+div16_tran_high  divider power at the highest f (uW)                                                 18.0    12.3     19.2        13.2             17.4
+outbuf_tran      run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+outbuf_tran      buffer output f, 6.25 GHz in (GHz)                  6.25 ± 1 % (input)              6.251   6.258    6.250       6.250            6.253
+outbuf_tran      buffer swing at 100 fF (V)                                                          0.715   0.677    0.680       0.676            0.751
+outbuf_tran      OUTP duty (%)                                       47 to 53 (stretch)              50.9    50.6     50.6        50.6             50.6
+outbuf_tran      OUTN duty (%)                                       47 to 53 (stretch)              50.7    50.5     50.6        50.5             50.5
+outbuf_tran      buffer power (uW)                                                                   860     861      699         653              1115
+pulser_window    run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+pulser_window    aperture SMP (ps)                                   present                         37.9    41.8     39.7        54.4             27.3
+pulser_window    pump window CPEN (ps)                               present                         3936    3928     3934        3910             3953
+pulser_window    pump window against tt                              within ±2% of tt (loop design)  +0.00%  -0.20%   -0.05%      -0.66%           +0.43%
+pulser_window    SMP falling to CPEN rising (ps)                     ≥ 0 (after hold)                15.1    17.8     15.0        21.9             10.7
+pulser_window    CPEN falling to the next SMP rising (ps)            ≥ 0 (before the next sample)    10.7    12.0     10.9        13.4             8.7
+pulser_window    REF to SMP falling (ps)                                                             77.8    88.5     78.4        107.5            58.2
+pulser_window    SMP and CPEN in standby, highest (mV)               ≤ 1 (design review)             0.79    0.64     0.96        0.69             0.99
+sspd_cin         run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+sspd_cin         input C in hold (fF)                                                                0.351   0.346    0.358       0.346            0.356
+sspd_cin         input C in track (fF)                                                               2.02    2.05     1.97        1.83             2.21
+sscp_dc          run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+sscp_dc          pump gain at TRIM 0 (uS)                                                            0.1581  0.1376   0.1891      0.1834           0.1401
+sscp_dc          g_cp x rscale against tt                            within ±15% of tt (plan)        +0.0%   +4.5%    -4.3%       -7.2%            +6.4%
+sscp_dc          pump linear range at TRIM 0, 10 % (V)               ≥ 0.5 (plan)                    0.50    0.50     0.45 FAIL   0.40 FAIL        0.50
+sscp_dc          gain TRIM 7 / TRIM 0                                                                2.23    2.24     2.19        2.19             2.23
+sscp_dc          gain TRIM 8 / TRIM 0                                                                2.50    2.50     2.50        2.50             2.50
+sscp_dc          gain TRIM 15 / TRIM 0                                                               5.56    5.58     5.48        5.48             5.58
+sscp_dc          gain with BOOST / without, TRIM 0                                                   5.99    5.99     5.99        5.99             5.99
+sscp_dc          gain with BOOST / without, TRIM 8                                                   5.98    5.98     5.98        5.98             5.99
+sscp_dc          input for zero output, TRIM 0 (mV)                                                  -6.9    -4.0     -18.6       -14.1            -6.5
+sscp_dc          pump leakage, window closed (nA)                    present                         0.0049  0.0032   0.0342      0.0216           0.0067
+sscp_tran        run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+sscp_tran        pump charge a cycle per ps of earlier edge (fC/ps)                                  0.0270  0.0245   0.0306      0.0268           0.0239
+sscp_tran        charge per ps x rscale against tt                   within ±15% of tt (plan)        +0.0%   +8.9%    -9.4%       -20.6% FAIL      +6.0%
+sscp_tran        pump charge a cycle per V held (fC/V)                                               0.631   0.664    0.703       0.725            0.617
+sscp_tran        held slope over the source edge's slope                                             1.071   0.924    1.088       0.925            0.968
+sscp_tran        edge delay of zero held difference (ps)                                             87.2    95.1     89.0        114.2            69.5
+sscp_tran        held difference change over the hold, largest (mV)                                  1.29    1.22     1.24        1.09             1.48
+sscp_tran        pulser, detector and pump supply current (uA)                                       9.87    9.09     11.10       10.23            10.12
+lpf_leak         run ended cleanly                                   yes                             yes     yes      yes         yes              yes
+lpf_leak         C1 leakage in hold (nA)                             ≤ 2 (plan)                      0.0064  0.0026   0.0084      0.0042           0.0089
+lpf_leak         leakage in track (nA)                               present                         0.0249  0.0142   0.0926      0.0692           0.0206
+lpf_leak         zero branch R, lowest (kOhm)                                                        4.93    5.96     4.05        4.45             5.51
+all              CPU minutes                                                                         25.7    23.6     20.9        21.2             22.8
+===============  ==================================================  ==============================  ======  =======  ==========  ===============  ================
 
 Failures
 --------
@@ -188,146 +224,62 @@ Failures
    * - ring, DAC, mirror, gm
      - ss_passives_low
      - fine span at code 1023
-     - 148 MHz against the specification's 150 MHz
+     - 149 MHz against the specification's 150 MHz
      - The fine transconductor's output swings 0.093 mA over VCTRL 0.2 to 0.45 V, against
-       0.146 mA at tt, while the ring's gain per mA is unchanged (0.67 against 0.68 GHz/mA). At
-       0.2 V it still sources 0.027 mA, so it does not reach the bottom of its range.
-   * - bias, DAC
-     - ss_cold, ff_passives_high
-     - DAC current within 0.1 % after EN
-     - 1.17 and 1.45 µs against 1.024 µs
-     - Not shown. Both misses are at −40 °C, and the larger one has R and C at 1.2. The 1 %
-       point comes at 0.82 and 1.01 µs. The search would start on a DAC that is still settling.
-   * - pump
-     - ss_cold
-     - g_cp·rscale against tt
-     - +28 %
-     - Not shown beyond the figures. TRIM 15 over TRIM 0 also falls from 4.6 to 3.1, so the
-       trim covers less than the 0.5 to 2 times of the plan. This run needed rshunt.
-   * - pump
-     - every run, tt too
-     - linear range at 10 %
-     - 0.10 V at ss_cold, 0.25 to 0.30 V elsewhere, against 0.5 V
-     - The input pair's sources reach VDD, as already noted under Detector and pump in the
-       design failures and on the pending list.
-   * - pulser
-     - ss_cold
-     - pump window
-     - 417 ps against the plan's 0.2 to 0.4 ns
-     - Not shown beyond the figures. The window's spread over the corners (190 to 438 ps) is
-       already on the pending list.
-   * - div16, lpf, pump
-     - ss_cold (div16 at both ends, lpf, pump), ff_passives_high (div16 at the low end)
-     - run ended cleanly
-     - no operating point
-     - At −40 °C ngspice finds no operating point for decks without rshunt (gmin and source
-       stepping fail). With rshunt the divider divides by 16 at both ends. The filter's and the
-       pump's leakage at ss_cold is therefore not measured.
-   * - ring
-     - ss_cold, ff_passives_high
-     - tuning points measured
-     - 23 of 24
-     - At code 0 with VCTRL at 0.2 V the ring makes fewer than 6 cycles between 2.5 and 7 ns.
-       A 20 ns run of that point alone gives 1.00 GHz at ss_cold and 0.88 GHz at
-       ff_passives_high, so the ring runs, and the span at code 0 is far above 150 MHz. The
-       divider was run at the lowest point measured, which is f(0) at VMID, where the search
-       starts.
+       0.146 mA at tt, while the ring's gain per mA is unchanged (0.67 against 0.69 GHz/mA). At
+       0.2 V it still sources 0.027 mA, so it does not reach the bottom of its range. Not mended.
+   * - pulser, sspd and sscp
+     - ss_passives_low
+     - pump charge a cycle per ps, times rscale, against tt
+     - −20.6 % against ±15 %
+     - The held slope is 0.925 of the source edge's against 1.071 at tt (−13.6 %), and the
+       charge per volt held times rscale is 0.580 fC/V against 0.631 (−8.1 %). The pump's DC
+       gain times rscale is −7.2 %. The same held slope (0.924) comes with ss devices at
+       −40 °C, where passives at 1.2 leave the product at +8.9 %. Not mended. The model bench
+       was tried at this crossing (``signoff sim signoff/vioclk.toml model --corner ss --at
+       rscale=0.8 --at cscale=0.8``) and stopped in its fit, because at code 0 the ring's
+       periods still spread by 10.9 % after the fit's 0.6 ns of settling. Whether the
+       bandwidth row holds there is therefore not known.
+   * - sscp
+     - ff_hot_low, ss_passives_low
+     - linear range at TRIM 0, 10 %
+     - 0.45 and 0.40 V against the plan's 0.5 V
+     - Not shown beyond the figures. Both crossings are at 125 °C and 0.665 V, and the pump's
+       non-linearity at the ends of the detector's swing is an open design failure (Detector
+       and pump). At tt and at both −40 °C crossings the range reaches the sweep's 0.5 V.
+
+Near their limits without failing: SMP and CPEN in standby reach 0.96 and 0.99 mV against
+1 mV at ff_hot_low and ff_passives_high, and the DAC's current is within 0.1 % after 0.94 µs
+with ss devices at −40 °C, against 1.024 µs.
 
 No block stopped working at any crossing. The DCO's range holds everywhere. f(0) at VMID is
-2.71 GHz at ff_hot_low, the crossing closest to the 3.25 GHz limit (design review, DR-2), and f(1023) is
-7.56 GHz at ss_passives_low. The filter's hold leakage is at most 9 pA where it was measured,
-far below 2 nA, with gate tunnelling on, because the hand decks keep the kit's igcmod = 1.
+2.71 GHz at ff_hot_low, the crossing closest to the 3.25 GHz limit (design review, DR-2), and
+f(1023) is 7.46 GHz at ff_passives_high. The divider divides by 16 from 0.88 GHz (code 0 at
+VCTRL = 0.2 V, ff_passives_high) to 9.86 GHz. The pump window stays within 0.7 % of tt. The
+filter's hold leakage is at most 9 pA and the pump's leakage with the window closed at most
+34 pA, far below 2 nA. Both are carried on from the shunts to no shunt (Running it), and the
+hand decks keep the kit's gate tunnelling (igcmod = 1).
 
 What was not run
 ----------------
 
-The decks sscp_tran and sspd_kpd were not run, since their ring edges are placed for the
-pulser's timing at tt and would sample off the crossing elsewhere. The detector's gain is
-therefore not covered at the crossings. dco_standby, div16_enable and outbuf_enable are longer
-decks of blocks already covered and were not run. No crossing was run with mismatch or with the
-wire loads doubled, and no deck ran the whole loop.
+sspd_kpd was not run, since its ring edges are placed for the pulser's timing at tt. The
+detector's gain on the ring's own edge is therefore not covered at the crossings. sscp_tran
+covers the detector on an ideal edge of fixed slope. dco_standby, div16_enable and
+outbuf_enable are longer decks of blocks already covered and were not run. No crossing was run
+with mismatch or with the wire loads doubled, no deck ran the whole loop, and neither the model
+nor the loop bench was run at a crossing.
 
-Rerun on the blocks of commit 3f79735
--------------------------------------
+Earlier runs
+------------
 
-``make crossings`` was run again on the blocks of commit 3f79735, which carry the track-and-hold
-that settles fully, the pump window that runs to the next REF edge, the pump at a twelfth of its
-current with the two-segment trim, and the DAC's gate-line filter with its bypass. The five runs
-took 61.8 CPU minutes. The figures are from the schematic. The DAC's units were split into 16
-two-fin devices afterwards (commit a797fad), with the same fins and currents; ``make crossings``
-has not been run on that DAC.
-
-===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
-Run              Measure                                         Limit                     tt         ss_cold      ff_hot_low  ss_passives_low  ff_passives_high
-===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
-dco_tuning       run ended cleanly                               yes                       yes        no FAIL      yes         yes              no FAIL
-dco_tuning       tuning points measured, of 24                   24 ± 1 % (deck)           24         23 FAIL      24          24               23 FAIL
-dco_tuning       f at code 0, VMID (GHz)                         ≤ 3.25 (spec)             2.103      1.440        2.710       1.983            1.374
-dco_tuning       f at code 1023, VMID (GHz)                      ≥ 6.25 (spec)             9.260      7.590        9.754       7.551            7.460
-dco_tuning       smallest fine span of the complete codes (MHz)  ≥ 150 (spec)              312        281          207         149 FAIL         390
-dco_tuning       code of the smallest span                                                 1023       1023         1023        1023             1023
-dco_tuning       lowest f measured (GHz)                                                   1.487      1.440        2.191       1.622            1.374
-dco_tuning       highest f measured (GHz)                                                  9.405      7.720        9.857       7.628            7.650
-dco_tuning       fine gain VMID to VCAL, lowest (GHz/V)                                    1.31       1.28         0.81        0.59             1.82
-dco_tuning       fine gain VMID to VCAL, highest (GHz/V)                                   4.41       3.51         3.81        2.87             4.11
-dco_enable       run ended cleanly                               yes                       yes        yes          yes         yes              yes
-dco_enable       ring current within 0.1 % after EN (us)         ≤ 1.024 (BIAS state)      0.619      0.940        0.387       0.462            0.895
-dco_enable       ring current within 1 % after EN (us)                                     0.471      0.733        0.280       0.338            0.708
-dco_enable       IB_DAC at 90 % after EN (ns)                                              204.0      330.5        113.6       126.7            326.5
-dco_enable       VMID (V)                                                                  0.324      0.308        0.306       0.300            0.344
-dco_enable       VCAL - VMID (mV)                                                          98.2       93.4         92.8        91.0             104.2
-dco_enable       ring current at code 448 (mA)                                             4.41       3.02         5.49        3.88             2.87
-div16_tran_low   run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              rshunt FAIL
-div16_tran_low   DIV16 period at the lowest f (ring cycles)      16 ± 1 % (÷16)            16.000     16.000       16.000      16.000           16.000
-div16_tran_low   next DIV16 period at the lowest f               16 ± 1 % (÷16)            16.000     16.000       16.000      16.000           16.000
-div16_tran_high  run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
-div16_tran_high  DIV16 period at the highest f (ring cycles)     16 ± 1 % (÷16)            16.005     16.005       15.995      15.998           16.004
-div16_tran_high  next DIV16 period at the highest f              16 ± 1 % (÷16)            16.003     16.003       15.998      15.999           16.003
-div16_tran_high  divider power at the highest f (uW)                                       18.0       12.3         19.2        13.2             17.4
-outbuf_tran      run ended cleanly                               yes                       yes        yes          yes         yes              yes
-outbuf_tran      buffer output f, 6.25 GHz in (GHz)              6.25 ± 1 % (input)        6.251      6.258        6.250       6.250            6.253
-outbuf_tran      buffer swing at 100 fF (V)                                                0.715      0.677        0.680       0.676            0.751
-outbuf_tran      OUTP duty (%)                                   47 to 53 (stretch)        50.9       50.6         50.6        50.6             50.6
-outbuf_tran      OUTN duty (%)                                   47 to 53 (stretch)        50.7       50.5         50.6        50.5             50.5
-outbuf_tran      buffer power (uW)                                                         860        861          699         653              1115
-pulser_window    run ended cleanly                               yes                       yes        yes          yes         yes              yes
-pulser_window    aperture SMP (ps)                               present                   37.9       41.8         39.7        54.4             27.3
-pulser_window    pump window CPEN (ps)                           present                   3936       3928         3934        3910             3953
-pulser_window    SMP falling to CPEN rising (ps)                 ≥ 0 (after hold)          15.1       17.8         15.0        21.9             10.7
-pulser_window    pump window against the plan (ps)               200 to 400 (plan)         3936 FAIL  3928 FAIL    3934 FAIL   3910 FAIL        3953 FAIL
-pulser_window    REF to SMP rising (ps)                                                    77.8       88.5         78.4        107.5            58.2
-sspd_cin         run ended cleanly                               yes                       yes        yes          yes         yes              yes
-sspd_cin         input C in hold (fF)                                                      0.351      0.346        0.358       0.346            0.356
-sspd_cin         input C in track (fF)                                                     2.02       2.05         1.97        1.83             2.21
-sscp_dc          run ended cleanly                               yes                       no FAIL    rshunt FAIL  no FAIL     no FAIL          rshunt FAIL
-sscp_dc          pump gain at TRIM 5 (uS)                                                  —          —            —           —                —
-sscp_dc          g_cp x rscale against tt                        within ±15% of tt (plan)  — FAIL     — FAIL       — FAIL      — FAIL           — FAIL
-sscp_dc          pump linear range, 10 % (V)                     ≥ 0.5 (plan)              — FAIL     — FAIL       — FAIL      — FAIL           — FAIL
-sscp_dc          gain TRIM 15 / TRIM 0                                                     —          —            —           —                —
-sscp_dc          gain with BOOST / without                                                 —          —            —           —                —
-sscp_dc          pump output at zero input (uA)                                            —          —            —           —                —
-sscp_dc          pump leakage, window closed (nA)                present                   — FAIL     — FAIL       — FAIL      — FAIL           — FAIL
-lpf_leak         run ended cleanly                               yes                       yes        rshunt FAIL  yes         yes              yes
-lpf_leak         C1 leakage in hold (nA)                         ≤ 2 (plan)                0.0051     — FAIL       0.0084      0.0041           0.0090
-lpf_leak         leakage in track (nA)                           present                   0.0256     — FAIL       0.0920      0.0681           0.0193
-lpf_leak         zero branch R, lowest (kOhm)                                              4.93       5.96         4.05        4.45             5.51
-all              CPU minutes                                                               11.7       14.5         10.9        10.4             14.3
-===============  ==============================================  ========================  =========  ===========  ==========  ===============  ================
-
-What changed, and what the rerun leaves open:
-
-- The DAC's current now settles within the BIAS state at every crossing (0.94 µs at ss_cold
-  and 0.90 µs at ff_passives_high against 1.024 µs), because FAST bypasses the gate-line filter.
-- The pump window is 3.91 to 3.95 ns at every crossing, within 0.6 % of tt. The table still
-  judges it against the first plan's 0.2 to 0.4 ns, so those five rows fail on a limit that no
-  longer applies.
-- The table could not read the pump's hand deck, whose output changed with the pump (it now
-  prints the transfer at TRIM 0, 7, 8 and 15), so the sscp_dc rows give no figure. The pump's
-  transfer was measured at the crossings on its own deck while it was repaired (doc/failures.rst,
-  pump offset growing with temperature): the zero-current input stays within ±0.035 V and the
-  gain at TRIM 0 within 0.129 to 0.196 µA/V at ss −40 °C, ss 125 °C, ff −40 °C and ff 125 °C at
-  0.665 V.
-- The fine span at code 1023 with ss devices and passives at 0.8 is 149 MHz against 150 MHz, as
-  before. It is not mended and stays in the pending list.
-- At −40 °C the divider, filter and pump decks still need rshunt to find an operating point, and
-  the tuning deck misses one slow point at code 0, as before.
+The first run, on the blocks of commit 1fa110b (49.4 CPU minutes), had the RC pump window and
+the earlier pump. Besides the fine span (148 MHz), it found the DAC settling after the BIAS
+state at −40 °C (1.17 and 1.45 µs), the pump's gain 28 % above tt with ss devices at −40 °C,
+the window at 417 ps against 0.2 to 0.4 ns, and no operating point without rshunt at −40 °C.
+The second, on the blocks of commit 3f79735 (61.8 CPU minutes), had the FAST bypass of the
+DAC's gate-line filter, which mended the settling, and the pump window that runs to the next REF
+edge. Its table could not read the pump's new DC deck and still judged the window against the
+first plan's 0.2 to 0.4 ns, and the decks at −40 °C still needed rshunt. Against that run, the
+DAC's split into 16 two-fin units (commit a797fad) moves the DCO's and the bias's figures by about
+1 % or less, and the longer code-0 transient now measures the lowest point at −40 °C.

@@ -215,11 +215,13 @@ DAC step of 50.89 MHz at ff, over the limit of 50
 Crossings
 ---------
 
-These were found by the crossing runs (Crossing runs, Failures) and are not mended yet.
+These were found by the crossing runs (Crossing runs, Failures). Each note says whether it is
+mended.
 
-Fine span of 148 MHz at code 1023 with ss devices and passives at 0.8
+Fine span of 148 to 149 MHz at code 1023 with ss devices and passives at 0.8
    The fine transconductor swings 0.093 mA over VCTRL 0.2 to 0.45 V, against 0.146 mA at tt,
-   and still sources 0.027 mA at 0.2 V. The ring's gain per mA is as at tt. Still open.
+   and still sources 0.027 mA at 0.2 V. The ring's gain per mA is as at tt. Every crossing run
+   so far gives it, the last one 149 MHz. Still open.
 
 DAC settles to 0.1 % after the BIAS state at −40 °C
    With ss devices it takes 1.17 µs and with ff devices and passives at 1.2 it takes 1.45 µs,
@@ -232,13 +234,46 @@ DAC settles to 0.1 % after the BIAS state at −40 °C
    20 pF.
 
 Pump gain 28 % above tt with ss devices at −40 °C
-   g_cp·rscale leaves the plan's ±15 %, and the trim's span falls from 4.6 to 3.1 times. The
-   cause is not found yet.
+   g_cp·rscale left the plan's ±15 %, and the trim's span fell from 4.6 to 3.1 times. The cause
+   was not found. The present pump (a twelfth of the current, two-segment trim) gives +4.5 %
+   there and a span of 5.58 against 5.56 at tt (crossing run of commit b141c87), so the note
+   no longer applies.
+
+Pump charge a cycle 21 % low with ss devices, 125 °C and passives at 0.8
+   The detector and pump together give 20.6 % less charge a picosecond of the ring edge than at
+   tt once multiplied by rscale, against the plan's ±15 % for what the trim can't see. The held
+   slope on the deck's ideal edge is 13.6 % below tt, and the pump's charge per volt held times
+   rscale 8.1 % below. Still open, and not yet run through the loop model at that crossing.
+
+Pump linear range below 0.5 V at 125 °C and 0.665 V
+   At TRIM 0 the chord gain stays within 10 % only to 0.45 V (ff devices) and 0.40 V (ss
+   devices, passives at 0.8), against 0.5 V at tt and at −40 °C. Still open, with the note on
+   the pump's non-linearity at the ends of the swing.
+
+Model bench stops in its fit with ss devices and passives at 0.8
+   At code 0 the ring's periods still spread by 10.9 % after the fit's 0.6 ns of settling
+   (``signoff sim signoff/vioclk.toml model --corner ss --at rscale=0.8 --at cscale=0.8``), so
+   the fit raises an error and the bench gives no loop figure there. Still open.
 
 Hand decks find no operating point at −40 °C
-   div16_tran, lpf_leak and sscp_dc have no rshunt, and at −40 °C gmin and source stepping
-   fail. The crossing runs retry them with rshunt = 1 GOhm, which leaves the filter's and the
-   pump's leakage unmeasured there. The decks are not changed yet.
+   div16_tran, lpf_leak, sscp_dc and sscp_tran had no rshunt, and at −40 °C gmin stepping,
+   source stepping and the transient start all failed, or failed at some points of a sweep. In
+   the pump the nodes behind the off trim and segment switches (TS0P to TS2N, PSE, PLE) are
+   held only by leakage of well under a femtoamp, and the kit's BSIM-CMG gets no gmin. A
+   nodeset of every node at its solution with 10 GOhm, a smaller pivtol, gshunt or KLU did not
+   help, and the pump's deck found no operating point with 100 GOhm or more on every node, even
+   when started from the solution at 1 GOhm. Mended in the decks: all four set rshunt = 1 GOhm,
+   as the sign-off benches do. The filter's leakage, the pump's leakage with the window closed
+   and its output at zero input are each solved at 1 and at 0.5 GOhm and carried on to no
+   shunt, because the shunts' share goes with 1/rshunt. At tt, where the decks also run without
+   rshunt, this comes within 0.16 pA of the hold leakage (5.2 pA), 1 pA of the track leakage
+   and 0.6 pA of the pump's leakage, and 1.4 % of the pump's output at zero input (hand runs of
+   the decks with and without rshunt at tt). The shunt also lowers the pump's charge a cycle in
+   sscp_tran by 1.6 % at tt, which the crossing table compares with tt on the same deck. At −40 °C
+   there is no run without the shunt to check against. There the carried-on value is less
+   certain where the probe reaches many driven nodes: with the window open, the pump's output
+   at zero input with ss devices at −40 °C comes to 0.56 nA from 1 and 0.5 GOhm but 0.16 nA from
+   10 and 1 GOhm, about 3 mV of input.
 
 Logic
 -----

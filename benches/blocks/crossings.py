@@ -522,7 +522,7 @@ LIMITS = [
     ("sscp_tran", "charge_per_ps_fc", "pump charge a cycle per ps of earlier edge (fC/ps)", "{:.4f}",
      None, None, ""),
     ("sscp_tran", "charge_r", "charge per ps x rscale against tt", "{:+.1%}", "tt", 0.15, "plan"),
-    ("sscp_tran", "charge_per_volt_fc", "pump charge a cycle per V held (fC/V)", "{:.1f}", None,
+    ("sscp_tran", "charge_per_volt_fc", "pump charge a cycle per V held (fC/V)", "{:.3f}", None,
      None, ""),
     ("sscp_tran", "held_over_edge", "held slope over the source edge's slope", "{:.3f}", None,
      None, ""),

@@ -118,7 +118,7 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 | `make pump` | the pump's output current against its differential input, and its linear range, at tt |
 | `make blocks CORNER=ss` | every hand deck of the blocks, used while sizing them, at one corner |
 | `make blocks CORNER=tt DECKS=sscp_dc` | one hand deck |
-| `make crossings` | the shortest hand deck of each block at the crossings of the corners, two crossings at a time, and the table of their figures against their limits (not part of CI) |
+| `make crossings` | the shortest hand deck of each block at the crossings of the corners, `JOBS` crossings at a time (two by default, one core each), and the table of their figures against their limits (not part of CI) |
 | `make crossings-table` | that table again, from the last crossing runs |
 
 The hand decks take the kit from a header that `benches/blocks/header.py` writes from
