@@ -135,7 +135,8 @@ The figures are from the schematic. They come from ``make crossings`` on commit 
 blocks are those of commit a797fad (the DAC units of 16 two-fin devices). It was run as two
 invocations of one core each, ``make crossings JOBS=1 CROSSINGS="tt ss_cold ff_hot_low"`` and,
 26 minutes later and beside it, ``make crossings JOBS=1 CROSSINGS="ss_passives_low
-ff_passives_high"``. The table was then printed by ``make crossings-table``. The five runs took
+ff_passives_high"``. The table was then printed by ``make crossings-table``, once the charge per volt held
+was given three decimals. The five runs took
 114.2 CPU minutes, most of it the 24 transients of dco_tuning (17 to 20 minutes a crossing).
 Every deck ran to its end as written at every crossing. "—" would mark a figure that a run did
 not give.
