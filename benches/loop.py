@@ -9,10 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck, trim_law  # noqa: E402
+from benches import deck  # noqa: E402
 from model import compare, fit, measure  # noqa: E402
 from model import loop as loop_model  # noqa: E402
-from benches.preset import find_preset  # noqa: E402
+from benches.preset import find_preset, logic_trim  # noqa: E402
 
 N_RATIO = 25
 F_TARGET = N_RATIO * deck.F_REF
@@ -22,15 +22,6 @@ SAMPLE_LEAD = 20e-12
 REF_CYCLES = 66
 JUDGED_CYCLES = 10
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
-
-
-def pump_trim(params, preset, folder):
-    """The trim that the logic sets at the preset code from the gain count its VCAL window reads."""
-    counts = trim_law.gain_counts(preset["kfine"], params["vcal_v"], params["vmid_v"])
-    try:
-        return trim_law.trim_at(preset["code"], counts, folder), counts
-    except trim_law.TrimError as error:
-        raise deck.BenchError(f"the logic's trim law gives no trim: {error}") from error
 
 
 def closed_loop(corner, preset, trim):
@@ -100,7 +91,7 @@ def main():
     params = fit.read_params(params_path)
 
     preset = find_preset(corner, F_TARGET)
-    trim, counts = pump_trim(params, preset, corner.directory)
+    trim, counts = logic_trim(preset, params["vcal_v"], params["vmid_v"], corner.directory)
     wave, first_edge = closed_loop(corner, preset, trim)
     lock, power, edges = figures(wave, corner)
     errors = error_history(wave, corner, edges)

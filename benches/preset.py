@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches import deck
+from benches import deck, trim_law
 from model import measure
 
 PROBE_STOP = 3.0e-9
@@ -100,3 +100,12 @@ def find_preset(corner, f_target, extra=()):
     return {"code": code, "vctrl": vctrl, "kfine": kfine, "f_mid": at_mid["f"],
             "f_free": free["f"], "falling": free["falling"], "delay": delay, "vring": free["vring"],
             "initial": {**RING_START, "xpll.vctrl": vctrl}, "at_mid": at_mid, "at_cal": at_cal}
+
+
+def logic_trim(preset, vcal, vmid, folder):
+    """The trim that the logic sets at the preset code from the gain count its VCAL window reads."""
+    counts = trim_law.gain_counts(preset["kfine"], vcal, vmid)
+    try:
+        return trim_law.trim_at(preset["code"], counts, folder), counts
+    except trim_law.TrimError as error:
+        raise deck.BenchError(f"the logic's trim law gives no trim: {error}") from error

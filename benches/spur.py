@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck, trim_law  # noqa: E402
-from benches.preset import find_preset  # noqa: E402
+from benches import deck  # noqa: E402
+from benches.preset import find_preset, logic_trim  # noqa: E402
 from model import measure, spur  # noqa: E402
 
 N_RATIO = 25
@@ -37,16 +37,6 @@ def fine_gains(preset):
         raise deck.BenchError(f"the fine current does not rise from VMID to VCAL "
                               f"({current * 1e6:.3f} uA)")
     return preset["kfine"], (at_cal["f"] - at_mid["f"]) / current, current
-
-
-def pump_trim(preset, folder):
-    """The trim that the logic sets from the gain count of its VCAL window at this code."""
-    at_mid = preset["at_mid"]
-    counts = trim_law.gain_counts(preset["kfine"], at_mid["vcal"], at_mid["vmid"])
-    try:
-        return trim_law.trim_at(preset["code"], counts, folder), counts
-    except trim_law.TrimError as error:
-        raise deck.BenchError(f"the logic's trim law gives no trim: {error}") from error
 
 
 def locked_run(corner, preset, trim):
@@ -92,7 +82,8 @@ def main():
     corner = deck.Corner.from_environment()
     preset = find_preset(corner, F_TARGET, extra=[FINE_CURRENT])
     kfine, kfine_current, fine_step = fine_gains(preset)
-    trim, counts = pump_trim(preset, corner.directory)
+    trim, counts = logic_trim(preset, preset["at_mid"]["vcal"], preset["at_mid"]["vmid"],
+                               corner.directory)
     wave = locked_run(corner, preset, trim)
     start = judged_window(wave, corner)
 
