@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots plots-corners pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -26,6 +26,14 @@ plots:
 	$(PYTHON) model/plots.py --loop $(SIM).loop/spec/loop/tt --dco $(SIM).dco/spec/dco/tt --out doc/plots
 	$(PYTHON) model/noise.py $(SIM).model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
 		--run "model bench at tt (signoff sim $(CONFIG) model --corner tt)"
+
+# the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt
+RUN ?= build/signoff/vioclk
+plots-corners:
+	$(PYTHON) model/plots.py --loop $(RUN)/spec/loop/tt --dco $(RUN)/spec/dco/tt $(RUN)/spec/dco/ss \
+		$(RUN)/spec/dco/ff --out doc/plots
+	$(PYTHON) model/noise.py $(RUN)/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
+		--run "$(RUN_NAME)"
 
 # pump transfer (output current against differential input) at tt
 pump:
@@ -48,12 +56,12 @@ crossings-table:
 # every bench with corners rerun with all wire loads doubled (--at wscale=2), and the change of
 # every margin against the last signoff run in doc/wire2_table.rst; not part of CI.
 # WIRE2_BENCHES="loop dco" runs some of them and WIRE2_JOBS=4 four at a time; wire2-table
-# rebuilds the table from earlier runs.
+# rebuilds the table from earlier runs, against the figures of WIRE2_BASE (a values.csv) if given.
 wire2: setup
 	$(PYTHON) benches/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES)) $(if $(WIRE2_JOBS),--jobs $(WIRE2_JOBS))
 
 wire2-table:
-	$(PYTHON) benches/wire2.py --no-run
+	$(PYTHON) benches/wire2.py --no-run $(if $(WIRE2_BASE),--base $(WIRE2_BASE))
 
 # logic: self-checking bench around the real-number models, reset test, lint
 logic:

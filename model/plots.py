@@ -12,21 +12,30 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def tuning_plot(folder, out):
-    curve = np.loadtxt(folder / "tuning.csv", delimiter=",", skiprows=1, ndmin=2)
-    span = np.loadtxt(folder / "fine_span.csv", delimiter=",", skiprows=1, ndmin=2)
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(curve[:, 0], curve[:, 1] / 1e9, "o-", ms=3, label="VCTRL at VMID")
-    axis.vlines(span[:, 0], span[:, 1] / 1e9, span[:, 2] / 1e9, colors="C1", lw=3,
-                label="fine span, VCTRL 0.20 to 0.45 V")
+def tuning_plot(folders, out):
+    """Tuning curves and fine spans of one dco bench folder a corner, named after the folder."""
+    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
     axis.axhspan(3.25, 6.25, color="0.9", zorder=0, label="3.25 to 6.25 GHz")
+    for index, folder in enumerate(folders):
+        corner = folder.name
+        curve = np.loadtxt(folder / "tuning.csv", delimiter=",", skiprows=1, ndmin=2)
+        span = np.loadtxt(folder / "fine_span.csv", delimiter=",", skiprows=1, ndmin=2)
+        color = f"C{index}"
+        axis.plot(curve[:, 0], curve[:, 1] / 1e9, "o-", ms=2.5, color=color,
+                  label=f"{corner}, VCTRL at VMID")
+        # the spans sit beside their codes so that the corners don't hide each other
+        axis.vlines(span[:, 0] + 8 * (index - 1), span[:, 1] / 1e9, span[:, 2] / 1e9,
+                    colors=color, lw=2.5, alpha=0.6)
+    axis.plot([], [], color="0.4", lw=2.5, alpha=0.6, label="fine span, VCTRL 0.20 to 0.45 V")
+    corners = ", ".join(folder.name for folder in folders)
     axis.set_xlabel("DAC code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("DCO tuning at tt (schematic, dco bench)")
+    axis.set_title(f"DCO tuning at {corners} (schematic, dco bench)")
     axis.grid(True, lw=0.3)
-    axis.legend(fontsize=8, loc="upper left")
+    axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
-    figure.savefig(out / "tuning_tt.png")
+    name = "tuning_tt.png" if [folder.name for folder in folders] == ["tt"] else "tuning_corners.png"
+    figure.savefig(out / name)
     plt.close(figure)
 
 
@@ -54,11 +63,11 @@ def lock_plot(folder, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", type=Path, required=True)
-    parser.add_argument("--dco", type=Path, required=True)
+    parser.add_argument("--dco", type=Path, nargs="+", required=True)
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
-    for folder, needed in ((args.dco, "tuning.csv"), (args.loop, "phase_error.txt")):
+    for folder, needed in [(folder, "tuning.csv") for folder in args.dco] + [(args.loop, "phase_error.txt")]:
         if not (folder / needed).exists():
             print(f"plots: {folder / needed} is missing; run the bench first", file=sys.stderr)
             return 1

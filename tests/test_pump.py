@@ -48,11 +48,11 @@ def test_trim_lines_are_binary_lsb_first():
         deck.trim_lines(16)
 
 
-def test_loop_bench_trim_comes_from_the_logic(tmp_path):
-    from benches.loop import pump_trim
+def test_bench_trim_comes_from_the_logic(tmp_path):
+    from benches.preset import logic_trim
 
-    params = {"vcal_v": 0.42214, "vmid_v": 0.32394}
-    low = pump_trim(params, {"kfine": 4.4e9, "code": 100}, tmp_path)
-    high = pump_trim(params, {"kfine": 1.1e9, "code": 100}, tmp_path)
+    vcal, vmid = 0.42214, 0.32394
+    low = logic_trim({"kfine": 4.4e9, "code": 100}, vcal, vmid, tmp_path)
+    high = logic_trim({"kfine": 1.1e9, "code": 100}, vcal, vmid, tmp_path)
     assert low[1] == 111 and high[1] == 28
     assert low[0] < high[0]
