@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots plots-corners pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots plots-corners datasheet-tables pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -34,6 +34,11 @@ plots-corners:
 		$(RUN)/spec/dco/ff --out doc/plots
 	$(PYTHON) model/noise.py $(RUN)/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
 		--run "$(RUN_NAME)"
+
+# the datasheet's tables of every row at every corner and of each bench's CPU minutes, from a
+# whole signoff run; RUN_NAME is how the tables name that run
+datasheet-tables:
+	$(PYTHON) benches/results.py --run $(RUN) --name "$(RUN_NAME)" --markdown
 
 # pump transfer (output current against differential input) at tt
 pump:

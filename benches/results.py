@@ -69,12 +69,18 @@ def list_table(header, lines, note):
     return "\n".join(text) + "\n"
 
 
+def markdown_table(header, lines):
+    rows = [header, ["---"] * len(header)] + lines
+    return "\n".join("| " + " | ".join(row) + " |" for row in rows) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/vioclk", help="folder of a signoff run")
     parser.add_argument("--name", required=True, help="how the docs name that run")
     parser.add_argument("--rows", default="doc/results_table.rst")
     parser.add_argument("--cpu", default="doc/cpu_table.rst")
+    parser.add_argument("--markdown", action="store_true", help="also print the rows as a Markdown table")
     options = parser.parse_args()
 
     config = read_config(CONFIG)
@@ -82,6 +88,8 @@ def main():
     corners, rows = row_lines(config, read_values(run / "spec" / "values.csv"))
     header = ["Row", "Bench", "Unit", "Limit", *corners, "Least margin"]
     (ROOT / options.rows).write_text(list_table(header, rows, f"from {options.name}"))
+    if options.markdown:
+        print(markdown_table(header, rows))
     corners, cpu = cpu_lines(config, run)
     (ROOT / options.cpu).write_text(list_table(["Bench", *corners], cpu, f"from {options.name}"))
     return 0

@@ -41,3 +41,8 @@ def test_cpu_minutes_read_from_each_log(tmp_path):
         results.cpu_lines(CONFIG, tmp_path)
     with pytest.raises(Wire2Error, match="no CPU minutes of the dco"):
         results.cpu_lines(CONFIG, tmp_path / "elsewhere")
+
+
+def test_markdown_table_has_a_rule_under_its_header():
+    text = results.markdown_table(["Row", "tt"], [["range_high", "9"]])
+    assert text.splitlines() == ["| Row | tt |", "| --- | --- |", "| range_high | 9 |"]
