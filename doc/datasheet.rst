@@ -187,52 +187,163 @@ from the model's phase error, never from the LOCKED flag.
 Results at every corner
 -----------------------
 
-RESULTS_RUN
+Every figure in this section comes from one whole run of ``.ci/run`` (``make test``, which runs
+``signoff run signoff/vioclk.toml``) on a clean clone of commit @CICOMMIT@, with an empty HOME, on
+8 cores. That run took @CIMIN@ minutes and ended in **@VERDICT@**. Only SIGNOFF PASS is signed
+off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
+0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
+says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
+model_agreement compares the schematic with the model), model and relock are the model with
+its parameters fitted on the schematic blocks at the same corner, logic and reset are the RTL,
+and flow is the routed logic. The margin is the distance to the nearer limit in the row's unit,
+and a negative one is a miss. Stretch rows gate nothing.
 
 .. include:: results_table.rst
 
-MARGIN_NOTES
+@MARGINNOTES@
 
 Power and standby
 -----------------
 
-POWER_TEXT
+The supply power in lock at 6.25 GHz, with the buffer driving the converter's 100 fF a side, is
+the loop bench's power row above (power at tt, power_every_corner at ss and ff). The logic's
+power is not in it, since the logic has no power analysis yet.
+
+In standby the ring stops, the pulser holds SMP and CPEN low and C1 is held, but the DAC keeps
+sinking its current through the mirror's pull-up so that its bias stays settled, and that
+current sets the standby power. The standby bench holds the whole transistor deck in standby at
+the lowest and highest code, with REF running, and gives:
+
+@STANDBYTABLE@
+
+A channel's code lies between the two, so its standby power does too. The ring's swing in
+standby stays under a millivolt at every corner (the bench fails above 50 mV). Wake-up is the
+relock row: the phase error is within 10 ps @RELOCK@ µs after STBY falls, after 100 µs of standby
+at ff and 125 °C (model, with the filter switch's leakage from the relock bench's transistor
+deck). The ring restarts within @RESTART@ ns of STBY falling (relock bench's fit).
 
 Doubled wire loads
 ------------------
 
-WIRE2_TEXT
+Every bench with corners was rerun with every wire load doubled (``--at wscale=2``), and the
+table gives each row's figure and margin at both loads. The wscale 2 runs are ``make wire2``
+in four parts on the commits named below, whose blocks are those of the whole run (the mirror's
+standby clamp included), and whose benches differ from it only where no figure of a row moves:
+the loop bench on 7d423fd, the spur and model benches and the dco bench at ss and ff on
+b7c3027, and the relock bench and the dco bench at tt on 45c1ec5. The wscale 1 figures are those
+of the whole run above. ``make wire2-table WIRE2_BASE=...`` wrote the table.
+
+@WIRE2NOTES@
 
 .. include:: wire2_table.rst
 
 Crossing runs
 -------------
 
-CROSSING_TEXT
+The sign-off corners move process, supply, temperature and passives together. The crossings
+that the ranges also allow (slow and cold, fast and hot at low supply, and passives against
+transistors) were run once outside CI with the shortest hand deck of each block
+(``make crossings``, the blocks of commit a797fad; the mirror's standby clamp came later and
+was not in that run). Every deck ran to its end at every crossing, and four figures miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Miss
+   * - smallest fine span, ss devices with passives at 0.8
+     - ≥ 150 MHz (specification)
+     - 149 MHz at code 1023
+   * - pump charge a cycle × rscale against tt, same crossing
+     - ±15 % (plan)
+     - −20.6 %
+   * - pump linear range at TRIM 0, 125 °C and 0.665 V
+     - ≥ 0.5 V (design review)
+     - 0.45 V (ff devices), 0.40 V (ss devices, passives at 0.8)
+   * - model bench at ss with passives at 0.8
+     - runs
+     - stops in its fit (ring periods spread 10.9 % after 0.6 ns at code 0)
+
+The whole table and its method are in the crossing runs notes. These cases stay on the pending
+list.
 
 The logic's layout
 ------------------
 
-FLOW_TEXT
+The logic goes through the kit's stock OpenROAD flow on the asap7 platform with the LVT cells
+(``flow/run.sh``, with our configuration, SDC and hooks), routed and timed at the slow and fast
+Liberty with a 5 % derate early and late. REF is constrained at 250 MHz, the DIV16 domain at the
+rate that the search can reach at the top code, and the Gray crossing by bounded delays. Its
+figures are the flow rows of the table above (routed layout). The trim's division is timed as a
+three-cycle path, because it takes about 7.7 ns at the slow Liberty; its inputs only move in
+SEARCH, CALIBRATE or on a register write. The set-up and the reasons for each constraint are in
+the logic layout notes, and the routed logic is drawn in ``plots/logic_layout.png``.
+
+.. image:: plots/logic_layout.png
+   :width: 60 %
 
 Planted faults
 --------------
 
-FAULT_TEXT
+Four slips that a designer could make are kept as patches under ``tests/faults/``. signoff
+applies each to a copy of the project in the whole run, reruns what the entry names and passes
+only if it turns from pass to fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Part and slip
+     - Caught by
+   * - ``filter_c1_value``
+     - loop filter: C1 written as 8 pF in place of 80 pF
+     - peaking row (model), 5.75 dB at tt against 1.5
+   * - ``mirror_clamp_8_fins``
+     - mirror: the standby clamp drawn with 8 fins, which holds VRING at tt but not at ss
+     - standby bench at ss (schematic), the ring still swings 381 mV in standby
+   * - ``monitor_harmonic_low``
+     - lock monitor: the low harmonic band with flipped bounds
+     - logic_failures row (RTL), one case of 22 fails
+   * - ``flow_status_unconstrained``
+     - the logic's SDC without output delays on rdata, locked and fail
+     - unconstrained row (routed logic), 18 endpoints
+
+The figures in the last column are from single runs of the benches on the faulted copies; the
+planted faults notes give them with their runs. In the whole run above, the faults check
+@FAULTS@.
 
 Bench CPU minutes
 -----------------
 
-CPU_TEXT
+Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run above
+they were as follows (every (bench, corner) pair runs on one core, side by side, and the flow
+on two threads):
 
 .. include:: cpu_table.rst
 
 Plots
 -----
 
-PLOT_TEXT
+The tuning curves at every corner, the lock transient at tt with the loop model's history
+beside it, and the phase noise by source at tt come from the whole run above
+(``make plots-corners RUN=...``).
+
+.. image:: plots/tuning_corners.png
+   :width: 80 %
+
+.. image:: plots/lock_tt.png
+   :width: 80 %
+
+.. image:: plots/phase_noise_tt.png
+   :width: 80 %
+
+The phase noise is an estimate from .noise at the cycle's bias points and the ring's impulse
+sensitivity function, because ngspice has no periodic noise analysis and its devices are silent
+in a transient.
 
 Open items
 ----------
 
-OPEN_TEXT
+The pending list (``signoff/pending``, printed by every CI run) holds every open item, each with
+its reason and best figure. @OPEN@

@@ -122,6 +122,10 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 | `make blocks CORNER=tt DECKS=sscp_dc` | one hand deck |
 | `make crossings` | the shortest hand deck of each block at the crossings of the corners, `JOBS` crossings at a time (two by default, one core each), and the table of their figures against their limits (not part of CI) |
 | `make crossings-table` | that table again, from the last crossing runs |
+| `make wire2` | every bench with corners again with all wire loads doubled (`--at wscale=2`), and the table of every row's margin at both loads against the last signoff run (not part of CI; `WIRE2_BENCHES`, `WIRE2_JOBS`) |
+| `make wire2-table WIRE2_BASE=...` | that table again, from earlier wscale 2 runs, against a given signoff run's `values.csv` |
+| `make datasheet-tables RUN=... RUN_NAME="..."` | the datasheet's tables of every row at every corner and of each bench's CPU minutes, from a whole signoff run |
+| `make plots-corners RUN=... RUN_NAME="..."` | the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt |
 
 The hand decks take the kit from a header that `benches/blocks/header.py` writes from
 `$PDK_ROOT` and the corner table, in `build/blocks/CORNER/`, so one deck serves every corner.
@@ -149,12 +153,12 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
 | `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, dac_decode and the top `vioclk_logic` |
 | `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
-| `benches/` | the signoff benches (`dco.py`, `spur.py`, `loop.py`, `model.py`, `relock.py`, `logic.py`, `reset.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
+| `benches/` | the signoff benches (`dco.py`, `spur.py`, `loop.py`, `model.py`, `relock.py`, `standby.py`, `logic.py`, `reset.py`, `flow.py`), the doubled-wire-load rerun (`wire2.py`) and the datasheet's tables (`results.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
 | `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps, reference sidebands) and the plots |
 | `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `flow/` | the logic's configuration, SDC and hooks for the stock OpenROAD flow, the script that runs it, and the layout plot |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the design failures, the DAC step method, the output duty method, relock after standby, the planted faults and the plots |
+| `doc/` | the datasheet, the design review table, the design failures, the DAC step method, the output duty method, the reference spur, relock after standby, the logic's layout, the crossing runs, the planted faults and the plots |
 
 The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
 put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
