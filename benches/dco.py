@@ -30,6 +30,7 @@ DUTY_CYCLES = 8
 PRESET_STOP = 1.0e-9
 PRESET_SETTLE = 0.3e-9
 PRESET_STEP = 0.015
+NUDGE = 0.002
 BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1)",
                         "v(xpll.xbuf.xn)", "v(xpll.xbuf.n1)"]
 
@@ -97,11 +98,33 @@ def dac_steps(corner, curve):
     return netlists, frequencies, f_of_i(nominal)
 
 
-def bias_error(corner, name, code, start):
+def nudged_run(corner, name, code, levels, stop, settle):
+    """A free run from the start levels of ring phase 1, moved by NUDGE where the operating
+    point with them fails; returns the levels used.
+
+    The operating point with P1 and N1 held near mid-rail by .ic fails now and then (seed 7
+    at ff with doubled wire loads), while the same levels 2 mV away solve, so a failed start
+    is tried once on each side. The corrections that follow start from the levels used.
+    """
+    failures = []
+    for offset in (0.0, NUDGE, -NUDGE):
+        used = np.asarray(levels, dtype=float) + offset
+        try:
+            free_run(corner, name, deck.Controls(code=code, preset=1), stop=stop,
+                     start=ring_start(used), saves=BUFFER_SAVES, settle=settle)
+            if failures:
+                print(f"{name}: started {offset * 1e3:+.0f} mV away after: " + "; ".join(failures),
+                      file=sys.stderr)
+            return used
+        except deck.BenchError as error:
+            failures.append(str(error))
+    raise deck.BenchError(f"{name}: no start level gave an operating point: " + "; ".join(failures))
+
+
+def bias_error(corner, name, code, levels):
     """Mean of (stage output - gate) of the buffer's two input stages over whole ring cycles of a
-    short run from the given start levels of ring phase 1."""
-    free_run(corner, name, deck.Controls(code=code, preset=1), stop=PRESET_STOP, start=start,
-             saves=BUFFER_SAVES, settle=PRESET_SETTLE)
+    short run from the given start levels of ring phase 1, and the levels used."""
+    used = nudged_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE)
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0, 1)
@@ -110,7 +133,7 @@ def bias_error(corner, name, code, start):
         raise deck.BenchError(f"{name}: {edges.size} ring cycles after {PRESET_SETTLE:g} s")
     return np.array([measure.window_mean(t, wave[f"v(xpll.xbuf.{stage})"] - wave[f"v(xpll.xbuf.{gate})"],
                                          edges[0], edges[-1])
-                     for stage, gate in (("p1", "xp"), ("n1", "xn"))])
+                     for stage, gate in (("p1", "xp"), ("n1", "xn"))]), used
 
 
 def ring_start(levels):
@@ -142,9 +165,9 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     # start levels of the nominal die, the first guess half the running VRING
     ring = np.interp(DUTY_TARGET, [row[1] for row in curve], [row[2] for row in curve])
     guess = np.full(2, ring / 2)
-    low = bias_error(corner, "duty_preset_low", nominal_code, ring_start(guess - PRESET_STEP))
-    high = bias_error(corner, "duty_preset_high", nominal_code, ring_start(guess))
-    slope = (high - low) / PRESET_STEP
+    low, low_levels = bias_error(corner, "duty_preset_low", nominal_code, guess - PRESET_STEP)
+    high, guess = bias_error(corner, "duty_preset_high", nominal_code, guess)
+    slope = (high - low) / (guess - low_levels)
     if np.any(slope <= 0):
         raise deck.BenchError("buffer bias error does not rise with the start level "
                               f"(slopes {slope[0]:.3g} and {slope[1]:.3g})")
@@ -153,19 +176,16 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     stop = DUTY_SETTLE + (DUTY_CYCLES + 2) / DUTY_TARGET
 
     def judge(run_corner, name, code, start):
-        free_run(run_corner, name, deck.Controls(code=code, preset=1), stop=stop, start=start,
-                 saves=BUFFER_SAVES, settle=DUTY_SETTLE)
+        nudged_run(run_corner, name, code, start, stop, DUTY_SETTLE)
         return measure.output_duty(corner.directory / f"{name}.txt", corner.vdd, DUTY_SETTLE,
                                    DUTY_CYCLES)
 
-    nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code,
-                                                   ring_start(levels))
+    nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code, levels)
     duties, drifts, runs = {}, {}, {}
     for seed, code in codes.items():
         seeded = dataclasses.replace(corner, netlist=output_netlists[seed])
-        error = bias_error(seeded, f"duty_preset_seed{seed}", code, ring_start(levels))
-        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code,
-                                        ring_start(levels - error / slope))
+        error, used = bias_error(seeded, f"duty_preset_seed{seed}", code, levels)
+        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, used - error / slope)
         duties.update({(seed, output): value for output, value in duty.items()})
         drifts.update({(seed, output): value for output, value in drift.items()})
     (seed, output), duty, error = measure.worst_duty(duties)

@@ -163,3 +163,26 @@ def test_window_mean_refuses_windows(start, stop):
     t = np.array([0.0, 1.0, 1.5, 4.0, 6.0])
     with pytest.raises(MeasureError, match="window"):
         window_mean(t, t, start, stop)
+
+
+def test_a_failed_start_is_tried_once_on_each_side(monkeypatch, tmp_path):
+    import numpy as np
+
+    from benches import dco, deck
+
+    tried = []
+
+    def free_run(corner, name, controls, stop, start, saves, settle):
+        tried.append(round(start["xpll.p1"] * 1e3, 3))
+        if len(tried) < 3:
+            raise deck.BenchError("operating point could not be simulated")
+
+    monkeypatch.setattr(dco, "free_run", free_run)
+    used = dco.nudged_run(None, "duty_preset_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
+    assert tried == [160.0, 162.0, 158.0]
+    assert used == pytest.approx([0.158, 0.156])
+
+    tried.clear()
+    monkeypatch.setattr(dco, "free_run", lambda *args, **kwargs: (_ for _ in ()).throw(deck.BenchError("no")))
+    with pytest.raises(deck.BenchError, match="no start level"):
+        dco.nudged_run(None, "duty_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
