@@ -30,7 +30,8 @@ DUTY_CYCLES = 8
 PRESET_STOP = 1.0e-9
 PRESET_SETTLE = 0.3e-9
 PRESET_STEP = 0.015
-NUDGE = 0.002
+# runs of the duty that needed the larger shunt
+SHUNTED = []
 BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1)",
                         "v(xpll.xbuf.xn)", "v(xpll.xbuf.n1)"]
 
@@ -98,33 +99,34 @@ def dac_steps(corner, curve):
     return netlists, frequencies, f_of_i(nominal)
 
 
-def nudged_run(corner, name, code, levels, stop, settle):
-    """A free run from the start levels of ring phase 1, moved by NUDGE where the operating
-    point with them fails; returns the levels used.
+def shunted_run(corner, name, code, levels, stop, settle):
+    """A free run from the start levels of ring phase 1, again with a 100 MOhm rshunt where the
+    operating point fails with the usual 1 GOhm.
 
-    The operating point with P1 and N1 held near mid-rail by .ic fails now and then (seed 7
-    at ff with doubled wire loads), while the same levels 2 mV away solve, so a failed start
-    is tried once on each side. The corrections that follow start from the levels used.
+    With mismatch on every device at ff and -40 C the whole deck's operating point failed with
+    1 GOhm on one seed (seed 7 with doubled wire loads), whatever the start levels, and solved
+    with 100 MOhm. The loop is open here and VCTRL is tied to VMID, so the extra shunt moves
+    only the buffer's input bias, by about 1 % of its 1 MOhm feedback.
     """
     failures = []
-    for offset in (0.0, NUDGE, -NUDGE):
-        used = np.asarray(levels, dtype=float) + offset
+    for rshunt in ("1e9", "1e8"):
         try:
             free_run(corner, name, deck.Controls(code=code, preset=1), stop=stop,
-                     start=ring_start(used), saves=BUFFER_SAVES, settle=settle)
+                     start=ring_start(levels), saves=BUFFER_SAVES, settle=settle, rshunt=rshunt)
             if failures:
-                print(f"{name}: started {offset * 1e3:+.0f} mV away after: " + "; ".join(failures),
+                print(f"{name}: ran with rshunt = {rshunt} after: " + "; ".join(failures),
                       file=sys.stderr)
-            return used
+                SHUNTED.append(name)
+            return
         except deck.BenchError as error:
             failures.append(str(error))
-    raise deck.BenchError(f"{name}: no start level gave an operating point: " + "; ".join(failures))
+    raise deck.BenchError(f"{name}: no operating point with either shunt: " + "; ".join(failures))
 
 
 def bias_error(corner, name, code, levels):
     """Mean of (stage output - gate) of the buffer's two input stages over whole ring cycles of a
-    short run from the given start levels of ring phase 1, and the levels used."""
-    used = nudged_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE)
+    short run from the given start levels of ring phase 1."""
+    shunted_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE)
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0, 1)
@@ -133,7 +135,7 @@ def bias_error(corner, name, code, levels):
         raise deck.BenchError(f"{name}: {edges.size} ring cycles after {PRESET_SETTLE:g} s")
     return np.array([measure.window_mean(t, wave[f"v(xpll.xbuf.{stage})"] - wave[f"v(xpll.xbuf.{gate})"],
                                          edges[0], edges[-1])
-                     for stage, gate in (("p1", "xp"), ("n1", "xn"))]), used
+                     for stage, gate in (("p1", "xp"), ("n1", "xn"))])
 
 
 def ring_start(levels):
@@ -165,9 +167,9 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     # start levels of the nominal die, the first guess half the running VRING
     ring = np.interp(DUTY_TARGET, [row[1] for row in curve], [row[2] for row in curve])
     guess = np.full(2, ring / 2)
-    low, low_levels = bias_error(corner, "duty_preset_low", nominal_code, guess - PRESET_STEP)
-    high, guess = bias_error(corner, "duty_preset_high", nominal_code, guess)
-    slope = (high - low) / (guess - low_levels)
+    low = bias_error(corner, "duty_preset_low", nominal_code, guess - PRESET_STEP)
+    high = bias_error(corner, "duty_preset_high", nominal_code, guess)
+    slope = (high - low) / PRESET_STEP
     if np.any(slope <= 0):
         raise deck.BenchError("buffer bias error does not rise with the start level "
                               f"(slopes {slope[0]:.3g} and {slope[1]:.3g})")
@@ -176,7 +178,7 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     stop = DUTY_SETTLE + (DUTY_CYCLES + 2) / DUTY_TARGET
 
     def judge(run_corner, name, code, start):
-        nudged_run(run_corner, name, code, start, stop, DUTY_SETTLE)
+        shunted_run(run_corner, name, code, start, stop, DUTY_SETTLE)
         return measure.output_duty(corner.directory / f"{name}.txt", corner.vdd, DUTY_SETTLE,
                                    DUTY_CYCLES)
 
@@ -184,8 +186,8 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     duties, drifts, runs = {}, {}, {}
     for seed, code in codes.items():
         seeded = dataclasses.replace(corner, netlist=output_netlists[seed])
-        error, used = bias_error(seeded, f"duty_preset_seed{seed}", code, levels)
-        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, used - error / slope)
+        error = bias_error(seeded, f"duty_preset_seed{seed}", code, levels)
+        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, levels - error / slope)
         duties.update({(seed, output): value for output, value in duty.items()})
         drifts.update({(seed, output): value for output, value in drift.items()})
     (seed, output), duty, error = measure.worst_duty(duties)
@@ -213,6 +215,7 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     print(f"duty_drift_max_pct = {drift:.3f}")
     print(f"duty_cycles = {DUTY_CYCLES}")
     print(f"duty_seeds = {len(codes)}")
+    print(f"duty_shunted_runs = {len(SHUNTED)}")
 
 
 def main():

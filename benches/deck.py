@@ -113,7 +113,7 @@ class Controls:
 
 
 def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
-             step="3p", wave_file="wave.txt"):
+             step="3p", wave_file="wave.txt", rshunt="1e9"):
     """The whole IP with its bench around it.
 
     REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
@@ -124,7 +124,7 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {ROOT / 'blocks' / 'vioclk.sp'}",
-             ".options method=trap rshunt=1e9",
+             f".options method=trap rshunt={rshunt}",
              "",
              "* supplies",
              "Vdd VDD 0 {vdd}",

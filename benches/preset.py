@@ -18,7 +18,7 @@ MAX_PROBES = 8
 
 
 def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER, start=None,
-             saves=SAVES, settle=SETTLE, extra=()):
+             saves=SAVES, settle=SETTLE, extra=(), rshunt="1e9"):
     """A run with REF held low, so the loop is open; returns frequency, crossings and levels.
 
     With ref_edge inside the run, REF rises once there, and the result also gives the delay from
@@ -33,7 +33,7 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
     deck.simulate(corner.directory, name, lambda step: deck.top_deck(
         corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=ref_edge,
         stop=stop, saves=list(saves) + list(extra), initial=initial, step=step,
-        wave_file=f"{name}.txt"))
+        wave_file=f"{name}.txt", rshunt=rshunt))
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     time_axis = wave["time"]
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]

@@ -383,3 +383,13 @@ The ring kept running in standby at high codes
    An NMOS clamp from VRING to VSS, on in standby, now holds VRING at 0.8 mV at tt and 22 mV at
    ss with 128 fins, where 8 fins still left 190 mV at ss and the ring running. The clamp is
    off in normal running, where it adds only its junction to VRING.
+
+The whole deck's operating point failed for one mismatch seed at ff
+   The duty runs put mismatch on every device of the IP. At ff and −40 °C with doubled wire
+   loads, the operating point of seed 7's first duty run failed (gmin and source stepping and
+   the transient ramp all gave up), whatever the start levels of the ring: 2 mV either way
+   and the usual start of the other runs failed alike (hand runs of that seed's deck). The same
+   deck solved with rshunt at 100 MΩ in place of 1 GΩ. A duty run whose operating point fails
+   is now run once more with 100 MΩ, and the bench prints how many needed it
+   (duty_shunted_runs). With the loop open and VCTRL tied to VMID, the larger shunt moves only
+   the buffer's input bias, by about 1 % of its 1 MΩ feedback.

@@ -165,24 +165,27 @@ def test_window_mean_refuses_windows(start, stop):
         window_mean(t, t, start, stop)
 
 
-def test_a_failed_start_is_tried_once_on_each_side(monkeypatch, tmp_path):
+def test_a_failed_operating_point_is_tried_again_with_the_larger_shunt(monkeypatch):
     import numpy as np
 
     from benches import dco, deck
 
     tried = []
 
-    def free_run(corner, name, controls, stop, start, saves, settle):
-        tried.append(round(start["xpll.p1"] * 1e3, 3))
-        if len(tried) < 3:
+    def free_run(corner, name, controls, stop, start, saves, settle, rshunt):
+        tried.append(rshunt)
+        if rshunt == "1e9":
             raise deck.BenchError("operating point could not be simulated")
 
     monkeypatch.setattr(dco, "free_run", free_run)
-    used = dco.nudged_run(None, "duty_preset_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
-    assert tried == [160.0, 162.0, 158.0]
-    assert used == pytest.approx([0.158, 0.156])
+    monkeypatch.setattr(dco, "SHUNTED", [])
+    dco.shunted_run(None, "duty_preset_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
+    assert tried == ["1e9", "1e8"]
+    assert dco.SHUNTED == ["duty_preset_seed7"]
 
-    tried.clear()
-    monkeypatch.setattr(dco, "free_run", lambda *args, **kwargs: (_ for _ in ()).throw(deck.BenchError("no")))
-    with pytest.raises(deck.BenchError, match="no start level"):
-        dco.nudged_run(None, "duty_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
+    def never(*args, **kwargs):
+        raise deck.BenchError("no")
+
+    monkeypatch.setattr(dco, "free_run", never)
+    with pytest.raises(deck.BenchError, match="either shunt"):
+        dco.shunted_run(None, "duty_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
