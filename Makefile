@@ -66,7 +66,8 @@ wire2: setup
 	$(PYTHON) benches/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES)) $(if $(WIRE2_JOBS),--jobs $(WIRE2_JOBS))
 
 wire2-table:
-	$(PYTHON) benches/wire2.py --no-run $(if $(WIRE2_BASE),--base $(WIRE2_BASE))
+	$(PYTHON) benches/wire2.py --no-run $(if $(WIRE2_BASE),--base $(WIRE2_BASE)) \
+		$(if $(RUN_NAME),--base-name "$(RUN_NAME)")
 
 # logic: self-checking bench around the real-number models, reset test, lint
 logic:

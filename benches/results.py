@@ -40,24 +40,30 @@ def row_lines(config, values):
 
 
 def cpu_lines(config, run):
+    """CPU minutes of each bench at each corner, and the benches that the run has no folder of."""
     corners = [corner["name"] for corner in config["corner"]]
-    lines = []
+    lines, absent = [], []
     for bench in config.get("bench", []):
         folder = run / "spec" / bench["name"]
+        if not folder.is_dir():
+            absent.append(bench["name"])
+            continue
         cells = []
         for corner in corners:
-            log = folder / corner / "command.log"
-            if not log.is_file():
+            # a row with settings of its own runs in a folder such as ff_temp_125
+            logs = sorted(folder.glob(f"{corner}*/command.log"))
+            if not logs:
                 cells.append("")
                 continue
-            found = CPU.findall(log.read_text())
-            if len(found) != 1:
-                raise Wire2Error(f"{log}: {len(found)} cpu_minutes lines, one is needed")
-            cells.append(found[0])
+            found = [CPU.findall(log.read_text()) for log in logs]
+            if any(len(minutes) > 1 for minutes in found):
+                raise Wire2Error(f"{folder}: a command.log at {corner} has more than one cpu_minutes line")
+            # the reset test prints no CPU minutes of its own
+            cells.append(" / ".join(minutes[0] if minutes else "not printed" for minutes in found))
         if not any(cells):
             raise Wire2Error(f"the run has no CPU minutes of the {bench['name']} bench")
         lines.append([bench["name"], *cells])
-    return corners, lines
+    return corners, lines, absent
 
 
 def list_table(header, lines, note):
@@ -90,8 +96,9 @@ def main():
     (ROOT / options.rows).write_text(list_table(header, rows, f"from {options.name}"))
     if options.markdown:
         print(markdown_table(header, rows))
-    corners, cpu = cpu_lines(config, run)
-    (ROOT / options.cpu).write_text(list_table(["Bench", *corners], cpu, f"from {options.name}"))
+    corners, cpu, absent = cpu_lines(config, run)
+    note = f"from {options.name}" + (f"; the run has no folder of {', '.join(absent)}" if absent else "")
+    (ROOT / options.cpu).write_text(list_table(["Bench", *corners], cpu, note))
     return 0
 
 

@@ -103,13 +103,19 @@ def margin(row, value):
     return min(distances)
 
 
-def table(config, base, doubled):
+def table(config, base, doubled, missing=()):
+    """Rows with figures at both loads; a row of a (bench, corner) in missing gets None at wscale 2."""
     corners = [corner["name"] for corner in config["corner"]]
     lines = []
     for row in config["spec"]:
         bench = row["figure"].split(".")[0]
         for corner in row.get("corners", corners):
             key = (row["name"], corner)
+            if (bench, corner) in missing and key in base:
+                lines.append((row["name"] + (" (stretch)" if row.get("stretch") else ""), bench,
+                              corner, row.get("unit", ""), base[key], None, margin(row, base[key]),
+                              None, None))
+                continue
             if key not in doubled:
                 continue
             if key not in base:
@@ -132,8 +138,11 @@ def write_rst(lines, path, base_path, out):
     for index, cell in enumerate(header):
         text.append(("   * - " if index == 0 else "     - ") + cell)
     for name, bench, corner, unit, one, two, kept, moved, change in lines:
-        cells = [name, bench, corner, unit, f"{one:.4g}", f"{two:.4g}", f"{kept:.4g}",
-                 f"{moved:.4g}", f"{change:+.3g}"]
+        if two is None:
+            cells = [name, bench, corner, unit, f"{one:.4g}", "no figure", f"{kept:.4g}", "", ""]
+        else:
+            cells = [name, bench, corner, unit, f"{one:.4g}", f"{two:.4g}", f"{kept:.4g}",
+                     f"{moved:.4g}", f"{change:+.3g}"]
         for index, cell in enumerate(cells):
             text.append(("   * - " if index == 0 else "     - ") + cell)
     Path(path).write_text("\n".join(text) + "\n")
@@ -147,6 +156,7 @@ def main():
     parser.add_argument("--base", default="build/signoff/vioclk/spec/values.csv",
                         help="figures at wscale 1, from the last signoff run")
     parser.add_argument("--table", default="doc/wire2_table.rst")
+    parser.add_argument("--base-name", help="how the table names the run of the wscale 1 figures")
     parser.add_argument("--no-run", action="store_true", help="only rebuild the table from earlier runs")
     options = parser.parse_args()
 
@@ -164,20 +174,25 @@ def main():
             return 1
 
     doubled = {}
-    missing = []
+    missing = set()
     for run in all_runs:
         values = out_folder(out, run) / "spec" / "values.csv"
-        if not values.is_file():
-            missing.append(f"{run[0]} at {run[1]}")
-            continue
-        doubled.update(read_values(values))
-    if missing:
-        raise Wire2Error("no wscale 2 figures for " + ", ".join(missing))
-    lines = table(config, read_values(ROOT / options.base), doubled)
-    write_rst(lines, ROOT / options.table, options.base, options.out)
+        found = read_values(values) if values.is_file() else {}
+        if not found:
+            missing.add((run[0], run[1]))
+        doubled.update(found)
+    lines = table(config, read_values(ROOT / options.base), doubled, missing)
+    write_rst(lines, ROOT / options.table, options.base_name or options.base, options.out)
     for line in lines:
+        if line[5] is None:
+            print(f"{line[0]:22s} {line[2]:3s} {line[4]:10.4g}  no figure at wscale 2")
+            continue
         print(f"{line[0]:22s} {line[2]:3s} {line[4]:10.4g} {line[5]:10.4g}  margin {line[6]:9.4g} -> "
               f"{line[7]:9.4g} ({line[8]:+.3g}) {line[3]}")
+    if missing:
+        # the table still lists these rows, so that the gap is written down beside the rest
+        raise Wire2Error("no wscale 2 figures for " + ", ".join(f"{bench} at {corner}"
+                                                              for bench, corner in sorted(missing)))
     return 0
 
 

@@ -188,8 +188,8 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from one whole run of ``.ci/run`` (``make test``, which runs
-``signoff run signoff/vioclk.toml``) on a clean clone of commit @CICOMMIT@, with an empty HOME, on
-8 cores. That run took @CIMIN@ minutes and ended in **@VERDICT@**. Only SIGNOFF PASS is signed
+``signoff run signoff/vioclk.toml``) on a clean clone of commit ee6e4fa, with an empty HOME, on
+8 cores. That run took 73 minutes and ended in **SIGNOFF PASS**. Only SIGNOFF PASS is signed
 off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -200,7 +200,12 @@ and a negative one is a miss. Stretch rows gate nothing.
 
 .. include:: results_table.rst
 
-@MARGINNOTES@
+Every row of the specification is met at every corner. The nearest to their limits are
+model_agreement at ff (19.35 % against 20), the fine span at ss (159 MHz against 150), hold
+slack of the routed logic (23 ps), jitter at ff (3.19 ps against 4; the 3 ps stretch row is
+missed there) and peaking at ff (1.10 dB against 1.5). The output duty under mismatch is 1.77 %
+at worst against the 3 % stretch row; at ff two of the duty runs of seed 7 needed the larger
+shunt of the simulation settings (duty_shunted_runs = 2).
 
 Power and standby
 -----------------
@@ -212,15 +217,36 @@ power is not in it, since the logic has no power analysis yet.
 In standby the ring stops, the pulser holds SMP and CPEN low and C1 is held, but the DAC keeps
 sinking its current through the mirror's pull-up so that its bias stays settled, and that
 current sets the standby power. The standby bench holds the whole transistor deck in standby at
-the lowest and highest code, with REF running, and gives:
+the lowest and highest code, with REF running. No row of the specification judges standby, so
+signoff's whole run does not run it; the figures below are from ``signoff sim
+signoff/vioclk.toml standby --corner C`` at each corner on the blocks of commit 7d423fd, which
+are those of the whole run (schematic):
 
-@STANDBYTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code 0 (mW)
+     - code 1023 (mW)
+     - VRING at code 1023 (mV)
+   * - tt
+     - 0.40
+     - 1.81
+     - 0.8
+   * - ss
+     - 0.34
+     - 1.63
+     - 22.4
+   * - ff
+     - 0.47
+     - 2.05
+     - 0.0
 
 A channel's code lies between the two, so its standby power does too. The ring's swing in
 standby stays under a millivolt at every corner (the bench fails above 50 mV). Wake-up is the
-relock row: the phase error is within 10 ps @RELOCK@ µs after STBY falls, after 100 µs of standby
+relock row: the phase error is within 10 ps 0.242 µs after STBY falls, after 100 µs of standby
 at ff and 125 °C (model, with the filter switch's leakage from the relock bench's transistor
-deck). The ring restarts within @RESTART@ ns of STBY falling (relock bench's fit).
+deck). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
 
 Doubled wire loads
 ------------------
@@ -233,7 +259,19 @@ the loop bench on 7d423fd, the spur and model benches and the dco bench at ss an
 b7c3027, and the relock bench and the dco bench at tt on 45c1ec5. The wscale 1 figures are those
 of the whole run above. ``make wire2-table WIRE2_BASE=...`` wrote the table.
 
-@WIRE2NOTES@
+Doubling the wire loads moves most margins by a few per cent. Two results need attention:
+
+* model_agreement at ff rises from 19.35 % to 22.96 %, over its 20 % limit, and at ss from
+  8.77 % to 19.24 %. The transistor loop settles with a lock wander of 0.805 ps at ff instead
+  of 0.084 ps, and the model, fitted at the same wire loads, does not follow the
+  transistors' step response as closely. This row is listed as open (wire2-model-agreement);
+  it is not mended.
+* The dco bench at ff with doubled wire loads gave no figure. The operating point of seed 7's
+  duty run failed with the usual shunt, and with the larger one the ring did not start, so the
+  bench stopped. Its rows at ff stand as "no figure" in the table and are listed as open
+  (wire2-dco-ff). Before the duty runs, that run printed f at code 0 of 2.093 GHz, f at code
+  1023 of 10.396 GHz, a smallest fine span of 444 MHz and a largest DAC step of 34.21 MHz, which
+  signoff did not take as figures because the bench stopped.
 
 .. include:: wire2_table.rst
 
@@ -311,7 +349,7 @@ only if it turns from pass to fail:
 
 The figures in the last column are from single runs of the benches on the faulted copies; the
 planted faults notes give them with their runs. In the whole run above, the faults check
-@FAULTS@.
+passed 4 of 4 in 1036 s: each fault turned its check from pass to fail.
 
 Bench CPU minutes
 -----------------
@@ -346,4 +384,7 @@ Open items
 ----------
 
 The pending list (``signoff/pending``, printed by every CI run) holds every open item, each with
-its reason and best figure. @OPEN@
+its reason and best figure. None of its rows is a row of the specification; each is an open
+point of the design or of its benches, such as the gate tunnelling that the transient runs leave
+out, the crossing runs' misses, the two doubled-wire-load results above and the trim's
+three-cycle timing path.

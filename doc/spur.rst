@@ -105,29 +105,53 @@ All figures are from the schematic, one run of ``signoff sim signoff/vioclk.toml
 C --out build/spur_C`` at each corner (C = tt, ss, ff) on the bench of commit 1e33a00, with
 runs = 7, 7 and 8 and no reruns. The limit is the specification's −35 dBc on ``ref_spur_dbc``.
 
-+----------------------------------------------+--------+--------+--------+
-| Figure                                       | tt     | ss     | ff     |
-+==============================================+========+========+========+
-| DAC code, TRIM                               | 444, 5 | 697, 13| 388, 1 |
-+----------------------------------------------+--------+--------+--------+
-| K_fine (GHz/V)                               | 2.233  | 0.899  | 3.206  |
-+----------------------------------------------+--------+--------+--------+
-| fine gain per current (MHz/µA)               | 3.504  | 2.546  | 3.954  |
-+----------------------------------------------+--------+--------+--------+
-| ``ref_spur_dbc``, fine current (dBc)         | −83.45 | −93.55 | −74.09 |
-+----------------------------------------------+--------+--------+--------+
-| worst harmonic, its fine-current ripple (nA) | 1, 9.59| 1, 4.13| 1, 24.97|
-+----------------------------------------------+--------+--------+--------+
-| ``ref_spur_vctrl_dbc``, VCTRL (dBc)          | −85.54 | −94.53 | −77.04 |
-+----------------------------------------------+--------+--------+--------+
-| ``ref_spur_output_dbc``, ring crossings (dBc)| −64.45 | −62.86 | −68.05 |
-+----------------------------------------------+--------+--------+--------+
-| its harmonic, phase amplitude (fs)           | 1, 30.5| 1, 36.6| 1, 20.2|
-+----------------------------------------------+--------+--------+--------+
-| gap, output less fine current (dB)           | 19.00  | 30.68  | 6.04   |
-+----------------------------------------------+--------+--------+--------+
-| CPU minutes                                  | 10.7   | 9.3    | 11.6   |
-+----------------------------------------------+--------+--------+--------+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - DAC code, TRIM
+     - 444, 5
+     - 697, 13
+     - 388, 1
+   * - K_fine (GHz/V)
+     - 2.233
+     - 0.899
+     - 3.206
+   * - fine gain per current (MHz/µA)
+     - 3.504
+     - 2.546
+     - 3.954
+   * - ``ref_spur_dbc``, fine current (dBc)
+     - −83.45
+     - −93.55
+     - −74.09
+   * - worst harmonic, its fine-current ripple (nA)
+     - 1, 9.59
+     - 1, 4.13
+     - 1, 24.97
+   * - ``ref_spur_vctrl_dbc``, VCTRL (dBc)
+     - −85.54
+     - −94.53
+     - −77.04
+   * - ``ref_spur_output_dbc``, ring crossings (dBc)
+     - −64.45
+     - −62.86
+     - −68.05
+   * - its harmonic, phase amplitude (fs)
+     - 1, 30.5
+     - 1, 36.6
+     - 1, 20.2
+   * - gap, output less fine current (dB)
+     - 19.00
+     - 30.68
+     - 6.04
+   * - CPU minutes
+     - 10.7
+     - 9.3
+     - 11.6
 
 The three runs shared the machine with other jobs (a load of about 14 on 8 cores), so their
 CPU minutes are higher than a quiet machine would give.

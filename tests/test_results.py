@@ -34,13 +34,15 @@ def test_cpu_minutes_read_from_each_log(tmp_path):
         folder = tmp_path / "spec" / bench / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(text)
-    corners, lines = results.cpu_lines(CONFIG, tmp_path)
+    corners, lines, absent = results.cpu_lines(CONFIG, tmp_path)
     assert lines == [["dco", "29.3", "", "31.8"], ["relock", "", "", "7.9"]]
+    assert absent == []
     (tmp_path / "spec" / "dco" / "tt" / "command.log").write_text("cpu_minutes = 1\ncpu_minutes = 2\n")
-    with pytest.raises(Wire2Error, match="2 cpu_minutes"):
+    with pytest.raises(Wire2Error, match="more than one cpu_minutes"):
         results.cpu_lines(CONFIG, tmp_path)
-    with pytest.raises(Wire2Error, match="no CPU minutes of the dco"):
-        results.cpu_lines(CONFIG, tmp_path / "elsewhere")
+    assert results.cpu_lines(CONFIG, tmp_path / "elsewhere")[2] == ["dco", "relock"]
+    (tmp_path / "spec" / "dco" / "tt" / "command.log").write_text("nothing\n")
+    assert results.cpu_lines(CONFIG, tmp_path)[1][0] == ["dco", "not printed", "", "31.8"]
 
 
 def test_markdown_table_has_a_rule_under_its_header():

@@ -32,63 +32,93 @@ keeps the code, trim and C1, and wake-up goes straight to ACQUIRE unless N was w
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit aa8dc54, which took 46 minutes on
-8 cores. That run ended in **SIGNOFF OPEN**: 19 of the 25 specification items passed, and the
-six that failed (the reference spur and the five rows of the logic's flow) are on the pending
-list and not built yet. Only SIGNOFF PASS is signed off. In that commit each DAC unit is 16
-devices of 2 fins and each binary weight is built of one-fin devices; the DAC before it gave a
-50.89 MHz step at ff (see the design failures). A second whole run, on a clean clone of commit
-253c72d (which changes only how the noise tables report a bad line), gave every figure below
-again and the same verdict in 53 minutes.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit ee6e4fa, with an empty HOME, which
+took 73 minutes on 8 cores. That run ended in **SIGNOFF PASS**. Only SIGNOFF PASS is signed off.
+All 25 specification items passed at every corner (55 minutes), and the four planted faults
+were each caught (17 minutes). signoff/pending holds only the project's own open points, none
+of them a row of the specification.
 
-Transistor figures are from the schematic (no layout exists), simulated in ngspice 45. Model
-figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog around the
-real-number models, both with parameters that the bench's own fit measured on the transistor
-blocks at the same corner. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
-passives at 1.0, 1.2 and 0.8.
+Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
+Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
+around the real-number models, both with parameters that the bench's own fit measured on the
+transistor blocks at the same corner. The flow rows are from the routed logic (stock OpenROAD
+flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
+passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C. The margin is the distance to
+the nearer limit in the row's unit. Stretch rows gate nothing.
 
-| Figure | Limit | tt | ss | ff | Bench, source |
-|---|---|---|---|---|---|
-| f at code 0, VCTRL at VMID (GHz) | ≤ 3.25 | 2.115 | 1.842 | 2.095 | dco, schematic |
-| f at code 1023, VCTRL at VMID (GHz) | ≥ 6.25 | 9.281 | 7.273 | 10.403 | dco, schematic |
-| smallest fine span, VCTRL 0.2 to 0.45 V (MHz) | ≥ 150 | 312 | 159 | 445 | dco, schematic |
-| largest DAC step, 8 mismatch seeds, every code, both signs (MHz) | ≤ 50 | 23.30 | 17.37 | 32.94 | dco, schematic |
-| bandwidth after trim, N = 13 / 25 (MHz) | 3 to 6 | 4.67 / 4.78 | 3.44 / 3.40 | 4.85 / 4.60 | model, sampled loop with the logic's trim |
-| peaking after trim, largest (dB) | ≤ 1.5 | 0.76 | 0.70 | 1.11 | model |
-| random jitter, 10 kHz to 100 MHz at 6.25 GHz, estimate (ps rms) | ≤ 4 (stretch 3) | 2.43 | 1.64 | 3.20 | model, estimate from .noise and the ring's ISF |
-| cold lock, worst of N = 13 to 25 (µs) | ≤ 20 | 12.73 | 12.52 | 12.61 | model, RTL with the models |
-| relock after 100 µs of standby, ff and 125 °C (µs) | ≤ 2 | | | 0.230 | relock, model with leakage from the schematic |
-| DCO cycles in the last 10 reference cycles, less 250 | 0 | 0 | 0 | 0 | loop, schematic |
-| phase wander over the last 10 reference cycles (ps) | ≤ 2 | 0.04 | 0.15 | 0.09 | loop, schematic |
-| model against transistors, largest gap as a share of the step (%) | ≤ 20 | 8.88 | 8.78 | 19.67 | loop, schematic and model |
-| distance from the final phase at the end of the 66-cycle settling run (ps) | | 0.20 | 0.39 | 0.72 | loop, schematic, fit of the tail |
-| supply power in lock at 6.25 GHz (mW) | ≤ 20 at tt | 4.83 | 4.81 | 5.09 | loop, schematic |
-| logic cases failed, of 22 | 0 | 0 | | | logic, RTL with models on the committed tt fit |
-| output bits X or Z after reset | 0 | 0 | | | reset, RTL alone |
+| Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| range_low | dco | GHz | ≤ 3.25 | 2.114 | 1.842 | 2.095 | 1.136 |
+| range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.272 | 10.4 | 1.022 |
+| fine_span | dco | MHz | ≥ 150 | 312 | 159.4 | 444.5 | 9.4 |
+| dac_step | dco | MHz | ≤ 50 | 24.01 | 18.06 | 34.23 | 15.77 |
+| duty (stretch) | dco | % | ≤ 3 | 1.66 | 1.77 | 1.65 | 1.23 |
+| ref_spur | spur | dBc | ≤ -35 | -83.45 | -93.61 | -74.1 | 39.1 |
+| jitter | model | ps | ≤ 4 | 2.441 | 1.57 | 3.19 | 0.81 |
+| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.57 | 3.19 | -0.19 |
+| bw_min | model | MHz | ≥ 3 | 4.656 | 3.461 | 4.637 | 0.461 |
+| bw_max | model | MHz | ≤ 6 | 4.764 | 3.801 | 4.898 | 1.102 |
+| peaking | model | dB | ≤ 1.5 | 0.761 | 0.694 | 1.101 | 0.399 |
+| cold_lock | model | us | ≤ 20 | 12.66 | 12.56 | 12.55 | 7.344 |
+| relock | relock | us | ≤ 2 |  |  | 0.242 | 1.758 |
+| lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
+| lock_wander_typical | loop | ps | ≤ 2 | 0.056 |  |  | 1.944 |
+| lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
+| lock_wander | loop | ps | ≤ 2 | 0.056 | 0.143 | 0.084 | 1.857 |
+| model_agreement | loop | % | ≤ 20 | 8.92 | 8.77 | 19.35 | 0.65 |
+| power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
+| power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
+| logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
+| logic_cases | logic | cases | ≥ 8 | 22 |  |  | 14 |
+| reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
+| route_violations | flow | violations | ≤ 0 | 0 |  |  | 0 |
+| setup_slack | flow | ns | ≥ 0 | 0.3644 |  |  | 0.3644 |
+| hold_slack | flow | ns | ≥ 0 | 0.0228 |  |  | 0.0228 |
+| unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
+| derate | flow | % | ≥ 5 | 5 |  |  | 0 |
 
-The spur bench and its figures at each corner are in [Reference spur](doc/spur.rst). The jitter estimate by source is in [Noise estimate](doc/noise.rst), and the loop model and the
-way the loop gain is held over corners in [Loop model and loop gain](doc/loop.rst). The
-comparison at ff is close to its limit. The plots in [doc/plots](doc/plots) are the tuning
-curve, the lock transient with the model's history beside it, and the phase noise by source, all
-at tt from the run above (`make plots` draws them from a bench run's folders).
+In standby the DAC keeps its current, which sets the standby power. No row judges it, so the
+whole run does not run the standby bench; these figures are from `signoff sim` of that bench
+at each corner on the blocks of commit 7d423fd, the same blocks (schematic):
 
-CPU minutes of each bench in that run:
+| Corner | code 0 (mW) | code 1023 (mW) |
+|---|---|---|
+| tt | 0.40 | 1.81 |
+| ss | 0.34 | 1.63 |
+| ff | 0.47 | 2.05 |
+
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the ports, the registers, every row
+with its margin, the change of every margin with doubled wire loads, the crossing runs and the
+planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
+[Output duty](doc/duty.rst), [Noise estimate](doc/noise.rst), [Loop model and loop gain](doc/loop.rst),
+[Relock after standby](doc/relock.rst) and [Logic layout](doc/flow.rst). The plots in
+[doc/plots](doc/plots) are the tuning curves at every corner, the lock transient with the model's
+history beside it and the phase noise by source at tt, all from the run above, and the routed
+logic.
+
+CPU minutes of each bench in that run (each bench and corner on one core, the flow on two
+threads):
 
 | Bench | tt | ss | ff |
-|---|---|---|---|
-| dco | 27.2 | 22.9 | 29.2 |
-| loop (fit, preset search, 66-cycle settling run) | 37.3 | 32.9 | 37.7 |
-| model (fit, cold lock over 13 channels, loop figures, noise) | 9.6 | 8.1 | 10.0 |
-| relock (ff and 125 °C) | | | 7.9 |
-| logic | 7.3 | | |
+| --- | --- | --- | --- |
+| dco | 36.6 | 30.1 | 43.4 |
+| spur | 9.5 | 8.3 | 10.0 |
+| loop | 39.7 | 37.2 | 40.3 |
+| model | 11.1 | 9.6 | 10.7 |
+| relock |  |  | 8.6 |
+| logic | 7.31 |  |  |
+| reset | not printed |  |  |
+| flow | 17.0 |  |  |
 
-The 16-device DAC units make every transient of the whole deck about 1.5 times as long as
-before, so the whole run now takes 46 to 53 minutes against the 30 that CI aims at.
+The whole run takes well over the 30 minutes that CI aims at. The 16-device DAC units make every
+transient of the whole deck about 1.5 times as long as before, the dco bench now also runs the
+output duty of eight mismatch seeds, and the planted faults rerun the model bench at three
+corners and the flow once.
 
 ### Simulation settings
 
 Every bench deck runs trap integration with a 3 ps maximum step (2.8 and 2.5 ps on a rerun),
-rshunt = 1 GOhm, and BSIM-CMG's gate tunnelling current turned off with `altermod` (igcmod = 0
+rshunt = 1 GOhm (100 MOhm for a duty run whose operating point fails with 1 GOhm, which the dco bench counts as duty_shunted_runs), and BSIM-CMG's gate tunnelling current turned off with `altermod` (igcmod = 0
 in place of the kit's 1). Without the last, ngspice's Newton iteration fails at random points of
 the whole deck whatever the step, so the figures above leave out gate leakage (0.8 pA a fin at
 0.7 V). That is listed as open, and the reasons are in [doc/failures.rst](doc/failures.rst).
