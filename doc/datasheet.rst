@@ -243,7 +243,10 @@ are those of the whole run (schematic):
      - 0.0
 
 A channel's code lies between the two, so its standby power does too. The ring's swing in
-standby stays under a millivolt at every corner (the bench fails above 50 mV). Wake-up is the
+standby stays under a millivolt at tt and ss (the bench fails above 50 mV); the ff run came
+before the bench printed the swing, and there VRING stays at 0.01 mV, so the ring has no
+supply. The clean run of the mirror fault's own command in the whole run gave the same ss
+figures again. Wake-up is the
 relock row: the phase error is within 10 ps 0.242 µs after STBY falls, after 100 µs of standby
 at ff and 125 °C (model, with the filter switch's leakage from the relock bench's transistor
 deck). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
