@@ -23,19 +23,6 @@ STOP = FIRST_EDGE + (JUDGED_CYCLES + 1) * deck.T_REF + 0.5e-9
 SAVES = ["v(REF)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vring)", "i(Vdd)"]
 
 
-def supply_power(t, current, vdd, start, stop):
-    """Mean power drawn from a supply over [start, stop]; current is the source's, negative when it delivers."""
-    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
-    if t.shape != current.shape or t.ndim != 1:
-        raise measure.MeasureError("time and current differ in shape")
-    if not start < stop or start < t[0] or stop > t[-1]:
-        raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
-    if not np.all(np.isfinite(current)):
-        raise measure.MeasureError("the supply current is not finite")
-    inside = (t >= start) & (t <= stop)
-    return -vdd * np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-
-
 def standby_run(corner, code):
     name = f"standby_{code}"
     deck.simulate(corner.directory, name, lambda step: deck.top_deck(
@@ -54,7 +41,7 @@ def standby_run(corner, code):
     swing = float(np.ptp(differential))
     if swing > RUNNING_SWING:
         raise deck.BenchError(f"{name}: the ring still swings {swing * 1e3:.1f} mV in standby")
-    power = supply_power(wave["time"], wave["i(vdd)"], corner.vdd, start, stop)
+    power = measure.supply_power(wave["time"], wave["i(vdd)"], corner.vdd, start, stop)
     return power, float(np.max(wave["v(xpll.vring)"][inside])), swing
 
 

@@ -247,3 +247,16 @@ def worst_duty(duties):
         if worst is None or error > worst[2]:
             worst = (key, float(duty), float(error))
     return worst
+
+
+def supply_power(t, current, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop]; current is the source's, negative when it delivers."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1:
+        raise MeasureError("time and current differ in shape")
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the supply current is not finite")
+    inside = (t >= start) & (t <= stop)
+    return -vdd * np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
