@@ -243,6 +243,12 @@ def child_cpu_minutes():
     return (usage.children_user + usage.children_system) / 60
 
 
+def print_minutes(started):
+    """Prints the CPU minutes of every child process so far and the wall minutes since started."""
+    print(f"cpu_minutes = {child_cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+
+
 def run_command_bench(name, body):
     """Runs a command bench's body, prints its CPU and wall minutes, and exits non-zero on failure."""
     started = time.time()
@@ -253,6 +259,5 @@ def run_command_bench(name, body):
         sys.exit(1)
     print(f"runs = {RUN_COUNT['runs']}")
     print(f"reruns = {RUN_COUNT['reruns']}")
-    print(f"cpu_minutes = {child_cpu_minutes():.1f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
+    print_minutes(started)
     sys.exit(0)

@@ -9,6 +9,10 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "vioclk_logic"
@@ -269,9 +273,7 @@ def main():
     print(f"derate_pct = {figures.pop('derate_pct'):.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if name.endswith("_ns") else f"{name} = {value:.2f}")
-    usage = os.times()
-    print(f"cpu_minutes = {(usage.children_user + usage.children_system) / 60:.1f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
+    deck.print_minutes(started)
 
 
 if __name__ == "__main__":

@@ -3,14 +3,13 @@
 
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import rnm_sim  # noqa: E402
+from benches import deck, rnm_sim  # noqa: E402
 from model.lock import LockError, lock_time, read_trace  # noqa: E402
 
 COLD_LOCK_LIMIT_S = 20e-6
@@ -110,9 +109,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    deck.print_minutes(started)
 
 
 if __name__ == "__main__":

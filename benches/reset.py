@@ -6,7 +6,12 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FILE_LIST = ROOT / "rtl" / "files.f"
@@ -79,6 +84,7 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         raise ResetBenchError("not started by signoff: SIGNOFF_DIR is not set")
+    started = time.time()
     workdir = Path(directory)
     workdir.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
@@ -103,6 +109,7 @@ def main():
     print(f"unknown_outputs = {len(bits)}")
     if bits:
         print("unknown bits: " + " ".join(sorted(bits)))
+    deck.print_minutes(started)
 
 
 if __name__ == "__main__":

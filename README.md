@@ -113,7 +113,7 @@ threads):
 The whole run takes well over the 30 minutes that CI aims at. The 16-device DAC units make every
 transient of the whole deck about 1.5 times as long as before, the dco bench now also runs the
 output duty of eight mismatch seeds, and the planted faults rerun the model bench at three
-corners and the flow once.
+corners and the flow once. This stands in signoff/pending as ci-wall-time.
 
 ### Simulation settings
 
