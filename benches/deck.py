@@ -182,7 +182,12 @@ _FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|operating poin
                     r"error on line|unknown subckt|could not find|no such vector|fatal)", re.I)
 
 
-def run_ngspice(directory, name, deck, timeout_s=3000):
+# one ngspice run's time-out: the loop bench's 66-cycle settling run at ff took 50 minutes at tt
+# and passed 3000 s at ff on a host about 1.7 times slower than the one that first ran it
+RUN_TIMEOUT_S = 6000
+
+
+def run_ngspice(directory, name, deck, timeout_s=RUN_TIMEOUT_S):
     """Runs one deck in directory and returns its log; raises BenchError on any failure.
 
     ASAP7 runs can abort with exit code 0, so the log must end with our completion marker.

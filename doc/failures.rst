@@ -393,3 +393,12 @@ The whole deck's operating point failed for one mismatch seed at ff
    is now run once more with 100 MΩ, and the bench prints how many needed it
    (duty_shunted_runs). With the loop open and VCTRL tied to VMID, the larger shunt moves only
    the buffer's input bias, by about 1 % of its 1 MΩ feedback.
+
+The loop bench's settling run at ff outran one ngspice run's time-out
+   The whole CI run of 3d8c5ca ran on a host that took 1.6 to 1.9 times the CPU minutes of the
+   run of ee6e4fa for the same benches (logic 14.8 against 7.3, model at ss 16.3 against 9.6,
+   dco at tt 62.0 against 36.6). There the loop bench's 66-cycle settling run took 50 minutes
+   at tt, and at ff it passed the 3000 s that the bench driver gave one ngspice run; the driver
+   then began the same run at a smaller step, which the bench's own time-out would have cut
+   off, so the CI run was stopped there. One ngspice run may now take 6000 s, and the loop
+   bench 180 minutes, which leaves room for one rerun of the settling run on such a host.
