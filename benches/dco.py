@@ -13,13 +13,22 @@ from benches import deck, mismatch  # noqa: E402
 from benches.preset import SAVES, free_run  # noqa: E402
 from model import measure, steps  # noqa: E402
 
-CURVE_CODES = [0] + list(range(31, 1023, 32)) + [1023]
+# Every 64 codes: on the dco run of the whole deck at tt, halving the 33 codes of the curve moved
+# the largest DAC step that f(I) maps by 0.1 % (24.01 against 24.03 MHz, 24.04 in the transient).
+CURVE_CODES = [0] + list(range(63, 1023, 64)) + [1023]
 SPAN_CODES = [0, 128, 256, 384, 512, 640, 768, 896, 1023]
 FINE_LOW = 0.20
 FINE_HIGH = 0.45
 # the channels, 13 to 25 times 250 MHz
 BAND_LOW = 3.25e9
 BAND_HIGH = 6.25e9
+# The ring's periods settle within 0.6 ns of its start, and code 0 runs longer to give three whole
+# periods after that. Their spread after it was 0.04, 0.02 and 0.10 % at most at tt, ss and ff
+# over the curve and span runs, and a run fails above the block fit's 0.5 %.
+CURVE_SETTLE = 0.6e-9
+CURVE_STOP = 2.0e-9
+CURVE_STOP_LOWEST = 2.6e-9
+CURVE_SPREAD = 0.005
 # longer than the curve runs, because the shown step is a difference of two frequencies
 STEP_RUN_STOP = 4.0e-9
 
@@ -221,15 +230,26 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
 def main():
     corner = deck.Corner.from_environment()
 
+    def short_run(name, controls, vctrl=None):
+        stop = CURVE_STOP_LOWEST if controls.code == 0 else CURVE_STOP
+        run = free_run(corner, name, controls, vctrl=vctrl, stop=stop, settle=CURVE_SETTLE)
+        wave = measure.read_wrdata(corner.directory / f"{name}.txt")
+        spread = measure.period_spread(wave["time"], wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0,
+                                       CURVE_SETTLE)
+        if spread > CURVE_SPREAD:
+            raise deck.BenchError(f"{name}: the ring's periods still spread by {spread:.2%} "
+                                  f"after {CURVE_SETTLE * 1e9:g} ns")
+        return run
+
     curve = []
     for code in CURVE_CODES:
-        run = free_run(corner, f"curve_{code}", deck.Controls(code=code, preset=1))
+        run = short_run(f"curve_{code}", deck.Controls(code=code, preset=1))
         curve.append((code, run["f"], run["vring"], run["vctrl"]))
 
     span = []
     for code in SPAN_CODES:
-        low = free_run(corner, f"fine_low_{code}", deck.Controls(code=code), vctrl=FINE_LOW)
-        high = free_run(corner, f"fine_high_{code}", deck.Controls(code=code), vctrl=FINE_HIGH)
+        low = short_run(f"fine_low_{code}", deck.Controls(code=code), vctrl=FINE_LOW)
+        high = short_run(f"fine_high_{code}", deck.Controls(code=code), vctrl=FINE_HIGH)
         span.append((code, low["f"], high["f"], low["vctrl"], high["vctrl"]))
 
     np.savetxt(corner.directory / "tuning.csv", np.array(curve), delimiter=",",

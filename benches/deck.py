@@ -182,28 +182,20 @@ _FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|operating poin
                     r"error on line|unknown subckt|could not find|no such vector|fatal)", re.I)
 
 
-# one ngspice run's time-out: the loop bench's 66-cycle settling run at ff took 50 minutes at tt
-# and passed 3000 s at ff on a host about 1.7 times slower than the one that first ran it
-RUN_TIMEOUT_S = 6000
-
-
-def run_ngspice(directory, name, deck, timeout_s=RUN_TIMEOUT_S):
+def run_ngspice(directory, name, deck):
     """Runs one deck in directory and returns its log; raises BenchError on any failure.
 
-    ASAP7 runs can abort with exit code 0, so the log must end with our completion marker.
+    ASAP7 runs can abort with exit code 0, so the log must end with our completion marker. A run
+    has no time-out of its own: the bench's time-out in the sign-off configuration bounds it.
     """
     directory.mkdir(parents=True, exist_ok=True)
     spiceinit(directory)
     deck_path = directory / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = directory / f"{name}.log"
-    start = time.process_time()
     wall = time.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
-                                capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice did not finish in {timeout_s} s") from error
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""loop bench: the block fit at the corner, the whole transistor deck preset near N = 25 settling
-from a reference phase error, and the loop model's answer to the same error."""
+"""loop bench: the whole transistor deck preset near N = 25 settling from a reference phase error,
+the blocks fitted at the preset's code, and the loop model's answer to the same error."""
 
 import sys
 from pathlib import Path
@@ -87,10 +87,20 @@ def model_history(params, preset, trim, measured):
 
 def main():
     corner = deck.Corner.from_environment()
-    params_path, _ = fit.fit_at_corner(corner, "loop")
-    params = fit.read_params(params_path)
-
     preset = find_preset(corner, F_TARGET)
+
+    # The model needs the DCO at the preset's code alone, so the fit leaves out the other codes.
+    before = deck.child_cpu_minutes()
+    result = fit.characterise(corner, codes=[preset["code"]])
+    params = fit.loop_params(result)
+    if [int(row[0]) for row in params["dco"]] != [preset["code"]]:
+        raise deck.BenchError(f"the fit holds codes {[row[0] for row in params['dco']]}, not the "
+                              f"preset's code {preset['code']} alone")
+    print(f"fit_kpd_v_per_rad = {result.kpd:.4g}")
+    print(f"fit_cp_gain_ua_per_v = {fit.reference_gain(result.cp) * 1e6:.4g}")
+    print(f"fit_sample_delay_ps = {result.sample_delay * 1e12:.4g}")
+    print(f"fit_cpu_minutes = {deck.child_cpu_minutes() - before:.1f}")
+
     trim, counts = logic_trim(preset, params["vcal_v"], params["vmid_v"], corner.directory)
     wave, first_edge = closed_loop(corner, preset, trim)
     lock, power, edges = figures(wave, corner)

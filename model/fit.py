@@ -477,11 +477,9 @@ def dco_run(corner, name, controls, stop=DCO_STOP, standby_fall=None, vctrl=None
 def dco_point(wave):
     late = wave["time"] >= SETTLE
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
-    rising = measure.crossings(wave["time"], differential, 0.0, 1)
-    periods = np.diff(rising[rising >= SETTLE])
-    if periods.size >= 2 and np.ptp(periods) > SETTLED_SPREAD * np.mean(periods):
-        raise MeasureError(f"the ring's periods still spread by {np.ptp(periods) / np.mean(periods):.2%} "
-                           f"after {SETTLE * 1e9:g} ns")
+    spread = measure.period_spread(wave["time"], differential, 0.0, SETTLE)
+    if spread > SETTLED_SPREAD:
+        raise MeasureError(f"the ring's periods still spread by {spread:.2%} after {SETTLE * 1e9:g} ns")
     return {"f": measure.frequency(wave["time"], differential, 0.0, start=SETTLE),
             "vctrl": float(np.mean(wave["v(xpll.vctrl)"][late])),
             "vmid": float(np.mean(wave["v(xpll.vmid)"][late])),
@@ -489,7 +487,8 @@ def dco_point(wave):
             "vring": float(np.mean(wave["v(xpll.vring)"][late]))}
 
 
-def measure_dco(corner, fit):
+def measure_dco(corner, fit, codes=None):
+    """The DCO at VMID and VCAL at the anchor and band codes, or at the given codes alone."""
     points, waves = {}, {}
 
     def at(code):
@@ -499,9 +498,11 @@ def measure_dco(corner, fit):
             points[code], waves[code] = dco_point(wave), wave
         return points[code]
 
-    for code in ANCHOR_CODES:
-        at(code)
-    for code in band_codes([(code, points[code]["f"]) for code in ANCHOR_CODES]):
+    if codes is None:
+        for code in ANCHOR_CODES:
+            at(code)
+        codes = band_codes([(code, points[code]["f"]) for code in ANCHOR_CODES])
+    for code in codes:
         at(code)
 
     table = []
@@ -933,9 +934,11 @@ def measure_fine(corner, fit):
 
 # the whole fit
 
-def characterise(corner):
+def characterise(corner, codes=None):
+    """Every block at the corner. With codes, the DCO is measured at those codes alone and the
+    DAC's settling and the ring's restart are left out, as the loop bench needs neither."""
     fit = Fit(corner=corner.name, vdd=corner.vdd)
-    top, points, waves = measure_dco(corner, fit)
+    top, points, waves = measure_dco(corner, fit, codes)
     fit.div_delay = divider_delay(waves[top])
     measure_detector(corner, waves[top], fit)
     fit.ring_slope = fit.ring_slopes[top]
@@ -944,9 +947,10 @@ def characterise(corner):
                      for code, slope in sorted(fit.ring_slopes.items())]
     measure_pump(corner, fit)
     measure_filter(corner, fit)
-    measure_dac(corner, points[DAC_SETTLE_CODE]["vring"], fit)
     measure_fine(corner, fit)
-    measure_restart(corner, top, fit)
+    if codes is None:
+        measure_dac(corner, points[DAC_SETTLE_CODE]["vring"], fit)
+        measure_restart(corner, top, fit)
     return fit
 
 
@@ -980,6 +984,20 @@ def fit_at_corner(corner, bench):
         print(f"{name} = {value:.4g}")
     print(f"fit_cpu_minutes = {deck.child_cpu_minutes():.1f}")
     return path, result
+
+
+def loop_params(fit):
+    """The parameters of a fit as read_params gives them, for the loop model alone: it may hold
+    fewer DCO codes than a parameter file, and no DAC settling or ring restart."""
+    return {"corner": fit.corner, "vdd_v": fit.vdd, "vmid_v": fit.vmid, "vcal_v": fit.vcal,
+            "dco": [list(row) for row in fit.dco], "kpd": [list(row) for row in fit.kpd_table],
+            "kpd_v_per_rad": fit.kpd, "pd_swing_v": fit.pd_swing,
+            "sample_delay_s": fit.sample_delay, "cp_window_s": fit.cp_window,
+            "cp_delay_s": fit.cp_delay, "cp": [list(row) for row in fit.cp],
+            "cp_scale": [list(row) for row in fit.cp_scale], "cp_boost": fit.cp_boost,
+            "vctrl_min_v": fit.vctrl_min, "vctrl_max_v": fit.vctrl_max, "lpf_r_ohm": fit.lpf_r,
+            "lpf_c1_f": fit.lpf_c1, "lpf_c2_f": fit.lpf_c2, "div_delay_s": fit.div_delay,
+            "fine_local_ratio": fit.fine_local_ratio}
 
 
 def describe_run(corner):

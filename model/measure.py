@@ -95,6 +95,16 @@ def frequency(t, v, level, start=None, stop=None):
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def period_spread(t, v, level, start):
+    """Spread (largest less smallest) of the periods between rising crossings after start, as a
+    share of their mean."""
+    times = crossings(t, v, level, 1)
+    periods = np.diff(times[times >= start])
+    if periods.size < 2:
+        raise MeasureError(f"{periods.size} whole periods after {start:g} s, at least 2 are needed")
+    return float(np.ptp(periods) / np.mean(periods))
+
+
 def cycle_count(t, v, level, start, stop):
     if not start < stop:
         raise MeasureError(f"empty window from {start:g} to {stop:g} s")

@@ -1,5 +1,6 @@
 """Tests of the block fit's measurements and of the parameter file, on signals with known answers."""
 
+from dataclasses import astuple
 from pathlib import Path
 
 import numpy as np
@@ -331,3 +332,27 @@ def test_parameter_file_refuses_a_broken_file(tmp_path, edit, message):
 def test_parameter_file_must_exist(tmp_path):
     with pytest.raises(MeasureError):
         fit.read_params(tmp_path / "absent.txt")
+
+
+def test_loop_params_match_the_parameter_file_where_the_loop_model_reads_them(tmp_path):
+    from model import loop as loop_model
+
+    path = tmp_path / "params.txt"
+    fit.write_params(path, sample_fit(), "test")
+    from_file = fit.read_params(path)
+    in_memory = fit.loop_params(sample_fit())
+    for code, trim in ((300, 5), (650, 12)):
+        assert loop_model.at_code(in_memory, code) == pytest.approx(loop_model.at_code(from_file, code))
+        kfine, kpd = loop_model.at_code(in_memory, code)
+        assert astuple(loop_model.from_params(in_memory, kfine, trim, kpd=kpd)) == pytest.approx(
+            astuple(loop_model.from_params(from_file, kfine, trim, kpd=kpd)), rel=1e-3)
+
+
+def test_loop_params_at_one_code_give_that_code_everywhere():
+    from model import loop as loop_model
+
+    one = sample_fit()
+    one.dco, one.kpd_table = [(444, 6.25e9, 2.23e9)], [(444, 0.84)]
+    params = fit.loop_params(one)
+    assert loop_model.at_code(params, 444) == pytest.approx((2.23e9, 0.84))
+    assert loop_model.at_code(params, 460) == pytest.approx((2.23e9, 0.84))

@@ -11,6 +11,7 @@ from model.measure import (
     cycle_count,
     frequency,
     lock_figures,
+    period_spread,
     phase_errors,
     read_wrdata,
     wander,
@@ -228,3 +229,23 @@ def test_read_wrdata_bad_text(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         read_wrdata(path)
+
+
+def test_period_spread_of_two_periods():
+    # five periods of 100 ps, then six of 110 ps; the sine starts just above zero, so the first
+    # rising crossing is at 100 ps and the spread is 10 ps over the mean of the ten left, 106 ps
+    periods = np.array([100e-12] * 5 + [110e-12] * 6)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    t = np.linspace(0, edges[-1] + 0.5e-12, 120001)
+    v = np.sin(2 * np.pi * np.interp(t, edges, np.arange(edges.size, dtype=float)) + 1e-3)
+    assert period_spread(t, v, 0.0, 0.0) == pytest.approx(10 / 106, rel=1e-3)
+    # from the sixth crossing on only the 110 ps periods are left
+    assert period_spread(t, v, 0.0, 0.45e-9) < 1e-3
+
+
+def test_period_spread_of_a_steady_sine_is_nil_and_needs_two_periods():
+    t = np.linspace(0, 1e-9, 100001)
+    v = np.sin(2 * np.pi * 6.25e9 * t + 0.3)
+    assert period_spread(t, v, 0.0, 0.1e-9) < 1e-6
+    with pytest.raises(MeasureError):
+        period_spread(t, v, 0.0, 0.8e-9)
