@@ -24,8 +24,9 @@ Current at every code
    carries the mirror ratio's own mismatch.
 
 Current to frequency
-   The same bench's tuning-curve transients give the ring's frequency at about 33 codes of the
-   nominal netlist. Their frequencies against the nominal sweep's current at the same codes make
+   The same bench's tuning-curve transients give the ring's frequency at 17 codes of the
+   nominal netlist, every 64 codes. On the dco run at tt, taking every 32 codes instead moved
+   the largest mapped step by 0.1 % (24.01 against 24.03 MHz, with 24.04 MHz in the transient). Their frequencies against the nominal sweep's current at the same codes make
    the map f(I): a monotone cubic through the points, straight beyond the ends. Every code of
    every seed is mapped through it.
 

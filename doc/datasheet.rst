@@ -187,9 +187,12 @@ from the model's phase error, never from the LOCKED flag.
 Results at every corner
 -----------------------
 
-Every figure in this section comes from one whole run of ``.ci/run`` (``make test``, which runs
-``signoff run signoff/vioclk.toml``) on a clean clone of commit ee6e4fa, with an empty HOME, on
-8 cores. That run took 73 minutes and ended in **SIGNOFF PASS**. Only SIGNOFF PASS is signed
+The figures of the dco and loop benches in this section come from ``signoff sim`` runs of
+both benches at every corner on commit f310bce. Every other figure comes from the last whole run
+of ``.ci/run`` (``make test``, which runs ``signoff run signoff/vioclk.toml``) on a clean clone
+of commit ee6e4fa, with an empty HOME, on 8 cores, whose benches have not changed since; the
+spur, model and flow benches at tt on f310bce gave the same figures to the printed digit. That
+run took 73 minutes and ended in **SIGNOFF PASS**. Only SIGNOFF PASS is signed
 off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -201,7 +204,7 @@ and a negative one is a miss. Stretch rows gate nothing.
 .. include:: results_table.rst
 
 Every row of the specification is met at every corner. The nearest to their limits are
-model_agreement at ff (19.35 % against 20), the fine span at ss (159 MHz against 150), hold
+model_agreement at ff (19.03 % against 20), the fine span at ss (159.5 MHz against 150), hold
 slack of the routed logic (23 ps), jitter at ff (3.19 ps against 4; the 3 ps stretch row is
 missed there) and peaking at ff (1.10 dB against 1.5). The output duty under mismatch is 1.77 %
 at worst against the 3 % stretch row; at ff two of the duty runs of seed 7 needed the larger
@@ -260,7 +263,9 @@ in four parts on the commits named below, whose blocks are those of the whole ru
 standby clamp included), and whose benches differ from it only where no figure of a row moves:
 the loop bench on 7d423fd, the spur and model benches and the dco bench at ss and ff on
 b7c3027, and the relock bench and the dco bench at tt on 45c1ec5. The wscale 1 figures are those
-of the whole run above. ``make wire2-table WIRE2_BASE=...`` wrote the table.
+of the whole run of ee6e4fa, before the dco bench's shorter curve runs and the loop bench's fit
+at its own code; the wscale 2 runs were not repeated with those benches. ``make wire2-table
+WIRE2_BASE=...`` wrote the table.
 
 Doubling the wire loads moves most margins by a few per cent. Two results need attention:
 
@@ -357,18 +362,19 @@ passed 4 of 4 in 1036 s: each fault turned its check from pass to fail.
 Bench CPU minutes
 -----------------
 
-Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run above
-they were as follows (every (bench, corner) pair runs on one core, side by side, and the flow
-on two threads):
+Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the ``signoff sim``
+runs of commit f310bce they were as follows (one bench and corner on one core, four to seven
+side by side on 8 cores, and the flow on two threads); the other benches and corners were not
+run on that commit:
 
 .. include:: cpu_table.rst
 
 Plots
 -----
 
-The tuning curves at every corner, the lock transient at tt with the loop model's history
-beside it, and the phase noise by source at tt come from the whole run above
-(``make plots-corners RUN=...``).
+The tuning curves at every corner and the lock transient at tt with the loop model's history
+beside it come from the ``signoff sim`` runs of the dco and loop benches on commit f310bce, and
+the phase noise by source at tt from the whole run of ee6e4fa (``make plots-corners RUN=...``).
 
 .. image:: plots/tuning_corners.png
    :width: 80 %

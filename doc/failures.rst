@@ -402,3 +402,32 @@ The loop bench's settling run at ff outran one ngspice run's time-out
    then began the same run at a smaller step, which the bench's own time-out would have cut
    off, so the CI run was stopped there. One ngspice run may now take 6000 s, and the loop
    bench 180 minutes, which leaves room for one rerun of the settling run on such a host.
+
+Run time
+--------
+
+The whole CI run passed CI's 120 minutes
+   CI stopped the whole run of e724ba5 at its 120-minute limit; the same run had taken 118
+   minutes by hand on the host where it was made. Its benches used 319 CPU minutes on the host of the
+   ee6e4fa run and 1.6 to 1.9 times that on the slower one, and the loop bench, the longest
+   job, made a block fit at nine codes (11 CPU minutes at tt) before its preset search and its
+   37-minute settling run. The loop bench now searches its preset first and measures the DCO
+   for its model at that code alone (2.6 minutes of fit), which takes the loop bench from about
+   52 to 44 CPU minutes at tt. The dco bench now runs its tuning curve at 17 codes and its
+   curve and fine-span runs for 2 ns after a 0.6 ns settle, with a check that the ring's
+   periods have settled, which takes it from 44 to 29 CPU minutes at tt (``signoff sim`` of
+   each bench at tt, several benches side by side). The benches are listed longest first. An
+   ngspice run has no time-out of its own any more, so a run that hangs is stopped by its
+   bench's time-out and is not started again at a smaller step.
+
+The two-run form of the loop bench missed the wander row at ff
+   In place of the 66-cycle settling run, a loop bench was tried with the loop model's settling
+   run and two transistor runs of ten reference cycles, one started at the phase where the fit
+   puts the pump's mean current at zero and one 20 ps later. At ff the run started in lock
+   drifted by 3.8 ps and gave a lock wander of 2.055 ps against the row's 2 (``signoff sim`` of
+   that bench at ff). The predicted locked phase was −2.58 ps at ff, while the transistors
+   settle at −13.7 ps (and at −8.1 ps at tt, against −3.8 ps predicted), because the preset's
+   VCTRL leaves the DCO a few hundred kHz off and the DAC's bias still settles. A reading
+   against the specification also found that ten cycles of comparison pass loop-gain errors
+   from about 0.5 to 1.5, against 0.7 to 1.4 over 66 cycles, and that the form reopens R2-4 of
+   the design review. The loop bench keeps the whole settling run (design review R5-1).

@@ -66,9 +66,14 @@ BOOST multiplies the pump by six during ACQUIRE. At four times the boosted cross
 Model against transistors
 -------------------------
 
-The loop bench fits the blocks at its corner, runs the whole transistor deck from a preset code
-and VCTRL with the first sample 20 ps ahead of a falling crossing, and then runs ``settle`` on
-the same step, measured from the transistors' final phase. The final phase comes from a fit of
+The loop bench searches its preset code and VCTRL, fits the blocks at its corner with the DCO
+measured at that code alone (at VMID and at VCAL), runs the whole transistor deck from the
+preset with the first sample 20 ps ahead of a falling crossing, and then runs ``settle`` on the
+same step, measured from the transistors' final phase. Because the detector's gain and the fine
+gain are measured at the loop's own code, model_error_pct checks the loop model's equations
+and the fitted blocks, not the interpolation between the nine fitted codes that the model
+bench's bandwidth, peaking and cold lock use. That interpolation is checked by nothing but the
+model bench's own fit. The final phase comes from a fit of
 final + a·exp(−k/τ) to the last 60 % of the transistor history; the bench prints how far the
 last sample still is from it (tail_distance_ps). model_error_pct is the largest gap between the
 two histories over the whole run, as a share of the step. The model starts with no frequency

@@ -31,12 +31,15 @@ keeps the code, trim and C1, and wake-up goes straight to ACQUIRE unless N was w
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit ee6e4fa, with an empty HOME, which
-took 73 minutes on 8 cores. That run ended in **SIGNOFF PASS**. Only SIGNOFF PASS is signed off.
-All 25 specification items passed at every corner (55 minutes), and the four planted faults
-were each caught (17 minutes). signoff/pending holds only the project's own open points, none
-of them a row of the specification.
+The dco and loop figures below come from `signoff sim` runs of both benches at every corner on
+commit f310bce, and the spur, model and flow figures at tt from the same commit agree to the
+printed digit with the last whole run of `.ci/run` (`make test`, and so
+`signoff run signoff/vioclk.toml`) on a clean clone of commit ee6e4fa, with an empty HOME. Every
+other figure is from that whole run, whose benches have not changed since. That run ended in
+**SIGNOFF PASS** after 73 minutes on 8 cores. Only SIGNOFF PASS is signed off. All 25
+specification items passed at every corner, and the four planted faults were each caught.
+signoff/pending holds only the project's own open points, none of them a row of the
+specification.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -48,10 +51,10 @@ the nearer limit in the row's unit. Stretch rows gate nothing.
 
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| range_low | dco | GHz | ≤ 3.25 | 2.114 | 1.842 | 2.095 | 1.136 |
-| range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.272 | 10.4 | 1.022 |
-| fine_span | dco | MHz | ≥ 150 | 312 | 159.4 | 444.5 | 9.4 |
-| dac_step | dco | MHz | ≤ 50 | 24.01 | 18.06 | 34.23 | 15.77 |
+| range_low | dco | GHz | ≤ 3.25 | 2.115 | 1.842 | 2.095 | 1.135 |
+| range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.273 | 10.4 | 1.023 |
+| fine_span | dco | MHz | ≥ 150 | 311.8 | 159.5 | 444 | 9.5 |
+| dac_step | dco | MHz | ≤ 50 | 24.03 | 18.22 | 34.25 | 15.75 |
 | duty (stretch) | dco | % | ≤ 3 | 1.66 | 1.77 | 1.65 | 1.23 |
 | ref_spur | spur | dBc | ≤ -35 | -83.45 | -93.61 | -74.1 | 39.1 |
 | jitter | model | ps | ≤ 4 | 2.441 | 1.57 | 3.19 | 0.81 |
@@ -65,7 +68,7 @@ the nearer limit in the row's unit. Stretch rows gate nothing.
 | lock_wander_typical | loop | ps | ≤ 2 | 0.056 |  |  | 1.944 |
 | lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
 | lock_wander | loop | ps | ≤ 2 | 0.056 | 0.143 | 0.084 | 1.857 |
-| model_agreement | loop | % | ≤ 20 | 8.92 | 8.77 | 19.35 | 0.65 |
+| model_agreement | loop | % | ≤ 20 | 8.96 | 9.33 | 19.03 | 0.97 |
 | power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
 | power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
@@ -92,28 +95,25 @@ with its margin, the change of every margin with doubled wire loads, the crossin
 planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
 [Output duty](doc/duty.rst), [Noise estimate](doc/noise.rst), [Loop model and loop gain](doc/loop.rst),
 [Relock after standby](doc/relock.rst) and [Logic layout](doc/flow.rst). The plots in
-[doc/plots](doc/plots) are the tuning curves at every corner, the lock transient with the model's
-history beside it and the phase noise by source at tt, all from the run above, and the routed
-logic.
+[doc/plots](doc/plots) are the tuning curves at every corner and the lock transient at tt with
+the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
+source at tt from the whole run of ee6e4fa, and the routed logic.
 
-CPU minutes of each bench in that run (each bench and corner on one core, the flow on two
-threads):
+CPU minutes of each bench in the `signoff sim` runs of commit f310bce (one bench and corner on
+one core, the flow on two threads, with four to seven benches side by side on 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| dco | 36.6 | 30.1 | 43.4 |
-| spur | 9.5 | 8.3 | 10.0 |
-| loop | 39.7 | 37.2 | 40.3 |
-| model | 11.1 | 9.6 | 10.7 |
-| relock |  |  | 8.6 |
-| logic | 7.31 |  |  |
-| reset | not printed |  |  |
-| flow | 17.0 |  |  |
+| loop | 43.8 | 41.5 | 44.4 |
+| dco | 29.3 | 23.2 | 39.6 |
+| flow | 20.3 |  |  |
+| model | 13.1 |  |  |
+| spur | 10.8 |  |  |
 
-The whole run takes well over the 30 minutes that CI aims at. The 16-device DAC units make every
-transient of the whole deck about 1.5 times as long as before, the dco bench now also runs the
-output duty of eight mismatch seeds, and the planted faults rerun the model bench at three
-corners and the flow once. This stands in signoff/pending as ci-wall-time.
+The whole run still takes well over the 30 minutes that CI aims at. The loop bench is the
+longest job: its 66-cycle settling run of the whole transistor deck takes about 37 minutes a
+corner, and the planted faults then rerun the model bench at three corners and the flow once.
+This stands in signoff/pending as ci-wall-time.
 
 ### Simulation settings
 
@@ -191,7 +191,7 @@ div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst
 | `doc/` | the datasheet, the design review table, the design failures, the DAC step method, the output duty method, the reference spur, relock after standby, the logic's layout, the crossing runs, the planted faults and the plots |
 
 The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
-put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), then starts the
-closed loop with the first reference edge 20 ps after the ring's zero crossing, and judges lock
+put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), fits the blocks
+that the loop model needs with the DCO at that code, then starts the closed loop with the first reference edge 20 ps after the ring's zero crossing, and judges lock
 over the last 10 reference cycles. See [doc/design_review.rst](doc/design_review.rst) and
 [doc/failures.rst](doc/failures.rst).
