@@ -31,17 +31,27 @@ CASES = [
     ("standby_wake", "standby_wake", []),
     ("standby_new_n", "standby_new_n", []),
     ("acquire_never_confirms", "acquire_never_confirms", []),
-    ("jitter_delay_sweep", "jitter_delay_sweep", []),
     # Shifting the divider delay by one DCO period (160 ps at N = 25) only permutes the 16
     # sampling positions, so one DCO period of 10 ps steps covers every geometry here.
+    ("jitter_delay_sweep", "jitter_delay_sweep", ["+sweep_steps=16"]),
     ("jitter_second_sample_40ps", "jitter_delay_sweep", ["+late_ps=40", "+sweep_steps=16"]),
     ("jitter_second_sample_120ps", "jitter_delay_sweep", ["+late_ps=120", "+sweep_steps=16"]),
     ("handover_15mhz_high", "handover_15mhz_high", []),
     ("handover_15mhz_low", "handover_15mhz_low", []),
+    # pump input offset of two sigma at tt
+    ("handover_15mhz_high_offset_plus", "handover_15mhz_high", ["+cp_offset_v=0.14"]),
+    ("handover_15mhz_high_offset_minus", "handover_15mhz_high", ["+cp_offset_v=-0.14"]),
+    ("handover_15mhz_low_offset_plus", "handover_15mhz_low", ["+cp_offset_v=0.14"]),
+    ("handover_15mhz_low_offset_minus", "handover_15mhz_low", ["+cp_offset_v=-0.14"]),
     ("dac_step_below", "dac_step_below", []),
     ("dac_step_above", "dac_step_above", []),
     ("search_correction", "search_correction", []),
     ("bad_register_writes", "bad_register_writes", []),
+    ("override_write_n", "override_write_n", []),
+    ("override_standby_write_n", "override_standby_write_n", []),
+    ("override_after_lock", "override_after_lock", []),
+    ("n_write_at_window_end_24", "n_write_at_window_end", ["+n=24"]),
+    ("n_write_at_window_end_23", "n_write_at_window_end", ["+n=23"]),
 ]
 
 VERDICT = re.compile(r"^case (\S+): (pass|fail(?: \((.*)\))?)$")

@@ -73,9 +73,10 @@ set_min_delay 0 -ignore_clock_latency -from [get_ports rst_n] -to $div16_reset
 
 # Trim divider
 # The band's trim is a combinational division of the table entry by the measured gain, about
-# 7.7 ns at the slow Liberty. Its inputs (gain, code and trim table) only move in SEARCH and
-# CALIBRATE, or on a register write, and the verify windows keep at least 520 REF cycles
-# between the last of them and ACQUIRE, where TRIM is first used. We give it three cycles.
+# 7.7 ns at the slow Liberty. Its inputs (gain, code and trim table) only move in BIAS, SEARCH
+# and CALIBRATE, or on a register write. The fll settles for eight cycles after its last code
+# move, so the code stands still for about ten REF cycles before ACQUIRE, where TRIM is first
+# used. We give the path three cycles.
 # Synthesis keeps the top code bits in the DAC line registers, so t and b are sources too.
 set trim_sources [get_cells -filter "ref_name =~ DFF*" {u_fll.gain* code* t* b* u_regs.trim_table*}]
 set trim_targets [get_cells -filter "ref_name =~ DFF*" {trim*}]

@@ -216,6 +216,10 @@ module fll
         timer      <= '0;
         if (state != S_SEARCH && state != S_CALIBRATE) code <= 10'd512;
 
+        // The gain's valid bit is cleared on entering BIAS, so a run under the code override is
+        // not trimmed from the gain of an earlier run.
+        if (enter && state == S_BIAS) gain_valid <= 1'b0;
+
         if (enter && state == S_SEARCH) begin
           phase     <= P_SAR_SETTLE;
           bit_index <= 4'd9;

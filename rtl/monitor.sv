@@ -43,6 +43,7 @@ module monitor
   logic [7:0]            timer;
   logic                  window_end;
   logic [COUNT_BITS-1:0] start;
+  logic [4:0]            window_n;
   logic [COUNT_BITS-1:0] measured;
   logic                  early_now;
   logic                  late_now;
@@ -87,6 +88,7 @@ module monitor
       settling       <= 1'b1;
       timer          <= '0;
       start          <= '0;
+      window_n       <= '0;
       early_now      <= 1'b0;
       late_now       <= 1'b0;
       early_previous    <= 1'b0;
@@ -106,10 +108,12 @@ module monitor
         settling <= 1'b0;
         timer    <= '0;
         start    <= count;
+        window_n <= n;
       end
     end else if (window_end) begin
       timer          <= '0;
       start          <= count;
+      window_n       <= n;
       early_now      <= 1'b0;
       late_now       <= 1'b0;
       early_previous    <= early_now || changed_early;
@@ -122,7 +126,9 @@ module monitor
     end
 
   // judgement at the end of a window; ACQUIRE acts on a harmonic only when two windows in a row show it
-  assign expected       = COUNT_BITS'({n, 4'd0});
+  // A window is judged against the N it started with, because a write of N on its last cycle
+  // would otherwise turn a good count into a harmonic or a loss.
+  assign expected       = COUNT_BITS'({window_n, 4'd0});
   assign count_ok       = (measured + 1'b1 >= expected) && (measured <= expected + 1'b1);
   assign count_harmonic = ((measured + 1'b1 >= expected - 12'd16) && (measured <= expected - 12'd15)) ||
                           ((measured + 1'b1 >= expected + 12'd16) && (measured <= expected + 12'd17));

@@ -46,6 +46,8 @@ module regs
   assign n_ok    = (wdata >= 16'd13) && (wdata <= 16'd25);
 
   // refused writes
+  // N is refused under the code override while the logic runs, since the kept code belongs to
+  // the old rate. The host disables, writes CODE and N, and enables again.
   always_comb begin
     refused = 1'b0;
     if (we)
@@ -53,7 +55,7 @@ module regs
         A_CTRL, A_STATUS:                         refused = 1'b0;
         A_TRIMTAB, A_TRIMTAB + 4'd1,
         A_TRIMTAB + 4'd2, A_TRIMTAB + 4'd3:       refused = 1'b0;
-        A_NDIV:                                   refused = !n_ok;
+        A_NDIV:                                   refused = !n_ok || (code_override && running);
         A_CODE, A_TRIM:                           refused = running;
         default:                                  refused = 1'b1;
       endcase

@@ -216,6 +216,32 @@ module tb_logic;
     if (!reached) miss($sformatf("no LOCKED at N = %0d within %0d cycles", n, COLD_LOCK_CYCLES));
   endtask
 
+  // lock at N with the code override at the channel's nearest code
+  task automatic lock_override(input int n, output bit reached);
+    reset();
+    write(1, n);
+    write(3, 16'h8000 | nearest_code(target_hz(n)));
+    write(0, 1);
+    wait_state(LOCKED, 3000, reached);
+    if (!reached) miss($sformatf("no LOCKED at N = %0d with the code override", n));
+  endtask
+
+  // a write of N that must be refused: error flag set, N and state kept
+  task automatic expect_n_refused(input int value, input string where);
+    int status, kept_n, kept_state, now_n;
+    write(2, 16'h0100);
+    read(1, kept_n);
+    kept_state = logic_i.state;
+    write(1, value);
+    read(2, status);
+    read(1, now_n);
+    if (status[8] !== 1'b1) miss($sformatf("write of N = %0d in %s not flagged", value, where));
+    else if (now_n != kept_n) miss($sformatf("write of N = %0d in %s changed N from %0d to %0d", value, where, kept_n, now_n));
+    else if (logic_i.state != kept_state || logic_i.enter)
+      miss($sformatf("write of N = %0d in %s left the state", value, where));
+    write(2, 16'h0100);
+  endtask
+
   int  n, word, earlier[16], later[16];
   bit  reached;
   real offset_hz, handover_error_hz, lsb_hz;
@@ -405,6 +431,7 @@ module tb_logic;
     // handover 15 MHz off the channel
     else if (case_name == "handover_15mhz_high" || case_name == "handover_15mhz_low") begin
       offset_hz = case_name == "handover_15mhz_high" ? 15e6 : -15e6;
+      $display("pump_offset_v = %.3f", analog.sscp.offset_v);
       start(25);
       wait_state(ACQUIRE, 6000, reached);
       if (!reached) miss("no ACQUIRE");
@@ -500,6 +527,96 @@ module tb_logic;
         read(2, word);
         if (word[8] !== 1'b0) miss("error bit not cleared by writing 1");
       end
+    end
+
+    // N written under the code override in ACQUIRE and in LOCKED: refused, lock at the old N kept
+    else if (case_name == "override_write_n") begin
+      reset();
+      write(1, 25);
+      write(3, 16'h8000 | nearest_code(target_hz(25)));
+      write(0, 1);
+      wait_state(ACQUIRE, 2000, reached);
+      if (!reached) miss("no ACQUIRE with the code override");
+      expect_n_refused(24, "ACQUIRE");
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED with the code override");
+      cycles(300);
+      expect_n_refused(24, "LOCKED");
+      cycles(2000);
+      if (visits[ACQUIRE] != 1) miss($sformatf("ACQUIRE entered %0d times", visits[ACQUIRE]));
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_locked(25, "after the writes");
+      expect_phase_settled("after the writes");
+    end
+
+    // N written under the code override in standby: refused, wake-up relocks at the old N
+    else if (case_name == "override_standby_write_n") begin
+      lock_override(25, reached);
+      cycles(600);
+      write(0, 3);
+      wait_state(STANDBY, 16, reached);
+      if (!reached) miss("no STANDBY");
+      cycles(500);
+      expect_n_refused(24, "STANDBY");
+      cycles(500);
+      write(0, 1);
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss($sformatf("no LOCKED after wake-up (state %0d)", logic_i.state));
+      cycles(1000);
+      if (visits[FAIL] != 0) miss("FAIL after wake-up");
+      if (visits[ACQUIRE] != 2) miss($sformatf("ACQUIRE entered %0d times, 2 expected", visits[ACQUIRE]));
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_locked(25, "after wake-up");
+      expect_phase_settled("after wake-up");
+    end
+
+    // code override after a locked run: the old measured gain must not set the trim
+    else if (case_name == "override_after_lock") begin
+      lock_at(13, reached);
+      cycles(300);
+      write(0, 0);
+      wait_state(OFF, 16, reached);
+      write(3, 16'h8000 | 445);
+      write(1, 25);
+      write(0, 1);
+      wait_state(ACQUIRE, 2000, reached);
+      if (!reached) miss("no ACQUIRE with the code override");
+      cycles(4);
+      if (trim !== 4'd7) miss($sformatf("TRIM %0d in ACQUIRE with the code override, 7 expected", trim));
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED with the code override");
+      cycles(500);
+      if (trim !== 4'd7) miss($sformatf("TRIM %0d in LOCKED with the code override, 7 expected", trim));
+      expect_locked(25, "with the code override");
+    end
+
+    // N = +n written from 25 in LOCKED so that it lands on the first edge of a window's last cycle
+    // That window counted at N = 25 and must be judged so, without a harmonic or lost flag.
+    else if (case_name == "n_write_at_window_end") begin
+      bit aligned;
+      aligned = 0;
+      lock_at(25, reached);
+      cycles(600);
+      do begin
+        @(posedge ref_clk);
+        #1;
+      end while (logic_i.u_monitor.settling || logic_i.u_monitor.timer != 8'd254);
+      fork
+        begin
+          @(posedge ref_clk);
+          #1 aligned = logic_i.u_monitor.window_end === 1'b1 && logic_i.n == n;
+        end
+      join_none
+      write(1, n);
+      if (!aligned) miss("the write of N missed the window's last cycle");
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      cycles(500);
+      read(2, word);
+      if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
+      if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
+      if (harmonic_events || lost_events) miss("harmonic or lost event");
+      expect_locked(n, "after the write");
+      expect_phase_settled("after the write");
     end
 
     // divider delay swept over a DIV16 period in 10 ps steps, 2 ps rms jitter
