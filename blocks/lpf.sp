@@ -40,11 +40,17 @@ Nbi2 BO BO BT VDD pmos_lvt l=60n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e
 Nbl1 BD BD VSS VSS nmos_lvt l=60n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nbl2 BO BD VSS VSS nmos_lvt l=60n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
-* preset and calibration gates, 2 fins settle C1 within a microsecond
+* preset and calibration gates on VCTRL, 2 fins as C2 alone is left to them
 Npr_n VCTRL PRESET VMID VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Npr_p VCTRL PRESETB VMID VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Ncl_n VCTRL CAL VCAL VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Ncl_p VCTRL CALB VCAL VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+
+* preset gate on C1, 32 fins a gate stay under 400 ohm at ss
+* VMID comes from the bias divider, near 9 kohm, so C1 drags VMID along and settles far
+* slower than this gate alone would allow.
+Nc1_preset_n C1T PRESET VMID VSS nmos_lvt l=20n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=1.796e-06 pdej=1.796e-06
+Nc1_preset_p C1T PRESETB VMID VDD pmos_lvt l=20n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=1.796e-06 pdej=1.796e-06
 
 * wire loads
 Cw_HOLDB HOLDB VSS {wscale*0.15f}

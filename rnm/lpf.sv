@@ -14,6 +14,10 @@ module lpf (
   import rnm_params::*;
 
   // Preset and calibration gates, two fins of each polarity near 0.33 V. Not fitted yet.
+  // C1 presets through R and this value, about 0.56 us at tt. The circuit's direct gate on C1
+  // pulls VMID along through the bias divider, and the lpf_preset block deck leaves 64 % of
+  // C1's offset after 256 ns at tt (71 % at ss, 54 % at ff), about the same time constant, so
+  // the direct gate is not modelled.
   localparam real SWITCH_OHM = 2e3;
 
   // Leakage from the filter's own bench (A, positive discharges the node), given as
