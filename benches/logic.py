@@ -38,11 +38,13 @@ CASES = [
     ("jitter_second_sample_120ps", "jitter_delay_sweep", ["+late_ps=120", "+sweep_steps=16"]),
     ("handover_15mhz_high", "handover_15mhz_high", []),
     ("handover_15mhz_low", "handover_15mhz_low", []),
-    # pump input offset of two sigma at tt
-    ("handover_15mhz_high_offset_plus", "handover_15mhz_high", ["+cp_offset_v=0.14"]),
-    ("handover_15mhz_high_offset_minus", "handover_15mhz_high", ["+cp_offset_v=-0.14"]),
-    ("handover_15mhz_low_offset_plus", "handover_15mhz_low", ["+cp_offset_v=0.14"]),
-    ("handover_15mhz_low_offset_minus", "handover_15mhz_low", ["+cp_offset_v=-0.14"]),
+    # Pump input offset of two sigma of the boosted pump at tt (0.112 V over 8 mismatch seeds at
+    # TRIM 0). On the side where the offset's drift runs away, the frequency check corrects the
+    # code through HOP.
+    ("handover_15mhz_high_offset_plus", "handover_15mhz_high", ["+cp_offset_v=0.22"]),
+    ("handover_15mhz_high_offset_minus", "handover_15mhz_high", ["+cp_offset_v=-0.22"]),
+    ("handover_15mhz_low_offset_plus", "handover_15mhz_low", ["+cp_offset_v=0.22"]),
+    ("handover_15mhz_low_offset_minus", "handover_15mhz_low", ["+cp_offset_v=-0.22"]),
     ("dac_step_below", "dac_step_below", []),
     ("dac_step_above", "dac_step_above", []),
     ("search_correction", "search_correction", []),
@@ -52,6 +54,17 @@ CASES = [
     ("override_after_lock", "override_after_lock", []),
     ("n_write_at_window_end_24", "n_write_at_window_end", ["+n=24"]),
     ("n_write_at_window_end_23", "n_write_at_window_end", ["+n=23"]),
+    ("acquire_corrections_exhausted", "acquire_corrections_exhausted", []),
+    ("hop_valid", "hop_valid", []),
+    ("hop_invalid", "hop_invalid", []),
+    ("hop_beyond_correction", "hop_beyond_correction", []),
+    ("hop_write_n_during_hop", "hop_write_n_during_hop", []),
+    ("hop_standby_during_hop", "hop_standby_during_hop", []),
+    ("standby_hop", "standby_hop", []),
+    ("enable_hop", "enable_hop", []),
+    ("table_writes", "table_writes", []),
+    ("calibrate_every_rate", "calibrate_every_rate", []),
+    ("calibrate_out_of_reach", "calibrate_out_of_reach", []),
 ]
 
 VERDICT = re.compile(r"^case (\S+): (pass|fail(?: \((.*)\))?)$")

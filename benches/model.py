@@ -1,22 +1,63 @@
 #!/usr/bin/env python3
-"""model bench: every block fitted at the corner, cold lock of the logic with the real-number
-models, and the sampled loop at the channels' ends with the trim that the logic chose."""
+"""model bench: every block and the pump's offset at the corner, then the logic with the
+real-number models (cold lock, rate hops, pull-in), and the sampled loop at the channels' ends."""
 
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck, rnm_sim  # noqa: E402
+from benches import deck, pump_offset, rnm_sim  # noqa: E402
+from benches.logic import verdict  # noqa: E402
 from model import fit, noise  # noqa: E402
 from model import loop as loop_model  # noqa: E402
-from model.lock import LockError, lock_time  # noqa: E402
+from model.lock import LockError, lock_time, lock_times, read_trace  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 CHANNELS = range(13, 26)
 LOOP_CHANNELS = (13, 25)
+
+OFFSET_SIGMAS = 2
+
+HOPS = ((13, 25), (25, 13), (13, 14))
+HOP_HOLD_S = 1e-6
+# the stale table is calibrated this far from the corner, toward the middle of -40 to 125 C
+STALE_KELVIN = 20
+MIDDLE_TEMP_C = 42.5
+
+PULLIN_N = 25
+PULLIN_GRID_MHZ = (5, 10, 15, 20, 25, 30, 40, 50)
+PULLIN_VIAS = ("search", "hop")
+
+
+def logic_executable(workdir):
+    try:
+        return rnm_sim.compile(workdir)
+    except rnm_sim.SimulationError as error:
+        raise deck.BenchError(f"the RTL with the models does not compile: {error}") from error
+
+
+def pump_offset_sigma(corner):
+    """The pump's input-offset sigma over the mismatch seeds at the corner, the largest over the
+    trims and both BOOST levels."""
+    missing = [name for name in ("mcseeds", "vtsigma") if name not in corner.params]
+    if missing:
+        raise deck.BenchError("no corner parameter " + ", ".join(missing) + " for the mismatch seeds")
+    started = deck.child_cpu_minutes()
+    offsets = pump_offset.measure(corner.directory / "pump_offset", corner.header,
+                                  corner.netlist.read_text(), corner.params["vtsigma"],
+                                  range(1, int(corner.params["mcseeds"]) + 1))
+    sigmas = pump_offset.spread(offsets)
+    for (trim, boost), sigma in sigmas.items():
+        print(f"pump_offset_sigma_v_trim_{trim}_boost_{boost} = {sigma:.4f}")
+    sigma = max(sigmas.values())
+    print(f"pump_offset_sigma_v = {sigma:.4f}")
+    print(f"pump_offset_applied_v = {OFFSET_SIGMAS * sigma:.4f}")
+    print(f"pump_offset_cpu_minutes = {deck.child_cpu_minutes() - started:.2f}")
+    return sigma
 
 
 def cold_lock(params_path, folder):
@@ -24,10 +65,7 @@ def cold_lock(params_path, folder):
     code, gain and trim at the end of each run."""
     # one folder, so the RTL and the models compile once for every channel
     workdir = folder / "cold_lock"
-    try:
-        rnm_sim.compile(workdir)
-    except rnm_sim.SimulationError as error:
-        raise deck.BenchError(f"the RTL with the models does not compile: {error}") from error
+    logic_executable(workdir)
 
     times, finals, failures = {}, {}, []
     for n in CHANNELS:
@@ -49,6 +87,133 @@ def cold_lock(params_path, folder):
     print(f"cold_lock_us = {times[worst] * 1e6:.3f}")
     print(f"cold_lock_worst_n = {worst}")
     return finals
+
+
+# rate hops
+
+def stale_kelvin(temp_c):
+    return STALE_KELVIN if temp_c < MIDDLE_TEMP_C else -STALE_KELVIN
+
+
+def hop_times(hops, time_s, error_s, expected=None):
+    """{(F, T): (seconds, searched)}: each hop from its write of N to the phase error staying
+    within 10 ps for HOP_HOLD_S, judged on the trace up to the next write. With expected, the
+    hops must be exactly those, in that order."""
+    pairs = [(hop.source_n, hop.target_n) for hop in hops]
+    if not pairs:
+        raise deck.BenchError("the run printed no hop line")
+    if expected is not None and pairs != list(expected):
+        raise deck.BenchError(f"the run hopped {pairs}, not {list(expected)}")
+    if len(set(pairs)) != len(pairs):
+        raise deck.BenchError(f"the run hopped {pairs}, with a pair twice")
+    try:
+        times = lock_times(time_s, error_s, [hop.write_s for hop in hops], hold_s=HOP_HOLD_S)
+    except LockError as error:
+        raise deck.BenchError(str(error)) from error
+    return {pair: (float(seconds), hop.searched) for pair, seconds, hop in zip(pairs, times, hops)}
+
+
+def hop_case(executable, workdir, params_path, case, name, plusargs=()):
+    """One hop case of the testbench; returns its hop lines and phase-error trace."""
+    trace = workdir / f"{name}.txt"
+    try:
+        completed = rnm_sim.run(executable, workdir, params_path,
+                                [f"+case={case}", f"+trace={trace}", *plusargs])
+        passed, reason = verdict(completed, case)
+        if not passed:
+            raise deck.BenchError(f"{name}: {reason}")
+        return (rnm_sim.hops(completed.stdout), *read_trace(trace))
+    except (rnm_sim.SimulationError, LockError) as error:
+        raise deck.BenchError(f"{name}: {error}") from error
+
+
+def hop_figures(params_path, folder, temp_c):
+    """Hop time of each rate change from the stored table, with the table calibrated at the
+    corner's temperature and 20 K off it, and through the search of an entry 300 MHz off."""
+    workdir = folder / "hop"
+    executable = logic_executable(workdir)
+
+    stale = stale_kelvin(temp_c)
+    print(f"hop_stale_k = {stale}")
+    for label, kelvin in (("hop", 0), ("hop_stale", stale)):
+        name = f"hop_sequence_k{kelvin}"
+        hops, time_s, error_s = hop_case(executable, workdir, params_path, "hop_sequence", name,
+                                         [f"+stale_k={kelvin}"])
+        try:
+            times = hop_times(hops, time_s, error_s, HOPS)
+        except deck.BenchError as error:
+            raise deck.BenchError(f"{name}: {error}") from error
+        for (source, target), (seconds, searched) in times.items():
+            print(f"{label}_us_{source}_to_{target} = {seconds * 1e6:.3f}")
+            if searched:
+                print(f"{label} {source} to {target}: went through a search")
+        (source, target), (seconds, _) = max(times.items(), key=lambda item: item[1][0])
+        print(f"{label}_us = {seconds * 1e6:.3f}")
+        print(f"{label}_worst_from = {source}")
+        print(f"{label}_worst_to = {target}")
+
+    hops, time_s, error_s = hop_case(executable, workdir, params_path, "hop_search", "hop_search")
+    if len(hops) != 1 or not hops[0].searched:
+        raise deck.BenchError(f"hop_search: one hop through a search expected, the run gave {hops}")
+    try:
+        seconds, _ = hop_times(hops, time_s, error_s)[hops[0].source_n, hops[0].target_n]
+    except deck.BenchError as error:
+        raise deck.BenchError(f"hop_search: {error}") from error
+    print(f"hop_search_us = {seconds * 1e6:.3f}")
+
+
+# pull-in under the pump's offset
+
+def pullin_limit(pulls_in, grid=PULLIN_GRID_MHZ):
+    """The last grid value at which a hand-over error of either sign pulls in, walking up the
+    grid to the first value at which one does not (0 if that is the first), and that value
+    (None if every one pulls in). pulls_in(signed MHz) is not asked about -X once +X fails."""
+    grid = list(grid)
+    if not grid or grid[0] <= 0 or any(high <= low for low, high in zip(grid, grid[1:])):
+        raise deck.BenchError(f"the pull-in grid must be positive and rise: {grid}")
+    reached = 0
+    for value in grid:
+        if not (pulls_in(value) and pulls_in(-value)):
+            return reached, value
+        reached = value
+    return reached, None
+
+
+def pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz):
+    """Hand-over at N = 25 with the given error, after a search or a hop, the pump's transfer
+    shifted by offset_v; True when the loop pulls in without a new search."""
+    what = f"pull-in via {via}, offset {offset_v:+.4f} V, error {handover_mhz:+g} MHz"
+    plusargs = ["+case=pullin", f"+n={PULLIN_N}", f"+handover_mhz={handover_mhz:g}",
+                f"+cp_offset_v={offset_v:.6f}", f"+via={via}"]
+    try:
+        completed = rnm_sim.run(executable, workdir, params_path, plusargs)
+        passed, reason = verdict(completed, "pullin")
+        if passed:
+            outcome = (f"pass, {rnm_sim.figure(completed, 'pullin_us'):.3f} us, "
+                       f"{rnm_sim.figure(completed, 'corrections'):.0f} corrections")
+        else:
+            outcome = f"fail ({reason})"
+    except rnm_sim.SimulationError as error:
+        raise deck.BenchError(f"{what}: {error}") from error
+    print(f"{what}: {outcome}")
+    return passed
+
+
+def pullin_figures(params_path, folder, offset_v):
+    """The largest hand-over error of either sign that pulls in, the worst over the offset's two
+    signs and over the hand-over after a search and after a hop."""
+    workdir = folder / "pullin"
+    executable = logic_executable(workdir)
+    figures = {}
+    for via in PULLIN_VIAS:
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            figure, _ = pullin_limit(partial(pullin_run, executable, workdir, params_path, via,
+                                             sign * offset_v))
+            figures[via, sign] = figure
+            print(f"pullin_offset_mhz_{via}_{label} = {figure:g}")
+    worst = min(figures, key=figures.get)
+    print(f"pullin_offset_mhz = {figures[worst]:g}")
+    print(f"pullin_offset_worst: via {worst[0]}, offset {worst[1] * offset_v:+.4f} V")
 
 
 def loop_figures(params, finals):
@@ -90,7 +255,12 @@ def jitter(corner, params, loop):
 def main():
     corner = deck.Corner.from_environment()
     params_path, _ = fit.fit_at_corner(corner, "model")
+    offset_sigma = pump_offset_sigma(corner)
     finals = cold_lock(params_path, corner.directory)
+    started = deck.child_cpu_minutes()
+    hop_figures(params_path, corner.directory, corner.temp)
+    pullin_figures(params_path, corner.directory, OFFSET_SIGMAS * offset_sigma)
+    print(f"hop_pullin_cpu_minutes = {deck.child_cpu_minutes() - started:.2f}")
     params = fit.read_params(params_path)
     loops = loop_figures(params, finals)
     jitter(corner, params, loops[25])

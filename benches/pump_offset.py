@@ -16,18 +16,27 @@ from benches.mismatch import seed_netlist  # noqa: E402
 SIGMA = 0.010
 SEEDS = range(1, 9)
 TRIMS = (0, 7, 8, 15)
+# BOOST switches in output mirrors of its own, with their own mismatch
+BOOSTS = (0, 1)
 COMMON_MODE = 0.25
 VCTRL = 0.325
 REACH = 0.8
-STEP = 0.005
+STEP = 0.01
 
 
-def offset_deck(netlist, trims):
-    """The pump alone with an ideal 5 uA bias, its window held open, swept at each trim."""
+def sweep_file(trim, boost):
+    return f"offset_trim_{trim}_boost_{boost}.txt"
+
+
+def offset_deck(header, netlist, trims=TRIMS, boosts=BOOSTS):
+    """The pump alone with an ideal 5 uA bias, its window held open, swept at each trim and
+    BOOST level."""
     lines = ["pump offset under mismatch",
-             ".include corner.sp",
+             f".include {header}",
              f".include {netlist}",
              ".options rshunt=1e9",
+             "* a supply value for alter",
+             ".csparam vsup={vdd}",
              "",
              "Vdd VDD 0 {vdd}",
              "Ven EN 0 {vdd}",
@@ -48,13 +57,28 @@ def offset_deck(netlist, trims):
              "set wr_singlescale",
              "set wr_vecnames",
              *deck.GATE_TUNNELLING_OFF]
-    for trim in trims:
-        lines += [f"alter Vt{k} dc={'$&vsup' if (trim >> k) & 1 else 0}"
-                  for k in range(deck.TRIM_BITS)]
-        lines += [f"dc Vd {-REACH} {REACH + STEP / 2} {STEP}",
-                  f"wrdata offset_trim_{trim}.txt i(Vout)"]
+    for boost in boosts:
+        lines.append(f"alter Vbst dc={'$&vsup' if boost else 0}")
+        for trim in trims:
+            lines += [f"alter Vt{k} dc={'$&vsup' if (trim >> k) & 1 else 0}"
+                      for k in range(deck.TRIM_BITS)]
+            lines += [f"dc Vd {-REACH} {REACH + STEP / 2} {STEP}",
+                      f"wrdata {sweep_file(trim, boost)} i(Vout)"]
     lines += ["echo VIOCLK_RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_sweep(path):
+    """Input (V) and output current (A) columns of one sweep."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise deck.BenchError(f"{path}: cannot read the sweep ({error})") from error
+    if table.shape[1] != 2 or table.shape[0] < 3:
+        raise deck.BenchError(f"{path}: 2 columns and 3 rows or more expected, found {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise deck.BenchError(f"{path}: a value is not finite")
+    return table[:, 0], table[:, 1]
 
 
 def zero_input(vd, current):
@@ -65,6 +89,38 @@ def zero_input(vd, current):
     index = int(changes[np.argmin(np.abs(vd[changes]))])
     fraction = current[index] / (current[index] - current[index + 1])
     return float(vd[index] + fraction * (vd[index + 1] - vd[index]))
+
+
+def measure(directory, header, source, sigma=SIGMA, seeds=SEEDS, trims=TRIMS, boosts=BOOSTS):
+    """Zero-input offset of every seed, as {(trim, boost): [volts, one a seed]}.
+
+    header is the corner's header and source a netlist that holds the sscp subcircuit. Every
+    seed's netlist and deck are written into directory, where ngspice runs.
+    """
+    directory = Path(directory).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    header = Path(header).resolve()
+    offsets = {(trim, boost): [] for boost in boosts for trim in trims}
+    for seed in seeds:
+        text, _ = seed_netlist(source, seed, sigma, cells=("sscp",))
+        netlist = directory / f"sscp_seed{seed}.sp"
+        netlist.write_text(text)
+        deck.RUN_COUNT["runs"] += 1
+        deck.run_ngspice(directory, f"offset_seed{seed}",
+                         offset_deck(header, netlist.name, trims, boosts))
+        for trim, boost in offsets:
+            offsets[trim, boost].append(zero_input(*read_sweep(directory / sweep_file(trim, boost))))
+    return offsets
+
+
+def spread(offsets):
+    """Sample standard deviation over the seeds, for each (trim, boost)."""
+    sigmas = {}
+    for key, values in offsets.items():
+        if len(values) < 2:
+            raise deck.BenchError(f"trim {key[0]}, boost {key[1]}: {len(values)} seeds, 2 or more needed")
+        sigmas[key] = float(np.std(values, ddof=1))
+    return sigmas
 
 
 def main(argv=None):
@@ -78,29 +134,17 @@ def main(argv=None):
         write_header(args.corner, directory)
     except HeaderError as error:
         raise deck.BenchError(str(error)) from error
-    # the deck's .csparam gives alter a supply value to use
-    with open(directory / "corner.sp", "a", encoding="ascii") as header:
-        header.write(".csparam vsup={vdd}\n")
-
     source = (deck.ROOT / "blocks" / "sscp.sp").read_text()
-    offsets = {trim: [] for trim in TRIMS}
-    for seed in SEEDS:
-        text, _ = seed_netlist(source, seed, SIGMA, cells=("sscp",))
-        netlist = directory / f"sscp_seed{seed}.sp"
-        netlist.write_text(text)
-        deck.RUN_COUNT["runs"] += 1
-        deck.run_ngspice(directory, f"offset_seed{seed}", offset_deck(netlist.name, TRIMS))
-        for trim in TRIMS:
-            table = np.loadtxt(directory / f"offset_trim_{trim}.txt", skiprows=1, ndmin=2)
-            offsets[trim].append(zero_input(table[:, 0], table[:, 1]))
+    offsets = measure(directory, directory / "corner.sp", source)
 
-    print("seed  " + "  ".join(f"trim {trim:>2}" for trim in TRIMS))
+    keys = list(offsets)
+    print("seed  " + "  ".join(f"trim {trim:>2} boost {boost}" for trim, boost in keys))
     for index, seed in enumerate(SEEDS):
-        print(f"{seed:>4}  " + "  ".join(f"{offsets[trim][index]:+7.4f}" for trim in TRIMS))
-    for trim in TRIMS:
-        values = np.array(offsets[trim])
-        print(f"offset_sigma_v_trim_{trim} = {np.std(values, ddof=1):.4f}")
-        print(f"offset_mean_v_trim_{trim} = {np.mean(values):+.4f}")
+        print(f"{seed:>4}  " + "  ".join(f"{offsets[key][index]:+16.4f}" for key in keys))
+    sigmas = spread(offsets)
+    for trim, boost in keys:
+        print(f"offset_sigma_v_trim_{trim}_boost_{boost} = {sigmas[trim, boost]:.4f}")
+        print(f"offset_mean_v_trim_{trim}_boost_{boost} = {np.mean(offsets[trim, boost]):+.4f}")
 
 
 if __name__ == "__main__":

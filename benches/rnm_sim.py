@@ -1,8 +1,11 @@
 """Runs the RTL with the real-number models in Icarus Verilog: compile once, run with plusargs."""
 
+import math
+import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -104,3 +107,34 @@ def cold_lock(params_path, n, workdir):
     except LockError as error:
         raise SimulationError(str(error)) from error
     return time_s, error_s, en_time, finals
+
+
+HOP_LINE = re.compile(r"^hop from (\d+) to (\d+) write_s (\S+) searched ([01])$")
+
+
+@dataclass(frozen=True)
+class Hop:
+    source_n: int
+    target_n: int
+    write_s: float
+    searched: bool
+
+
+def hops(output):
+    """Every `hop from F to T write_s S searched 0|1` line of a run's output, in order, with S
+    the REF edge that latches the write of N."""
+    found = []
+    for line in output.splitlines():
+        if not line.startswith("hop "):
+            continue
+        match = HOP_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"garbled hop line: {line!r}")
+        try:
+            write_s = float(match.group(3))
+        except ValueError:
+            raise SimulationError(f"hop line with no time: {line!r}") from None
+        if not math.isfinite(write_s) or write_s < 0:
+            raise SimulationError(f"hop line with a time that is not finite or positive: {line!r}")
+        found.append(Hop(int(match.group(1)), int(match.group(2)), write_s, match.group(4) == "1"))
+    return found

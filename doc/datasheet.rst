@@ -68,10 +68,11 @@ the logic, whose outputs carry the same names in lower case.
      - tie VCTRL to VMID (search) or to VCAL = VMID + 0.1 V (fine-gain window)
    * - BOOST
      - input
-     - raises the pump's current four times during acquisition
+     - raises the pump's current 5.99 times during acquisition (fit at tt)
    * - TRIM0 to TRIM3
      - input
-     - pump current trim, 0.5 to 2 times in 16 steps
+     - pump current trim: TRIM[2:0] steps it from 1.0 to 2.22 times its TRIM 0 current and
+       TRIM3 multiplies by 2.5, so the 16 codes span 1.0 to 5.55 times (fit at tt)
    * - T0 to T30, B0 to B4
      - input
      - DAC code: 31 thermometer lines of 32 LSB and 5 binary weights of 16 to 1 LSB
@@ -123,26 +124,31 @@ Registers
      - Function
    * - 0
      - CTRL
-     - 0 enable, 1 standby, 2 restart
-     - read and write (restart reads 0)
+     - 0 enable, 1 standby, 2 restart, 3 calibrate every rate
+     - read and write (restart and bit 3 read 0)
      - enable starts the sequence from OFF, standby enters and leaves STANDBY, restart runs
-       the search again
+       the search again, bit 3 searches every rate in turn and fills the rate table
    * - 1
      - NDIV
      - 4:0 N
      - read and write
      - 13 to 25, reset 25; any other value is refused and sets the error flag. A write in
-       standby makes the wake-up search again.
+       LOCKED or STANDBY hops when the rate table holds a valid entry for the new N, and
+       searches when it does not. A write during a hop, or under the code override while the
+       logic runs, is refused and sets the error flag.
    * - 2
      - STATUS
-     - 2:0 state, 4 locked, 5 harmonic, 6 lost, 7 fail, 8 error
-     - read; write 1 to bits 5, 6 and 8 to clear them
-     - states: 0 OFF, 1 BIAS, 2 SEARCH, 3 CALIBRATE, 4 ACQUIRE, 5 LOCKED, 6 STANDBY, 7 FAIL
+     - 3:0 state, 4 locked, 5 harmonic, 6 lost, 7 fail, 8 error, 9 calibration incomplete
+     - read; write 1 to bits 5, 6, 8 and 9 to clear them
+     - states: 0 OFF, 1 BIAS, 2 SEARCH, 3 CALIBRATE, 4 ACQUIRE, 5 LOCKED, 6 STANDBY, 7 FAIL,
+       8 HOP; bit 9 is set when the every-rate calibration could not lock a rate
    * - 3
      - CODE
      - 9:0 code, 15 override
      - read; write only while OFF or FAIL
-     - the DAC code in use, or the code to force
+     - the DAC code in use, or the code to force. With the override there is no search, hop
+       or frequency check, the pump runs at the untrimmed TRIM 7 unless TRIM's override is set,
+       and N is changed by disabling, writing CODE and N, and enabling
    * - 4
      - TRIM
      - 3:0 trim, 15 override
@@ -168,6 +174,22 @@ Registers
      - 15:0
      - read
      - the search's measured DAC step
+   * - 12
+     - RATE
+     - 4:0 N
+     - read and write
+     - selects the rate table's entry; 13 to 25, reset 13, any other value is refused
+   * - 13
+     - RATE_CODE
+     - 9:0 code, 13:10 trim, 15 valid
+     - read and write
+     - the selected entry's DAC code, pump trim and valid bit
+   * - 14
+     - RATE_LSB
+     - 7:0 LSB count
+     - read and write
+     - the selected entry's DAC step, in counts of a 512-cycle window a 16 codes; a value
+       below 8 is refused
 
 Operation
 ---------

@@ -328,15 +328,75 @@ Real-number DCO hung at the ring's restart
 Trim division missed setup by 3.6 ns at the slow Liberty
    The band's trim divides the table entry by the measured gain in one combinational step,
    about 7.7 ns at the slow Liberty against the 4 ns REF period (stock flow, routed, with single
-   cycle timing). Its inputs only move in SEARCH and CALIBRATE or on a register write, and TRIM
-   is first used in ACQUIRE at least 520 REF cycles later, so the SDC gives that path three
-   cycles. Still open: a registered or sequential divider would remove the exception.
+   cycle timing). Its inputs only move while the code moves under PRESET or CAL, or on a register
+   write, and TRIM is first used in ACQUIRE, so the SDC gives that path three cycles. An earlier
+   comment claimed 520 REF cycles between the last code move and ACQUIRE; the fll's last code
+   move is only about ten cycles before it. Still open: a registered or sequential divider would remove the exception.
 
 Tree builder stopped on the kept delay line
    The first buffer of the DIV16 delay line hangs on the DIV16 clock net, and the tree builder
    stopped (ODB-0370) when it moved that input onto a tree net of a dont_touch instance. The
    flow now releases that one buffer for the tree builder and keeps it again before the repair
    that follows.
+
+A write of N under the code override relocked at the old rate
+   With the code override on, a write of N went back to ACQUIRE at the same code, so the loop
+   relocked at the old rate, the monitor read 400 counts against 384 and the third attempt
+   ended in FAIL, about 6 µs later. A write in standby did the same on wake-up. The logic bench
+   cases override_write_n and override_standby_write_n failed on that logic ("write of N = 24
+   in ACQUIRE not flagged", and the same in STANDBY). A write of N under the override is now
+   refused with the error flag while the logic runs, and the rate is changed by disabling,
+   writing CODE and N, and enabling.
+
+An override run took its trim from an earlier lock's gain
+   The measured gain's valid bit was cleared only by reset or a failed window, so a run with
+   the code override after a locked one trimmed the pump from the old gain. Locked at N = 13,
+   disabled and enabled again with code 445 forced, the logic gave TRIM 1 against the untrimmed
+   7 (case override_after_lock: "TRIM 1 in ACQUIRE with the code override, 7 expected"), where
+   the loop model gives 2.92 MHz of bandwidth, below the specification's 3 MHz. The valid bit
+   now clears on entering BIAS.
+
+A write of N at the end of a monitor window raised a false flag
+   The monitor judged each window against the live N. A write of N = 24 on the last cycle of a
+   window at N = 25 read 400 counts, inside 16(24 + 1) ± 1, and set a HARMONIC flag that stayed
+   after the relock, and a write of N = 23 set LOST (case n_write_at_window_end). The monitor
+   now latches N at the start of each window.
+
+Pull-in one-sided under the pump's offset
+   While the loop slips, the sampled detector's output averages to zero over a beat, so the
+   pump's offset current drives C1 one way at a constant rate. It carries one sign of
+   hand-over error into lock and the other away. At tt, N = 25, the hand-over cases at ±15 MHz
+   with the pump's transfer shifted by 0.14 V failed on the side that the offset opposes
+   (handover_15mhz_high_offset_minus and handover_15mhz_low_offset_plus: "more than one
+   attempt", four ACQUIRE windows reading 401 and 398 counts). The boosted pump's offset is
+   larger than the unboosted one that was measured first: sigma 0.112, 0.121 and 0.130 V at tt,
+   ss and ff with BOOST high (pump_offset.py, 8 seeds), against 0.07 to 0.10 V with BOOST low,
+   mostly from the single multi-fin BOOST output devices. The logic now checks the frequency in
+   ACQUIRE and, when it is surely beyond the pull-in, moves the code by the measured LSB and
+   presets the filter again, which brings these dies to lock. The loop's own pull-in, which the
+   row pullin_offset judges with that correction off, is still short of 15 MHz. Three attempts
+   at it, each run on the model with the logic at tt (the grid is 5 to 30 MHz, both signs, the
+   figure the largest value where both pass):
+
+   - The frequency check and its correction (kept): the dies lock, but the loop's own figure is
+     unchanged at 5 MHz at two sigma (0.224 V), 15 MHz at no offset.
+   - The BOOST output devices split into 1-fin units (46 more devices), with and without twice
+     the tail units: the boosted sigma falls to 0.069 and 0.066 V at tt (0.073 and 0.084 V over
+     32 seeds), and the figure at the new two sigma stays at 5 MHz, with the worse side's edge
+     at 8.9 and 9.1 MHz. Not adopted, since it costs every transistor run 46 devices and does not
+     meet the row.
+   - Model what-ifs, not circuits: the nominal zero-input current removed, twice the boost, both
+     together (5, 5 and 10 MHz), both together on the split pump's sigma (15 MHz, edge 15.5 MHz),
+     and a fully chopped pump, its input and output swapped on alternate reference cycles
+     (15 MHz, edge 17.3 MHz, with about ±140 kHz of ripple at half the reference, whose spur was
+     not evaluated).
+
+   The row needs a two-sigma offset below about 0.033 V with the present model (0.067 V without
+   the nominal zero-input current), a fifth of today's, or a chopped pump. The model's boosted
+   transfer is the unboosted TRIM 0 curve times the boost ratio, so it carries the unboosted
+   zero-input offset (about +0.02 V) into ACQUIRE, where the boosted circuit crosses zero at
+   −0.007 V. That makes the model's low side pessimistic. A fitted boosted table would remove
+   the doubt.
 
 Noise
 -----

@@ -79,9 +79,9 @@ DIV16 into the two pattern samples          500 ps max,     the samples have no 
                                             0 min           65 ps between them matters
 rst_n into the DIV16 domain                 2200 ps max,    released through the counters' own two-flop pipes
                                             0 min           on DIV16 edges, so only a bound is needed
-trim division                               3 cycles setup  inputs move only in SEARCH and CALIBRATE or on a
-                                                            register write, at least 520 REF cycles before
-                                                            ACQUIRE uses TRIM (see the design failures)
+trim division                               3 cycles setup  inputs move only with the code under PRESET or CAL,
+                                                            or on a register write, at least ten REF cycles
+                                                            before ACQUIRE uses TRIM (see the design failures)
 ==========================================  ==============  ==================================================
 
 The crossings are bounded with ``set_max_delay -ignore_clock_latency`` and ``set_min_delay``,

@@ -73,10 +73,11 @@ set_min_delay 0 -ignore_clock_latency -from [get_ports rst_n] -to $div16_reset
 
 # Trim divider
 # The band's trim is a combinational division of the table entry by the measured gain, about
-# 7.7 ns at the slow Liberty. Its inputs (gain, code and trim table) only move in BIAS, SEARCH
-# and CALIBRATE, or on a register write. The fll settles for eight cycles after its last code
-# move, so the code stands still for about ten REF cycles before ACQUIRE, where TRIM is first
-# used. We give the path three cycles.
+# 7.7 ns at the slow Liberty. Its inputs (gain, code and trim table) only move in BIAS, SEARCH,
+# CALIBRATE and HOP, or on a register write. TRIM, and the copy of it that a lock stores in the
+# rate table (trim_in_use), are first used in ACQUIRE, where the code has stood still for about
+# ten REF cycles after the fll's last verify window, or for at least 60 after its move in HOP.
+# We give the path three cycles.
 # Synthesis keeps the top code bits in the DAC line registers, so t and b are sources too.
 set trim_sources [get_cells -filter "ref_name =~ DFF*" {u_fll.gain* code* t* b* u_regs.trim_table*}]
 set trim_targets [get_cells -filter "ref_name =~ DFF*" {trim*}]

@@ -2,6 +2,7 @@
 """Block characterisation at one corner, written as the parameter file of the real-number models."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,7 +24,8 @@ ANCHOR_CODES = (0, 512, 1023)
 
 DETECTOR_SKIPPED = 2
 DETECTOR_FIRST_EDGE = 1.0e-9
-DETECTOR_FROM = -1.2
+# the slope grid reaches well past the linear branch on either side
+DETECTOR_FROM = -0.8
 DETECTOR_TO = 0.4
 DETECTOR_STEP = 0.08
 RING_POINTS = 64
@@ -52,7 +54,7 @@ DAC_STOP = 2e-6
 DAC_TOLERANCE = 1e-3
 
 RESTART_STBY_FALL = 0.3e-9
-RESTART_STOP = 2.0e-9
+RESTART_STOP = 1.4e-9
 RESTART_FRACTION = 0.9
 
 # The ring is settled to 0.1 % within 0.6 ns of the start, and code 0 runs longer to give three
@@ -61,6 +63,13 @@ SETTLE = 0.6e-9
 SETTLED_SPREAD = 0.005
 DCO_STOP = 2.0e-9
 DCO_STOP_LOWEST = 2.6e-9
+# a run that gives only a frequency stops this many periods after SETTLE
+COUNTED_PERIODS = 4
+
+# second temperature of the DCO, this far from the corner toward the middle of the range
+TEMPERATURE_STEP = 20.0
+TEMPERATURE_LOW = -40.0
+TEMPERATURE_HIGH = 125.0
 
 DCO_SAVES = ["v(xpll.p0)", "v(xpll.n0)", "v(xpll.p2)", "v(xpll.vmid)", "v(xpll.vcal)",
              "v(xpll.vctrl)", "v(xpll.vring)", "v(DIV16)", "v(xpll.xdiv.ck1)", "v(xpll.xdiv.q1)",
@@ -97,6 +106,9 @@ class Fit:
     ring_restart: float = 0.0
     dac_settle: float = 0.0
     fine_local_ratio: float = 0.0
+    dco_tc: float = 0.0
+    dco_tc_code: int = 0
+    dco_tc_temps: tuple = (0.0, 0.0)
 
 
 # fitting functions
@@ -327,6 +339,8 @@ def write_params(path, fit, run):
              f"{PUMP_REFERENCE_TRIM}.",
              f"# The held VSP - VSN is zero with the DCO's falling crossing {fit.pd_offset * 1e12:+.1f} ps "
              "from SMP falling.",
+             f"# dco_tc_per_k: fractional change of f at VMID per kelvin at code {fit.dco_tc_code}, "
+             f"from {fit.dco_tc_temps[0]:g} C to {fit.dco_tc_temps[1]:g} C.",
              f"corner {fit.corner}",
              f"vdd_v {fit.vdd:.6g}",
              f"vmid_v {fit.vmid:.6g}",
@@ -349,13 +363,15 @@ def write_params(path, fit, run):
               f"div_delay_s {fit.div_delay:.6e}",
               f"ring_restart_s {fit.ring_restart:.6e}",
               f"dac_settle_s {fit.dac_settle:.6e}",
-              f"fine_local_ratio {fit.fine_local_ratio:.5f}"]
+              f"fine_local_ratio {fit.fine_local_ratio:.5f}",
+              f"dco_tc_per_k {fit.dco_tc:.6e}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 SCALARS = ("vdd_v", "vmid_v", "vcal_v", "kpd_v_per_rad", "pd_swing_v", "sample_delay_s",
            "cp_window_s", "cp_delay_s", "cp_boost", "vctrl_min_v", "vctrl_max_v", "lpf_r_ohm", "lpf_c1_f",
-           "lpf_c2_f", "div_delay_s", "ring_restart_s", "dac_settle_s", "fine_local_ratio")
+           "lpf_c2_f", "div_delay_s", "ring_restart_s", "dac_settle_s", "fine_local_ratio",
+           "dco_tc_per_k")
 TABLES = {"dco": 3, "kpd": 2, "cp": 2, "cp_scale": 2}
 
 
@@ -452,9 +468,10 @@ def read_table(path, columns):
 
 # DCO on the whole deck
 
-def dco_run(corner, name, controls, stop=DCO_STOP, standby_fall=None, vctrl=None):
+def dco_run(corner, name, controls, stop=DCO_STOP, standby_fall=None, vctrl=None, temp=None):
     """REF held low, the ring starting on its own from the operating point. With standby_fall,
-    STBY is high until then."""
+    STBY is high until then; with temp, the run is at that temperature (C) instead of the
+    corner's."""
     # A set ring state makes the operating point take twice as long as the rest of the run.
     initial = {} if vctrl is None else {"xpll.vctrl": vctrl}
 
@@ -462,6 +479,17 @@ def dco_run(corner, name, controls, stop=DCO_STOP, standby_fall=None, vctrl=None
         text = deck.top_deck(corner, f"fit, {name}", controls, ref_first_edge=1e-6, stop=stop,
                              saves=DCO_SAVES + ["v(STBY)"], initial=initial, step=step,
                              wave_file=f"{name}.txt")
+        header = f".include {corner.header}"
+        if header not in text:
+            raise deck.BenchError("the deck does not include the corner's header")
+        # The direct Newton solve of the whole deck never converges before gmin stepping, so it
+        # is skipped. Source stepping alone would take a third of the iterations, but the ring
+        # then starts too late for code 0 at ss, and it fails on the restart run at ff.
+        added = [".options noopiter"]
+        # a .temp after the header's own overrides it, and the log's analysis line confirms it
+        if temp is not None:
+            added.append(f".temp {temp:g}")
+        text = text.replace(header, "\n".join([header, *added]), 1)
         if standby_fall is not None:
             held = "Vd_STBY STBY_B 0 0"
             if held not in text:
@@ -470,8 +498,20 @@ def dco_run(corner, name, controls, stop=DCO_STOP, standby_fall=None, vctrl=None
                                       f"{standby_fall + 20e-12:.6e} {{vdd}})")
         return text
 
-    deck.simulate(corner.directory, name, make)
+    log, _ = deck.simulate(corner.directory, name, make)
+    if temp is not None and abs(analysis_temperature(log) - temp) > 1e-3:
+        raise deck.BenchError(f"{name}: ngspice ran at {analysis_temperature(log):g} C, "
+                              f"not at {temp:g} C")
     return measure.read_wrdata(corner.directory / f"{name}.txt")
+
+
+def full_stop(code):
+    return DCO_STOP_LOWEST if code == 0 else DCO_STOP
+
+
+def counted_stop(frequency, longest):
+    """End of a run that only gives the frequency of a ring running near frequency."""
+    return min(longest, SETTLE + COUNTED_PERIODS / frequency)
 
 
 def dco_point(wave):
@@ -494,7 +534,7 @@ def measure_dco(corner, fit, codes=None):
     def at(code):
         if code not in points:
             wave = dco_run(corner, f"dco_mid_{code}", deck.Controls(code=code, preset=1),
-                           stop=DCO_STOP_LOWEST if code == 0 else DCO_STOP)
+                           stop=full_stop(code))
             points[code], waves[code] = dco_point(wave), wave
         return points[code]
 
@@ -505,10 +545,12 @@ def measure_dco(corner, fit, codes=None):
     for code in codes:
         at(code)
 
+    # a CAL run only gives its frequency, so it stops early
     table = []
     for code in sorted(points):
+        stop = counted_stop(points[code]["f"], full_stop(code))
         calibrated = dco_point(dco_run(corner, f"dco_cal_{code}", deck.Controls(code=code, cal=1),
-                                       stop=DCO_STOP_LOWEST if code == 0 else DCO_STOP))
+                                       stop=stop))
         step = calibrated["vctrl"] - points[code]["vctrl"]
         if step <= 0.02:
             raise deck.BenchError(f"CAL moves VCTRL by only {step * 1e3:.1f} mV at code {code}")
@@ -556,7 +598,7 @@ def detector_phases():
     The track-and-hold lags its input, so the held output crosses zero before phase 0.
     """
     slope = np.round(np.arange(DETECTOR_FROM, DETECTOR_TO + 1e-9, DETECTOR_STEP), 6)
-    return np.concatenate([[-2.4] * DETECTOR_SKIPPED, [-2.4, -2.0, -1.6], slope, [0.8, 1.2]])
+    return np.concatenate([[-2.4] * DETECTOR_SKIPPED, [-2.4], slope, [0.8, 1.2]])
 
 
 def ring_slope(wave, frequency):
@@ -608,6 +650,41 @@ def measure_restart(corner, code, fit):
         raise MeasureError(f"STBY falls {released.size} times in the restart run, not once")
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
     fit.ring_restart = restart_time(wave["time"], differential, float(released[0]))
+
+
+# DCO against temperature
+
+def second_temperature(temp, step=TEMPERATURE_STEP, low=TEMPERATURE_LOW, high=TEMPERATURE_HIGH):
+    """temp moved by step toward the middle of low to high, and kept inside that range."""
+    toward = step if temp <= (low + high) / 2 else -step
+    return float(np.clip(temp + toward, low, high))
+
+
+def temperature_coefficient(f1, temp1, f2, temp2):
+    """Fractional change of frequency per kelvin, from f1 at temp1 to f2 at temp2."""
+    if not (np.isfinite(f1) and np.isfinite(f2) and f1 > 0 and f2 > 0):
+        raise MeasureError(f"frequencies {f1:g} and {f2:g} Hz must be positive")
+    if not np.isfinite(temp2 - temp1) or temp2 == temp1:
+        raise MeasureError(f"temperatures {temp1:g} and {temp2:g} C must differ")
+    return float((f2 - f1) / (f1 * (temp2 - temp1)))
+
+
+def analysis_temperature(log):
+    """The temperature (C) that ngspice reports its analysis at; every report must agree."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if len(found) != 1:
+        raise MeasureError(f"the log reports {len(found)} analysis temperatures, not one")
+    return found.pop()
+
+
+def measure_temperature(corner, code, frequency, fit):
+    """The DCO at code with VCTRL at VMID at a second temperature, against frequency at the
+    corner's own."""
+    temp = second_temperature(corner.temp)
+    wave = dco_run(corner, "dco_temperature", deck.Controls(code=code, preset=1),
+                   stop=counted_stop(frequency, full_stop(code)), temp=temp)
+    fit.dco_tc = temperature_coefficient(frequency, corner.temp, dco_point(wave)["f"], temp)
+    fit.dco_tc_code, fit.dco_tc_temps = code, (corner.temp, temp)
 
 
 # detector and pulser: a block deck driven by the ring's measured waveform
@@ -936,7 +1013,8 @@ def measure_fine(corner, fit):
 
 def characterise(corner, codes=None):
     """Every block at the corner. With codes, the DCO is measured at those codes alone and the
-    DAC's settling and the ring's restart are left out, as the loop bench needs neither."""
+    DAC's settling, the ring's restart and the DCO's temperature coefficient are left out, as
+    the loop bench needs none of them."""
     fit = Fit(corner=corner.name, vdd=corner.vdd)
     top, points, waves = measure_dco(corner, fit, codes)
     fit.div_delay = divider_delay(waves[top])
@@ -951,6 +1029,7 @@ def characterise(corner, codes=None):
     if codes is None:
         measure_dac(corner, points[DAC_SETTLE_CODE]["vring"], fit)
         measure_restart(corner, top, fit)
+        measure_temperature(corner, top, points[top]["f"], fit)
     return fit
 
 
@@ -971,7 +1050,17 @@ def figures(fit):
             "fit_cp_gain_ua_per_v": reference_gain(fit.cp) * 1e6,
             "fit_cp_boost": fit.cp_boost,
             "fit_cp_boost_trim3": fit.cp_boost_trim3,
-            "fit_sample_delay_ps": fit.sample_delay * 1e12}
+            "fit_sample_delay_ps": fit.sample_delay * 1e12,
+            "fit_dco_tc_ppm_per_k": fit.dco_tc * 1e6,
+            "fit_dco_tc_mhz_per_k": fit.dco_tc * tc_frequency(fit) / 1e6}
+
+
+def tc_frequency(fit):
+    """The frequency at VMID of the code the temperature coefficient was taken at."""
+    for code, frequency, _ in fit.dco:
+        if code == fit.dco_tc_code:
+            return frequency
+    raise MeasureError(f"code {fit.dco_tc_code} of the temperature run is not in the DCO table")
 
 
 def fit_at_corner(corner, bench):

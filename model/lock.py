@@ -65,3 +65,27 @@ def lock_time(time_s, phase_error_s, start_s, tolerance_s=10e-12, hold_s=0.0):
         raise LockError(f"inside the tolerance for only {(time_s[-1] - time_s[first]) * 1e6:.3f} us "
                         f"at the end, {hold_s * 1e6:.3f} us needed")
     return time_s[first] - start_s
+
+
+def lock_times(time_s, phase_error_s, starts_s, tolerance_s=10e-12, hold_s=0.0):
+    """lock_time after each of several starts, each judged on the trace from its start to the
+    next start, or to the end for the last."""
+    time_s = np.asarray(time_s, dtype=float)
+    error = np.asarray(phase_error_s, dtype=float)
+    starts = np.asarray(starts_s, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != error.shape:
+        raise LockError(f"time and phase error differ in shape ({time_s.shape} and {error.shape})")
+    if starts.ndim != 1 or starts.size == 0:
+        raise LockError("no start times")
+    if not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+        raise LockError(f"the start times must be finite and rise ({starts.tolist()})")
+
+    times = []
+    for start, stop in zip(starts, np.append(starts[1:], np.inf)):
+        before_stop = time_s < stop
+        try:
+            times.append(lock_time(time_s[before_stop], error[before_stop], start, tolerance_s,
+                                   hold_s))
+        except LockError as failure:
+            raise LockError(f"after the start at {start * 1e6:.3f} us: {failure}") from None
+    return times

@@ -32,6 +32,7 @@ module dco (
   real step_hz = 0.0;
   real scale = 1.0;         // whole tuning curve, for a target out of reach
   real fine_scale = 1.0;    // fine gain, 0 for a dead fine path
+  real temp_offset_k = 0.0; // kelvin away from the fit's temperature
 
   int  code, code_q;
   logic run_q, stby_q;
@@ -67,9 +68,16 @@ module dco (
     return fine_scale * table_k_hz_per_v;
   endfunction
 
+  // One fractional coefficient for every code is a simplification: the drift's size, and even
+  // its sign, change with the code and the corner. The fit takes it at the code nearest 6.25 GHz.
+  function real temperature_factor();
+    return 1.0 + dco_tc_per_k * temp_offset_k;
+  endfunction
+
   function real frequency(real vctrl);
     real f;
-    f = scale * settle * (coarse_hz() + gain_hz_per_v() * (vctrl - vmid_v)) + offset_hz;
+    f = scale * temperature_factor() * settle * (coarse_hz() + gain_hz_per_v() * (vctrl - vmid_v))
+        + offset_hz;
     return f > 0 ? f : 0.0;
   endfunction
 
@@ -83,7 +91,7 @@ module dco (
     from = phase_time_s > restart_s ? phase_time_s : restart_s;
     if (run_q === 1'b1 && now > from) begin
       span = now - from;
-      cycles = scale * settle * (coarse_hz() * span
+      cycles = scale * temperature_factor() * settle * (coarse_hz() * span
                + gain_hz_per_v() * (integral_now - integral_q - vmid_v * (now - phase_time_s))
                  * span / (now - phase_time_s))
                + offset_hz * span;

@@ -9,6 +9,7 @@ package rnm_params;
   real vdd_v, vmid_v, vcal_v;
   real kpd_v_per_rad, pd_swing_v, sample_delay_s, cp_window_s, cp_delay_s, cp_boost;
   real fine_local_ratio;
+  real dco_tc_per_k;
   real vctrl_min_v, vctrl_max_v, lpf_r_ohm, lpf_c1_f, lpf_c2_f;
   real div_delay_s, ring_restart_s, dac_settle_s;
 
@@ -120,6 +121,7 @@ package rnm_params;
       else if (name == "cp_delay_s") begin cp_delay_s = x; seen[16] = 1; end
       // the loop model's figure; the fine path here keeps the secant gain of the dco table
       else if (name == "fine_local_ratio") begin fine_local_ratio = x; seen[17] = 1; end
+      else if (name == "dco_tc_per_k") begin dco_tc_per_k = x; seen[18] = 1; end
       else $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
     end
     $fclose(fd);
@@ -132,7 +134,7 @@ package rnm_params;
     need(seen[9], "vctrl_max_v");    need(seen[10], "lpf_r_ohm");    need(seen[11], "lpf_c1_f");
     need(seen[12], "lpf_c2_f");      need(seen[13], "div_delay_s");  need(seen[14], "ring_restart_s");
     need(seen[15], "dac_settle_s");   need(seen[16], "cp_delay_s");
-    need(seen[17], "fine_local_ratio");
+    need(seen[17], "fine_local_ratio"); need(seen[18], "dco_tc_per_k");
     for (int i = 0; i < 16; i++) if (!cp_scale_seen[i]) need(0, $sformatf("cp_scale %0d", i));
     if (missing != 0) $fatal(1, "%s: %0d parameters missing", path, missing);
 

@@ -5,6 +5,7 @@ rtl/delay_line.sv
 rtl/dac_decode.sv
 rtl/trim.sv
 rtl/regs.sv
+rtl/rate_table.sv
 rtl/sequencer.sv
 rtl/fll.sv
 rtl/monitor.sv

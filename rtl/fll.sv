@@ -1,8 +1,12 @@
-// Frequency-locked helper: code search, fine-gain measurement and code correction.
+// Frequency-locked helper: code search, fine-gain measurement, code correction and the
+// frequency check in ACQUIRE.
 // It counts both DIV16 edges against REF. SEARCH binary-searches the DAC code from the MSB down
 // with short windows and ends with window A at the result c0. CALIBRATE takes the VCAL window
 // at c0 with C1 held, window B eight codes toward the target for the LSB, moves the code by
 // the error of A over that LSB, and verifies the new code with one or two more windows.
+// In ACQUIRE, once an LSB is known, it sums the counts of the last two 128-cycle windows after
+// each one. A sum 3 counts or more from 32 N asks for a code corrected by that error over the
+// LSB, and a sum a whole channel off asks for a search.
 //
 // Timeline from EN in REF cycles (4 ns), N fixed:
 //   BIAS, code 512, DIV16 ignored                          257
@@ -16,17 +20,20 @@
 //   ACQUIRE after about 3100 cycles (12.4 us)
 // A second verify window and the settle after it add up to 528 cycles (14.5 us). With both
 // edges counted, one count is 31 MHz in a 64-cycle window and 3.9 MHz in a 512-cycle window,
-// which is also the scale of GAIN and LSB.
+// which is also the scale of GAIN and LSB. The check's 256-cycle sum counts 7.8 MHz a count.
 module fll
   import vioclk_pkg::*;
 (
   input  logic                  clk,
   input  logic                  rst_n,
 
-  input  logic [2:0]            state,
+  input  logic [3:0]            state,
   input  logic                  enter,
   input  logic [4:0]            n,
   input  logic [COUNT_BITS-1:0] count,
+  input  logic                  check_enable,
+  input  logic [7:0]            lsb_used,
+  input  logic [9:0]            dac_code,
 
   output logic [9:0]            code,
   output logic                  cal_window,
@@ -38,7 +45,11 @@ module fll
   output logic                  gain_valid,
   output logic [15:0]           lsb,
   output logic                  window_valid,
-  output logic [COUNT_BITS-1:0] window_count
+  output logic [COUNT_BITS-1:0] window_count,
+
+  output logic                  correct_request,
+  output logic                  correct_search,
+  output logic [9:0]            correct_code
 );
 
   timeunit 1ns;
@@ -61,7 +72,14 @@ module fll
 
   localparam int DIVIDE_BITS  = 17;
 
-  typedef enum logic [3:0] {
+  // frequency check in ACQUIRE, counts of a 256-cycle sum
+  localparam int CHECK_SETTLE  = 16;
+  localparam int CHECK_WINDOW  = 128;
+  localparam int CHECK_MIN     = 3;
+  localparam int CHECK_REACH   = 32;
+  localparam int CHECK_STEP    = 16;
+
+  typedef enum logic [4:0] {
     P_IDLE,
     P_SAR_SETTLE,
     P_SAR_COUNT,
@@ -76,7 +94,10 @@ module fll
     P_VERIFY_SETTLE,
     P_VERIFY_COUNT,
     P_FINAL_SETTLE,
-    P_CALIBRATE_DONE
+    P_CALIBRATE_DONE,
+    P_CHECK_SETTLE,
+    P_CHECK_COUNT,
+    P_CHECK_DIVIDE
   } phase_t;
 
   phase_t phase;
@@ -84,6 +105,8 @@ module fll
   logic [9:0]            timer;
   logic [COUNT_BITS-1:0] start;
   logic [COUNT_BITS-1:0] measured;
+  logic                  searching;
+  logic                  checking;
   logic                  active;
   logic                  window_end;
 
@@ -120,8 +143,19 @@ module fll
   logic [12:0]           best_size;
   logic                  at_end;
 
-  assign active   = (state == S_SEARCH || state == S_CALIBRATE) && !enter;
-  assign measured = count - start;
+  logic [COUNT_BITS-1:0] previous;
+  logic                  have_previous;
+  logic [COUNT_BITS-1:0] check_sum;
+  logic signed [13:0]    check_error;
+  logic [12:0]           check_size;
+  logic                  check_low;
+  logic [4:0]            check_delta;
+  logic signed [11:0]    check_code;
+
+  assign searching = (state == S_SEARCH || state == S_CALIBRATE) && !enter;
+  assign checking  = (state == S_ACQUIRE) && check_enable && !enter;
+  assign active    = searching || checking;
+  assign measured  = count - start;
 
   always_comb
     case (phase)
@@ -136,6 +170,8 @@ module fll
       P_CAL_COUNT,
       P_B_COUNT,
       P_VERIFY_COUNT:  window_end = (timer == 10'(WINDOW - 1));
+      P_CHECK_SETTLE:  window_end = (timer == 10'(CHECK_SETTLE - 1));
+      P_CHECK_COUNT:   window_end = (timer == 10'(CHECK_WINDOW - 1));
       default:         window_end = 1'b0;
     endcase
 
@@ -170,6 +206,15 @@ module fll
 
   assign at_end = (code == 10'd0) || (code == 10'd1023);
 
+  // check: error of the last two windows, positive when the code must rise
+  // The divider then gives round(error * 32 / LSB), at most CHECK_STEP codes.
+  assign check_sum   = previous + measured;
+  assign check_error = $signed({2'b00, COUNT_BITS'({n, 5'd0})}) - $signed({2'b00, check_sum});
+  assign check_size  = check_error[13] ? 13'(-check_error) : 13'(check_error);
+  assign check_delta = (quotient > 17'(CHECK_STEP)) ? 5'(CHECK_STEP) : quotient[4:0];
+  assign check_code  = check_low ? $signed({2'b00, dac_code}) + $signed({7'd0, check_delta})
+                                 : $signed({2'b00, dac_code}) - $signed({7'd0, check_delta});
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase          <= P_IDLE;
@@ -198,11 +243,18 @@ module fll
       best_size      <= '0;
       window_valid   <= 1'b0;
       window_count   <= '0;
+      previous       <= '0;
+      have_previous  <= 1'b0;
+      check_low      <= 1'b0;
+      correct_request <= 1'b0;
+      correct_search  <= 1'b0;
+      correct_code    <= '0;
     end else begin
       search_done    <= 1'b0;
       calibrate_done <= 1'b0;
       fail           <= 1'b0;
       window_valid   <= 1'b0;
+      correct_request <= 1'b0;
       timer          <= timer + 1'b1;
 
       if (window_end) begin
@@ -228,6 +280,10 @@ module fll
         if (enter && state == S_CALIBRATE) begin
           phase      <= P_CAL_SETTLE;
           cal_window <= 1'b1;
+        end
+        if (enter && state == S_ACQUIRE && check_enable) begin
+          phase         <= P_CHECK_SETTLE;
+          have_previous <= 1'b0;
         end
       end else
         case (phase)
@@ -311,14 +367,22 @@ module fll
               end
             end
 
-          P_DIVIDE:
+          P_DIVIDE,
+          P_CHECK_DIVIDE:
             if (divide_steps == 5'(DIVIDE_BITS)) begin
-              timer         <= '0;
-              second_verify <= 1'b0;
-              code          <= (corrected < 13'sd0) ? 10'd0
-                             : (corrected > 13'sd1023) ? 10'd1023
-                             : corrected[9:0];
-              phase         <= P_VERIFY_SETTLE;
+              timer <= '0;
+              if (phase == P_DIVIDE) begin
+                second_verify <= 1'b0;
+                code          <= (corrected < 13'sd0) ? 10'd0
+                               : (corrected > 13'sd1023) ? 10'd1023
+                               : corrected[9:0];
+                phase         <= P_VERIFY_SETTLE;
+              end else begin
+                correct_request <= 1'b1;
+                correct_search  <= (check_code < 12'sd0) || (check_code > 12'sd1023);
+                correct_code    <= check_code[9:0];
+                phase           <= P_WAIT;
+              end
             end else begin
               divide_steps <= divide_steps + 1'b1;
               quotient     <= {quotient[DIVIDE_BITS-2:0], subtract};
@@ -367,6 +431,30 @@ module fll
               calibrate_done <= 1'b1;
             phase <= P_WAIT;
           end
+
+          P_CHECK_SETTLE:
+            if (window_end) phase <= P_CHECK_COUNT;
+
+          // A count of zero is left to the monitor, which ends a dead divider in FAIL.
+          P_CHECK_COUNT:
+            if (window_end) begin
+              previous      <= measured;
+              have_previous <= 1'b1;
+              if (have_previous && measured != '0) begin
+                check_low <= !check_error[13];
+                if (check_size >= 13'(CHECK_REACH)) begin
+                  correct_request <= 1'b1;
+                  correct_search  <= 1'b1;
+                  phase           <= P_WAIT;
+                end else if (check_size >= 13'(CHECK_MIN)) begin
+                  quotient     <= DIVIDE_BITS'(check_size * 64) + DIVIDE_BITS'(lsb_used);
+                  remainder    <= '0;
+                  divisor      <= {5'd0, lsb_used, 1'b0};
+                  divide_steps <= '0;
+                  phase        <= P_CHECK_DIVIDE;
+                end
+              end
+            end
 
           default: ;
         endcase

@@ -10,7 +10,7 @@ module monitor
   input  logic                  rst_n,
   input  logic                  div16,
 
-  input  logic [2:0]            state,
+  input  logic [3:0]            state,
   input  logic                  enter,
   input  logic [4:0]            n,
   input  logic [COUNT_BITS-1:0] count,

@@ -1,8 +1,10 @@
 // Control logic of vioclk, clocked by REF.
-// The sequencer steps the states, the fll searches and calibrates the DAC code, and the monitor
-// judges lock from DIV16, whose edge counts cross from their own domains in Gray code. Every line
-// to the analog blocks is a register, and the code only moves while PRESET or CAL has been high
-// for a cycle (or EN has been low), so the DAC never steps under a running loop.
+// The sequencer steps the states, the fll searches and calibrates the DAC code and checks the
+// frequency in ACQUIRE, and the monitor judges lock from DIV16, whose edge counts cross from
+// their own domains in Gray code. Each confirmed lock stores its code, trim and LSB in the rate
+// table, from which a later change of N hops. Every line to the analog blocks is a register, and
+// the code only moves while PRESET or CAL has been high for a cycle (or EN has been low), so the
+// DAC never steps under a running loop.
 module vioclk_logic
   import vioclk_pkg::*;
 (
@@ -45,7 +47,9 @@ module vioclk_logic
   logic                  enable;
   logic                  standby;
   logic                  restart;
+  logic                  calibrate;
   logic [4:0]            n;
+  logic [4:0]            n_active;
   logic                  n_written;
   logic                  code_override;
   logic [9:0]            code_value;
@@ -53,8 +57,25 @@ module vioclk_logic
   logic [3:0]            trim_value;
   logic [63:0]           trim_table;
 
-  logic [2:0]            state;
+  logic [4:0]            rate;
+  logic                  rate_code_write;
+  logic                  rate_lsb_write;
+  logic [15:0]           rate_code_word;
+  logic [7:0]            rate_lsb_word;
+  logic                  entry_valid;
+  logic [9:0]            entry_code;
+  logic [3:0]            entry_trim;
+  logic [7:0]            entry_lsb;
+
+  logic [3:0]            state;
   logic                  enter;
+  logic                  hopping;
+  logic                  calibrating;
+  logic                  load_entry;
+  logic                  load_correction;
+  logic                  fill;
+  logic                  invalidate;
+  logic                  incomplete;
 
   logic [9:0]            fll_code;
   logic                  cal_window;
@@ -66,6 +87,9 @@ module vioclk_logic
   logic [15:0]           lsb;
   logic                  fll_window_valid;
   logic [COUNT_BITS-1:0] fll_window_count;
+  logic                  correct_request;
+  logic                  correct_search;
+  logic [9:0]            correct_code;
 
   logic                  confirmed;
   logic                  unconfirmed;
@@ -83,6 +107,14 @@ module vioclk_logic
   logic [4:0]            b_next;
   logic [3:0]            band_trim;
   logic [3:0]            trim_next;
+  logic [9:0]            hop_code;
+  logic                  entry_trim_active;
+  logic [3:0]            active_trim;
+  logic [3:0]            trim_chosen;
+  logic [3:0]            trim_in_use;
+  logic [7:0]            lsb_active;
+  logic                  lsb_known;
+  logic                  check_enable;
   logic                  en_next;
   logic                  fast_next;
   logic                  stby_next;
@@ -149,63 +181,113 @@ module vioclk_logic
     .wdata          (wdata),
     .we             (we),
     .rdata          (rdata),
-    .state          (state),
-    .code           (code),
-    .trim           (trim),
-    .gain           (gain),
-    .count          (last_count),
-    .lsb            (lsb),
-    .harmonic_event (harmonic),
-    .lost_event     (lost),
-    .enable         (enable),
-    .standby        (standby),
-    .restart        (restart),
-    .n              (n),
-    .n_written      (n_written),
-    .code_override  (code_override),
-    .code_value     (code_value),
-    .trim_override  (trim_override),
-    .trim_value     (trim_value),
-    .trim_table     (trim_table)
+    .state            (state),
+    .hopping          (hopping),
+    .calibrating      (calibrating),
+    .code             (code),
+    .trim             (trim),
+    .gain             (gain),
+    .count            (last_count),
+    .lsb              (lsb),
+    .harmonic_event   (harmonic),
+    .lost_event       (lost),
+    .incomplete_event (incomplete),
+    .rate_code_word   (rate_code_word),
+    .rate_lsb_word    (rate_lsb_word),
+    .enable           (enable),
+    .standby          (standby),
+    .restart          (restart),
+    .calibrate        (calibrate),
+    .n                (n),
+    .n_written        (n_written),
+    .code_override    (code_override),
+    .code_value       (code_value),
+    .trim_override    (trim_override),
+    .trim_value       (trim_value),
+    .trim_table       (trim_table),
+    .rate             (rate),
+    .rate_code_write  (rate_code_write),
+    .rate_lsb_write   (rate_lsb_write)
+  );
+
+  rate_table u_rate_table (
+    .clk         (ref_clk),
+    .rst_n       (rst_sync_n),
+    .rate        (rate),
+    .code_write  (rate_code_write),
+    .lsb_write   (rate_lsb_write),
+    .write_word  ({wdata[15], wdata[13:0]}),
+    .code_word   (rate_code_word),
+    .lsb_word    (rate_lsb_word),
+    .fill        (fill),
+    .invalidate  (invalidate),
+    .fill_n      (n_active),
+    .fill_code   (code),
+    .fill_trim   (trim_in_use),
+    .fill_lsb    (lsb_active),
+    .n           (n),
+    .entry_valid (entry_valid),
+    .entry_code  (entry_code),
+    .entry_trim  (entry_trim),
+    .entry_lsb   (entry_lsb)
   );
 
   sequencer u_sequencer (
-    .clk            (ref_clk),
-    .rst_n          (rst_sync_n),
-    .enable         (enable),
-    .standby        (standby),
-    .restart        (restart),
-    .n_written      (n_written),
-    .code_override  (code_override),
-    .search_done    (search_done),
-    .calibrate_done (calibrate_done),
-    .fll_fail       (fll_fail),
-    .confirmed      (confirmed),
-    .unconfirmed    (unconfirmed),
-    .harmonic       (harmonic),
-    .lost           (lost),
-    .dead           (dead),
-    .state          (state),
-    .enter          (enter)
+    .clk             (ref_clk),
+    .rst_n           (rst_sync_n),
+    .enable          (enable),
+    .standby         (standby),
+    .restart         (restart),
+    .calibrate       (calibrate),
+    .n               (n),
+    .n_written       (n_written),
+    .code_override   (code_override),
+    .entry_valid     (entry_valid),
+    .search_done     (search_done),
+    .calibrate_done  (calibrate_done),
+    .fll_fail        (fll_fail),
+    .correct_request (correct_request),
+    .correct_search  (correct_search),
+    .confirmed       (confirmed),
+    .unconfirmed     (unconfirmed),
+    .harmonic        (harmonic),
+    .lost            (lost),
+    .dead            (dead),
+    .state           (state),
+    .enter           (enter),
+    .n_active        (n_active),
+    .hopping         (hopping),
+    .calibrating     (calibrating),
+    .load_entry      (load_entry),
+    .load_correction (load_correction),
+    .fill            (fill),
+    .invalidate      (invalidate),
+    .incomplete      (incomplete)
   );
 
   fll u_fll (
-    .clk            (ref_clk),
-    .rst_n          (rst_sync_n),
-    .state          (state),
-    .enter          (enter),
-    .n              (n),
-    .count          (count_both),
-    .code           (fll_code),
-    .cal_window     (cal_window),
-    .search_done    (search_done),
-    .calibrate_done (calibrate_done),
-    .fail           (fll_fail),
-    .gain           (gain),
-    .gain_valid     (gain_valid),
-    .lsb            (lsb),
-    .window_valid   (fll_window_valid),
-    .window_count   (fll_window_count)
+    .clk             (ref_clk),
+    .rst_n           (rst_sync_n),
+    .state           (state),
+    .enter           (enter),
+    .n               (n_active),
+    .count           (count_both),
+    .check_enable    (check_enable),
+    .lsb_used        (lsb_active),
+    .dac_code        (code),
+    .code            (fll_code),
+    .cal_window      (cal_window),
+    .search_done     (search_done),
+    .calibrate_done  (calibrate_done),
+    .fail            (fll_fail),
+    .gain            (gain),
+    .gain_valid      (gain_valid),
+    .lsb             (lsb),
+    .window_valid    (fll_window_valid),
+    .window_count    (fll_window_count),
+    .correct_request (correct_request),
+    .correct_search  (correct_search),
+    .correct_code    (correct_code)
   );
 
   monitor u_monitor (
@@ -214,7 +296,7 @@ module vioclk_logic
     .div16          (div16),
     .state          (state),
     .enter          (enter),
-    .n              (n),
+    .n              (n_active),
     .count          (count_rise),
     .confirmed      (confirmed),
     .unconfirmed    (unconfirmed),
@@ -233,6 +315,45 @@ module vioclk_logic
     .value      (band_trim)
   );
 
+  // code, trim and LSB in use
+  // After a hop the trim is the entry's until the next search, since the measured gain belongs
+  // to the rate searched last. A correction keeps the trim and LSB it started from.
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      hop_code          <= '0;
+      entry_trim_active <= 1'b0;
+      active_trim       <= '0;
+      lsb_active        <= '0;
+      lsb_known         <= 1'b0;
+    end else begin
+      if (enter && (state == S_SEARCH || state == S_BIAS)) begin
+        entry_trim_active <= 1'b0;
+        lsb_known         <= 1'b0;
+      end
+      if (calibrate_done) begin
+        lsb_active <= lsb_floor(lsb);
+        lsb_known  <= 1'b1;
+      end
+      if (load_correction)
+        hop_code <= correct_code;
+      if (load_entry) begin
+        hop_code          <= entry_code;
+        entry_trim_active <= 1'b1;
+        active_trim       <= entry_trim;
+        lsb_active        <= lsb_floor({8'd0, entry_lsb});
+        lsb_known         <= 1'b1;
+      end
+    end
+
+  assign trim_chosen  = entry_trim_active ? active_trim : band_trim;
+  assign check_enable = lsb_known && !code_override;
+
+  // The trim that a lock stores is registered first, so that the table sees the trim divider
+  // only through the same multicycle path as TRIM.
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) trim_in_use <= '0;
+    else             trim_in_use <= trim_chosen;
+
   // control lines by state
   always_comb begin
     en_next     = 1'b1;
@@ -243,7 +364,7 @@ module vioclk_logic
     cal_next    = 1'b0;
     boost_next  = 1'b0;
     code_next   = code;
-    trim_next   = trim_override ? trim_value : band_trim;
+    trim_next   = trim_override ? trim_value : trim_chosen;
     case (state)
       S_BIAS: begin
         fast_next   = 1'b1;
@@ -262,6 +383,12 @@ module vioclk_logic
         preset_next = !cal_window;
         cal_next    = cal_window;
         code_next   = fll_code;
+      end
+      // VCTRL and C1 return to VMID through PRESET while the DAC steps to the new code
+      S_HOP: begin
+        fast_next   = 1'b1;
+        preset_next = 1'b1;
+        code_next   = hop_code;
       end
       S_ACQUIRE:
         boost_next = 1'b1;

@@ -184,7 +184,7 @@ module logic_smoke_tb;
     write(4'd2, 16'h0100);
     read(4'd2, other);
     check(!other[8], "error cleared by writing 1");
-    write(4'd13, 16'h0005);
+    write(4'd15, 16'h0005);
     read(4'd2, other);
     check(other[8] && dut.state == 3'd5, "unused address refused");
     write(4'd2, 16'h0100);

@@ -283,6 +283,48 @@ def test_pulser_timing_needs_a_closed_window_after_the_skipped_ones():
         fit.pulser_timing(pulser_wave(edges=2), 1, 0.7)
 
 
+# DCO against temperature
+
+def test_second_temperature_moves_toward_the_middle_of_the_range():
+    assert fit.second_temperature(25) == 45
+    assert fit.second_temperature(125) == 105
+    assert fit.second_temperature(-40) == -20
+    assert fit.second_temperature(60) == 40
+    assert fit.second_temperature(150) == 125
+    assert fit.second_temperature(-70) == -40
+
+
+def test_temperature_coefficient_of_known_figures():
+    # code 444 at tt: 5.68, 6.25 and 6.46 GHz at -40, 25 and 125 C
+    assert fit.temperature_coefficient(6.25e9, 25, 6.46e9, 125) == pytest.approx(3.36e-4)
+    assert fit.temperature_coefficient(6.46e9, 125, 6.25e9, 25) == pytest.approx(0.21 / 646)
+    assert fit.temperature_coefficient(6.25e9, 25, 5.68e9, -40) == pytest.approx(0.57 / 406.25)
+    assert fit.temperature_coefficient(6.25e9, 25, 6.2e9, 45) == pytest.approx(-4e-4)
+
+
+@pytest.mark.parametrize("f1, temp1, f2, temp2", [
+    (6.25e9, 25, 6.46e9, 25), (0.0, 25, 6.46e9, 45), (6.25e9, 25, -1.0, 45),
+    (6.25e9, 25, float("nan"), 45), (6.25e9, float("nan"), 6.46e9, 45)])
+def test_temperature_coefficient_refuses_bad_input(f1, temp1, f2, temp2):
+    with pytest.raises(MeasureError):
+        fit.temperature_coefficient(f1, temp1, f2, temp2)
+
+
+def test_analysis_temperature_from_the_log():
+    assert fit.analysis_temperature((CASES / "ngspice_log_temp_45.txt").read_text()) == 45.0
+
+
+@pytest.mark.parametrize("name", ["ngspice_log_temp_missing.txt", "ngspice_log_temp_two.txt"])
+def test_analysis_temperature_refuses_a_log_without_one_temperature(name):
+    with pytest.raises(MeasureError):
+        fit.analysis_temperature((CASES / name).read_text())
+
+
+def test_counted_stop_gives_four_periods_after_settling_at_most_the_full_run():
+    assert fit.counted_stop(5e9, fit.DCO_STOP) == pytest.approx(fit.SETTLE + 0.8e-9)
+    assert fit.counted_stop(1e9, fit.DCO_STOP) == fit.DCO_STOP
+
+
 # parameter file
 
 def sample_fit():
@@ -298,6 +340,7 @@ def sample_fit():
     result.cp_boost_trim3 = 3.6
     result.lpf_r, result.lpf_c1, result.lpf_c2 = 5050.0, 80e-12, 1.5e-12
     result.div_delay, result.ring_restart, result.dac_settle = 141e-12, 0.2e-9, 0.97e-6
+    result.dco_tc, result.dco_tc_code, result.dco_tc_temps = 1.4e-3, 600, (25.0, 45.0)
     return result
 
 
@@ -309,11 +352,13 @@ def test_parameter_file_round_trip(tmp_path):
     assert params["lpf_c1_f"] == pytest.approx(80e-12)
     assert params["dco"][-1] == pytest.approx([1023, 2e9 + 7e6 * 1023, 2e9])
     assert len(params["cp"]) == 31 and params["cp_scale"][15] == pytest.approx([15, 2.0])
+    assert params["dco_tc_per_k"] == pytest.approx(1.4e-3)
     assert path.read_text().splitlines()[0].startswith("# ")
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("lpf_r_ohm", "# lpf_r_ohm"), "missing"),
+    (lambda text: text.replace("\ndco_tc_per_k", "\n# dco_tc_per_k"), "missing"),
     (lambda text: text.replace("kpd_v_per_rad 0.57", "kpd_v_per_rad 0.5x7"), "not a number"),
     (lambda text: text.replace("dco 1023", "dco 1022"), "1023"),
     (lambda text: text.replace("cp_boost", "cp_bost"), "unknown"),

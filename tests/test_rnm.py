@@ -1,5 +1,8 @@
 """The real-number models' own checks and the runner, on faults with a known outcome."""
 
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -26,10 +29,12 @@ def test_model_check_fires(executable, case):
     assert "ERROR:" in completed.stdout + completed.stderr
 
 
-def test_missing_parameter_is_fatal(executable, tmp_path):
+@pytest.mark.parametrize("name", ["lpf_c1_f", "dco_tc_per_k"])
+def test_missing_parameter_is_fatal(executable, tmp_path, name):
     lines = parameters().read_text(encoding="ascii").splitlines()
+    assert any(line.startswith(name + " ") for line in lines)
     broken = tmp_path / "params.txt"
-    broken.write_text("\n".join(line for line in lines if not line.startswith("lpf_c1_f")) + "\n",
+    broken.write_text("\n".join(line for line in lines if not line.startswith(name + " ")) + "\n",
                       encoding="ascii")
     with pytest.raises(rnm_sim.SimulationError):
         rnm_sim.run(executable, tmp_path, broken, ["+case=check_code_change"])
@@ -65,3 +70,30 @@ def test_cold_lock_returns_the_trace(executable):
 def test_cold_lock_refuses_a_channel_outside_the_range(tmp_path):
     with pytest.raises(rnm_sim.SimulationError):
         rnm_sim.cold_lock(parameters(), 26, tmp_path)
+
+
+# DCO away from the fit's temperature
+
+def dco_at_offset(tmp_path, coefficient, offset_k):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+    params = tmp_path / "params.txt"
+    params.write_text(re.sub(r"(?m)^dco_tc_per_k .*$", f"dco_tc_per_k {coefficient:.6e}",
+                             parameters().read_text(encoding="ascii")), encoding="ascii")
+    executable = tmp_path / "dco_temperature.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "dco_temperature_tb", "-o", str(executable),
+                    str(ROOT / "rnm" / "params.sv"), str(ROOT / "rnm" / "dco.sv"),
+                    str(ROOT / "tests" / "cases" / "dco_temperature_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    log = subprocess.run(["vvp", "-n", str(executable), f"+params={params}", f"+offset_k={offset_k}"],
+                         check=True, capture_output=True, text=True).stdout
+    return {name: float(value) for name, value in re.findall(r"^(\w+) (\S+)$", log, re.M)}
+
+
+@pytest.mark.parametrize("coefficient, offset_k", [(1.5e-3, -20.0), (1.5e-3, 20.0), (-4e-4, 65.0)])
+def test_dco_frequency_follows_the_temperature_coefficient(tmp_path, coefficient, offset_k):
+    result = dco_at_offset(tmp_path, coefficient, offset_k)
+    assert result["dco_tc_per_k"] == pytest.approx(coefficient)
+    assert 6.0e9 < result["at_fit_hz"] < 6.5e9
+    expected = result["at_fit_hz"] * (1 + coefficient * offset_k)
+    assert result["offset_hz"] == pytest.approx(expected, rel=1e-6)
+    assert result["offset_phase_hz"] == pytest.approx(expected, rel=1e-6)

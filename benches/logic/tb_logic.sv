@@ -7,9 +7,14 @@ module tb_logic;
   localparam real T_REF_S = 4e-9;
   localparam real TOLERANCE_S = 10e-12;
   localparam int  COLD_LOCK_CYCLES = 7500;
+  // 13 searches and locks, about 4000 cycles each
+  localparam int  CALIBRATION_CYCLES = 80000;
 
   localparam int OFF = 0, BIAS = 1, SEARCH = 2, CALIBRATE = 3, ACQUIRE = 4, LOCKED = 5,
-                 STANDBY = 6, FAIL = 7;
+                 STANDBY = 6, FAIL = 7, HOP = 8;
+
+  localparam int A_CTRL = 0, A_NDIV = 1, A_STATUS = 2, A_COUNT = 10, A_RATE = 12, A_RATE_CODE = 13,
+                 A_RATE_LSB = 14;
 
   // REF, stoppable
   logic ref_clk = 1'b0;
@@ -35,11 +40,11 @@ module tb_logic;
   vioclk_rnm analog (.ref_clk, .en, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .div16);
 
   // state history
-  int   visits[8];
+  int   visits[16];
   int   state_q = -1;
   int   harmonic_events = 0, lost_events = 0;
-  real  en_time_s = -1.0, entered_s[8];
-  int   code_at_entry[8];
+  real  en_time_s = -1.0, entered_s[16];
+  int   code_at_entry[16];
 
   always @(posedge ref_clk) begin
     #1;
@@ -73,11 +78,16 @@ module tb_logic;
   always @(div16) late_copy <= #(late_ps) div16;
 
   // register port, driven away from the rising edge
+  // written_s keeps the REF edge that latched the last write.
+  real written_s = 0.0;
+
   task automatic write(input int address, input int data);
     @(negedge ref_clk);
     addr = address[3:0];
     wdata = data[15:0];
     we = 1'b1;
+    @(posedge ref_clk);
+    written_s = $realtime * 1e-12;
     @(negedge ref_clk);
     we = 1'b0;
     addr = 4'd0;
@@ -197,11 +207,12 @@ module tb_logic;
       miss($sformatf("no FAIL within %0d cycles (state %0d)", limit, logic_i.state));
       return;
     end
-    if (visits[ACQUIRE] != 0 && case_name != "acquire_never_confirms")
+    if (visits[ACQUIRE] != 0 && case_name != "acquire_never_confirms"
+        && case_name != "acquire_corrections_exhausted")
       miss("ACQUIRE entered before FAIL");
     cycles(4);
     read(2, word);
-    if (word[7] !== 1'b1 || word[2:0] !== 3'd7) miss($sformatf("STATUS %h without the fail flag", word));
+    if (word[7] !== 1'b1 || word[3:0] !== 4'd7) miss($sformatf("STATUS %h without the fail flag", word));
     expect_off_outputs("in FAIL");
     // nothing moves afterwards
     cycles(512);
@@ -224,6 +235,71 @@ module tb_logic;
     write(0, 1);
     wait_state(LOCKED, 3000, reached);
     if (!reached) miss($sformatf("no LOCKED at N = %0d with the code override", n));
+  endtask
+
+  // lock at N from LOCKED at another N, by a write of N
+  task automatic relock_at(input int n, output bit reached);
+    write(A_NDIV, n);
+    wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+    if (!reached) miss($sformatf("no LOCKED at N = %0d after the write (state %0d)", n, logic_i.state));
+  endtask
+
+  // the frequency check's request held low, so that an ACQUIRE that slips times out
+  task automatic correction_off();
+    force logic_i.u_fll.correct_request = 1'b0;
+  endtask
+
+  // one entry of the rate table through the register port
+  task automatic read_entry(input int rate, output int code_word, output int lsb_word);
+    write(A_RATE, rate);
+    read(A_RATE_CODE, code_word);
+    read(A_RATE_LSB, lsb_word);
+  endtask
+
+  // every register and every entry of the rate table, RATE restored afterwards
+  // snapshot[k][0 to 15] are the registers, snapshot[k][16 + 2i] and [17 + 2i] entry 13 + i.
+  int snapshot[2][42];
+
+  task automatic take_snapshot(input int k);
+    int value, code_word, lsb_word;
+    for (int a = 0; a < 16; a++) begin
+      read(a, value);
+      snapshot[k][a] = value;
+    end
+    for (int i = 0; i < 13; i++) begin
+      read_entry(13 + i, code_word, lsb_word);
+      snapshot[k][16 + 2 * i] = code_word;
+      snapshot[k][17 + 2 * i] = lsb_word;
+    end
+    write(A_RATE, snapshot[k][A_RATE]);
+  endtask
+
+  // A refused write: the error flag set, and nothing else changed but COUNT (and, during a hop,
+  // the state, code and trim, which the hop moves itself)
+  task automatic expect_refused(input int address, input int data, input string where,
+                                input bit hop_moves);
+    int status;
+    write(A_STATUS, 16'h0100);
+    take_snapshot(0);
+    write(address, data);
+    read(A_STATUS, status);
+    take_snapshot(1);
+    if (status[8] !== 1'b1)
+      miss($sformatf("write of %h to %0d %s not flagged", data, address, where));
+    snapshot[1][A_STATUS] &= ~32'h0100;
+    if (hop_moves) begin
+      snapshot[0][A_STATUS] &= ~32'h001f;
+      snapshot[1][A_STATUS] &= ~32'h001f;
+    end
+    for (int i = 0; i < 16; i++)
+      if (i != A_COUNT && !(hop_moves && (i == 3 || i == 4)) && snapshot[1][i] !== snapshot[0][i])
+        miss($sformatf("write of %h to %0d %s changed register %0d from %h to %h", data, address,
+                       where, i, snapshot[0][i], snapshot[1][i]));
+    for (int i = 16; i < 42; i++)
+      if (snapshot[1][i] !== snapshot[0][i])
+        miss($sformatf("write of %h to %0d %s changed table word %0d from %h to %h", data, address,
+                       where, i - 16, snapshot[0][i], snapshot[1][i]));
+    write(A_STATUS, 16'h0100);
   endtask
 
   // a write of N that must be refused: error flag set, N and state kept
@@ -302,7 +378,10 @@ module tb_logic;
     end
 
     // sampling loop handed over one channel low
+    // The frequency check would send a whole channel's error back to SEARCH before the monitor's
+    // second window, so it is held off here to test the monitor's harmonic band.
     else if (case_name == "harmonic_handover") begin
+      correction_off();
       start(25);
       wait_state(ACQUIRE, 6000, reached);
       if (!reached) miss("no ACQUIRE");
@@ -415,7 +494,9 @@ module tb_logic;
     end
 
     // ACQUIRE that never confirms: back to SEARCH, FAIL on the third attempt
+    // The frequency check is held off, since its correction would take the offset out.
     else if (case_name == "acquire_never_confirms") begin
+      correction_off();
       fork
         forever begin
           @(posedge ref_clk);
@@ -429,7 +510,10 @@ module tb_logic;
     end
 
     // handover 15 MHz off the channel
+    // The frequency check may correct the code through HOP, and then the lock stores no entry.
     else if (case_name == "handover_15mhz_high" || case_name == "handover_15mhz_low") begin
+      int code_word, lsb_word;
+      real handover_s;
       offset_hz = case_name == "handover_15mhz_high" ? 15e6 : -15e6;
       $display("pump_offset_v = %.3f", analog.sscp.offset_v);
       start(25);
@@ -437,13 +521,20 @@ module tb_logic;
       if (!reached) miss("no ACQUIRE");
       #10;
       analog.dco.offset_hz = target_hz(25) + offset_hz - handover_hz();
+      handover_s = $realtime * 1e-12;
       wait_state(LOCKED, 3000, reached);
       cycles(1000);
-      $display("pull_in_us = %.3f", (last_outside_s - entered_s[ACQUIRE]) * 1e6);
-      if (visits[SEARCH] != 1 || visits[ACQUIRE] != 1) miss("more than one attempt");
+      $display("pull_in_us = %.3f", (last_outside_s - handover_s) * 1e6);
+      $display("corrections = %0d", visits[HOP]);
+      if (visits[SEARCH] != 1) miss("more than one attempt");
       if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
       expect_locked(25, "after the handover");
       expect_phase_settled("after the handover");
+      read_entry(25, code_word, lsb_word);
+      if (code_word[15] && visits[HOP] != 0)
+        miss($sformatf("entry 25 stored after a lock with %0d corrections", visits[HOP]));
+      else if (!code_word[15] && visits[HOP] == 0)
+        miss("entry 25 not stored after a lock without a correction");
     end
 
     // backward DAC step of 20 MHz next to the channel's code
@@ -510,15 +601,15 @@ module tb_logic;
       int bad_address[10], bad_data[10];
       lock_at(25, reached);
       cycles(300);
-      bad_address = '{1, 1, 3, 4, 9, 10, 11, 12, 13, 15};
-      bad_data = '{12, 26, 16'h8000 | 100, 16'h8003, 7, 7, 7, 1, 1, 1};
+      bad_address = '{1, 1, 3, 4, 9, 10, 11, 12, 14, 15};
+      bad_data = '{12, 26, 16'h8000 | 100, 16'h8003, 7, 7, 7, 1, 5, 1};
       for (int i = 0; i < 10; i++) begin
-        for (int a = 0; a < 12; a++) read(a, earlier[a]);
+        for (int a = 0; a < 16; a++) read(a, earlier[a]);
         write(bad_address[i], bad_data[i]);
-        for (int a = 0; a < 12; a++) read(a, later[a]);
+        for (int a = 0; a < 16; a++) read(a, later[a]);
         if (later[2][8] !== 1'b1) miss($sformatf("write of %h to %0d not flagged", bad_data[i], bad_address[i]));
         later[2][8] = 1'b0;
-        for (int a = 0; a < 12; a++)
+        for (int a = 0; a < 16; a++)
           if (a != 10 && later[a] !== earlier[a])
             miss($sformatf("write of %h to %0d changed register %0d from %h to %h", bad_data[i],
                            bad_address[i], a, earlier[a], later[a]));
@@ -665,6 +756,463 @@ module tb_logic;
           @(posedge ref_clk);
         end
       cycles(1000);
+    end
+
+    // hop to a stored rate: lock 25, lock 13 through a search, then 25 again from the table
+    else if (case_name == "hop_valid") begin
+      int searches, code_word, lsb_word;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(13, reached);
+      cycles(300);
+      if (visits[SEARCH] != 2) miss($sformatf("SEARCH entered %0d times on the way to 13, 2 expected", visits[SEARCH]));
+      read_entry(25, code_word, lsb_word);
+      searches = visits[SEARCH];
+      write(A_NDIV, 25);
+      wait_state(HOP, 4, reached);
+      if (!reached) miss("no HOP after the write of 25");
+      cycles(4);
+      if (logic_i.code != code_word[9:0]) miss($sformatf("code %0d in HOP, entry %0d", logic_i.code, code_word[9:0]));
+      if (trim != code_word[13:10]) miss($sformatf("TRIM %0d in HOP, entry %0d", trim, code_word[13:10]));
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after the hop");
+      $display("hop_locked_us = %.3f", (entered_s[LOCKED] - written_s) * 1e6);
+      cycles(1000);
+      $display("hop_settled_us = %.3f", (last_outside_s - written_s) * 1e6);
+      if (visits[SEARCH] != searches) miss("the hop searched");
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_locked(25, "after the hop");
+      expect_phase_settled("after the hop");
+    end
+
+    // write of N with no stored entry: a search, as without the table
+    else if (case_name == "hop_invalid") begin
+      int code_word, lsb_word;
+      lock_at(25, reached);
+      cycles(300);
+      read_entry(13, code_word, lsb_word);
+      if (code_word[15]) miss("entry 13 valid before any lock at 13");
+      relock_at(13, reached);
+      cycles(1000);
+      if (visits[HOP] != 0) miss("HOP without a stored entry");
+      if (visits[SEARCH] != 2) miss($sformatf("SEARCH entered %0d times, 2 expected", visits[SEARCH]));
+      expect_locked(13, "after the write");
+      expect_phase_settled("after the write");
+      read_entry(13, code_word, lsb_word);
+      if (!code_word[15] || code_word[9:0] != logic_i.code)
+        miss($sformatf("entry 13 reads %h after the lock at code %0d", code_word, logic_i.code));
+    end
+
+    // a stored code 300 MHz low: the check sends the hop to SEARCH, which relocks
+    // hop_search prints the hop for the model bench, hop_beyond_correction judges it here.
+    else if (case_name == "hop_beyond_correction" || case_name == "hop_search") begin
+      int code_word, lsb_word, searches, hops, bad_code;
+      real hop_s;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(24, reached);
+      cycles(300);
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
+      bad_code = nearest_code(target_hz(25) - 300e6);
+      write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
+      searches = visits[SEARCH];
+      hops = visits[HOP];
+      write(A_NDIV, 25);
+      hop_s = written_s;
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no LOCKED at 25 after the hop");
+      cycles(1000);
+      $display("hop from 24 to 25 write_s %.9e searched %0d", hop_s, visits[SEARCH] != searches);
+      if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
+      if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
+      if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
+      if (visits[FAIL] != 0) miss("FAIL");
+      expect_locked(25, "after the hop");
+      expect_phase_settled("after the hop");
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15] || code_word[9:0] != logic_i.code)
+        miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
+    end
+
+    // every rate calibrated from a lock at 19, then back to 19 by a hop
+    else if (case_name == "calibrate_every_rate") begin
+      int code_word, lsb_word, ideal, searches, status;
+      lock_at(19, reached);
+      cycles(300);
+      write(A_CTRL, 16'h0009);
+      wait_state(SEARCH, 4, reached);
+      if (!reached || logic_i.calibrating !== 1'b1) miss("the command started no calibration");
+      reached = 0;
+      for (int i = 0; i < CALIBRATION_CYCLES && !reached; i++) begin
+        @(posedge ref_clk);
+        #2;
+        reached = logic_i.calibrating == 1'b0;
+      end
+      if (!reached) miss($sformatf("calibration still running after %0d cycles", CALIBRATION_CYCLES));
+      $display("calibration_us = %.3f", (($realtime * 1e-12) - written_s) * 1e6);
+      if (logic_i.state != HOP) miss($sformatf("state %0d after the calibration, HOP expected", logic_i.state));
+      searches = visits[SEARCH];
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED at 19 after the calibration");
+      cycles(1000);
+      if (visits[SEARCH] != searches) miss("searched on the way back to 19");
+      if (visits[FAIL] != 0) miss("FAIL");
+      expect_locked(19, "after the calibration");
+      expect_phase_settled("after the calibration");
+      read(A_STATUS, status);
+      if (status[9] !== 1'b0) miss("calibration flagged incomplete");
+      for (int rate = 13; rate <= 25; rate++) begin
+        read_entry(rate, code_word, lsb_word);
+        ideal = nearest_code(target_hz(rate));
+        $display("N = %0d: entry %0d, nearest %0d, trim %0d, lsb %0d", rate, code_word[9:0], ideal,
+                 code_word[13:10], lsb_word);
+        if (!code_word[15]) miss($sformatf("entry %0d not valid", rate));
+        else if (code_word[9:0] > ideal + 2 || code_word[9:0] + 2 < ideal)
+          miss($sformatf("entry %0d holds code %0d, nearest %0d", rate, code_word[9:0], ideal));
+        if (lsb_word < 8) miss($sformatf("entry %0d holds an LSB of %0d", rate, lsb_word));
+      end
+    end
+
+    // every-rate calibration with N = 23 to 25 beyond the DAC: those entries left invalid and
+    // flagged, the others stored, and the return to 19 by a hop
+    else if (case_name == "calibrate_out_of_reach") begin
+      int code_word, lsb_word, status;
+      analog.dco.scale = 0.6;
+      lock_at(19, reached);
+      cycles(300);
+      write(A_CTRL, 16'h0009);
+      wait_state(SEARCH, 4, reached);
+      reached = 0;
+      for (int i = 0; i < CALIBRATION_CYCLES && !reached; i++) begin
+        @(posedge ref_clk);
+        #2;
+        reached = logic_i.calibrating == 1'b0;
+      end
+      if (!reached) miss($sformatf("calibration still running after %0d cycles", CALIBRATION_CYCLES));
+      wait_state(LOCKED, 3000, reached);
+      cycles(1000);
+      read(A_STATUS, status);
+      if (status[9] !== 1'b1) miss("calibration not flagged incomplete");
+      if (visits[HOP] != 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP]));
+      if (visits[FAIL] != 0) miss("FAIL");
+      expect_locked(19, "after the calibration");
+      for (int rate = 13; rate <= 25; rate++) begin
+        read_entry(rate, code_word, lsb_word);
+        if (code_word[15] && rate >= 23) miss($sformatf("entry %0d valid beyond the DAC", rate));
+        else if (!code_word[15] && rate < 23) miss($sformatf("entry %0d not valid", rate));
+      end
+      write(A_STATUS, 16'h0200);
+      read(A_STATUS, status);
+      if (status[9] !== 1'b0) miss("incomplete flag not cleared by writing 1");
+    end
+
+    // table writes: good ones read back, refused ones change nothing
+    else if (case_name == "table_writes") begin
+      int code_word, lsb_word, status, hops;
+      lock_at(25, reached);
+      cycles(300);
+      write(A_STATUS, 16'h0100);
+      write(A_RATE, 20);
+      read(A_RATE, word);
+      if (word != 20) miss($sformatf("RATE reads %0d after a write of 20", word));
+      write(A_RATE_CODE, 16'h8000 | (3 << 10) | 300);
+      write(A_RATE_LSB, 30);
+      read_entry(20, code_word, lsb_word);
+      if (code_word != (16'h8000 | (3 << 10) | 300) || lsb_word != 30)
+        miss($sformatf("entry 20 reads %h and %0d after its writes", code_word, lsb_word));
+      write(A_RATE_LSB, 8);
+      read(A_RATE_LSB, lsb_word);
+      if (lsb_word != 8) miss($sformatf("an LSB of 8 reads back as %0d", lsb_word));
+      write(A_RATE_CODE, 16'h0000);
+      read_entry(20, code_word, lsb_word);
+      if (code_word != 0) miss($sformatf("entry 20 reads %h after it was cleared", code_word));
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15] || code_word[9:0] != logic_i.code || code_word[13:10] != trim)
+        miss($sformatf("entry 25 reads %h in lock at code %0d, trim %0d", code_word, logic_i.code, trim));
+      read(A_STATUS, status);
+      if (status[8] !== 1'b0) miss("a good table write flagged");
+
+      expect_refused(A_RATE, 12, "in LOCKED", 0);
+      expect_refused(A_RATE, 26, "in LOCKED", 0);
+      expect_refused(A_RATE_LSB, 5, "in LOCKED", 0);
+      expect_refused(A_RATE_LSB, 16'h0100, "in LOCKED", 0);
+      if (logic_i.state != LOCKED) miss("a refused write left LOCKED");
+
+      // during a hop, in HOP itself and in the ACQUIRE after it
+      relock_at(13, reached);
+      cycles(300);
+      write(A_RATE, 25);
+      read(A_RATE_CODE, code_word);
+      hops = visits[HOP];
+      write(A_NDIV, 25);
+      wait_state(HOP, 4, reached);
+      if (!reached) miss("no HOP after the write of 25");
+      write(A_RATE_CODE, 16'h8000 | 100);
+      read(A_STATUS, status);
+      read(A_RATE_CODE, word);
+      if (logic_i.state != HOP) miss("the write in HOP came after HOP");
+      if (status[8] !== 1'b1) miss("a table write in HOP not flagged");
+      if (word != code_word) miss($sformatf("a table write in HOP changed entry 25 from %h to %h", code_word, word));
+      write(A_STATUS, 16'h0100);
+      wait_state(ACQUIRE, 100, reached);
+      expect_refused(A_RATE_LSB, 40, "during the hop", 1);
+      expect_refused(A_RATE_CODE, 16'h8000 | 100, "during the hop", 1);
+      if (logic_i.state != ACQUIRE) miss("the writes during the hop outlasted its ACQUIRE");
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after the hop");
+      if (visits[HOP] != hops + 1) miss("the hop was not taken once");
+
+      // calibration command in STANDBY and in OFF
+      cycles(300);
+      write(A_CTRL, 3);
+      wait_state(STANDBY, 16, reached);
+      if (!reached) miss("no STANDBY");
+      cycles(100);
+      expect_refused(A_CTRL, 16'h000b, "in STANDBY", 0);
+      if (logic_i.state != STANDBY) miss("the calibration command left STANDBY");
+      write(A_CTRL, 0);
+      wait_state(OFF, 16, reached);
+      // the command is flagged alone, so a write of bit 3 with enable low leaves the logic off
+      expect_refused(A_CTRL, 16'h0008, "in OFF", 0);
+      cycles(4);
+      if (logic_i.state != OFF || en !== 1'b0) miss("the calibration command in OFF enabled the logic");
+    end
+
+    // write of N during a hop: refused, the hop ends locked at its own N
+    else if (case_name == "hop_write_n_during_hop") begin
+      int searches;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(13, reached);
+      cycles(300);
+      searches = visits[SEARCH];
+      write(A_NDIV, 25);
+      wait_state(HOP, 4, reached);
+      if (!reached) miss("no HOP after the write of 25");
+      cycles(4);
+      expect_n_refused(14, "HOP");
+      wait_state(ACQUIRE, 100, reached);
+      cycles(10);
+      expect_n_refused(14, "the ACQUIRE after HOP");
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after the hop");
+      cycles(1000);
+      read(A_NDIV, word);
+      if (word != 25) miss($sformatf("N reads %0d after the hop to 25", word));
+      if (visits[SEARCH] != searches) miss("the hop searched");
+      expect_locked(25, "after the hop");
+      expect_phase_settled("after the hop");
+    end
+
+    // standby requested during a hop: taken once the hop has locked, wake-up relocks there
+    else if (case_name == "hop_standby_during_hop") begin
+      int searches, hops, locks;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(13, reached);
+      cycles(300);
+      searches = visits[SEARCH];
+      hops = visits[HOP];
+      locks = visits[LOCKED];
+      write(A_NDIV, 25);
+      wait_state(HOP, 4, reached);
+      if (!reached) miss("no HOP after the write of 25");
+      cycles(4);
+      write(A_CTRL, 3);
+      wait_state(STANDBY, 3000, reached);
+      if (!reached) miss("no STANDBY after the hop");
+      if (visits[LOCKED] != locks + 1 || entered_s[LOCKED] > entered_s[STANDBY])
+        miss("STANDBY taken before the hop locked");
+      if ($abs(analog.f_dco_hz - target_hz(25)) > 1e5 && !stby)
+        miss($sformatf("DCO at %.3f MHz as standby begins", analog.f_dco_hz / 1e6));
+      cycles(500);
+      write(A_CTRL, 1);
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after wake-up");
+      cycles(1000);
+      if (visits[SEARCH] != searches) miss("searched after the hop");
+      if (visits[HOP] != hops + 1) miss("wake-up hopped again");
+      if (harmonic_events || lost_events) miss("harmonic or lost flag raised");
+      expect_locked(25, "after wake-up");
+      expect_phase_settled("after wake-up");
+    end
+
+    // N written in standby with a stored entry: wake-up hops
+    else if (case_name == "standby_hop") begin
+      int searches, hops, status;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(13, reached);
+      cycles(300);
+      searches = visits[SEARCH];
+      hops = visits[HOP];
+      write(A_CTRL, 3);
+      wait_state(STANDBY, 16, reached);
+      if (!reached) miss("no STANDBY");
+      cycles(500);
+      write(A_NDIV, 25);
+      read(A_STATUS, status);
+      if (status[8] !== 1'b0) miss("write of N in STANDBY refused");
+      cycles(500);
+      write(A_CTRL, 1);
+      wait_state(HOP, 4, reached);
+      if (!reached) miss($sformatf("wake-up went to state %0d, not HOP", logic_i.state));
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after wake-up");
+      cycles(1000);
+      if (visits[SEARCH] != searches) miss("wake-up searched");
+      if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
+      expect_locked(25, "after wake-up");
+      expect_phase_settled("after wake-up");
+    end
+
+    // enable from OFF with a stored entry: BIAS, then a hop instead of the search
+    else if (case_name == "enable_hop") begin
+      int searches, code_word, lsb_word;
+      lock_at(25, reached);
+      cycles(300);
+      read_entry(25, code_word, lsb_word);
+      write(A_CTRL, 0);
+      wait_state(OFF, 16, reached);
+      cycles(100);
+      searches = visits[SEARCH];
+      write(A_CTRL, 1);
+      wait_state(HOP, 400, reached);
+      if (!reached) miss($sformatf("no HOP after enable (state %0d)", logic_i.state));
+      cycles(4);
+      if (logic_i.code != code_word[9:0]) miss($sformatf("code %0d in HOP, entry %0d", logic_i.code, code_word[9:0]));
+      if (trim != code_word[13:10]) miss($sformatf("TRIM %0d in HOP, entry %0d", trim, code_word[13:10]));
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after the hop");
+      $display("enable_locked_us = %.3f", (entered_s[LOCKED] - written_s) * 1e6);
+      cycles(1000);
+      if (visits[SEARCH] != searches) miss("enable searched");
+      expect_locked(25, "after enable");
+      expect_phase_settled("after enable");
+    end
+
+    // ACQUIRE always 100 MHz high, whatever the code: three corrections, then SEARCH on the
+    // fourth, and FAIL after the third attempt
+    else if (case_name == "acquire_corrections_exhausted") begin
+      int reference_code;
+      fork
+        forever begin
+          @(posedge ref_clk);
+          #3;
+          if (logic_i.state != ACQUIRE && logic_i.state != HOP) reference_code = logic_i.code;
+          analog.dco.offset_hz = logic_i.state != ACQUIRE ? 0.0
+                               : 100e6 - dco_lookup(logic_i.code, 0) + dco_lookup(reference_code, 0);
+        end
+      join_none
+      start(25);
+      expect_fail(30000);
+      if (visits[SEARCH] != 3) miss($sformatf("SEARCH entered %0d times, 3 expected", visits[SEARCH]));
+      if (visits[HOP] != 9) miss($sformatf("HOP entered %0d times, 9 expected", visits[HOP]));
+      if (visits[ACQUIRE] != 12) miss($sformatf("ACQUIRE entered %0d times, 12 expected", visits[ACQUIRE]));
+    end
+
+    // Model bench: hand-over with a set frequency error, after a search or a hop
+    // The check's correction is held off unless +correction=1, so the figure is the boosted
+    // loop's own pull-in. The pump runs only from ACQUIRE on, and for a hop its offset is
+    // applied from the write of N, so that the locks which fill the table do not depend on it.
+    else if (case_name == "pullin") begin
+      string via;
+      real handover_mhz, offset_v, handover_s;
+      int correction, other_n, searches, hops;
+      if (!$value$plusargs("handover_mhz=%f", handover_mhz)) $fatal(1, "pullin needs +handover_mhz=X");
+      if (!$value$plusargs("via=%s", via) || (via != "search" && via != "hop"))
+        $fatal(1, "pullin needs +via=search or +via=hop");
+      if (!$value$plusargs("correction=%d", correction)) correction = 0;
+      offset_v = analog.sscp.offset_v;
+      if (via == "search") begin
+        if (!correction) correction_off();
+        start(n);
+      end else begin
+        analog.sscp.offset_v = 0.0;
+        other_n = n == 13 ? 14 : n - 1;
+        lock_at(n, reached);
+        cycles(300);
+        relock_at(other_n, reached);
+        cycles(300);
+        if (!correction) correction_off();
+        analog.sscp.offset_v = offset_v;
+        write(A_NDIV, n);
+        wait_state(HOP, 4, reached);
+        if (!reached) miss($sformatf("no HOP from %0d to %0d", other_n, n));
+      end
+      wait_state(ACQUIRE, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no ACQUIRE");
+      #10;
+      analog.dco.offset_hz = target_hz(n) + handover_mhz * 1e6 - handover_hz();
+      handover_s = $realtime * 1e-12;
+      searches = visits[SEARCH];
+      hops = visits[HOP];
+      reached = 0;
+      for (int i = 0; i < 4000 && !reached && reason == ""; i++) begin
+        @(posedge ref_clk);
+        #2;
+        if (visits[SEARCH] != searches) miss("SEARCH after the hand-over");
+        else if (logic_i.state == FAIL) miss("FAIL after the hand-over");
+        else reached = logic_i.state == LOCKED;
+      end
+      if (reason == "" && !reached) miss("no LOCKED within 4000 cycles of the hand-over");
+      if (reached) begin
+        cycles(250);
+        if (logic_i.state != LOCKED) miss("LOCKED not held for 1 us");
+        expect_phase_settled("1 us after LOCKED");
+      end
+      $display("pullin_us = %.3f", (last_outside_s > handover_s ? last_outside_s - handover_s : 0.0) * 1e6);
+      $display("corrections = %0d", visits[HOP] - hops);
+    end
+
+    // Model bench: every rate calibrated K kelvin off, the drift back tracked in lock at 13,
+    // then hops 13 to 25, 25 to 13 and 13 to 14
+    else if (case_name == "hop_sequence") begin
+      real stale_k;
+      int route[4], searches, status, valid_entries, code_word, lsb_word;
+      route = '{13, 25, 13, 14};
+      if (!$value$plusargs("stale_k=%f", stale_k)) $fatal(1, "hop_sequence needs +stale_k=K");
+      lock_at(13, reached);
+      cycles(300);
+      analog.dco.temp_offset_k = stale_k;
+      write(A_CTRL, 16'h0009);
+      reached = 0;
+      for (int i = 0; i < CALIBRATION_CYCLES && !reached; i++) begin
+        @(posedge ref_clk);
+        #2;
+        reached = logic_i.calibrating == 1'b0 && logic_i.state == LOCKED;
+      end
+      if (!reached) miss("the calibration did not end in LOCKED at 13");
+      read(A_STATUS, status);
+      if (status[9] !== 1'b0) miss("calibration flagged incomplete");
+      valid_entries = 0;
+      for (int rate = 13; rate <= 25; rate++) begin
+        read_entry(rate, code_word, lsb_word);
+        valid_entries += code_word[15];
+      end
+      write(A_RATE, 13);
+      $display("calibrated %0d entries", valid_entries);
+
+      // temperature back to the corner's in 20 steps of 1 us
+      for (int step = 1; step <= 20; step++) begin
+        cycles(250);
+        analog.dco.temp_offset_k = stale_k * (20 - step) / 20.0;
+      end
+      cycles(500);
+      expect_locked(13, "after the drift");
+
+      // one write every 1250 cycles
+      for (int i = 1; i < 4; i++) begin
+        real hop_s;
+        searches = visits[SEARCH];
+        write(A_NDIV, route[i]);
+        hop_s = written_s;
+        cycles(1249);
+        $display("hop from %0d to %0d write_s %.9e searched %0d", route[i - 1], route[i], hop_s,
+                 visits[SEARCH] != searches);
+        expect_locked(route[i], $sformatf("5 us after the hop to %0d", route[i]));
+      end
     end
 
     else $fatal(1, "unknown case %s", case_name);

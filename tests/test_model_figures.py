@@ -1,0 +1,273 @@
+"""Tests of the model bench's hop and pull-in figures on synthetic traces and testbench output."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import deck, model, rnm_sim
+from model.lock import LockError, lock_times, read_trace
+
+CASES = Path(__file__).parent / "cases"
+HOP_TRACE = CASES / "hop_trace_good.txt"
+
+
+def hop_lines(name):
+    return rnm_sim.hops((CASES / name).read_text())
+
+
+def printed(output):
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"^(\S+) = (\S+)$", output, re.M)}
+
+
+# hop lines
+
+def test_hop_lines_are_read_in_order():
+    hops = hop_lines("hop_sequence_good.log")
+    assert [(hop.source_n, hop.target_n, hop.searched) for hop in hops] == [
+        (13, 25, False), (25, 13, True), (13, 14, False)]
+    assert [hop.write_s for hop in hops] == [2e-6, 8e-6, 14e-6]
+
+
+@pytest.mark.parametrize("line", ["hop from 13 to 25 write_s 2e-6 searched 2",
+                                  "hop from 13 to 25 write_s nan searched 0",
+                                  "hop from 13 to 25 write_s -1e-6 searched 0",
+                                  "hop from 13 to 25 searched 0"])
+def test_garbled_hop_line_raises(line):
+    with pytest.raises(rnm_sim.SimulationError):
+        rnm_sim.hops(line + "\n")
+
+
+def test_garbled_hop_file_raises():
+    with pytest.raises(rnm_sim.SimulationError):
+        hop_lines("hop_sequence_garbled.log")
+
+
+# lock after each start
+
+def test_lock_times_of_a_known_trace():
+    time_s, error_s = read_trace(HOP_TRACE)
+    times = lock_times(time_s, error_s, [2e-6, 8e-6, 14e-6], hold_s=1e-6)
+    # the second hop's first entry at 8.5 us does not count, its last at 9.5 us does
+    assert times == pytest.approx([0.8e-6, 1.5e-6, 0.3e-6], abs=1e-12)
+
+
+def test_lock_times_judges_each_segment_up_to_the_next_start():
+    time_s, error_s = read_trace(HOP_TRACE)
+    error_s = error_s.copy()
+    # outside just before the third write, inside again after it
+    error_s[(time_s > 13.75e-6) & (time_s < 14e-6)] = 30e-12
+    with pytest.raises(LockError, match="8.000 us"):
+        lock_times(time_s, error_s, [2e-6, 8e-6, 14e-6])
+
+
+def test_lock_times_holds_each_segment():
+    time_s, error_s = read_trace(HOP_TRACE)
+    error_s = error_s.copy()
+    error_s[(time_s >= 8e-6) & (time_s < 13.5e-6)] = 50e-12
+    assert lock_times(time_s, error_s, [2e-6, 8e-6, 14e-6], hold_s=0.4e-6)[1] == pytest.approx(
+        5.5e-6, abs=1e-12)
+    with pytest.raises(LockError):
+        lock_times(time_s, error_s, [2e-6, 8e-6, 14e-6], hold_s=1e-6)
+
+
+@pytest.mark.parametrize("starts", [[], [8e-6, 2e-6], [2e-6, np.nan], [2e-6, 25e-6]])
+def test_lock_times_refuses_bad_starts(starts):
+    time_s, error_s = read_trace(HOP_TRACE)
+    with pytest.raises(LockError):
+        lock_times(time_s, error_s, starts)
+
+
+# hop times
+
+def test_hop_times_of_the_known_trace():
+    time_s, error_s = read_trace(HOP_TRACE)
+    times = model.hop_times(hop_lines("hop_sequence_good.log"), time_s, error_s, model.HOPS)
+    assert {pair: value[0] for pair, value in times.items()} == pytest.approx(
+        {(13, 25): 0.8e-6, (25, 13): 1.5e-6, (13, 14): 0.3e-6}, abs=1e-12)
+    assert [value[1] for value in times.values()] == [False, True, False]
+
+
+def test_missing_hop_line_raises():
+    time_s, error_s = read_trace(HOP_TRACE)
+    with pytest.raises(deck.BenchError):
+        model.hop_times(hop_lines("hop_sequence_missing.log"), time_s, error_s, model.HOPS)
+
+
+def test_hops_out_of_order_raise():
+    time_s, error_s = read_trace(HOP_TRACE)
+    with pytest.raises(deck.BenchError):
+        model.hop_times(hop_lines("hop_sequence_good.log"), time_s, error_s,
+                        ((25, 13), (13, 25), (13, 14)))
+
+
+def test_no_hop_line_raises():
+    time_s, error_s = read_trace(HOP_TRACE)
+    with pytest.raises(deck.BenchError):
+        model.hop_times([], time_s, error_s)
+
+
+@pytest.mark.parametrize("temp,kelvin", [(25, 20), (125, -20), (-40, 20)])
+def test_stale_table_moves_toward_the_middle(temp, kelvin):
+    assert model.stale_kelvin(temp) == kelvin
+
+
+# pull-in walk
+
+def walk(low_mhz, high_mhz, grid=model.PULLIN_GRID_MHZ):
+    asked = []
+
+    def pulls_in(mhz):
+        asked.append(mhz)
+        return -low_mhz <= mhz <= high_mhz
+
+    return model.pullin_limit(pulls_in, grid), asked
+
+
+def test_walk_stops_where_the_low_side_fails():
+    (figure, failed), asked = walk(15, 25)
+    assert (figure, failed) == (15, 20)
+    assert asked == [5, -5, 10, -10, 15, -15, 20, -20]
+
+
+def test_walk_stops_where_the_high_side_fails():
+    (figure, failed), asked = walk(40, 10)
+    assert (figure, failed) == (10, 15)
+    # -15 is not run once +15 has failed
+    assert asked == [5, -5, 10, -10, 15]
+
+
+def test_walk_that_fails_at_once_gives_zero():
+    assert walk(3, 50)[0] == (0, 5)
+
+
+def test_walk_to_the_top_of_the_grid():
+    assert walk(60, 60)[0] == (50, None)
+
+
+@pytest.mark.parametrize("grid", [(), (10, 5), (0, 5), (5, 5, 10)])
+def test_walk_refuses_a_bad_grid(grid):
+    with pytest.raises(deck.BenchError):
+        model.pullin_limit(lambda mhz: True, grid)
+
+
+# whole figures on a stand-in for the testbench
+
+def plusargs_of(arguments):
+    return dict(argument.lstrip("+").split("=", 1) for argument in arguments)
+
+
+def completed(stdout):
+    return subprocess.CompletedProcess([], 0, stdout=stdout, stderr="")
+
+
+def stand_in_executable(workdir):
+    workdir.mkdir(parents=True, exist_ok=True)
+    return workdir / "stand_in.vvp"
+
+
+def pullin_stand_in(limits):
+    """A pull-in case that pulls in errors inside limits[(via, sign of offset)] = (low, high)."""
+    def run(executable, workdir, params_path, arguments):
+        args = plusargs_of(arguments)
+        assert (args["case"], args["n"]) == ("pullin", "25")
+        low, high = limits[args["via"], np.sign(float(args["cp_offset_v"]))]
+        if -low <= float(args["handover_mhz"]) <= high:
+            return completed("pullin_us = 1.25\ncorrections = 1\ncase pullin: pass\n")
+        return completed("case pullin: fail (SEARCH entered after the hand-over)\n")
+    return run
+
+
+@pytest.mark.parametrize("worst", [("search", 1), ("search", -1), ("hop", 1), ("hop", -1)])
+def test_pullin_figure_is_the_worst_walk(monkeypatch, capsys, tmp_path, worst):
+    limits = {(via, sign): (50, 50) for via in model.PULLIN_VIAS for sign in (1, -1)}
+    limits[worst] = (12, 22)
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "run", pullin_stand_in(limits))
+    model.pullin_figures(tmp_path / "params.txt", tmp_path, 0.2)
+    figures = printed(capsys.readouterr().out)
+    assert figures["pullin_offset_mhz"] == 10
+    for (via, sign) in limits:
+        name = f"pullin_offset_mhz_{via}_{'plus' if sign > 0 else 'minus'}"
+        assert figures[name] == (10 if (via, sign) == worst else 50)
+
+
+@pytest.mark.parametrize("stdout", ["case pullin: pass\n",
+                                    "pullin_us = 1.0\ncorrections = 0\n",
+                                    "pullin_us = 1.0\ncorrections = 0\ncase pullin: pass\ncase pullin: pass\n"])
+def test_pullin_run_without_a_usable_output_raises(monkeypatch, tmp_path, stdout):
+    monkeypatch.setattr(rnm_sim, "run", lambda *args: completed(stdout))
+    with pytest.raises(deck.BenchError):
+        model.pullin_run(tmp_path / "x.vvp", tmp_path, tmp_path / "params.txt", "hop", 0.2, 5)
+
+
+def hop_stand_in(sequences, search):
+    """Hop cases that copy a trace and print hop lines: sequences[stale_k] and search are
+    (trace file, output file) pairs."""
+    asked = []
+
+    def run(executable, workdir, params_path, arguments):
+        args = plusargs_of(arguments)
+        asked.append(args)
+        trace, log = sequences[int(args["stale_k"])] if args["case"] == "hop_sequence" else search
+        Path(args["trace"]).write_text(trace.read_text())
+        return completed(log.read_text())
+    return run, asked
+
+
+def search_case(tmp_path):
+    log = tmp_path / "search.log"
+    log.write_text("hop from 25 to 25 write_s 8.000000e-06 searched 1\ncase hop_search: pass\n")
+    return HOP_TRACE, log
+
+
+@pytest.mark.parametrize("temp,stale", [(25, 20), (125, -20)])
+def test_hop_figures_of_the_known_trace(monkeypatch, capsys, tmp_path, temp, stale):
+    # the stale sequence settles its first hop at 6 us instead of 2.8 us
+    time_s, error_s = read_trace(HOP_TRACE)
+    error_s[(time_s >= 2e-6) & (time_s < 6e-6)] = 30e-12
+    slow = tmp_path / "slow_trace.txt"
+    slow.write_text("time_s phase_error_s\n" + "".join(f"{t:.6e} {e:.6e}\n"
+                                                       for t, e in zip(time_s, error_s)))
+    good = CASES / "hop_sequence_good.log"
+    run, asked = hop_stand_in({0: (HOP_TRACE, good), stale: (slow, good)}, search_case(tmp_path))
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "run", run)
+    model.hop_figures(tmp_path / "params.txt", tmp_path, temp)
+
+    output = capsys.readouterr().out
+    figures = printed(output)
+    assert [args.get("stale_k") for args in asked] == ["0", str(stale), None]
+    assert figures["hop_us"] == pytest.approx(1.5)
+    assert (figures["hop_worst_from"], figures["hop_worst_to"]) == (25, 13)
+    assert figures["hop_stale_us"] == pytest.approx(4.0)
+    assert (figures["hop_stale_worst_from"], figures["hop_stale_worst_to"]) == (13, 25)
+    assert figures["hop_stale_k"] == stale
+    # a lone hop is judged to the end of the trace, so from 8 us to the last entry at 14.3 us
+    assert figures["hop_search_us"] == pytest.approx(6.3)
+    assert "hop 25 to 13: went through a search" in output
+
+
+def test_hop_figures_with_a_missing_hop_line_fail(monkeypatch, tmp_path):
+    missing = CASES / "hop_sequence_missing.log"
+    run, _ = hop_stand_in({0: (HOP_TRACE, missing), 20: (HOP_TRACE, missing)},
+                          search_case(tmp_path))
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "run", run)
+    with pytest.raises(deck.BenchError):
+        model.hop_figures(tmp_path / "params.txt", tmp_path, 25)
+
+
+def test_hop_case_that_fails_its_own_checks_fails(monkeypatch, tmp_path):
+    failed = tmp_path / "failed.log"
+    failed.write_text((CASES / "hop_sequence_good.log").read_text().replace(
+        "case hop_sequence: pass", "case hop_sequence: fail (no LOCKED after the hop)"))
+    run, _ = hop_stand_in({0: (HOP_TRACE, failed), 20: (HOP_TRACE, failed)},
+                          search_case(tmp_path))
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "run", run)
+    with pytest.raises(deck.BenchError, match="no LOCKED"):
+        model.hop_figures(tmp_path / "params.txt", tmp_path, 25)
