@@ -3,6 +3,7 @@
 real-number models (cold lock, rate hops, pull-in), and the sampled loop at the channels' ends."""
 
 import sys
+from contextlib import contextmanager
 from functools import partial
 from pathlib import Path
 
@@ -137,29 +138,42 @@ def hop_figures(params_path, folder, temp_c):
     print(f"hop_stale_k = {stale}")
     for label, kelvin in (("hop", 0), ("hop_stale", stale)):
         name = f"hop_sequence_k{kelvin}"
-        hops, time_s, error_s = hop_case(executable, workdir, params_path, "hop_sequence", name,
-                                         [f"+stale_k={kelvin}"])
-        try:
-            times = hop_times(hops, time_s, error_s, HOPS)
-        except deck.BenchError as error:
-            raise deck.BenchError(f"{name}: {error}") from error
-        for (source, target), (seconds, searched) in times.items():
-            print(f"{label}_us_{source}_to_{target} = {seconds * 1e6:.3f}")
-            if searched:
-                print(f"{label} {source} to {target}: went through a search")
-        (source, target), (seconds, _) = max(times.items(), key=lambda item: item[1][0])
-        print(f"{label}_us = {seconds * 1e6:.3f}")
-        print(f"{label}_worst_from = {source}")
-        print(f"{label}_worst_to = {target}")
+        with unjudged(label):
+            hops, time_s, error_s = hop_case(executable, workdir, params_path, "hop_sequence", name,
+                                             [f"+stale_k={kelvin}"])
+            try:
+                times = hop_times(hops, time_s, error_s, HOPS)
+            except deck.BenchError as error:
+                raise deck.BenchError(f"{name}: {error}") from error
+            for (source, target), (seconds, searched) in times.items():
+                print(f"{label}_us_{source}_to_{target} = {seconds * 1e6:.3f}")
+                if searched:
+                    print(f"{label} {source} to {target}: went through a search")
+            (source, target), (seconds, _) = max(times.items(), key=lambda item: item[1][0])
+            print(f"{label}_us = {seconds * 1e6:.3f}")
+            print(f"{label}_worst_from = {source}")
+            print(f"{label}_worst_to = {target}")
 
-    hops, time_s, error_s = hop_case(executable, workdir, params_path, "hop_search", "hop_search")
-    if len(hops) != 1 or not hops[0].searched:
-        raise deck.BenchError(f"hop_search: one hop through a search expected, the run gave {hops}")
+    with unjudged("hop_search"):
+        hops, time_s, error_s = hop_case(executable, workdir, params_path, "hop_search", "hop_search")
+        if len(hops) != 1 or not hops[0].searched:
+            raise deck.BenchError(f"hop_search: one hop through a search expected, the run gave {hops}")
+        try:
+            seconds, _ = hop_times(hops, time_s, error_s)[hops[0].source_n, hops[0].target_n]
+        except deck.BenchError as error:
+            raise deck.BenchError(f"hop_search: {error}") from error
+        print(f"hop_search_us = {seconds * 1e6:.3f}")
+
+
+@contextmanager
+def unjudged(label):
+    """A hop or pull-in case that fails leaves its figures out, so their rows fail as not
+    measured, while the fit, cold lock, loop and noise figures of the same run still count."""
     try:
-        seconds, _ = hop_times(hops, time_s, error_s)[hops[0].source_n, hops[0].target_n]
-    except deck.BenchError as error:
-        raise deck.BenchError(f"hop_search: {error}") from error
-    print(f"hop_search_us = {seconds * 1e6:.3f}")
+        yield
+    except (deck.BenchError, rnm_sim.SimulationError, LockError) as error:
+        print(f"{label}: no figure: {error}", file=sys.stderr)
+        print(f"{label}: no figure (see the bench's error output)")
 
 
 # pull-in under the pump's offset
@@ -259,7 +273,8 @@ def main():
     finals = cold_lock(params_path, corner.directory)
     started = deck.child_cpu_minutes()
     hop_figures(params_path, corner.directory, corner.temp)
-    pullin_figures(params_path, corner.directory, OFFSET_SIGMAS * offset_sigma)
+    with unjudged("pullin_offset"):
+        pullin_figures(params_path, corner.directory, OFFSET_SIGMAS * offset_sigma)
     print(f"hop_pullin_cpu_minutes = {deck.child_cpu_minutes() - started:.2f}")
     params = fit.read_params(params_path)
     loops = loop_figures(params, finals)

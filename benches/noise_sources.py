@@ -13,10 +13,11 @@ from model.measure import MeasureError
 # kicks into the running ring, in cycles of the expected period
 KICKS = 24
 KICK_START = 6
-# The fraction walks the kicks over the period whatever the ring's exact frequency, and 3 whole
-# cycles leave two clean crossings after the one that the kick disturbs.
+# The fraction walks the kicks over the period whatever the ring's exact frequency. The tail
+# after the last kick is 4 cycles, not 3: with 3 the third crossing could fall just past the
+# run's end, which left one clean crossing after the kick that it disturbs (model bench at ss).
 KICK_SPACING = 3.381966
-KICK_TAIL = 3
+KICK_TAIL = 4
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 4e-12
 KICK_NODE = "P0"

@@ -31,7 +31,7 @@ Block diagram
                              │                                            ▼
     REF ──► logic ───────────┘ ◄──DIV16── div16 ◄── phase 2 ─────── ring, 3 stages
             sequencer, fll, monitor,                phase 0 ──► sspd
-            trim, regs, dac_decode                  phase 1 ──► outbuf ──► converter
+            trim, regs, rate_table, dac_decode      phase 1 ──► outbuf ──► converter
 
 Ports
 -----
@@ -205,6 +205,87 @@ confirms restarts the search, and the third failed attempt ends in FAIL.
 In STANDBY the ring stops, C1 is held, the pump and detector are off, and the code and trim are
 kept. Wake-up enters ACQUIRE with the boosted pump and no search. The lock times below are taken
 from the model's phase error, never from the LOCKED flag.
+
+Stored codes and rate hops
+--------------------------
+
+Every confirmed lock fills the rate table's entry of its N with the DAC code, the pump trim in
+use and the DAC step that the search measured (its LSB count), and sets the entry's valid bit.
+An entry is not written when the lock needed a frequency correction or runs under the code
+override. Only reset clears the table, so EN low, FAIL and standby keep it. A host that saves
+the table can load it after power-up through RATE, RATE_CODE and RATE_LSB, and an enable with a
+valid entry for N then goes from BIAS to HOP without a search. CTRL bit 3 calibrates every rate:
+it searches N = 13 to 25 in turn, fills each entry from a confirmed lock and ends with a hop
+back to the N last written. A rate that can't be locked without a correction is left invalid
+and sets STATUS bit 9, and the calibration goes on. Table writes are refused while a hop or the
+calibration runs, and so are an index outside 13 to 25 and an LSB count below 8.
+
+A write of N in LOCKED or STANDBY with a valid entry hops (in STANDBY on wake-up). HOP holds
+PRESET and FAST for 64 reference cycles while the DAC takes the stored code and the pump the
+stored trim, and ACQUIRE follows with BOOST, as after a search. A write of N with no valid entry
+searches. In ACQUIRE the logic counts both DIV16 edges over 256 reference cycles every 128
+(7.8 MHz a count). At 3 counts or more from 32N it moves the code by the error over the stored
+LSB, at most 16 codes, and goes through HOP again. An error of 250 MHz or more, a code beyond
+the DAC or a fourth correction sends the logic to SEARCH as a failed attempt. The check also
+brings a die to lock whose pump offset keeps the boosted loop from pulling in, as long as the
+check is on; the pullin_offset row judges the loop with it off.
+
+A stored code drifts with temperature. The model bench measures the DCO at its 6.25 GHz code
+20 °C toward the middle of the range and the models carry that coefficient (schematic, model
+bench fits of the runs named in the results):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - From, to (°C)
+     - Coefficient (ppm/K)
+     - At that code (MHz/K)
+   * - tt
+     - 485
+     - 25, 45
+     - +711
+     - +4.63
+   * - ss
+     - 740
+     - 125, 105
+     - −393
+     - −2.52
+   * - ff
+     - 356
+     - −40, −20
+     - +2268
+     - +13.6
+
+The sign and size change with the code and the corner, and the models use one coefficient for
+every code, which is listed as open. An entry stored 20 °C away is corrected by the check in
+ACQUIRE; at ff the 270 MHz that 20 K makes at the top code is beyond the check, and the hop
+goes through a search.
+
+The hop time is taken from the model's phase error, from the REF edge that takes the write of N
+to the last sample outside 10 ps (model bench, with the table filled by the logic's own
+calibration at the corner's temperature, worst of 13 to 25, 25 to 13 and 13 to 14):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hop (µs)
+     - entries 20 °C away (µs)
+     - an entry 300 MHz off, through a search (µs)
+   * - tt
+     - HOP_TT
+     - STALE_TT
+     - SEARCH_TT
+   * - ss
+     - HOP_SS
+     - STALE_SS
+     - SEARCH_SS
+   * - ff
+     - HOP_FF
+     - STALE_FF
+     - SEARCH_FF
 
 Results at every corner
 -----------------------

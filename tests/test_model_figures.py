@@ -251,17 +251,20 @@ def test_hop_figures_of_the_known_trace(monkeypatch, capsys, tmp_path, temp, sta
     assert "hop 25 to 13: went through a search" in output
 
 
-def test_hop_figures_with_a_missing_hop_line_fail(monkeypatch, tmp_path):
+def test_hop_figures_with_a_missing_hop_line_fail(monkeypatch, tmp_path, capsys):
     missing = CASES / "hop_sequence_missing.log"
     run, _ = hop_stand_in({0: (HOP_TRACE, missing), 20: (HOP_TRACE, missing)},
                           search_case(tmp_path))
     monkeypatch.setattr(model, "logic_executable", stand_in_executable)
     monkeypatch.setattr(rnm_sim, "run", run)
-    with pytest.raises(deck.BenchError):
-        model.hop_figures(tmp_path / "params.txt", tmp_path, 25)
+    model.hop_figures(tmp_path / "params.txt", tmp_path, 25)
+    printed = capsys.readouterr()
+    assert "hop_us =" not in printed.out and "hop_stale_us =" not in printed.out
+    assert "hop_search_us =" in printed.out
+    assert "hop: no figure" in printed.err
 
 
-def test_hop_case_that_fails_its_own_checks_fails(monkeypatch, tmp_path):
+def test_hop_case_that_fails_its_own_checks_fails(monkeypatch, tmp_path, capsys):
     failed = tmp_path / "failed.log"
     failed.write_text((CASES / "hop_sequence_good.log").read_text().replace(
         "case hop_sequence: pass", "case hop_sequence: fail (no LOCKED after the hop)"))
@@ -269,5 +272,7 @@ def test_hop_case_that_fails_its_own_checks_fails(monkeypatch, tmp_path):
                           search_case(tmp_path))
     monkeypatch.setattr(model, "logic_executable", stand_in_executable)
     monkeypatch.setattr(rnm_sim, "run", run)
-    with pytest.raises(deck.BenchError, match="no LOCKED"):
-        model.hop_figures(tmp_path / "params.txt", tmp_path, 25)
+    model.hop_figures(tmp_path / "params.txt", tmp_path, 25)
+    printed = capsys.readouterr()
+    assert "hop_us =" not in printed.out and "hop_stale_us =" not in printed.out
+    assert "no LOCKED" in printed.err

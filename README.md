@@ -17,7 +17,7 @@ REF ──► pulser ──SMP──► sspd ──VSP,VSN──► sscp ──�
                           │                                            ▼
  REF ──► logic (rtl/) ────┘ ◄──DIV16── div16 ◄── phase 2 ─────── ring, 3 stages
          sequencer, fll, monitor,                phase 0 ──► sspd
-         trim, regs, dac_decode                  phase 1 ──► outbuf ──► converter, 100 fF a side
+         trim, regs, rate_table, dac_decode      phase 1 ──► outbuf ──► converter, 100 fF a side
          EN, STBY to every block
 ```
 
@@ -27,7 +27,15 @@ the code once by the measured slope, checks it in a verify window and hands over
 sampling loop in ACQUIRE. The monitor confirms lock by count and by the DIV16 pattern sampled at
 two instants about 65 ps apart; LOCKED drops the boost. Loss of lock, a harmonic or an ACQUIRE
 that never confirms goes back to SEARCH, and the third failed attempt ends in FAIL. Standby
-keeps the code, trim and C1, and wake-up goes straight to ACQUIRE unless N was written.
+keeps the code, trim and C1, and wake-up goes straight to ACQUIRE.
+
+Every confirmed lock stores its code, trim and DAC step in a table of 13 entries, one a rate,
+which the host can read, save and load through the register port, and one command calibrates
+every rate in turn. A write of N in LOCKED or STANDBY with a stored entry hops: HOP presets the
+filter and sets the stored code for 64 cycles, and ACQUIRE takes over without a search. In
+ACQUIRE the logic counts DIV16 over 256 cycles every 128, and when the DCO is surely more than
+15.6 MHz off (an entry stored at another temperature, or a die whose pump offset keeps the loop
+from pulling in) it moves the code by the measured DAC step and goes through HOP again.
 
 ## Results
 
