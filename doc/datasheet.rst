@@ -265,7 +265,12 @@ goes through a search.
 
 The hop time is taken from the model's phase error, from the REF edge that takes the write of N
 to the last sample outside 10 ps (model bench, with the table filled by the logic's own
-calibration at the corner's temperature, worst of 13 to 25, 25 to 13 and 13 to 14):
+calibration at the corner's temperature, worst of 13 to 25, 25 to 13 and 13 to 14; ``signoff
+sim`` runs of the model bench at each corner on commit 7e3b155). For the stale column the
+table was filled 20 °C toward the middle of the range and the die brought back to the corner's
+temperature in standby. At ss the hop from 25 to 13 handed over 27 MHz low, which the boosted
+loop pulled in too slowly for ACQUIRE's four windows while the check read under 3 counts, so it
+searched; this is listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -275,17 +280,17 @@ calibration at the corner's temperature, worst of 13 to 25, 25 to 13 and 13 to 1
      - entries 20 °C away (µs)
      - an entry 300 MHz off, through a search (µs)
    * - tt
-     - HOP_TT
-     - STALE_TT
-     - SEARCH_TT
+     - 0.484
+     - 1.768
+     - 12.74
    * - ss
-     - HOP_SS
-     - STALE_SS
-     - SEARCH_SS
+     - 0.344
+     - 16.07 (25 to 13 searched)
+     - 12.76
    * - ff
-     - HOP_FF
-     - STALE_FF
-     - SEARCH_FF
+     - 0.436
+     - 12.80 (13 to 25 searched)
+     - 12.79
 
 Results at every corner
 -----------------------
