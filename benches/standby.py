@@ -54,6 +54,7 @@ def main():
         print(f"standby_vring_code{code}_mv = {vring * 1e3:.2f}")
         print(f"standby_ring_swing_code{code}_mv = {swing * 1e3:.3f}")
     print(f"standby_power_mw = {max(powers.values()) * 1e3:.4f}")
+    print(f"power_mw = {max(powers.values()) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
