@@ -12,6 +12,7 @@ from benches import wire2  # noqa: E402
 from benches.wire2 import CONFIG, ROOT, Wire2Error, margin, read_config, read_values  # noqa: E402
 
 CPU = re.compile(r"^cpu_minutes = ([0-9.]+)$", re.M)
+PENDING = ROOT / "signoff" / "pending"
 
 
 def limit_text(row):
@@ -20,10 +21,18 @@ def limit_text(row):
     return f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
 
 
-def row_lines(config, values):
+def row_lines(config, values, pending=()):
+    """The table's rows. A row on the pending list whose bench gave no figure at any corner is
+    shown as pending; any other missing figure fails."""
     corners = [corner["name"] for corner in config["corner"]]
     lines = []
     for row in config["spec"]:
+        wanted = [corner for corner in corners if corner in row.get("corners", corners)]
+        if row["name"] in pending and not any((row["name"], corner) in values for corner in wanted):
+            name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            lines.append([name, row["figure"].split(".")[0], row.get("unit", ""), limit_text(row),
+                          *["" for _ in corners], "no figure (pending)"])
+            continue
         cells, margins = [], []
         for corner in corners:
             if corner not in row.get("corners", corners):
@@ -38,6 +47,21 @@ def row_lines(config, values):
         lines.append([name, row["figure"].split(".")[0], row.get("unit", ""), limit_text(row),
                       *cells, f"{min(margins):.4g}"])
     return corners, lines
+
+
+def pending_rows(path):
+    """Names of the specification rows that the pending list holds (keys NAME:spec:ROW)."""
+    names = set()
+    for number, line in enumerate(Path(path).read_text(encoding="utf-8").splitlines(), start=1):
+        fields = line.split(maxsplit=1)
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise Wire2Error(f"{path}:{number}: a pending row needs a key and a reason")
+        parts = fields[0].split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
 
 
 def cpu_lines(config, run):
@@ -88,7 +112,7 @@ def main():
 
     config = read_config(CONFIG)
     run = ROOT / options.run
-    corners, rows = row_lines(config, read_values(run / "spec" / "values.csv"))
+    corners, rows = row_lines(config, read_values(run / "spec" / "values.csv"), pending_rows(PENDING))
     header = ["Row", "Bench", "Unit", "Limit", *corners, "Least margin"]
     (ROOT / options.rows).write_text(list_table(header, rows, f"from {options.name}"))
     if options.markdown:

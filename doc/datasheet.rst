@@ -295,12 +295,15 @@ searched; this is listed as open.
 Results at every corner
 -----------------------
 
-The figures of the dco and loop benches in this section come from ``signoff sim`` runs of
-both benches at every corner on commit f310bce. Every other figure comes from the last whole run
-of ``.ci/run`` (``make test``, which runs ``signoff run signoff/vioclk.toml``) on a clean clone
-of commit ee6e4fa, with an empty HOME, on 8 cores, whose benches have not changed since; the
-spur, model and flow benches at tt on f310bce gave the same figures to the printed digit. That
-run took 73 minutes and ended in **SIGNOFF PASS**. Only SIGNOFF PASS is signed
+Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit be1f4b1, with an empty
+HOME, on 8 cores, which took 71 minutes. It ended in **SIGNOFF FAIL**: every row of the
+specification passed at every corner, and the five open items are rows beyond the
+specification on the pending list, but the faults check stopped with an error, because the
+mirror fault's clean run (the standby bench at ss) now meets the standby power row, which is
+open. Commit dc2dd0d runs that fault under a bench name that no row judges, and the faults
+check alone (``signoff run signoff/vioclk.toml --only faults``) was run on a clean clone of it;
+no whole run of that commit was made. Only SIGNOFF PASS is signed
 off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -312,11 +315,15 @@ and a negative one is a miss. Stretch rows gate nothing.
 .. include:: results_table.rst
 
 Every row of the specification is met at every corner. The nearest to their limits are
-model_agreement at ff (19.03 % against 20), the fine span at ss (159.5 MHz against 150), hold
-slack of the routed logic (23 ps), jitter at ff (3.19 ps against 4; the 3 ps stretch row is
-missed there) and peaking at ff (1.10 dB against 1.5). The output duty under mismatch is 1.77 %
-at worst against the 3 % stretch row; at ff two of the duty runs of seed 7 needed the larger
-shunt of the simulation settings (duty_shunted_runs = 2).
+model_agreement at ff (19.73 % against 20), the fine span at ss (159.5 MHz against 150), hold
+slack of the routed logic (22 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff
+(3.20 ps against 4; the 3 ps stretch row is missed there) and peaking at ff (1.10 dB against
+1.5). The output duty under mismatch is 1.78 % at worst against the 3 % stretch row. Of the
+rows beyond the specification, hop is met at every corner and pullin_offset is missed: the
+boosted loop alone, with the pump's transfer shifted by two sigma of its boosted offset (0.223,
+0.243 and 0.261 V), pulls in no hand-over error of 5 MHz of both signs. With the frequency check
+on, those dies lock after one correction (logic bench, hand-over cases at ±0.22 V). The three
+attempts at the loop's own figure are in the design failures.
 
 Power and standby
 -----------------
@@ -328,10 +335,9 @@ power is not in it, since the logic has no power analysis yet.
 In standby the ring stops, the pulser holds SMP and CPEN low and C1 is held, but the DAC keeps
 sinking its current through the mirror's pull-up so that its bias stays settled, and that
 current sets the standby power. The standby bench holds the whole transistor deck in standby at
-the lowest and highest code, with REF running. No row of the specification judges standby, so
-signoff's whole run does not run it; the figures below are from ``signoff sim
-signoff/vioclk.toml standby --corner C`` at each corner on the blocks of commit 7d423fd, which
-are those of the whole run (schematic):
+the lowest and highest code, with REF running. The standby power row beyond the
+specification (0.2 mW) judges it and is open; the figures below are from the whole run of
+be1f4b1 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -346,18 +352,15 @@ are those of the whole run (schematic):
      - 0.8
    * - ss
      - 0.34
-     - 1.63
-     - 22.4
+     - 1.64
+     - 22.5
    * - ff
      - 0.47
      - 2.05
      - 0.0
 
 A channel's code lies between the two, so its standby power does too. The ring's swing in
-standby stays under a millivolt at tt and ss (the bench fails above 50 mV); the ff run came
-before the bench printed the swing, and there VRING stays at 0.01 mV, so the ring has no
-supply. The clean run of the mirror fault's own command in the whole run gave the same ss
-figures again. Wake-up is the
+standby stays under a millivolt at every corner (the bench fails above 50 mV). Wake-up is the
 relock row: the phase error is within 10 ps 0.242 µs after STBY falls, after 100 µs of standby
 at ff and 125 °C (model, with the filter switch's leakage from the relock bench's transistor
 deck). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
@@ -430,8 +433,9 @@ The logic goes through the kit's stock OpenROAD flow on the asap7 platform with 
 Liberty with a 5 % derate early and late. REF is constrained at 250 MHz, the DIV16 domain at the
 rate that the search can reach at the top code, and the Gray crossing by bounded delays. Its
 figures are the flow rows of the table above (routed layout). The trim's division is timed as a
-three-cycle path, because it takes about 7.7 ns at the slow Liberty; its inputs only move in
-SEARCH, CALIBRATE or on a register write. The set-up and the reasons for each constraint are in
+three-cycle path, because it takes about 7.7 ns at the slow Liberty; its inputs only move with
+the code under PRESET or CAL (BIAS, SEARCH, CALIBRATE and HOP) or on a register write, and
+TRIM is first used in ACQUIRE, at least ten cycles later. The set-up and the reasons for each constraint are in
 the logic layout notes, and the routed logic is drawn in ``plots/logic_layout.png``.
 
 .. image:: plots/logic_layout.png
@@ -458,7 +462,7 @@ only if it turns from pass to fail:
      - standby bench at ss (schematic), the ring still swings 381 mV in standby
    * - ``monitor_harmonic_low``
      - lock monitor: the low harmonic band with flipped bounds
-     - logic_failures row (RTL), one case of 22 fails
+     - logic_failures row (RTL), the harmonic hand-over case fails
    * - ``flow_status_unconstrained``
      - the logic's SDC without output delays on rdata, locked and fail
      - unconstrained row (routed logic), 18 endpoints
@@ -470,10 +474,9 @@ passed 4 of 4 in 1036 s: each fault turned its check from pass to fail.
 Bench CPU minutes
 -----------------
 
-Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the ``signoff sim``
-runs of commit f310bce they were as follows (one bench and corner on one core, four to seven
-side by side on 8 cores, and the flow on two threads); the other benches and corners were not
-run on that commit:
+Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
+be1f4b1 they were as follows (one bench and corner on one core, the flow on two threads, 8
+cores); the specification phase used 322 CPU minutes and the planted faults about 72 more:
 
 .. include:: cpu_table.rst
 

@@ -175,6 +175,16 @@ Loop model slower than the transistors at ff
    table is aimed with it. The real-number DCO keeps the secant, which the pending list
    records under fine-gain-local.
 
+C1's direct preset gate pulls VMID along
+   A hop presets C1 for only 64 reference cycles, while C1 relaxes to VMID through R with a time
+   constant of 0.71 µs at tt (lpf_preset block deck), which left 81 % of its old offset. A direct
+   gate from C1 to VMID of 32 fins a gate measures 238 Ω at tt and 338 Ω at ss, a time constant
+   of 19 to 32 ns against an ideal VMID. VMID comes from the bias divider, near 9 kΩ, so C1
+   drags it along, and with the bias block behind it 64 % of the offset is still left after
+   256 ns at tt (71 % at ss, 54 % at ff). The gate is kept, and a low-impedance VMID for the
+   preset is still open. The models' preset path through R and 2 kΩ gives about the same
+   figures, so the gate is not modelled on its own.
+
 DAC steps under mismatch
 ------------------------
 
@@ -398,6 +408,28 @@ Pull-in one-sided under the pump's offset
    −0.007 V. That makes the model's low side pessimistic. A fitted boosted table would remove
    the doubt.
 
+Rate table stored the trim divider's output directly
+   The first rate table wrote the band's trim into an entry straight from the three-cycle trim
+   divider, a path that the SDC times as a single cycle into the table's flops, and the flow
+   bench gave a setup slack of −3.622 ns at the slow Liberty. The trim in use is now registered
+   first, and the entry takes that register, which the three-cycle path covers like TRIM.
+
+Hop sequence lost lock on a temperature ramp
+   The model bench's hop sequence first brought the DCO back from the calibration's temperature
+   to the corner's by a ramp of 20 K over 20 µs while locked at N = 13. At ff, where the fit's
+   coefficient is 2268 ppm/K, that is about 150 MHz, and the logic searched again after the
+   ramp, so the bench stopped ("after the drift: state 2, not LOCKED"). Holding lock over
+   temperature is not what the case measures, so the die now returns to the corner's
+   temperature in standby. An entry too far off for the check goes through a search, which the
+   sequence now waits out before the next hop.
+
+A hand-over 27 MHz low searched at ss
+   In the model bench at ss, the hop from 25 to 13 from an entry stored 20 °C away handed over
+   27 MHz low. The boosted loop pulled the frequency in too slowly for ACQUIRE's four monitor
+   windows, while the frequency check read under its 3 counts, so ACQUIRE timed out and the
+   logic searched (16.1 µs). Still open: a check that also acts on 2 counts once a monitor window
+   has gone unconfirmed would close the gap.
+
 Noise
 -----
 
@@ -462,6 +494,12 @@ The loop bench's settling run at ff outran one ngspice run's time-out
    then began the same run at a smaller step, which the bench's own time-out would have cut
    off, so the CI run was stopped there. One ngspice run may now take 6000 s, and the loop
    bench 180 minutes, which leaves room for one rerun of the settling run on such a host.
+
+Ring kicks run too short by one crossing at ss
+   The noise estimate's kick run ends 3 ring periods after its last kick. In a model bench run
+   at ss the third crossing fell just past the run's end, and the estimate stopped with "kick 23
+   has 2 clean crossings before it and 1 after it" (the same run before the C1 preset gate had
+   ended a few picoseconds later). The run now lasts 4 periods past its last kick.
 
 Run time
 --------

@@ -28,7 +28,7 @@ move a figure past its limit.
      - lock monitor (logic)
      - the band for a harmonic one channel low ends at 16(N − 1) − 1, not 16(N − 1) + 1
      - logic_failures (logic bench), at most 0
-     - 0 / 1 failed cases of 22
+     - 0 / 1 failed cases of 22 (on commit b35b62a; 42 cases now)
      - logic bench, RTL with the models on the committed tt fit
    * - ``mirror_clamp_8_fins``
      - mirror's standby clamp (circuit)
@@ -71,8 +71,10 @@ How each is caught
    gates about 0.1 V below VDD, and at ss and 125 °C the outputs then leak about 0.4 mA into
    VRING. Eight fins of clamp hold VRING only near 0.2 V, where the ring still runs, while at
    tt they hold it at 13 mV, so the slip looks safe at the typical corner. The entry runs the
-   standby bench at ss with its own command, because no row of the specification judges
-   standby. The bench fails when P0 − N0 swings more than 50 mV in standby.
+   standby bench at ss with its own command, under the bench name standby_clamp, which no row
+   judges. The standby power row beyond the specification names the standby bench and is open,
+   so a run under that name fails without the fault too. The bench fails when P0 − N0 swings
+   more than 50 mV in standby.
 
 ``flow_status_unconstrained``
    Without output delays, the register read port and the two status outputs are endpoints
@@ -94,4 +96,5 @@ faults add about 35 CPU minutes of model bench and 10 of logic bench to a whole 
 The ``mirror_clamp_8_fins`` figure is from ``signoff sim signoff/vioclk.toml standby --corner ss``
 on a clone of commit 6c0b30a with the patch applied (the ring swung 380.7 mV at code 1023); the
 same bench without it, on the blocks of commit 7d423fd, gave a swing under 1 mV and VRING at
-22 mV. The flow fault's run is described with the flow.
+22 mV. With the bench name standby_clamp (commit dc2dd0d), a copy with the patch applied gave
+381.1 mV and exit 1, and the clean tree a swing of 0 mV and exit 0. The flow fault's run is described with the flow.

@@ -28,6 +28,26 @@ def test_a_missing_figure_fails():
         results.row_lines(CONFIG, {("range_high", "tt"): 9.0})
 
 
+def test_a_pending_row_without_figures_is_shown_as_pending():
+    values = {("range_high", "tt"): 9.0, ("range_high", "ss"): 7.0, ("range_high", "ff"): 10.0}
+    corners, lines = results.row_lines(CONFIG, values, pending={"bw", "relock"})
+    table = {line[0]: line for line in lines}
+    assert table["bw"][4:] == ["", "", "", "no figure (pending)"]
+    assert table["relock"][-1] == "no figure (pending)"
+    # a pending row with some figures still needs all of them
+    with pytest.raises(Wire2Error, match="range_high at ss"):
+        results.row_lines(CONFIG, {("range_high", "tt"): 9.0}, pending={"range_high"})
+
+
+def test_pending_rows_are_read_from_spec_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("vioclk:spec:hop          not built\nci-wall-time   too long for now\n")
+    assert results.pending_rows(path) == {"hop"}
+    path.write_text("vioclk:spec:hop\n")
+    with pytest.raises(Wire2Error, match="key and a reason"):
+        results.pending_rows(path)
+
+
 def test_cpu_minutes_read_from_each_log(tmp_path):
     for bench, corner, text in [("dco", "tt", "cpu_minutes = 29.3\n"), ("dco", "ff", "x\ncpu_minutes = 31.8\n"),
                                 ("relock", "ff", "cpu_minutes = 7.9\n")]:

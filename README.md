@@ -39,15 +39,16 @@ from pulling in) it moves the code by the measured DAC step and goes through HOP
 
 ## Results
 
-The dco and loop figures below come from `signoff sim` runs of both benches at every corner on
-commit f310bce, and the spur, model and flow figures at tt from the same commit agree to the
-printed digit with the last whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit ee6e4fa, with an empty HOME. Every
-other figure is from that whole run, whose benches have not changed since. That run ended in
-**SIGNOFF PASS** after 73 minutes on 8 cores. Only SIGNOFF PASS is signed off. All 25
-specification items passed at every corner, and the four planted faults were each caught.
-signoff/pending holds only the project's own open points, none of them a row of the
-specification.
+The figures below come from the whole run of `.ci/run` (`make test`, and so
+`signoff run signoff/vioclk.toml`) on a clean clone of commit be1f4b1, with an empty HOME, on
+8 cores: 71 minutes in all, the specification phase 50 minutes and the planted faults 21.
+Only SIGNOFF PASS is signed off, and that run ended in SIGNOFF FAIL. Every row of the
+specification passed at every corner (26 of 31 items; the five open ones are rows beyond the
+specification, each on the pending list), but the faults check stopped with an error, because
+the mirror fault's clean run, the standby bench at ss, now meets the new standby power row,
+which is open. Commit dc2dd0d runs that fault under a bench name that no row judges; the
+faults check alone was run again on a clean clone of it (see the datasheet). A whole run of
+that commit was not made in this session.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -55,48 +56,51 @@ around the real-number models, both with parameters that the bench's own fit mea
 transistor blocks at the same corner. The flow rows are from the routed logic (stock OpenROAD
 flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
 passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C. The margin is the distance to
-the nearer limit in the row's unit. Stretch rows gate nothing.
+the nearer limit in the row's unit. Stretch rows gate nothing. The last six rows are beyond the
+specification: pullin_offset is missed (the boosted loop alone, with the pump's offset at two
+sigma) and stays on the pending list with three recorded attempts, hop is met, and the other
+four are not built yet.
 
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
+| lock_wander_typical | loop | ps | ≤ 2 | 0.066 |  |  | 1.934 |
+| lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
+| lock_wander | loop | ps | ≤ 2 | 0.066 | 0.141 | 0.107 | 1.859 |
+| model_agreement | loop | % | ≤ 20 | 9.01 | 9.49 | 19.73 | 0.27 |
+| power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
+| power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
 | range_low | dco | GHz | ≤ 3.25 | 2.115 | 1.842 | 2.095 | 1.135 |
 | range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.273 | 10.4 | 1.023 |
 | fine_span | dco | MHz | ≥ 150 | 311.8 | 159.5 | 444 | 9.5 |
 | dac_step | dco | MHz | ≤ 50 | 24.03 | 18.22 | 34.25 | 15.75 |
-| duty (stretch) | dco | % | ≤ 3 | 1.66 | 1.77 | 1.65 | 1.23 |
-| ref_spur | spur | dBc | ≤ -35 | -83.45 | -93.61 | -74.1 | 39.1 |
-| jitter | model | ps | ≤ 4 | 2.441 | 1.57 | 3.19 | 0.81 |
-| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.57 | 3.19 | -0.19 |
-| bw_min | model | MHz | ≥ 3 | 4.656 | 3.461 | 4.637 | 0.461 |
-| bw_max | model | MHz | ≤ 6 | 4.764 | 3.801 | 4.898 | 1.102 |
-| peaking | model | dB | ≤ 1.5 | 0.761 | 0.694 | 1.101 | 0.399 |
-| cold_lock | model | us | ≤ 20 | 12.66 | 12.56 | 12.55 | 7.344 |
+| duty (stretch) | dco | % | ≤ 3 | 1.78 | 1.77 | 1.72 | 1.22 |
+| jitter | model | ps | ≤ 4 | 2.441 | 1.656 | 3.201 | 0.799 |
+| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.656 | 3.201 | -0.201 |
+| bw_min | model | MHz | ≥ 3 | 4.653 | 3.409 | 4.631 | 0.409 |
+| bw_max | model | MHz | ≤ 6 | 4.749 | 3.437 | 4.867 | 1.133 |
+| peaking | model | dB | ≤ 1.5 | 0.762 | 0.701 | 1.102 | 0.398 |
+| cold_lock | model | us | ≤ 20 | 12.72 | 12.5 | 12.51 | 7.284 |
 | relock | relock | us | ≤ 2 |  |  | 0.242 | 1.758 |
-| lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
-| lock_wander_typical | loop | ps | ≤ 2 | 0.056 |  |  | 1.944 |
-| lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_wander | loop | ps | ≤ 2 | 0.056 | 0.143 | 0.084 | 1.857 |
-| model_agreement | loop | % | ≤ 20 | 8.96 | 9.33 | 19.03 | 0.97 |
-| power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
-| power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
+| ref_spur | spur | dBc | ≤ -35 | -83.44 | -93.61 | -74.08 | 39.08 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
-| logic_cases | logic | cases | ≥ 8 | 22 |  |  | 14 |
+| logic_cases | logic | cases | ≥ 8 | 42 |  |  | 34 |
 | reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
 | route_violations | flow | violations | ≤ 0 | 0 |  |  | 0 |
-| setup_slack | flow | ns | ≥ 0 | 0.3644 |  |  | 0.3644 |
-| hold_slack | flow | ns | ≥ 0 | 0.0228 |  |  | 0.0228 |
+| setup_slack | flow | ns | ≥ 0 | 0.3638 |  |  | 0.3638 |
+| hold_slack | flow | ns | ≥ 0 | 0.0224 |  |  | 0.0224 |
 | unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
 | derate | flow | % | ≥ 5 | 5 |  |  | 0 |
+| range_low_mismatch | dco | GHz | ≤ 3.25 |  |  |  | no figure (pending) |
+| range_high_mismatch | dco | GHz | ≥ 6.25 |  |  |  | no figure (pending) |
+| duty_trimmed | dco | % | ≤ 1 |  |  |  | no figure (pending) |
+| pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
+| hop | model | us | ≤ 2 | 0.484 | 0.344 | 0.436 | 1.516 |
+| standby_power | standby | mW | ≤ 0.2 |  |  |  | no figure (pending) |
 
-In standby the DAC keeps its current, which sets the standby power. No row judges it, so the
-whole run does not run the standby bench; these figures are from `signoff sim` of that bench
-at each corner on the blocks of commit 7d423fd, the same blocks (schematic):
-
-| Corner | code 0 (mW) | code 1023 (mW) |
-|---|---|---|
-| tt | 0.40 | 1.81 |
-| ss | 0.34 | 1.63 |
-| ff | 0.47 | 2.05 |
+In standby the DAC keeps its current, which sets the standby power: the standby bench of the
+same run gives 1.81, 1.64 and 2.05 mW at tt, ss and ff at code 1023 (schematic), against the
+0.2 mW of the standby power row, which is open.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the ports, the registers, every row
 with its margin, the change of every margin with doubled wire loads, the crossing runs and the
@@ -107,21 +111,29 @@ planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
 the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
 source at tt from the whole run of ee6e4fa, and the routed logic.
 
-CPU minutes of each bench in the `signoff sim` runs of commit f310bce (one bench and corner on
-one core, the flow on two threads, with four to seven benches side by side on 8 cores):
+CPU minutes of each bench in the whole run of be1f4b1 (one bench and corner on one core, the
+flow on two threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 43.8 | 41.5 | 44.4 |
-| dco | 29.3 | 23.2 | 39.6 |
-| flow | 20.3 |  |  |
-| model | 13.1 |  |  |
-| spur | 10.8 |  |  |
+| loop | 42.1 | 38.7 | 43.6 |
+| dco | 29.3 | 23.9 | 36.1 |
+| flow | 35.9 |  |  |
+| model | 11.3 | 9.8 | 11.7 |
+| spur | 8.5 | 7.8 | 9.0 |
+| relock |  |  | 9.4 (ff, 125 °C) |
+| standby | 1.0 | 0.9 | 1.1 |
+| logic | 2.3 |  |  |
 
-The whole run still takes well over the 30 minutes that CI aims at. The loop bench is the
-longest job: its 66-cycle settling run of the whole transistor deck takes about 37 minutes a
-corner, and the planted faults then rerun the model bench at three corners and the flow once.
-This stands in signoff/pending as ci-wall-time.
+The specification phase used 322 CPU minutes and the faults about 72 more, about 394 in all.
+The per-bench figures recorded for the whole run of c343595 add up to about 360 (its total was
+not recorded), so the CPU time grew by about a tenth, while the wall time fell from 75 to 71
+minutes, since the loop bench now starts first. The logic
+bench fell from 8.2 to 2.3 CPU minutes, and the flow rose from 19.3 to 35.9, most of it the
+detailed router on the rate table's 300 flops; the flow runs twice, once for its planted fault.
+The whole run is still far over the 30 minutes that CI aims at (ci-wall-time in the pending
+list): the loop bench's 66-cycle settling run of the whole transistor deck takes about 37
+minutes a corner.
 
 ### Simulation settings
 
