@@ -233,6 +233,15 @@ def route_violations(drc_text, metrics_text):
     return listed
 
 
+def constraint_stop(path):
+    """Unconstrained endpoints that the check after the floorplan (check_constraints.tcl) found,
+    or 0 where it found none or did not run. The hook stops the flow on any line in its report,
+    and this reader counts and checks those lines as it does the final report's."""
+    if not path.is_file():
+        return 0
+    return unconstrained_endpoints(path.read_text().splitlines())
+
+
 def read(path):
     if not path.is_file():
         raise FlowReportError(f"missing {path}")
@@ -253,11 +262,20 @@ def main():
                                        timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise FlowReportError(f"the flow timed out after {TIMEOUT_S} s")
+    reports = work / "reports" / "asap7" / DESIGN / "base"
     if completed.returncode != 0:
+        stopped = constraint_stop(reports / "2_vioclk_constraints.rpt")
+        if stopped:
+            # The flow stopped at its own check before placement: the count is the figure of
+            # the unconstrained row, and the routed rows are left without one.
+            print(f"unconstrained_endpoints = {stopped}")
+            print(f"the flow stopped after the floorplan on {stopped} unconstrained endpoints, so "
+                  "it gives no routed or timed figure", file=sys.stderr)
+            deck.print_minutes(started)
+            return
         tail = log.read_text().splitlines()[-20:]
         raise FlowReportError(f"the flow failed ({completed.returncode}):\n" + "\n".join(tail))
 
-    reports = work / "reports" / "asap7" / DESIGN / "base"
     logs = work / "logs" / "asap7" / DESIGN / "base"
     results = work / "results" / "asap7" / DESIGN / "base"
     if not (results / "6_final.gds").is_file():

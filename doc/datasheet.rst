@@ -296,14 +296,11 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit be1f4b1, with an empty
-HOME, on 8 cores, which took 71 minutes. It ended in **SIGNOFF FAIL**: every row of the
-specification passed at every corner, and the five open items are rows beyond the
-specification on the pending list, but the faults check stopped with an error, because the
-mirror fault's clean run (the standby bench at ss) now meets the standby power row, which is
-open. Commit dc2dd0d runs that fault under a bench name that no row judges, and the faults
-check alone (``signoff run signoff/vioclk.toml --only faults``) was run on a clean clone of it;
-no whole run of that commit was made. Only SIGNOFF PASS is signed
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit ed94432, with an empty
+HOME, on 8 cores, which took 78 minutes (the whole run of 50f0077, on the same benches and
+designs, gave the same figures in 74). It ended in **SIGNOFF OPEN**: every row of the
+specification passed at every corner, the five open items are rows beyond the specification
+on the pending list, and the faults check passed 4 of 4. Only SIGNOFF PASS is signed
 off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -465,18 +462,23 @@ only if it turns from pass to fail:
      - logic_failures row (RTL), the harmonic hand-over case fails
    * - ``flow_status_unconstrained``
      - the logic's SDC without output delays on rdata, locked and fail
-     - unconstrained row (routed logic), 18 endpoints
+     - unconstrained row (flow stopped after the floorplan), 18 endpoints
 
 The figures in the last column are from single runs of the benches on the faulted copies; the
 planted faults notes give them with their runs. In the whole run above, the faults check
-passed 4 of 4 in 1036 s: each fault turned its check from pass to fail.
+passed 4 of 4 in 1396 s: each fault turned its check from pass to fail (peaking 5.30 to 7.37 dB
+over the corners, the logic bench's harmonic hand-over case, 18 unconstrained endpoints with the
+flow stopped after the floorplan, and a ring swing of 381.1 mV in standby at ss).
 
 Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-be1f4b1 they were as follows (one bench and corner on one core, the flow on two threads, 8
-cores); the specification phase used 322 CPU minutes and the planted faults about 72 more:
+ed94432 they were as follows (one bench and corner on one core, the flow on two threads, 8
+cores); the specification phase used 351 CPU minutes and the planted faults about 41 more, about
+393 in all (379 in the whole run of 50f0077 on the same benches, 394 in that of be1f4b1). The
+flow's planted fault now stops after the floorplan (about one CPU minute in place of a second
+routed run):
 
 .. include:: cpu_table.rst
 

@@ -41,7 +41,7 @@ move a figure past its limit.
      - the output delays of rdata, locked and fail left out
      - unconstrained (flow bench), at most 0
      - 0 / 18 endpoints
-     - flow bench, routed logic
+     - flow bench, routed logic clean and the floorplan's netlist with the fault
 
 How each is caught
 ------------------
@@ -78,9 +78,10 @@ How each is caught
 
 ``flow_status_unconstrained``
    Without output delays, the register read port and the two status outputs are endpoints
-   that no constraint reaches, and the flow's own check of unconstrained endpoints counts 18 of
-   them. Every other flow row is still met, so the bench runs to its end and only the
-   unconstrained row fails. The run and its figures are in the logic layout notes.
+   that no constraint reaches. The flow's check after the floorplan lists 18 of them and stops
+   the flow before placement, so the bench prints their count and no routed figure: the
+   unconstrained row fails on its count and the other flow rows have none. The runs and their
+   figures are in the logic layout notes.
 
 Runs
 ----
@@ -98,3 +99,11 @@ on a clone of commit 6c0b30a with the patch applied (the ring swung 380.7 mV at 
 same bench without it, on the blocks of commit 7d423fd, gave a swing under 1 mV and VRING at
 22 mV. With the bench name standby_clamp (commit dc2dd0d), a copy with the patch applied gave
 381.1 mV and exit 1, and the clean tree a swing of 0 mV and exit 0. The flow fault's run is described with the flow.
+
+In the whole run of ``.ci/run`` on a clean clone of commit 50f0077, signoff's faults check
+passed 4 of 4 in 1362 s (in that of ed94432, 1396 s, with the same figures): peaking 5.30 to 7.37 dB over the three corners with the filter fault,
+one failed logic case (harmonic_handover, flag not set) with the monitor fault, 18
+unconstrained endpoints with the flow stopped after the floorplan (71 s), and 381.1 mV of ring
+swing in standby at ss with the mirror fault, whose clean run printed no swing. signoff runs
+each fault's benches two at a time, so the filter fault's model bench at three corners took
+most of those 1362 s.

@@ -3,7 +3,7 @@ Logic layout
 
 The logic (top ``vioclk_logic``, file list ``rtl/files.f``) is laid out by the kit's stock
 OpenROAD-flow-scripts flow on the asap7 platform with the LVT cells. We change no script of the
-flow. Our part is a design configuration, an SDC and four short Tcl hooks under ``flow/``, and
+flow. Our part is a design configuration, an SDC and five short Tcl hooks under ``flow/``, and
 ``flow/run.sh`` runs the flow from the RTL to a routed, filled and extracted design::
 
    flow/run.sh [work folder]        # default build/flow
@@ -87,6 +87,19 @@ trim division                               3 cycles setup  inputs move only wit
 The crossings are bounded with ``set_max_delay -ignore_clock_latency`` and ``set_min_delay``,
 never cut with a false path, so every endpoint keeps a check.
 
+The constraint check
+--------------------
+
+A hook after the floorplan (``flow/check_constraints.tcl``) runs
+``check_setup -unconstrained_endpoints`` on the synthesised netlist with the SDC, writes its lines
+to ``2_vioclk_constraints.rpt`` and stops the flow there when the check prints anything, which
+it does only for an unconstrained endpoint. Such
+a netlist has paths that no slack covers, and the routed slacks would mean nothing, so the flow
+does not spend the router's minutes on it. The bench then prints the check's count as
+``unconstrained_endpoints`` and no routed or timed figure, so the unconstrained row fails on its
+count and the other flow rows have no figure. On the clean design the check finds none and the
+flow goes on; the same check on the routed design is in the final report below.
+
 What the bench reads
 --------------------
 
@@ -102,39 +115,52 @@ can't be read, fails the bench.
 Results
 -------
 
-The figures below are from the routed layout of the logic (stock flow, with OpenRCX
-parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out build/flow_h40``
-on the flow files of commit 02e7d35, with a hold margin of 40 ps. The first run, on commit
-a72fe9b with a margin of 10 ps, left 0.0111 ns of hold slack at the fast Liberty and gave the
-same setup slack.
+The figures below are from the routed layout of the logic with the rate table (stock flow, with
+OpenRCX parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out
+/tmp/fl_clean`` on the working tree of commit 50f0077, alone on an 8-core machine but for the
+one-minute fault run below. The whole run of ``.ci/run`` on a clean clone of 50f0077 gave the
+same figures. Earlier runs are in the history of this
+file; the run on commit 02e7d35, before the rate table, gave 0.3642 / 0.4237 ns of setup slack and
+0.0409 / 0.0228 ns of hold slack.
 
 =====================================================  ==========  ===========
 Figure                                                 Limit       Routed
 =====================================================  ==========  ===========
 route violations (router's DRC report)                 0           0
-worst setup slack, slow / fast Liberty (ns)            ≥ 0         0.3642 / 0.4237
-worst hold slack, slow / fast Liberty (ns)             ≥ 0         0.0409 / 0.0228
+worst setup slack, slow / fast Liberty (ns)            ≥ 0         0.3638 / 0.4240
+worst hold slack, slow / fast Liberty (ns)             ≥ 0         0.0403 / 0.0224
 unconstrained endpoints                                0           0
 derate read back from the timer (%)                    ≥ 5         5.00
-delay line, late / early at the slow Liberty (ps)                  73.97 / 73.85
-delay line, late / early at the fast Liberty (ps)                  40.95 / 37.47
+delay line, late / early at the slow Liberty (ps)                  74.99 / 74.59
+delay line, late / early at the fast Liberty (ps)                  41.21 / 37.64
 =====================================================  ==========  ===========
 
-That run took 20.1 CPU minutes and 16.5 wall minutes on two threads on a loaded machine (the first run 20.8 and
-13.0, eight of its wall minutes in the detailed router). The delay line was sized for about 65 ps at tt. At the fast
-Liberty it comes out at 37.5 to 41 ps, partly below the 40 ps of the logic bench's shortest
-jitter sweep.
+That run took 37.4 CPU minutes and 21.0 wall minutes on two threads, 15 wall minutes of it in
+the detailed router, which needed four passes (2175, 211, 128 and 1 violations before the clean
+one), each of the first two near 10 CPU minutes. Before the rate table the flow took about 20 CPU
+minutes. Two floorplans with more room (a utilisation of 25 %; a density of 0.40 with a layer
+adjustment of 0.7) gave the same violations and time, and a table whose code, trim and LSB
+fields have no reset (39 flops with a reset pin in place of 299, and 260 fewer tie cells) routed
+in 38.8 CPU minutes against 39.3 for the unchanged flow in a run that overlapped it (each flow
+run by hand with ``flow/run.sh``), so neither was adopted. The
+delay line was sized for about 65 ps at tt. At the fast Liberty it comes out at 37.6 to 41.2 ps,
+partly below the 40 ps of the logic bench's shortest jitter sweep.
 
 The plot ``doc/plots/logic_layout.png`` shows the routing metals M2 to M7 of that run's final
-GDS. ``make layout-plot FLOW_RUN=build/flow_h40/spec/flow/tt`` draws it with KLayout.
+GDS. ``make layout-plot FLOW_RUN=/tmp/fl_clean/spec/flow/tt`` drew it with KLayout.
 
 Planted fault
 -------------
 
 The fault ``flow_status_unconstrained`` leaves the output delays of rdata, locked and fail out of
 the SDC, a slip that is easy to make when the register port is added late. Applied to a clone of
-commit a72fe9b, the flow bench ran to the end and printed ``unconstrained_endpoints = 18`` (every
-other row met), so the unconstrained row fails.
+commit a72fe9b, before the constraint check existed, the flow bench ran to the end and printed
+``unconstrained_endpoints = 18`` (every other row met), so the unconstrained row failed. With the
+check, the same patch on a copy of the working tree of commit 50f0077 (``signoff sim
+signoff/vioclk.toml flow --corner tt --out build/fault_flow``) stopped after the floorplan in
+0.97 wall and 1.02 CPU minutes with ``unconstrained_endpoints = 18``: the unconstrained row
+missed with 18 endpoints and the other four flow rows had no figure. Before the check, the
+fault's run routed the whole logic again, as long as the clean run.
 
 Not covered
 -----------

@@ -29,9 +29,11 @@ export PLACE_DENSITY = 0.50
 export HOLD_SLACK_MARGIN = 40
 export SETUP_SLACK_MARGIN = 10
 
-# hooks: keep the DIV16 delay chain, and write the sign-off reports at the end
+# hooks: stop before placement on an unconstrained endpoint, keep the DIV16 delay chain, and
+# write the sign-off reports at the end
 # The stock repair after the tree is replaced by our own, which keeps the whole chain again.
 export VIOCLK_FLOW_DIR = $(FLOW_DIR)
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/check_constraints.tcl
 export POST_SYNTH_TCL = $(FLOW_DIR)/keep_delay_line.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/release_delay_input.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

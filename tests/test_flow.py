@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.flow import FlowReportError, route_violations, timing_figures
+from benches.flow import FlowReportError, constraint_stop, route_violations, timing_figures
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -82,3 +82,23 @@ def test_bad_route_reports_fail(report, metrics):
 def test_garbled_route_metrics_fail():
     with pytest.raises(FlowReportError):
         route_violations("", "{\"detailedroute__route__drc_errors\": ")
+
+
+def test_constraint_stop_counts_the_floorplan_check():
+    # the check's report from a floorplan run with the output delays of rdata, locked and fail
+    # left out of the SDC
+    assert constraint_stop(CASES / "flow_constraints_stop.rpt") == 18
+
+
+def test_constraint_stop_without_a_report_or_a_count(tmp_path):
+    assert constraint_stop(tmp_path / "none.rpt") == 0
+    empty = tmp_path / "empty.rpt"
+    empty.write_text("")
+    assert constraint_stop(empty) == 0
+
+
+def test_constraint_stop_garbled_report_fails(tmp_path):
+    garbled = tmp_path / "garbled.rpt"
+    garbled.write_text(case("flow_constraints_stop.rpt").replace("  rdata[3]\n", "rdata[3] x\n"))
+    with pytest.raises(FlowReportError):
+        constraint_stop(garbled)

@@ -40,15 +40,13 @@ from pulling in) it moves the code by the measured DAC step and goes through HOP
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit be1f4b1, with an empty HOME, on
-8 cores: 71 minutes in all, the specification phase 50 minutes and the planted faults 21.
-Only SIGNOFF PASS is signed off, and that run ended in SIGNOFF FAIL. Every row of the
-specification passed at every corner (26 of 31 items; the five open ones are rows beyond the
-specification, each on the pending list), but the faults check stopped with an error, because
-the mirror fault's clean run, the standby bench at ss, now meets the new standby power row,
-which is open. Commit dc2dd0d runs that fault under a bench name that no row judges; the
-faults check alone was run again on a clean clone of it (see the datasheet). A whole run of
-that commit was not made in this session.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit ed94432, with an empty HOME, on
+8 cores: 78 minutes in all (4658 s), the specification phase 54 minutes and the planted faults
+23. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26 of 31
+items; the five open ones are rows beyond the specification, each on the pending list), and the
+faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off. The
+whole run of 50f0077, whose benches and designs are the same, gave the same figure in every row
+in 74 minutes (4448 s).
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -96,11 +94,11 @@ four are not built yet.
 | duty_trimmed | dco | % | ≤ 1 |  |  |  | no figure (pending) |
 | pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
 | hop | model | us | ≤ 2 | 0.484 | 0.344 | 0.436 | 1.516 |
-| standby_power | standby | mW | ≤ 0.2 |  |  |  | no figure (pending) |
+| standby_power | standby | mW | ≤ 0.2 | 1.805 | 1.635 | 2.046 | -1.846 |
 
 In standby the DAC keeps its current, which sets the standby power: the standby bench of the
 same run gives 1.81, 1.64 and 2.05 mW at tt, ss and ff at code 1023 (schematic), against the
-0.2 mW of the standby power row, which is open.
+0.2 mW of the standby power row, which is open and on the pending list.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the ports, the registers, every row
 with its margin, the change of every margin with doubled wire loads, the crossing runs and the
@@ -111,29 +109,34 @@ planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
 the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
 source at tt from the whole run of ee6e4fa, and the routed logic.
 
-CPU minutes of each bench in the whole run of be1f4b1 (one bench and corner on one core, the
+CPU minutes of each bench in the whole run of ed94432 (one bench and corner on one core, the
 flow on two threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 42.1 | 38.7 | 43.6 |
-| dco | 29.3 | 23.9 | 36.1 |
-| flow | 35.9 |  |  |
-| model | 11.3 | 9.8 | 11.7 |
-| spur | 8.5 | 7.8 | 9.0 |
-| relock |  |  | 9.4 (ff, 125 °C) |
-| standby | 1.0 | 0.9 | 1.1 |
-| logic | 2.3 |  |  |
+| loop | 46.0 | 43.0 | 46.9 |
+| dco | 31.8 | 25.5 | 38.7 |
+| flow | 38.0 |  |  |
+| model | 13.6 | 10.9 | 12.4 |
+| spur | 10.3 | 8.8 | 10.3 |
+| relock |  |  | 9.2 (ff, 125 °C) |
+| standby | 1.1 | 1.1 | 1.2 |
+| logic | 2.5 |  |  |
 
-The specification phase used 322 CPU minutes and the faults about 72 more, about 394 in all.
-The per-bench figures recorded for the whole run of c343595 add up to about 360 (its total was
-not recorded), so the CPU time grew by about a tenth, while the wall time fell from 75 to 71
-minutes, since the loop bench now starts first. The logic
-bench fell from 8.2 to 2.3 CPU minutes, and the flow rose from 19.3 to 35.9, most of it the
-detailed router on the rate table's 300 flops; the flow runs twice, once for its planted fault.
-The whole run is still far over the 30 minutes that CI aims at (ci-wall-time in the pending
-list): the loop bench's 66-cycle settling run of the whole transistor deck takes about 37
-minutes a corner.
+The specification phase used 351 CPU minutes and the faults about 41 more (the filter fault's
+model bench at three corners 34.9, the monitor fault's logic bench 3.1, the mirror fault's two
+standby runs about 2.6 and the flow fault 0.9), about 393 in all. The whole run of 50f0077, on
+the same benches, took 74 minutes and about 379 CPU minutes, so two runs of one tree differ by
+about 5 % on this machine. The whole run of be1f4b1 took 71 minutes and about 394 CPU minutes,
+and that of c343595 75 minutes and about 400. The flow now stops after the floorplan when an
+endpoint is unconstrained, so its planted fault takes about one CPU minute where it routed the
+whole logic again (35.9 in the run of be1f4b1). The wall time did not fall with it: signoff
+runs each fault's benches two at a time, so the filter fault's model bench at three corners
+(10.6 to 12.4 CPU minutes each) sets the faults phase, 23 minutes, as the flow fault's second
+route did before. The whole run is still over CI's aim of 60 minutes on 8 cores and 200 CPU
+minutes in all (ci-wall-time in the pending list): the loop bench's 66-cycle settling run of
+the whole transistor deck is most of its 43 to 47 CPU minutes a corner, and it sets the
+specification phase.
 
 ### Simulation settings
 
