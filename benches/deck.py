@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -174,8 +175,12 @@ def spiceinit(directory):
     osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.exists():
         raise BenchError(f"the kit's OSDI model is missing: {osdi}")
-    (directory / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n" f"osdi {osdi}\n")
+    # written whole under a name of its own and then renamed, so that a run starting beside it in
+    # the same folder never reads a half-written file
+    text = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n" f"osdi {osdi}\n"
+    partial = directory / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(text)
+    os.replace(partial, directory / ".spiceinit")
 
 
 _FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|operating point could not|"
@@ -212,6 +217,8 @@ STEPS = ("3p", "2.8p", "2.5p")
 
 # runs of this bench process, and how many of them needed a smaller step
 RUN_COUNT = {"runs": 0, "reruns": 0}
+# the block fit runs some decks side by side on threads
+RUN_COUNT_LOCK = threading.Lock()
 
 
 def simulate(directory, name, make_deck):
@@ -222,12 +229,14 @@ def simulate(directory, name, make_deck):
     as a failure.
     """
     failures = []
-    RUN_COUNT["runs"] += 1
+    with RUN_COUNT_LOCK:
+        RUN_COUNT["runs"] += 1
     for step in STEPS:
         try:
             log, wall = run_ngspice(directory, name, make_deck(step))
             if failures:
-                RUN_COUNT["reruns"] += 1
+                with RUN_COUNT_LOCK:
+                    RUN_COUNT["reruns"] += 1
                 print(f"{name}: ran at {step} after: " + "; ".join(failures), file=sys.stderr)
             return log, wall
         except BenchError as error:

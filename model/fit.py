@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,6 +66,9 @@ DCO_STOP = 2.0e-9
 DCO_STOP_LOWEST = 2.6e-9
 # a run that gives only a frequency stops this many periods after SETTLE
 COUNTED_PERIODS = 4
+# The DCO's VMID and CAL decks, 18 in a whole fit and over half of its time, run two at a time:
+# the sign-off run's faults phase runs its benches two at a time on an otherwise idle machine
+DCO_WORKERS = 2
 
 # second temperature of the DCO, this far from the corner toward the middle of the range
 TEMPERATURE_STEP = 20.0
@@ -527,34 +531,62 @@ def dco_point(wave):
             "vring": float(np.mean(wave["v(xpll.vring)"][late]))}
 
 
-def measure_dco(corner, fit, codes=None):
-    """The DCO at VMID and VCAL at the anchor and band codes, or at the given codes alone."""
-    points, waves = {}, {}
+def mid_run(corner, code):
+    wave = dco_run(corner, f"dco_mid_{code}", deck.Controls(code=code, preset=1),
+                   stop=full_stop(code))
+    return dco_point(wave), wave
 
-    def at(code):
-        if code not in points:
-            wave = dco_run(corner, f"dco_mid_{code}", deck.Controls(code=code, preset=1),
-                           stop=full_stop(code))
-            points[code], waves[code] = dco_point(wave), wave
-        return points[code]
 
-    if codes is None:
-        for code in ANCHOR_CODES:
-            at(code)
-        codes = band_codes([(code, points[code]["f"]) for code in ANCHOR_CODES])
-    for code in codes:
-        at(code)
-
+def cal_run(corner, code, frequency):
     # a CAL run only gives its frequency, so it stops early
+    stop = counted_stop(frequency, full_stop(code))
+    return dco_point(dco_run(corner, f"dco_cal_{code}", deck.Controls(code=code, cal=1), stop=stop))
+
+
+def measure_dco(corner, fit, codes=None):
+    """The DCO at VMID and VCAL at the anchor and band codes, or at the given codes alone.
+
+    The decks are independent single-threaded ngspice runs, so they run DCO_WORKERS at a time;
+    each result is kept under its code, so the order in which they end changes nothing."""
+    points, waves, calibrated = {}, {}, {}
+
+    def mids(pool, chosen):
+        return {code: pool.submit(mid_run, corner, code) for code in chosen if code not in points}
+
+    def cals(pool, chosen):
+        return {code: pool.submit(cal_run, corner, code, points[code]["f"]) for code in chosen}
+
+    def collect(futures, into):
+        for code, future in futures.items():
+            into[code] = future.result()
+
+    def settled(futures):
+        results = {}
+        collect(futures, results)
+        for code, (point, wave) in results.items():
+            points[code], waves[code] = point, wave
+
+    pool = ThreadPoolExecutor(max_workers=DCO_WORKERS)
+    try:
+        pending_cals = {}
+        if codes is None:
+            settled(mids(pool, ANCHOR_CODES))
+            codes = band_codes([(code, points[code]["f"]) for code in ANCHOR_CODES])
+            # the anchors' CAL runs go with the band's VMID runs
+            pending_cals = cals(pool, ANCHOR_CODES)
+        settled(mids(pool, codes))
+        pending_cals.update(cals(pool, [code for code in points if code not in pending_cals]))
+        collect(pending_cals, calibrated)
+    finally:
+        # a failed run cancels the decks not started yet
+        pool.shutdown(cancel_futures=True)
+
     table = []
     for code in sorted(points):
-        stop = counted_stop(points[code]["f"], full_stop(code))
-        calibrated = dco_point(dco_run(corner, f"dco_cal_{code}", deck.Controls(code=code, cal=1),
-                                       stop=stop))
-        step = calibrated["vctrl"] - points[code]["vctrl"]
+        step = calibrated[code]["vctrl"] - points[code]["vctrl"]
         if step <= 0.02:
             raise deck.BenchError(f"CAL moves VCTRL by only {step * 1e3:.1f} mV at code {code}")
-        gain = (calibrated["f"] - points[code]["f"]) / step
+        gain = (calibrated[code]["f"] - points[code]["f"]) / step
         if gain <= 0:
             raise deck.BenchError(f"the fine path has no positive gain at code {code}")
         table.append((code, points[code]["f"], gain))
