@@ -3,6 +3,7 @@
 real-number models (cold lock, rate hops, pull-in), and the sampled loop at the channels' ends."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from functools import partial
 from pathlib import Path
@@ -32,6 +33,11 @@ MIDDLE_TEMP_C = 42.5
 PULLIN_N = 25
 PULLIN_GRID_MHZ = (5, 10, 15, 20, 25, 30, 40, 50)
 PULLIN_VIAS = ("search", "hop")
+
+# The channels' cold locks and the four pull-in walks are independent single-threaded Icarus
+# runs, so they run two at a time, as the fit's DCO decks do; their figures are printed in a
+# fixed order whatever order the runs end in
+RTL_WORKERS = 2
 
 
 def logic_executable(workdir):
@@ -68,19 +74,27 @@ def cold_lock(params_path, folder):
     workdir = folder / "cold_lock"
     logic_executable(workdir)
 
+    def one(n):
+        time_s, phase_error_s, en_time_s, final = rnm_sim.cold_lock(params_path, n, workdir)
+        return float(lock_time(time_s, phase_error_s, en_time_s)), final
+
     times, finals, failures = {}, {}, []
-    for n in CHANNELS:
-        try:
-            time_s, phase_error_s, en_time_s, finals[n] = rnm_sim.cold_lock(params_path, n, workdir)
-            locked = float(lock_time(time_s, phase_error_s, en_time_s))
-        except (rnm_sim.SimulationError, LockError) as error:
-            failures.append(f"N = {n}: {error}")
-            continue
-        if not np.isfinite(locked) or locked < 0:
-            failures.append(f"N = {n}: lock time {locked} s")
-            continue
-        times[n] = locked
-        print(f"cold_lock_us_n{n} = {times[n] * 1e6:.3f}")
+    pool = ThreadPoolExecutor(max_workers=RTL_WORKERS)
+    try:
+        futures = {n: pool.submit(one, n) for n in CHANNELS}
+        for n in CHANNELS:
+            try:
+                locked, finals[n] = futures[n].result()
+            except (rnm_sim.SimulationError, LockError) as error:
+                failures.append(f"N = {n}: {error}")
+                continue
+            if not np.isfinite(locked) or locked < 0:
+                failures.append(f"N = {n}: lock time {locked} s")
+                continue
+            times[n] = locked
+            print(f"cold_lock_us_n{n} = {times[n] * 1e6:.3f}")
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     if failures:
         raise deck.BenchError("cold lock fails on " + "; ".join(failures))
@@ -193,9 +207,10 @@ def pullin_limit(pulls_in, grid=PULLIN_GRID_MHZ):
     return reached, None
 
 
-def pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz):
+def pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz, lines=None):
     """Hand-over at N = 25 with the given error, after a search or a hop, the pump's transfer
-    shifted by offset_v; True when the loop pulls in without a new search."""
+    shifted by offset_v; True when the loop pulls in without a new search. The run's line is
+    printed, or kept in lines to be printed later."""
     what = f"pull-in via {via}, offset {offset_v:+.4f} V, error {handover_mhz:+g} MHz"
     plusargs = ["+case=pullin", f"+n={PULLIN_N}", f"+handover_mhz={handover_mhz:g}",
                 f"+cp_offset_v={offset_v:.6f}", f"+via={via}"]
@@ -209,8 +224,19 @@ def pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz):
             outcome = f"fail ({reason})"
     except rnm_sim.SimulationError as error:
         raise deck.BenchError(f"{what}: {error}") from error
-    print(f"{what}: {outcome}")
+    if lines is None:
+        print(f"{what}: {outcome}")
+    else:
+        lines.append(f"{what}: {outcome}")
     return passed
+
+
+def pullin_walk(executable, workdir, params_path, via, offset_v):
+    """One walk up the grid; returns its figure and the lines of its runs."""
+    lines = []
+    figure, _ = pullin_limit(partial(pullin_run, executable, workdir, params_path, via, offset_v,
+                                     lines=lines))
+    return figure, lines
 
 
 def pullin_figures(params_path, folder, offset_v):
@@ -218,13 +244,22 @@ def pullin_figures(params_path, folder, offset_v):
     signs and over the hand-over after a search and after a hop."""
     workdir = folder / "pullin"
     executable = logic_executable(workdir)
+    walks = [(via, sign, label) for via in PULLIN_VIAS
+             for sign, label in ((1, "plus"), (-1, "minus"))]
     figures = {}
-    for via in PULLIN_VIAS:
-        for sign, label in ((1, "plus"), (-1, "minus")):
-            figure, _ = pullin_limit(partial(pullin_run, executable, workdir, params_path, via,
-                                             sign * offset_v))
+    pool = ThreadPoolExecutor(max_workers=RTL_WORKERS)
+    try:
+        futures = {(via, sign): pool.submit(pullin_walk, executable, workdir, params_path, via,
+                                            sign * offset_v)
+                   for via, sign, _ in walks}
+        for via, sign, label in walks:
+            figure, lines = futures[via, sign].result()
+            for line in lines:
+                print(line)
             figures[via, sign] = figure
             print(f"pullin_offset_mhz_{via}_{label} = {figure:g}")
+    finally:
+        pool.shutdown(cancel_futures=True)
     worst = min(figures, key=figures.get)
     print(f"pullin_offset_mhz = {figures[worst]:g}")
     print(f"pullin_offset_worst: via {worst[0]}, offset {worst[1] * offset_v:+.4f} V")

@@ -29,8 +29,8 @@ export PLACE_DENSITY = 0.50
 export HOLD_SLACK_MARGIN = 40
 export SETUP_SLACK_MARGIN = 10
 
-# hooks: stop before placement on an unconstrained endpoint, keep the DIV16 delay chain, route
-# on four threads, and write the sign-off reports at the end
+# hooks: stop before placement on an unconstrained endpoint, keep the DIV16 delay chain, and
+# write the sign-off reports at the end
 # The stock repair after the tree is replaced by our own, which keeps the whole chain again.
 export VIOCLK_FLOW_DIR = $(FLOW_DIR)
 export POST_FLOORPLAN_TCL = $(FLOW_DIR)/check_constraints.tcl
@@ -38,5 +38,4 @@ export POST_SYNTH_TCL = $(FLOW_DIR)/keep_delay_line.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/release_delay_input.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/repair_after_tree.tcl
-export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/route_threads.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_reports.tcl

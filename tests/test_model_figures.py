@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -276,3 +277,62 @@ def test_hop_case_that_fails_its_own_checks_fails(monkeypatch, tmp_path, capsys)
     printed = capsys.readouterr()
     assert "hop_us =" not in printed.out and "hop_stale_us =" not in printed.out
     assert "no LOCKED" in printed.err
+
+
+# runs side by side: the figures come out in a fixed order whatever order the runs end in
+
+def cold_lock_stand_in(failing=()):
+    """Cold locks that end in reverse order of N; the lock is (N - 10) us after EN at 1 us."""
+    def run(params_path, n, workdir):
+        time.sleep((26 - n) * 0.002)
+        if n in failing:
+            raise rnm_sim.SimulationError(f"no trace at N = {n}")
+        time_s = np.linspace(0, 30e-6, 3001)
+        error_s = np.where(time_s < (n - 9) * 1e-6, 50e-12, 1e-12)
+        return time_s, error_s, 1e-6, {"final_code": n, "final_gain_counts": 20, "final_trim": 7}
+    return run
+
+
+def test_cold_locks_are_printed_in_channel_order(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "cold_lock", cold_lock_stand_in())
+    finals = model.cold_lock(tmp_path / "params.txt", tmp_path)
+    output = capsys.readouterr().out
+    names = re.findall(r"^cold_lock_us_n(\d+) = ", output, re.M)
+    assert [int(n) for n in names] == list(model.CHANNELS)
+    figures = printed(output)
+    assert figures["cold_lock_us_n13"] == pytest.approx(3.0, abs=0.02)
+    assert figures["cold_lock_us"] == pytest.approx(15.0, abs=0.02)
+    assert figures["cold_lock_worst_n"] == 25
+    assert sorted(finals) == list(model.CHANNELS) and finals[14]["final_code"] == 14
+
+
+def test_a_failed_cold_lock_fails_the_bench(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "cold_lock", cold_lock_stand_in(failing=(16,)))
+    with pytest.raises(deck.BenchError, match="N = 16: no trace"):
+        model.cold_lock(tmp_path / "params.txt", tmp_path)
+    assert "cold_lock_us =" not in capsys.readouterr().out
+
+
+def test_pullin_walks_print_in_a_fixed_order(monkeypatch, capsys, tmp_path):
+    limits = {(via, sign): (50, 50) for via in model.PULLIN_VIAS for sign in (1, -1)}
+    limits["hop", -1] = (12, 22)
+    stand_in = pullin_stand_in(limits)
+
+    def slow_first(executable, workdir, params_path, arguments):
+        # the first walk's runs end last
+        if plusargs_of(arguments)["via"] == "search" and float(plusargs_of(arguments)["cp_offset_v"]) > 0:
+            time.sleep(0.01)
+        return stand_in(executable, workdir, params_path, arguments)
+
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "run", slow_first)
+    model.pullin_figures(tmp_path / "params.txt", tmp_path, 0.2)
+    output = capsys.readouterr().out
+    names = re.findall(r"^pullin_offset_mhz_(\w+) = ", output, re.M)
+    assert names == ["search_plus", "search_minus", "hop_plus", "hop_minus"]
+    runs = re.findall(r"^pull-in via (\w+), offset ([+-])", output, re.M)
+    # each walk's runs stay together, in the walks' order
+    assert runs == sorted(runs, key=lambda run: (model.PULLIN_VIAS.index(run[0]), run[1] == "-"))
+    assert printed(output)["pullin_offset_mhz"] == 10
