@@ -142,7 +142,12 @@ minutes. Two floorplans with more room (a utilisation of 25 %; a density of 0.40
 adjustment of 0.7) gave the same violations and time, and a table whose code, trim and LSB
 fields have no reset (39 flops with a reset pin in place of 299, and 260 fewer tie cells) routed
 in 38.8 CPU minutes against 39.3 for the unchanged flow in a run that overlapped it (each flow
-run by hand with ``flow/run.sh``), so neither was adopted. The
+run by hand with ``flow/run.sh``), so neither was adopted. The detailed router on four
+threads, with placement kept on two (a hook before detailed routing), took 48.2 CPU and 18.0 wall
+minutes in all (``signoff sim signoff/vioclk.toml flow --out /tmp/wk/fl`` on commit a074225, with
+two model benches running beside it for its first 11 minutes), 9.9 wall and 36.6 CPU minutes
+of it in the router, and gave the same figures as the table above; it was not adopted, since it
+spends 11 more CPU minutes for 3 wall minutes. The
 delay line was sized for about 65 ps at tt. At the fast Liberty it comes out at 37.6 to 41.2 ps,
 partly below the 40 ps of the logic bench's shortest jitter sweep.
 
