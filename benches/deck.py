@@ -6,6 +6,7 @@ import subprocess
 import sys
 import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -242,6 +243,60 @@ def simulate(directory, name, make_deck):
         except BenchError as error:
             failures.append(f"{step}: {error}")
     raise BenchError(f"{name}: failed at every step: " + "; ".join(failures))
+
+
+# Runs side by side. A bench's independent runs may overlap only while the machine has a core
+# that nothing else is using: in the sign-off run's first phase every core already runs a bench,
+# and two runs of one bench at a time there cost the model and relock benches 23 to 31 % more
+# CPU time and no wall time (whole runs of commits 94b5796 and 04d5e7c); in the faults phase
+# most cores are idle.
+LOADAVG = Path("/proc/loadavg")
+GATE_POLL_S = 2.0
+
+
+def idle_cores(loadavg=LOADAVG, samples=3, interval=0.05):
+    """Cores this process may use that no runnable task holds, from the kernel's count of
+    runnable tasks (the fourth field of /proc/loadavg), the worst of a few samples. The task
+    that reads the file counts itself, so it is taken off. 0 when the count can't be read."""
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return 0
+    worst = None
+    for sample in range(samples):
+        if sample:
+            time.sleep(interval)
+        try:
+            running = int(Path(loadavg).read_text().split()[3].split("/")[0])
+        except (OSError, IndexError, ValueError):
+            return 0
+        worst = running if worst is None else max(worst, running)
+    return max(0, cores - (worst - 1))
+
+
+class CoreGate:
+    """Lets one run go at once, and more beside it only while a core is idle; a run that finds
+    none waits until the others end or a core frees."""
+
+    def __init__(self, idle=None, poll_s=GATE_POLL_S):
+        # looked up at each call, so that a test can stand in for the machine
+        self._idle = idle or (lambda: idle_cores())
+        self._poll_s = poll_s
+        self._busy = 0
+        self._changed = threading.Condition()
+
+    @contextmanager
+    def slot(self):
+        with self._changed:
+            while self._busy and self._idle() < 1:
+                self._changed.wait(timeout=self._poll_s)
+            self._busy += 1
+        try:
+            yield
+        finally:
+            with self._changed:
+                self._busy -= 1
+                self._changed.notify_all()
 
 
 def child_cpu_minutes():

@@ -5,7 +5,6 @@ real-number models (cold lock, rate hops, pull-in), and the sampled loop at the 
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
-from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -35,8 +34,8 @@ PULLIN_GRID_MHZ = (5, 10, 15, 20, 25, 30, 40, 50)
 PULLIN_VIAS = ("search", "hop")
 
 # The channels' cold locks and the four pull-in walks are independent single-threaded Icarus
-# runs, so they run two at a time, as the fit's DCO decks do; their figures are printed in a
-# fixed order whatever order the runs end in
+# runs, so two may run at a time, the second only while a core is idle (deck.CoreGate), as the
+# fit's DCO decks do; their figures are printed in a fixed order whatever order the runs end in
 RTL_WORKERS = 2
 
 
@@ -74,8 +73,11 @@ def cold_lock(params_path, folder):
     workdir = folder / "cold_lock"
     logic_executable(workdir)
 
+    gate = deck.CoreGate()
+
     def one(n):
-        time_s, phase_error_s, en_time_s, final = rnm_sim.cold_lock(params_path, n, workdir)
+        with gate.slot():
+            time_s, phase_error_s, en_time_s, final = rnm_sim.cold_lock(params_path, n, workdir)
         return float(lock_time(time_s, phase_error_s, en_time_s)), final
 
     times, finals, failures = {}, {}, []
@@ -231,11 +233,17 @@ def pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz, li
     return passed
 
 
-def pullin_walk(executable, workdir, params_path, via, offset_v):
-    """One walk up the grid; returns its figure and the lines of its runs."""
+def pullin_walk(executable, workdir, params_path, via, offset_v, gate):
+    """One walk up the grid, each run through the gate; returns its figure and the lines of its
+    runs."""
     lines = []
-    figure, _ = pullin_limit(partial(pullin_run, executable, workdir, params_path, via, offset_v,
-                                     lines=lines))
+
+    def pulls_in(handover_mhz):
+        with gate.slot():
+            return pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz,
+                              lines=lines)
+
+    figure, _ = pullin_limit(pulls_in)
     return figure, lines
 
 
@@ -249,8 +257,9 @@ def pullin_figures(params_path, folder, offset_v):
     figures = {}
     pool = ThreadPoolExecutor(max_workers=RTL_WORKERS)
     try:
+        gate = deck.CoreGate()
         futures = {(via, sign): pool.submit(pullin_walk, executable, workdir, params_path, via,
-                                            sign * offset_v)
+                                            sign * offset_v, gate)
                    for via, sign, _ in walks}
         for via, sign, label in walks:
             figure, lines = futures[via, sign].result()

@@ -66,9 +66,10 @@ DCO_STOP = 2.0e-9
 DCO_STOP_LOWEST = 2.6e-9
 # a run that gives only a frequency stops this many periods after SETTLE
 COUNTED_PERIODS = 4
-# The DCO's VMID and CAL decks, 18 in a whole fit and over half of its time, run two at a time:
-# the sign-off run's faults phase runs its benches two at a time on an otherwise idle machine
-DCO_WORKERS = 2
+# The DCO's VMID and CAL decks, 18 in a whole fit and over half of its time, run up to three at
+# a time, the others beside the first only while a core is idle (deck.CoreGate): the sign-off
+# run's faults phase runs its benches two at a time on an otherwise idle machine
+DCO_WORKERS = 3
 
 # second temperature of the DCO, this far from the corner toward the middle of the range
 TEMPERATURE_STEP = 20.0
@@ -546,15 +547,23 @@ def cal_run(corner, code, frequency):
 def measure_dco(corner, fit, codes=None):
     """The DCO at VMID and VCAL at the anchor and band codes, or at the given codes alone.
 
-    The decks are independent single-threaded ngspice runs, so they run DCO_WORKERS at a time;
-    each result is kept under its code, so the order in which they end changes nothing."""
+    The decks are independent single-threaded ngspice runs, so up to DCO_WORKERS of them run at
+    a time, the others beside the first only while a core is idle; each result is kept under
+    its code, so the order in which they end changes nothing."""
     points, waves, calibrated = {}, {}, {}
+    gate = deck.CoreGate()
+
+    def gated(run, *args):
+        with gate.slot():
+            return run(*args)
 
     def mids(pool, chosen):
-        return {code: pool.submit(mid_run, corner, code) for code in chosen if code not in points}
+        return {code: pool.submit(gated, mid_run, corner, code)
+                for code in chosen if code not in points}
 
     def cals(pool, chosen):
-        return {code: pool.submit(cal_run, corner, code, points[code]["f"]) for code in chosen}
+        return {code: pool.submit(gated, cal_run, corner, code, points[code]["f"])
+                for code in chosen}
 
     def collect(futures, into):
         for code, future in futures.items():

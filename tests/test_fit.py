@@ -358,6 +358,8 @@ def fake_dco(monkeypatch, failing=None, delay=None):
     monkeypatch.setattr(fit, "mid_run", mid_run)
     monkeypatch.setattr(fit, "cal_run", cal_run)
     monkeypatch.setattr(fit, "ring_slope", lambda wave, frequency: 0.5)
+    # an idle machine, so that the runs go side by side
+    monkeypatch.setattr(fit.deck, "idle_cores", lambda: 8)
     return calls
 
 

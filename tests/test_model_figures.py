@@ -294,6 +294,7 @@ def cold_lock_stand_in(failing=()):
 
 
 def test_cold_locks_are_printed_in_channel_order(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(deck, "idle_cores", lambda: 8)
     monkeypatch.setattr(model, "logic_executable", stand_in_executable)
     monkeypatch.setattr(rnm_sim, "cold_lock", cold_lock_stand_in())
     finals = model.cold_lock(tmp_path / "params.txt", tmp_path)
@@ -326,6 +327,7 @@ def test_pullin_walks_print_in_a_fixed_order(monkeypatch, capsys, tmp_path):
             time.sleep(0.01)
         return stand_in(executable, workdir, params_path, arguments)
 
+    monkeypatch.setattr(deck, "idle_cores", lambda: 8)
     monkeypatch.setattr(model, "logic_executable", stand_in_executable)
     monkeypatch.setattr(rnm_sim, "run", slow_first)
     model.pullin_figures(tmp_path / "params.txt", tmp_path, 0.2)
