@@ -246,10 +246,10 @@ def simulate(directory, name, make_deck):
 
 
 # Runs side by side. A bench's independent runs may overlap only while the machine has a core
-# that nothing else is using: in the sign-off run's first phase every core already runs a bench,
-# and two runs of one bench at a time there cost the model and relock benches 23 to 31 % more
-# CPU time and no wall time (whole runs of commits 94b5796 and 04d5e7c); in the faults phase
-# most cores are idle.
+# that nothing else is using. In the sign-off run's first phase every core already runs a bench,
+# and there two runs of one bench at a time only take cores from the others: in the whole run of
+# commit 94b5796, stopped after 42 minutes, the model benches with their decks two at a time took
+# 11.8 to 13.7 wall minutes, no less than one at a time. In the faults phase most cores are idle.
 LOADAVG = Path("/proc/loadavg")
 GATE_POLL_S = 2.0
 
