@@ -529,3 +529,14 @@ The two-run form of the loop bench missed the wander row at ff
    against the specification also found that ten cycles of comparison pass loop-gain errors
    from about 0.5 to 1.5, against 0.7 to 1.4 over 66 cycles, and that the form reopens R2-4 of
    the design review. The loop bench keeps the whole settling run (design review R5-1).
+
+Runs side by side on a machine whose cores were all busy
+   The block fit's DCO decks and the model bench's Icarus runs were first made to run two at a
+   time whatever the machine was doing. On its own a model bench at tt went from 12.8 to 10.5
+   wall minutes, but in the whole run of 94b5796 the model and relock benches start beside six
+   single-threaded loop and dco benches, so ten runs shared eight cores: the model benches took
+   11.8 to 13.7 wall minutes, no less than before, and the flow, which signoff starts after
+   them, started later. The run was stopped after 42 minutes. A bench's runs now go beside the
+   first only while the kernel counts a core with nothing runnable on it (deck.CoreGate), so
+   they overlap in the faults phase, which went from 24 to 15 minutes in the whole run of
+   1814e45, and not in the specification phase.

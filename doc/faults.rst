@@ -100,10 +100,12 @@ same bench without it, on the blocks of commit 7d423fd, gave a swing under 1 mV 
 22 mV. With the bench name standby_clamp (commit dc2dd0d), a copy with the patch applied gave
 381.1 mV and exit 1, and the clean tree a swing of 0 mV and exit 0. The flow fault's run is described with the flow.
 
-In the whole run of ``.ci/run`` on a clean clone of commit 50f0077, signoff's faults check
-passed 4 of 4 in 1362 s (in that of ed94432, 1396 s, with the same figures): peaking 5.30 to 7.37 dB over the three corners with the filter fault,
-one failed logic case (harmonic_handover, flag not set) with the monitor fault, 18
-unconstrained endpoints with the flow stopped after the floorplan (71 s), and 381.1 mV of ring
-swing in standby at ss with the mirror fault, whose clean run printed no swing. signoff runs
-each fault's benches two at a time, so the filter fault's model bench at three corners took
-most of those 1362 s.
+In the whole run of ``.ci/run`` on a clean clone of commit 1814e45, signoff's faults check
+passed 4 of 4 in 875 s (in that of 04d5e7c, 1424 s, with the same figures): peaking 5.30 to
+7.37 dB over the three corners with the filter fault, one failed logic case (harmonic_handover,
+flag not set) with the monitor fault, 18 unconstrained endpoints with the flow stopped after the
+floorplan (55 s), and 381.1 mV of ring swing in standby at ss with the mirror fault, whose clean
+run printed no swing. signoff runs each fault's benches two at a time, so the filter fault's
+model bench at three corners took most of those 875 s; with most cores idle, its fit ran its
+DCO decks side by side, and each corner took 7.2 to 8.4 wall minutes for 10.7 to 12.3 CPU
+minutes.

@@ -116,11 +116,11 @@ Results
 -------
 
 The figures below are from the routed layout of the logic with the rate table (stock flow, with
-OpenRCX parasitics), from the run ``signoff sim signoff/vioclk.toml flow --corner tt --out
-/tmp/fl_clean`` on the working tree of commit 50f0077, alone on an 8-core machine but for the
-one-minute fault run below. The whole run of ``.ci/run`` on a clean clone of 50f0077 gave the
-same figures. Earlier runs are in the history of this
-file; the run on commit 02e7d35, before the rate table, gave 0.3642 / 0.4237 ns of setup slack and
+OpenRCX parasitics), from the flow bench of the whole run of ``.ci/run`` on a clean clone of
+commit 1814e45, where it took 42.4 CPU and 23.7 wall minutes beside the loop benches. The run
+``signoff sim signoff/vioclk.toml flow --corner tt --out /tmp/fl_clean``, by hand on a working
+tree whose flow files are those of commit 04d5e7c, and the whole run of 04d5e7c gave the same
+figures. Earlier runs are in the history of this file; the run on commit 02e7d35, before the rate table, gave 0.3642 / 0.4237 ns of setup slack and
 0.0409 / 0.0228 ns of hold slack.
 
 =====================================================  ==========  ===========
@@ -135,7 +135,8 @@ delay line, late / early at the slow Liberty (ps)                  74.99 / 74.59
 delay line, late / early at the fast Liberty (ps)                  41.21 / 37.64
 =====================================================  ==========  ===========
 
-That run took 37.4 CPU minutes and 21.0 wall minutes on two threads, 15 wall minutes of it in
+The run by hand, alone on an 8-core machine but for the one-minute fault run below, took 37.4
+CPU minutes and 21.0 wall minutes on two threads, 15 wall minutes of it in
 the detailed router, which needed four passes (2175, 211, 128 and 1 violations before the clean
 one), each of the first two near 10 CPU minutes. Before the rate table the flow took about 20 CPU
 minutes. Two floorplans with more room (a utilisation of 25 %; a density of 0.40 with a layer
@@ -151,8 +152,9 @@ spends 11 more CPU minutes for 3 wall minutes. The
 delay line was sized for about 65 ps at tt. At the fast Liberty it comes out at 37.6 to 41.2 ps,
 partly below the 40 ps of the logic bench's shortest jitter sweep.
 
-The plot ``doc/plots/logic_layout.png`` shows the routing metals M2 to M7 of that run's final
-GDS. ``make layout-plot FLOW_RUN=/tmp/fl_clean/spec/flow/tt`` drew it with KLayout.
+The plot ``doc/plots/logic_layout.png`` shows the routing metals M2 to M7 of the final GDS of
+the flow bench in the whole run of 1814e45. ``make layout-plot
+FLOW_RUN=/tmp/ci.fZq5/main/build/signoff/vioclk/spec/flow/tt`` drew it with KLayout.
 
 Planted fault
 -------------
@@ -161,9 +163,10 @@ The fault ``flow_status_unconstrained`` leaves the output delays of rdata, locke
 the SDC, a slip that is easy to make when the register port is added late. Applied to a clone of
 commit a72fe9b, before the constraint check existed, the flow bench ran to the end and printed
 ``unconstrained_endpoints = 18`` (every other row met), so the unconstrained row failed. With the
-check, the same patch on a copy of the working tree of commit 50f0077 (``signoff sim
-signoff/vioclk.toml flow --corner tt --out build/fault_flow``) stopped after the floorplan in
-0.97 wall and 1.02 CPU minutes with ``unconstrained_endpoints = 18``: the unconstrained row
+check, the same patch on a copy of a working tree whose flow files are those of commit
+04d5e7c (``signoff sim signoff/vioclk.toml flow --corner tt --out build/fault_flow``) stopped
+after the floorplan in 0.97 wall and 1.02 CPU minutes (0.92 and 0.96 in the faults check of the
+whole run of 1814e45) with ``unconstrained_endpoints = 18``: the unconstrained row
 missed with 18 endpoints and the other four flow rows had no figure. Before the check, the
 fault's run routed the whole logic again, as long as the clean run.
 

@@ -40,13 +40,13 @@ from pulling in) it moves the code by the measured DAC step and goes through HOP
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit ed94432, with an empty HOME, on
-8 cores: 78 minutes in all (4658 s), the specification phase 54 minutes and the planted faults
-23. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26 of 31
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 1814e45, with an empty HOME, on
+8 cores: 76 minutes in all (4555 s), the specification phase 61 minutes and the planted faults
+15. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26 of 31
 items; the five open ones are rows beyond the specification, each on the pending list), and the
 faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off. The
-whole run of 50f0077, whose benches and designs are the same, gave the same figure in every row
-in 74 minutes (4448 s).
+whole run of 04d5e7c, made earlier on another 8-core machine of the same kind, whose designs are
+the same, gave the same figure in every row in 80 minutes (4824 s).
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -109,112 +109,41 @@ planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
 the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
 source at tt from the whole run of ee6e4fa, and the routed logic.
 
-CPU minutes of each bench in the whole run of ed94432 (one bench and corner on one core, the
+CPU minutes of each bench in the whole run of 1814e45 (one bench and corner on one core, the
 flow on two threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 46.0 | 43.0 | 46.9 |
-| dco | 31.8 | 25.5 | 38.7 |
-| flow | 38.0 |  |  |
-| model | 13.6 | 10.9 | 12.4 |
-| spur | 10.3 | 8.8 | 10.3 |
-| relock |  |  | 9.2 (ff, 125 °C) |
-| standby | 1.1 | 1.1 | 1.2 |
-| logic | 2.5 |  |  |
+| loop | 50.8 | 48.4 | 52.2 |
+| dco | 36.1 | 29.8 | 43.9 |
+| flow | 42.4 |  |  |
+| model | 14.8 | 13.3 | 14.6 |
+| spur | 10.4 | 9.2 | 10.9 |
+| relock |  |  | 11.3 (ff, 125 °C) |
+| standby | 1.1 | 1.0 | 1.1 |
+| logic | 3.0 |  |  |
 
-The specification phase used 351 CPU minutes and the faults about 41 more (the filter fault's
-model bench at three corners 34.9, the monitor fault's logic bench 3.1, the mirror fault's two
-standby runs about 2.6 and the flow fault 0.9), about 393 in all. The whole run of 50f0077, on
-the same benches, took 74 minutes and about 379 CPU minutes, so two runs of one tree differ by
-about 5 % on this machine. The whole run of be1f4b1 took 71 minutes and about 394 CPU minutes,
-and that of c343595 75 minutes and about 400. The flow now stops after the floorplan when an
-endpoint is unconstrained, so its planted fault takes about one CPU minute where it routed the
-whole logic again (35.9 in the run of be1f4b1). The wall time did not fall with it: signoff
-runs each fault's benches two at a time, so the filter fault's model bench at three corners
-(10.6 to 12.4 CPU minutes each) sets the faults phase, 23 minutes, as the flow fault's second
-route did before. The whole run is still over CI's aim of 60 minutes on 8 cores and 200 CPU
-minutes in all (ci-wall-time in the pending list): the loop bench's 66-cycle settling run of
-the whole transistor deck is most of its 43 to 47 CPU minutes a corner, and it sets the
-specification phase.
+The specification phase used 394 CPU minutes and the faults about 41 more (the filter fault's
+model bench at three corners 34.4, the monitor fault's logic bench 3.2, the mirror fault's two
+standby runs about 2 and the flow fault 1.0), about 435 in all. The whole run of 04d5e7c, made
+earlier on another machine of the same kind, took 80 minutes and about 413 CPU minutes; its loop
+and dco benches, whose files are the same in both runs, took 247.5 CPU minutes there and 261.3
+here, so this machine ran about 6 % slower, and at its speed 04d5e7c's run would have taken
+about 85 minutes and 436 CPU minutes. The whole runs of be1f4b1 (71 minutes, about 394 CPU
+minutes) and c343595 (75 minutes, about 400) ran on earlier machines; in be1f4b1's run the same
+loop and dco benches took 213.7 CPU minutes, 18 % less than here.
 
-### Simulation settings
-
-Every bench deck runs trap integration with a 3 ps maximum step (2.8 and 2.5 ps on a rerun),
-rshunt = 1 GOhm (100 MOhm for a duty run whose operating point fails with 1 GOhm, which the dco bench counts as duty_shunted_runs), and BSIM-CMG's gate tunnelling current turned off with `altermod` (igcmod = 0
-in place of the kit's 1). Without the last, ngspice's Newton iteration fails at random points of
-the whole deck whatever the step, so the figures above leave out gate leakage (0.8 pA a fin at
-0.7 V). That is listed as open, and the reasons are in [doc/failures.rst](doc/failures.rst).
-Every transistor bench prints `runs` and `reruns`: how many ngspice runs it made and how many of
-them ended in 'timestep too small' and were run again at a smaller step.
-
-The logic bench runs in Icarus Verilog rather than Verilator. Verilator is two-state, so an
-unknown control line would read as 0 or 1 and the models' checks for unknown lines could not
-fire; the RTL itself is linted with `verilator --lint-only -Wall` (`make lint`).
-
-## Running it
-
-Two commands do all the set-up and the work on a fresh machine with the tools below:
-
-| Command | What it does |
-|---|---|
-| `make main` | installs the Python packages, runs the loop, dco and model benches at tt and draws the plots |
-| `make test` | installs the Python packages, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole |
-
-`.ci/run` calls `make test`. Other targets:
-
-| Command | What it does |
-|---|---|
-| `make logic`, `make reset` | the logic bench and the reset test (`signoff sim` at tt) |
-| `make relock` | the relock bench at ff and 125 °C, the corner of its row |
-| `make lint` | Verilator lint of the RTL |
-| `make flow` | the logic through the kit's stock OpenROAD flow and its figures (`signoff sim` of the flow bench) |
-| `make layout-plot` | the PNG of the routed logic, drawn from the final GDS of a flow bench run (`FLOW_RUN=` its folder) |
-| `make pump` | the pump's output current against its differential input, and its linear range, at tt |
-| `make blocks CORNER=ss` | every hand deck of the blocks, used while sizing them, at one corner |
-| `make blocks CORNER=tt DECKS=sscp_dc` | one hand deck |
-| `make crossings` | the shortest hand deck of each block at the crossings of the corners, `JOBS` crossings at a time (two by default, one core each), and the table of their figures against their limits (not part of CI) |
-| `make crossings-table` | that table again, from the last crossing runs |
-| `make wire2` | every bench with corners again with all wire loads doubled (`--at wscale=2`), and the table of every row's margin at both loads against the last signoff run (not part of CI; `WIRE2_BENCHES`, `WIRE2_JOBS`) |
-| `make wire2-table WIRE2_BASE=...` | that table again, from earlier wscale 2 runs, against a given signoff run's `values.csv` |
-| `make datasheet-tables RUN=... RUN_NAME="..."` | the datasheet's tables of every row at every corner and of each bench's CPU minutes, from a whole signoff run |
-| `make plots-corners RUN=... RUN_NAME="..."` | the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt |
-
-The hand decks take the kit from a header that `benches/blocks/header.py` writes from
-`$PDK_ROOT` and the corner table, in `build/blocks/CORNER/`, so one deck serves every corner.
-A corner can be crossed with another's supply, temperature or passives, and a deck's own
-parameters set, for example `python3 benches/blocks/run.py ss --at temp=-40 --param fck=7e9
-div16_tran`. The runs and their results are in [Crossing runs](doc/crossings.rst).
-
-### What the project needs
-
-| Tool | Use |
-|---|---|
-| `signoff` | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
-| ngspice 45 with OSDI | every transistor bench |
-| Icarus Verilog 13 | the logic bench, the reset test and the model bench |
-| Verilator 5 | lint of the RTL (`make lint`) |
-| the ASAP7 PDK under `$PDK_ROOT` | BSIM-CMG models (OSDI) and the kit's standard-cell netlists |
-| Python 3 with numpy, scipy, matplotlib and pytest | bench drivers, measurements and plots (installed by `make setup`) |
-| OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad` and `yosys` | the logic's layout on the kit's asap7 platform (flow bench) |
-| KLayout's Python module (`$PYTHON_EXE`) | the picture of the routed logic |
-
-## How the design is organised
-
-| Folder | Contents |
-|---|---|
-| `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
-| `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, dac_decode and the top `vioclk_logic` |
-| `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
-| `benches/` | the signoff benches (`dco.py`, `spur.py`, `loop.py`, `model.py`, `relock.py`, `standby.py`, `logic.py`, `reset.py`, `flow.py`), the doubled-wire-load rerun (`wire2.py`) and the datasheet's tables (`results.py`), the filter's standby leakage deck (`leakage.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/`, and behavioural stand-ins used while closing the first loop |
-| `model/` | the fit of the models to the transistor blocks, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps, reference sidebands) and the plots |
-| `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
-| `flow/` | the logic's configuration, SDC and hooks for the stock OpenROAD flow, the script that runs it, and the layout plot |
-| `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
-| `doc/` | the datasheet, the design review table, the design failures, the DAC step method, the output duty method, the reference spur, relock after standby, the logic's layout, the crossing runs, the planted faults and the plots |
-
-The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
-put the free-running DCO on 6.25 GHz, with the loop held open (REF held low), fits the blocks
-that the loop model needs with the DCO at that code, then starts the closed loop with the first reference edge 20 ps after the ring's zero crossing, and judges lock
-over the last 10 reference cycles. See [doc/design_review.rst](doc/design_review.rst) and
-[doc/failures.rst](doc/failures.rst).
+Where the time went back: the block fit runs its DCO decks up to three at a time and the model
+bench its cold-lock and pull-in runs two at a time, each run beside the first only while a core
+is idle. In the faults phase, where most cores are idle, the filter fault's model bench took 7.2
+to 8.4 wall minutes a corner against 10.2 to 12.5 CPU minutes, one run at a time, in the run of
+04d5e7c, and the phase took 15 minutes against 24.
+In the specification phase every core already runs a bench, so those runs go one at a time: a
+run of commit 94b5796 that let them go two at a time regardless was stopped after 42 minutes,
+with the model benches no faster. The flow sets the specification phase: signoff queues it after
+the other benches, it started 37 minutes in and took 23.7 wall minutes on two threads, while the
+loop bench at ff ended 53 minutes in. The detailed router on four threads took 3 wall minutes
+less for 11 more CPU minutes in a run by hand ([Logic layout](doc/flow.rst)) and was not
+adopted. The whole run is still over CI's aim of 60 minutes on 8 cores and 200 CPU minutes in
+all (ci-wall-time in the pending list): the loop bench's 66-cycle settling run of the whole
+transistor deck is most of its 48 to 52 CPU minutes a corner.
