@@ -532,8 +532,9 @@ The two-run form of the loop bench missed the wander row at ff
 
 Runs side by side on a machine whose cores were all busy
    The block fit's DCO decks and the model bench's Icarus runs were first made to run two at a
-   time whatever the machine was doing. On its own a model bench at tt went from 12.8 to 10.5
-   wall minutes, but in the whole run of 94b5796 the model and relock benches start beside six
+   time whatever the machine was doing. Run by hand beside two other benches, a model bench at
+   tt took 10.5 wall minutes, against 12.8 CPU minutes one run at a time in the whole run of
+   04d5e7c, but in the whole run of 94b5796 the model and relock benches start beside six
    single-threaded loop and dco benches, so ten runs shared eight cores: the model benches took
    11.8 to 13.7 wall minutes, no less than before, and the flow, which signoff starts after
    them, started later. The run was stopped after 42 minutes. A bench's runs now go beside the
