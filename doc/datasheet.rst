@@ -296,9 +296,9 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 1814e45, with an empty
-HOME, on 8 cores, which took 76 minutes (the whole run of 04d5e7c, with the same designs, gave
-the same figures in 80 on another machine of the same kind). It ended in **SIGNOFF OPEN**: every row of the
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 32f7cb3, with an empty
+HOME, on 8 cores, which took 67 minutes (the whole runs of 1814e45 and 04d5e7c, with the same
+designs, gave the same figures in 76 and 80 on slower machines of the same kind). It ended in **SIGNOFF OPEN**: every row of the
 specification passed at every corner, the five open items are rows beyond the specification
 on the pending list, and the faults check passed 4 of 4. Only SIGNOFF PASS is signed
 off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
@@ -466,7 +466,7 @@ only if it turns from pass to fail:
 
 The figures in the last column are from single runs of the benches on the faulted copies; the
 planted faults notes give them with their runs. In the whole run above, the faults check
-passed 4 of 4 in 875 s: each fault turned its check from pass to fail (peaking 5.30 to 7.37 dB
+passed 4 of 4 in 934 s: each fault turned its check from pass to fail (peaking 5.30 to 7.37 dB
 over the corners, the logic bench's harmonic hand-over case, 18 unconstrained endpoints with the
 flow stopped after the floorplan, and a ring swing of 381.1 mV in standby at ss).
 
@@ -474,11 +474,11 @@ Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-1814e45 they were as follows (one bench and corner on one core, the flow on two threads, 8
-cores); the specification phase used 394 CPU minutes and the planted faults about 41 more, about
-435 in all. The run of 04d5e7c took about 413 on a machine on which the unchanged loop and dco
-benches ran about 6 % faster, and that of be1f4b1 about 394 on one on which they ran 18 %
-faster. The block fit's DCO decks and the model bench's Icarus runs go side by side only while
+32f7cb3 they were as follows (one bench and corner on one core, the flow on two threads, 8
+cores); the specification phase used 316 CPU minutes and the planted faults about 42 more, about
+358 in all. The machines' speed varies: the unchanged loop and dco benches took 204.4 CPU
+minutes here, and 261.3, 247.5 and 213.7 in the whole runs of 1814e45 (about 435 in all),
+04d5e7c (413) and be1f4b1 (394). The block fit's DCO decks and the model bench's Icarus runs go side by side only while
 a core is idle, so in the faults phase, and the flow's planted fault stops after the floorplan
 (about one CPU minute in place of a second routed run):
 

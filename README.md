@@ -40,13 +40,13 @@ from pulling in) it moves the code by the measured DAC step and goes through HOP
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 1814e45, with an empty HOME, on
-8 cores: 76 minutes in all (4555 s), the specification phase 61 minutes and the planted faults
-15. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26 of 31
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 32f7cb3, with an empty HOME, on
+8 cores: 67 minutes in all (4002 s), the specification phase 51 minutes and the planted faults
+16. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26 of 31
 items; the five open ones are rows beyond the specification, each on the pending list), and the
 faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off. The
-whole run of 04d5e7c, made earlier on another 8-core machine of the same kind, whose designs are
-the same, gave the same figure in every row in 80 minutes (4824 s).
+whole runs of 1814e45 (76 minutes) and 04d5e7c (80 minutes), with the same designs, gave the
+same figure in every row on slower machines of the same kind.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -109,40 +109,38 @@ planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
 the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
 source at tt from the whole run of ee6e4fa, and the routed logic.
 
-CPU minutes of each bench in the whole run of 1814e45 (one bench and corner on one core, the
+CPU minutes of each bench in the whole run of 32f7cb3 (one bench and corner on one core, the
 flow on two threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 50.8 | 48.4 | 52.2 |
-| dco | 36.1 | 29.8 | 43.9 |
-| flow | 42.4 |  |  |
-| model | 14.8 | 13.3 | 14.6 |
-| spur | 10.4 | 9.2 | 10.9 |
-| relock |  |  | 11.3 (ff, 125 °C) |
-| standby | 1.1 | 1.0 | 1.1 |
-| logic | 3.0 |  |  |
+| loop | 41.1 | 38.2 | 42.3 |
+| dco | 27.1 | 22.5 | 33.6 |
+| flow | 40.5 |  |  |
+| model | 11.7 | 10.1 | 10.7 |
+| spur | 8.1 | 7.2 | 8.8 |
+| relock |  |  | 8.7 (ff, 125 °C) |
+| standby | 1.0 | 0.9 | 0.9 |
+| logic | 2.7 |  |  |
 
-The specification phase used 394 CPU minutes and the faults about 41 more (the filter fault's
-model bench at three corners 34.4, the monitor fault's logic bench 3.2, the mirror fault's two
-standby runs about 2 and the flow fault 1.0), about 435 in all. The whole run of 04d5e7c, made
-earlier on another machine of the same kind, took 80 minutes and about 413 CPU minutes; its loop
-and dco benches, whose files are the same in both runs, took 247.5 CPU minutes there and 261.3
-here, so this machine ran about 6 % slower, and at its speed 04d5e7c's run would have taken
-about 85 minutes and 436 CPU minutes. The whole runs of be1f4b1 (71 minutes, about 394 CPU
-minutes) and c343595 (75 minutes, about 400) ran on earlier machines; in be1f4b1's run the same
-loop and dco benches took 213.7 CPU minutes, 18 % less than here.
+The specification phase used 316 CPU minutes and the faults about 42 more (the filter fault's
+model bench at three corners 36.1, the monitor fault's logic bench 3.3, the mirror fault's two
+standby runs about 2 and the flow fault 1.0), about 358 in all. The machines' speed varies: the
+loop and dco benches, whose files are the same in each of these runs, took 204.4 CPU minutes in
+this run, 261.3 in that of 1814e45 (76 minutes, about 435 CPU minutes), 247.5 in that of
+04d5e7c (80 minutes, about 413) and 213.7 in that of be1f4b1 (71 minutes, about 394); the whole
+run of c343595 took 75 minutes and about 400.
 
 Where the time went back: the block fit runs its DCO decks up to three at a time and the model
 bench its cold-lock and pull-in runs two at a time, each run beside the first only while a core
 is idle. In the faults phase, where most cores are idle, the filter fault's model bench took 7.2
-to 8.4 wall minutes a corner against 10.2 to 12.5 CPU minutes, one run at a time, in the run of
+to 8.4 wall minutes a corner in the run of 1814e45 (7.6 to 8.5 in that of 32f7cb3) against 10.2 to 12.5 CPU minutes, one run at a time, in the run of
 04d5e7c, and the phase took 15 minutes against 24.
 In the specification phase every core already runs a bench, so those runs go one at a time: a
 run of commit 94b5796 that let them go two at a time regardless was stopped after 42 minutes,
 with the model benches no faster. The flow sets the specification phase: signoff queues it after
-the other benches, it started 37 minutes in and took 23.7 wall minutes on two threads, while the
-loop bench at ff ended 53 minutes in. The detailed router on four threads took 3 wall minutes
+the other benches, and in the run of 1814e45 it started 37 minutes in and took 23.7 wall minutes
+on two threads, while the loop bench at ff ended 53 minutes in. The detailed router on four threads took 3 wall minutes
 less for 11 more CPU minutes in a run by hand ([Logic layout](doc/flow.rst)) and was not
 adopted. The whole run is still over CI's aim of 60 minutes on 8 cores and 200 CPU minutes in
 all (ci-wall-time in the pending list): the loop bench's 66-cycle settling run of the whole
