@@ -5,7 +5,7 @@ CONFIG := signoff/vioclk.toml
 SIM := build/signoff/vioclk.sim
 PUMP_DIR := build/pump
 
-.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt plots plots-corners datasheet-tables pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
+.PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt ring-noise plots plots-corners datasheet-tables pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -92,6 +92,15 @@ relock:
 
 lint:
 	verilator --lint-only -Wall -f rtl/files.f --top-module vioclk_logic
+
+# transient check of the ring's phase noise at CORNER against the ISF estimate: the model bench
+# gives the corner's netlist, header and fit, then the ring with its mirror and loads runs with
+# seeded noise on the ring's devices, three white and three flicker seeds (about 12 and then 36
+# CPU minutes at tt, two ngspice runs at a time); not part of CI
+RING_NOISE_DIR ?= build/ring_noise
+ring-noise: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(RING_NOISE_DIR)/model
+	$(PYTHON) benches/ring_noise_check.py $(RING_NOISE_DIR)/model/spec/model/$(CORNER) $(RING_NOISE_DIR)/$(CORNER)
 
 # tests: the measurements' own tests, the pending list, then sign-off whole
 test: setup pytest pending signoff

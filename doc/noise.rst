@@ -204,3 +204,128 @@ simulated sensitivities and device noise. The stretch row of 3 ps is missed at f
 split into 16 two-fin devices (commit a797fad), the whole CI run of commit aa8dc54 gave 2.43,
 1.64 and 3.20 ps in total, with the DAC's share at 2.32, 1.46 and 3.10 ps; the area of the
 units is unchanged, and their share hardly moved.
+
+Transient check of the ring
+---------------------------
+
+The ring's row rests on our own method (the ISF from kicks and the noise folded through it), and
+at tt it puts the ring's figure of merit near 167 dB, so we checked it once against a transient
+in which the ring's devices make their noise. `make ring-noise` (CORNER ?= tt) runs the model
+bench for the corner's netlist, header and fit, and then `benches/ring_noise_check.py`, which
+prints the figures below. It is not part of CI.
+
+The deck
+   The ring, the mirror and the ring's loads, as `blocks/vioclk.sp` joins them: the divider
+   (with the bench's kit inverter on DIV16), the output buffer with 100 fF on each output, the
+   track-and-hold with its pulser and REF held low, the three dummies and every wire load on
+   those nets. The mirror's diode is fed by a fixed current, the one that the DAC and gm draw at
+   the 6.25 GHz code (445 at tt) with VCTRL at VMID and VRING at the ring's mean supply in the
+   estimate's kick run, from an operating point of bias, DAC, gm and mirror (1.066 mA at tt).
+   Without the DAC, pump and filter the deck takes about 5 CPU minutes per 100 ns at a 0.8 ps
+   step, several times less than the whole IP. It runs at 6.2591 GHz with VRING at 0.3811 V, where the whole IP runs at 6.2523 GHz and
+   0.3812 V.
+
+Noise
+   Each of the 24 ring devices gets a current source across its channel, read from a file of
+   1 ps samples (XSPICE filesource, linear between samples, so flat within 1 % to 30 GHz). The
+   sizes come from .noise with every ring node held at 32 bias points of the noiseless run's
+   cycle, each device taken into its own drain. A white sample has the variance W(φ)/2Δ, with
+   W the device's thermal level at the ring's phase φ at that moment and Δ = 1 ps. Flicker is a
+   sequence with density K(φ)/f on the sequence's own Fourier grid, from 12 MHz (one over its
+   length) to 500 GHz. The phase is read from the noiseless run's crossings, and the noisy runs
+   drift from them by 1.2 ps at most. White and flicker go into separate runs, each with seeds
+   1, 2 and 3 (NumPy's default generator, keyed by seed, device and kind). A run settles for 32
+   cycles without noise and then runs 512 cycles at a 0.8 ps step.
+
+Measurement
+   The rising crossings of P0 − N0 are taken against the same crossings of the noiseless run,
+   which removes the divider's pattern and the end of the settling. For white noise the
+   accumulated jitter grows as σ²(k) = a + b·k over k cycles, and L(f) = f0³ b / f², which is
+   L(f) = f0² c / f² with σ²(t) = c·t (Demir, Mehrotra and Roychowdhury, IEEE Trans. Circuits
+   and Systems I, vol. 47, no. 5, 2000). b is fitted over k = 1 to 16 on the mean of σ² over
+   the seeds, because 512 cycles hold too few independent spans beyond that. For flicker the
+   density of the period deviations is fitted with A + B/f from 37 to 626 MHz on the mean of
+   the seeds, and L(f) = B f0⁴ / (2 f³) is carried down to 1 MHz along the devices' own 1/f.
+   The estimate is `noise.ring_source` run in the same check from the same model folder, with
+   its white and flicker parts taken apart by `noise.ring_phase_noise` on the same data.
+
+The figures come from the schematic, from one run of the check at tt on the blocks of commit
+d6989de with the check as committed beside this section: the model bench of
+`signoff sim signoff/vioclk.toml model --corner tt` (11.6 CPU minutes, ring at 1 MHz −93.03
+dBc/Hz) and then `benches/ring_noise_check.py` on its folder (35.5 CPU minutes, 21.8 wall
+minutes with two ngspice runs at a time). L(f) is in dBc/Hz at 1 MHz from 6.25 GHz, free
+running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Transient, 3 seeds
+     - ISF estimate
+     - Gap (dB)
+   * - White (thermal)
+     - −92.99
+     - −93.10
+     - +0.11
+   * - Flicker
+     - −109.05
+     - −110.97
+     - +1.92
+   * - Total
+     - −92.88
+     - −93.03
+     - +0.15
+
+The accumulated jitter of the white runs against the noiseless run is in the table below. The
+slope pooled over the seeds is 2049 fs² a cycle (45.3 fs rms a cycle), with an intercept of
+64 fs², and the mean density of the period deviations from 55 MHz to 3.1 GHz gives −92.89
+dBc/Hz. Beyond 16 cycles the seeds scatter as much as 512 cycles allow. The flicker runs reach
+0.25 fs after one cycle and 7 to 13 fs after 256, and their fits alone give −109.1, −112.8 and
+−107.6 dBc/Hz, so the flicker gap is within their scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 1 cycle (fs)
+     - 16 cycles
+     - 64 cycles
+     - 256 cycles
+   * - white, seed 1
+     - 44.4
+     - 191.9
+     - 348.8
+     - 453.6
+   * - white, seed 2
+     - 47.3
+     - 157.0
+     - 196.7
+     - 324.7
+   * - white, seed 3
+     - 45.7
+     - 193.1
+     - 390.9
+     - 211.1
+   * - noiseless
+     - 0.18
+     - 1.5
+     - 2.6
+     - 3.4
+
+The noiseless run is the numerical floor. It is taken on its own crossings, so it still holds
+the divider's pattern and the last few femtoseconds of settling, which the noisy runs shed by
+being taken against it. For those, the density of the flicker runs' period deviations above
+1 GHz bounds the floor from above: 0.18 fs rms a cycle, or −141 dBc/Hz at 1 MHz as white noise,
+50 dB under the white runs.
+
+The check agrees with the estimate, so the ISF from 24 kicks of 2 fC with five harmonics, the
+six nodes taken as equal and the supply term carry the devices' noise into phase as the
+transient does. The .noise of each device at the bias points agrees too (the P0 devices' mean
+white level is 7.98·10⁻²² A²/Hz in the check and 7.96·10⁻²² in the estimate's own run). The
+check shares the device noise with the estimate, though: both take BSIM-CMG's channel noise at
+the same bias, so it cannot tell whether the kit's thermal noise at these biases is right. With
+about 1.6 mW in the ring (VRING times four times the diode's current) the figure of merit is
+166.8 dB for the estimate and 166.7 dB for the transient. Where that looks too good for a
+latched pseudo-differential ring near threshold, the question lies in the device noise or in
+the bound's assumptions, and not in the ISF method. The loads' devices make no noise in the
+check, and gate current noise is absent, as in every deck here.
