@@ -7,11 +7,26 @@ PUMP_DIR := build/pump
 
 .PHONY: setup main test pytest signoff pending loop-tt dco-tt model-tt ring-noise plots plots-corners datasheet-tables pump blocks crossings crossings-table wire2 wire2-table logic reset relock lint flow layout-plot clean
 
+# set-up on a fresh machine: the tools that the README lists as given must be there; Icarus
+# comes from Debian's packages where missing, and the Python packages from PyPI
+GIVEN_TOOLS := ngspice signoff openroad yosys
 setup:
+	@for tool in $(GIVEN_TOOLS); do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-# main job: the transistor loop at tt, the tuning curve at tt, the model at tt, and their plots
-main: setup loop-tt dco-tt model-tt plots
+# main job: the transistor loop, the tuning curve and the model at tt, side by side, and their
+# plots in build/main/plots. The benches run under names that no row judges, so the job runs to
+# its end while rows are open and stops only where a run fails; `make test` gives the verdict.
+MAIN := build/main
+MAIN_RUN := $(MAIN)/spec
+main: setup
+	signoff sim $(CONFIG) loop_figures dco_figures model_figures --corner tt --out $(MAIN)
+	$(MAKE) plots LOOP_RUN=$(MAIN_RUN)/loop_figures/tt DCO_RUN=$(MAIN_RUN)/dco_figures/tt \
+		MODEL_RUN=$(MAIN_RUN)/model_figures/tt PLOTS=$(MAIN)/plots \
+		PLOT_NAME="model bench at tt (make main, signoff sim $(CONFIG) model_figures --corner tt)"
 
 model-tt:
 	signoff sim $(CONFIG) model --corner tt
@@ -22,10 +37,17 @@ loop-tt:
 dco-tt:
 	signoff sim $(CONFIG) dco --corner tt
 
+# tuning curve, lock transient and phase noise at tt from the single-bench runs above, or from
+# the folders given
+LOOP_RUN ?= $(SIM).loop/spec/loop/tt
+DCO_RUN ?= $(SIM).dco/spec/dco/tt
+MODEL_RUN ?= $(SIM).model/spec/model/tt
+PLOTS ?= build/plots
+PLOT_NAME ?= model bench at tt (signoff sim $(CONFIG) model --corner tt)
 plots:
-	$(PYTHON) model/plots.py --loop $(SIM).loop/spec/loop/tt --dco $(SIM).dco/spec/dco/tt --out doc/plots
-	$(PYTHON) model/noise.py $(SIM).model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
-		--run "model bench at tt (signoff sim $(CONFIG) model --corner tt)"
+	mkdir -p $(PLOTS)
+	$(PYTHON) model/plots.py --loop $(LOOP_RUN) --dco $(DCO_RUN) --out $(PLOTS)
+	$(PYTHON) model/noise.py $(MODEL_RUN)/phase_noise.csv $(PLOTS)/phase_noise_tt.png --run "$(PLOT_NAME)"
 
 # the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt
 RUN ?= build/signoff/vioclk
