@@ -106,7 +106,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/vioclk", help="folder of a signoff run")
     parser.add_argument("--name", required=True, help="how the docs name that run")
     parser.add_argument("--rows", default="doc/results_table.rst")
-    parser.add_argument("--cpu", default="doc/cpu_table.rst")
+    parser.add_argument("--cpu", default="doc/cpu_minutes.rst")
     parser.add_argument("--markdown", action="store_true", help="also print the rows as a Markdown table")
     options = parser.parse_args()
 

@@ -482,7 +482,7 @@ minutes here, and 261.3, 247.5 and 213.7 in the whole runs of 1814e45 (about 435
 a core is idle, so in the faults phase, and the flow's planted fault stops after the floorplan
 (about one CPU minute in place of a second routed run):
 
-.. include:: cpu_table.rst
+.. include:: cpu_minutes.rst
 
 Plots
 -----

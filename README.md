@@ -101,10 +101,11 @@ same run gives 1.81, 1.64 and 2.05 mW at tt, ss and ff at code 1023 (schematic),
 0.2 mW of the standby power row, which is open and on the pending list.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the ports, the registers, every row
-with its margin, the change of every margin with doubled wire loads, the crossing runs and the
-planted faults. The measurement methods are in [Reference spur](doc/spur.rst),
-[Output duty](doc/duty.rst), [Noise estimate](doc/noise.rst), [Loop model and loop gain](doc/loop.rst),
-[Relock after standby](doc/relock.rst) and [Logic layout](doc/flow.rst). The plots in
+with its margin, the stored codes and hops, the change of every margin with doubled wire loads,
+the crossing runs and the planted faults. The measurement methods are in
+[Reference spur](doc/spur.rst), [Output duty](doc/duty.rst), [Noise estimate](doc/noise.rst),
+[Loop model and loop gain](doc/loop.rst), [Relock after standby](doc/relock.rst),
+[DAC steps under mismatch](doc/dac_steps.rst) and [Logic layout](doc/flow.rst). The plots in
 [doc/plots](doc/plots) are the tuning curves at every corner and the lock transient at tt with
 the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
 source at tt from the whole run of ee6e4fa, and the routed logic.
@@ -123,25 +124,83 @@ flow on two threads, 8 cores):
 | standby | 1.0 | 0.9 | 0.9 |
 | logic | 2.7 |  |  |
 
-The specification phase used 316 CPU minutes and the faults about 42 more (the filter fault's
-model bench at three corners 36.1, the monitor fault's logic bench 3.3, the mirror fault's two
-standby runs about 2 and the flow fault 1.0), about 358 in all. The machines' speed varies: the
-loop and dco benches, whose files are the same in each of these runs, took 204.4 CPU minutes in
-this run, 261.3 in that of 1814e45 (76 minutes, about 435 CPU minutes), 247.5 in that of
-04d5e7c (80 minutes, about 413) and 213.7 in that of be1f4b1 (71 minutes, about 394); the whole
-run of c343595 took 75 minutes and about 400.
+The specification phase used 316 CPU minutes and the faults about 42 more, about 358 in all,
+against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
+[Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
-Where the time went back: the block fit runs its DCO decks up to three at a time and the model
-bench its cold-lock and pull-in runs two at a time, each run beside the first only while a core
-is idle. In the faults phase, where most cores are idle, the filter fault's model bench took 7.2
-to 8.4 wall minutes a corner in the run of 1814e45 (7.6 to 8.5 in that of 32f7cb3) against 10.2 to 12.5 CPU minutes, one run at a time, in the run of
-04d5e7c, and the phase took 15 minutes against 24.
-In the specification phase every core already runs a bench, so those runs go one at a time: a
-run of commit 94b5796 that let them go two at a time regardless was stopped after 42 minutes,
-with the model benches no faster. The flow sets the specification phase: signoff queues it after
-the other benches, and in the run of 1814e45 it started 37 minutes in and took 23.7 wall minutes
-on two threads, while the loop bench at ff ended 53 minutes in. The detailed router on four threads took 3 wall minutes
-less for 11 more CPU minutes in a run by hand ([Logic layout](doc/flow.rst)) and was not
-adopted. The whole run is still over CI's aim of 60 minutes on 8 cores and 200 CPU minutes in
-all (ci-wall-time in the pending list): the loop bench's 66-cycle settling run of the whole
-transistor deck is most of its 48 to 52 CPU minutes a corner.
+## Running it
+
+Two commands do all the set-up and the work on a fresh machine that has the tools below:
+
+| Command | What it does |
+| --- | --- |
+| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; about 45 minutes on three cores, the loop bench's time |
+| `make test` | installs what is missing, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole, whose last line is the verdict |
+
+`make main` runs the three benches under names that no row judges (`loop_figures`,
+`dco_figures`, `model_figures`), so it prints their figures and runs to its end while rows
+beyond the specification are still open, and it stops where a run itself fails. Only
+`make test` judges the rows. `.ci/run` calls `make test`. Other targets:
+
+| Command | What it does |
+| --- | --- |
+| `make setup` | checks for the given tools, installs Icarus Verilog from Debian's packages where it is missing, and numpy, scipy, matplotlib and pytest from PyPI |
+| `make loop-tt`, `make dco-tt`, `make model-tt` | one bench at tt through `signoff sim`, with its rows judged |
+| `make plots` | the tuning curve, lock transient and phase noise at tt from those runs (`LOOP_RUN=`, `DCO_RUN=`, `MODEL_RUN=` for other folders) in `build/plots` |
+| `make logic`, `make reset` | the logic bench and the reset test (`signoff sim` at tt) |
+| `make relock` | the relock bench at ff and 125 °C, the corner of its row |
+| `make lint` | Verilator lint of the RTL |
+| `make flow` | the logic through the kit's stock OpenROAD flow and its figures (`signoff sim` of the flow bench) |
+| `make layout-plot` | the PNG of the routed logic, drawn from the final GDS of a flow bench run (`FLOW_RUN=` its folder) |
+| `make pump` | the pump's output current against its differential input, and its linear range, at tt |
+| `make blocks CORNER=ss` | every hand deck of the blocks, used while sizing them, at one corner (`DECKS=sscp_dc` for one) |
+| `make ring-noise` | the ring's transient phase-noise check against the impulse-sensitivity estimate at `CORNER` (tt by default): the model bench gives the netlist and fit, then the ring with its mirror and loads runs with seeded device noise (about 50 CPU minutes at tt; not part of CI) |
+| `make crossings` | the shortest hand deck of each block at the crossings of the corners, `JOBS` crossings at a time, and the table of their figures against their limits (not part of CI); `make crossings-table` reprints it |
+| `make wire2` | every bench with corners again with all wire loads doubled (`--at wscale=2`), and the table of every row's margin at both loads (not part of CI; `WIRE2_BENCHES`, `WIRE2_JOBS`); `make wire2-table WIRE2_BASE=...` rebuilds it from earlier runs |
+| `make datasheet-tables RUN=... RUN_NAME="..."` | the datasheet's tables of every row at every corner and of each bench's CPU minutes, from a whole signoff run |
+| `make plots-corners RUN=... RUN_NAME="..."` | the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt |
+
+The pump's offset under mismatch is measured by `benches/pump_offset.py`, which the model bench
+runs at its corner (the boosted and unboosted sigma over 8 seeds). The hand decks take the kit
+from a header that `benches/blocks/header.py` writes from `$PDK_ROOT` and the corner table, so
+one deck serves every corner. A corner can be crossed with another's supply, temperature or
+passives, for example `python3 benches/blocks/run.py ss --at temp=-40 div16_tran`. The runs and
+their results are in [Crossing runs](doc/crossings.rst).
+
+## What the project needs
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the project's sign-off. It runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
+| ngspice 45 with OSDI | every transistor bench |
+| the ASAP7 PDK under `$PDK_ROOT` | BSIM-CMG models (OSDI) and the kit's standard-cell netlists |
+| OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad` and `yosys` | the logic's layout on the kit's asap7 platform (flow bench) |
+| Python 3 | bench drivers, measurements and plots |
+| GNU Make | the two commands and the targets above |
+| Verilator 5 | lint of the RTL (`make lint` only) |
+| KLayout's Python module (`$PYTHON_EXE`) | the picture of the routed logic (`make layout-plot` only) |
+
+`make setup` installs the rest: Icarus Verilog 13 (the logic bench, the reset test and the
+model and relock benches) from Debian's packages where it is missing, and numpy, scipy,
+matplotlib and pytest from PyPI. It works with an empty HOME.
+
+## How the design is organised
+
+| Folder | Contents |
+| --- | --- |
+| `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
+| `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, the rate table, dac_decode and the top `vioclk_logic` |
+| `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
+| `benches/` | the signoff benches (`loop.py`, `dco.py`, `model.py`, `spur.py`, `relock.py`, `standby.py`, `logic.py`, `reset.py`, `flow.py`), the pump's transfer and offset (`pump.py`, `pump_offset.py`), the filter's standby leakage deck (`leakage.py`), the ring's transient noise check (`ring_noise_check.py`), the doubled-wire-load rerun (`wire2.py`), the datasheet's tables (`results.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/` and the logic bench under `logic/` |
+| `model/` | the fit of the models to the transistor blocks, the sampled loop model, the noise estimate, the trim table, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps, reference sidebands) and the plots |
+| `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
+| `flow/` | the logic's configuration, SDC and hooks for the stock OpenROAD flow, the script that runs it, and the layout plot |
+| `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
+| `doc/` | the datasheet, the design review table, the design failures, the run time, the methods (DAC steps, output duty, reference spur, noise, loop, relock), the logic's layout, the crossing runs, the doubled wire loads, the planted faults and the plots |
+
+The loop bench runs the whole IP as transistors. It first searches the DAC code and VCTRL that
+put the free-running DCO on 6.25 GHz with the loop held open (REF held low), fits the blocks that
+the loop model needs with the DCO at that code, then closes the loop with the first reference
+edge 20 ps after the ring's zero crossing, and judges lock over the last 10 reference cycles.
+The design review and its covering cases are in [doc/design_review.rst](doc/design_review.rst),
+and every design failure with its cause and fix in [doc/failures.rst](doc/failures.rst).
