@@ -476,11 +476,8 @@ Bench CPU minutes
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
 32f7cb3 they were as follows (one bench and corner on one core, the flow on two threads, 8
 cores); the specification phase used 316 CPU minutes and the planted faults about 42 more, about
-358 in all. The machines' speed varies: the unchanged loop and dco benches took 204.4 CPU
-minutes here, and 261.3, 247.5 and 213.7 in the whole runs of 1814e45 (about 435 in all),
-04d5e7c (413) and be1f4b1 (394). The block fit's DCO decks and the model bench's Icarus runs go side by side only while
-a core is idle, so in the faults phase, and the flow's planted fault stops after the floorplan
-(about one CPU minute in place of a second routed run):
+358 in all. The page Run time tells where the time goes, what took it back and how
+the machines' speed varies between runs:
 
 .. include:: cpu_minutes.rst
 
