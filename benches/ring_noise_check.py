@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -85,12 +86,13 @@ def one_sided_spectrum(samples, rate, segments=8):
     length = 2 * x.size // (segments + 1)
     if length < 16:
         raise MeasureError(f"{x.size} samples are too few for {segments} segments")
-    window = np.hanning(length)
-    starts = range(0, x.size - length + 1, length // 2)
-    power = [np.abs(np.fft.rfft(window * (x[s:s + length] - np.mean(x[s:s + length])))) ** 2
-             for s in starts]
-    density = 2 * np.mean(power, axis=0) / (rate * np.sum(window ** 2))
-    return np.fft.rfftfreq(length, 1 / rate)[1:], density[1:]
+    # Symmetric Hann and a hop of length // 2 keep the documented figures. scipy's "hann"
+    # is the periodic form, and noverlap = length // 2 would hop one sample further on odd lengths.
+    window = signal.get_window("hann", length, fftbins=False)
+    frequency, density = signal.welch(x, fs=rate, window=window, nperseg=length,
+                                      noverlap=length - length // 2, detrend="constant",
+                                      scaling="density", return_onesided=True)
+    return frequency[1:], density[1:]
 
 
 def periodic_level(phases, values, at):

@@ -504,6 +504,15 @@ The phase noise is an estimate from .noise at the cycle's bias points and the ri
 sensitivity function, because ngspice has no periodic noise analysis and its devices are silent
 in a transient.
 
+The device noise under every jitter and phase-noise figure is BSIM-CMG's default, because the
+kit's model cards (TT, SS and FF) set no noise parameter. The channel's thermal noise is the
+charge-based model (TNOIMOD = 0, NTNOI = 1) and its flicker noise the unified model with
+NOIA = 6.25·10³⁹, NOIB = 3.125·10²⁴, NOIC = 8.75·10⁷, EM = 4.1·10⁷ V/m and EF = 1, the defaults
+of BSIM-CMG 111.0.0 and not values fitted to the kit. The ring's figure of merit of about 167 dB
+at tt (schematic, the ring noise check on the blocks of d6989de) sits at the ceiling that
+analyses of CMOS rings give, so the estimates are as good as those defaults and no better
+(Random jitter estimate, device noise).
+
 Open items
 ----------
 

@@ -92,6 +92,67 @@ sensitivity is its low-frequency value through the whole cycle, which holds whil
 pole stays above the band. Gate current noise is absent because every deck runs with gate
 tunnelling off. The kick is 2 fC, and the shift it leaves is taken as linear in the charge.
 
+Device noise
+------------
+
+The noise of every device on this page, in .noise, in the estimate and in the ring's transient
+check, is BSIM-CMG's default. The kit's ngspice model cards (TT, SS and FF) carry a noise heading
+with no parameter under it, and no deck of ours sets one, so the figures rest on the model's
+default noise parameters and not on values fitted to the kit's devices. The kit's OSDI model is
+BSIM-CMG 111.0.0. The table gives that release's defaults as its Verilog-A parameter list states
+them, and ngspice's showmod printed the same values for nmos_lvt and pmos_lvt with each of the
+three cards. NMOS and PMOS share them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Use
+   * - TNOIMOD
+     - 0
+     - channel thermal noise from the inversion charge (BSIM4's TNOIMOD = 0)
+   * - NTNOI
+     - 1.0
+     - scale of that thermal noise
+   * - NOIA
+     - 6.25·10³⁹ s^(1−EF)/(eV·m³)
+     - flicker noise
+   * - NOIB
+     - 3.125·10²⁴ s^(1−EF)/(eV·m)
+     - flicker noise
+   * - NOIC
+     - 8.75·10⁷ m·s^(1−EF)/eV
+     - flicker noise
+   * - EM
+     - 4.1·10⁷ V/m
+     - flicker noise in saturation, through the velocity-saturated length
+   * - EF
+     - 1.0
+     - flicker frequency exponent
+   * - LINTNOI
+     - 0 m
+     - length offset in the flicker noise
+   * - CIT
+     - 0 F/m²
+     - interface traps, which enter N* of the flicker noise
+
+BSIM-CMG has no flicker model selector (no FNOIMOD). Its one flicker model is BSIM4's unified
+model, the one that BSIM4 selects with FNOIMOD = 1 (BSIM-CMG technical manual, noise models
+section), and the model evaluates it whenever NOIA, NOIB or NOIC is above zero. The correlated
+thermal model's parameters (RNOIA to RNOIC and the like) only act with TNOIMOD = 1 and play no part
+here. Besides the channel, the cards' source and drain resistances add their 4kT/R, the gate
+resistance adds nothing because the cards leave RGATEMOD at 0, and gate current shot noise is
+absent because every deck runs with gate tunnelling off.
+
+These defaults bound what the estimate can claim. NTNOI = 1 on the charge-based model makes no
+allowance for short-channel excess noise, and the flicker coefficients are not fitted to any
+FinFET. The ring's figure of merit at tt comes out at about 167 dB (transient check below), which
+sits at the ceiling that analyses of CMOS rings give (Abidi, IEEE J. Solid-State Circuits,
+vol. 41, no. 8, 2006). The ring's row and the total are therefore as good as those defaults and
+no better. A kit with fitted noise parameters would have to be run again before any of the
+figures below could be taken as the devices' own.
+
 Results
 -------
 
@@ -322,10 +383,11 @@ The check agrees with the estimate, so the ISF from 24 kicks of 2 fC with five h
 six nodes taken as equal and the supply term carry the devices' noise into phase as the
 transient does. The .noise of each device at the bias points agrees too (the P0 devices' mean
 white level is 7.98·10⁻²² A²/Hz in the check and 7.96·10⁻²² in the estimate's own run). The
-check shares the device noise with the estimate, though: both take BSIM-CMG's channel noise at
-the same bias, so it cannot tell whether the kit's thermal noise at these biases is right. With
-about 1.6 mW in the ring (VRING times four times the diode's current) the figure of merit is
-166.8 dB for the estimate and 166.7 dB for the transient. Where that looks too good for a
+check shares the device noise with the estimate, though: both take BSIM-CMG's default channel
+noise (device noise, above) at the same bias, so it cannot tell whether that noise is right for
+the kit's devices at these biases. With about 1.6 mW in the ring (VRING times four times the
+diode's current) the figure of merit is 166.8 dB for the estimate and 166.7 dB for the
+transient. Where that looks too good for a
 latched pseudo-differential ring near threshold, the question lies in the device noise or in
 the bound's assumptions, and not in the ISF method. The loads' devices make no noise in the
 check, and gate current noise is absent, as in every deck here.

@@ -14,6 +14,9 @@ CASES = Path(__file__).parent / "cases"
 F0 = 6.25e9
 STEP = 1e-12
 
+# pytest.approx also passes anything within 1e-12 of the expected value unless abs is given,
+# which would let every figure in seconds or A^2/Hz through, so those comparisons set abs=0.
+
 
 def white_fm_crossings(rng, count, jitter, period=1 / F0):
     """Crossings whose periods are independent, each with the given rms jitter."""
@@ -31,15 +34,26 @@ def test_white_samples_have_the_asked_density():
     rng = np.random.default_rng(7)
     level = np.full(2 ** 18, 4e-22)
     frequency, density = check.one_sided_spectrum(check.white_samples(rng, level, STEP), 1 / STEP)
-    assert np.mean(density) == pytest.approx(4e-22, rel=0.03)
+    assert np.mean(density) == pytest.approx(4e-22, rel=0.03, abs=0)
 
 
 def test_white_samples_follow_a_modulated_level():
     rng = np.random.default_rng(8)
     level = np.tile([1e-22, 9e-22], 2 ** 16)
     samples = check.white_samples(rng, level, STEP)
-    assert np.var(samples[::2]) == pytest.approx(1e-22 / (2 * STEP), rel=0.03)
-    assert np.var(samples[1::2]) == pytest.approx(9e-22 / (2 * STEP), rel=0.03)
+    assert np.var(samples[::2]) == pytest.approx(1e-22 / (2 * STEP), rel=0.03, abs=0)
+    assert np.var(samples[1::2]) == pytest.approx(9e-22 / (2 * STEP), rel=0.03, abs=0)
+
+
+def test_spectrum_of_a_tone_sums_to_its_power():
+    rate = 1e9
+    length = 1024
+    for tone in (37 * rate / length, 100.5 * rate / length):
+        samples = 0.5 + 3e-3 * np.cos(2 * np.pi * tone * np.arange(4096) / rate + 0.4)
+        frequency, density = check.one_sided_spectrum(samples, rate, segments=7)
+        assert frequency[1] - frequency[0] == pytest.approx(rate / length, rel=1e-12)
+        assert np.sum(density) * rate / length == pytest.approx((3e-3) ** 2 / 2, rel=1e-4, abs=0)
+        assert abs(frequency[np.argmax(density)] - tone) <= rate / length
 
 
 def test_flicker_samples_fall_as_one_over_f():
@@ -78,9 +92,9 @@ def test_white_fm_gives_its_period_jitter_and_phase_noise():
     jitter = 46e-15
     crossings = white_fm_crossings(rng, 20001, jitter)
     spread = check.accumulated_jitter(crossings, check.FIT_LAGS)
-    assert spread[15] == pytest.approx(jitter * 4, rel=0.1)
+    assert spread[15] == pytest.approx(jitter * 4, rel=0.1, abs=0)
     slope, _ = check.white_slope(check.FIT_LAGS, spread)
-    assert slope == pytest.approx(jitter ** 2, rel=0.1)
+    assert slope == pytest.approx(jitter ** 2, rel=0.1, abs=0)
     # 46 fs a cycle at 6.25 GHz is -92.87 dBc/Hz at 1 MHz
     assert noise.dbc(check.white_phase_noise(jitter ** 2, F0, 1e6)) == pytest.approx(-92.87, abs=0.01)
 
@@ -90,7 +104,7 @@ def test_edge_jitter_adds_no_slope():
     crossings = np.arange(20001) / F0 + 30e-15 * rng.standard_normal(20001)
     slope, intercept = check.white_slope(check.FIT_LAGS, check.accumulated_jitter(crossings, check.FIT_LAGS))
     assert abs(slope) < 0.02 * (30e-15) ** 2
-    assert intercept == pytest.approx(2 * (30e-15) ** 2, rel=0.1)
+    assert intercept == pytest.approx(2 * (30e-15) ** 2, rel=0.1, abs=0)
 
 
 def test_reference_removes_a_repeated_pattern():
@@ -102,7 +116,7 @@ def test_reference_removes_a_repeated_pattern():
     alone = check.accumulated_jitter(crossings, [1, 3])
     against = check.accumulated_jitter(crossings, [1, 3], reference)
     assert alone[0] > 3 * jitter
-    assert against == pytest.approx([jitter, jitter * np.sqrt(3)], rel=0.1)
+    assert against == pytest.approx([jitter, jitter * np.sqrt(3)], rel=0.1, abs=0)
 
 
 def test_flicker_fm_gives_its_coefficient():
@@ -115,8 +129,36 @@ def test_flicker_fm_gives_its_coefficient():
     crossings = reference + np.concatenate([[0.0], np.cumsum(deviations)])
     frequency, density = check.period_spectrum(crossings, reference)
     found, _, level = check.flicker_fit(frequency, density, F0, (frequency[1], F0 / 50))
-    assert found == pytest.approx(coefficient, rel=0.25)
-    assert level(1e6) == pytest.approx(coefficient * F0 ** 4 / 2e18, rel=0.25)
+    assert found == pytest.approx(coefficient, rel=0.25, abs=0)
+    assert level(1e6) == pytest.approx(coefficient * F0 ** 4 / 2e18, rel=0.25, abs=0)
+
+
+def test_reference_cancels_its_own_pattern_to_the_known_jitter():
+    # the noiseless run drifts, repeats the divider's 16-cycle pattern and starts late
+    count = 4097
+    index = np.arange(count)
+    period = 1 / F0 + 1e-15 * index / count + 2e-13 * np.sin(2 * np.pi * index / 16)
+    reference = 5e-12 + np.cumsum(period)
+    # an edge that alternates by +-10 fs moves each odd span by 20 fs and no even span
+    crossings = reference + 10e-15 * (-1.0) ** index
+    against = check.accumulated_jitter(crossings, [1, 2, 3], reference)
+    assert against * 1e15 == pytest.approx([20.0, 0.0, 20.0], abs=1e-4)
+
+
+def test_flicker_conversion_meets_the_white_one_where_the_densities_meet():
+    # White FM of 46 fs a cycle has a flat period density 2 b / f0 and L(1 MHz) = -92.87 dBc/Hz.
+    # A flicker density B / f equal to it at 1 MHz must give the same L there, falling 30 dB a
+    # decade from it.
+    b = (46e-15) ** 2
+    coefficient = 2 * b * 1e6 / F0
+    frequency = np.fft.rfftfreq(341, 1 / F0)[1:]
+    density = 3e-38 + coefficient / frequency
+    found, floor, level = check.flicker_fit(frequency, density, F0, (frequency[1], F0 / 10))
+    assert found == pytest.approx(coefficient, rel=1e-9, abs=0)
+    assert floor == pytest.approx(3e-38, rel=1e-6, abs=0)
+    assert noise.dbc(level(1e6)) == pytest.approx(-92.87, abs=0.01)
+    assert noise.dbc(level(1e6)) == pytest.approx(noise.dbc(check.white_phase_noise(b, F0, 1e6)), abs=1e-9)
+    assert noise.dbc(level(1e7)) == pytest.approx(-122.87, abs=0.01)
 
 
 def test_period_spectrum_of_white_fm_is_flat_at_twice_the_variance_over_the_rate():
@@ -124,7 +166,7 @@ def test_period_spectrum_of_white_fm_is_flat_at_twice_the_variance_over_the_rate
     reference = np.arange(2 ** 14 + 1) / F0
     crossings = reference + np.concatenate([[0.0], np.cumsum(50e-15 * rng.standard_normal(2 ** 14))])
     _, density = check.period_spectrum(crossings, reference)
-    assert np.mean(density) == pytest.approx(2 * (50e-15) ** 2 / F0, rel=0.05)
+    assert np.mean(density) == pytest.approx(2 * (50e-15) ** 2 / F0, rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("times", [[1.0, 2.0, 1.5, 3.0], [1.0, 2.0, np.nan, 4.0], [1.0, 2.0]])
