@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Filter leakage in standby: C1's node and VCTRL at DC with HOLD high, over the pump's range."""
+"""Filter leakage in standby: C1's node and VCTRL at DC with HOLD high, at three lock levels."""
 
 import sys
 from dataclasses import dataclass
@@ -13,23 +13,69 @@ from benches import deck  # noqa: E402
 from model import fit, standby  # noqa: E402
 
 SWEEP_POINTS = 21
-SWEEP_FILE = "leak_hold.txt"
+STANDBY_CYCLES = 25000
+STANDBY_S = STANDBY_CYCLES * deck.T_REF
+# C1 and VCTRL both sit where the loop locked, anywhere in the pump's range
+LEVELS = ("vmid", "vctrl_min", "vctrl_max")
+
+
+def lock_levels(result):
+    return {"vmid": result.vmid, "vctrl_min": result.vctrl_min, "vctrl_max": result.vctrl_max}
+
+
+def sweep_file(level):
+    return f"leak_hold_{level}.txt"
 
 
 @dataclass
 class Leakage:
-    table: dict
-    vmid: float
+    """One VCTRL sweep a lock level, with C1's node held at that level."""
+    tables: dict
+    levels: dict
     gate_tunnelling: bool
     reason: str = ""
 
+    def at_level(self, level, key):
+        """A column of the level's sweep where VCTRL is at the level too."""
+        table = self.tables[level]
+        return float(np.interp(self.levels[level], table["vctrl"], table[key]))
+
     def at_vmid(self, key):
-        return float(np.interp(self.vmid, self.table["vctrl"], self.table[key]))
+        return self.at_level("vmid", key)
+
+
+@dataclass
+class Standby:
+    """The currents at one lock level that the wake-up runs with."""
+    level: str
+    volts: float
+    c1_a: float
+    vctrl_a: float
+    vctrl_effective_a: float
+    vctrl_move_v: float
+
+
+def effective_leak(table, start_v, c2_f, standby_s=STANDBY_S):
+    """The constant VCTRL discharge current that gives the same move over standby as the sweep,
+    starting from start_v with C2 alone on the node."""
+    move = standby.node_move(table["vctrl"], table["vctrl_total"], start_v, c2_f, standby_s)
+    return -move * c2_f / standby_s, move
+
+
+def standby_currents(leakage, c2_f):
+    """C1's current and VCTRL's effective current at each lock level, in LEVELS order."""
+    currents = []
+    for level in LEVELS:
+        effective, move = effective_leak(leakage.tables[level], leakage.levels[level], c2_f)
+        currents.append(Standby(level, leakage.levels[level], leakage.at_level(level, "c1"),
+                                leakage.at_level(level, "vctrl_total"), effective, move))
+    return currents
 
 
 def leakage_deck(corner, result, tunnelling):
     """Standby as the logic leaves it (EN and STBY high, HOLD high, CPEN low, the DAC at its
-    code for 6.25 GHz), with C1's node held at VMID and VCTRL swept over the pump's range.
+    code for 6.25 GHz), with C1's node held at each lock level in turn and VCTRL swept over the
+    pump's range each time.
 
     The detector's held outputs are sources at its common mode in lock, since at DC a held
     capacitor has no level of its own.
@@ -75,7 +121,7 @@ def leakage_deck(corner, result, tunnelling):
               "Vam_lpf VCTRL LPF_OUT 0",
               "Xlpf VDD 0 PUMP HOLD PRESET CAL VMID VCAL LPF_OUT lpf",
               "",
-              "* C1's node held at VMID, VCTRL swept",
+              "* C1's node held at a lock level, VCTRL swept",
               f"Vc1 xlpf.c1t 0 {result.vmid:.6f}",
               f"Vvctrl VCTRL 0 {result.vmid:.6f}",
               "",
@@ -84,9 +130,11 @@ def leakage_deck(corner, result, tunnelling):
               "set wr_vecnames"]
     if not tunnelling:
         lines += list(deck.GATE_TUNNELLING_OFF)
-    lines += [f"dc Vvctrl {result.vctrl_min:.6f} {result.vctrl_max + step / 2:.6f} {step:.6f}",
-              f"wrdata {SWEEP_FILE} i(Vc1) i(Vam_lpf) i(Vam_cp) i(Vam_gm) i(Vvctrl)",
-              "echo VIOCLK_RUN_COMPLETE",
+    for level, volts in lock_levels(result).items():
+        lines += [f"alter Vc1 dc = {volts:.6f}",
+                  f"dc Vvctrl {result.vctrl_min:.6f} {result.vctrl_max + step / 2:.6f} {step:.6f}",
+                  f"wrdata {sweep_file(level)} i(Vc1) i(Vam_lpf) i(Vam_cp) i(Vam_gm) i(Vvctrl)"]
+    lines += ["echo VIOCLK_RUN_COMPLETE",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -97,40 +145,56 @@ def sweep(corner, result, tunnelling):
     folder = corner.directory / name
     deck.RUN_COUNT["runs"] += 1
     deck.run_ngspice(folder, name, leakage_deck(corner, result, tunnelling))
-    return standby.read_leakage(folder / SWEEP_FILE)
+    return {level: standby.read_leakage(folder / sweep_file(level)) for level in LEVELS}
 
 
 def measure(corner, result):
     """The sweep with the kit's gate tunnelling, or with igcmod = 0 and the reason if that fails,
     and the igcmod = 0 sweep beside it for the gate current's share."""
-    without = Leakage(sweep(corner, result, False), result.vmid, False)
+    levels = lock_levels(result)
+    without = Leakage(sweep(corner, result, False), levels, False)
     try:
-        return Leakage(sweep(corner, result, True), result.vmid, True), without
+        return Leakage(sweep(corner, result, True), levels, True), without
     except (deck.BenchError, standby.MeasureError) as error:
         reason = f"the sweep with gate tunnelling failed, so igcmod = 0 stands in: {error}"
         print(f"leakage: {reason}")
-        return Leakage(without.table, result.vmid, False, reason), without
+        return Leakage(without.tables, levels, False, reason), without
 
 
-def print_figures(leakage, without):
-    table = leakage.table
+def c1_at_levels(leakage):
+    return [leakage.at_level(level, "c1") for level in LEVELS]
+
+
+def print_figures(leakage, without, currents):
     print(f"gate_tunnelling = {int(leakage.gate_tunnelling)}")
-    print(f"c1_leak_pa = {standby.worst_signed(table['c1']) * 1e12:.3f}")
-    print(f"c1_leak_min_pa = {np.min(table['c1']) * 1e12:.3f}")
-    print(f"c1_leak_max_pa = {np.max(table['c1']) * 1e12:.3f}")
+    c1 = c1_at_levels(leakage)
+    print(f"c1_leak_pa = {standby.worst_signed(c1) * 1e12:.3f}")
+    print(f"c1_leak_min_pa = {min(c1) * 1e12:.3f}")
+    print(f"c1_leak_max_pa = {max(c1) * 1e12:.3f}")
+
+    # VMID, with VCTRL over the pump's range
+    vmid = leakage.tables["vmid"]
     print(f"vctrl_leak_pa = {leakage.at_vmid('vctrl_total') * 1e12:.3f}")
     for block in ("lpf", "pump", "gm"):
         print(f"vctrl_leak_{block}_pa = {leakage.at_vmid(block) * 1e12:.3f}")
-    print(f"vctrl_leak_worst_pa = {standby.worst_signed(table['vctrl_total']) * 1e12:.3f}")
+    print(f"vctrl_leak_worst_pa = {standby.worst_signed(vmid['vctrl_total']) * 1e12:.3f}")
     if leakage.gate_tunnelling:
-        print(f"c1_leak_igcmod0_pa = {standby.worst_signed(without.table['c1']) * 1e12:.3f}")
+        print(f"c1_leak_igcmod0_pa = {standby.worst_signed(c1_at_levels(without)) * 1e12:.3f}")
         print(f"vctrl_leak_igcmod0_pa = {without.at_vmid('vctrl_total') * 1e12:.3f}")
+
+    for item in currents:
+        print(f"level_{item.level}_v = {item.volts:.4f}")
+        print(f"c1_leak_at_{item.level}_pa = {item.c1_a * 1e12:.3f}")
+        print(f"vctrl_leak_at_{item.level}_pa = {item.vctrl_a * 1e12:.3f}")
+        print(f"vctrl_leak_effective_at_{item.level}_pa = {item.vctrl_effective_a * 1e12:.3f}")
+        print(f"vctrl_move_at_{item.level}_mv = {item.vctrl_move_v * 1e3:.4f}")
 
 
 def main():
     corner = deck.Corner.from_environment()
     result = fit.characterise(corner)
-    print_figures(*measure(corner, result))
+    measured, without = measure(corner, result)
+    print_figures(measured, without, standby_currents(measured, result.lpf_c2))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 
 import statistics
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +16,15 @@ from model import fit, loop, standby  # noqa: E402
 from model.lock import LockError, lock_time, read_trace  # noqa: E402
 
 N = 25
-STANDBY_CYCLES = 25000
-STANDBY_S = STANDBY_CYCLES * deck.T_REF
+STANDBY_CYCLES = leakage.STANDBY_CYCLES
+STANDBY_S = leakage.STANDBY_S
 MONITOR_WINDOW_CYCLES = 256
 # the settled phase must hold over two monitor windows at the end of the run
 SETTLED_S = 2 * MONITOR_WINDOW_CYCLES * deck.T_REF
 # The stopped ring keeps no phase, so the restart phase is searched for the slowest relock:
-# 32 phases, then three zooms of 16 steps, down to 1/16384 cycle (0.01 ps at 6.25 GHz).
+# 32 phases at each lock level, then three zooms of 16 steps around the slowest of them all,
+# down to 1/16384 cycle (0.01 ps at 6.25 GHz). A zoom at every level would cost about 6 CPU
+# minutes more.
 COARSE_PHASES = 32
 ZOOM_LEVELS = 3
 ZOOM_POINTS = 16
@@ -29,25 +32,23 @@ ZOOM_POINTS = 16
 MODEL_AGREEMENT = 0.01
 
 
-def effective_leak(table, vmid, c2_f):
-    """The constant VCTRL discharge current that gives the same move over standby as the sweep,
-    starting from VMID with C2 alone on the node."""
-    move = standby.node_move(table["vctrl"], table["vctrl_total"], vmid, c2_f, STANDBY_S)
-    return -move * c2_f / STANDBY_S, move
+def wake_up(executable, params_path, workdir, levels):
+    """The standby case over the restart phases with the leakage of each level; returns
+    {level: one dict of figures a phase}, the coarse phases first."""
+    results = {item.level: [] for item in levels}
+    currents = {item.level: item for item in levels}
+    for level in results:
+        (workdir / level).mkdir(parents=True, exist_ok=True)
 
-
-def wake_up(params_path, workdir, c1_leak_a, vctrl_leak_a):
-    """The standby case over the restart phases; returns one dict of figures a phase."""
-    results = []
-
-    def relock_at(phase):
-        results.append(wake_once(executable, params_path, workdir, len(results), phase,
-                                 c1_leak_a, vctrl_leak_a))
-        return results[-1]["relock_s"]
+    def relock_at(level, phase):
+        runs = results[level]
+        runs.append(wake_once(executable, params_path, workdir / level, len(runs), phase,
+                              currents[level].c1_a, currents[level].vctrl_effective_a))
+        return runs[-1]["relock_s"]
 
     try:
-        executable = rnm_sim.compile(workdir)
-        standby.worst_phase(relock_at, COARSE_PHASES, ZOOM_LEVELS, ZOOM_POINTS)
+        standby.worst_phase_over(relock_at, list(results), COARSE_PHASES, ZOOM_LEVELS,
+                                 ZOOM_POINTS)
     except rnm_sim.SimulationError as error:
         raise deck.BenchError(str(error)) from error
     return results
@@ -92,57 +93,122 @@ def one_setting(results, name):
     return values.pop()
 
 
+@dataclass
+class LevelRelock:
+    """The wake-ups with the leakage of one lock level."""
+    currents: leakage.Standby
+    results: list
+    c1_droop_v: float
+    wake_step_v: float
+    code: int
+    trim: int
+    gain: int
+
+    def slowest(self):
+        return slowest_restart(self.results)
+
+
+def slowest_restart(results):
+    """The run that relocked last; the first of equal times."""
+    if not results:
+        raise deck.BenchError("no wake-up ran")
+    times = [result["relock_s"] for result in results]
+    if not all(np.isfinite(times)):
+        raise deck.BenchError("a wake-up has no finite relock time")
+    return results[int(np.argmax(times))]
+
+
+def slowest_level(relocks):
+    """The level whose slowest restart relocked last; the first of equal times."""
+    if not relocks:
+        raise deck.BenchError("no lock level ran")
+    times = [relock.slowest()["relock_s"] for relock in relocks]
+    return relocks[int(np.argmax(times))]
+
+
+def relock_at_level(currents, results, result):
+    """One level's wake-ups, checked against the arithmetic."""
+    c1_droop_v = standby.droop(currents.c1_a, STANDBY_S, result.lpf_c1)
+    check_model(results, c1_droop_v, currents.vctrl_move_v)
+    return LevelRelock(currents, results, c1_droop_v,
+                       standby.shared_step(result.lpf_c1, -c1_droop_v, result.lpf_c2,
+                                           currents.vctrl_move_v),
+                       one_setting(results, "relock_code"), one_setting(results, "relock_trim"),
+                       one_setting(results, "relock_gain_counts"))
+
+
+def print_level(relock):
+    level = relock.currents.level
+    slowest = relock.slowest()
+    print(f"relock_at_{level}_us = {slowest['relock_s'] * 1e6:.3f}")
+    print(f"relock_worst_phase_at_{level} = {slowest['phase']:.6f}")
+    print(f"relock_runs_at_{level} = {len(relock.results)}")
+    print(f"c1_droop_at_{level}_mv = {relock.c1_droop_v * 1e3:.4f}")
+    print(f"wake_step_at_{level}_mv = {relock.wake_step_v * 1e3:.4f}")
+    print(f"relock_code_at_{level} = {relock.code}")
+    print(f"relock_trim_at_{level} = {relock.trim}")
+
+
 def main():
     corner = deck.Corner.from_environment()
     params_path, result = fit.fit_at_corner(corner, "relock")
     print(f"ring_restart_ns = {result.ring_restart * 1e9:.2f}")
 
-    # leakage in hold
+    # leakage in hold at each lock level
     measured, without = leakage.measure(corner, result)
-    leakage.print_figures(measured, without)
-    c1_leak_a = standby.worst_signed(measured.table["c1"])
-    vctrl_leak_a, vctrl_move_v = effective_leak(measured.table, result.vmid, result.lpf_c2)
-    c1_droop_v = standby.droop(c1_leak_a, STANDBY_S, result.lpf_c1)
-    print(f"vctrl_leak_effective_pa = {vctrl_leak_a * 1e12:.3f}")
+    levels = leakage.standby_currents(measured, result.lpf_c2)
+    leakage.print_figures(measured, without, levels)
 
-    # wake-up in the RTL
-    results = wake_up(params_path, corner.directory / "relock", c1_leak_a, vctrl_leak_a)
-    check_model(results, c1_droop_v, vctrl_move_v)
-    code = one_setting(results, "relock_code")
-    trim = one_setting(results, "relock_trim")
-    gain = one_setting(results, "relock_gain_counts")
+    # wake-up in the RTL at each level
+    started = deck.child_cpu_minutes()
+    workdir = corner.directory / "relock"
+    try:
+        executable = rnm_sim.compile(workdir)
+    except rnm_sim.SimulationError as error:
+        raise deck.BenchError(str(error)) from error
+    results = wake_up(executable, params_path, workdir, levels)
+    relocks = [relock_at_level(currents, results[currents.level], result) for currents in levels]
+    wake_minutes = deck.child_cpu_minutes() - started
+    for relock in relocks:
+        print_level(relock)
+    worst_level = slowest_level(relocks)
+    worst = worst_level.slowest()
+    code, trim = worst_level.code, worst_level.trim
 
     # droop and bandwidth at the code in use
     params = fit.read_params(params_path)
     table = np.array(params["dco"])
     kfine = float(np.interp(code, table[:, 0], table[:, 2]))
-    wake_step_v = standby.shared_step(result.lpf_c1, -c1_droop_v, result.lpf_c2, vctrl_move_v)
     try:
         bandwidth = loop.bandwidth(loop.from_params(params, kfine, trim))
         boosted = loop.bandwidth(loop.from_params(params, kfine, trim, boost=True))
     except loop.LoopError as error:
         raise deck.BenchError(f"no bandwidth at code {code}, trim {trim}: {error}") from error
 
+    # the level that gave the slowest relock
+    currents = worst_level.currents
     print(f"standby_us = {STANDBY_S * 1e6:.1f}")
-    print(f"c1_droop_mv = {c1_droop_v * 1e3:.4f}")
-    print(f"c1_droop_mhz = {c1_droop_v * kfine / 1e6:.4f}")
-    print(f"vctrl_move_mv = {vctrl_move_v * 1e3:.4f}")
-    print(f"wake_step_mv = {wake_step_v * 1e3:.4f}")
-    print(f"wake_error_mhz = {wake_step_v * kfine / 1e6:.4f}")
+    print(f"relock_worst_level_v = {currents.volts:.4f}")
+    print(f"vctrl_leak_effective_pa = {currents.vctrl_effective_a * 1e12:.3f}")
+    print(f"c1_droop_mv = {worst_level.c1_droop_v * 1e3:.4f}")
+    print(f"c1_droop_mhz = {worst_level.c1_droop_v * kfine / 1e6:.4f}")
+    print(f"vctrl_move_mv = {currents.vctrl_move_v * 1e3:.4f}")
+    print(f"wake_step_mv = {worst_level.wake_step_v * 1e3:.4f}")
+    print(f"wake_error_mhz = {worst_level.wake_step_v * kfine / 1e6:.4f}")
     print(f"relock_code = {code}")
     print(f"relock_trim = {trim}")
-    print(f"relock_gain_counts = {gain}")
+    print(f"relock_gain_counts = {worst_level.gain}")
     print(f"kfine_ghz_per_v = {kfine / 1e9:.4f}")
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
     print(f"bw_boost_mhz = {boosted / 1e6:.3f}")
 
-    coarse = [item["relock_s"] for item in results[:COARSE_PHASES]]
-    worst = max(results, key=lambda item: item["relock_s"])
-    print(f"relock_runs = {len(results)}")
+    coarse = [item["relock_s"] for item in worst_level.results[:COARSE_PHASES]]
+    print(f"relock_runs = {sum(len(relock.results) for relock in relocks)}")
     print(f"relock_coarse_median_us = {statistics.median(coarse) * 1e6:.3f}")
     print(f"relock_coarse_max_us = {max(coarse) * 1e6:.3f}")
     print(f"relock_worst_phase = {worst['phase']:.6f}")
     print(f"relock_worst_first_error_ps = {worst['first_error_s'] * 1e12:.1f}")
+    print(f"wake_cpu_minutes = {wake_minutes:.2f}")
     print(f"relock_us = {worst['relock_s'] * 1e6:.3f}")
 
 

@@ -115,25 +115,39 @@ def worst_phase(evaluate, coarse=32, levels=3, points=16):
     points steps over the two grid steps beside it each time. The last step is
     1 / (coarse * (points / 2) ** levels) of a cycle.
     """
-    if coarse < 2 or levels < 0 or points < 2:
-        raise MeasureError("the phase search needs 2 coarse phases, 2 points a level or more")
-    values = {}
+    return worst_phase_over(lambda _, phase: evaluate(phase), [None], coarse, levels, points)[None]
 
-    def run(phase):
+
+def worst_phase_over(evaluate, keys, coarse=32, levels=3, points=16):
+    """Largest evaluate(key, phase) over keys and restart phases, as {key: (phase, value) pairs}.
+
+    Every key gets the coarse grid of worst_phase, and the refinement goes around the worst
+    (key, phase) of them all, the first key of equal values, so the other keys keep their
+    coarse grid alone.
+    """
+    keys = list(keys)
+    if coarse < 2 or levels < 0 or points < 2 or not keys:
+        raise MeasureError("the phase search needs a key, 2 coarse phases and 2 points a level "
+                           "or more")
+    values = {key: {} for key in keys}
+
+    def run(key, phase):
         phase = round(phase % 1.0, 9)
-        if phase not in values:
-            value = float(evaluate(phase))
+        if phase not in values[key]:
+            value = float(evaluate(key, phase))
             if not np.isfinite(value):
                 raise MeasureError(f"no finite value at restart phase {phase:.9f}")
-            values[phase] = value
+            values[key][phase] = value
 
-    for index in range(coarse):
-        run(index / coarse)
+    for key in keys:
+        for index in range(coarse):
+            run(key, index / coarse)
+    worst = max(keys, key=lambda key: max(values[key].values()))
     step = 1.0 / coarse
     for _ in range(levels):
-        centre = max(values, key=values.get)
+        centre = max(values[worst], key=values[worst].get)
         fine = 2 * step / points
         for index in range(points + 1):
-            run(centre - step + index * fine)
+            run(worst, centre - step + index * fine)
         step = fine
-    return sorted(values.items())
+    return {key: sorted(found.items()) for key, found in values.items()}

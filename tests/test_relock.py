@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import relock
+from benches import deck, leakage, relock
+from model import fit
 from model.measure import MeasureError
 from model.standby import (droop, node_move, read_leakage, shared_step, worst_phase,
-                           worst_signed)
+                           worst_phase_over, worst_signed)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -60,9 +61,71 @@ def test_falling_sweep_fails():
 
 def test_effective_leak_gives_back_a_constant_current():
     table = {"vctrl": np.linspace(0.15, 0.55, 21), "vctrl_total": np.full(21, -6.5e-11)}
-    current, move = relock.effective_leak(table, 0.33, 1.2e-12)
+    current, move = leakage.effective_leak(table, 0.33, 1.2e-12)
     assert current == pytest.approx(-6.5e-11, rel=1e-9)
     assert move == pytest.approx(6.5e-11 * relock.STANDBY_S / 1.2e-12, rel=1e-9)
+
+
+# leakage at the lock levels
+
+def level_table(c1_a, slope_a_per_v, centre_v):
+    """A sweep with a constant C1 current and a VCTRL current linear about centre_v."""
+    vctrl = np.linspace(0.1, 0.6, 26)
+    total = slope_a_per_v * (vctrl - centre_v)
+    return {"vctrl": vctrl, "c1": np.full(26, c1_a), "lpf": total, "pump": np.zeros(26),
+            "gm": np.zeros(26), "vctrl_total": total}
+
+
+def three_levels(c1_by_level, slope=0.0, centre=0.35):
+    levels = {"vmid": 0.35, "vctrl_min": 0.13, "vctrl_max": 0.57}
+    tables = {level: level_table(c1_by_level[level], slope, centre) for level in levels}
+    return leakage.Leakage(tables, levels, True)
+
+
+def test_each_level_is_read_at_its_own_sweep_and_voltage():
+    measured = three_levels({"vmid": 3e-11, "vctrl_min": -3.2e-9, "vctrl_max": 2.4e-9},
+                            slope=1e-8)
+    currents = leakage.standby_currents(measured, 1.2e-12)
+    assert [item.level for item in currents] == list(leakage.LEVELS)
+    assert [item.volts for item in currents] == [0.35, 0.13, 0.57]
+    np.testing.assert_allclose([item.c1_a for item in currents], [3e-11, -3.2e-9, 2.4e-9])
+    np.testing.assert_allclose([item.vctrl_a for item in currents],
+                               [0.0, 1e-8 * (0.13 - 0.35), 1e-8 * (0.57 - 0.35)], atol=1e-20)
+
+
+def test_effective_leak_starts_from_the_level():
+    # g t / C = 1 about 0.35 V, so each end relaxes by 1 - 1/e of its distance
+    conductance, capacitance = 1e-8, relock.STANDBY_S * 1e-8
+    measured = three_levels({"vmid": 0.0, "vctrl_min": 0.0, "vctrl_max": 0.0},
+                            slope=conductance)
+    moves = {item.level: item.vctrl_move_v
+             for item in leakage.standby_currents(measured, capacitance)}
+    assert moves["vmid"] == pytest.approx(0.0, abs=1e-9)
+    assert moves["vctrl_min"] == pytest.approx(0.22 * (1 - np.exp(-1.0)), rel=1e-5)
+    assert moves["vctrl_max"] == pytest.approx(-0.22 * (1 - np.exp(-1.0)), rel=1e-5)
+
+
+def test_c1_figure_is_the_worst_level_with_its_sign():
+    measured = three_levels({"vmid": 3e-11, "vctrl_min": -3.2e-9, "vctrl_max": 2.4e-9})
+    c1 = leakage.c1_at_levels(measured)
+    assert worst_signed(c1) == -3.2e-9
+    assert min(c1) == -3.2e-9 and max(c1) == 2.4e-9
+
+
+@pytest.mark.parametrize("tunnelling", [True, False])
+def test_deck_sweeps_vctrl_once_for_each_level_of_c1(tunnelling):
+    corner = deck.Corner("ff", 0.735, 125.0, Path("."), Path("header.spice"), Path("cells.spice"))
+    result = fit.Fit(corner="ff", vdd=0.735, vmid=0.339, vctrl_min=0.13, vctrl_max=0.57,
+                     pd_common=0.18, dco=[(0, 3e9, 2e9), (1023, 8e9, 2e9)])
+    lines = leakage.leakage_deck(corner, result, tunnelling).splitlines()
+    alters = [index for index, line in enumerate(lines) if line.startswith("alter Vc1")]
+    assert [lines[index] for index in alters] == ["alter Vc1 dc = 0.339000",
+                                                  "alter Vc1 dc = 0.130000",
+                                                  "alter Vc1 dc = 0.570000"]
+    for index, level in zip(alters, leakage.LEVELS):
+        assert lines[index + 1].startswith("dc Vvctrl 0.130000 ")
+        assert lines[index + 2].startswith(f"wrdata {leakage.sweep_file(level)} i(Vc1)")
+    assert any(line.startswith("altermod") for line in lines) != tunnelling
 
 
 # charge sharing at wake-up
@@ -113,6 +176,46 @@ def test_phase_search_refuses_a_value_that_is_not_finite():
         worst_phase(lambda phase: np.nan if phase > 0.5 else 1.0)
 
 
+def peaked(peaks):
+    """A slowness with a sharp peak a key, its height a key above its own floor."""
+    def slowness(key, phase):
+        peak, height = peaks[key]
+        distance = abs((phase - peak + 0.5) % 1.0 - 0.5)
+        return height - np.log(distance + 1e-12)
+    return slowness
+
+
+def test_search_over_keys_refines_only_the_slowest_key():
+    found = worst_phase_over(peaked({"low": (0.21, 0.0), "high": (0.7634, 5.0)}), ["low", "high"])
+    assert len(found["low"]) == 32
+    assert len(found["high"]) > 32
+    phase = max(found["high"], key=lambda item: item[1])[0]
+    assert abs((phase - 0.7634 + 0.5) % 1.0 - 0.5) <= 1.0 / 16384
+
+
+def test_search_over_keys_refines_the_first_of_equal_keys():
+    found = worst_phase_over(peaked({"a": (0.5, 0.0), "b": (0.5, 0.0)}), ["a", "b"])
+    assert len(found["a"]) > 32
+    assert len(found["b"]) == 32
+
+
+def test_search_over_keys_runs_every_coarse_phase_of_every_key_first():
+    calls = []
+
+    def slowness(key, phase):
+        calls.append(key)
+        return phase if key == "b" else 0.0
+
+    worst_phase_over(slowness, ["a", "b", "c"], coarse=4, levels=1, points=4)
+    assert calls[:12] == ["a"] * 4 + ["b"] * 4 + ["c"] * 4
+    assert set(calls[12:]) == {"b"}
+
+
+def test_search_over_keys_needs_a_key():
+    with pytest.raises(MeasureError):
+        worst_phase_over(lambda key, phase: 1.0, [])
+
+
 # reading the sweep
 
 def test_reads_the_sweep_as_discharge_currents():
@@ -134,3 +237,63 @@ def test_reads_the_sweep_as_discharge_currents():
 def test_bad_sweep_fails(name):
     with pytest.raises(MeasureError):
         read_leakage(CASES / name)
+
+
+# slowest relock over restart phases and lock levels
+
+def runs(*times_us):
+    return [{"phase": index / len(times_us), "relock_s": time * 1e-6}
+            for index, time in enumerate(times_us)]
+
+
+def level_relock(level, results):
+    currents = leakage.Standby(level, 0.3, 0.0, 0.0, 0.0, 0.0)
+    return relock.LevelRelock(currents, results, 0.0, 0.0, 246, 5, 61)
+
+
+def test_slowest_restart_is_the_longest_relock():
+    assert relock.slowest_restart(runs(0.05, 0.24, 0.11))["phase"] == pytest.approx(1 / 3)
+
+
+def test_slowest_restart_keeps_the_first_of_equal_times():
+    assert relock.slowest_restart(runs(0.3, 0.1, 0.3))["phase"] == 0.0
+
+
+@pytest.mark.parametrize("results", [[], runs(0.1, np.nan, 0.2)])
+def test_slowest_restart_refuses_bad_input(results):
+    with pytest.raises(deck.BenchError):
+        relock.slowest_restart(results)
+
+
+def test_slowest_level_is_the_level_with_the_longest_relock():
+    # the end level's coarse grid is faster but its slowest restart is the longest
+    relocks = [level_relock("vmid", runs(0.11, 0.24, 0.05)),
+               level_relock("vctrl_min", runs(0.02, 0.31, 0.03)),
+               level_relock("vctrl_max", runs(0.20, 0.22, 0.21))]
+    worst = relock.slowest_level(relocks)
+    assert worst.currents.level == "vctrl_min"
+    assert worst.slowest()["relock_s"] == pytest.approx(0.31e-6)
+
+
+def test_slowest_level_does_not_follow_the_list_order():
+    relocks = [level_relock("vmid", runs(0.1)), level_relock("vctrl_min", runs(0.2)),
+               level_relock("vctrl_max", runs(0.9))]
+    assert relock.slowest_level(relocks).currents.level == "vctrl_max"
+    assert relock.slowest_level(relocks[::-1]).currents.level == "vctrl_max"
+
+
+def test_slowest_level_keeps_the_first_of_equal_times():
+    relocks = [level_relock("vmid", runs(0.4)), level_relock("vctrl_min", runs(0.4)),
+               level_relock("vctrl_max", runs(0.1))]
+    assert relock.slowest_level(relocks).currents.level == "vmid"
+
+
+def test_slowest_level_fails_when_a_level_has_no_runs():
+    relocks = [level_relock("vmid", runs(0.4)), level_relock("vctrl_min", [])]
+    with pytest.raises(deck.BenchError):
+        relock.slowest_level(relocks)
+
+
+def test_slowest_level_fails_without_levels():
+    with pytest.raises(deck.BenchError):
+        relock.slowest_level([])
