@@ -185,6 +185,15 @@ C1's direct preset gate pulls VMID along
    preset is still open. The models' preset path through R and 2 kΩ gives about the same
    figures, so the gate is not modelled on its own.
 
+Relock bench took C1's leakage where the preset gate sees no voltage
+   The leakage deck held C1's node at VMID, where the direct preset gate from C1 to VMID has
+   nothing across it, so the relock bench saw 31 pA on C1 at ff and 125 °C. In standby C1 holds
+   the level the loop locked at, anywhere in VCTRL's range, and at 0.130 and 0.570 V C1 leaks
+   −3.2 and 2.4 nA. The deck now holds C1's node at VMID and at both ends of the range in
+   turn, and the wake-up runs with the leakage of each level. The slowest relock is now
+   0.670 µs at the bottom of the range, against 0.242 µs before (signoff sim of the relock
+   bench at ff and 125 °C on commits c4489b4 and 8700b94, model). The gate is unchanged.
+
 DAC steps under mismatch
 ------------------------
 

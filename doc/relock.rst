@@ -11,11 +11,12 @@ and LOCKED follows once the monitor confirms lock. The specification asks for a 
 within 10 ps less than 2 µs after 100 µs of standby, at the fast corner and 125 °C, with the
 filter switch's leakage taken from its bench.
 
-While the loop is open, two things move. C1 loses charge through the T-switch and the buffer's
-input, and VCTRL (C2) drifts with the leakage of every block on it. When R joins them again,
-VCTRL settles to their charge-weighted mean within a few R·C2, and the DCO is then off by
-K_fine times that step. The ring also restarts with a phase that has nothing to do with the
-one it stopped with, so the loop must pull in from any phase error up to half a DCO cycle.
+While the loop is open, two things move. C1 loses charge through the T-switch, the buffer's
+input and the direct preset gate to VMID, and VCTRL (C2) drifts with the leakage of every
+block on it. When R joins them again, VCTRL settles to their charge-weighted mean within a
+few R·C2, and the DCO is then off by K_fine times that step. The ring also restarts with a
+phase that has nothing to do with the one it stopped with, so the loop must pull in from any
+phase error up to half a DCO cycle.
 
 Method
 ------
@@ -28,28 +29,44 @@ The relock bench (``benches/relock.py``) runs at one corner in four steps.
 2. The leakage deck (``benches/leakage.py``) holds the IP in standby at DC: EN, STBY and HOLD
    high, CPEN and BOOST low, the DAC at its code for 6.25 GHz, with the bias, DAC, mirror, ring,
    gm, pump and filter as transistors. The detector's held outputs are sources at its common
-   mode in lock. C1's node is held at VMID and VCTRL is swept over the pump's output range in
-   21 points. Every block reaches VCTRL through its own zero-volt probe, so the current of the
+   mode in lock. In standby C1 keeps the level the loop locked at, and VCTRL starts from the
+   same level, which can be anywhere in the pump's output range. So C1's node is held in turn
+   at three lock levels (VMID and the two ends of the pump's range from the fit), and each
+   time VCTRL is swept over the pump's range in 21 points. The three sweeps run in one ngspice
+   run. Every block reaches VCTRL through its own zero-volt probe, so the current of the
    filter, the pump and the gm input are read apart. The deck has no rshunt, because its
    1 GΩ would add 0.3 nA at VCTRL.
-3. The C1 current is taken at its largest magnitude over the sweep, with its sign, and its
-   droop is I·t/C1. VCTRL is integrated over the standby from VMID with the swept current and
-   C2, and the constant current that gives the same move is passed to the model. The bench
-   checks that the model's own droop and VCTRL move agree with this within 1 %.
-4. The RTL runs its ``standby_wake`` case with the real-number models: cold lock at N = 25,
-   25000 reference cycles (100 µs) of standby, then wake-up with the monitor live. The run
-   ends 1000 cycles after LOCKED, and the case fails on any search, harmonic or loss flag. The
-   relock time runs from the register write that ends standby to the first sampling instant
-   after which the model's phase error stays within 10 ps, and that settled stretch must last
-   two monitor windows (512 cycles) or more.
+3. At each level, C1's current is read where VCTRL is at the same level, and its droop is
+   I·t/C1. VCTRL is integrated over the standby from the level with that level's sweep and C2,
+   and the constant current that gives the same move is passed to the model. The bench checks
+   at each level that the model's own droop and VCTRL move agree with this within 1 %.
+4. The RTL runs its ``standby_wake`` case with the real-number models and the currents of
+   each level: cold lock at N = 25, 25000 reference cycles (100 µs) of standby, then wake-up
+   with the monitor live. The run ends 1000 cycles after LOCKED, and the case fails on any
+   search, harmonic or loss flag. The relock time runs from the register write that ends
+   standby to the first sampling instant after which the model's phase error stays within
+   10 ps, and that settled stretch must last two monitor windows (512 cycles) or more.
 
 The ring's phase at restart is unknown, so the bench sets it in the model. It runs 32 phases
-over one DCO cycle, then zooms three times around the slowest with 16 steps over the two grid
-steps beside it, which ends at 1/16384 of a cycle (0.01 ps at 6.25 GHz). The slowest restarts
-land next to the detector's unstable crossing, half a cycle from lock, where the held
-voltage is near zero and the loop barely acts until the phase has drifted off. The model is
-noiseless, so a restart still closer to that point would settle later yet. In the circuit the
-ring's own noise moves it off.
+over one DCO cycle at each of the three levels, then zooms three times around the slowest of
+those 96 runs, with 16 steps over the two grid steps beside it, which ends at 1/16384 of a cycle
+(0.01 ps at 6.25 GHz). relock_us is the slowest run of all, and the bench prints the level that
+gave it and the slowest run of each level. The slowest restarts with little leakage land next
+to the detector's unstable crossing, half a cycle from lock, where the held voltage is near zero
+and the loop barely acts until the phase has drifted off. The model is noiseless, so a restart
+still closer to that point would settle later yet. In the circuit the ring's own noise moves
+it off.
+
+We zoom at one level only to keep the bench's run time down. A variant of the bench that
+zoomed at every level, run once by hand on the fit of this bench's run at ff and 125 °C on
+commit 8700b94 (the same fit figures as the run below), took 9.1 CPU minutes of wake-ups
+(223 runs) against 5.8 here, and gave the same slowest run (0.670 µs at the bottom of the
+range). Its zooms took VMID from 0.110 to 0.242 µs and left the top of the range at
+0.534 µs. Where the leakage is large, the relock is set by pulling in the frequency error at
+wake-up and changes little with the phase, so the coarse grid already ranks the levels. Where
+it is small, as at VMID, the slowest run sits on a sharp peak that only the zoom finds, so such
+a level can hide a slower run than its coarse grid shows. At ff and 125 °C the bottom of the
+range is 0.43 µs slower than VMID's zoomed figure, so that does not decide the figure here.
 
 The bandwidth is that of the sampled loop model at the code and trim that the RTL held in
 LOCKED, with K_fine at that code from the fit, both at the locked trim and with BOOST.
@@ -58,11 +75,61 @@ Results
 -------
 
 The figures come from the model, with the leakage, gains and restart time from the schematic
-blocks at the same corner (no layout exists yet). They were made by
-``signoff sim signoff/vioclk.toml relock --corner ff --at temp=125 --out build/relock_ff``
-on commit bd06cf9 (the ff corner at 0.735 V with passives at 0.8, and the temperature moved to
-125 °C), with
-BSIM-CMG's gate tunnelling on (igcmod = 1), which converged at DC.
+blocks at the same corner (no layout exists yet). They were made by the signoff sim of the
+relock bench at ff and 125 °C on commit c4489b4
+(``signoff sim signoff/vioclk.toml relock --corner ff --at temp=125 --out build/h2_relock``,
+the ff corner at 0.735 V with passives at 0.8), with BSIM-CMG's gate tunnelling on
+(igcmod = 1), which converged at DC at all three levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - VMID
+     - bottom
+     - top
+     - Note
+   * - lock level of C1 and VCTRL (V)
+     - 0.339
+     - 0.130
+     - 0.570
+     - VMID and the pump's range from the fit
+   * - relock to 10 ps after 100 µs of standby (µs)
+     - 0.110
+     - 0.670
+     - 0.534
+     - limit 2 µs; the zooms ran at the bottom, the other two are their coarse grid's slowest
+   * - C1 discharge current (pA)
+     - 31.4
+     - −3185
+     - 2386
+     - −3184 at the bottom with igcmod = 0
+   * - VCTRL discharge current at the level (pA)
+     - −67.9
+     - −858
+     - 696
+     - at VMID: filter 10.5, pump 2.3, gm input −80.6; 11.2 with igcmod = 0
+   * - effective VCTRL current over the standby (pA)
+     - −65.5
+     - −240
+     - 280
+     - the constant current passed to the model
+   * - droop of C1 (mV)
+     - 0.049
+     - −4.97
+     - 3.73
+     - C1 from the fit
+   * - move of VCTRL in standby (mV)
+     - +5.45
+     - +20.0
+     - −23.3
+     - on C2 alone
+   * - step of VCTRL after wake-up (mV)
+     - +0.052
+     - +5.25
+     - −4.09
+     - charge-weighted mean of the two; 12.0 MHz at the bottom
 
 .. list-table::
    :header-rows: 1
@@ -71,55 +138,45 @@ BSIM-CMG's gate tunnelling on (igcmod = 1), which converged at DC.
    * - Figure
      - ff, 125 °C
      - Note
-   * - relock to 10 ps after 100 µs of standby (µs)
-     - 0.382
-     - limit 2 µs; worst restart phase
-   * - median relock over the 32 coarse restart phases (µs)
-     - 0.058
-     -
-   * - C1 discharge current (pA)
-     - 10.99
-     - 10.76 to 10.99 over VCTRL; 9.89 with igcmod = 0
-   * - VCTRL discharge current at VMID (pA)
-     - −67.5
-     - filter 10.7, pump 2.4, gm input −80.6; 11.2 with igcmod = 0
-   * - largest VCTRL current over the pump's range (pA)
-     - −128
-     - at the low end of the range
-   * - droop of C1 (mV, MHz)
-     - 0.017, 0.039
-     - C1 from the fit
-   * - move of VCTRL in standby (mV)
-     - +5.43
-     - on C2 alone
-   * - step of VCTRL after wake-up (mV, MHz)
-     - +0.083, +0.19
-     - charge-weighted mean of the two
+   * - median relock over the 32 coarse restart phases at the bottom (µs)
+     - 0.628
+     - slowest coarse phase 0.666
+   * - largest VCTRL current over the pump's range, C1 at VMID (pA)
+     - −2273
+     - at the bottom of the range
    * - ring restart (ns)
-     - 0.2
+     - 0.21
      - from the fit
    * - code / trim / measured gain (counts)
-     - 246 / 4 / 61
-     - as the RTL held them
+     - 246 / 5 / 61
+     - as the RTL held them, the same at every level
    * - K_fine at the code (GHz/V)
      - 2.29
      -
    * - bandwidth at the locked trim, with BOOST (MHz)
-     - 3.19, 10.7
+     - 3.30, 24.0
      -
-   * - CPU minutes, of which the fit
-     - 5.3, 3.3
-     - 26 ngspice runs with no rerun, 74 runs of the RTL
+   * - CPU minutes, of which the fit and the wake-ups
+     - 11.6, 5.6, 5.8
+     - 28 ngspice runs with no rerun, 138 runs of the RTL
 
-The row is judged at ff alone. The same bench run with ``--corner tt`` and ``--corner ss``
-(signoff applies the row's 125 °C there too) gave 0.29 µs at tt and 0.26 µs at ss, with C1
-leaking 6.6 and 4.3 pA and a bandwidth of 5.11 and 5.28 MHz at trims 10 and 15.
+The row is judged at ff alone. Before the leakage was taken at the ends of the range, the same
+bench run with ``--corner tt`` and ``--corner ss`` (signoff applies the row's 125 °C there too)
+gave 0.29 µs at tt and 0.26 µs at ss, with C1 leaking 6.6 and 4.3 pA at VMID and a bandwidth
+of 5.11 and 5.28 MHz at trims 10 and 15. Neither corner has been run with the three levels.
 
-The leakage is far below the 2 nA that the plan budgeted, so the droop of C1 plays no part.
-Most of the VCTRL current is gate tunnelling into the gm's wide PMOS input pair, which charges
-VCTRL up by about 5 mV over the standby. After wake-up that step is shared with C1 and shrinks
-to 0.08 mV. The relock time is set by the restart phase. A restart near lock settles in
-tens of nanoseconds, and one half a cycle away takes up to 0.38 µs.
+At VMID the leakage is small. C1 leaks 31 pA, most of the VCTRL current is gate tunnelling
+into the gm's wide PMOS input pair, and after wake-up the step shrinks to 0.05 mV. The relock
+there is set by the restart phase, from 0.014 µs near lock to 0.110 µs over the coarse grid
+and 0.242 µs half a cycle away (zoomed run of the variant above). At the ends of the range the
+direct preset gate on C1 has 0.21 to 0.23 V across it, and C1 leaks −3.2 nA at the bottom and
+2.4 nA at the top, above the 2 nA that the plan budgeted. Gate tunnelling plays no part there
+(−3.18 nA with igcmod = 0). Over the standby C1 moves by 5.0 and 3.7 mV,
+and VCTRL moves 20 to 23 mV back towards the middle of the range. After wake-up the step is
+5.25 mV (12 MHz) at the bottom and −4.09 mV at the top, and pulling it in with the boosted loop
+takes 0.59 to 0.67 µs at the bottom and 0.44 to 0.53 µs at the top, whatever the restart phase
+(coarse grids of the same run, read again from its traces with the bench's own lock time). The
+slowest relock is a third of the 2 µs limit.
 
 What is not modelled
 --------------------
@@ -128,9 +185,11 @@ The model has the ring's restart as a fixed delay from the fit, but not the tran
 first cycles or the phase the ring restarts with, which is why that phase is searched. It has
 no charge injection from the T-switch or the pump's steering switches at the HOLD and STBY
 edges, and the detector's held value does not droop. C2 is the filter's own, without the gm's
-input capacitance, which overstates the move of VCTRL. On transistors the pulser has no STBY
-input yet, so the pump is still live in standby there, and no transistor run covers the
-wake-up.
+input capacitance, which overstates the move of VCTRL. The model's loop locks where its own
+DCO table puts VCTRL, near VMID, at every level, and only the leakage currents are those of
+the level, so the fine gain at the ends of the range is not used. On transistors the pulser
+has no STBY input yet, so the pump is still live in standby there, and no transistor run
+covers the wake-up.
 
 Present blocks
 --------------
