@@ -13,6 +13,9 @@ from benches import deck  # noqa: E402
 from model import fit, standby  # noqa: E402
 
 SWEEP_POINTS = 21
+# VCTRL's move in standby starts at a lock level and may leave the pump's range at its ends, so
+# the sweep goes this many steps past each end
+SWEEP_MARGIN_STEPS = 3
 STANDBY_CYCLES = 25000
 STANDBY_S = STANDBY_CYCLES * deck.T_REF
 # C1 and VCTRL both sit where the loop locked, anywhere in the pump's range
@@ -82,6 +85,8 @@ def leakage_deck(corner, result, tunnelling):
     """
     code = int(round(fit.code_at(result.dco, fit.F_TOP)[0]))
     step = (result.vctrl_max - result.vctrl_min) / (SWEEP_POINTS - 1)
+    low = result.vctrl_min - SWEEP_MARGIN_STEPS * step
+    high = result.vctrl_max + SWEEP_MARGIN_STEPS * step
     level = fit.level
     lines = [f"leakage, filter in hold at {'kit gate tunnelling' if tunnelling else 'igcmod = 0'}",
              f".include {corner.header}",
@@ -132,7 +137,7 @@ def leakage_deck(corner, result, tunnelling):
         lines += list(deck.GATE_TUNNELLING_OFF)
     for level, volts in lock_levels(result).items():
         lines += [f"alter Vc1 dc = {volts:.6f}",
-                  f"dc Vvctrl {result.vctrl_min:.6f} {result.vctrl_max + step / 2:.6f} {step:.6f}",
+                  f"dc Vvctrl {low:.6f} {high + step / 2:.6f} {step:.6f}",
                   f"wrdata {sweep_file(level)} i(Vc1) i(Vam_lpf) i(Vam_cp) i(Vam_gm) i(Vvctrl)"]
     lines += ["echo VIOCLK_RUN_COMPLETE",
               ".endc",
@@ -161,6 +166,15 @@ def measure(corner, result):
         return Leakage(without.tables, levels, False, reason), without
 
 
+def pump_range(vctrl, levels):
+    """The points of a sweep inside the pump's range, without the margin past its ends."""
+    tolerance = 1e-6
+    inside = (vctrl >= levels["vctrl_min"] - tolerance) & (vctrl <= levels["vctrl_max"] + tolerance)
+    if not np.any(inside):
+        raise standby.MeasureError("the leakage sweep has no point inside the pump's range")
+    return inside
+
+
 def c1_at_levels(leakage):
     return [leakage.at_level(level, "c1") for level in LEVELS]
 
@@ -177,7 +191,8 @@ def print_figures(leakage, without, currents):
     print(f"vctrl_leak_pa = {leakage.at_vmid('vctrl_total') * 1e12:.3f}")
     for block in ("lpf", "pump", "gm"):
         print(f"vctrl_leak_{block}_pa = {leakage.at_vmid(block) * 1e12:.3f}")
-    print(f"vctrl_leak_worst_pa = {standby.worst_signed(vmid['vctrl_total']) * 1e12:.3f}")
+    inside = pump_range(vmid["vctrl"], leakage.levels)
+    print(f"vctrl_leak_worst_pa = {standby.worst_signed(vmid['vctrl_total'][inside]) * 1e12:.3f}")
     if leakage.gate_tunnelling:
         print(f"c1_leak_igcmod0_pa = {standby.worst_signed(c1_at_levels(without)) * 1e12:.3f}")
         print(f"vctrl_leak_igcmod0_pa = {without.at_vmid('vctrl_total') * 1e12:.3f}")

@@ -122,8 +122,9 @@ def test_deck_sweeps_vctrl_once_for_each_level_of_c1(tunnelling):
     assert [lines[index] for index in alters] == ["alter Vc1 dc = 0.339000",
                                                   "alter Vc1 dc = 0.130000",
                                                   "alter Vc1 dc = 0.570000"]
+    # 0.022 V steps, three of them past each end of the pump's range
     for index, level in zip(alters, leakage.LEVELS):
-        assert lines[index + 1].startswith("dc Vvctrl 0.130000 ")
+        assert lines[index + 1] == "dc Vvctrl 0.064000 0.647000 0.022000"
         assert lines[index + 2].startswith(f"wrdata {leakage.sweep_file(level)} i(Vc1)")
     assert any(line.startswith("altermod") for line in lines) != tunnelling
 
@@ -297,3 +298,25 @@ def test_slowest_level_fails_when_a_level_has_no_runs():
 def test_slowest_level_fails_without_levels():
     with pytest.raises(deck.BenchError):
         relock.slowest_level([])
+
+
+def test_a_move_outward_from_an_end_stays_in_the_widened_sweep():
+    # a node at the top end charged further up by 1 nA on 2 pF for 100 us moves +50 mV
+    vctrl = np.arange(0.064, 0.6471, 0.022)
+    table = {"vctrl": vctrl, "vctrl_total": np.full(len(vctrl), -1e-9)}
+    effective, move = leakage.effective_leak(table, 0.57, 2e-12)
+    assert move == pytest.approx(0.05, rel=1e-3)
+    assert effective == pytest.approx(-1e-9, rel=1e-3)
+
+
+def test_worst_vctrl_figure_leaves_out_the_margin():
+    levels = {"vmid": 0.35, "vctrl_min": 0.13, "vctrl_max": 0.57}
+    vctrl = np.array([0.064, 0.086, 0.108, 0.13, 0.35, 0.57, 0.592, 0.614])
+    inside = leakage.pump_range(vctrl, levels)
+    assert list(vctrl[inside]) == [0.13, 0.35, 0.57]
+
+
+def test_a_sweep_without_the_pump_range_fails():
+    levels = {"vmid": 0.35, "vctrl_min": 0.13, "vctrl_max": 0.57}
+    with pytest.raises(MeasureError, match="inside the pump's range"):
+        leakage.pump_range(np.array([0.6, 0.7]), levels)
