@@ -32,7 +32,8 @@ The relock bench (``benches/relock.py``) runs at one corner in four steps.
    mode in lock. In standby C1 keeps the level the loop locked at, and VCTRL starts from the
    same level, which can be anywhere in the pump's output range. So C1's node is held in turn
    at three lock levels (VMID and the two ends of the pump's range from the fit), and each
-   time VCTRL is swept over the pump's range in 21 points. The three sweeps run in one ngspice
+   time VCTRL is swept over the pump's range in 21 points, and three steps past each end, so that a
+   move of VCTRL that starts at an end and goes outward stays inside the sweep. The three sweeps run in one ngspice
    run. Every block reaches VCTRL through its own zero-volt probe, so the current of the
    filter, the pump and the gm input are read apart. The deck has no rshunt, because its
    1 GΩ would add 0.3 nA at VCTRL.
