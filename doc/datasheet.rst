@@ -453,7 +453,7 @@ only if it turns from pass to fail:
      - Caught by
    * - ``filter_c1_value``
      - loop filter: C1 written as 8 pF in place of 80 pF
-     - peaking row (model), 5.75 dB at tt against 1.5
+     - relock row (model), 3.04 µs at ff and 125 °C against 2
    * - ``mirror_clamp_8_fins``
      - mirror: the standby clamp drawn with 8 fins, which holds VRING at tt but not at ss
      - standby bench at ss (schematic), the ring still swings 381 mV in standby

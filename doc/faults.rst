@@ -21,9 +21,9 @@ move a figure past its limit.
    * - ``filter_c1_value``
      - loop filter (circuit, model row)
      - C1 written as 8 pF in place of 80 pF
-     - peaking (model bench), at most 1.5 dB
-     - 0.760 / 5.751 dB at tt
-     - model bench at tt, schematic blocks and model
+     - relock (relock bench at ff and 125 °C), at most 2 µs
+     - 0.670 / 3.038 µs
+     - relock bench at ff and 125 °C, schematic blocks and model
    * - ``monitor_harmonic_low``
      - lock monitor (logic)
      - the band for a harmonic one channel low ends at 16(N − 1) − 1, not 16(N − 1) + 1
@@ -55,7 +55,17 @@ How each is caught
    5.75 dB. The boosted loop in ACQUIRE crosses over six times higher, so it still pulls in, the
    cold lock still takes 12.5 µs, and the bench reaches its loop figures rather than stopping on
    a failed lock. The bandwidth rises too, from 4.67 to 4.78 MHz to 6.59 to 6.69 MHz, which also
-   misses the 6 MHz limit at tt, but by far less, so the entry names the peaking row.
+   misses the 6 MHz limit at tt, but by far less.
+
+   The entry names the relock row, which catches the same slip at its one corner for about a
+   third of the CPU of the model bench at three corners. In standby C1 holds the level the
+   loop locked at, and at the ends of VCTRL's range C1's hold leakage is 3.2 nA at the bottom
+   and 2.4 nA at the top at ff and 125 °C (leakage deck of the relock bench). On 8 pF in place of 80
+   it droops C1 ten times as far over the 100 µs of standby, so the wake-up starts about ten
+   times further off, and the slowest relock rises from 0.670 to 3.038 µs at the top of the
+   range (2.990 µs at the bottom, 0.178 µs at VMID), against the row's 2 µs. With C1's
+   leakage taken at VMID alone, as the bench did before, the slip gave 0.178 µs and went
+   uncaught by that row.
 
 ``monitor_harmonic_low``
    The monitor takes a count of 16(N ± 1), give or take one, as a harmonic false lock. The slip
@@ -91,8 +101,15 @@ clone of commit b35b62a with the patch applied and once on a clean clone of it. 
 ``filter_c1_value`` are from the model, with its parameters fitted to the schematic blocks at
 tt (no layout exists). The model bench took 12.3 CPU minutes with the fault and 11.3 without it
 (31 ngspice runs each, no rerun), and the logic bench 9.3 and 8.6. Only tt was run for the
-filter fault here. signoff's own fault run repeats the peaking row at ss and ff as well, so the
-faults add about 35 CPU minutes of model bench and 10 of logic bench to a whole run.
+filter fault here. When the entry named the peaking row, signoff's own fault run repeated the
+model bench at ss and ff as well, about 35 CPU minutes in a whole run; the relock row that it
+names now runs the relock bench at its one corner, about 12.
+
+The relock figures of ``filter_c1_value`` are from ``signoff sim signoff/vioclk.toml relock
+--corner ff --at temp=125``, run on a clone of commit 764e9f1 with the patch applied (11.4 CPU
+minutes, 9.0 wall minutes) and on a clean clone of commit a725d46, whose leakage sweep adds its
+margin past the pump's range (11.6 CPU minutes, the same 0.670 µs), each from the model with
+its parameters fitted to the schematic blocks.
 
 The ``mirror_clamp_8_fins`` figure is from ``signoff sim signoff/vioclk.toml standby --corner ss``
 on a clone of commit 6c0b30a with the patch applied (the ring swung 380.7 mV at code 1023); the
