@@ -134,13 +134,15 @@ Two commands do all the set-up and the work on a fresh machine that has the tool
 
 | Command | What it does |
 | --- | --- |
-| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; about 45 minutes on three cores, the loop bench's time |
+| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; about 40 minutes on three cores, the loop bench's time |
 | `make test` | installs what is missing, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole, whose last line is the verdict |
 
 `make main` runs the three benches under names that no row judges (`loop_figures`,
 `dco_figures`, `model_figures`), so it prints their figures and runs to its end while rows
 beyond the specification are still open, and it stops where a run itself fails. Only
-`make test` judges the rows. `.ci/run` calls `make test`. Other targets:
+`make test` judges the rows. On a clean clone of commit 6725833 with an empty HOME, `make main`
+took 39.6 minutes on 8 cores: the loop bench 39.4 CPU minutes, the dco bench 26.1 and the
+model bench 10.9 (6.9 wall minutes, its fit's decks side by side on idle cores). `.ci/run` calls `make test`. Other targets:
 
 | Command | What it does |
 | --- | --- |
