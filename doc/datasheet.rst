@@ -358,9 +358,10 @@ be1f4b1 (schematic):
 
 A channel's code lies between the two, so its standby power does too. The ring's swing in
 standby stays under a millivolt at every corner (the bench fails above 50 mV). Wake-up is the
-relock row: the phase error is within 10 ps 0.242 µs after STBY falls, after 100 µs of standby
-at ff and 125 °C (model, with the filter switch's leakage from the relock bench's transistor
-deck). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
+relock row: the phase error is within 10 ps 0.670 µs after STBY falls, after 100 µs of standby
+at ff and 125 °C, with the loop locked at the bottom of VCTRL's range, where C1 leaks most
+(model, with the filter's hold leakage at VMID and at both ends of VCTRL's range from the
+relock bench's transistor deck, signoff sim of the relock bench on commit a725d46). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
 
 Doubled wire loads
 ------------------
