@@ -58,6 +58,8 @@ CASES = [
     ("hop_valid", "hop_valid", []),
     ("hop_invalid", "hop_invalid", []),
     ("hop_beyond_correction", "hop_beyond_correction", []),
+    ("hop_harmonic_high", "hop_harmonic", ["+offset_mhz=240"]),
+    ("hop_harmonic_low", "hop_harmonic", ["+offset_mhz=-240"]),
     ("hop_write_n_during_hop", "hop_write_n_during_hop", []),
     ("hop_standby_during_hop", "hop_standby_during_hop", []),
     ("standby_hop", "standby_hop", []),

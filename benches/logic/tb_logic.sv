@@ -835,6 +835,71 @@ module tb_logic;
         miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
     end
 
+    // a stored code +offset_mhz off (240 or -240): the hop locks one channel away, and the check
+    // sends it to SEARCH before the monitor's second window, so the check must raise HARMONIC
+    else if (case_name == "hop_harmonic") begin
+      int code_word, lsb_word, searches, hops, bad_code, status, channel;
+      real offset_mhz, check_hz, check_s, acquire_s;
+      if (!$value$plusargs("offset_mhz=%f", offset_mhz)) $fatal(1, "hop_harmonic needs +offset_mhz=X");
+      channel = offset_mhz > 0 ? 26 : 24;
+      check_s = -1.0;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(24, reached);
+      cycles(300);
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
+      bad_code = nearest_code(target_hz(25) + offset_mhz * 1e6);
+      write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
+      write(A_STATUS, 16'h0060);
+      read(A_STATUS, status);
+      if (status[5] !== 1'b0) miss("harmonic flag set before the hop");
+
+      // the check's request for a search, and the DCO as it is made
+      fork
+        begin
+          do begin
+            @(posedge ref_clk);
+            #1;
+          end while (logic_i.correct_request !== 1'b1 || logic_i.correct_search !== 1'b1);
+          check_hz = analog.f_dco_hz;
+          check_s = $realtime * 1e-12;
+          acquire_s = entered_s[ACQUIRE];
+        end
+      join_none
+
+      searches = visits[SEARCH];
+      hops = visits[HOP];
+      write(A_NDIV, 25);
+      wait_state(SEARCH, 3000, reached);
+      if (!reached) miss($sformatf("no SEARCH after the hop (state %0d)", logic_i.state));
+      else if (check_s < 0) miss("SEARCH entered without the check's request");
+      else begin
+        read(A_STATUS, status);
+        $display("check_dco_mhz = %.3f", check_hz / 1e6);
+        $display("check_after_acquire_us = %.3f", (check_s - acquire_s) * 1e6);
+        $display("monitor_harmonic_events = %0d", harmonic_events);
+        if ($abs(check_hz - target_hz(channel)) > 1e6)
+          miss($sformatf("DCO at %.3f MHz as the check asked for the search, not %0d x 250 MHz",
+                         check_hz / 1e6, channel));
+        if (status[5] !== 1'b1) miss("harmonic flag not set as the check sent the hop to SEARCH");
+      end
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no LOCKED at 25 after the search");
+      cycles(1000);
+      if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
+      if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
+      if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
+      if (visits[FAIL] != 0) miss("FAIL");
+      read(A_STATUS, status);
+      if (status[5] !== 1'b1) miss("harmonic flag not kept through the relock");
+      expect_locked(25, "after the search");
+      expect_phase_settled("after the search");
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15] || code_word[9:0] != logic_i.code)
+        miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
+    end
+
     // every rate calibrated from a lock at 19, then back to 19 by a hop
     else if (case_name == "calibrate_every_rate") begin
       int code_word, lsb_word, ideal, searches, status;
