@@ -54,6 +54,7 @@ CASES = [
     ("override_after_lock", "override_after_lock", []),
     ("n_write_at_window_end_24", "n_write_at_window_end", ["+n=24"]),
     ("n_write_at_window_end_23", "n_write_at_window_end", ["+n=23"]),
+    ("n_write_at_check_end_24", "n_write_at_check_end", ["+n=24"]),
     ("acquire_corrections_exhausted", "acquire_corrections_exhausted", []),
     ("hop_valid", "hop_valid", []),
     ("hop_invalid", "hop_invalid", []),

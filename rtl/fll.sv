@@ -6,7 +6,7 @@
 // the error of A over that LSB, and verifies the new code with one or two more windows.
 // In ACQUIRE, once an LSB is known, it sums the counts of the last two 128-cycle windows after
 // each one. A sum 3 counts or more from 32 N asks for a code corrected by that error over the
-// LSB, and a sum a whole channel off asks for a search.
+// LSB, and a sum a whole channel off asks for a search and flags a harmonic.
 //
 // Timeline from EN in REF cycles (4 ns), N fixed:
 //   BIAS, code 512, DIV16 ignored                          257
@@ -49,7 +49,8 @@ module fll
 
   output logic                  correct_request,
   output logic                  correct_search,
-  output logic [9:0]            correct_code
+  output logic [9:0]            correct_code,
+  output logic                  check_harmonic
 );
 
   timeunit 1ns;
@@ -249,12 +250,14 @@ module fll
       correct_request <= 1'b0;
       correct_search  <= 1'b0;
       correct_code    <= '0;
+      check_harmonic  <= 1'b0;
     end else begin
       search_done    <= 1'b0;
       calibrate_done <= 1'b0;
       fail           <= 1'b0;
       window_valid   <= 1'b0;
       correct_request <= 1'b0;
+      check_harmonic  <= 1'b0;
       timer          <= timer + 1'b1;
 
       if (window_end) begin
@@ -445,6 +448,7 @@ module fll
                 if (check_size >= 13'(CHECK_REACH)) begin
                   correct_request <= 1'b1;
                   correct_search  <= 1'b1;
+                  check_harmonic  <= 1'b1;
                   phase           <= P_WAIT;
                 end else if (check_size >= 13'(CHECK_MIN)) begin
                   quotient     <= DIVIDE_BITS'(check_size * 64) + DIVIDE_BITS'(lsb_used);

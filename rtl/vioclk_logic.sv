@@ -90,6 +90,8 @@ module vioclk_logic
   logic                  correct_request;
   logic                  correct_search;
   logic [9:0]            correct_code;
+  logic                  check_harmonic;
+  logic                  check_harmonic_event;
 
   logic                  confirmed;
   logic                  unconfirmed;
@@ -174,6 +176,11 @@ module vioclk_logic
 
   assign count_both = count_rise + count_fall;
 
+  // The check's harmonic counts only while the state is still ACQUIRE. A write of N in a
+  // window's last cycle leaves the check a window counted at the old N, which the sequencer
+  // ignores from SEARCH, and so must the flag.
+  assign check_harmonic_event = check_harmonic && state == S_ACQUIRE;
+
   regs u_regs (
     .clk            (ref_clk),
     .rst_n          (rst_sync_n),
@@ -189,7 +196,7 @@ module vioclk_logic
     .gain             (gain),
     .count            (last_count),
     .lsb              (lsb),
-    .harmonic_event   (harmonic),
+    .harmonic_event   (harmonic || check_harmonic_event),
     .lost_event       (lost),
     .incomplete_event (incomplete),
     .rate_code_word   (rate_code_word),
@@ -287,7 +294,8 @@ module vioclk_logic
     .window_count    (fll_window_count),
     .correct_request (correct_request),
     .correct_search  (correct_search),
-    .correct_code    (correct_code)
+    .correct_code    (correct_code),
+    .check_harmonic  (check_harmonic)
   );
 
   monitor u_monitor (

@@ -245,8 +245,10 @@ module tb_logic;
   endtask
 
   // the frequency check's request held low, so that an ACQUIRE that slips times out
+  // Its harmonic flag is held low too, so that a harmonic case tests the monitor alone.
   task automatic correction_off();
     force logic_i.u_fll.correct_request = 1'b0;
+    force logic_i.u_fll.check_harmonic = 1'b0;
   endtask
 
   // one entry of the rate table through the register port
@@ -706,6 +708,37 @@ module tb_logic;
       if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
       if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
       if (harmonic_events || lost_events) miss("harmonic or lost event");
+      expect_locked(n, "after the write");
+      expect_phase_settled("after the write");
+    end
+
+    // N = +n written from 25 in ACQUIRE so that it lands on the last cycle of a check window
+    // The check's sum was counted at N = 25 and must not raise HARMONIC on the way to SEARCH.
+    else if (case_name == "n_write_at_check_end") begin
+      bit aligned;
+      aligned = 0;
+      start(25);
+      wait_state(ACQUIRE, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no ACQUIRE at 25");
+      do begin
+        @(posedge ref_clk);
+        #1;
+      end while (logic_i.u_fll.phase != logic_i.u_fll.P_CHECK_COUNT || !logic_i.u_fll.have_previous
+                 || logic_i.u_fll.timer != 10'd126);
+      fork
+        begin
+          @(posedge ref_clk);
+          #1 aligned = logic_i.u_fll.window_end === 1'b1 && logic_i.n == n && logic_i.state == ACQUIRE;
+        end
+      join_none
+      write(1, n);
+      if (!aligned) miss("the write of N missed the check window's last cycle");
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      cycles(500);
+      read(2, word);
+      if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
+      if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
+      if (visits[SEARCH] != 2) miss($sformatf("SEARCH entered %0d times, 2 expected", visits[SEARCH]));
       expect_locked(n, "after the write");
       expect_phase_settled("after the write");
     end
