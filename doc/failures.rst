@@ -430,6 +430,22 @@ A hand-over 27 MHz low searched at ss
    logic searched (16.1 µs). Still open: a check that also acts on 2 counts once a monitor window
    has gone unconfirmed would close the gap.
 
+The frequency check's search left no HARMONIC flag
+   With the entry for N = 25 written 240 MHz high, a write of N from 24 to 25 hopped onto
+   6500 MHz (N = 26), and the check's sum, a whole channel off, sent the logic to SEARCH
+   1.09 µs into ACQUIRE. The monitor acts on a harmonic in ACQUIRE only after two windows, so
+   the check came first and STATUS showed neither HARMONIC nor LOST, and 240 MHz low did the
+   same at 6000 MHz (design review R7-3). The logic bench cases hop_harmonic_high and
+   hop_harmonic_low failed on the RTL of commit 8700b94 ("harmonic flag not set as the check
+   sent the hop to SEARCH", both run alone in Icarus on the committed tt fit). The check's
+   search on an error of a whole channel now also sets HARMONIC, while a corrected code outside
+   the DAC still searches without it. The flag is taken only while the state is still ACQUIRE,
+   because a write of N on the last cycle of a check window leaves a sum counted at the old N.
+   Without that condition the new case n_write_at_check_end_24 set HARMONIC (run alone in
+   Icarus). All three cases pass in the logic bench (``signoff sim`` of commit 2594d5c at tt),
+   and the routed logic of that commit still meets timing in the flow bench at tt (0.0222 ns of
+   hold slack, 0.3651 ns of setup slack, no route violations).
+
 Noise
 -----
 

@@ -28,7 +28,7 @@ move a figure past its limit.
      - lock monitor (logic)
      - the band for a harmonic one channel low ends at 16(N − 1) − 1, not 16(N − 1) + 1
      - logic_failures (logic bench), at most 0
-     - 0 / 1 failed cases of 22 (on commit b35b62a; 42 cases now)
+     - 0 / 1 failed cases of 22 (on commit b35b62a; 45 cases now)
      - logic bench, RTL with the models on the committed tt fit
    * - ``mirror_clamp_8_fins``
      - mirror's standby clamp (circuit)
@@ -63,8 +63,10 @@ How each is caught
    16(N − 1) − 1 in it. The logic bench's ``harmonic_handover`` case moves the DCO one channel
    down in ACQUIRE, so the loop locks on 24 × 250 MHz at N = 25 and the monitor counts exactly
    384 (a run of that case alone in Icarus with the window counts printed). ACQUIRE then times out after four windows and goes back to SEARCH as an unconfirmed
-   lock, and the case fails because the harmonic flag is never set. Every other case still
-   passes.
+   lock, and the case fails because the harmonic flag is never set. The case holds the
+   frequency check's request and its own harmonic flag low, so the flag can only come from the
+   monitor. Every other case still passes (1 failed case of 45 on a patched copy of commit
+   2594d5c, the logic bench's script run alone).
 
 ``mirror_clamp_8_fins``
    At code 1023 the DAC's current through the mirror's standby pull-up leaves the outputs'
