@@ -42,7 +42,7 @@ module tb_logic;
   // state history
   int   visits[16];
   int   state_q = -1;
-  int   harmonic_events = 0, lost_events = 0;
+  int   harmonic_events = 0, monitor_harmonic_events = 0, lost_events = 0;
   real  en_time_s = -1.0, entered_s[16];
   int   code_at_entry[16];
 
@@ -54,7 +54,9 @@ module tb_logic;
       entered_s[state_q] = $realtime * 1e-12;
       code_at_entry[state_q] = logic_i.code;
     end
-    if (logic_i.u_monitor.harmonic === 1'b1) harmonic_events++;
+    // every event that sets STATUS bit 5, and the monitor's own
+    if (logic_i.u_regs.harmonic_event === 1'b1) harmonic_events++;
+    if (logic_i.u_monitor.harmonic === 1'b1) monitor_harmonic_events++;
     if (logic_i.u_monitor.lost === 1'b1) lost_events++;
   end
 
@@ -394,6 +396,7 @@ module tb_logic;
       cycles(500);
       read(2, word);
       if (word[5] !== 1'b1) miss("harmonic flag not set");
+      if (monitor_harmonic_events == 0) miss("no harmonic event from the monitor");
       expect_locked(25, "after the second search");
       expect_phase_settled("after the second search");
     end
@@ -911,7 +914,7 @@ module tb_logic;
         read(A_STATUS, status);
         $display("check_dco_mhz = %.3f", check_hz / 1e6);
         $display("check_after_acquire_us = %.3f", (check_s - acquire_s) * 1e6);
-        $display("monitor_harmonic_events = %0d", harmonic_events);
+        $display("monitor_harmonic_events = %0d", monitor_harmonic_events);
         if ($abs(check_hz - target_hz(channel)) > 1e6)
           miss($sformatf("DCO at %.3f MHz as the check asked for the search, not %0d x 250 MHz",
                          check_hz / 1e6, channel));
