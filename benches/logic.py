@@ -58,9 +58,18 @@ CASES = [
     ("acquire_corrections_exhausted", "acquire_corrections_exhausted", []),
     ("hop_valid", "hop_valid", []),
     ("hop_invalid", "hop_invalid", []),
-    ("hop_beyond_correction", "hop_beyond_correction", []),
+    # An entry 300 or 400 MHz low hands over between two channels, and the check's search must
+    # not raise HARMONIC.
+    ("hop_beyond_correction", "hop_beyond_correction", ["+harmonic=0"]),
+    ("hop_beyond_correction_400", "hop_beyond_correction", ["+offset_mhz=-400", "+harmonic=0"]),
+    # The hop locks one channel away. Its sum can read a count or two short of a whole channel,
+    # depending on where the DIV16 edges fall, so the entry is moved in 5 MHz steps.
+    ("hop_harmonic_high_235", "hop_harmonic", ["+offset_mhz=235"]),
     ("hop_harmonic_high", "hop_harmonic", ["+offset_mhz=240"]),
+    ("hop_harmonic_high_245", "hop_harmonic", ["+offset_mhz=245"]),
+    ("hop_harmonic_low_235", "hop_harmonic", ["+offset_mhz=-235"]),
     ("hop_harmonic_low", "hop_harmonic", ["+offset_mhz=-240"]),
+    ("hop_harmonic_low_245", "hop_harmonic", ["+offset_mhz=-245"]),
     ("hop_write_n_during_hop", "hop_write_n_during_hop", []),
     ("hop_standby_during_hop", "hop_standby_during_hop", []),
     ("standby_hop", "standby_hop", []),

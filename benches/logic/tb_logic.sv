@@ -839,18 +839,20 @@ module tb_logic;
         miss($sformatf("entry 13 reads %h after the lock at code %0d", code_word, logic_i.code));
     end
 
-    // a stored code 300 MHz low: the check sends the hop to SEARCH, which relocks
+    // a stored code 300 MHz low (or +offset_mhz): the check sends the hop to SEARCH, which relocks
     // hop_search prints the hop for the model bench, hop_beyond_correction judges it here.
+    // With +harmonic=0 or 1, STATUS bit 5 must read so at the end.
     else if (case_name == "hop_beyond_correction" || case_name == "hop_search") begin
-      int code_word, lsb_word, searches, hops, bad_code;
-      real hop_s;
+      int code_word, lsb_word, searches, hops, bad_code, status, harmonic_expected;
+      real hop_s, offset_mhz;
+      if (!$value$plusargs("offset_mhz=%f", offset_mhz)) offset_mhz = -300.0;
       lock_at(25, reached);
       cycles(300);
       relock_at(24, reached);
       cycles(300);
       read_entry(25, code_word, lsb_word);
       if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
-      bad_code = nearest_code(target_hz(25) - 300e6);
+      bad_code = nearest_code(target_hz(25) + offset_mhz * 1e6);
       write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
       searches = visits[SEARCH];
       hops = visits[HOP];
@@ -864,6 +866,10 @@ module tb_logic;
       if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
       if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
       if (visits[FAIL] != 0) miss("FAIL");
+      read(A_STATUS, status);
+      $display("harmonic_flag = %0d", status[5]);
+      if ($value$plusargs("harmonic=%d", harmonic_expected) && status[5] !== harmonic_expected[0])
+        miss($sformatf("harmonic flag %b after the hop, %0d expected", status[5], harmonic_expected));
       expect_locked(25, "after the hop");
       expect_phase_settled("after the hop");
       read_entry(25, code_word, lsb_word);
@@ -871,14 +877,16 @@ module tb_logic;
         miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
     end
 
-    // a stored code +offset_mhz off (240 or -240): the hop locks one channel away, and the check
-    // sends it to SEARCH before the monitor's second window, so the check must raise HARMONIC
+    // a stored code +offset_mhz off (235 to 245, or -235 to -245): the hop locks one channel away,
+    // and the check sends it to SEARCH before the monitor's second window, so the check must
+    // raise HARMONIC
     else if (case_name == "hop_harmonic") begin
-      int code_word, lsb_word, searches, hops, bad_code, status, channel;
+      int code_word, lsb_word, searches, hops, bad_code, status, channel, first_check_counts;
       real offset_mhz, check_hz, check_s, acquire_s;
       if (!$value$plusargs("offset_mhz=%f", offset_mhz)) $fatal(1, "hop_harmonic needs +offset_mhz=X");
       channel = offset_mhz > 0 ? 26 : 24;
       check_s = -1.0;
+      first_check_counts = -1;
       lock_at(25, reached);
       cycles(300);
       relock_at(24, reached);
@@ -892,6 +900,7 @@ module tb_logic;
       if (status[5] !== 1'b0) miss("harmonic flag set before the hop");
 
       // the check's request for a search, and the DCO as it is made
+      // The first sum that the check judges after the hop is kept as its distance from 32 N.
       fork
         begin
           do begin
@@ -902,12 +911,19 @@ module tb_logic;
           check_s = $realtime * 1e-12;
           acquire_s = entered_s[ACQUIRE];
         end
+        begin
+          do @(negedge ref_clk);
+          while (logic_i.u_fll.phase != logic_i.u_fll.P_CHECK_COUNT || logic_i.u_fll.window_end !== 1'b1
+                 || !logic_i.u_fll.have_previous || logic_i.u_fll.measured == 0);
+          first_check_counts = logic_i.u_fll.check_size;
+        end
       join_none
 
       searches = visits[SEARCH];
       hops = visits[HOP];
       write(A_NDIV, 25);
       wait_state(SEARCH, 3000, reached);
+      $display("first_check_counts = %0d", first_check_counts);
       if (!reached) miss($sformatf("no SEARCH after the hop (state %0d)", logic_i.state));
       else if (check_s < 0) miss("SEARCH entered without the check's request");
       else begin
