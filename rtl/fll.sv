@@ -5,8 +5,9 @@
 // at c0 with C1 held, window B eight codes toward the target for the LSB, moves the code by
 // the error of A over that LSB, and verifies the new code with one or two more windows.
 // In ACQUIRE, once an LSB is known, it sums the counts of the last two 128-cycle windows after
-// each one. A sum 3 counts or more from 32 N asks for a code corrected by that error over the
-// LSB, and a sum a whole channel off asks for a search and flags a harmonic.
+// each one. A sum 3 to 29 counts from 32 N asks for a code corrected by that error over the
+// LSB. A sum within 2 counts of a whole channel off (30 to 34) asks for a search and flags a
+// harmonic, and a larger error asks for a search alone.
 //
 // Timeline from EN in REF cycles (4 ns), N fixed:
 //   BIAS, code 512, DIV16 ignored                          257
@@ -77,8 +78,12 @@ module fll
   localparam int CHECK_SETTLE  = 16;
   localparam int CHECK_WINDOW  = 128;
   localparam int CHECK_MIN     = 3;
-  localparam int CHECK_REACH   = 32;
   localparam int CHECK_STEP    = 16;
+
+  // A lock one channel away sums 32 counts off, give or take 2 at the window ends, so an error
+  // of 30 to 34 counts searches and flags a harmonic. A larger one searches without the flag.
+  localparam int CHECK_REACH    = 30;
+  localparam int CHECK_HARMONIC = 34;
 
   typedef enum logic [4:0] {
     P_IDLE,
@@ -448,7 +453,7 @@ module fll
                 if (check_size >= 13'(CHECK_REACH)) begin
                   correct_request <= 1'b1;
                   correct_search  <= 1'b1;
-                  check_harmonic  <= 1'b1;
+                  check_harmonic  <= check_size <= 13'(CHECK_HARMONIC);
                   phase           <= P_WAIT;
                 end else if (check_size >= 13'(CHECK_MIN)) begin
                   quotient     <= DIVIDE_BITS'(check_size * 64) + DIVIDE_BITS'(lsb_used);
