@@ -142,8 +142,9 @@ Registers
      - read; write 1 to bits 5, 6, 8 and 9 to clear them
      - states: 0 OFF, 1 BIAS, 2 SEARCH, 3 CALIBRATE, 4 ACQUIRE, 5 LOCKED, 6 STANDBY, 7 FAIL,
        8 HOP; bit 5 is set when the monitor finds a harmonic false lock, and also when the
-       frequency check in ACQUIRE sees an error of 250 MHz or more and searches again; bit 9 is
-       set when the every-rate calibration could not lock a rate
+       frequency check in ACQUIRE searches again because its 256-cycle sum is 30 to 34 counts
+       from 32 N (about 234 to 266 MHz from N × 250 MHz), while a larger error searches
+       without it; bit 9 is set when the every-rate calibration could not lock a rate
    * - 3
      - CODE
      - 9:0 code, 15 override

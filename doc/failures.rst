@@ -438,13 +438,30 @@ The frequency check's search left no HARMONIC flag
    same at 6000 MHz (design review R7-3). The logic bench cases hop_harmonic_high and
    hop_harmonic_low failed on the RTL of commit 8700b94 ("harmonic flag not set as the check
    sent the hop to SEARCH", both run alone in Icarus on the committed tt fit). The check's
-   search on an error of a whole channel now also sets HARMONIC, while a corrected code outside
-   the DAC still searches without it. The flag is taken only while the state is still ACQUIRE,
-   because a write of N on the last cycle of a check window leaves a sum counted at the old N.
-   Without that condition the new case n_write_at_check_end_24 set HARMONIC (run alone in
-   Icarus). All three cases pass in the logic bench (``signoff sim`` of commit 2594d5c at tt),
-   and the routed logic of that commit still meets timing in the flow bench at tt (0.0222 ns of
-   hold slack, 0.3651 ns of setup slack, no route violations).
+   search on an error of a whole channel then also set HARMONIC (commit 2594d5c). The flag is
+   taken only while the state is still ACQUIRE, because a write of N on the last cycle of a
+   check window leaves a sum counted at the old N. Without that condition the new case
+   n_write_at_check_end_24 set HARMONIC (run alone in Icarus).
+
+   That first band, any sum 32 counts or more from 32 N, was wrong at both ends (design review
+   R7-3c and R7-3d). An entry 400 MHz low hands over at 5846 MHz, between channels, and its
+   first sum read 52 counts off, so the search set HARMONIC with no false lock, and 300 MHz low
+   (39 counts) did the same. An entry 235 MHz high or low reads 30 or 31 counts while the
+   pull-in to the neighbouring channel is still running, so the check corrected the code
+   through HOP and set no flag. The check now searches on 30 counts or more and sets HARMONIC
+   only for 30 to 34 counts, a whole channel give or take 2 (about 234 to 266 MHz). A corrected
+   code outside the DAC still searches without the flag. hop_beyond_correction (300 MHz low, now
+   with STATUS bit 5 required clear), hop_beyond_correction_400, hop_harmonic_high_235 and
+   hop_harmonic_low_235 failed on the RTL of commit 2594d5c (each run alone in Icarus on the
+   committed tt fit). In the logic bench on commit ad993ba (``signoff sim`` at tt) 49 of the 50
+   cases pass. hop_harmonic_high_235 still fails, on its own check that the DCO sits within
+   1 MHz of 6500 MHz as the check asks for the search. The DCO is then at 6493.036 MHz and
+   still pulling in, while the flag, the one search and the relock at 25 all hold (the case run
+   alone without that check). The routed logic of commit ad993ba meets timing in the flow bench
+   at tt (``signoff sim``, 0.0256 ns of hold slack at the fast Liberty, 0.3603 ns of setup
+   slack at the slow, no route violations). Still open: that check of the DCO, and with it the
+   logic_failures row and the monitor_harmonic_low fault entry, which needs the row to pass
+   without the fault.
 
 Noise
 -----

@@ -28,7 +28,7 @@ move a figure past its limit.
      - lock monitor (logic)
      - the band for a harmonic one channel low ends at 16(N − 1) − 1, not 16(N − 1) + 1
      - logic_failures (logic bench), at most 0
-     - 0 / 1 failed cases of 22 (on commit b35b62a; 45 cases now)
+     - 0 / 1 failed cases of 22 (on commit b35b62a; 50 cases now)
      - logic bench, RTL with the models on the committed tt fit
    * - ``mirror_clamp_8_fins``
      - mirror's standby clamp (circuit)
@@ -65,8 +65,11 @@ How each is caught
    384 (a run of that case alone in Icarus with the window counts printed). ACQUIRE then times out after four windows and goes back to SEARCH as an unconfirmed
    lock, and the case fails because the harmonic flag is never set. The case holds the
    frequency check's request and its own harmonic flag low, so the flag can only come from the
-   monitor. Every other case still passes (1 failed case of 45 on a patched copy of commit
-   2594d5c, the logic bench's script run alone).
+   monitor, and it also requires a harmonic event from the monitor itself. On a patched copy of
+   commit ad993ba (``signoff sim`` at tt) harmonic_handover failed with the flag not set, and
+   hop_harmonic_high_235 failed as it does without the fault, on its check of the DCO (2 failed
+   cases of 50, 1 without the fault). While that case fails, the row fails without the fault
+   too, so signoff's fault check of this entry cannot pass.
 
 ``mirror_clamp_8_fins``
    At code 1023 the DAC's current through the mirror's standby pull-up leaves the outputs'
