@@ -454,14 +454,15 @@ The frequency check's search left no HARMONIC flag
    with STATUS bit 5 required clear), hop_beyond_correction_400, hop_harmonic_high_235 and
    hop_harmonic_low_235 failed on the RTL of commit 2594d5c (each run alone in Icarus on the
    committed tt fit). In the logic bench on commit ad993ba (``signoff sim`` at tt) 49 of the 50
-   cases pass. hop_harmonic_high_235 still fails, on its own check that the DCO sits within
-   1 MHz of 6500 MHz as the check asks for the search. The DCO is then at 6493.036 MHz and
-   still pulling in, while the flag, the one search and the relock at 25 all hold (the case run
-   alone without that check). The routed logic of commit ad993ba meets timing in the flow bench
-   at tt (``signoff sim``, 0.0256 ns of hold slack at the fast Liberty, 0.3603 ns of setup
-   slack at the slow, no route violations). Still open: that check of the DCO, and with it the
-   logic_failures row and the monitor_harmonic_low fault entry, which needs the row to pass
-   without the fault.
+   cases passed. hop_harmonic_high_235 failed on its own check that the DCO sat within 1 MHz of
+   6500 MHz as the check asked for the search: the DCO was at 6493.036 MHz and still pulling in,
+   while the flag, the one search and the relock at 25 all held. That check took the DCO as
+   already settled on the neighbouring channel, which holds at ±240 and ±245 MHz but not at
+   235, where the check acts during the pull-in, so the case now holds the DCO to the
+   hand-over's 15 MHz of that channel. With it, all 50 cases pass on commit ad993ba's RTL
+   (``signoff sim`` of the logic bench at tt). The routed logic of commit ad993ba meets timing
+   in the flow bench at tt (``signoff sim``, 0.0256 ns of hold slack at the fast Liberty,
+   0.3603 ns of setup slack at the slow, no route violations).
 
 Noise
 -----

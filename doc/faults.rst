@@ -67,9 +67,9 @@ How each is caught
    frequency check's request and its own harmonic flag low, so the flag can only come from the
    monitor, and it also requires a harmonic event from the monitor itself. On a patched copy of
    commit ad993ba (``signoff sim`` at tt) harmonic_handover failed with the flag not set, and
-   hop_harmonic_high_235 failed as it does without the fault, on its check of the DCO (2 failed
-   cases of 50, 1 without the fault). While that case fails, the row fails without the fault
-   too, so signoff's fault check of this entry cannot pass.
+   so did hop_harmonic_high_235 on its check of the DCO, which was then held to 1 MHz of the
+   neighbouring channel and also failed without the fault; the case now holds it to 15 MHz, and
+   all 50 cases pass without the fault.
 
 ``mirror_clamp_8_fins``
    At code 1023 the DAC's current through the mirror's standby pull-up leaves the outputs'

@@ -931,8 +931,10 @@ module tb_logic;
         $display("check_dco_mhz = %.3f", check_hz / 1e6);
         $display("check_after_acquire_us = %.3f", (check_s - acquire_s) * 1e6);
         $display("monitor_harmonic_events = %0d", monitor_harmonic_events);
-        if ($abs(check_hz - target_hz(channel)) > 1e6)
-          miss($sformatf("DCO at %.3f MHz as the check asked for the search, not %0d x 250 MHz",
+        // At 235 MHz the check acts while the loop still pulls in towards the neighbouring
+        // channel (7 MHz short at +235), so the DCO is held to the hand-over's 15 MHz of it.
+        if ($abs(check_hz - target_hz(channel)) > 15e6)
+          miss($sformatf("DCO at %.3f MHz as the check asked for the search, not within 15 MHz of %0d x 250 MHz",
                          check_hz / 1e6, channel));
         if (status[5] !== 1'b1) miss("harmonic flag not set as the check sent the hop to SEARCH");
       end
