@@ -21,8 +21,14 @@ reviewer who had no part in them, which added R5-1 and R5-2. A reading of the la
 with the real-number models in Icarus found L-1 to L-6. The change that followed (the per-rate
 table of stored codes, the rate hop and the frequency check in ACQUIRE) was read against the
 specification before it was built by a reviewer who had no part in it, with the present RTL and
-an emulation of the change in Icarus on the tt models, which added R6-1 to R6-8. The last column
-names the bench or run that covers each case, or says that nothing covers it yet.
+an emulation of the change in Icarus on the tt models, which added R6-1 to R6-8. A reading of the
+landed table, hop and frequency check by a reviewer who had no part in them, with each case run
+in Icarus on the tt models, added the R7 findings. The fix for R7-3 was read against the
+specification by another reviewer who had no part in it, which added R7-3a to R7-3e, and the
+same reviewer read the fix for R7-5, which added R7-5a to R7-5d. Both readings took the fixes
+as first planned, by reading and hand calculation, and ran no simulation. The first form of
+the R7-3 fix was built while that reading went on, and was then changed for its findings. The last
+column names the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +495,75 @@ names the bench or run that covers each case, or says that nothing covers it yet
        ±15 MHz, which the next hop inherits.
      - An entry is written only from an ACQUIRE that made no correction.
      - logic bench, calibrate_every_rate (entries on the code nearest each rate)
+   * - R7-3
+     - minor
+     - With the entry for N = 25 written 240 MHz high and a write of N from 24 to 25, the loop
+       locks at 6500 MHz (N = 26), and the frequency check sends it to SEARCH 1.1 µs later,
+       before the monitor's second window in ACQUIRE. STATUS then shows neither HARMONIC nor
+       LOST, and 240 MHz low does the same at 6000 MHz, so a host that counts false locks
+       sees none.
+     - The check's search on a sum 30 to 34 counts from 32 N (a whole channel, give or take
+       2 counts) also sets HARMONIC, while the state is still ACQUIRE. A larger error, or a
+       corrected code outside the DAC, searches without the flag (R7-3a to R7-3e).
+     - logic bench, hop_harmonic_high and hop_harmonic_low (both failed on the logic before the
+       fix) and the same at ±235 and ±245 MHz; n_write_at_check_end_24 for a write of N on a
+       check window's last cycle
+   * - R7-3a
+     - serious
+     - harmonic_handover holds the check's request low so that it tests the monitor alone, and
+       its 250 MHz offset gives a sum exactly 32 counts off. A flag taken straight from the
+       check's branch is not held by that force, so STATUS bit 5 is set by the check. With the
+       monitor_harmonic_low fault the case would then still find the flag set and pass, and
+       the fault would go uncaught.
+     - The bench's correction_off holds the check's harmonic flag low together with its
+       request, and harmonic_handover also requires a harmonic event from the monitor itself
+       (R7-3e).
+     - planted fault monitor_harmonic_low: harmonic_handover fails with the flag not set (logic
+       bench on a patched copy of commit ad993ba at tt)
+   * - R7-3b
+     - moderate
+     - The check compares its sum with the N in use, while the monitor judges a window against
+       the N it started with (L-5). A write of N accepted in ACQUIRE after a search, on the
+       last cycle of the check's second window, leaves the check a sum counted at the old N
+       and a whole-channel error, so HARMONIC would be set and kept through the relock at the
+       new N.
+     - The check's flag counts only while the state is still ACQUIRE, and the sequencer leaves
+       ACQUIRE for the write of N on that same edge. The sum itself is still taken against the
+       N in use.
+     - logic bench, n_write_at_check_end_24 (a write of 24 after a search, which set HARMONIC
+       without the condition). The write of 23 and the write after a wake-up from standby are
+       not run.
+   * - R7-3c
+     - minor
+     - The check flagged a harmonic on any sum 32 counts or more off, a channel or more, while
+       the monitor calls one only at 16(N ± 1) ± 1. With the entry for 25 written 400 MHz low,
+       the hop hands over at 5846 MHz, between channels, and the first sum read 52 counts off,
+       so the search set HARMONIC with no false lock. 300 MHz low read 39 counts at 5953 MHz
+       and did the same.
+     - HARMONIC is set only for a sum 30 to 34 counts off. A larger error searches without the
+       flag.
+     - logic bench, hop_beyond_correction (300 MHz low) and hop_beyond_correction_400, both
+       with STATUS bit 5 required clear (both failed on the RTL of commit 2594d5c)
+   * - R7-3d
+     - minor
+     - A sum can read a count or two short of a whole channel while the pull-in to the
+       neighbouring channel is still running. With the entry for 25 written 235 MHz high or
+       low, the first sum read 30 or 31 counts off, so the check corrected the code through
+       HOP in place of a search, and no HARMONIC was set.
+     - A sum 30 or 31 counts off also searches and sets HARMONIC. A correction of at most 16
+       codes could not reach such an error anyway.
+     - logic bench, hop_harmonic at ±235, ±240 and ±245 MHz (±235 failed on the RTL of commit
+       2594d5c, ±240 and ±245 read 32 counts and passed on both); at +235 the check acts at
+       6493.036 MHz, still pulling in, so the case holds the DCO to 15 MHz of the neighbouring
+       channel. A sweep of the divider delay over a DIV16 period is not run.
+   * - R7-3e
+     - moderate
+     - The logic bench counted only the monitor's harmonic events, so the cases that require no
+       harmonic flag (cold_lock, standby_wake, which the relock bench also runs, the hand-over,
+       hop_valid and override cases) could not see a flag raised by the check.
+     - The bench counts every event into STATUS bit 5 and keeps the monitor's own events apart,
+       and harmonic_handover requires at least one of the latter.
+     - logic bench as a whole (45 of 45 passed with the new count on the RTL of commit 2594d5c)
    * - R7-5
      - minor
      - The relock bench took C1's hold leakage with C1's node held at VMID, where the direct
@@ -503,3 +578,36 @@ names the bench or run that covers each case, or says that nothing covers it yet
        on commit c4489b4, model), against 0.242 µs with C1 at VMID in the same signoff sim
        on commit 8700b94.
      - relock bench, relock_us at ff and 125 °C, the slowest of the three levels
+   * - R7-5a
+     - moderate
+     - Relock fix as first planned: the VCTRL sweep ended at the pump's range, so a VCTRL move
+       that starts at an end level and goes outward would leave the sweep, and the bench would
+       stop with "outside the sweep" in place of a relock figure.
+     - The sweep goes three steps (66 mV at ff) past each end; the moves at ff and 125 °C are
+       +20.0 mV from the bottom and −23.3 mV from the top, both inward. A move that still
+       leaves the sweep fails the bench.
+     - relock bench at ff and 125 °C (signoff sim on commit a725d46); tests of a move outward
+       from the top end and of the worst VCTRL figure kept inside the range
+   * - R7-5b
+     - moderate
+     - The worst of three levels is new measurement code, and a level whose deck or RTL run
+       failed could leave the worst of two.
+     - Every level's sweep and wake-up must run; a failed run stops the bench, and an empty or
+       non-finite set of relock times fails.
+     - tests of the slowest restart and level (ties, either order, empty and non-finite input)
+       and of the deck's three sweeps
+   * - R7-5c
+     - minor
+     - The real-number DCO's fine path is linear at the K_fine of the locked code, so a wake-up
+       at an end level differs from the VMID one only in its leakage, not in its loop gain.
+     - None in the model. Relock after standby says that only the leakage is taken at each
+       level; the end levels' margin to 2 µs (0.670 µs at the bottom) is large against the
+       gain's spread.
+     - relock bench, per-level figures (relock_at_vctrl_min_us and the others)
+   * - R7-5d
+     - minor
+     - The gate-tunnelling fallback could hold at one level and not another, which one flag
+       cannot show.
+     - None needed: the three levels run in one deck, so the kit's gate tunnelling holds at all
+       three or the igcmod = 0 fallback stands in for all three, and gate_tunnelling says which.
+     - relock bench, gate_tunnelling

@@ -42,7 +42,7 @@ module tb_logic;
   // state history
   int   visits[16];
   int   state_q = -1;
-  int   harmonic_events = 0, lost_events = 0;
+  int   harmonic_events = 0, monitor_harmonic_events = 0, lost_events = 0;
   real  en_time_s = -1.0, entered_s[16];
   int   code_at_entry[16];
 
@@ -54,7 +54,9 @@ module tb_logic;
       entered_s[state_q] = $realtime * 1e-12;
       code_at_entry[state_q] = logic_i.code;
     end
-    if (logic_i.u_monitor.harmonic === 1'b1) harmonic_events++;
+    // every event that sets STATUS bit 5, and the monitor's own
+    if (logic_i.u_regs.harmonic_event === 1'b1) harmonic_events++;
+    if (logic_i.u_monitor.harmonic === 1'b1) monitor_harmonic_events++;
     if (logic_i.u_monitor.lost === 1'b1) lost_events++;
   end
 
@@ -245,8 +247,10 @@ module tb_logic;
   endtask
 
   // the frequency check's request held low, so that an ACQUIRE that slips times out
+  // Its harmonic flag is held low too, so that a harmonic case tests the monitor alone.
   task automatic correction_off();
     force logic_i.u_fll.correct_request = 1'b0;
+    force logic_i.u_fll.check_harmonic = 1'b0;
   endtask
 
   // one entry of the rate table through the register port
@@ -392,6 +396,7 @@ module tb_logic;
       cycles(500);
       read(2, word);
       if (word[5] !== 1'b1) miss("harmonic flag not set");
+      if (monitor_harmonic_events == 0) miss("no harmonic event from the monitor");
       expect_locked(25, "after the second search");
       expect_phase_settled("after the second search");
     end
@@ -710,6 +715,37 @@ module tb_logic;
       expect_phase_settled("after the write");
     end
 
+    // N = +n written from 25 in ACQUIRE so that it lands on the last cycle of a check window
+    // The check's sum was counted at N = 25 and must not raise HARMONIC on the way to SEARCH.
+    else if (case_name == "n_write_at_check_end") begin
+      bit aligned;
+      aligned = 0;
+      start(25);
+      wait_state(ACQUIRE, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no ACQUIRE at 25");
+      do begin
+        @(posedge ref_clk);
+        #1;
+      end while (logic_i.u_fll.phase != logic_i.u_fll.P_CHECK_COUNT || !logic_i.u_fll.have_previous
+                 || logic_i.u_fll.timer != 10'd126);
+      fork
+        begin
+          @(posedge ref_clk);
+          #1 aligned = logic_i.u_fll.window_end === 1'b1 && logic_i.n == n && logic_i.state == ACQUIRE;
+        end
+      join_none
+      write(1, n);
+      if (!aligned) miss("the write of N missed the check window's last cycle");
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      cycles(500);
+      read(2, word);
+      if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
+      if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
+      if (visits[SEARCH] != 2) miss($sformatf("SEARCH entered %0d times, 2 expected", visits[SEARCH]));
+      expect_locked(n, "after the write");
+      expect_phase_settled("after the write");
+    end
+
     // divider delay swept over a DIV16 period in 10 ps steps, 2 ps rms jitter
     // +late_ps replaces the delay line's second sample, and +sweep_steps shortens the sweep.
     else if (case_name == "jitter_delay_sweep") begin
@@ -803,18 +839,20 @@ module tb_logic;
         miss($sformatf("entry 13 reads %h after the lock at code %0d", code_word, logic_i.code));
     end
 
-    // a stored code 300 MHz low: the check sends the hop to SEARCH, which relocks
+    // a stored code 300 MHz low (or +offset_mhz): the check sends the hop to SEARCH, which relocks
     // hop_search prints the hop for the model bench, hop_beyond_correction judges it here.
+    // With +harmonic=0 or 1, STATUS bit 5 must read so at the end.
     else if (case_name == "hop_beyond_correction" || case_name == "hop_search") begin
-      int code_word, lsb_word, searches, hops, bad_code;
-      real hop_s;
+      int code_word, lsb_word, searches, hops, bad_code, status, harmonic_expected;
+      real hop_s, offset_mhz;
+      if (!$value$plusargs("offset_mhz=%f", offset_mhz)) offset_mhz = -300.0;
       lock_at(25, reached);
       cycles(300);
       relock_at(24, reached);
       cycles(300);
       read_entry(25, code_word, lsb_word);
       if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
-      bad_code = nearest_code(target_hz(25) - 300e6);
+      bad_code = nearest_code(target_hz(25) + offset_mhz * 1e6);
       write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
       searches = visits[SEARCH];
       hops = visits[HOP];
@@ -828,8 +866,89 @@ module tb_logic;
       if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
       if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
       if (visits[FAIL] != 0) miss("FAIL");
+      read(A_STATUS, status);
+      $display("harmonic_flag = %0d", status[5]);
+      if ($value$plusargs("harmonic=%d", harmonic_expected) && status[5] !== harmonic_expected[0])
+        miss($sformatf("harmonic flag %b after the hop, %0d expected", status[5], harmonic_expected));
       expect_locked(25, "after the hop");
       expect_phase_settled("after the hop");
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15] || code_word[9:0] != logic_i.code)
+        miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
+    end
+
+    // a stored code +offset_mhz off (235 to 245, or -235 to -245): the hop locks one channel away,
+    // and the check sends it to SEARCH before the monitor's second window, so the check must
+    // raise HARMONIC
+    else if (case_name == "hop_harmonic") begin
+      int code_word, lsb_word, searches, hops, bad_code, status, channel, first_check_counts;
+      real offset_mhz, check_hz, check_s, acquire_s;
+      if (!$value$plusargs("offset_mhz=%f", offset_mhz)) $fatal(1, "hop_harmonic needs +offset_mhz=X");
+      channel = offset_mhz > 0 ? 26 : 24;
+      check_s = -1.0;
+      first_check_counts = -1;
+      lock_at(25, reached);
+      cycles(300);
+      relock_at(24, reached);
+      cycles(300);
+      read_entry(25, code_word, lsb_word);
+      if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
+      bad_code = nearest_code(target_hz(25) + offset_mhz * 1e6);
+      write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
+      write(A_STATUS, 16'h0060);
+      read(A_STATUS, status);
+      if (status[5] !== 1'b0) miss("harmonic flag set before the hop");
+
+      // the check's request for a search, and the DCO as it is made
+      // The first sum that the check judges after the hop is kept as its distance from 32 N.
+      fork
+        begin
+          do begin
+            @(posedge ref_clk);
+            #1;
+          end while (logic_i.correct_request !== 1'b1 || logic_i.correct_search !== 1'b1);
+          check_hz = analog.f_dco_hz;
+          check_s = $realtime * 1e-12;
+          acquire_s = entered_s[ACQUIRE];
+        end
+        begin
+          do @(negedge ref_clk);
+          while (logic_i.u_fll.phase != logic_i.u_fll.P_CHECK_COUNT || logic_i.u_fll.window_end !== 1'b1
+                 || !logic_i.u_fll.have_previous || logic_i.u_fll.measured == 0);
+          first_check_counts = logic_i.u_fll.check_size;
+        end
+      join_none
+
+      searches = visits[SEARCH];
+      hops = visits[HOP];
+      write(A_NDIV, 25);
+      wait_state(SEARCH, 3000, reached);
+      $display("first_check_counts = %0d", first_check_counts);
+      if (!reached) miss($sformatf("no SEARCH after the hop (state %0d)", logic_i.state));
+      else if (check_s < 0) miss("SEARCH entered without the check's request");
+      else begin
+        read(A_STATUS, status);
+        $display("check_dco_mhz = %.3f", check_hz / 1e6);
+        $display("check_after_acquire_us = %.3f", (check_s - acquire_s) * 1e6);
+        $display("monitor_harmonic_events = %0d", monitor_harmonic_events);
+        // At 235 MHz the check acts while the loop still pulls in towards the neighbouring
+        // channel (7 MHz short at +235), so the DCO is held to the hand-over's 15 MHz of it.
+        if ($abs(check_hz - target_hz(channel)) > 15e6)
+          miss($sformatf("DCO at %.3f MHz as the check asked for the search, not within 15 MHz of %0d x 250 MHz",
+                         check_hz / 1e6, channel));
+        if (status[5] !== 1'b1) miss("harmonic flag not set as the check sent the hop to SEARCH");
+      end
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no LOCKED at 25 after the search");
+      cycles(1000);
+      if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
+      if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
+      if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
+      if (visits[FAIL] != 0) miss("FAIL");
+      read(A_STATUS, status);
+      if (status[5] !== 1'b1) miss("harmonic flag not kept through the relock");
+      expect_locked(25, "after the search");
+      expect_phase_settled("after the search");
       read_entry(25, code_word, lsb_word);
       if (!code_word[15] || code_word[9:0] != logic_i.code)
         miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
