@@ -227,9 +227,11 @@ A write of N in LOCKED or STANDBY with a valid entry hops (in STANDBY on wake-up
 PRESET and FAST for 64 reference cycles while the DAC takes the stored code and the pump the
 stored trim, and ACQUIRE follows with BOOST, as after a search. A write of N with no valid entry
 searches. In ACQUIRE the logic counts both DIV16 edges over 256 reference cycles every 128
-(7.8 MHz a count). At 3 counts or more from 32N it moves the code by the error over the stored
-LSB, at most 16 codes, and goes through HOP again. An error of 250 MHz or more, a code beyond
-the DAC or a fourth correction sends the logic to SEARCH as a failed attempt. The check also
+(7.8 MHz a count). At 3 to 29 counts from 32N it moves the code by the error over the stored
+LSB, at most 16 codes, and goes through HOP again. An error of 30 counts (234 MHz) or more, a
+code beyond the DAC or a fourth correction sends the logic to SEARCH as a failed attempt. An
+error of 30 to 34 counts is a lock on the neighbouring channel, give or take the count's ends,
+and also sets HARMONIC in STATUS. The check also
 brings a die to lock whose pump offset keeps the boosted loop from pulling in, as long as the
 check is on; the pullin_offset row judges the loop with it off.
 
