@@ -16,8 +16,14 @@ two threads):
 
 .. include:: cpu_minutes.rst
 
+In that run, of commit d505711, the whole run took 62.5 minutes, 52.5 of them the
+specification phase and 9.8 the faults, and about 360 CPU minutes: 341 for the benches of the
+specification phase and about 18 for those of the faults (the filter fault's relock bench 12.3,
+the monitor fault's logic bench 3.0, the flow fault 0.9, and the mirror fault's two standby
+runs, whose logs the run does not keep, about 2 as in earlier runs).
+
 The loop bench is the largest: its 66-cycle settling run of the whole transistor deck is most of
-its 38 to 42 CPU minutes a corner. The dco bench follows with its tuning curve, the DC sweeps of
+its 42 to 46 CPU minutes a corner. The dco bench follows with its tuning curve, the DC sweeps of
 every code under mismatch and the duty runs. The flow is the longest single job in wall time,
 about 22 minutes on two threads, most of it the detailed router on the rate table's flops.
 
@@ -42,6 +48,13 @@ took 3 wall minutes less for 11 more CPU minutes in a run by hand (Logic layout,
 adopted. The flow's planted fault stops after the floorplan on its unconstrained endpoints,
 about one CPU minute in place of a second routed run.
 
+The filter fault (C1 written as 8 pF) was caught by the peaking row, so signoff reran the model
+bench at all three corners for it, 35 to 36 CPU minutes. Since C1's hold leakage is taken at the
+ends of VCTRL's range, the relock row catches it too, at its one corner: 3.038 µs against 2, in
+12.3 CPU minutes in the run of d505711. The faults phase took 9.8 minutes and about 18 CPU
+minutes there, against 15.6 minutes and about 42 in the run of 32f7cb3. The relock bench itself grew from 8.7 to 12.0 CPU minutes, because
+it now runs its wake-up search at three lock levels, and the logic bench's 50 cases took 2.7.
+
 The two-run form that the specification allows for a bench over 30 minutes a corner was tried on
 the loop bench and missed the wander row at ff (design review R5-1).
 
@@ -49,7 +62,8 @@ Machines
 --------
 
 The machines' speed varies from run to run. The loop and dco benches, whose files were the same
-in each of these runs, took 204.4 CPU minutes in the whole run of 32f7cb3 (67 minutes, about 358
+in each of these runs, took 224.8 CPU minutes in the whole run of d505711 (62.5 minutes, about
+360 CPU minutes in all), 204.4 in that of 32f7cb3 (67 minutes, about 358
 CPU minutes in all), 261.3 in that of 1814e45 (76 minutes, about 435), 247.5 in that of 04d5e7c
 (80 minutes, about 413) and 213.7 in that of be1f4b1 (71 minutes, about 394). The whole run of
 c343595 took 75 minutes and about 400 CPU minutes. Compare a bench's own CPU minutes between runs,

@@ -301,11 +301,12 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 32f7cb3, with an empty
-HOME, on 8 cores, which took 67 minutes (the whole runs of 1814e45 and 04d5e7c, with the same
-designs, gave the same figures in 76 and 80 on slower machines of the same kind). It ended in **SIGNOFF OPEN**: every row of the
-specification passed at every corner, the five open items are rows beyond the specification
-on the pending list, and the faults check passed 4 of 4. Only SIGNOFF PASS is signed
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit d505711, with an empty
+HOME, on 8 cores, which took 62.5 minutes. Every row but relock, logic_cases and the flow's
+slacks, whose bench or logic changed since, gave the same figure as in the whole run of 32f7cb3.
+It ended in **SIGNOFF OPEN**: every row of the specification passed at every corner, the eight
+open items are rows beyond the specification on the pending list, and the faults check passed
+4 of 4. Only SIGNOFF PASS is signed
 off. Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -318,10 +319,11 @@ and a negative one is a miss. Stretch rows gate nothing.
 
 Every row of the specification is met at every corner. The nearest to their limits are
 model_agreement at ff (19.73 % against 20), the fine span at ss (159.5 MHz against 150), hold
-slack of the routed logic (22 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff
+slack of the routed logic (26 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff
 (3.20 ps against 4; the 3 ps stretch row is missed there) and peaking at ff (1.10 dB against
 1.5). The output duty under mismatch is 1.78 % at worst against the 3 % stretch row. Of the
-rows beyond the specification, hop is met at every corner and pullin_offset is missed: the
+rows beyond the specification, hop is met at every corner, hop_stale at tt alone (the entries
+stored 20 °C away go through a search at ss and ff), and pullin_offset is missed: the
 boosted loop alone, with the pump's transfer shifted by two sigma of its boosted offset (0.223,
 0.243 and 0.261 V), pulls in no hand-over error of 5 MHz of both signs. With the frequency check
 on, those dies lock after one correction (logic bench, hand-over cases at ±0.22 V). The three
@@ -366,7 +368,8 @@ standby stays under a millivolt at every corner (the bench fails above 50 mV). W
 relock row: the phase error is within 10 ps 0.670 µs after STBY falls, after 100 µs of standby
 at ff and 125 °C, with the loop locked at the bottom of VCTRL's range, where C1 leaks most
 (model, with the filter's hold leakage at VMID and at both ends of VCTRL's range from the
-relock bench's transistor deck, signoff sim of the relock bench on commit a725d46). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
+relock bench's transistor deck; the same figure in the signoff sim of the relock bench on
+commit a725d46 and in the whole run above). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
 
 Doubled wire loads
 ------------------
@@ -472,17 +475,18 @@ only if it turns from pass to fail:
 
 The figures in the last column are from single runs of the benches on the faulted copies; the
 planted faults notes give them with their runs. In the whole run above, the faults check
-passed 4 of 4 in 934 s: each fault turned its check from pass to fail (peaking 5.30 to 7.37 dB
-over the corners, the logic bench's harmonic hand-over case, 18 unconstrained endpoints with the
-flow stopped after the floorplan, and a ring swing of 381.1 mV in standby at ss).
+passed 4 of 4 in 585 s: each fault turned its check from pass to fail (relock 3.038 µs at ff and
+125 °C with the filter fault, the logic bench's harmonic hand-over case, 18 unconstrained
+endpoints with the flow stopped after the floorplan, and a ring swing of 381.1 mV in standby at
+ss).
 
 Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-32f7cb3 they were as follows (one bench and corner on one core, the flow on two threads, 8
-cores); the specification phase used 316 CPU minutes and the planted faults about 42 more, about
-358 in all. The page Run time tells where the time goes, what took it back and how
+d505711 they were as follows (one bench and corner on one core, the flow on two threads, 8
+cores); the specification phase used 341 CPU minutes and the planted faults about 18 more, about
+360 in all. The page Run time tells where the time goes, what took it back and how
 the machines' speed varies between runs:
 
 .. include:: cpu_minutes.rst

@@ -40,24 +40,26 @@ from pulling in) it moves the code by the measured DAC step and goes through HOP
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 32f7cb3, with an empty HOME, on
-8 cores: 67 minutes in all (4002 s), the specification phase 51 minutes and the planted faults
-16. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26 of 31
-items; the five open ones are rows beyond the specification, each on the pending list), and the
-faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off. The
-whole runs of 1814e45 (76 minutes) and 04d5e7c (80 minutes), with the same designs, gave the
-same figure in every row on slower machines of the same kind.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit d505711, with an empty HOME, on
+8 cores: 62.5 minutes in all (3752 s), the specification phase 52.5 minutes and the planted
+faults 9.8. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26
+of 34 items; the eight open ones are rows beyond the specification, each on the pending list),
+and the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
+Every row but relock, logic_cases and the flow's slacks, whose bench or logic changed since,
+gave the same figure as in the whole run of 32f7cb3.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
 around the real-number models, both with parameters that the bench's own fit measured on the
 transistor blocks at the same corner. The flow rows are from the routed logic (stock OpenROAD
 flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
-passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C. The margin is the distance to
-the nearer limit in the row's unit. Stretch rows gate nothing. The last six rows are beyond the
-specification: pullin_offset is missed (the boosted loop alone, with the pump's offset at two
-sigma) and stays on the pending list with three recorded attempts, hop is met, and the other
-four are not built yet.
+passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C, with C1's hold leakage at VMID
+and at both ends of VCTRL's range. The margin is the distance to the nearer limit in the row's
+unit. Stretch rows gate nothing. The last nine rows are beyond the specification: hop is met,
+pullin_offset is missed (the boosted loop alone, with the pump's offset at two sigma) and stays
+on the pending list with three recorded attempts, hop_stale is met at tt and missed at ss and
+ff, where the entries stored 20 °C away go through a search, and the other six are not built
+yet.
 
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -79,22 +81,26 @@ four are not built yet.
 | bw_max | model | MHz | ≤ 6 | 4.749 | 3.437 | 4.867 | 1.133 |
 | peaking | model | dB | ≤ 1.5 | 0.762 | 0.701 | 1.102 | 0.398 |
 | cold_lock | model | us | ≤ 20 | 12.72 | 12.5 | 12.51 | 7.284 |
-| relock | relock | us | ≤ 2 |  |  | 0.242 | 1.758 |
+| relock | relock | us | ≤ 2 |  |  | 0.67 | 1.33 |
 | ref_spur | spur | dBc | ≤ -35 | -83.44 | -93.61 | -74.08 | 39.08 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
-| logic_cases | logic | cases | ≥ 8 | 42 |  |  | 34 |
+| logic_cases | logic | cases | ≥ 8 | 50 |  |  | 42 |
 | reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
 | route_violations | flow | violations | ≤ 0 | 0 |  |  | 0 |
-| setup_slack | flow | ns | ≥ 0 | 0.3638 |  |  | 0.3638 |
-| hold_slack | flow | ns | ≥ 0 | 0.0224 |  |  | 0.0224 |
+| setup_slack | flow | ns | ≥ 0 | 0.3603 |  |  | 0.3603 |
+| hold_slack | flow | ns | ≥ 0 | 0.0256 |  |  | 0.0256 |
 | unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
 | derate | flow | % | ≥ 5 | 5 |  |  | 0 |
 | range_low_mismatch | dco | GHz | ≤ 3.25 |  |  |  | no figure (pending) |
 | range_high_mismatch | dco | GHz | ≥ 6.25 |  |  |  | no figure (pending) |
+| supply_pushing | dco | MHz/mV | ≤ 1 |  |  |  | no figure (pending) |
 | duty_trimmed | dco | % | ≤ 1 |  |  |  | no figure (pending) |
 | pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
 | hop | model | us | ≤ 2 | 0.484 | 0.344 | 0.436 | 1.516 |
+| hop_stale | model | us | ≤ 2 | 1.768 | 16.07 | 12.8 | -14.07 |
+| hop_offset | model | us | ≤ 2 |  |  |  | no figure (pending) |
 | standby_power | standby | mW | ≤ 0.2 | 1.805 | 1.635 | 2.046 | -1.846 |
+
 
 In standby the DAC keeps its current, which sets the standby power: the standby bench of the
 same run gives 1.81, 1.64 and 2.05 mW at tt, ss and ff at code 1023 (schematic), against the
@@ -110,22 +116,24 @@ the crossing runs and the planted faults. The measurement methods are in
 the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
 source at tt from the whole run of ee6e4fa, and the routed logic.
 
-CPU minutes of each bench in the whole run of 32f7cb3 (one bench and corner on one core, the
-flow on two threads, 8 cores):
+CPU minutes of each bench in the same run (one bench and corner on one core, the flow on two
+threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 41.1 | 38.2 | 42.3 |
-| dco | 27.1 | 22.5 | 33.6 |
-| flow | 40.5 |  |  |
-| model | 11.7 | 10.1 | 10.7 |
-| spur | 8.1 | 7.2 | 8.8 |
-| relock |  |  | 8.7 (ff, 125 °C) |
-| standby | 1.0 | 0.9 | 0.9 |
+| loop | 45.3 | 41.9 | 46.2 |
+| dco | 30.2 | 23.6 | 37.7 |
+| flow | 37.1 |  |  |
+| model | 10.7 | 9.3 | 11.7 |
+| spur | 10.0 | 9.2 | 10.6 |
+| relock |  |  | 12.0 (ff, 125 °C) |
+| standby | 1.0 | 1.0 | 1.2 |
 | logic | 2.7 |  |  |
 
-The specification phase used 316 CPU minutes and the faults about 42 more, about 358 in all,
+The specification phase used 341 CPU minutes and the faults about 18 more, about 360 in all,
 against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
+This machine was slower than that of the run of 32f7cb3 (67 minutes, about 358 CPU minutes):
+the loop and dco benches, unchanged since, took 224.8 CPU minutes against 204.4.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
