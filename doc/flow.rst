@@ -115,24 +115,24 @@ can't be read, fails the bench.
 Results
 -------
 
-The figures below are from the routed layout of the logic with the rate table (stock flow, with
-OpenRCX parasitics), from the flow bench of the whole run of ``.ci/run`` on a clean clone of
-commit 1814e45, where it took 42.4 CPU and 23.7 wall minutes beside the loop benches. The run
-``signoff sim signoff/vioclk.toml flow --corner tt --out /tmp/fl_clean``, by hand on a working
-tree whose flow files are those of commit 04d5e7c, and the whole run of 04d5e7c gave the same
-figures. Earlier runs are in the history of this file; the run on commit 02e7d35, before the rate table, gave 0.3642 / 0.4237 ns of setup slack and
-0.0409 / 0.0228 ns of hold slack.
+The figures below are from the routed layout of the logic with the rate table and the
+frequency check's harmonic band (stock flow, with OpenRCX parasitics), from the flow bench of
+the whole run of ``.ci/run`` on a clean clone of commit d505711, where it took 37.1 CPU and
+20.9 wall minutes beside the loop benches. Before the harmonic band, the whole run of 1814e45
+gave 0.3638 / 0.4240 ns of setup slack and 0.0403 / 0.0224 ns of hold slack. Earlier runs are in
+the history of this file; the run on commit 02e7d35, before the rate table, gave 0.3642 / 0.4237
+ns of setup slack and 0.0409 / 0.0228 ns of hold slack.
 
 =====================================================  ==========  ===========
 Figure                                                 Limit       Routed
 =====================================================  ==========  ===========
 route violations (router's DRC report)                 0           0
-worst setup slack, slow / fast Liberty (ns)            ≥ 0         0.3638 / 0.4240
-worst hold slack, slow / fast Liberty (ns)             ≥ 0         0.0403 / 0.0224
+worst setup slack, slow / fast Liberty (ns)            ≥ 0         0.3603 / 0.4202
+worst hold slack, slow / fast Liberty (ns)             ≥ 0         0.0439 / 0.0256
 unconstrained endpoints                                0           0
 derate read back from the timer (%)                    ≥ 5         5.00
-delay line, late / early at the slow Liberty (ps)                  74.99 / 74.59
-delay line, late / early at the fast Liberty (ps)                  41.21 / 37.64
+delay line, late / early at the slow Liberty (ps)                  74.16 / 73.99
+delay line, late / early at the fast Liberty (ps)                  40.95 / 37.47
 =====================================================  ==========  ===========
 
 The run by hand, alone on an 8-core machine but for the one-minute fault run below, took 37.4
