@@ -35,7 +35,9 @@ every rate in turn. A write of N in LOCKED or STANDBY with a stored entry hops: 
 filter and sets the stored code for 64 cycles, and ACQUIRE takes over without a search. In
 ACQUIRE the logic counts DIV16 over 256 cycles every 128, and when the DCO is surely more than
 15.6 MHz off (an entry stored at another temperature, or a die whose pump offset keeps the loop
-from pulling in) it moves the code by the measured DAC step and goes through HOP again.
+from pulling in) it moves the code by the measured DAC step and goes through HOP again. A
+count a whole channel off is a lock on the neighbouring channel: it sets HARMONIC in STATUS
+and searches again.
 
 ## Results
 
