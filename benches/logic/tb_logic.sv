@@ -194,6 +194,35 @@ module tb_logic;
                      ($realtime * 1e-12 - last_outside_s) * 1e6));
   endtask
 
+  // a write of N on a window's last cycle: a relock at N with neither flag raised
+  task automatic expect_clean_relock(input int n);
+    bit reached;
+    int word;
+    wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+    cycles(500);
+    read(2, word);
+    if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
+    if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
+    expect_locked(n, "after the write");
+    expect_phase_settled("after the write");
+  endtask
+
+  // after a hop from 24 that the check sent to SEARCH: one HOP, then one SEARCH, and no FAIL
+  task automatic expect_one_search(input int searches, input int hops);
+    if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
+    if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
+    if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
+    if (visits[FAIL] != 0) miss("FAIL");
+  endtask
+
+  // entry 25 stored again from the search's lock
+  task automatic expect_entry_25_relearned();
+    int code_word, lsb_word;
+    read_entry(25, code_word, lsb_word);
+    if (!code_word[15] || code_word[9:0] != logic_i.code)
+      miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
+  endtask
+
   task automatic expect_off_outputs(input string what);
     if ({en, stby, hold, preset, cal, boost} !== 6'b010000 || trim !== 4'd0 || t !== '0 || b !== '0
         || locked !== 1'b0 || fail !== 1'b1)
@@ -251,6 +280,19 @@ module tb_logic;
   task automatic correction_off();
     force logic_i.u_fll.correct_request = 1'b0;
     force logic_i.u_fll.check_harmonic = 1'b0;
+  endtask
+
+  // entry 25 stored by a lock at 25, then written offset_mhz off, with the loop locked at 24
+  task automatic spoil_entry_25(input real offset_mhz);
+    bit reached;
+    int code_word, lsb_word;
+    lock_at(25, reached);
+    cycles(300);
+    relock_at(24, reached);
+    cycles(300);
+    read_entry(25, code_word, lsb_word);
+    if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
+    write(A_RATE_CODE, (code_word & 16'hfc00) | nearest_code(target_hz(25) + offset_mhz * 1e6));
   endtask
 
   // one entry of the rate table through the register port
@@ -705,14 +747,8 @@ module tb_logic;
       join_none
       write(1, n);
       if (!aligned) miss("the write of N missed the window's last cycle");
-      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
-      cycles(500);
-      read(2, word);
-      if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
-      if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
+      expect_clean_relock(n);
       if (harmonic_events || lost_events) miss("harmonic or lost event");
-      expect_locked(n, "after the write");
-      expect_phase_settled("after the write");
     end
 
     // N = +n written from 25 in ACQUIRE so that it lands on the last cycle of a check window
@@ -736,14 +772,8 @@ module tb_logic;
       join_none
       write(1, n);
       if (!aligned) miss("the write of N missed the check window's last cycle");
-      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
-      cycles(500);
-      read(2, word);
-      if (word[5] !== 1'b0) miss($sformatf("harmonic flag set by the write of N = %0d", n));
-      if (word[6] !== 1'b0) miss($sformatf("lost flag set by the write of N = %0d", n));
+      expect_clean_relock(n);
       if (visits[SEARCH] != 2) miss($sformatf("SEARCH entered %0d times, 2 expected", visits[SEARCH]));
-      expect_locked(n, "after the write");
-      expect_phase_settled("after the write");
     end
 
     // divider delay swept over a DIV16 period in 10 ps steps, 2 ps rms jitter
@@ -843,17 +873,10 @@ module tb_logic;
     // hop_search prints the hop for the model bench, hop_beyond_correction judges it here.
     // With +harmonic=0 or 1, STATUS bit 5 must read so at the end.
     else if (case_name == "hop_beyond_correction" || case_name == "hop_search") begin
-      int code_word, lsb_word, searches, hops, bad_code, status, harmonic_expected;
+      int searches, hops, status, harmonic_expected;
       real hop_s, offset_mhz;
       if (!$value$plusargs("offset_mhz=%f", offset_mhz)) offset_mhz = -300.0;
-      lock_at(25, reached);
-      cycles(300);
-      relock_at(24, reached);
-      cycles(300);
-      read_entry(25, code_word, lsb_word);
-      if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
-      bad_code = nearest_code(target_hz(25) + offset_mhz * 1e6);
-      write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
+      spoil_entry_25(offset_mhz);
       searches = visits[SEARCH];
       hops = visits[HOP];
       write(A_NDIV, 25);
@@ -862,39 +885,27 @@ module tb_logic;
       if (!reached) miss("no LOCKED at 25 after the hop");
       cycles(1000);
       $display("hop from 24 to 25 write_s %.9e searched %0d", hop_s, visits[SEARCH] != searches);
-      if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
-      if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
-      if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
-      if (visits[FAIL] != 0) miss("FAIL");
+      expect_one_search(searches, hops);
       read(A_STATUS, status);
       $display("harmonic_flag = %0d", status[5]);
       if ($value$plusargs("harmonic=%d", harmonic_expected) && status[5] !== harmonic_expected[0])
         miss($sformatf("harmonic flag %b after the hop, %0d expected", status[5], harmonic_expected));
       expect_locked(25, "after the hop");
       expect_phase_settled("after the hop");
-      read_entry(25, code_word, lsb_word);
-      if (!code_word[15] || code_word[9:0] != logic_i.code)
-        miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
+      expect_entry_25_relearned();
     end
 
     // a stored code +offset_mhz off (235 to 245, or -235 to -245): the hop locks one channel away,
     // and the check sends it to SEARCH before the monitor's second window, so the check must
     // raise HARMONIC
     else if (case_name == "hop_harmonic") begin
-      int code_word, lsb_word, searches, hops, bad_code, status, channel, first_check_counts;
+      int searches, hops, status, channel, first_check_counts;
       real offset_mhz, check_hz, check_s, acquire_s;
       if (!$value$plusargs("offset_mhz=%f", offset_mhz)) $fatal(1, "hop_harmonic needs +offset_mhz=X");
       channel = offset_mhz > 0 ? 26 : 24;
       check_s = -1.0;
       first_check_counts = -1;
-      lock_at(25, reached);
-      cycles(300);
-      relock_at(24, reached);
-      cycles(300);
-      read_entry(25, code_word, lsb_word);
-      if (!code_word[15]) miss("entry 25 not stored by the lock at 25");
-      bad_code = nearest_code(target_hz(25) + offset_mhz * 1e6);
-      write(A_RATE_CODE, (code_word & 16'hfc00) | bad_code);
+      spoil_entry_25(offset_mhz);
       write(A_STATUS, 16'h0060);
       read(A_STATUS, status);
       if (status[5] !== 1'b0) miss("harmonic flag set before the hop");
@@ -941,17 +952,12 @@ module tb_logic;
       wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
       if (!reached) miss("no LOCKED at 25 after the search");
       cycles(1000);
-      if (visits[HOP] != hops + 1) miss($sformatf("HOP entered %0d times, 1 expected", visits[HOP] - hops));
-      if (visits[SEARCH] != searches + 1) miss($sformatf("SEARCH entered %0d times after the hop, 1 expected", visits[SEARCH] - searches));
-      if (entered_s[SEARCH] < entered_s[HOP]) miss("SEARCH before HOP");
-      if (visits[FAIL] != 0) miss("FAIL");
+      expect_one_search(searches, hops);
       read(A_STATUS, status);
       if (status[5] !== 1'b1) miss("harmonic flag not kept through the relock");
       expect_locked(25, "after the search");
       expect_phase_settled("after the search");
-      read_entry(25, code_word, lsb_word);
-      if (!code_word[15] || code_word[9:0] != logic_i.code)
-        miss($sformatf("entry 25 reads %h after the search's lock at code %0d", code_word, logic_i.code));
+      expect_entry_25_relearned();
     end
 
     // every rate calibrated from a lock at 19, then back to 19 by a hop
