@@ -66,5 +66,14 @@ in each of these runs, took 224.8 CPU minutes in the whole run of d505711 (62.5 
 360 CPU minutes in all), 204.4 in that of 32f7cb3 (67 minutes, about 358
 CPU minutes in all), 261.3 in that of 1814e45 (76 minutes, about 435), 247.5 in that of 04d5e7c
 (80 minutes, about 413) and 213.7 in that of be1f4b1 (71 minutes, about 394). The whole run of
-c343595 took 75 minutes and about 400 CPU minutes. Compare a bench's own CPU minutes between runs,
-and the wall minutes only on the same machine.
+c343595 took 75 minutes and about 400 CPU minutes. The whole run of 31a5603, which differs from
+d505711 only in the logic bench's test bench and the docs and gave the same figure in every row,
+took 111 minutes (6675 s: the specification phase 97, the faults 13) and about 650 CPU minutes
+(624 in the specification phase; the faults' relock bench 16.7, logic bench 4.4, flow 1.5 and
+standby runs about 3) on a slower machine, where the loop and dco benches took 404.8 CPU
+minutes, 1.8 times their figure in the run of d505711; the flow started 60 minutes in, took 37.5
+wall minutes and ended the specification phase 14.5 minutes after the loop bench at ff. On the
+same machine, with only the three benches of ``make main`` running, the loop bench at tt took
+52.2 CPU minutes against 78.9 in the whole run, so a bench slows further when every core is
+busy. Compare a bench's own CPU minutes between runs, and the wall minutes only on the same
+machine.

@@ -135,7 +135,10 @@ threads, 8 cores):
 The specification phase used 341 CPU minutes and the faults about 18 more, about 360 in all,
 against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
 This machine was slower than that of the run of 32f7cb3 (67 minutes, about 358 CPU minutes):
-the loop and dco benches, unchanged since, took 224.8 CPU minutes against 204.4.
+the loop and dco benches, unchanged since, took 224.8 CPU minutes against 204.4. The whole run
+of 31a5603, whose benches and figures are those of d505711 but for the logic bench's test bench,
+took 111 minutes (6675 s) and about 650 CPU minutes on a slower machine, where the same loop and
+dco benches took 404.8 CPU minutes.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
@@ -144,15 +147,17 @@ Two commands do all the set-up and the work on a fresh machine that has the tool
 
 | Command | What it does |
 | --- | --- |
-| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; about 40 minutes on three cores, the loop bench's time |
+| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; 40 to 52 minutes on three cores, the loop bench's time |
 | `make test` | installs what is missing, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole, whose last line is the verdict |
 
 `make main` runs the three benches under names that no row judges (`loop_figures`,
 `dco_figures`, `model_figures`), so it prints their figures and runs to its end while rows
 beyond the specification are still open, and it stops where a run itself fails. Only
-`make test` judges the rows. On a clean clone of commit 6725833 with an empty HOME, `make main`
-took 39.6 minutes on 8 cores: the loop bench 39.4 CPU minutes, the dco bench 26.1 and the
-model bench 10.9 (6.9 wall minutes, its fit's decks side by side on idle cores). `.ci/run` calls `make test`. Other targets:
+`make test` judges the rows. On a clean clone of commit 31a5603 with an empty HOME, `make main`
+took 52.4 minutes on 8 cores: the loop bench 52.2 CPU minutes, the dco bench 35.6 and the
+model bench 14.1 (9.2 wall minutes, its fit's decks side by side on idle cores). That machine
+was slower than the one on which the same command took 39.6 minutes on a clean clone of 6725833
+(loop 39.4, dco 26.1, model 10.9 CPU minutes), with the three benches unchanged between the two. `.ci/run` calls `make test`. Other targets:
 
 | Command | What it does |
 | --- | --- |
