@@ -73,7 +73,8 @@ took 111 minutes (6675 s: the specification phase 97, the faults 13) and about 6
 standby runs about 3) on a slower machine, where the loop and dco benches took 404.8 CPU
 minutes, 1.8 times their figure in the run of d505711; the flow started 60 minutes in, took 37.5
 wall minutes and ended the specification phase 14.5 minutes after the loop bench at ff. On the
-same machine, with only the three benches of ``make main`` running, the loop bench at tt took
+same machine ``make main`` on a clean clone of 31a5603 took 52.4 minutes, its loop bench at tt
 52.2 CPU minutes against 78.9 in the whole run, so a bench slows further when every core is
-busy. Compare a bench's own CPU minutes between runs, and the wall minutes only on the same
+busy; on a clean clone of 6725833, with the same three benches, it had taken 39.6 minutes (loop
+39.4, dco 26.1, model 10.9 CPU minutes). Compare a bench's own CPU minutes between runs, and the wall minutes only on the same
 machine.

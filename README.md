@@ -155,9 +155,7 @@ Two commands do all the set-up and the work on a fresh machine that has the tool
 beyond the specification are still open, and it stops where a run itself fails. Only
 `make test` judges the rows. On a clean clone of commit 31a5603 with an empty HOME, `make main`
 took 52.4 minutes on 8 cores: the loop bench 52.2 CPU minutes, the dco bench 35.6 and the
-model bench 14.1 (9.2 wall minutes, its fit's decks side by side on idle cores). That machine
-was slower than the one on which the same command took 39.6 minutes on a clean clone of 6725833
-(loop 39.4, dco 26.1, model 10.9 CPU minutes), with the three benches unchanged between the two. `.ci/run` calls `make test`. Other targets:
+model bench 14.1 (9.2 wall minutes, its fit's decks side by side on idle cores). `.ci/run` calls `make test`. Other targets:
 
 | Command | What it does |
 | --- | --- |
