@@ -76,5 +76,8 @@ wall minutes and ended the specification phase 14.5 minutes after the loop bench
 same machine ``make main`` on a clean clone of 31a5603 took 52.4 minutes, its loop bench at tt
 52.2 CPU minutes against 78.9 in the whole run, so a bench slows further when every core is
 busy; on a clean clone of 6725833, with the same three benches, it had taken 39.6 minutes (loop
-39.4, dco 26.1, model 10.9 CPU minutes). Compare a bench's own CPU minutes between runs, and the wall minutes only on the same
+39.4, dco 26.1, model 10.9 CPU minutes). The whole run of 070137c on the same machine, with the locked limits
+beside its clone as CI has them, gave the same figure in every row and took 103 minutes (6172 s:
+the specification phase 88, the faults 15) and about 583 CPU minutes (555 in the
+specification phase, about 28 in the faults), the loop and dco benches 355.8. Compare a bench's own CPU minutes between runs, and the wall minutes only on the same
 machine.

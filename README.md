@@ -135,10 +135,10 @@ threads, 8 cores):
 The specification phase used 341 CPU minutes and the faults about 18 more, about 360 in all,
 against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
 This machine was slower than that of the run of 32f7cb3 (67 minutes, about 358 CPU minutes):
-the loop and dco benches, unchanged since, took 224.8 CPU minutes against 204.4. The whole run
-of 31a5603, whose benches and figures are those of d505711 but for the logic bench's test bench,
-took 111 minutes (6675 s) and about 650 CPU minutes on a slower machine, where the same loop and
-dco benches took 404.8 CPU minutes.
+the loop and dco benches, unchanged since, took 224.8 CPU minutes against 204.4. The last whole run,
+of 070137c with the locked limits beside its clone as CI has them, gave the same figure in every
+row and took 103 minutes (6172 s) and about 583 CPU minutes on a slower machine, where the
+same loop and dco benches took 355.8 CPU minutes.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
