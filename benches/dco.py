@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dco bench: tuning curve, fine span, DAC steps and output duty under mismatch, on the whole transistor deck with REF held."""
+"""dco bench: tuning curve, fine span, DAC steps, range and output duty under mismatch, and supply pushing, on the whole transistor deck with REF held."""
 
 import dataclasses
 import sys
@@ -39,6 +39,11 @@ DUTY_CYCLES = 8
 PRESET_STOP = 1.0e-9
 PRESET_SETTLE = 0.3e-9
 PRESET_STEP = 0.015
+# supply pushing, 10 mV either side of the corner's supply, and the temperature range's ends
+PUSH_STEP = 0.010
+PUSH_TOLERANCE = 3e6
+PUSH_SEARCH_STEPS = 4
+TEMPERATURE_ENDS = (-40.0, 125.0)
 # runs of the duty that needed the larger shunt
 SHUNTED = []
 BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1)",
@@ -84,6 +89,15 @@ def dac_steps(corner, curve):
                      stop=STEP_RUN_STOP)
     transient = above["f"] - below["f"]
     mapped = frequencies[seed][code]
+
+    # the ends of the range on a die three sigma out, from the seeds' spread about the nominal
+    f_nominal = f_of_i(nominal)
+    f_low = np.array([frequencies[number][0] for number in seeds])
+    f_high = np.array([frequencies[number][-1] for number in seeds])
+    print(f"f_code_min_3sigma_ghz = {(f_nominal[0] + 3 * np.std(f_low, ddof=1)) / 1e9:.4f}")
+    print(f"f_code_max_3sigma_ghz = {(f_nominal[-1] - 3 * np.std(f_high, ddof=1)) / 1e9:.4f}")
+    print(f"f_code_min_seed_sigma_mhz = {np.std(f_low, ddof=1) / 1e6:.1f}")
+    print(f"f_code_max_seed_sigma_mhz = {np.std(f_high, ddof=1) / 1e6:.1f}")
 
     print(f"dac_step_max_mhz = {abs(step) / 1e6:.2f}")
     print(f"dac_step_worst_seed = {seed}")
@@ -227,6 +241,54 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     print(f"duty_shunted_runs = {len(SHUNTED)}")
 
 
+def supply_pushing(corner, nominal):
+    """Free-running DCO at the nominal code nearest 6.25 GHz with VCTRL held where it gives
+    6.25 GHz: the change with the IP's supply 10 mV either side of the corner's, and the drift
+    from the corner's temperature to each end of the range that it is not at.
+
+    VCTRL comes from secant steps between the two runs nearest 6.25 GHz, starting from the ends
+    of the fine span, until a run lies within PUSH_TOLERANCE of it.
+    """
+    code = int(np.argmin(np.abs(nominal - DUTY_TARGET)))
+
+    def run(name, vctrl, **moved):
+        return free_run(corner, name, deck.Controls(code=code), vctrl=vctrl, stop=CURVE_STOP,
+                        settle=CURVE_SETTLE, **moved)
+
+    points = [(FINE_LOW, run("push_vctrl_low", FINE_LOW)["f"]),
+              (FINE_HIGH, run("push_vctrl_high", FINE_HIGH)["f"])]
+    for step in range(1, PUSH_SEARCH_STEPS + 1):
+        (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - DUTY_TARGET))[:2]
+        if abs(f0 - DUTY_TARGET) <= PUSH_TOLERANCE:
+            break
+        if f1 == f0:
+            raise deck.BenchError(f"the fine input does not move the DCO at code {code}")
+        vctrl = v0 + (DUTY_TARGET - f0) * (v1 - v0) / (f1 - f0)
+        if not 0.0 < vctrl < corner.vdd:
+            raise deck.BenchError(f"code {code} needs VCTRL at {vctrl:.3f} V for 6.25 GHz")
+        points.append((vctrl, run(f"push_vctrl_{step}", vctrl)["f"]))
+    vctrl, f_held = min(points, key=lambda point: abs(point[1] - DUTY_TARGET))
+    if abs(f_held - DUTY_TARGET) > PUSH_TOLERANCE:
+        raise deck.BenchError(f"code {code}: VCTRL reached {f_held / 1e9:.4f} GHz, not 6.25 GHz "
+                              f"within {PUSH_TOLERANCE / 1e6:g} MHz")
+
+    above = run("push_vdd_high", vctrl, vdd_offset=PUSH_STEP)["f"]
+    below = run("push_vdd_low", vctrl, vdd_offset=-PUSH_STEP)["f"]
+    print(f"supply_pushing_mhz_per_mv = {(above - below) / (2 * PUSH_STEP * 1e3) / 1e6:.3f}")
+    print(f"supply_pushing_code = {code}")
+    print(f"supply_pushing_vctrl_v = {vctrl:.4f}")
+    print(f"supply_pushing_f_ghz = {f_held / 1e9:.5f}")
+    print(f"supply_pushing_f_high_ghz = {above / 1e9:.5f}")
+    print(f"supply_pushing_f_low_ghz = {below / 1e9:.5f}")
+
+    for end in TEMPERATURE_ENDS:
+        if end == corner.temp:
+            continue
+        label = f"m{-end:g}" if end < 0 else f"{end:g}"
+        moved = run(f"drift_temp_{label}", vctrl, temp=end)["f"]
+        print(f"drift_to_{label}c_mhz = {(moved - f_held) / 1e6:.1f}")
+
+
 def main():
     corner = deck.Corner.from_environment()
 
@@ -265,6 +327,7 @@ def main():
     print(f"fine_span_max_mhz = {spans.max() / 1e6:.1f}")
 
     netlists, frequencies, nominal = dac_steps(corner, curve)
+    supply_pushing(corner, nominal)
     output_duty(corner, curve, netlists, frequencies, nominal)
 
 

@@ -3,13 +3,16 @@
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import deck  # noqa: E402
 from benches import noise_sources as sources  # noqa: E402
+from benches.preset import free_run  # noqa: E402
 from model import fit, measure  # noqa: E402
 from model import loop as lp  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
@@ -31,6 +34,13 @@ FLOOR_BAND = (1e8, 1e9)
 ISF_HARMONICS = 5
 RING_NODES = 6
 SOURCES = ("ring", "dac", "resistor", "detector", "buffer", "reference")
+# A white noise on VDD is the user's, not the IP's own, so it stays out of the total; its level
+# is the one the datasheet quotes, and the jitter scales with it.
+SUPPLY_NOISE_V = 30e-9
+SUPPLY_STEP_V = 0.010
+# the jitter row's limit, for the supply noise that it leaves room for
+JITTER_ROW_PS = 4.0
+COLUMNS = SOURCES + ("supply", "total")
 NOTE = ("estimate from simulated sensitivities and device noise: ngspice has no periodic noise "
         "analysis and its devices are silent in transient")
 
@@ -306,6 +316,24 @@ def supply_source(corner, runs, code, cycle, params, loop, notes):
     return spectra, sensitivity
 
 
+def vdd_source(corner, runs, code, params, frequency, notes):
+    """Free-running L(f) that a white SUPPLY_NOISE_V on VDD gives through the DCO's pushing.
+
+    The pushing is measured at the channel's code with VCTRL held at VMID, 10 mV either side of
+    the corner's supply, and taken as flat with frequency: L = k^2 S_v / (2 f^2).
+    """
+    moved = {}
+    for sign in (+1, -1):
+        run = free_run(replace(corner, directory=runs), f"vdd_{'high' if sign > 0 else 'low'}",
+                       deck.Controls(code=code), vctrl=params["vmid_v"],
+                       vdd_offset=sign * SUPPLY_STEP_V, stop=2.0e-9, settle=0.6e-9)
+        moved[sign] = run["f"]
+    pushing = (moved[+1] - moved[-1]) / (2 * SUPPLY_STEP_V)
+    notes += [f"supply_pushing_hz_per_v {pushing:.6e}",
+              f"supply_noise_v_per_rthz {SUPPLY_NOISE_V:.3e}"]
+    return pushing, pushing ** 2 * SUPPLY_NOISE_V ** 2 / (2 * frequency ** 2)
+
+
 def detector_source(corner, runs, params, loop, cycle, frequency, notes):
     """Input-referred L(f) of track-and-hold and pump, in the DCO's phase.
 
@@ -376,6 +404,7 @@ def estimate(corner, params, loop, folder):
     ring = ring_source(corner, runs, signals, kicks, cycle, supply_sensitivity, frequency, notes)
     detector = detector_source(corner, runs, params, loop, cycle, frequency, notes)
     buffer = buffer_source(corner, runs, signals, kicks, cycle, frequency, notes)
+    pushing, vdd = vdd_source(corner, runs, code, params, frequency, notes)
 
     # shaping: the DCO's own noise by E = 1/(1+G), the reference side by H = G/(1+G)
     error = np.abs(lp.error_transfer(loop, frequency)) ** 2
@@ -392,6 +421,7 @@ def estimate(corner, params, loop, folder):
               "buffer": buffer,
               "reference": 10 ** (reference_dbc(frequency) / 10) * N_TOP ** 2 * tracking}
     levels["total"] = sum(levels[name] for name in SOURCES)
+    levels["supply"] = vdd * error
     table = {name: dbc(value) for name, value in levels.items()}
 
     write_table(folder / "phase_noise.csv", frequency, table, corner)
@@ -400,14 +430,23 @@ def estimate(corner, params, loop, folder):
     for name in SOURCES:
         figures[f"jitter_{name}_ps"] = jitter_rms(frequency, table[name]) * 1e12
     figures["ring_pn_1mhz_dbc"] = float(dbc(loglog(1e6, frequency, ring)))
+
+    # the supply's share, beside the IP's own total
+    supply = jitter_rms(frequency, table["supply"]) * 1e12
+    figures["supply_pushing_at_channel_mhz_per_mv"] = pushing / 1e9
+    figures[f"jitter_supply_{SUPPLY_NOISE_V * 1e9:g}nv_ps"] = supply
+    room = JITTER_ROW_PS ** 2 - figures["jitter_rms_ps"] ** 2
+    figures["supply_noise_allowed_nv_per_rthz"] = (
+        SUPPLY_NOISE_V * 1e9 * np.sqrt(max(room, 0.0)) / supply if supply > 0 else float("inf"))
     return figures
 
 
 # phase noise table and plot
 
 def write_table(path, frequency, table, corner):
-    columns = list(SOURCES) + ["total"]
-    lines = [f"# L(f) in dBc/Hz by source at 6.25 GHz, corner {corner.name}; {NOTE}",
+    columns = list(COLUMNS)
+    lines = [f"# L(f) in dBc/Hz by source at 6.25 GHz, corner {corner.name}; supply is "
+             f"{SUPPLY_NOISE_V * 1e9:g} nV/rtHz white on VDD and not in the total; {NOTE}",
              "frequency_hz," + ",".join(f"{name}_dbc" for name in columns)]
     for index, f in enumerate(frequency):
         lines.append(f"{f:.6e}," + ",".join(f"{table[name][index]:.3f}" for name in columns))
@@ -421,7 +460,7 @@ def read_table(path):
                  if line.strip() and not line.startswith("#")]
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read phase noise table ({error})") from error
-    expected = ["frequency_hz"] + [f"{name}_dbc" for name in SOURCES + ("total",)]
+    expected = ["frequency_hz"] + [f"{name}_dbc" for name in COLUMNS]
     if not lines or lines[0][1].split(",") != expected:
         raise MeasureError(f"{path}: the header must be {','.join(expected)}")
     # parse_row already rejects a value that is not finite
@@ -445,6 +484,9 @@ def plot(table_path, png_path, run):
         axis.semilogx(f, table[name], lw=1.2, color=f"C{index}", label=label)
     axis.semilogx(f, table["total"], lw=2, color="k",
                   label=f"total, {jitter_rms(f, table['total']) * 1e12:.2f} ps rms")
+    axis.semilogx(f, table["supply"], lw=1.2, ls="--", color="0.5",
+                  label=f"VDD {SUPPLY_NOISE_V * 1e9:g} nV/rtHz (not in total), "
+                        f"{jitter_rms(f, table['supply']) * 1e12:.2f} ps")
     axis.set_xlabel("offset from 6.25 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(max(np.min(table["total"]) - 40, -180), np.max(table["total"]) + 10)

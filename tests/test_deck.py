@@ -77,3 +77,37 @@ def test_a_busy_machine_runs_one_at_a_time():
 
 def test_an_idle_machine_runs_side_by_side():
     assert most_at_once(lambda: 8) == 3
+
+
+NETLIST = """* two subcircuits
+.subckt unit D G S
+Na D G S S nmos_lvt l=600n nfin=2
+Nb D G S S nmos_lvt l=600n nfin=2
+Cw D S 0.15f
+Nc D G S S nmos_lvt l=600n nfin=2
+Nd D G S S nmos_lvt l=600n nfin=4
+Ne D G S S nmos_lvt l=600n nfin=2 delvtrand=1e-3
+Nf D G S S nmos_lvt l=600n nfin=2 delvtrand=2e-3
+.ends
+.subckt other D G S
+Ng D G S S nmos_lvt l=600n nfin=2
+.ends
+"""
+
+
+def test_equal_parallel_devices_merge_within_a_run_of_lines():
+    merged = deck.merge_parallel(NETLIST).splitlines()
+    assert "Na D G S S nmos_lvt l=600n nfin=2 m=2" in merged
+    # a line between them ends the group, and a different size or offset never merges
+    assert "Nc D G S S nmos_lvt l=600n nfin=2" in merged
+    assert "Nd D G S S nmos_lvt l=600n nfin=4" in merged
+    assert "Ne D G S S nmos_lvt l=600n nfin=2 delvtrand=1e-3" in merged
+    assert "Nf D G S S nmos_lvt l=600n nfin=2 delvtrand=2e-3" in merged
+    assert "Ng D G S S nmos_lvt l=600n nfin=2" in merged
+    assert merged.index("Cw D S 0.15f") > merged.index("Na D G S S nmos_lvt l=600n nfin=2 m=2")
+
+
+def test_a_kept_device_stays_apart():
+    merged = deck.merge_parallel(NETLIST, keep={"nb"}).splitlines()
+    assert "Na D G S S nmos_lvt l=600n nfin=2" in merged
+    assert "Nb D G S S nmos_lvt l=600n nfin=2" in merged
