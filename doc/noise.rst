@@ -49,6 +49,15 @@ DAC with mirror, bias and gm
    in lock, so the gate line is filtered. The fitted fine gain turns it into frequency:
    L = K_fine² S_v(f) / (2 f²).
 
+Supply
+   A white 30 nV/√Hz on VDD, as a level that the user's supply may carry, reaches the DCO
+   through its pushing. Two free runs at the same code with VCTRL held at VMID, 10 mV above
+   and below the corner's supply, give the pushing k in Hz/V, taken as flat with frequency, and
+   L = k² S_v / (2 f²), shaped like the ring's own noise. It is printed as jitter_supply_30nv_ps
+   and drawn dashed, and it is kept out of the total, because the supply is the user's. The
+   jitter scales with the supply's noise, so supply_noise_allowed_nv_per_rthz gives the white
+   level that brings the total to the jitter row's 4 ps.
+
 Filter resistor
    4kTR of the fitted R (which carries rscale and the T-switch) reaches VCTRL as
    C1 / (C1 + C2 + sRC1C2) with the pump's output open, and from there as the gm's noise does.
