@@ -43,6 +43,9 @@ PRESET_STEP = 0.015
 PUSH_STEP = 0.010
 PUSH_TOLERANCE = 3e6
 PUSH_SEARCH_STEPS = 4
+# The merged netlist's DC levels lay 0.13 mV from the drawn one's at tt (about 0.03 % of the
+# ring's current); a gap this large (volts) fails the bench.
+MERGED_GAP = 5e-4
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # runs of the duty that needed the larger shunt
 SHUNTED = []
@@ -92,12 +95,14 @@ def dac_steps(corner, curve):
 
     # the ends of the range on a die three sigma out, from the seeds' spread about the nominal
     f_nominal = f_of_i(nominal)
-    f_low = np.array([frequencies[number][0] for number in seeds])
-    f_high = np.array([frequencies[number][-1] for number in seeds])
-    print(f"f_code_min_3sigma_ghz = {(f_nominal[0] + 3 * np.std(f_low, ddof=1)) / 1e9:.4f}")
-    print(f"f_code_max_3sigma_ghz = {(f_nominal[-1] - 3 * np.std(f_high, ddof=1)) / 1e9:.4f}")
-    print(f"f_code_min_seed_sigma_mhz = {np.std(f_low, ddof=1) / 1e6:.1f}")
-    print(f"f_code_max_seed_sigma_mhz = {np.std(f_high, ddof=1) / 1e6:.1f}")
+    low, high, sigma_low, sigma_high = steps.three_sigma_ends(
+        f_nominal[0], f_nominal[-1], [frequencies[number][0] for number in seeds],
+        [frequencies[number][-1] for number in seeds])
+    print(f"f_code_min_3sigma_ghz = {low / 1e9:.4f}")
+    print(f"f_code_max_3sigma_ghz = {high / 1e9:.4f}")
+    print(f"f_code_min_seed_sigma_mhz = {sigma_low / 1e6:.1f}")
+    print(f"f_code_max_seed_sigma_mhz = {sigma_high / 1e6:.1f}")
+    merged_check(corner, nominal)
 
     print(f"dac_step_max_mhz = {abs(step) / 1e6:.2f}")
     print(f"dac_step_worst_seed = {seed}")
@@ -120,6 +125,22 @@ def dac_steps(corner, curve):
     print(f"dac_step_gap_mhz = {(transient - step) / 1e6:.2f}")
     print(f"dac_step_f_gap_pct = {(below['f'] / mapped - 1) * 100:.2f}")
     return netlists, frequencies, f_of_i(nominal)
+
+
+def merged_check(corner, nominal):
+    """The merged netlist of the transients against the drawn one at codes 0 and 1023, at DC.
+
+    The f(I) map pairs the transients' frequencies, from the merged netlist, with the drawn
+    netlist's DC currents, so the two must be the same circuit at the corner.
+    """
+    merged = deck.merged_netlist(corner)
+    levels = mismatch.sweep_levels(corner, merged, "codes_merged")
+    drawn = mismatch.sweep_levels(corner, corner.netlist, "codes_drawn")
+    gap = max(abs(levels[node] - drawn[node]).max() for node in drawn)
+    print(f"merged_netlist_gap_mv = {gap * 1e3:.4f}")
+    if gap > MERGED_GAP:
+        raise deck.BenchError(f"the merged netlist's levels at codes 0 and 1023 lie {gap * 1e3:.3f} mV "
+                              f"from the drawn one's, more than {MERGED_GAP * 1e3:g} mV")
 
 
 def shunted_run(corner, name, code, levels, stop, settle):
@@ -241,6 +262,18 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     print(f"duty_shunted_runs = {len(SHUNTED)}")
 
 
+def period_check(corner):
+    """A function that fails a curve-like run whose ring periods still spread after the settle."""
+    def settled(name):
+        wave = measure.read_wrdata(corner.directory / f"{name}.txt")
+        spread = measure.period_spread(wave["time"], wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0,
+                                       CURVE_SETTLE)
+        if spread > CURVE_SPREAD:
+            raise deck.BenchError(f"{name}: the ring's periods still spread by {spread:.2%} "
+                                  f"after {CURVE_SETTLE * 1e9:g} ns")
+    return settled
+
+
 def supply_pushing(corner, nominal):
     """Free-running DCO at the nominal code nearest 6.25 GHz with VCTRL held where it gives
     6.25 GHz: the change with the IP's supply 10 mV either side of the corner's, and the drift
@@ -250,10 +283,13 @@ def supply_pushing(corner, nominal):
     of the fine span, until a run lies within PUSH_TOLERANCE of it.
     """
     code = int(np.argmin(np.abs(nominal - DUTY_TARGET)))
+    settled = period_check(corner)
 
     def run(name, vctrl, **moved):
-        return free_run(corner, name, deck.Controls(code=code), vctrl=vctrl, stop=CURVE_STOP,
-                        settle=CURVE_SETTLE, **moved)
+        result = free_run(corner, name, deck.Controls(code=code), vctrl=vctrl, stop=CURVE_STOP,
+                          settle=CURVE_SETTLE, **moved)
+        settled(name)
+        return result
 
     points = [(FINE_LOW, run("push_vctrl_low", FINE_LOW)["f"]),
               (FINE_HIGH, run("push_vctrl_high", FINE_HIGH)["f"])]
@@ -274,7 +310,10 @@ def supply_pushing(corner, nominal):
 
     above = run("push_vdd_high", vctrl, vdd_offset=PUSH_STEP)["f"]
     below = run("push_vdd_low", vctrl, vdd_offset=-PUSH_STEP)["f"]
-    print(f"supply_pushing_mhz_per_mv = {(above - below) / (2 * PUSH_STEP * 1e3) / 1e6:.3f}")
+    # the row bounds the size of the change, whichever its sign
+    signed = steps.pushing(above, below, PUSH_STEP) / 1e9
+    print(f"supply_pushing_mhz_per_mv = {abs(signed):.3f}")
+    print(f"supply_pushing_signed_mhz_per_mv = {signed:.3f}")
     print(f"supply_pushing_code = {code}")
     print(f"supply_pushing_vctrl_v = {vctrl:.4f}")
     print(f"supply_pushing_f_ghz = {f_held / 1e9:.5f}")
@@ -291,16 +330,12 @@ def supply_pushing(corner, nominal):
 
 def main():
     corner = deck.Corner.from_environment()
+    settled = period_check(corner)
 
     def short_run(name, controls, vctrl=None):
         stop = CURVE_STOP_LOWEST if controls.code == 0 else CURVE_STOP
         run = free_run(corner, name, controls, vctrl=vctrl, stop=stop, settle=CURVE_SETTLE)
-        wave = measure.read_wrdata(corner.directory / f"{name}.txt")
-        spread = measure.period_spread(wave["time"], wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0,
-                                       CURVE_SETTLE)
-        if spread > CURVE_SPREAD:
-            raise deck.BenchError(f"{name}: the ring's periods still spread by {spread:.2%} "
-                                  f"after {CURVE_SETTLE * 1e9:g} ns")
+        settled(name)
         return run
 
     curve = []
@@ -327,8 +362,8 @@ def main():
     print(f"fine_span_max_mhz = {spans.max() / 1e6:.1f}")
 
     netlists, frequencies, nominal = dac_steps(corner, curve)
-    supply_pushing(corner, nominal)
     output_duty(corner, curve, netlists, frequencies, nominal)
+    supply_pushing(corner, nominal)
 
 
 if __name__ == "__main__":

@@ -166,3 +166,29 @@ def sweep(corner, netlist, name):
     deck.run_ngspice(corner.directory, name,
                      sweep_deck(corner, netlist, f"DAC codes at DC, {name}", wave_file))
     return read_sweep(corner.directory / wave_file)
+
+
+LEVELS = ("v(xpll.iin)", "v(xpll.vring)", "v(xpll.vmid)")
+
+
+def sweep_levels(corner, netlist, name):
+    """The DC levels of IIN, VRING and VMID at codes 0 and 1023, read by node and not by device,
+    so that a netlist whose parallel devices are merged reads the same."""
+    text = sweep_deck(corner, netlist, f"DAC codes at DC, {name}", f"{name}.txt")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("save ", "let ")):
+            continue
+        if line.startswith("dc Vcode"):
+            line = f"dc Vcode 0 {CODES - 1} {CODES - 1}"
+        elif line.startswith("wrdata"):
+            line = f"wrdata {name}.txt v(CODE) " + " ".join(LEVELS)
+        lines.append(line)
+    deck.run_ngspice(corner.directory, name, "\n".join(lines) + "\n")
+    try:
+        rows = np.loadtxt(corner.directory / f"{name}.txt", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise deck.BenchError(f"{name}: cannot read the DC levels ({error})") from error
+    if rows.shape != (2, 2 + len(LEVELS)) or list(rows[:, 1]) != [0, CODES - 1]:
+        raise deck.BenchError(f"{name}: expected codes 0 and {CODES - 1}, found {rows.shape[0]} rows")
+    return {node: rows[:, 2 + index] for index, node in enumerate(LEVELS)}

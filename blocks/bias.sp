@@ -80,108 +80,99 @@ Cw_XS XS VSS {wscale*0.15f}
 Npoff PG EN VDD VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nnoff NG ENB VSS VSS nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 
-* output gate filter
-* The core's noise above 4 MHz, beyond the loop's bandwidth, is cut before it reaches IB_GM
-* and IB_CP, which have no filter of their own. The pull-up holds the filtered line off
-* while EN is low.
-Rf PG PGF {20k*rscale}
-Cf PGF VDD {2p*cscale}
-Npoff2 PGF EN VDD VDD pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Cw_PGF PGF VSS {wscale*0.15f}
-
 * current outputs, 64, 16 and 5 uA
 * Long PMOS at 1 uA a fin keep the DAC reference quiet and leave it in saturation
 * with the DAC diode at 0.52 V. Every fin is its own instance, so each output's offset
 * averages over 68, 16 and 5 instances.
-Npdac_0 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_1 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_2 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_3 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_4 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_5 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_6 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_7 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_8 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_9 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_10 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_11 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_12 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_13 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_14 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_15 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_16 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_17 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_18 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_19 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_20 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_21 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_22 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_23 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_24 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_25 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_26 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_27 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_28 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_29 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_30 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_31 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_32 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_33 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_34 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_35 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_36 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_37 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_38 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_39 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_40 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_41 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_42 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_43 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_44 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_45 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_46 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_47 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_48 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_49 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_50 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_51 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_52 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_53 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_54 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_55 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_56 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_57 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_58 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_59 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_60 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_61 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_62 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_63 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_64 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_65 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_66 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npdac_67 IB_DAC PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_0 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_1 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_2 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_3 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_4 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_5 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_6 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_7 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_8 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_9 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_10 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_11 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_12 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_13 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_14 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npgm_15 IB_GM PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npcp_0 IB_CP PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npcp_1 IB_CP PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npcp_2 IB_CP PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npcp_3 IB_CP PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npcp_4 IB_CP PGF VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_0 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_1 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_2 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_3 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_4 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_5 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_6 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_7 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_8 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_9 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_10 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_11 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_12 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_13 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_14 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_15 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_16 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_17 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_18 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_19 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_20 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_21 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_22 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_23 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_24 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_25 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_26 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_27 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_28 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_29 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_30 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_31 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_32 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_33 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_34 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_35 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_36 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_37 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_38 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_39 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_40 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_41 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_42 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_43 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_44 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_45 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_46 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_47 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_48 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_49 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_50 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_51 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_52 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_53 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_54 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_55 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_56 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_57 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_58 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_59 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_60 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_61 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_62 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_63 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_64 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_65 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_66 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npdac_67 IB_DAC PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_0 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_1 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_2 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_3 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_4 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_5 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_6 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_7 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_8 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_9 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_10 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_11 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_12 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_13 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_14 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npgm_15 IB_GM PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npcp_0 IB_CP PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npcp_1 IB_CP PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npcp_2 IB_CP PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npcp_3 IB_CP PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npcp_4 IB_CP PG VDD VDD pmos_lvt l=200n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * VMID and VCAL divider, 20 uA
 * A divider of VDD keeps VMID at the same distance from VDD as the PMOS pair in gm

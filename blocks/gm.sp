@@ -145,8 +145,8 @@ Cw_SA SA VSS {wscale*0.15f}
 Cw_SB SB VSS {wscale*0.15f}
 
 * output mirror
-* The VMID side grows as VCTRL rises, so its copy is the fine sink. The diode side is
-* split into units, and the sink stays one device because the spur bench reads its current.
+* The VMID side grows as VCTRL rises, so its copy is the fine sink. Both sides are 16
+* instances of 2 fins, so the copy's offset averages to 3.5 mV.
 Nnfd0 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nnfd1 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nnfd2 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
@@ -163,7 +163,22 @@ Nnfd12 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 Nnfd13 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nnfd14 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Nnfd15 FD FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
-Nnout IFINE FD VSS VSS nmos_lvt l=200n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06
+Nnout_0 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_1 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_2 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_3 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_4 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_5 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_6 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_7 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_8 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_9 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_10 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_11 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_12 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_13 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_14 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nnout_15 IFINE FD VSS VSS nmos_lvt l=200n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
 Cw_FD FD VSS {wscale*0.15f}
 
 .ends

@@ -544,6 +544,71 @@ Ring kicks run too short by one crossing at ss
    has 2 clean crossings before it and 1 after it" (the same run before the C1 preset gate had
    ended a few picoseconds later). The run now lasts 4 periods past its last kick.
 
+Current path
+------------
+
+The range's ends moved by a single device's offset
+   Under mismatch the eight seeds' f(0) at ff ran from 1.39 to 2.83 GHz around a nominal 2.10,
+   which puts a die three sigma out at 3.60 GHz, above the band's 3.25 (DC points of every code
+   mapped through the ring's f(I), dco bench of the whole run of 070137c; 3.20 at tt). The
+   constant-gm core was four single devices, and the bias's outputs, the DAC's reference diode
+   and minimum source and the mirror's diode were single devices too. Each instance carries its
+   own 10 mV offset whatever its size, so every one of them moved the ring's current at every
+   code; at code 0 the mirror's one diode against its four outputs alone moved it by about
+   35 %. Each of those devices is now drawn as parallel instances of the same total size (the
+   core and bias outputs one fin an instance, the DAC's reference one fin, its minimum source
+   four fins, the mirror eight fins, the gm's pair 32 fins). The nominal circuit is the same
+   (2.118 and 9.288 GHz at codes 0 and 1023 at tt, against 2.115 and 9.281), and the three-sigma
+   ends came to 2.46 / 8.63, 2.02 / 7.14 and 2.63 / 8.89 GHz at tt, ss and ff (hand runs of
+   codes 0 and 1023 at DC, nominal and eight seeds, through the f(I) of the run of 070137c).
+   The whole deck's transients merge the instances again into one device with m=, so they cost
+   no run time there.
+
+A filter on the bias outputs slowed the start-up past the BIAS state
+   A 20 kΩ and 2 pF filter between the core's PMOS gate line and the outputs' gates cut the
+   bias generator's noise above 4 MHz before it reached the gm's tail, and took the jitter
+   estimate at tt from 2.44 to 2.15 ps (model bench at tt on commit 3200a38). But the ring's
+   current then came within 0.1 % of its final value 1.59, 1.70 and 1.24 µs after EN rose at
+   tt, ss and ff, past the 1.024 µs of the BIAS state, where the same blocks without the filter
+   took 0.67 µs at tt (enable hand deck of bias, DAC, gm and mirror, code 448). The filter is
+   taken out. Still open: a filter that a switch bypasses while the current path starts, as
+   the DAC's gate line has.
+
+The DCO's frequency followed its supply
+   The free-running DCO at the 6.25 GHz code with VCTRL held moved 6.49 MHz/mV at tt (dco
+   bench at tt on commit 21b3825), about 13 at ss and about 3 at ff (hand runs of the whole
+   deck, VDD 10 mV either side), against the 1 MHz/mV of supply_pushing. With the bias block's
+   PMOS fed from a fixed 0.7 V the tt figure fell to 2.24, so the bias block is most of it: the
+   outputs' drain voltage follows VDD, and at ss the DAC's reference diode at 0.56 V leaves the
+   IB_DAC output about 60 mV, near its linear region. The rest is the mirror, whose outputs see
+   VDD − VRING while its diode sees its own gate voltage, and the DAC's drain on IIN. Four
+   designs were tried, none is built, and the row stays open with its figure:
+
+   1. A bias with no path from VDD: a 1:32 core in weak inversion, 40 mV of source
+      degeneration on every PMOS, and VMID and VCAL from a string fed by the core. The bias's
+      share at tt fell from about 4.3 to 1.7 MHz/mV, and ss barely moved (11.6 in all), because
+      the IB_DAC output still runs in its linear region there. VCAL − VMID became proportional
+      to absolute temperature (0.098, 0.126 and 0.078 V at tt, ss and ff, against 0.101, 0.096
+      and 0.106), which would move the logic's gain measurement, and so the loop's bandwidth,
+      by up to 31 %, and the free-running drift over temperature at tt grew from 0.77 to
+      1.24 GHz.
+   2. A cascode on the mirror's outputs. At ss and code 1023 VDD − VRING is 0.18 V at DC,
+      too little for two devices, and the ss pushing rose to 4.8 to 5.1 MHz/mV with the bias
+      on a fixed supply.
+   3. A common-gate device from the mirror's diode side to IIN with its gate on VSS, which
+      holds the diode side's drain at a level fixed against ground, as VRING is. With the bias
+      on a fixed supply the mirror's share fell to 0.65, −0.21 and −0.75 MHz/mV at ss, tt and
+      ff, but the conductance at IIN, and so the mirror's pole, fell by up to 30 % at ss, the
+      ratio rose to 4.4 to 4.6, and the DAC kept its headroom only with super-low-threshold
+      devices in the mirror, which the specification's low-threshold devices exclude.
+   4. A replica of the IB_DAC output with an amplifier that holds its drain. It halved the
+      tt sensitivity of IB_DAC (0.05 to 0.025 %/mV) and could not regulate at ss.
+
+   Attempts 1, 3 and 4 were hand runs on the whole deck, free-running DCO, on the blocks of
+   commit 99f7488 with the one block changed. Still open: a DAC reference at a lower voltage,
+   which would leave the room for a cascode on IB_DAC at ss, together with attempt 3 built
+   from low-threshold devices with a larger diode side.
+
 Run time
 --------
 
@@ -584,3 +649,15 @@ Runs side by side on a machine whose cores were all busy
    first only while the kernel counts a core with nothing runnable on it (deck.CoreGate), so
    they overlap in the faults phase, which went from 24 to 15 minutes in the whole run of
    1814e45, and not in the specification phase.
+
+The whole CI run took 103 minutes and about 583 CPU minutes
+   On a slower host the whole run of 070137c took 103 minutes and the loop and dco benches
+   356 CPU minutes, most of it in transients of the whole deck. The deck had 932 devices, and
+   the DAC's 574 were most of them: each unit is 16 equal devices in parallel so that their
+   offsets average. A 12 ns run of the loop deck took 134 s as drawn and 76 s with each unit's
+   devices as one device with m=16, and ended with VCTRL within 2e-8 V of the drawn deck (hand
+   runs at tt). Every whole-deck transient now includes the netlist with each group of equal
+   parallel devices merged into one with m= (merge_parallel in benches/deck.py). In a nominal
+   run the merged device is the same circuit; a seeded device carries its own offset and never
+   merges, so the mismatch runs keep every instance. The dco bench at tt then gave the same
+   figures as before (f(0) 2.1149 GHz, DAC step 24.03 MHz, duty 1.78 %) in 36 CPU minutes.

@@ -121,3 +121,25 @@ def band_steps(frequencies, low, high):
     if forward is None:
         raise MeasureError("no rising step reaches into the band")
     return forward, backward
+
+
+def three_sigma_ends(nominal_low, nominal_high, seeds_low, seeds_high):
+    """f(0) three standard deviations of the seeds above its nominal, and f(1023) three below."""
+    seeds_low, seeds_high = np.asarray(seeds_low, float), np.asarray(seeds_high, float)
+    if seeds_low.size < 2 or seeds_low.size != seeds_high.size:
+        raise MeasureError(f"three sigma needs two seeds or more at both ends, not "
+                           f"{seeds_low.size} and {seeds_high.size}")
+    values = np.concatenate([seeds_low, seeds_high, [nominal_low, nominal_high]])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a frequency at the range's ends is not finite")
+    low, high = np.std(seeds_low, ddof=1), np.std(seeds_high, ddof=1)
+    return nominal_low + 3 * low, nominal_high - 3 * high, low, high
+
+
+def pushing(f_above, f_below, step_v):
+    """Supply pushing in Hz/V from runs step_v above and below the supply, with its sign."""
+    if not step_v > 0:
+        raise MeasureError(f"the supply step must be positive, not {step_v!r}")
+    if not (np.isfinite(f_above) and np.isfinite(f_below)):
+        raise MeasureError("a frequency of the supply runs is not finite")
+    return (f_above - f_below) / (2 * step_v)

@@ -10,6 +10,7 @@ from types import SimpleNamespace
 from benches.mismatch import MISMATCH_CELLS, OUTPUT_CELLS, seed_netlist, write_output_netlists, write_seed_netlists
 from benches.deck import BenchError
 from model.measure import MeasureError
+from model import steps
 from model.steps import band_steps, frequency_of_current, largest_step, read_sweep, worst_seed
 
 CASES = Path(__file__).parent / "cases"
@@ -223,3 +224,31 @@ def test_band_steps_without_a_backward_step():
 def test_band_steps_refuse(frequencies, low, high):
     with pytest.raises(MeasureError):
         band_steps(frequencies, low, high)
+
+
+def test_three_sigma_ends_from_the_seeds_spread():
+    low, high, sigma_low, sigma_high = steps.three_sigma_ends(2.0e9, 9.0e9, [1.9e9, 2.1e9],
+                                                              [8.8e9, 9.2e9])
+    # two seeds 0.2 GHz apart have a sample deviation of 0.1 * sqrt(2) GHz
+    assert sigma_low == pytest.approx(0.1e9 * np.sqrt(2))
+    assert sigma_high == pytest.approx(0.2e9 * np.sqrt(2))
+    assert low == pytest.approx(2.0e9 + 3 * 0.1e9 * np.sqrt(2))
+    assert high == pytest.approx(9.0e9 - 3 * 0.2e9 * np.sqrt(2))
+
+
+@pytest.mark.parametrize("seeds_low, seeds_high", [([2e9], [9e9]), ([2e9, 2e9], [9e9]),
+                                                   ([2e9, np.nan], [9e9, 9e9])])
+def test_three_sigma_ends_need_two_finite_seeds_at_both_ends(seeds_low, seeds_high):
+    with pytest.raises(MeasureError):
+        steps.three_sigma_ends(2e9, 9e9, seeds_low, seeds_high)
+
+
+def test_pushing_is_the_change_over_twice_the_step_with_its_sign():
+    assert steps.pushing(6.26e9, 6.24e9, 0.010) == pytest.approx(1e9)
+    assert steps.pushing(6.24e9, 6.26e9, 0.010) == pytest.approx(-1e9)
+
+
+@pytest.mark.parametrize("above, below, step", [(6.26e9, 6.24e9, 0.0), (np.inf, 6.24e9, 0.01)])
+def test_pushing_fails_without_a_step_or_a_finite_frequency(above, below, step):
+    with pytest.raises(MeasureError):
+        steps.pushing(above, below, step)
