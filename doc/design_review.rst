@@ -27,7 +27,13 @@ in Icarus on the tt models, added the R7 findings. The fix for R7-3 was read aga
 specification by another reviewer who had no part in it, which added R7-3a to R7-3e, and the
 same reviewer read the fix for R7-5, which added R7-5a to R7-5d. Both readings took the fixes
 as first planned, by reading and hand calculation, and ran no simulation. The first form of
-the R7-3 fix was built while that reading went on, and was then changed for its findings. The last
+the R7-3 fix was built while that reading went on, and was then changed for its findings. The
+current path on every die and supply (the bias, DAC reference, mirror and gm drawn as parallel
+instances, a filter on the bias outputs, the merged netlist of the transients and the dco and
+model benches' new figures) was read against the specification by a reviewer who had no part
+in it, with the rejected designs for the supply at hand; that reading added R8-1 to R8-11. It
+was made while the instances were being drawn, so R8-1 and R8-7 speak of runs that came after
+it, and the reviewer ran two DC operating points of the bias alone. The last
 column names the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
@@ -611,3 +617,90 @@ column names the bench or run that covers each case, or says that nothing covers
      - None needed: the three levels run in one deck, so the kit's gate tunnelling holds at all
        three or the igcmod = 0 fallback stands in for all three, and gate_tunnelling says which.
      - relock bench, gate_tunnelling
+   * - R8-1
+     - serious
+     - The range rows had been run only on other cores and mirrors, not on the path being
+       built; with the 1:8 core drawn as 1-fin instances the reviewer's operating points put
+       one sigma of IB_DAC at 14 % at ff and range_low_mismatch near 2.9 GHz, a thin margin.
+     - The built path was run: 2.46, 2.02 and 2.63 GHz at f(0) and 8.63, 7.14 and 8.89 GHz at
+       f(1023) three sigma out at tt, ss and ff (hand runs of codes 0 and 1023 at DC, nominal
+       and eight seeds, through the ring's f(I) of the run of 070137c). The instance counts
+       were not raised.
+     - dco bench, range_low_mismatch and range_high_mismatch at tt, ss and ff
+   * - R8-2
+     - moderate
+     - The gm's fine sink stayed one device against its 32-fin diode, a 10 mV ratio offset on
+       the fine current, which is part of f(0).
+     - The sink is 16 instances of 2 fins, as the diode is. The spur bench reads one of them and
+       takes 16 times its current, which holds in its run without mismatch.
+     - dco bench, range rows; spur bench, ref_spur
+   * - R8-3
+     - moderate
+     - The mismatch convention gives every instance 10 mV whatever its area, so splitting a
+       device further always narrows the modelled spread, and the range margin rests on it.
+     - The specification gives the mismatch as a 10 mV sigma threshold offset per device, and
+       every split keeps the device's total fins and length, at 1 to 8 fins an instance. No
+       print with the sigma scaled by area is built; it is on the pending list.
+     - none yet (pending, mismatch-per-instance)
+   * - R8-4
+     - minor
+     - Three sigma comes from eight seeds, whose sample deviation has a 95 % interval of 0.56
+       to 1.42 times the true one, and the spread hides any skew.
+     - None now. The margins are 0.62 GHz or more at f(0) and 0.89 GHz or more at f(1023),
+       against three sigma of 0.34 to 0.55 GHz. A 32-seed run is not made.
+     - none yet (pending, mismatch-per-instance)
+   * - R8-5
+     - minor
+     - The f(I) map pairs frequencies from the merged netlist with DC currents from the drawn
+       one, and the merge was shown equal only once, at tt.
+     - The dco bench runs codes 0 and 1023 at DC on the merged and the drawn netlist at every
+       corner, prints the largest gap of IIN, VRING and VMID and fails above 0.5 mV (0.13 mV
+       at tt in a hand run).
+     - dco bench, merged_netlist_gap_mv at tt, ss and ff
+   * - R8-6
+     - moderate
+     - The seeded decks grow from about 940 to about 1550 devices, which adds to the dco
+       bench's DC sweeps and duty runs.
+     - Measured in the whole run (Run time); the duty runs' current path merges, since only
+       the output cells carry a second seed.
+     - whole CI run, dco bench's CPU minutes
+   * - R8-7
+     - moderate
+     - The filter on the bias outputs could oppose the core's start-up after EN.
+     - It did: the ring's current came within 0.1 % 1.59, 1.70 and 1.24 µs after EN at tt, ss
+       and ff, past the BIAS state's 1.024 µs (0.67 µs at tt without it). The filter is taken
+       out (design failures).
+     - enable hand deck of bias, DAC, gm and mirror at tt, ss and ff
+   * - R8-8
+     - moderate
+     - The pushing was printed with its sign against a row with a maximum alone, so a large
+       negative pushing would pass.
+     - supply_pushing_mhz_per_mv is the size of the change, and the signed figure is printed
+       beside it.
+     - dco bench, supply_pushing; tests of the pushing's arithmetic
+   * - R8-9
+     - minor
+     - The pushing and drift runs had no check that the ring's periods had settled, their
+       arithmetic no test, and a failure of the drift runs came before the duty rows.
+     - They take the curve runs' period check, the three-sigma and pushing arithmetic moved to
+       model/steps.py with known-answer tests, and the pushing and drift run after the duty. A
+       failed run still fails the bench.
+     - dco bench; tests of model/steps.py
+   * - R8-10
+     - moderate
+     - The supply noise figure takes the DC pushing as flat to 100 MHz, although the bias's
+       shares reach the ring through the DAC's 36 kHz gate filter, and it leaves out the
+       mirror's capacitive feed-through and the buffer's delay.
+     - None built. The figure is labelled an estimate at an assumed 30 nV/√Hz, taken at the
+       channel's code with VCTRL at VMID. An .ac transfer from VDD to the ring's current is on
+       the pending list.
+     - model bench, jitter_supply_30nv_ps (pending, supply-noise-flat)
+   * - R8-11
+     - serious
+     - The record did not show supply_pushing out of reach: the attempts failed on fixable
+       points (headroom of IB_DAC at ss, the VMID string, super-low-threshold devices), and no
+       breakdown by block was written.
+     - A fourth attempt took the breakdown by block and a combined design as hand runs (design
+       failures). The row stays on the pending list with its figure.
+     - dco bench, supply_pushing at tt, ss and ff
+

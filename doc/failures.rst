@@ -580,9 +580,10 @@ The DCO's frequency followed its supply
    deck, VDD 10 mV either side), against the 1 MHz/mV of supply_pushing. With the bias block's
    PMOS fed from a fixed 0.7 V the tt figure fell to 2.24, so the bias block is most of it: the
    outputs' drain voltage follows VDD, and at ss the DAC's reference diode at 0.56 V leaves the
-   IB_DAC output about 60 mV, near its linear region. The rest is the mirror, whose outputs see
-   VDD − VRING while its diode sees its own gate voltage, and the DAC's drain on IIN. Four
-   designs were tried, none is built, and the row stays open with its figure:
+   IB_DAC output about 60 mV, near its linear region. Most of the rest is the mirror, whose
+   outputs see VDD − VRING while its diode sees its own gate voltage (the breakdown by block is
+   under the fifth attempt). Five designs were tried, none is built, and the row stays open
+   with its figure:
 
    1. A bias with no path from VDD: a 1:32 core in weak inversion, 40 mV of source
       degeneration on every PMOS, and VMID and VCAL from a string fed by the core. The bias's
@@ -605,9 +606,38 @@ The DCO's frequency followed its supply
       tt sensitivity of IB_DAC (0.05 to 0.025 %/mV) and could not regulate at ss.
 
    Attempts 1, 3 and 4 were hand runs on the whole deck, free-running DCO, on the blocks of
-   commit 99f7488 with the one block changed. Still open: a DAC reference at a lower voltage,
-   which would leave the room for a cascode on IB_DAC at ss, together with attempt 3 built
-   from low-threshold devices with a larger diode side.
+   commit 99f7488 with the one block changed. A fifth started from a breakdown by block: each
+   block in turn fed from a fixed source at the corner's supply (hand runs of the whole deck on
+   commit 3200a38, tt at code 444 and ss at code 697, VCTRL near VMID; for the bias core or its
+   outputs alone a controlled source kept the outputs' source-gate voltage equal to the core's).
+
+   ============================  ===========  ===========
+   Block on a fixed supply       tt (MHz/mV)  ss (MHz/mV)
+   ============================  ===========  ===========
+   none                          6.54         12.21
+   bias core                     1.74         1.74
+   bias outputs                  3.53         6.37
+   bias core and outputs         5.28         8.09
+   VMID divider                  −1.51        −0.24
+   gm                            0.54         0.22
+   mirror                        2.25         4.34
+   ============================  ===========  ===========
+
+   The shares add up to the whole within 0.2 MHz/mV, so the DAC's own drain and the ring carry
+   almost nothing. The fifth design then put every fix together in low-threshold devices: the
+   core of attempt 1 with 10 mV of source degeneration, one-fin common-gate devices that hold
+   the drains of the core's PMOS and of IB_GM at a level fixed against ground, the DAC's
+   long devices at twice their fins so that the gate line falls from 0.52 and 0.58 V to 0.44 and
+   0.51 V (tt, ss) and IB_DAC keeps about 0.15 V, and a 96-fin common-gate device below the
+   mirror's diode side. It gave 0.25, 1.27 and 0.43 MHz/mV at tt, ss and ff (codes 375, 289
+   and 382 nearest 6.25 GHz), but the mirror's ratio rose so far that f(1023) reached 10 to
+   12 GHz and IIN fell to 0.13 V at code 1023 at ss, and f(0) three sigma out came to 3.22 GHz
+   at ff, against 2.63 with the split devices alone, because IB_DAC's devices are little
+   degenerated and the common-gate devices are single. At ss the rest is the core, whose
+   common-gate device runs near its linear region, so its drain still follows VDD. Still open:
+   a lower IB_DAC, which lowers the DAC's reference and gives those devices room, brings the
+   codes back up, and lets the mirror's device be sized again, with the common-gate devices
+   drawn as instances.
 
 Run time
 --------
