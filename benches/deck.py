@@ -176,14 +176,16 @@ def merged_netlist(corner, saves=()):
 
 
 def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
-             step="3p", wave_file="wave.txt", rshunt="1e9", vdd_offset=0.0, temp=None):
+             step="3p", wave_file="wave.txt", rshunt="1e9", vdd_offset=0.0, temp=None,
+             control=()):
     """The whole IP with its bench around it.
 
     REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
     ref_first_edge (seconds), and it stays low before that. Every digital input comes from its own
     kit inverter on a separate bench supply, so the IP's supply current is its own. The netlist
     is included with its parallel devices merged (merge_parallel). vdd_offset (volts) moves
-    the IP's supply alone, and temp (C) replaces the corner's temperature.
+    the IP's supply alone, and temp (C) replaces the corner's temperature. The lines of control
+    go into the control section before the transient.
     """
     lines = [f"vioclk {title}",
              f".include {corner.header}",
@@ -219,6 +221,7 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
               "set wr_vecnames",
               *GATE_TUNNELLING_OFF,
               *device_saves(saves),
+              *control,
               f"tran {step} {stop:.6e} 0 {step}",
               f"wrdata {wave_file} " + " ".join(saves),
               "echo VIOCLK_RUN_COMPLETE",

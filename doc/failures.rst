@@ -527,7 +527,12 @@ The whole deck's operating point failed for one mismatch seed at ff
    deck solved with rshunt at 100 MΩ in place of 1 GΩ. A duty run whose operating point fails
    is now run once more with 100 MΩ, and the bench prints how many needed it
    (duty_shunted_runs). With the loop open and VCTRL tied to VMID, the larger shunt moves only
-   the buffer's input bias, by about 1 % of its 1 MΩ feedback.
+   the buffer's input bias, by about 1 % of its 1 MΩ feedback. With the current path drawn as
+   instances the same seed's first duty run at ff took about 20 minutes before it moved to the
+   larger shunt: once gmin and source stepping had failed, ngspice's transient operating point
+   ran 10 µs of the whole deck for about 6.5 minutes and failed, at each of the three steps
+   (whole CI run of a809903, stopped there). The duty runs now leave that fallback out
+   (``optran 1 1 1 0 0 0``), and the same deck then failed in about 1 minute (hand run).
 
 The loop bench's settling run at ff outran one ngspice run's time-out
    The whole CI run of 3d8c5ca ran on a host that took 1.6 to 1.9 times the CPU minutes of the
