@@ -121,10 +121,12 @@ def merge_parallel(text, keep=()):
     """The netlist with every group of equal devices of one subcircuit as one device with m=.
 
     Devices whose lines differ only in their names sit in parallel with equal terminals, sizes
-    and parameters, so one device with m = the group's size is the same circuit: a transient of
-    the whole deck at tt ended with VCTRL 2e-8 V apart, 1.75 times faster. A seeded device
-    carries its own delvtrand and so never merges. Devices named in keep (lower case) are left
-    alone, so a bench can still read them.
+    and parameters, so one device with m = the group's size stands for them: with the DAC's
+    units merged a transient of the whole deck at tt ended with VCTRL 2e-8 V apart, 1.75 times
+    faster, and with every group merged the DC levels of IIN and VRING lay within 0.17 mV of the
+    drawn deck's at every corner (the dco bench's check). A seeded device carries its own
+    delvtrand and so never merges. Devices named in keep (lower case) are left alone, so a
+    bench can still read them.
     """
     out, groups, order = [], {}, []
 

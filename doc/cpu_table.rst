@@ -30,6 +30,17 @@ about 22 minutes on two threads, most of it the detailed router on the rate tabl
 Where the time went back
 ------------------------
 
+Every transient of the whole deck includes the netlist with each group of equal parallel
+devices merged into one device with m= (merge_parallel in benches/deck.py). The DAC alone drew
+574 of the deck's 932 devices, 16 equal devices a unit so that their offsets average, and a
+12 ns run of the loop deck took 134 s as drawn and 76 s merged (hand runs at tt). A seeded device
+carries its own offset and never merges, so the DC sweeps and duty runs under mismatch keep
+every instance, and the dco bench checks the merged netlist against the drawn one at DC at every
+corner. The loop bench fell from 69, 67 and 73 CPU minutes at tt, ss and ff (whole run of
+070137c) to 33, 32 and 35 (the stopped whole run of a809903, same machine), and the model bench
+from 20, 18 and 19 to 13, 13 and 13. The dco bench did not fall: its DC sweeps under mismatch
+now carry the current path's instances (about 1550 devices a seeded deck).
+
 The block fit of the model and relock benches runs its DCO decks up to three at a time, and the
 model bench its cold-lock and pull-in runs in Icarus two at a time. A run goes beside the first
 only while a core is idle, judged from the kernel's count of runnable tasks. In the faults phase,

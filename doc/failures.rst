@@ -531,8 +531,11 @@ The whole deck's operating point failed for one mismatch seed at ff
    instances the same seed's first duty run at ff took about 20 minutes before it moved to the
    larger shunt: once gmin and source stepping had failed, ngspice's transient operating point
    ran 10 µs of the whole deck for about 6.5 minutes and failed, at each of the three steps
-   (whole CI run of a809903, stopped there). The duty runs now leave that fallback out
-   (``optran 1 1 1 0 0 0``), and the same deck then failed in about 1 minute (hand run).
+   (whole CI run of a809903, stopped there). Without that fallback (``optran 1 1 1 0 0 0``)
+   the deck failed in about 1 minute, but with 100 MΩ too, so the bench stopped (whole CI run
+   of 1ae41c4). A transient operating point of 1 ns at 10 ps steps (``optran 1 1 1 10p 1n 0``)
+   found it with either shunt in about 1.5 minutes (hand runs of that deck), and the duty runs
+   now take that.
 
 The loop bench's settling run at ff outran one ngspice run's time-out
    The whole CI run of 3d8c5ca ran on a host that took 1.6 to 1.9 times the CPU minutes of the

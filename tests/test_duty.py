@@ -173,7 +173,7 @@ def test_a_failed_operating_point_is_tried_again_with_the_larger_shunt(monkeypat
     tried = []
 
     def free_run(corner, name, controls, stop, start, saves, settle, rshunt, control):
-        assert control == [dco.NO_TRANSIENT_OP]
+        assert control == [dco.SHORT_TRANSIENT_OP]
         tried.append(rshunt)
         if rshunt == "1e9":
             raise deck.BenchError("operating point could not be simulated")
