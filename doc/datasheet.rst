@@ -317,6 +317,13 @@ and a negative one is a miss. Stretch rows gate nothing.
 
 .. include:: results_table.rst
 
+The bias, DAC reference, mirror and gm have since been drawn as parallel instances, and no whole
+run of those blocks has ended clean: the whole run of 1ae41c4 stopped in the dco bench at ff on
+one duty run's operating point, since mended (design failures). Its other figures are in
+Supply, mismatch and temperature and in the random jitter estimate's page. Of the rows above
+they moved model_agreement at ff to 19.07 %, dac_step to 23.29 and 16.64 MHz at tt and ss, the
+hop at ss to 1.808 µs (model, 13 to 14) and the reference spur at ff to −74.12 dBc.
+
 Every row of the specification is met at every corner. The nearest to their limits are
 model_agreement at ff (19.73 % against 20), the fine span at ss (159.5 MHz against 150), hold
 slack of the routed logic (26 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff

@@ -63,6 +63,11 @@ on the pending list with three recorded attempts, hop_stale is met at tt and mis
 ff, where the entries stored 20 °C away go through a search, and the other six are not built
 yet.
 
+The bias, DAC reference, mirror and gm have since been drawn as parallel instances, which
+meets range_low_mismatch and range_high_mismatch at every corner. No whole run of those blocks
+has ended clean yet; the datasheet gives the figures of the whole run of 1ae41c4, which stopped
+in the dco bench at ff, and of the dco bench at ff alone on the mended commit.
+
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
