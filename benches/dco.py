@@ -47,9 +47,6 @@ PUSH_SEARCH_STEPS = 4
 # ring's current); a gap this large (volts) fails the bench.
 MERGED_GAP = 5e-4
 TEMPERATURE_ENDS = (-40.0, 125.0)
-# ngspice's transient operating point, tried after gmin and source stepping, runs 1 ns at
-# 10 ps steps in place of its default 10 us at 100 ns
-SHORT_TRANSIENT_OP = "optran 1 1 1 10p 1n 0"
 # runs of the duty that needed the larger shunt
 SHUNTED = []
 BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1)",
@@ -153,17 +150,13 @@ def shunted_run(corner, name, code, levels, stop, settle):
     With mismatch on every device at ff and -40 C the whole deck's operating point failed with
     1 GOhm on one seed (seed 7 with doubled wire loads), whatever the start levels, and solved
     with 100 MOhm. The loop is open here and VCTRL is tied to VMID, so the extra shunt moves
-    only the buffer's input bias, by about 1 % of its 1 MOhm feedback. Where gmin and source
-    stepping fail, ngspice's fallback of a 10 us transient at 100 ns steps took about 6.5
-    minutes a run on the whole deck at ff and then failed, while 1 ns at 10 ps steps found the
-    operating point in about 1.5 minutes with either shunt, so these runs take the short one.
+    only the buffer's input bias, by about 1 % of its 1 MOhm feedback.
     """
     failures = []
     for rshunt in ("1e9", "1e8"):
         try:
             free_run(corner, name, deck.Controls(code=code, preset=1), stop=stop,
-                     start=ring_start(levels), saves=BUFFER_SAVES, settle=settle, rshunt=rshunt,
-                     control=[SHORT_TRANSIENT_OP])
+                     start=ring_start(levels), saves=BUFFER_SAVES, settle=settle, rshunt=rshunt)
             if failures:
                 print(f"{name}: ran with rshunt = {rshunt} after: " + "; ".join(failures),
                       file=sys.stderr)

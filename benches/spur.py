@@ -24,10 +24,9 @@ HARMONICS = (N_RATIO - 1) // 2
 # a thousandth of it at the first harmonic, which is more than the ripple itself.
 TREND_ORDER = 5
 
-# drain current of one of the transconductor's 16 equal output instances; the fine current
-# into IIN is 16 times it in a run without mismatch
-FINE_CURRENT = "@n.xpll.xgm.nnout_0[ids]"
-FINE_INSTANCES = 16
+# drain current of the transconductor's output device, which is the fine current into IIN
+FINE_CURRENT = "@n.xpll.xgm.nnout[ids]"
+FINE_INSTANCES = 1
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", FINE_CURRENT]
 
 

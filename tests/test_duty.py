@@ -172,8 +172,7 @@ def test_a_failed_operating_point_is_tried_again_with_the_larger_shunt(monkeypat
 
     tried = []
 
-    def free_run(corner, name, controls, stop, start, saves, settle, rshunt, control):
-        assert control == [dco.SHORT_TRANSIENT_OP]
+    def free_run(corner, name, controls, stop, start, saves, settle, rshunt):
         tried.append(rshunt)
         if rshunt == "1e9":
             raise deck.BenchError("operating point could not be simulated")

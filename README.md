@@ -63,10 +63,9 @@ on the pending list with three recorded attempts, hop_stale is met at tt and mis
 ff, where the entries stored 20 °C away go through a search, and the other six are not built
 yet.
 
-The bias, DAC reference, mirror and gm have since been drawn as parallel instances, which
-meets range_low_mismatch and range_high_mismatch at every corner. No whole run of those blocks
-has ended clean yet; the datasheet gives the figures of the whole run of 1ae41c4, which stopped
-in the dco bench at ff, and of the dco bench at ff alone on the mended commit.
+The bias, DAC reference, mirror and gm drawn as parallel instances meet range_low_mismatch at
+every corner on the branch current-path, which is not on main: its whole run (of 1ae41c4)
+stopped in the dco bench at ff on one duty run's operating point.
 
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -223,6 +222,6 @@ put the free-running DCO on 6.25 GHz with the loop held open (REF held low), fit
 the loop model needs with the DCO at that code, then closes the loop with the first reference
 edge 20 ps after the ring's zero crossing, and judges lock over the last 10 reference cycles.
 Every transient of the whole deck merges each group of equal parallel devices into one device
-with m=, which keeps the drawn deck's DC levels within 0.2 mV and takes about half the run time; the runs under
+with m=, which kept the drawn deck's DC levels within 0.2 mV and took about half the run time; the runs under
 mismatch keep every device. The design review and its covering cases are in [doc/design_review.rst](doc/design_review.rst),
 and every design failure with its cause and fix in [doc/failures.rst](doc/failures.rst).
