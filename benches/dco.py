@@ -43,8 +43,8 @@ PRESET_STEP = 0.015
 PUSH_STEP = 0.010
 PUSH_TOLERANCE = 3e6
 PUSH_SEARCH_STEPS = 4
-# The merged netlist's DC levels lay 0.13 mV from the drawn one's at tt (about 0.03 % of the
-# ring's current); a gap this large (volts) fails the bench.
+# The merged netlist's DC levels lay 0.005 mV from the drawn one's at ff (hand run), and up to
+# 0.17 mV with the current path drawn as instances; a gap this large (volts) fails the bench.
 MERGED_GAP = 5e-4
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # runs of the duty that needed the larger shunt

@@ -123,8 +123,9 @@ def merge_parallel(text, keep=()):
     Devices whose lines differ only in their names sit in parallel with equal terminals, sizes
     and parameters, so one device with m = the group's size stands for them: with the DAC's
     units merged a transient of the whole deck at tt ended with VCTRL 2e-8 V apart, 1.75 times
-    faster, and with every group merged the DC levels of IIN and VRING lay within 0.17 mV of the
-    drawn deck's at every corner (the dco bench's check). A seeded device carries its own
+    faster. With every group merged the DC levels of IIN and VRING lay within 0.005 mV of the
+    drawn deck's at ff (hand run), and within 0.17 mV at every corner with the current path
+    drawn as instances (the dco bench's check in the whole run of 1ae41c4). A seeded device carries its own
     delvtrand and so never merges. Devices named in keep (lower case) are left alone, so a
     bench can still read them.
     """

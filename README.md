@@ -222,6 +222,7 @@ put the free-running DCO on 6.25 GHz with the loop held open (REF held low), fit
 the loop model needs with the DCO at that code, then closes the loop with the first reference
 edge 20 ps after the ring's zero crossing, and judges lock over the last 10 reference cycles.
 Every transient of the whole deck merges each group of equal parallel devices into one device
-with m=, which kept the drawn deck's DC levels within 0.2 mV and took about half the run time; the runs under
+with m=, which kept the drawn deck's DC levels within 0.2 mV and took about half the run
+time; the runs under
 mismatch keep every device. The design review and its covering cases are in [doc/design_review.rst](doc/design_review.rst),
 and every design failure with its cause and fix in [doc/failures.rst](doc/failures.rst).
