@@ -169,7 +169,9 @@ def merged_netlist(corner, saves=()):
     keep = {match.group(1).lower() for name in saves for match in [_DEVICE_NAME.search(name)]
             if match}
     text = merge_parallel(corner.netlist.read_text(), keep)
-    path = corner.directory / f"{corner.netlist.stem}_merged{'_keep' if keep else ''}.spice"
+    # one file for each keep set, so that benches keeping different devices never share one
+    suffix = "".join(f"_{name}" for name in sorted(keep))
+    path = corner.directory / f"{corner.netlist.stem}_merged{suffix}.spice"
     corner.directory.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != text:
         partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")

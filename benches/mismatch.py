@@ -93,7 +93,7 @@ def code_level(name):
             f" - 2 * floor((v(CODE) + 0.5) / {2 * weight}))")
 
 
-MIRROR_DIODE = ["@n.xpll.xmirror.npd[ids]"]
+MIRROR_DIODE = "@n.xpll.xmirror.npd[ids]"
 MIRROR_OUTPUTS = [f"@n.xpll.xmirror.npo{k}[ids]" for k in range(1, 5)]
 
 
@@ -147,9 +147,9 @@ def sweep_deck(corner, netlist, title, wave_file):
               "set wr_vecnames",
               *deck.GATE_TUNNELLING_OFF,
               "save v(CODE) v(xpll.vctrl) v(xpll.vmid) v(xpll.iin) v(xpll.vring) "
-              + " ".join(MIRROR_DIODE + MIRROR_OUTPUTS),
+              + " ".join([MIRROR_DIODE] + MIRROR_OUTPUTS),
               f"dc Vcode 0 {CODES - 1} 1",
-              "let mirror_in = -(" + " + ".join(MIRROR_DIODE) + ")",
+              f"let mirror_in = -{MIRROR_DIODE}",
               "let mirror_out = -(" + " + ".join(MIRROR_OUTPUTS) + ")",
               f"wrdata {wave_file} v(CODE) mirror_out mirror_in v(xpll.vctrl) v(xpll.vmid)"
               " v(xpll.iin) v(xpll.vring)",

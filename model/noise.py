@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import deck  # noqa: E402
 from benches import noise_sources as sources  # noqa: E402
 from benches.preset import free_run  # noqa: E402
-from model import fit, measure  # noqa: E402
+from model import fit, measure, steps  # noqa: E402
 from model import loop as lp  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -328,7 +328,7 @@ def vdd_source(corner, runs, code, params, frequency, notes):
                        deck.Controls(code=code), vctrl=params["vmid_v"],
                        vdd_offset=sign * SUPPLY_STEP_V, stop=2.0e-9, settle=0.6e-9)
         moved[sign] = run["f"]
-    pushing = (moved[+1] - moved[-1]) / (2 * SUPPLY_STEP_V)
+    pushing = steps.pushing(moved[+1], moved[-1], SUPPLY_STEP_V)
     notes += [f"supply_pushing_hz_per_v {pushing:.6e}",
               f"supply_noise_v_per_rthz {SUPPLY_NOISE_V:.3e}"]
     return pushing, pushing ** 2 * SUPPLY_NOISE_V ** 2 / (2 * frequency ** 2)
