@@ -49,6 +49,8 @@ MERGED_GAP = 5e-4
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # runs of the duty that needed the larger shunt
 SHUNTED = []
+# ngspice's transient operating point off: it is tried only after gmin and source stepping fail
+NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
 BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1)",
                         "v(xpll.xbuf.xn)", "v(xpll.xbuf.n1)"]
 
@@ -143,43 +145,64 @@ def merged_check(corner, nominal):
                               f"from the drawn one's, more than {MERGED_GAP * 1e3:g} mV")
 
 
-def shunted_run(corner, name, code, levels, stop, settle):
-    """A free run from the start levels of ring phase 1, again with a 100 MOhm rshunt where the
-    operating point fails with the usual 1 GOhm.
+def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=False):
+    """A free run from the start levels of ring phase 1: from the given operating point first,
+    then without it, then with a 100 MOhm rshunt. With keep_op the run's operating point is
+    kept as a .nodeset file, whose path is returned.
 
-    With mismatch on every device at ff and -40 C the whole deck's operating point failed with
-    1 GOhm on one seed (seed 7 with doubled wire loads), whatever the start levels, and solved
-    with 100 MOhm. The loop is open here and VCTRL is tied to VMID, so the extra shunt moves
-    only the buffer's input bias, by about 1 % of its 1 MOhm feedback.
+    With mismatch on every device at ff the whole deck's operating point is hard to find: with
+    the current path drawn as instances, seed 3's judged run at ff failed gmin and source
+    stepping with 1 GOhm and with 100 MOhm (whole run of 1ae41c4), although its short run from
+    start levels 12 mV away had solved by source stepping (78 s in a hand run of its deck).
+    Started from that short run's operating point as a nodeset, the judged deck solved at once,
+    in 2 s (hand run), while the nominal die's operating point as a nodeset did not help, so
+    each judged run starts from the operating point of its own die's short run. With doubled
+    wire loads at
+    ff seed 7 failed with 1 GOhm whatever the start levels and solved with 100 MOhm. The loop is
+    open here and VCTRL is tied to VMID, so the extra shunt moves only the buffer's input bias,
+    by about 1 % of its 1 MOhm feedback. ngspice's transient operating point, tried after
+    gmin and source stepping, is left out: on the whole deck at ff it ran about 6.5 minutes a
+    run and then failed.
     """
+    attempts = ([("1e9", nodeset)] if nodeset else []) + [("1e9", None), ("1e8", None)]
+    raw = f"{name}_op.raw"
     failures = []
-    for rshunt in ("1e9", "1e8"):
+    for rshunt, start_point in attempts:
         try:
             free_run(corner, name, deck.Controls(code=code, preset=1), stop=stop,
-                     start=ring_start(levels), saves=BUFFER_SAVES, settle=settle, rshunt=rshunt)
-            if failures:
-                print(f"{name}: ran with rshunt = {rshunt} after: " + "; ".join(failures),
-                      file=sys.stderr)
-                SHUNTED.append(name)
-            return
+                     start=ring_start(levels), saves=BUFFER_SAVES, settle=settle, rshunt=rshunt,
+                     control=[NO_TRANSIENT_OP], nodeset=start_point,
+                     after=deck.write_operating_point(raw) if keep_op else ())
         except deck.BenchError as error:
-            failures.append(str(error))
-    raise deck.BenchError(f"{name}: no operating point with either shunt: " + "; ".join(failures))
+            failures.append(f"rshunt {rshunt}{' from the nodeset' if start_point else ''}: {error}")
+            continue
+        if failures:
+            print(f"{name}: ran with rshunt = {rshunt}{' from the nodeset' if start_point else ''}"
+                  " after: " + "; ".join(failures), file=sys.stderr)
+            if rshunt != "1e9":
+                SHUNTED.append(name)
+        if keep_op:
+            return deck.nodeset_from_raw(corner.directory / raw,
+                                         corner.directory / f"{name}_nodeset.spice")
+        return None
+    raise deck.BenchError(f"{name}: no operating point: " + "; ".join(failures))
 
 
-def bias_error(corner, name, code, levels):
+def bias_error(corner, name, code, levels, keep_op=False):
     """Mean of (stage output - gate) of the buffer's two input stages over whole ring cycles of a
-    short run from the given start levels of ring phase 1."""
-    shunted_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE)
+    short run from the given start levels of ring phase 1, and the run's operating point as a
+    nodeset file when keep_op."""
+    nodeset = shunted_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE, keep_op=keep_op)
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0, 1)
     edges = edges[edges >= PRESET_SETTLE]
     if edges.size < 3:
         raise deck.BenchError(f"{name}: {edges.size} ring cycles after {PRESET_SETTLE:g} s")
-    return np.array([measure.window_mean(t, wave[f"v(xpll.xbuf.{stage})"] - wave[f"v(xpll.xbuf.{gate})"],
-                                         edges[0], edges[-1])
-                     for stage, gate in (("p1", "xp"), ("n1", "xn"))])
+    error = np.array([measure.window_mean(t, wave[f"v(xpll.xbuf.{stage})"] - wave[f"v(xpll.xbuf.{gate})"],
+                                          edges[0], edges[-1])
+                      for stage, gate in (("p1", "xp"), ("n1", "xn"))])
+    return error, nodeset
 
 
 def ring_start(levels):
@@ -211,8 +234,8 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     # start levels of the nominal die, the first guess half the running VRING
     ring = np.interp(DUTY_TARGET, [row[1] for row in curve], [row[2] for row in curve])
     guess = np.full(2, ring / 2)
-    low = bias_error(corner, "duty_preset_low", nominal_code, guess - PRESET_STEP)
-    high = bias_error(corner, "duty_preset_high", nominal_code, guess)
+    low, _ = bias_error(corner, "duty_preset_low", nominal_code, guess - PRESET_STEP)
+    high, nominal_start = bias_error(corner, "duty_preset_high", nominal_code, guess, keep_op=True)
     slope = (high - low) / PRESET_STEP
     if np.any(slope <= 0):
         raise deck.BenchError("buffer bias error does not rise with the start level "
@@ -221,17 +244,19 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
 
     stop = DUTY_SETTLE + (DUTY_CYCLES + 2) / DUTY_TARGET
 
-    def judge(run_corner, name, code, start):
-        shunted_run(run_corner, name, code, start, stop, DUTY_SETTLE)
+    def judge(run_corner, name, code, start, nodeset):
+        shunted_run(run_corner, name, code, start, stop, DUTY_SETTLE, nodeset=nodeset)
         return measure.output_duty(corner.directory / f"{name}.txt", corner.vdd, DUTY_SETTLE,
                                    DUTY_CYCLES)
 
-    nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code, levels)
+    nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code, levels,
+                                                   nominal_start)
     duties, drifts, runs = {}, {}, {}
     for seed, code in codes.items():
         seeded = dataclasses.replace(corner, netlist=output_netlists[seed])
-        error = bias_error(seeded, f"duty_preset_seed{seed}", code, levels)
-        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, levels - error / slope)
+        error, seed_start = bias_error(seeded, f"duty_preset_seed{seed}", code, levels, keep_op=True)
+        duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, levels - error / slope,
+                                        seed_start)
         duties.update({(seed, output): value for output, value in duty.items()})
         drifts.update({(seed, output): value for output, value in drift.items()})
     (seed, output), duty, error = measure.worst_duty(duties)

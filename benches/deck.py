@@ -10,6 +10,8 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -182,7 +184,7 @@ def merged_netlist(corner, saves=()):
 
 def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              step="3p", wave_file="wave.txt", rshunt="1e9", vdd_offset=0.0, temp=None,
-             control=()):
+             control=(), nodeset=None, after=()):
     """The whole IP with its bench around it.
 
     REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
@@ -190,7 +192,8 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
     kit inverter on a separate bench supply, so the IP's supply current is its own. The netlist
     is included with its parallel devices merged (merge_parallel). vdd_offset (volts) moves
     the IP's supply alone, and temp (C) replaces the corner's temperature. The lines of control
-    go into the control section before the transient.
+    go into the control section before the transient and those of after behind it; nodeset is
+    a file of .nodeset lines (nodeset_from_raw) that the operating point starts from.
     """
     lines = [f"vioclk {title}",
              f".include {corner.header}",
@@ -221,6 +224,8 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
               ""]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    if nodeset:
+        lines.append(f".include {nodeset}")
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -229,10 +234,51 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
               *control,
               f"tran {step} {stop:.6e} 0 {step}",
               f"wrdata {wave_file} " + " ".join(saves),
+              *after,
               "echo VIOCLK_RUN_COMPLETE",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def write_operating_point(raw_name):
+    """Control lines that write every node voltage of the run, in binary, for nodeset_from_raw."""
+    return ["set filetype=binary", f"write {raw_name} allv"]
+
+
+def nodeset_from_raw(raw_path, nodeset_path):
+    """A .nodeset file from the first point (the operating point) of a binary rawfile written by
+    write_operating_point; the rawfile is removed. The devices' own internal nodes (names with
+    '#') are left out, because a netlist with other merged or seeded devices lacks them."""
+    with open(raw_path, "rb") as handle:
+        header, names, listing = {}, [], False
+        while True:
+            line = handle.readline()
+            if not line:
+                raise BenchError(f"{raw_path.name}: no binary data")
+            text = line.decode("ascii", "replace").rstrip("\n")
+            if text.startswith("Binary:"):
+                break
+            if text == "Variables:":
+                listing = True
+            elif listing:
+                names.append(text.split("\t")[2])
+            else:
+                key, _, value = text.partition(":")
+                header[key.strip()] = value.strip()
+        count = int(header["No. Variables"])
+        if header.get("Flags") != "real" or len(names) != count:
+            raise BenchError(f"{raw_path.name}: {len(names)} names for {count} real variables "
+                             f"(flags {header.get('Flags')})")
+        data = handle.read(8 * count)
+    first = np.frombuffer(data, dtype="<f8") if len(data) == 8 * count else np.zeros(0)
+    if first.size != count or not np.all(np.isfinite(first)):
+        raise BenchError(f"{raw_path.name}: no whole first point")
+    lines = [".nodeset"] + [f"+ {name}={value:.9g}" for name, value in zip(names, first)
+                            if name.startswith("v(") and "#" not in name]
+    nodeset_path.write_text("\n".join(lines) + "\n")
+    raw_path.unlink()
+    return nodeset_path
 
 
 def device_saves(saves):

@@ -93,15 +93,15 @@ def code_level(name):
             f" - 2 * floor((v(CODE) + 0.5) / {2 * weight}))")
 
 
-MIRROR_DIODE = "@n.xpll.xmirror.npd[ids]"
-MIRROR_OUTPUTS = [f"@n.xpll.xmirror.npo{k}[ids]" for k in range(1, 5)]
+MIRROR_DIODE = [f"@n.xpll.xmirror.npd_{k}[ids]" for k in range(64)]
+MIRROR_OUTPUTS = [f"@n.xpll.xmirror.npo{k}[ids]" for k in range(256)]
 
 
 def sweep_deck(corner, netlist, title, wave_file):
     """The whole IP at DC with REF low and PRESET high, swept over every code in one .dc run.
 
     The currents are read from the mirror's devices, so nothing is added to the IP. The sum of
-    the four outputs is what the ring gets, and it carries the mirror ratio's own mismatch,
+    the output instances is what the ring gets, and it carries the mirror ratio's own mismatch,
     which is several percent at the low codes. The diode's current (DAC sink plus fine
     current) is written beside it.
     """
@@ -147,9 +147,9 @@ def sweep_deck(corner, netlist, title, wave_file):
               "set wr_vecnames",
               *deck.GATE_TUNNELLING_OFF,
               "save v(CODE) v(xpll.vctrl) v(xpll.vmid) v(xpll.iin) v(xpll.vring) "
-              + " ".join([MIRROR_DIODE] + MIRROR_OUTPUTS),
+              + " ".join(MIRROR_DIODE + MIRROR_OUTPUTS),
               f"dc Vcode 0 {CODES - 1} 1",
-              f"let mirror_in = -{MIRROR_DIODE}",
+              "let mirror_in = -(" + " + ".join(MIRROR_DIODE) + ")",
               "let mirror_out = -(" + " + ".join(MIRROR_OUTPUTS) + ")",
               f"wrdata {wave_file} v(CODE) mirror_out mirror_in v(xpll.vctrl) v(xpll.vmid)"
               " v(xpll.iin) v(xpll.vring)",

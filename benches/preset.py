@@ -19,14 +19,14 @@ MAX_PROBES = 8
 
 def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER, start=None,
              saves=SAVES, settle=SETTLE, extra=(), rshunt="1e9", vdd_offset=0.0, temp=None,
-             control=()):
+             control=(), nodeset=None, after=()):
     """A run with REF held low, so the loop is open; returns frequency, crossings and levels.
 
     With ref_edge inside the run, REF rises once there, and the result also gives the delay from
     REF to the sampling instant (SMP falling). One pump window moves C1 by microvolts. The
     entries of start replace those of RING_START, levels and frequency are taken after settle,
     and the waveform stays in NAME.txt. The mean of each extra saved vector after settle is in
-    "means". vdd_offset, temp and control are those of deck.top_deck.
+    "means". vdd_offset, temp, control, nodeset and after are those of deck.top_deck.
     """
     initial = {**RING_START, **(start or {})}
     if vctrl is not None:
@@ -35,7 +35,7 @@ def free_run(corner, name, controls, vctrl=None, stop=PROBE_STOP, ref_edge=NEVER
         corner, f"free-running DCO, code {controls.code}", controls, ref_first_edge=ref_edge,
         stop=stop, saves=list(saves) + list(extra), initial=initial, step=step,
         wave_file=f"{name}.txt", rshunt=rshunt, vdd_offset=vdd_offset, temp=temp,
-        control=control))
+        control=control, nodeset=nodeset, after=after))
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     time_axis = wave["time"]
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]

@@ -24,15 +24,17 @@ HARMONICS = (N_RATIO - 1) // 2
 # a thousandth of it at the first harmonic, which is more than the ripple itself.
 TREND_ORDER = 5
 
-# drain current of the transconductor's output device, which is the fine current into IIN
-FINE_CURRENT = "@n.xpll.xgm.nnout[ids]"
+# drain current of one of the transconductor's 16 equal output instances; the fine current
+# into IIN is 16 times it in a run without mismatch
+FINE_CURRENT = "@n.xpll.xgm.nnout_0[ids]"
+FINE_INSTANCES = 16
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", FINE_CURRENT]
 
 
 def fine_gains(preset):
     """Fine gain in Hz/V and in Hz/A from the VMID and VCAL probes at the preset code."""
     at_mid, at_cal = preset["at_mid"], preset["at_cal"]
-    current = at_cal["means"][FINE_CURRENT] - at_mid["means"][FINE_CURRENT]
+    current = FINE_INSTANCES * (at_cal["means"][FINE_CURRENT] - at_mid["means"][FINE_CURRENT])
     if current <= 0:
         raise deck.BenchError(f"the fine current does not rise from VMID to VCAL "
                               f"({current * 1e6:.3f} uA)")
@@ -88,7 +90,8 @@ def main():
     start = judged_window(wave, corner)
 
     # fine current ripple through the fine gain
-    current = spur.ripple_harmonics(wave["time"], wave[FINE_CURRENT], start, JUDGED_CYCLES,
+    current = spur.ripple_harmonics(wave["time"], FINE_INSTANCES * wave[FINE_CURRENT], start,
+                                    JUDGED_CYCLES,
                                     deck.F_REF, HARMONICS, TREND_ORDER)
     sidebands = spur.fm_sidebands(kfine_current * current, deck.F_REF)
     harmonic, ref_spur = spur.worst(sidebands)
