@@ -38,9 +38,10 @@ carries its own offset and never merges, so the DC sweeps and duty runs under mi
 every instance, and the dco bench checks the merged netlist against the drawn one at DC at every
 corner. The loop bench fell from 69, 67 and 73 CPU minutes at tt, ss and ff (whole run of
 070137c) to 33, 32 and 35 (the stopped whole run of a809903, same machine), and the model bench
-from 20, 18 and 19 to 13, 13 and 13. The dco bench did not fall in that run, whose blocks
-(branch current-path) draw the current path as instances, about 1550 devices a seeded deck
-in its DC sweeps under mismatch.
+from 20, 18 and 19 to 13, 13 and 13. The dco bench did not fall in that run: its DC sweeps
+under mismatch carry the current path's instances, about 1550 devices a seeded deck. Its duty
+runs now start from their own die's operating point, which took each seeded judged run's
+operating point at ff from about 80 s of gmin and source stepping to a few seconds.
 
 The block fit of the model and relock benches runs its DCO decks up to three at a time, and the
 model bench its cold-lock and pull-in runs in Icarus two at a time. A run goes beside the first

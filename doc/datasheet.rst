@@ -317,11 +317,6 @@ and a negative one is a miss. Stretch rows gate nothing.
 
 .. include:: results_table.rst
 
-The bias, DAC reference, mirror and gm drawn as parallel instances are on the branch
-current-path and not on main: they meet range_low_mismatch at every corner (2.41, 1.97 and
-2.59 GHz three sigma out), but the whole run of 1ae41c4 stopped in the dco bench at ff on one
-duty run's operating point (design failures).
-
 Every row of the specification is met at every corner. The nearest to their limits are
 model_agreement at ff (19.73 % against 20), the fine span at ss (159.5 MHz against 150), hold
 slack of the routed logic (26 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff
@@ -387,7 +382,9 @@ the loop bench on 7d423fd, the spur and model benches and the dco bench at ss an
 b7c3027, and the relock bench and the dco bench at tt on 45c1ec5. The wscale 1 figures are those
 of the whole run of ee6e4fa, before the dco bench's shorter curve runs and the loop bench's fit
 at its own code; the wscale 2 runs were not repeated with those benches. ``make wire2-table
-WIRE2_BASE=...`` wrote the table.
+WIRE2_BASE=...`` wrote the table. They were made before the bias, DAC reference, mirror and gm
+were drawn as parallel instances, which keeps their sizes but adds each instance's junction
+perimeter; they were not repeated on those blocks.
 
 Doubling the wire loads moves most margins by a few per cent. Two results need attention:
 
@@ -411,8 +408,8 @@ Crossing runs
 The sign-off corners move process, supply, temperature and passives together. The crossings
 that the ranges also allow (slow and cold, fast and hot at low supply, and passives against
 transistors) were run once outside CI with the shortest hand deck of each block
-(``make crossings``, the blocks of commit a797fad; the mirror's standby clamp came later and
-was not in that run). Every deck ran to its end at every crossing, and four figures miss:
+(``make crossings``, the blocks of commit a797fad; the mirror's standby clamp and the current
+path's instances came later and were not in that run). Every deck ran to its end at every crossing, and four figures miss:
 
 .. list-table::
    :header-rows: 1

@@ -33,11 +33,8 @@ instances, a filter on the bias outputs, the merged netlist of the transients an
 model benches' new figures) was read against the specification by a reviewer who had no part
 in it, with the rejected designs for the supply at hand; that reading added R8-1 to R8-11. It
 was made while the instances were being drawn, so R8-1 and R8-7 speak of runs that came after
-it, and the reviewer ran two DC operating points of the bias alone. The instances are on the
-branch current-path and not on main, because their whole run stopped in the dco bench at ff
-on one duty run's operating point, so the fixes of R8-1, R8-2 and R8-7 are there; the benches'
-fixes (R8-5, R8-8, R8-9) are on main. The last
-column names the bench or run that covers each case, or says that nothing covers it yet.
+it, and the reviewer ran two DC operating points of the bias alone. The last column names
+the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1

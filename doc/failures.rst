@@ -536,9 +536,15 @@ The whole deck's operating point failed for one mismatch seed at ff
    of 1ae41c4). A transient operating point of 1 ns at 10 ps steps (``optran 1 1 1 10p 1n 0``)
    found a point with either shunt in about 1.5 minutes (hand runs of that deck), but the duty
    run from it then showed one rising crossing, not three, and the bench stopped again
-   (``signoff sim`` of the dco bench at ff on commit 99b5059). Still open: the operating point of
-   that seed's deck with the instances. Main keeps the blocks without instances, whose seed 3
-   finds its operating point with 100 MΩ.
+   (``signoff sim`` of the dco bench at ff on commit 99b5059): a 1 ns ramp ends long before the
+   bias has started, so the point it finds is not the circuit's. The seed's short run, from
+   start levels 12 mV away, had found its point by source stepping, and from that point as a
+   ``.nodeset`` the judged deck solved at once, in 2 s, while the nominal die's point as a
+   nodeset did not help (hand runs of that deck). Every short run of the duty now writes its
+   operating point, and the judged run of the same die starts from it, then without it, then
+   with 100 MΩ; ngspice's transient operating point stays off. The dco bench at ff then ran
+   to its end with no run on the larger shunt (``signoff sim`` of the dco bench at ff on
+   commit 0057a81).
 
 The loop bench's settling run at ff outran one ngspice run's time-out
    The whole CI run of 3d8c5ca ran on a host that took 1.6 to 1.9 times the CPU minutes of the
@@ -566,17 +572,16 @@ The range's ends moved by a single device's offset
    and minimum source and the mirror's diode were single devices too. Each instance carries its
    own 10 mV offset whatever its size, so every one of them moved the ring's current at every
    code; at code 0 the mirror's one diode against its four outputs alone moved it by about
-   35 %. On the branch current-path each of those devices is drawn as parallel instances of
-   the same total size (the
+   35 %. Each of those devices is now drawn as parallel instances of the same total size (the
    core and bias outputs one fin an instance, the DAC's reference one fin, its minimum source
    four fins, the mirror eight fins, the gm's pair 32 fins). The nominal circuit is the same
    (2.118 and 9.288 GHz at codes 0 and 1023 at tt, against 2.115 and 9.281), and the three-sigma
    ends came to 2.46 / 8.63, 2.02 / 7.14 and 2.63 / 8.89 GHz at tt, ss and ff (hand runs of
    codes 0 and 1023 at DC, nominal and eight seeds, through the f(I) of the run of 070137c).
    The whole deck's transients merge the instances again into one device with m=, so they cost
-   no run time there. The branch is not on main: with its blocks the duty run of seed 3 at ff
-   finds no operating point (the note on the whole deck's operating point for one mismatch seed
-   at ff, above).
+   no run time there. With these blocks one duty run at ff found no operating point until the
+   duty runs started from their own die's point (the note on the whole deck's operating point
+   for one mismatch seed at ff, above).
 
 A filter on the bias outputs slowed the start-up past the BIAS state
    A 20 kΩ and 2 pF filter between the core's PMOS gate line and the outputs' gates cut the

@@ -63,9 +63,10 @@ on the pending list with three recorded attempts, hop_stale is met at tt and mis
 ff, where the entries stored 20 °C away go through a search, and the other six are not built
 yet.
 
-The bias, DAC reference, mirror and gm drawn as parallel instances meet range_low_mismatch at
-every corner on the branch current-path, which is not on main: its whole run (of 1ae41c4)
-stopped in the dco bench at ff on one duty run's operating point.
+The bias core and outputs, the DAC's reference and minimum source, the mirror and the gm are
+drawn as parallel instances, so that each one's threshold offset averages out, and the range
+rows under mismatch are met at every corner. supply_pushing stays open with five recorded
+attempts.
 
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
