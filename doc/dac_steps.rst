@@ -125,5 +125,8 @@ eight seeds at ff, and at code 1023 from 0.74 to 1.30 times, so seed 5 at ff map
 at code 0, above the band's 3.25 GHz, while the range rows are judged without mismatch. Most
 of it comes from the constant-gm bias core: at code 0 and ff its current is 8.23 µA on the
 nominal netlist, 11.82 µA on seed 5 and 7.20 µA on seed 2 (DC operating points of the same
-run's netlists), and the DAC's reference and the fine transconductor follow it. This is in the
-pending list under range-under-mismatch.
+run's netlists), and the DAC's reference and the fine transconductor follow it. The core, the
+bias outputs, the DAC's reference and minimum source, the mirror and the gm are now drawn as
+parallel instances, and the range rows under mismatch judge the ends on a die three sigma out:
+2.59 GHz at code 0 and 8.86 GHz at code 1023 at ff, from eight seeds (dco bench, whole CI run
+of 97e95eb).

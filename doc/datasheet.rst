@@ -318,16 +318,18 @@ and a negative one is a miss. Stretch rows gate nothing.
 .. include:: results_table.rst
 
 Every row of the specification is met at every corner. The nearest to their limits are
-model_agreement at ff (19.73 % against 20), the fine span at ss (159.5 MHz against 150), hold
+model_agreement at ff (19.07 % against 20), the fine span at ss (159.5 MHz against 150), hold
 slack of the routed logic (26 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff
-(3.20 ps against 4; the 3 ps stretch row is missed there) and peaking at ff (1.10 dB against
-1.5). The output duty under mismatch is 1.78 % at worst against the 3 % stretch row. Of the
-rows beyond the specification, hop is met at every corner, hop_stale at tt alone (the entries
-stored 20 °C away go through a search at ss and ff), and pullin_offset is missed: the
-boosted loop alone, with the pump's transfer shifted by two sigma of its boosted offset (0.223,
-0.243 and 0.261 V), pulls in no hand-over error of 5 MHz of both signs. With the frequency check
-on, those dies lock after one correction (logic bench, hand-over cases at ±0.22 V). The three
-attempts at the loop's own figure are in the design failures.
+(3.20 ps against 4; the 3 ps stretch row is missed there, with three attempts in the design
+failures) and peaking at ff (1.11 dB against 1.5). The output duty under mismatch is 1.78 % at
+worst against the 3 % stretch row. Of the rows beyond the specification, the range rows under
+mismatch and hop are met at every corner, hop_stale at ss alone (3.13 µs at tt, and at ff the
+sequence does not relock after the hop to 13), supply_pushing is missed (Supply, mismatch and
+temperature), and pullin_offset is missed: the boosted loop alone, with the pump's transfer
+shifted by two sigma of its boosted offset (0.223, 0.243 and 0.261 V), pulls in no hand-over
+error of 5 MHz of both signs. With the frequency check on, those dies lock after one correction
+(logic bench, hand-over cases at ±0.22 V). The three attempts at the loop's own figure are in
+the design failures.
 
 Power and standby
 -----------------
@@ -370,6 +372,68 @@ at ff and 125 °C, with the loop locked at the bottom of VCTRL's range, where C1
 (model, with the filter's hold leakage at VMID and at both ends of VCTRL's range from the
 relock bench's transistor deck; the same figure in the signoff sim of the relock bench on
 commit a725d46 and in the whole run above). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
+
+Supply, mismatch and temperature
+--------------------------------
+
+The bias core and outputs, the DAC's reference diode and minimum source, the mirror and the gm
+are drawn as parallel instances of their devices. The specification gives every device its own
+10 mV threshold offset, so the offsets of many instances average where one device would move
+the ring's current at every code. A die three sigma out has the nominal frequency at code 0
+plus three standard deviations of the eight seeds, and at code 1023 less three, each seed's DC
+currents mapped through the ring's f(I) with VCTRL at VMID (dco bench, schematic).
+
+The supply pushing is the free-running DCO's change with VDD, 10 mV either side of the corner's
+supply, at the nominal code nearest 6.25 GHz with VCTRL held where it gives 6.25 GHz (dco bench,
+schematic). It misses its 1 MHz/mV and stays on the pending list, with five attempts in the
+design failures. The same code and VCTRL give the drift of the free-running frequency from the
+corner's temperature to the ends of the range. The supply noise is an estimate (model): a white
+30 nV/√Hz on VDD, taken through the pushing at the channel's code with VCTRL at VMID as flat
+with frequency and shaped by the loop, gives the jitter below, outside the IP's own total. The
+allowed level is the white noise that brings the total to the jitter row's 4 ps. Every figure
+is from the whole CI run of 97e95eb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0) three sigma out (GHz, limit ≤ 3.25)
+     - f(1023) three sigma out (GHz, limit ≥ 6.25)
+     - Pushing (MHz/mV, limit 1)
+     - Code, VCTRL (V)
+     - Drift to −40 °C / 125 °C (MHz)
+     - Jitter of 30 nV/√Hz on VDD (ps)
+     - Supply noise the jitter row allows (nV/√Hz)
+   * - tt
+     - 2.41
+     - 8.63
+     - +6.50
+     - 445, 0.323
+     - −570 / +214
+     - 3.70
+     - 26
+   * - ss
+     - 1.97
+     - 7.16
+     - +12.34
+     - 697, 0.307
+     - −54 / —
+     - 8.28
+     - 13
+   * - ff
+     - 2.59
+     - 8.86
+     - +2.89
+     - 388, 0.341
+     - — / +1245
+     - 1.63
+     - 44
+
+The supply must carry no more than about 13 nV/√Hz of white noise for the jitter row to
+hold at every corner. The pushing is the IP's largest open point for its users: at ss a slow
+move of 6 mV after calibration is about 74 MHz, half the fine span, so the loop
+slips and searches again. The merged netlist that the transients use lay within
+0.16 mV of the drawn one at DC at every corner.
 
 Doubled wire loads
 ------------------
@@ -486,10 +550,13 @@ Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-d505711 they were as follows (one bench and corner on one core, the flow on two threads, 8
-cores); the specification phase used 341 CPU minutes and the planted faults about 18 more, about
-360 in all. The page Run time tells where the time goes, what took it back and how
-the machines' speed varies between runs:
+.ci/run on a clean clone of 97e95eb they were as follows (one bench and corner on one core, the
+flow on two threads, 8 cores). That run took 85 minutes (the specification phase 71.3, the
+planted faults 12.8), and the specification phase used 363 CPU minutes and the faults about 20
+more, about 384 in all, against the aim of 60 minutes and 200 CPU minutes (ci-wall-time on
+the pending list). For its first 25 minutes or so a model bench run outside CI shared the
+machine. The page Run time tells where the time goes, what took it back and how the machines'
+speed varies between runs:
 
 .. include:: cpu_minutes.rst
 
@@ -497,8 +564,8 @@ Plots
 -----
 
 The tuning curves at every corner and the lock transient at tt with the loop model's history
-beside it come from the ``signoff sim`` runs of the dco and loop benches on commit f310bce, and
-the phase noise by source at tt from the whole run of ee6e4fa (``make plots-corners RUN=...``).
+beside it and the phase noise by source at tt come from the whole CI run of 97e95eb (``make
+plots-corners RUN=...``).
 
 .. image:: plots/tuning_corners.png
    :width: 80 %

@@ -590,8 +590,29 @@ A filter on the bias outputs slowed the start-up past the BIAS state
    current then came within 0.1 % of its final value 1.59, 1.70 and 1.24 µs after EN rose at
    tt, ss and ff, past the 1.024 µs of the BIAS state, where the same blocks without the filter
    took 0.67 µs at tt (enable hand deck of bias, DAC, gm and mirror, code 448). The filter is
-   taken out. Still open: a filter that a switch bypasses while the current path starts, as
-   the DAC's gate line has.
+   taken out.
+
+The jitter stretch row stays missed at ff
+   The estimate is 3.20 ps at ff against the stretch row's 3 ps, nearly all of it the row of
+   the DAC, mirror, bias and gm (3.10 ps), and the bias generator's outputs see the core's noise
+   unfiltered. Three designs were tried:
+
+   1. The DAC's gate line filtered by 200 kΩ and 20 pF, bypassed while FAST is high (the note
+      on the jitter estimate over the limit, above). It is built, and took ff from 11.6 to
+      3.59 ps and later, with the loop's trim, to 3.20.
+   2. The bias outputs' gate line filtered by 20 kΩ and 2 pF with no bypass (the note above):
+      2.15 ps at tt, but the start-up overran the BIAS state.
+   3. The same kind of filter bypassed by a PMOS switch with a half-size dummy while FAST is
+      high, as the DAC's gate line is, with FAST brought to the bias block and a start-up
+      pull-down on the core's gate line for the added load (branch jit). With 20 kΩ and 2 pF
+      the estimate at ff came to 2.91 ps (model bench at ff on commit f9e2b4e), but with the
+      switch closed the filter's capacitor loads the core's gate line, and the ring's current
+      came within 0.1 % 1.175 µs after EN at ss, past the BIAS state's 1.024 µs (enable hand
+      deck, FAST high). 100 kΩ and 1 pF started in 1.008 µs at ss (0.731 at tt, 0.499 at ff)
+      but gave 3.28 ps at ff (commit f0c9a5f), because the resistor's own noise below the
+      corner adds to the core's. Both left FAST's falling edge a step under 1.5 MHz. Not
+      built; the filter needs a line that does not load the core while the bias starts, or a
+      stronger start-up, and neither was tried.
 
 The DCO's frequency followed its supply
    The free-running DCO at the 6.25 GHz code with VCTRL held moved 6.49 MHz/mV at tt (dco

@@ -258,22 +258,25 @@ of which the fit took 5.2, 4.3 and 5.6.
 Present blocks
 --------------
 
-In the whole CI run of commit 3f79735 the model bench gave the estimate through the loop that the
-logic trimmed at N = 25 at each corner:
+In the whole CI run of 97e95eb the model bench gave the estimate through the loop that the
+logic trimmed at N = 25 at each corner, on the current path drawn as parallel instances:
 
-========  =====  =====  ========  ========  ======  =========  =====
-corner    ring   DAC    resistor  detector  buffer  reference  total
-========  =====  =====  ========  ========  ======  =========  =====
-tt        0.59   2.32   0.45      0.07      0.04    0.02       2.44
-ss        0.73   1.46   0.24      0.07      0.05    0.02       1.65
-ff        0.54   3.10   0.57      0.07      0.03    0.02       3.20
-========  =====  =====  ========  ========  ======  =========  =====
+========  =====  =====  ========  ========  ======  =========  =====  ============
+corner    ring   DAC    resistor  detector  buffer  reference  total  supply 30 nV
+========  =====  =====  ========  ========  ======  =========  =====  ============
+tt        0.54   2.31   0.45      0.07      0.04    0.02       2.42   3.70
+ss        0.73   1.46   0.24      0.07      0.05    0.02       1.65   8.28
+ff        0.60   3.10   0.57      0.07      0.03    0.02       3.20   1.63
+========  =====  =====  ========  ========  ======  =========  =====  ============
 
 The figures are in ps rms from 10 kHz to 100 MHz at 6.25 GHz, and they are an estimate from
-simulated sensitivities and device noise. The stretch row of 3 ps is missed at ff. With the DAC's units
-split into 16 two-fin devices (commit a797fad), the whole CI run of commit aa8dc54 gave 2.43,
-1.64 and 3.20 ps in total, with the DAC's share at 2.32, 1.46 and 3.10 ps; the area of the
-units is unchanged, and their share hardly moved.
+simulated sensitivities and device noise. The supply column is a white 30 nV/√Hz on VDD and is
+not in the total. Drawing the current path as instances left the noise where it was (2.44,
+1.65 and 3.20 ps in the whole run of 3f79735), because the instances keep each device's total
+area, and the stretch row of 3 ps is still missed at ff (design failures, three attempts).
+The supply column is larger than the IP's own total at tt and ss, so there the supply's noise,
+not the IP's, sets the jitter that a user sees unless the supply is cleaner than the level
+that the datasheet gives (Supply, mismatch and temperature).
 
 Transient check of the ring
 ---------------------------

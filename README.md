@@ -42,13 +42,11 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit d505711, with an empty HOME, on
-8 cores: 62.5 minutes in all (3752 s), the specification phase 52.5 minutes and the planted
-faults 9.8. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (26
-of 34 items; the eight open ones are rows beyond the specification, each on the pending list),
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 97e95eb, with an empty HOME, on
+8 cores: 85 minutes in all (5076 s), the specification phase 71.3 minutes and the planted
+faults 12.8. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28
+of 34 items; the six open ones are rows beyond the specification, each on the pending list),
 and the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
-Every row but relock, logic_cases and the flow's slacks, whose bench or logic changed since,
-gave the same figure as in the whole run of 32f7cb3.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -57,11 +55,12 @@ transistor blocks at the same corner. The flow rows are from the routed logic (s
 flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
 passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C, with C1's hold leakage at VMID
 and at both ends of VCTRL's range. The margin is the distance to the nearer limit in the row's
-unit. Stretch rows gate nothing. The last nine rows are beyond the specification: hop is met,
-pullin_offset is missed (the boosted loop alone, with the pump's offset at two sigma) and stays
-on the pending list with three recorded attempts, hop_stale is met at tt and missed at ss and
-ff, where the entries stored 20 °C away go through a search, and the other six are not built
-yet.
+unit. Stretch rows gate nothing, and jitter_stretch is missed at ff (3.20 ps against 3, with
+three recorded attempts). The last nine rows are beyond the specification: the range rows
+under mismatch and hop are met, supply_pushing and pullin_offset are missed and stay on the
+pending list with their recorded attempts, hop_stale gives 3.13 µs at tt and 1.80 at ss and no
+figure at ff, where the sequence does not relock after a hop from an entry stored 20 °C away,
+standby_power is missed (below), and duty_trimmed and hop_offset are not built yet.
 
 The bias core and outputs, the DAC's reference and minimum source, the mirror and the gm are
 drawn as parallel instances, so that each one's threshold offset averages out, and the range
@@ -71,25 +70,25 @@ attempts.
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
-| lock_wander_typical | loop | ps | ≤ 2 | 0.066 |  |  | 1.934 |
+| lock_wander_typical | loop | ps | ≤ 2 | 0.076 |  |  | 1.924 |
 | lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_wander | loop | ps | ≤ 2 | 0.066 | 0.141 | 0.107 | 1.859 |
-| model_agreement | loop | % | ≤ 20 | 9.01 | 9.49 | 19.73 | 0.27 |
+| lock_wander | loop | ps | ≤ 2 | 0.076 | 0.129 | 0.161 | 1.839 |
+| model_agreement | loop | % | ≤ 20 | 9.15 | 9.16 | 19.07 | 0.93 |
 | power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
 | power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
 | range_low | dco | GHz | ≤ 3.25 | 2.115 | 1.842 | 2.095 | 1.135 |
 | range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.273 | 10.4 | 1.023 |
-| fine_span | dco | MHz | ≥ 150 | 311.8 | 159.5 | 444 | 9.5 |
-| dac_step | dco | MHz | ≤ 50 | 24.03 | 18.22 | 34.25 | 15.75 |
-| duty (stretch) | dco | % | ≤ 3 | 1.78 | 1.77 | 1.72 | 1.22 |
-| jitter | model | ps | ≤ 4 | 2.441 | 1.656 | 3.201 | 0.799 |
-| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.656 | 3.201 | -0.201 |
-| bw_min | model | MHz | ≥ 3 | 4.653 | 3.409 | 4.631 | 0.409 |
-| bw_max | model | MHz | ≤ 6 | 4.749 | 3.437 | 4.867 | 1.133 |
-| peaking | model | dB | ≤ 1.5 | 0.762 | 0.701 | 1.102 | 0.398 |
-| cold_lock | model | us | ≤ 20 | 12.72 | 12.5 | 12.51 | 7.284 |
-| relock | relock | us | ≤ 2 |  |  | 0.67 | 1.33 |
-| ref_spur | spur | dBc | ≤ -35 | -83.44 | -93.61 | -74.08 | 39.08 |
+| fine_span | dco | MHz | ≥ 150 | 311.9 | 159.5 | 444.1 | 9.5 |
+| dac_step | dco | MHz | ≤ 50 | 23.29 | 16.64 | 29.49 | 20.51 |
+| duty (stretch) | dco | % | ≤ 3 | 1.78 | 1.77 | 1.75 | 1.22 |
+| jitter | model | ps | ≤ 4 | 2.42 | 1.653 | 3.203 | 0.797 |
+| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.42 | 1.653 | 3.203 | -0.203 |
+| bw_min | model | MHz | ≥ 3 | 4.647 | 3.405 | 4.606 | 0.405 |
+| bw_max | model | MHz | ≤ 6 | 4.762 | 3.434 | 4.863 | 1.137 |
+| peaking | model | dB | ≤ 1.5 | 0.762 | 0.702 | 1.106 | 0.394 |
+| cold_lock | model | us | ≤ 20 | 12.59 | 12.54 | 12.58 | 7.412 |
+| relock | relock | us | ≤ 2 |  |  | 0.666 | 1.334 |
+| ref_spur | spur | dBc | ≤ -35 | -83.48 | -93.66 | -74.12 | 39.12 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
 | logic_cases | logic | cases | ≥ 8 | 50 |  |  | 42 |
 | reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
@@ -98,13 +97,13 @@ attempts.
 | hold_slack | flow | ns | ≥ 0 | 0.0256 |  |  | 0.0256 |
 | unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
 | derate | flow | % | ≥ 5 | 5 |  |  | 0 |
-| range_low_mismatch | dco | GHz | ≤ 3.25 |  |  |  | no figure (pending) |
-| range_high_mismatch | dco | GHz | ≥ 6.25 |  |  |  | no figure (pending) |
-| supply_pushing | dco | MHz/mV | ≤ 1 |  |  |  | no figure (pending) |
+| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.412 | 1.967 | 2.589 | 0.6607 |
+| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.629 | 7.159 | 8.86 | 0.9086 |
+| supply_pushing | dco | MHz/mV | ≤ 1 | 6.495 | 12.34 | 2.89 | -11.34 |
 | duty_trimmed | dco | % | ≤ 1 |  |  |  | no figure (pending) |
 | pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
-| hop | model | us | ≤ 2 | 0.484 | 0.344 | 0.436 | 1.516 |
-| hop_stale | model | us | ≤ 2 | 1.768 | 16.07 | 12.8 | -14.07 |
+| hop | model | us | ≤ 2 | 0.492 | 1.808 | 0.428 | 0.192 |
+| hop_stale | model | us | ≤ 2 |  |  |  | no figure (pending) |
 | hop_offset | model | us | ≤ 2 |  |  |  | no figure (pending) |
 | standby_power | standby | mW | ≤ 0.2 | 1.805 | 1.635 | 2.046 | -1.846 |
 
@@ -120,30 +119,28 @@ the crossing runs and the planted faults. The measurement methods are in
 [Loop model and loop gain](doc/loop.rst), [Relock after standby](doc/relock.rst),
 [DAC steps under mismatch](doc/dac_steps.rst) and [Logic layout](doc/flow.rst). The plots in
 [doc/plots](doc/plots) are the tuning curves at every corner and the lock transient at tt with
-the model's history beside it, from the `signoff sim` runs of commit f310bce, the phase noise by
-source at tt from the whole run of ee6e4fa, and the routed logic.
+the model's history beside it and the phase noise by source at tt, from the whole CI run of
+97e95eb, and the routed logic.
 
 CPU minutes of each bench in the same run (one bench and corner on one core, the flow on two
 threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 45.3 | 41.9 | 46.2 |
-| dco | 30.2 | 23.6 | 37.7 |
-| flow | 37.1 |  |  |
-| model | 10.7 | 9.3 | 11.7 |
-| spur | 10.0 | 9.2 | 10.6 |
-| relock |  |  | 12.0 (ff, 125 °C) |
-| standby | 1.0 | 1.0 | 1.2 |
-| logic | 2.7 |  |  |
+| loop | 34.9 | 32.2 | 35.5 |
+| dco | 42.9 | 36.4 | 49.3 |
+| flow | 50.3 |  |  |
+| model | 14.0 | 12.2 | 13.6 |
+| spur | 6.7 | 5.7 | 6.5 |
+| relock |  |  | 16.6 (ff, 125 °C) |
+| standby | 0.8 | 0.6 | 0.7 |
+| logic | 4.4 |  |  |
 
-The specification phase used 341 CPU minutes and the faults about 18 more, about 360 in all,
+The specification phase used 363 CPU minutes and the faults about 20 more, about 384 in all,
 against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
-This machine was slower than that of the run of 32f7cb3 (67 minutes, about 358 CPU minutes):
-the loop and dco benches, unchanged since, took 224.8 CPU minutes against 204.4. The last whole run,
-of 070137c with the locked limits beside its clone as CI has them, gave the same figure in every
-row and took 103 minutes (6172 s) and about 583 CPU minutes on a slower machine, where the
-same loop and dco benches took 355.8 CPU minutes.
+For the first 25 minutes or so a model bench run outside CI shared the machine. The whole run
+of 070137c, before the transients merged parallel devices, took 103 minutes and about 583 CPU
+minutes, with the loop and dco benches at 355.8 CPU minutes against 231.2 here.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
