@@ -157,12 +157,11 @@ def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=
     Started from that short run's operating point as a nodeset, the judged deck solved at once,
     in 2 s (hand run), while the nominal die's operating point as a nodeset did not help, so
     each judged run starts from the operating point of its own die's short run. With doubled
-    wire loads at
-    ff seed 7 failed with 1 GOhm whatever the start levels and solved with 100 MOhm. The loop is
-    open here and VCTRL is tied to VMID, so the extra shunt moves only the buffer's input bias,
-    by about 1 % of its 1 MOhm feedback. ngspice's transient operating point, tried after
-    gmin and source stepping, is left out: on the whole deck at ff it ran about 6.5 minutes a
-    run and then failed.
+    wire loads at ff seed 7 failed with 1 GOhm whatever the start levels and solved with
+    100 MOhm. The loop is open here and VCTRL is tied to VMID, so the extra shunt moves only the
+    buffer's input bias, by about 1 % of its 1 MOhm feedback. ngspice's transient operating
+    point, tried after gmin and source stepping, is left out: on the whole deck at ff it ran
+    about 6.5 minutes a run and then failed.
     """
     attempts = ([("1e9", nodeset)] if nodeset else []) + [("1e9", None), ("1e8", None)]
     raw = f"{name}_op.raw"
