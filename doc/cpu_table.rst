@@ -16,17 +16,18 @@ two threads):
 
 .. include:: cpu_minutes.rst
 
-In that run, of commit 97e95eb, the whole run took 85 minutes, 71.3 of them the
-specification phase and 12.8 the faults, and about 384 CPU minutes: 363 for the benches of the
-specification phase and about 20 for those of the faults (the filter fault's relock bench 14.3,
-the monitor fault's logic bench 4.3, the flow fault 1.2 and the mirror fault's standby runs
-0.6). For its first 25 minutes or so a model bench run outside CI shared the 8 cores. The
-flow, started about 43 minutes in, ended the specification phase. The whole run of 62.5
-minutes and about 360 CPU minutes, of d505711, was on blocks without the current path's
-instances and benches without the supply and range figures.
+In that run, of commit b93f196, the whole run took 79 minutes, 64.4 of them the
+specification phase and 14.4 the faults, and about 387 CPU minutes: 364 for the benches of the
+specification phase and about 23 for those of the faults (the filter fault's relock bench 16.0,
+the monitor fault's logic bench 4.8, the flow fault 1.3 and the mirror fault's standby runs
+0.7). The flow, started about 35 minutes in, ended the specification phase. The run of 97e95eb,
+the same code, took 85 minutes and about 384 CPU minutes with a model bench outside CI on the
+machine for its first 25 minutes or so. The whole run of 62.5 minutes and about 360 CPU
+minutes, of d505711, was on blocks without the current path's instances and benches without
+the supply and range figures.
 
 The loop bench is the largest: its 66-cycle settling run of the whole transistor deck is most of
-its 32 to 36 CPU minutes a corner. The dco bench comes close (36 to 49) with its tuning curve,
+its 32 to 35 CPU minutes a corner. The dco bench comes close (35 to 49) with its tuning curve,
 the DC sweeps of every code under mismatch, which carry every instance, and the duty runs. The flow is the longest single job in wall time,
 about 22 minutes on two threads, most of it the detailed router on the rate table's flops.
 

@@ -550,12 +550,11 @@ Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-.ci/run on a clean clone of 97e95eb they were as follows (one bench and corner on one core, the
-flow on two threads, 8 cores). That run took 85 minutes (the specification phase 71.3, the
-planted faults 12.8), and the specification phase used 363 CPU minutes and the faults about 20
-more, about 384 in all, against the aim of 60 minutes and 200 CPU minutes (ci-wall-time on
-the pending list). For its first 25 minutes or so a model bench run outside CI shared the
-machine. The page Run time tells where the time goes, what took it back and how the machines'
+.ci/run on a clean clone of b93f196 they were as follows (one bench and corner on one core, the
+flow on two threads, 8 cores). That run took 79 minutes (the specification phase 64.4, the
+planted faults 14.4), and the specification phase used 364 CPU minutes and the faults about 23
+more, about 387 in all, against the aim of 60 minutes and 200 CPU minutes (ci-wall-time on
+the pending list). The page Run time tells where the time goes, what took it back and how the machines'
 speed varies between runs:
 
 .. include:: cpu_minutes.rst

@@ -42,9 +42,10 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 97e95eb, with an empty HOME, on
-8 cores: 85 minutes in all (5076 s), the specification phase 71.3 minutes and the planted
-faults 12.8. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28
+`signoff run signoff/vioclk.toml`) on a clean clone of commit b93f196, with an empty HOME, on
+8 cores: 79 minutes in all (4748 s), the specification phase 64.4 minutes and the planted
+faults 14.4. The run of 97e95eb, the same code, gave the same figure in every row. It ended in
+SIGNOFF OPEN: every row of the specification passed at every corner (28
 of 34 items; the six open ones are rows beyond the specification, each on the pending list),
 and the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
 
@@ -127,20 +128,19 @@ threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 34.9 | 32.2 | 35.5 |
-| dco | 42.9 | 36.4 | 49.3 |
-| flow | 50.3 |  |  |
-| model | 14.0 | 12.2 | 13.6 |
-| spur | 6.7 | 5.7 | 6.5 |
-| relock |  |  | 16.6 (ff, 125 °C) |
-| standby | 0.8 | 0.6 | 0.7 |
-| logic | 4.4 |  |  |
+| loop | 34.4 | 31.7 | 35.0 |
+| dco | 43.1 | 35.3 | 48.9 |
+| flow | 53.3 |  |  |
+| model | 14.6 | 11.6 | 12.6 |
+| spur | 6.5 | 6.0 | 7.3 |
+| relock |  |  | 16.3 (ff, 125 °C) |
+| standby | 0.8 | 0.8 | 0.9 |
+| logic | 4.7 |  |  |
 
-The specification phase used 363 CPU minutes and the faults about 20 more, about 384 in all,
+The specification phase used 364 CPU minutes and the faults about 23 more, about 387 in all,
 against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
-For the first 25 minutes or so a model bench run outside CI shared the machine. The whole run
-of 070137c, before the transients merged parallel devices, took 103 minutes and about 583 CPU
-minutes, with the loop and dco benches at 355.8 CPU minutes against 231.2 here.
+The whole run of 070137c, before the transients merged parallel devices, took 103 minutes and
+about 583 CPU minutes, with the loop and dco benches at 355.8 CPU minutes against 228.3 here.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
