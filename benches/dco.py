@@ -68,12 +68,19 @@ def dac_steps(corner, curve):
     seeds = list(range(1, int(corner.params["mcseeds"]) + 1))
     sigma = corner.params["vtsigma"]
     netlists = mismatch.write_seed_netlists(corner, seeds, sigma)
+    # the sweeps take every deck with its parallel devices merged, a seeded group at the mean
+    # of its members' offsets
+    merged = {seed: deck.merged_netlist(dataclasses.replace(corner, netlist=netlists[seed]))
+              for seed in seeds}
+    print(f"devices_drawn = {deck.device_count(corner.netlist)}")
+    print(f"devices_merged = {deck.device_count(deck.merged_netlist(corner))}")
+    print(f"devices_seeded_merged_max = {max(deck.device_count(path) for path in merged.values())}")
 
-    nominal = mismatch.sweep(corner, corner.netlist, "codes_nominal")
+    nominal = mismatch.sweep(corner, deck.merged_netlist(corner), "codes_nominal")
     codes = np.array([row[0] for row in curve], dtype=int)
     f_of_i = steps.frequency_of_current(nominal[codes], [row[1] for row in curve])
 
-    currents = {seed: mismatch.sweep(corner, netlists[seed], f"codes_seed{seed}") for seed in seeds}
+    currents = {seed: mismatch.sweep(corner, merged[seed], f"codes_seed{seed}") for seed in seeds}
     frequencies = {seed: f_of_i(current) for seed, current in currents.items()}
     nominal_step, nominal_code = steps.largest_step(f_of_i(nominal))
     seed, code, step = steps.worst_seed(frequencies)
@@ -130,10 +137,11 @@ def dac_steps(corner, curve):
 
 
 def merged_check(corner, nominal):
-    """The merged netlist of the transients against the drawn one at codes 0 and 1023, at DC.
+    """The merged netlists against the drawn one at DC: the sweeps' at codes 0 and 1023, and
+    the transients', with the DAC written for each code, at codes 0, 511 and 1022.
 
-    The f(I) map pairs the transients' frequencies, from the merged netlist, with the drawn
-    netlist's DC currents, so the two must be the same circuit at the corner.
+    The f(I) map pairs the transients' frequencies with the sweeps' DC currents, so each of
+    them must be the drawn circuit at the corner.
     """
     merged = deck.merged_netlist(corner)
     levels = mismatch.sweep_levels(corner, merged, "codes_merged")
@@ -143,6 +151,19 @@ def merged_check(corner, nominal):
     if gap > MERGED_GAP:
         raise deck.BenchError(f"the merged netlist's levels at codes 0 and 1023 lie {gap * 1e3:.3f} mV "
                               f"from the drawn one's, more than {MERGED_GAP * 1e3:g} mV")
+
+    codes = (0, 511, 1022)
+    drawn = mismatch.sweep_levels(corner, corner.netlist, "codes_drawn_written", codes)
+    written_gap = 0.0
+    for index, code in enumerate(codes):
+        written = deck.merged_netlist(corner, code=code)
+        levels = mismatch.sweep_levels(corner, written, f"codes_written_{code}", (code,))
+        written_gap = max(written_gap, *(abs(levels[node][0] - drawn[node][index]) for node in drawn))
+    print(f"written_netlist_gap_mv = {written_gap * 1e3:.4f}")
+    print(f"devices_written_code_{codes[1]} = {deck.device_count(deck.merged_netlist(corner, code=codes[1]))}")
+    if written_gap > MERGED_GAP:
+        raise deck.BenchError(f"the netlist with the DAC written for its code lies {written_gap * 1e3:.3f} mV "
+                              f"from the drawn one at codes {codes}, more than {MERGED_GAP * 1e3:g} mV")
 
 
 def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=False):
@@ -250,6 +271,7 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
 
     nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code, levels,
                                                    nominal_start)
+    print(f"devices_duty_nominal = {deck.device_count(deck.merged_netlist(corner, code=nominal_code))}")
     duties, drifts, runs = {}, {}, {}
     for seed, code in codes.items():
         seeded = dataclasses.replace(corner, netlist=output_netlists[seed])
@@ -258,6 +280,9 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
                                         seed_start)
         duties.update({(seed, output): value for output, value in duty.items()})
         drifts.update({(seed, output): value for output, value in drift.items()})
+    seeded_decks = [deck.merged_netlist(dataclasses.replace(corner, netlist=output_netlists[seed]),
+                                        code=code) for seed, code in codes.items()]
+    print(f"devices_duty_seeded_max = {max(deck.device_count(path) for path in seeded_decks)}")
     (seed, output), duty, error = measure.worst_duty(duties)
     _, _, nominal_error = measure.worst_duty(nominal_duty)
     drift = max(abs(value) for value in [*drifts.values(), *nominal_drift.values()])

@@ -117,62 +117,153 @@ class Controls:
 
 
 _DEVICE_NAME = re.compile(r"@n\.(?:x[^.\[]+\.)*(n[^.\[]+)\[", re.I)
+_OFFSET = re.compile(r"\s+delvtrand=(\S+)", re.I)
+
+
+def joined_lines(text):
+    """The netlist's lines with every continuation line (+) joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def is_device(line, keep=()):
+    words = line.split()
+    return (len(words) > 5 and words[0].lower().startswith("n") and words[0].lower() not in keep
+            and " m=" not in line.lower())
 
 
 def merge_parallel(text, keep=()):
     """The netlist with every group of equal devices of one subcircuit as one device with m=.
 
-    Devices whose lines differ only in their names sit in parallel with equal terminals, sizes
-    and parameters, so one device with m = the group's size stands for them: with the DAC's
-    units merged a transient of the whole deck at tt ended with VCTRL 2e-8 V apart, 1.75 times
-    faster. With every group merged the DC levels of IIN and VRING lay within 0.005 mV of the
-    drawn deck's at ff (hand run), and within 0.17 mV at every corner with the current path
-    drawn as instances (the dco bench's check in the whole run of 1ae41c4). A seeded device carries its own
-    delvtrand and so never merges. Devices named in keep (lower case) are left alone, so a
-    bench can still read them.
+    Devices whose lines differ only in their names and threshold offsets sit in parallel with
+    equal terminals, sizes and parameters, so one device with m = the group's size stands for
+    them, in the place of the group's first line. With the DAC's units merged a transient of
+    the whole deck at tt ended with VCTRL 2e-8 V apart, 1.75 times faster. With every group
+    merged the DC levels of IIN and VRING lay within 0.005 mV of the drawn deck's at ff (hand
+    run), and within 0.17 mV at every corner with the current path drawn as instances (the dco
+    bench's check in the whole run of 1ae41c4).
+
+    A seeded group carries the mean of its members' offsets (delvtrand, 0 for a member without
+    one). To first order N equal devices in parallel carry N times the current of one device
+    at their mean offset, so the merged deck is the same die as the drawn one, and the group's
+    offset spreads as sigma / sqrt(N), the area scaling of the group's total fins. The second
+    order is the spread of the members about their mean: the drawn group carries more current,
+    by (sigma_w / n Ut)^2 / 2 in weak inversion (about 5 % for sigma_w = 10 mV, n = 1.2 and
+    25 C) and by about (sigma_w / Vov)^2 in strong inversion. Devices named in keep (lower
+    case) are left alone, so a bench can still read them.
     """
-    out, groups, order = [], {}, []
-
-    def flush():
-        for key in order:
-            first, count = groups[key]
-            out.append(first if count == 1 else f"{first} m={count}")
-        groups.clear()
-        order.clear()
-
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
+    out, body = [], None
+    for line in joined_lines(text):
+        keyword = line.split()[0].lower() if line.split() else ""
         if keyword == ".subckt":
-            inside = True
-        elif keyword == ".ends":
-            flush()
-            inside = False
-        device = (inside and keyword.startswith("n") and len(words) > 5
-                  and keyword not in keep and " m=" not in line.lower())
-        if not device:
-            if inside and not keyword.startswith("*") and keyword:
-                flush()
             out.append(line)
-            continue
-        key = tuple(words[1:])
-        if key in groups:
-            groups[key][1] += 1
+            body = []
+        elif keyword == ".ends" and body is not None:
+            out += _merged_body(body, keep)
+            out.append(line)
+            body = None
         else:
-            groups[key] = [line, 1]
-            order.append(key)
-    flush()
+            (out if body is None else body).append(line)
+    if body is not None:
+        out += _merged_body(body, keep)
     return "\n".join(out) + "\n"
 
 
-def merged_netlist(corner, saves=()):
-    """Writes the merged copy of corner.netlist beside the runs and returns its path."""
+def _merged_body(lines, keep):
+    out, groups = [], {}
+    for line in lines:
+        if not is_device(line, keep):
+            out.append(line)
+            continue
+        offset = _OFFSET.search(line)
+        bare = _OFFSET.sub("", line)
+        key = tuple(bare.split()[1:])
+        if key not in groups:
+            groups[key] = (len(out), [])
+            out.append(line)
+        groups[key][1].append(float(offset.group(1)) if offset else None)
+    for index, offsets in groups.values():
+        if len(offsets) == 1:
+            continue
+        line = _OFFSET.sub("", out[index])
+        if any(value is not None for value in offsets):
+            mean = float(np.mean([value or 0.0 for value in offsets]))
+            line += f" delvtrand={mean:.6e}"
+        out[index] = f"{line} m={len(offsets)}"
+    return out
+
+
+def dac_for_code(text, code):
+    """The netlist with the DAC's subcircuit written for one static code.
+
+    The unary units whose switches are on become equal parallel branches, and so do those that
+    are off: each group's switch gates go on the group's first control line and its unit nodes
+    (with their wire loads) on the group's first unit node, so that merge_parallel makes each
+    group two devices. Outside, every line of a group must carry the same level, as the code
+    gives it. The binary units differ in size and stay as drawn.
+    """
+    levels = code_lines(code)
+    lines = joined_lines(text)
+    inside, switches, body = False, {}, []
+    for number, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == "dac"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword and not keyword.startswith("*"):
+            body.append(number)
+            if is_device(line) and re.fullmatch(r"T\d+", words[2]):
+                switches[words[2]] = words[3]
+    if sorted(switches) != sorted(f"T{i}" for i in range(UNARY_UNITS)):
+        raise BenchError(f"the netlist's DAC has switches on {len(switches)} unary lines, "
+                         f"not {UNARY_UNITS}")
+    rename = {}
+    for level in (1, 0):
+        group = [f"T{i}" for i in range(UNARY_UNITS) if levels[f"T{i}"] == level]
+        for line in group:
+            rename[line] = group[0]
+            rename[switches[line]] = switches[group[0]]
+    for number in body:
+        words = lines[number].split()
+        moved = [words[0]] + [rename.get(word, word) for word in words[1:]]
+        if moved != words:
+            lines[number] = " ".join(moved)
+    return "\n".join(lines) + "\n"
+
+
+def device_count(path):
+    """Device lines (BSIM-CMG instances) inside the subcircuits of a netlist file."""
+    count, inside = 0, False
+    for line in joined_lines(Path(path).read_text()):
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("n") and len(line.split()) > 5:
+            count += 1
+    return count
+
+
+def merged_netlist(corner, saves=(), code=None):
+    """Writes the merged copy of corner.netlist beside the runs and returns its path; with a
+    code, the DAC is written for it first (dac_for_code)."""
     keep = {match.group(1).lower() for name in saves for match in [_DEVICE_NAME.search(name)]
             if match}
-    text = merge_parallel(corner.netlist.read_text(), keep)
-    # one file for each keep set, so that benches keeping different devices never share one
-    suffix = "".join(f"_{name}" for name in sorted(keep))
+    text = corner.netlist.read_text()
+    if code is not None:
+        text = dac_for_code(text, code)
+    text = merge_parallel(text, keep)
+    # one file for each code and keep set, so that benches keeping different devices never
+    # share one
+    suffix = ("" if code is None else f"_code{code}") + "".join(f"_{name}" for name in sorted(keep))
     path = corner.directory / f"{corner.netlist.stem}_merged{suffix}.spice"
     corner.directory.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != text:
@@ -182,6 +273,19 @@ def merged_netlist(corner, saves=()):
     return path
 
 
+def code_drivers(controls):
+    """Nets of the code lines for a DAC written for the code: the lines of one level share
+    one kit inverter, so the deck carries two drivers for them, not one a line."""
+    nets, lines = {}, []
+    for name, level in code_lines(controls.code).items():
+        net = "CODE_HIGH" if level else "CODE_LOW"
+        if net not in nets.values():
+            lines.append(f"Vd_{net} {net}_B 0 {'0' if level else '{vdd}'}")
+            lines.append(f"Xd_{net} 0 VDDB {net}_B {net} {KIT_INVERTER}")
+        nets[name] = net
+    return nets, lines
+
+
 def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              step="3p", wave_file="wave.txt", rshunt="1e9", vdd_offset=0.0, temp=None,
              control=(), nodeset=None, after=()):
@@ -189,15 +293,17 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
 
     REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
     ref_first_edge (seconds), and it stays low before that. Every digital input comes from its own
-    kit inverter on a separate bench supply, so the IP's supply current is its own. The netlist
-    is included with its parallel devices merged (merge_parallel). vdd_offset (volts) moves
+    kit inverter on a separate bench supply, so the IP's supply current is its own. The code is
+    static, so the netlist is included with the DAC written for it (dac_for_code) and its
+    parallel devices merged (merge_parallel), and the code lines of one level share one
+    inverter (code_drivers). vdd_offset (volts) moves
     the IP's supply alone, and temp (C) replaces the corner's temperature. The lines of control
     go into the control section before the transient and those of after behind it; nodeset is
     a file of .nodeset lines (nodeset_from_raw) that the operating point starts from.
     """
     lines = [f"vioclk {title}",
              f".include {corner.header}",
-             f".include {merged_netlist(corner, saves)}",
+             f".include {merged_netlist(corner, saves, code=controls.code)}",
              f".include {ROOT / 'blocks' / 'vioclk.sp'}",
              f".options method=trap rshunt={rshunt}",
              *([f".temp {temp:g}"] if temp is not None else []),
@@ -211,13 +317,17 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              "Rref REFSRC REF 100",
              "",
              "* digital inputs, each through its own kit inverter"]
+    nets, drivers = code_drivers(controls)
     for name, level in controls.levels().items():
+        if name in nets:
+            continue
         drive = "0" if level else "{vdd}"
         lines.append(f"Vd_{name} {name}_B 0 {drive}")
         lines.append(f"Xd_{name} 0 VDDB {name}_B {name} {KIT_INVERTER}")
+    lines += ["", "* code lines, one inverter a level", *drivers]
     lines += ["",
               "* the IP and its loads",
-              "Xpll " + " ".join(top_ports()) + " vioclk",
+              "Xpll " + " ".join(nets.get(port, port) for port in top_ports()) + " vioclk",
               "Cload_p OUTP 0 100f",
               "Cload_n OUTN 0 100f",
               f"Xdiv_load 0 VDDB DIV16 DIV16_Y {KIT_INVERTER}",

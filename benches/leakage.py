@@ -90,7 +90,7 @@ def leakage_deck(corner, result, tunnelling):
     level = fit.level
     lines = [f"leakage, filter in hold at {'kit gate tunnelling' if tunnelling else 'igcmod = 0'}",
              f".include {corner.header}",
-             f".include {corner.netlist}",
+             f".include {deck.merged_netlist(corner, code=code)}",
              # rshunt would put 1 GOhm on every node, 0.3 nA at VCTRL, more than the leakage
              ".options method=trap",
              "",

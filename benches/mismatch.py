@@ -1,5 +1,8 @@
 """Threshold mismatch seeds and the DC sweep of every DAC code on the whole transistor deck."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from benches import deck
@@ -16,6 +19,15 @@ def seed_netlist(text, seed, sigma, cells=MISMATCH_CELLS):
 
     The offsets are drawn in file order from numpy's default_rng(seed), so a seed gives the
     same die at every corner. In this kit's BSIM-CMG a positive delvtrand lowers |Vth|.
+
+    Every drawn device carries the specification's 10 mV (sigma) whatever its size. The decks
+    that run take this netlist with its equal parallel devices merged (deck.merge_parallel),
+    each group at the mean of its members' offsets, so a group of N devices spreads as
+    sigma / sqrt(N) and a seed stays the same die in every deck, the DAC written for its code
+    included. That is first order in the offsets: the drawn group carries more current by the
+    spread of its members about their mean, about 5 % in weak inversion for 10 mV (n = 1.2,
+    25 C), and the merged DC sweep of every code of seed 1 at tt carried 0.67 % less ring
+    current than its drawn deck on average (0.81 % at most, hand run of both decks).
     """
     lines = text.splitlines()
     devices = []
@@ -93,8 +105,35 @@ def code_level(name):
             f" - 2 * floor((v(CODE) + 0.5) / {2 * weight}))")
 
 
-MIRROR_DIODE = [f"@n.xpll.xmirror.npd_{k}[ids]" for k in range(64)]
-MIRROR_OUTPUTS = [f"@n.xpll.xmirror.npo{k}[ids]" for k in range(256)]
+MIRROR_DIODE = re.compile(r"npd_\d+$", re.I)
+MIRROR_OUTPUTS = re.compile(r"npo\d+$", re.I)
+_MULTIPLIER = re.compile(r"\sm=(\d+)\b", re.I)
+
+
+def mirror_devices(netlist, pattern):
+    """The mirror's devices of one side in the netlist file, as (saved vector, multiplier).
+
+    A merged device stands for m drawn ones, and ngspice's ids is that of one of them."""
+    devices, inside = [], False
+    for line in deck.joined_lines(Path(netlist).read_text()):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == "mirror"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and pattern.match(words[0]):
+            multiplier = _MULTIPLIER.search(line)
+            devices.append((f"@n.xpll.xmirror.{keyword}[ids]",
+                            int(multiplier.group(1)) if multiplier else 1))
+    if not devices:
+        raise deck.BenchError(f"{Path(netlist).name}: no mirror device named like {pattern.pattern}")
+    return devices
+
+
+def current_sum(devices):
+    return "-(" + " + ".join(f"{count} * {name}" if count > 1 else name
+                             for name, count in devices) + ")"
 
 
 def sweep_deck(corner, netlist, title, wave_file):
@@ -106,6 +145,8 @@ def sweep_deck(corner, netlist, title, wave_file):
     current) is written beside it.
     """
     controls = deck.Controls(code=0, preset=1).levels()
+    diode = mirror_devices(netlist, MIRROR_DIODE)
+    outputs = mirror_devices(netlist, MIRROR_OUTPUTS)
     lines = [f"vioclk {title}",
              f".include {corner.header}",
              f".include {netlist}",
@@ -147,10 +188,10 @@ def sweep_deck(corner, netlist, title, wave_file):
               "set wr_vecnames",
               *deck.GATE_TUNNELLING_OFF,
               "save v(CODE) v(xpll.vctrl) v(xpll.vmid) v(xpll.iin) v(xpll.vring) "
-              + " ".join(MIRROR_DIODE + MIRROR_OUTPUTS),
+              + " ".join(name for name, _ in diode + outputs),
               f"dc Vcode 0 {CODES - 1} 1",
-              "let mirror_in = -(" + " + ".join(MIRROR_DIODE) + ")",
-              "let mirror_out = -(" + " + ".join(MIRROR_OUTPUTS) + ")",
+              "let mirror_in = " + current_sum(diode),
+              "let mirror_out = " + current_sum(outputs),
               f"wrdata {wave_file} v(CODE) mirror_out mirror_in v(xpll.vctrl) v(xpll.vmid)"
               " v(xpll.iin) v(xpll.vring)",
               "echo VIOCLK_RUN_COMPLETE",
@@ -171,16 +212,20 @@ def sweep(corner, netlist, name):
 LEVELS = ("v(xpll.iin)", "v(xpll.vring)", "v(xpll.vmid)")
 
 
-def sweep_levels(corner, netlist, name):
-    """The DC levels of IIN, VRING and VMID at codes 0 and 1023, read by node and not by device,
-    so that a netlist whose parallel devices are merged reads the same."""
+def sweep_levels(corner, netlist, name, codes=(0, CODES - 1)):
+    """The DC levels of IIN, VRING and VMID at the given codes, evenly spaced, read by node and
+    not by device, so that a netlist whose parallel devices are merged reads the same."""
+    first, last = codes[0], codes[-1]
+    step = (last - first) // (len(codes) - 1) if len(codes) > 1 else 1
+    if list(codes) != [first + k * step for k in range(len(codes))]:
+        raise deck.BenchError(f"codes {list(codes)} are not evenly spaced")
     text = sweep_deck(corner, netlist, f"DAC codes at DC, {name}", f"{name}.txt")
     lines = []
     for line in text.splitlines():
         if line.startswith(("save ", "let ")):
             continue
         if line.startswith("dc Vcode"):
-            line = f"dc Vcode 0 {CODES - 1} {CODES - 1}"
+            line = f"dc Vcode {first} {last} {step}"
         elif line.startswith("wrdata"):
             line = f"wrdata {name}.txt v(CODE) " + " ".join(LEVELS)
         lines.append(line)
@@ -189,6 +234,6 @@ def sweep_levels(corner, netlist, name):
         rows = np.loadtxt(corner.directory / f"{name}.txt", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise deck.BenchError(f"{name}: cannot read the DC levels ({error})") from error
-    if rows.shape != (2, 2 + len(LEVELS)) or list(rows[:, 1]) != [0, CODES - 1]:
-        raise deck.BenchError(f"{name}: expected codes 0 and {CODES - 1}, found {rows.shape[0]} rows")
+    if rows.shape != (len(codes), 2 + len(LEVELS)) or list(rows[:, 1]) != list(codes):
+        raise deck.BenchError(f"{name}: expected codes {list(codes)}, found {rows.shape[0]} rows")
     return {node: rows[:, 2 + index] for index, node in enumerate(LEVELS)}

@@ -144,8 +144,8 @@ def run_noise(folder, name, text):
     return log
 
 
-def noise_deck(corner, title, body, analyses):
-    lines = fit.block_header(corner, f"noise, {title}", options="sparse")
+def noise_deck(corner, title, body, analyses, code=None):
+    lines = fit.block_header(corner, f"noise, {title}", options="sparse", code=code)
     lines += body + [""]
     lines += fit.control(analyses, [])
     return "\n".join(lines) + "\n"
@@ -308,7 +308,7 @@ def supply_noise(corner, folder, code, vring, vctrl):
                  "let gain_im = imag(v(SENSE))",
                  "wrdata supply_gain.txt gain_re gain_im"]
     run_noise(folder, "supply_noise", noise_deck(corner, "DAC, mirror, bias and gm into the ring's supply",
-                                                 body, analyses))
+                                                 body, analyses, code=code))
     gain = fit.read_ac_table(folder / "supply_gain.txt")
     spectra = read_spectra(folder / "supply_noise.txt")
     return spectra, complex(gain[0, 1], gain[0, 2]), read_spectra(folder / "supply_contributions.txt")

@@ -104,7 +104,7 @@ def measure(directory, header, source, sigma=SIGMA, seeds=SEEDS, trims=TRIMS, bo
     for seed in seeds:
         text, _ = seed_netlist(source, seed, sigma, cells=("sscp",))
         netlist = directory / f"sscp_seed{seed}.sp"
-        netlist.write_text(text)
+        netlist.write_text(deck.merge_parallel(text))
         deck.RUN_COUNT["runs"] += 1
         deck.run_ngspice(directory, f"offset_seed{seed}",
                          offset_deck(header, netlist.name, trims, boosts))

@@ -246,7 +246,7 @@ def supply_current(corner, folder, code, vring, vmid):
              "Vsense IIN IIN_M 0",
              " ".join(mirror)]
     body += [sources.instance(parent, cell) for cell in ("bias", "dac", "gm")]
-    lines = fit.block_header(corner, "ring noise check, current into the mirror") + body + [""]
+    lines = fit.block_header(corner, "ring noise check, current into the mirror", code=code) + body + [""]
     lines += fit.control(["op", "print i(Vsense)"], [])
     log, _ = deck.run_ngspice(folder, "supply_current", "\n".join(lines) + "\n")
     return abs(sources.printed(log, "i(vsense)"))

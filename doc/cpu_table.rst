@@ -37,15 +37,73 @@ Where the time went back
 Every transient of the whole deck includes the netlist with each group of equal parallel
 devices merged into one device with m= (merge_parallel in benches/deck.py). The DAC alone drew
 574 of the deck's 932 devices, 16 equal devices a unit so that their offsets average, and a
-12 ns run of the loop deck took 134 s as drawn and 76 s merged (hand runs at tt). A seeded device
-carries its own offset and never merges, so the DC sweeps and duty runs under mismatch keep
-every instance, and the dco bench checks the merged netlist against the drawn one at DC at every
-corner. The loop bench fell from 69, 67 and 73 CPU minutes at tt, ss and ff (whole run of
-070137c) to 33, 32 and 35 (the stopped whole run of a809903, same machine), and the model bench
-from 20, 18 and 19 to 13, 13 and 13. The dco bench did not fall in that run: its DC sweeps
-under mismatch carry the current path's instances, about 1550 devices a seeded deck. Its duty
-runs now start from their own die's operating point, which took each seeded judged run's
-operating point at ff from about 80 s of gmin and source stepping to a few seconds.
+12 ns run of the loop deck took 134 s as drawn and 76 s merged (hand runs at tt). The loop
+bench fell from 69, 67 and 73 CPU minutes at tt, ss and ff (whole run of 070137c) to 33, 32 and
+35 (the stopped whole run of a809903, same machine), and the model bench from 20, 18 and 19 to
+13, 13 and 13. The duty runs start from their own die's operating point, which took each seeded
+judged run's operating point at ff from about 80 s of gmin and source stepping to a few
+seconds.
+
+Seeded decks, and the DAC written for its code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A seeded group merges too. Each drawn device draws its offset as before, and the merged device
+of a group of N carries the mean of its members' offsets, so it spreads as sigma / sqrt(N) and
+a seed stays the same die in the DC sweeps, the step runs and the duty runs. N equal devices in
+parallel carry, to first order, N times the current of one device at their mean offset. The
+second order is the members' spread about their mean: the drawn group carries more current, by
+(sigma_w / n Ut)^2 / 2 in weak inversion (about 5 % for sigma_w = 10 mV, n = 1.2 and 25 °C) and by about
+(sigma_w / Vov)^2 in strong inversion. The tests of benches/deck.py check it on both laws over
+400 draws of a 16-device group, and they fail for an offset scaled by two or drawn afresh for
+the group. On the whole deck the merged sweep of every code of seed 1 at tt carried 0.67 % less
+ring current than its drawn deck on average (0.81 % at most), its largest step was 2.34 LSB
+against 2.33 and its most backward step -0.37 LSB against -0.32, and the code-to-code steps of
+the two correlated at 0.945 (hand run of both decks on the work tree over 8279e0b). The nominal
+sweep of every code takes the merged cells as well.
+
+Where the code is static (every transient of the whole deck, the model and relock benches'
+block decks and the leakage sweep) the DAC is written for its code (dac_for_code in
+benches/deck.py). The unary units that are on are equal parallel branches, and so are those
+that are off, so each group's switch gates go on one control line and its unit nodes on one
+node, with every wire load kept, and the merge makes each group two devices. The deck drives the
+code lines of one level from one kit inverter, which moved the loop's phase by 0.024 ps against
+ideal sources on the same netlist over the first 30 ns at ff (hand runs). The dco bench checks
+this netlist against the drawn one at DC at codes 0, 511 and 1022 at every corner (0.129 mV at
+tt and 0.165 mV at ff, against 0.128 and 0.164 mV for the merged netlist without the written
+DAC). Most of that gap is the 1 GOhm rshunt, which ngspice puts on the internal nodes of every
+device too, so the drawn deck with 4.2 times the devices leaks more through it. On the enable
+hand deck at tt the drawn and merged blocks agree to 0.0002 % in the ring's current with the
+shunt at 1 TOhm (Crossing runs, Merged blocks). The hand decks of the blocks take the same
+merged blocks.
+
+============================  ========  ===========  ==================
+Deck                          drawn     merged       DAC for its code
+============================  ========  ===========  ==================
+every cell, devices           1572      370          312
+bench inverters on the lines  47        47           13
+============================  ========  ===========  ==================
+
+The dco and loop benches at ff took 66.7 and 40.4 CPU minutes on a clean clone of 8279e0b and
+23.6 and 26.1 on the work tree over it, run side by side on this 8-core machine with other runs
+beside them (``signoff sim signoff/vioclk.toml dco loop --corner ff``), 0.46 of the CPU before.
+
+Every figure that is not a mismatch figure came out the same at ff, to its printed digits or
+within the solver's tolerance: the merged and written netlists lie 0.001 mV apart at DC, but
+a transient of another netlist takes other time steps, and the ring's frequency at 3 ps steps
+moves by up to about 2e-4 with them. The largest changes were in the loop bench (lock_wander
+0.161 to 0.150 ps, model_error_pct 19.07 to 19.19 %, the fitted detector gain 0.8798 to
+0.8658 V/rad, whose DCO run at the preset's code ran 1.4 MHz slower), and in the dco bench
+f_code_min_ghz went from 2.0953 to 2.0952. The mismatch figures moved by the merge's second
+order and every row stays met:
+
+==========================  ===========  ===========
+dco bench at ff             8279e0b      merged
+==========================  ===========  ===========
+dac_step_max_mhz            29.49        29.30
+f_code_min_3sigma_ghz       2.5893       2.5938
+f_code_max_3sigma_ghz       8.8602       8.8028
+duty_error_max_pct          1.75         1.73
+==========================  ===========  ===========
 
 The block fit of the model and relock benches runs its DCO decks up to three at a time, and the
 model bench its cold-lock and pull-in runs in Icarus two at a time. A run goes beside the first

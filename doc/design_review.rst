@@ -33,7 +33,9 @@ instances, a filter on the bias outputs, the merged netlist of the transients an
 model benches' new figures) was read against the specification by a reviewer who had no part
 in it, with the rejected designs for the supply at hand; that reading added R8-1 to R8-11. It
 was made while the instances were being drawn, so R8-1 and R8-7 speak of runs that came after
-it, and the reviewer ran two DC operating points of the bias alone. The last column names
+it, and the reviewer ran two DC operating points of the bias alone. A reading of the present
+current path and relock bench by a reviewer who had no part in them, with DC operating points and
+sweeps of the whole deck, added CP-1 to CP-5. The last column names
 the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
@@ -661,8 +663,9 @@ the bench or run that covers each case, or says that nothing covers it yet.
      - moderate
      - The seeded decks grow from about 940 to about 1550 devices, which adds to the dco
        bench's DC sweeps and duty runs.
-     - Measured in the whole run (Run time); the duty runs' current path merges, since only
-       the output cells carry a second seed.
+     - Measured in the whole run (Run time). The fix first given here, that the duty runs'
+       current path merges, was not true: a seeded device carried its own offset and never
+       merged, so the duty runs carried every instance too (CP-4 below has the fix).
      - whole CI run, dco bench's CPU minutes
    * - R8-7
      - moderate
@@ -704,3 +707,49 @@ the bench or run that covers each case, or says that nothing covers it yet.
        failures). The row stays on the pending list with its figure.
      - dco bench, supply_pushing at tt, ss and ff
 
+   * - CP-1
+     - serious
+     - At ss and code 697 IB_DAC sits at 0.537 V, so the bias block's 68 output instances have
+       128 mV across them (gm/gds 1.33, against 8.5 at tt and 45 at ff). IB_DAC is then
+       50.8 µA, not the 64 µA that the netlist's comment states, and it moves 0.32 % a mV of
+       VDD. The core's Nn2 and Np1 have gm/gds of 8.9 and 7.0.
+     - None yet.
+     - none yet (pending, supply_pushing)
+   * - CP-2
+     - serious
+     - The ring's current moves 0.21, 0.36 and 0.10 % a mV of VDD at tt, ss and ff. The
+       mirror's outputs alone give 0.075, 0.05 and 0.06, while 1 MHz/mV needs about 0.03 in
+       all, so no repair of the bias alone meets supply_pushing.
+     - None yet.
+     - none yet (pending, supply_pushing)
+   * - CP-3
+     - serious
+     - At ss and code 1023 the gm's VMID-side device has 29 mV across it, with gds above gm,
+       so IFINE swings 87 µA over VCTRL from 0.20 to 0.45 V at ss against 147 at tt and 176 at
+       ff. That is the thin fine span at ss (159.5 MHz) and the 149 MHz at the ss crossing with
+       passives at 0.8.
+     - None yet.
+     - dco bench, fine_span; the ss crossings (pending, crossing-runs)
+   * - CP-4
+     - moderate
+     - The seeded decks were never merged, because a seeded device carries its own delvtrand:
+       1622 devices in the DC sweeps under mismatch and 1690 in each duty run, against 488 in
+       the merged nominal deck. The failures note and R8-6 said that they merged.
+     - Every seeded deck merges each group of equal parallel devices into one device at the
+       mean of its members' offsets. The reading asked for one fresh offset of sigma / sqrt(N)
+       for each group, which spreads the same but would make another die in each deck, while
+       the mean keeps a seed the same die in the DC sweeps, the step runs and the duty runs. The nominal DC sweep of every code takes the merged cells too, and every
+       deck with a static code takes the DAC written for that code. With every seed the dco
+       bench's sweep deck has 370 devices, as the merged nominal one, and its duty runs 312
+       (``signoff sim`` of the dco bench at tt on the work tree over 8279e0b). The failures
+       note and R8-6 now say what was done.
+     - dco bench, devices_seeded_merged_max and devices_duty_seeded_max at tt, ss and ff;
+       tests of a seeded group's merge against its drawn devices on two device laws
+   * - CP-5
+     - moderate
+     - The relock bench takes C1's leakage at VCTRL's ends (0.130 and 0.570 V at ff and
+       125 °C), but its loop locks near VMID with VMID's fine gain. At ff, 125 °C and code 246
+       the ring's current moves 3.12 mA/V at VMID and 0.68 and 0.55 mA/V at the two ends, so
+       relock at an end would take about 3 µs against the row's 2 (an estimate, not a run).
+     - None yet.
+     - none yet (relock bench at VMID's gain)

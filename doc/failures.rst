@@ -578,10 +578,11 @@ The range's ends moved by a single device's offset
    (2.118 and 9.288 GHz at codes 0 and 1023 at tt, against 2.115 and 9.281), and the three-sigma
    ends came to 2.46 / 8.63, 2.02 / 7.14 and 2.63 / 8.89 GHz at tt, ss and ff (hand runs of
    codes 0 and 1023 at DC, nominal and eight seeds, through the f(I) of the run of 070137c).
-   The whole deck's transients merge the instances again into one device with m=, so they cost
-   no run time there. With these blocks one duty run at ff found no operating point until the
-   duty runs started from their own die's point (the note on the whole deck's operating point
-   for one mismatch seed at ff, above).
+   The nominal transients merged the instances again into one device with m=, but a seeded
+   device carried its own offset and never merged, so the DC sweeps under mismatch and the duty
+   runs carried every instance (the seeded decks' note under Run time). With these blocks one
+   duty run at ff found no operating point until the duty runs started from their own die's
+   point (the note on the whole deck's operating point for one mismatch seed at ff, above).
 
 A filter on the bias outputs slowed the start-up past the BIAS state
    A 20 kΩ and 2 pF filter between the core's PMOS gate line and the outputs' gates cut the
@@ -731,3 +732,19 @@ The whole CI run took 103 minutes and about 583 CPU minutes
    run the merged device is the same circuit; a seeded device carries its own offset and never
    merges, so the mismatch runs keep every instance. The dco bench at tt then gave the same
    figures as before (f(0) 2.1149 GHz, DAC step 24.03 MHz, duty 1.78 %) in 36 CPU minutes.
+
+The seeded decks and the nominal sweep of every code carried every instance
+   A seeded device carries its own delvtrand, so merge_parallel never merged it, and the dco
+   bench's DC sweeps under mismatch (1622 devices a deck) and its duty runs (1690) carried
+   every instance of the current path, where the merged nominal deck had 488. The nominal DC
+   sweep of every code took the drawn cells as well, although the transients beside it took
+   them merged. At ff the dco bench took 66.7 CPU minutes and the loop bench 40.4
+   (``signoff sim signoff/vioclk.toml dco loop --corner ff`` on a clean clone of 8279e0b, with
+   other runs on the machine). Every deck now merges each group of equal parallel devices, a
+   seeded group at the mean of its members' offsets (the same die to first order, as the
+   run-time page's section on seeded decks gives it), and every deck with a static code carries the DAC written for that code,
+   with its code lines on one kit inverter a level. A seeded sweep deck has the 370 devices of
+   the merged nominal deck, and a duty run 312. The same two benches at ff then took 23.6 and
+   26.1 CPU minutes (the same command on the work tree over 8279e0b, beside the run of
+   8279e0b), 0.46 of the 107.1 before. On one seed at tt the merged sweep of every code took
+   30 s against 134 s drawn (hand run).

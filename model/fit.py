@@ -427,10 +427,12 @@ def read_params(path):
 
 # decks
 
-def block_header(corner, title, options=""):
+def block_header(corner, title, options="", code=None):
+    """The deck's first lines: the corner and the netlist merged, with the DAC written for its
+    code where the deck holds one."""
     return [title,
             f".include {corner.header}",
-            f".include {corner.netlist}",
+            f".include {deck.merged_netlist(corner, code=code)}",
             ".options method=trap rshunt=1e9" + (" " + options if options else ""),
             "",
             "Vdd VDD 0 {vdd}"]
@@ -976,7 +978,8 @@ def read_ac_table(path):
 
 def dac_deck(corner, vring, step):
     # the current must settle to 0.1 %, below the solver's default relative tolerance
-    lines = block_header(corner, "fit, DAC current after enable", options="reltol=1e-4")
+    lines = block_header(corner, "fit, DAC current after enable", options="reltol=1e-4",
+                         code=DAC_SETTLE_CODE)
     # Trap integration rings on the current through Vsense after a fast step, so this run
     # uses Gear.
     lines = [line.replace("method=trap", "method=gear") for line in lines]

@@ -69,6 +69,17 @@ def test_garbled_tuning_row_fails():
         crossings.dco_measures(lines)
 
 
+def test_point_whose_transient_failed_is_missing():
+    lines = tuning_lines()
+    lines[3] = ("code=0 vctrl=0.42 f_ghz= vring= viin= vrpp= idd_ma= iring_ma= idac_ma= "
+                "ifine_ma=")
+    found = crossings.dco_measures(lines)
+    assert found["points"] == 11
+    assert found["f_code_min_ghz"] == pytest.approx(2.0)
+    assert math.isnan(found["kfine_min_ghz_v"]) and math.isnan(found["kfine_max_ghz_v"])
+    assert crossings.ring_conditions(lines)["low"][0] == pytest.approx(2e9 - 0.12e9, rel=1e-6)
+
+
 def pump_lines(leak_rows=6, drop=None):
     """sscp_dc output of a pump with 0.1 uS at TRIM 0, linear over the whole 0.5 V, trim steps of
     2.2, 2.5 and 5.5, a sixfold BOOST and 1 nA at zero input."""

@@ -2,8 +2,12 @@
 
 from pathlib import Path
 
+import numpy as np
+import pytest
+
 from benches import deck
 from benches import noise_sources as sources
+from benches.mismatch import seed_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -95,19 +99,159 @@ Ng D G S S nmos_lvt l=600n nfin=2
 """
 
 
-def test_equal_parallel_devices_merge_within_a_run_of_lines():
+def test_equal_parallel_devices_of_a_subcircuit_merge():
     merged = deck.merge_parallel(NETLIST).splitlines()
-    assert "Na D G S S nmos_lvt l=600n nfin=2 m=2" in merged
-    # a line between them ends the group, and a different size or offset never merges
-    assert "Nc D G S S nmos_lvt l=600n nfin=2" in merged
+    # equal lines anywhere in the subcircuit form one group, at its first line, and an
+    # unseeded member counts as a zero offset
+    assert "Na D G S S nmos_lvt l=600n nfin=2 delvtrand=6.000000e-04 m=5" in merged
     assert "Nd D G S S nmos_lvt l=600n nfin=4" in merged
-    assert "Ne D G S S nmos_lvt l=600n nfin=2 delvtrand=1e-3" in merged
-    assert "Nf D G S S nmos_lvt l=600n nfin=2 delvtrand=2e-3" in merged
     assert "Ng D G S S nmos_lvt l=600n nfin=2" in merged
-    assert merged.index("Cw D S 0.15f") > merged.index("Na D G S S nmos_lvt l=600n nfin=2 m=2")
+    assert not any(line.startswith(("Nb ", "Nc ", "Ne ", "Nf ")) for line in merged)
+    assert merged.index("Cw D S 0.15f") > merged.index(
+        "Na D G S S nmos_lvt l=600n nfin=2 delvtrand=6.000000e-04 m=5")
+
+
+def test_an_unseeded_group_merges_without_an_offset():
+    text = NETLIST.replace(" delvtrand=1e-3", "").replace(" delvtrand=2e-3", "")
+    assert "Na D G S S nmos_lvt l=600n nfin=2 m=5" in deck.merge_parallel(text).splitlines()
+
+
+def test_continuation_lines_join_before_the_merge():
+    text = ".subckt u D G S\nNa D G S S nmos_lvt l=600n\n+ nfin=2\nNb D G S S nmos_lvt l=600n nfin=2\n.ends\n"
+    assert "Na D G S S nmos_lvt l=600n nfin=2 m=2" in deck.merge_parallel(text).splitlines()
 
 
 def test_a_kept_device_stays_apart():
     merged = deck.merge_parallel(NETLIST, keep={"nb"}).splitlines()
-    assert "Na D G S S nmos_lvt l=600n nfin=2" in merged
+    assert "Na D G S S nmos_lvt l=600n nfin=2 delvtrand=7.500000e-04 m=4" in merged
     assert "Nb D G S S nmos_lvt l=600n nfin=2" in merged
+
+
+# a seeded group, merged, against its drawn devices on a known device law
+
+GROUP = 16
+SIGMA = 0.01
+DRAWS = 400
+N_UT = 0.031
+V_OV = 0.15
+GROUP_NETLIST = (".subckt unit D G S\n"
+                 + "".join(f"Nu{k} D G S S nmos_lvt l=600n nfin=2\n" for k in range(GROUP))
+                 + "Cw D S 0.15f\n.ends unit\n")
+
+
+def weak(offset):
+    return np.exp(offset / N_UT)
+
+
+def strong(offset):
+    return (V_OV + offset) ** 2
+
+
+def merged_group(text):
+    (line,) = [line for line in text.splitlines() if line.startswith("N")]
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    return float(words["delvtrand"]), int(words["m"])
+
+
+def draws(merge=lambda offsets: offsets.mean()):
+    """Drawn offsets of the group over many seeds, and the merged offset and size of each."""
+    drawn, merged = [], []
+    for seed in range(1, DRAWS + 1):
+        text, offsets = seed_netlist(GROUP_NETLIST, seed, SIGMA, cells=("unit",))
+        offset, count = merged_group(deck.merge_parallel(text))
+        assert count == GROUP
+        drawn.append(offsets)
+        merged.append(merge(offsets) if merge else offset)
+    return np.array(drawn), np.array(merged)
+
+
+def agreement(law, drawn, merged):
+    """Relative gap of each draw's merged current to its drawn one, and the ratio of the
+    spreads of the two currents over the draws."""
+    current_drawn = law(drawn).sum(axis=1)
+    current_merged = GROUP * law(merged)
+    gap = current_merged / current_drawn - 1
+    return gap, np.std(current_merged) / np.std(current_drawn)
+
+
+def second_order(law):
+    """The drawn group's excess current over the merged one, from the spread about the mean."""
+    spread = SIGMA ** 2 * (1 - 1 / GROUP)
+    return spread / (2 * N_UT ** 2) if law is weak else spread / V_OV ** 2
+
+
+@pytest.mark.parametrize("law", [weak, strong])
+def test_a_merged_seeded_group_is_the_drawn_group_to_first_order(law):
+    drawn, merged = draws(merge=None)
+    # to the printed digits of the offsets
+    assert merged == pytest.approx(drawn.mean(axis=1), abs=1e-8)
+    # the group's offset spreads as sigma over the root of its size
+    assert np.std(merged) == pytest.approx(SIGMA / np.sqrt(GROUP), rel=0.1)
+    gap, spread = agreement(law, drawn, merged)
+    # each draw is the same die, short of the second order by its own spread
+    assert np.mean(gap) == pytest.approx(-second_order(law), rel=0.25)
+    assert np.max(np.abs(gap)) < 3 * second_order(law)
+    # the spreads agree to the second order too
+    assert spread == pytest.approx(1.0, abs=2 * second_order(law))
+
+
+@pytest.mark.parametrize("wrong", [
+    lambda offsets: 2 * offsets.mean(),
+    lambda offsets: np.random.default_rng(int(abs(offsets[0]) * 1e9)).normal(0, SIGMA / np.sqrt(GROUP)),
+])
+def test_a_wrong_merge_fails_the_same_checks(wrong):
+    drawn, merged = draws(merge=wrong)
+    gap, spread = agreement(strong, drawn, merged)
+    assert not (np.max(np.abs(gap)) < 3 * second_order(strong)
+                and abs(spread - 1) <= 2 * second_order(strong))
+
+
+# the DAC written for a static code
+
+DAC = (ROOT / "blocks" / "dac.sp").read_text()
+
+
+def dac_devices(text):
+    body = text.split(".subckt dac", 1)[1].split(".ends", 1)[0]
+    return [line for line in body.splitlines() if line.startswith("N")]
+
+
+@pytest.mark.parametrize("code", [0, 555, 1023])
+def test_the_units_of_one_level_merge_for_a_static_code(code):
+    written = deck.merge_parallel(deck.dac_for_code(DAC, code))
+    unary = code >> deck.BINARY_BITS
+    groups = {}
+    for line in dac_devices(written):
+        words = line.split()
+        if words[0].startswith("Nns"):
+            groups.setdefault(words[2], {})["switch"] = line
+        elif words[0].startswith("Nnu"):
+            groups.setdefault(words[1], {})["unit"] = line
+    counts = sorted(int(line.rsplit("m=", 1)[1]) if " m=" in line else 1
+                    for lines in groups.values() for line in lines.values() if "nfin=16" in line)
+    assert counts == sorted(count for count in (unary, deck.UNARY_UNITS - unary) if count)
+    # every wire load stays, on its group's node
+    assert written.count("Cw_U") == DAC.count("Cw_U")
+    assert len(dac_devices(written)) < len(dac_devices(deck.merge_parallel(DAC)))
+
+
+def test_the_written_dac_keeps_its_ports_and_binary_units():
+    written = deck.dac_for_code(DAC, 555)
+    header = [line for line in written.splitlines() if line.startswith(".subckt dac")]
+    assert header == [line for line in DAC.splitlines() if line.startswith(".subckt dac")]
+    assert [line for line in dac_devices(written) if "B" in line.split()[2]] == \
+        [line for line in dac_devices(DAC) if "B" in line.split()[2]]
+
+
+def test_a_netlist_without_the_unary_switches_is_refused():
+    with pytest.raises(deck.BenchError):
+        deck.dac_for_code(DAC.replace("Nns3 IDAC T3", "Nns3 IDAC X3"), 555)
+
+
+def test_the_code_lines_of_one_level_share_a_driver():
+    nets, drivers = deck.code_drivers(deck.Controls(code=555))
+    assert set(nets.values()) == {"CODE_HIGH", "CODE_LOW"}
+    assert sum(line.startswith("X") for line in drivers) == 2
+    assert nets["T16"] == "CODE_HIGH" and nets["T17"] == "CODE_LOW" and nets["B2"] == "CODE_LOW"
+    nets, drivers = deck.code_drivers(deck.Controls(code=0))
+    assert set(nets.values()) == {"CODE_LOW"} and len(drivers) == 2

@@ -113,8 +113,12 @@ def test_c1_figure_is_the_worst_level_with_its_sign():
 
 
 @pytest.mark.parametrize("tunnelling", [True, False])
-def test_deck_sweeps_vctrl_once_for_each_level_of_c1(tunnelling):
-    corner = deck.Corner("ff", 0.735, 125.0, Path("."), Path("header.spice"), Path("cells.spice"))
+def test_deck_sweeps_vctrl_once_for_each_level_of_c1(tunnelling, tmp_path):
+    # the deck includes the cells merged, with the DAC written for its code
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((deck.ROOT / "blocks" / f"{cell}.sp").read_text()
+                             for cell in ("bias", "dac", "mirror", "gm", "ring", "sscp", "lpf")))
+    corner = deck.Corner("ff", 0.735, 125.0, tmp_path, Path("header.spice"), cells)
     result = fit.Fit(corner="ff", vdd=0.735, vmid=0.339, vctrl_min=0.13, vctrl_max=0.57,
                      pd_common=0.18, dco=[(0, 3e9, 2e9), (1023, 8e9, 2e9)])
     lines = leakage.leakage_deck(corner, result, tunnelling).splitlines()

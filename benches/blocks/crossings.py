@@ -92,10 +92,15 @@ def save(directory, record):
 
 
 def tuning_points(lines):
-    """Rows of the dco_tuning deck as dictionaries of floats."""
+    """Rows of the dco_tuning deck as dictionaries of floats.
+
+    A point whose transient failed prints its row with empty values, and it is left out as a
+    missing point."""
     rows = []
     for line in lines:
         if line.startswith("code="):
+            if re.search(r"=(\s|$)", line):
+                continue
             try:
                 rows.append({key: float(value) for key, value in
                              (word.split("=") for word in line.split())})
@@ -298,8 +303,9 @@ def dco_measures(lines):
             "fine_span_min_code": narrowest,
             "f_lowest_ghz": min(row["f_ghz"] for row in rows),
             "f_highest_ghz": max(row["f_ghz"] for row in rows),
-            "kfine_min_ghz_v": min(gains, key=lambda gain: gain if not math.isnan(gain) else -1),
-            "kfine_max_ghz_v": max(gains),
+            # a code without its VMID or VCAL point leaves both gain rows missing
+            "kfine_min_ghz_v": min(gains, key=lambda gain: -1 if math.isnan(gain) else gain),
+            "kfine_max_ghz_v": max(gains, key=lambda gain: math.inf if math.isnan(gain) else gain),
             "vmid_v": bias["vmid"]}
 
 

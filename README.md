@@ -219,8 +219,9 @@ The loop bench runs the whole IP as transistors. It first searches the DAC code 
 put the free-running DCO on 6.25 GHz with the loop held open (REF held low), fits the blocks that
 the loop model needs with the DCO at that code, then closes the loop with the first reference
 edge 20 ps after the ring's zero crossing, and judges lock over the last 10 reference cycles.
-Every transient of the whole deck merges each group of equal parallel devices into one device
-with m=, which kept the drawn deck's DC levels within 0.2 mV and took about half the run
-time; the runs under
-mismatch keep every device. The design review and its covering cases are in [doc/design_review.rst](doc/design_review.rst),
+Every deck of the whole IP merges each group of equal parallel devices into one device with
+m=, a seeded group at the mean of its members' offsets, and a deck whose code is static carries
+the DAC written for that code, so that the units of one level merge too. The merged decks keep
+the drawn deck's DC levels within 0.2 mV, and the dco and loop benches at ff take 0.46 of
+their CPU before ([Run time](doc/cpu_table.rst)). The design review and its covering cases are in [doc/design_review.rst](doc/design_review.rst),
 and every design failure with its cause and fix in [doc/failures.rst](doc/failures.rst).
