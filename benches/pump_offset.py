@@ -104,7 +104,10 @@ def measure(directory, header, source, sigma=SIGMA, seeds=SEEDS, trims=TRIMS, bo
     for seed in seeds:
         text, _ = seed_netlist(source, seed, sigma, cells=("sscp",))
         netlist = directory / f"sscp_seed{seed}.sp"
-        netlist.write_text(deck.merge_parallel(text))
+        # drawn, not merged: the pump's devices run in weak inversion, where a merged group's
+        # second order moved the offset sigma by up to a fifth at ff (whole CI run of 08fcced),
+        # and this deck costs under a CPU minute
+        netlist.write_text(text)
         deck.RUN_COUNT["runs"] += 1
         deck.run_ngspice(directory, f"offset_seed{seed}",
                          offset_deck(header, netlist.name, trims, boosts))

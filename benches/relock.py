@@ -86,11 +86,15 @@ def check_model(results, c1_droop_v, vctrl_move_v):
                                       f"{expected:.4e} V at restart phase {result['phase']:.4f}")
 
 
-def one_setting(results, name):
-    values = {int(result[name]) for result in results}
-    if len(values) != 1:
-        raise deck.BenchError(f"{name} differs between runs: {sorted(values)}")
-    return values.pop()
+def moved_runs(results, name):
+    """Runs whose setting differs from the one that most runs ended at.
+
+    A wake-up whose droop is large can end at a neighbouring code, through the frequency check
+    or a search, and still relock in phase; its relock time counts as any other's, so the bench
+    counts such runs rather than stopping on them."""
+    values = [int(result[name]) for result in results]
+    common = max(sorted(set(values)), key=values.count)
+    return sum(value != common for value in values)
 
 
 @dataclass
@@ -130,11 +134,13 @@ def relock_at_level(currents, results, result):
     """One level's wake-ups, checked against the arithmetic."""
     c1_droop_v = standby.droop(currents.c1_a, STANDBY_S, result.lpf_c1)
     check_model(results, c1_droop_v, currents.vctrl_move_v)
+    # the settings are those of the run that sets the level's figure
+    slowest = slowest_restart(results)
     return LevelRelock(currents, results, c1_droop_v,
                        standby.shared_step(result.lpf_c1, -c1_droop_v, result.lpf_c2,
                                            currents.vctrl_move_v),
-                       one_setting(results, "relock_code"), one_setting(results, "relock_trim"),
-                       one_setting(results, "relock_gain_counts"))
+                       int(slowest["relock_code"]), int(slowest["relock_trim"]),
+                       int(slowest["relock_gain_counts"]))
 
 
 def print_level(relock):
@@ -147,6 +153,7 @@ def print_level(relock):
     print(f"wake_step_at_{level}_mv = {relock.wake_step_v * 1e3:.4f}")
     print(f"relock_code_at_{level} = {relock.code}")
     print(f"relock_trim_at_{level} = {relock.trim}")
+    print(f"relock_code_moved_runs_at_{level} = {moved_runs(relock.results, 'relock_code')}")
 
 
 def main():

@@ -87,14 +87,34 @@ The dco and loop benches at ff took 66.7 and 40.4 CPU minutes on a clean clone o
 23.6 and 26.1 on the work tree over it, run side by side on this 8-core machine with other runs
 beside them (``signoff sim signoff/vioclk.toml dco loop --corner ff``), 0.46 of the CPU before.
 
-Every figure that is not a mismatch figure came out the same at ff, to its printed digits or
-within the solver's tolerance: the merged and written netlists lie 0.001 mV apart at DC, but
-a transient of another netlist takes other time steps, and the ring's frequency at 3 ps steps
-moves by up to about 2e-4 with them. The largest changes were in the loop bench (lock_wander
-0.161 to 0.150 ps, model_error_pct 19.07 to 19.19 %, the fitted detector gain 0.8798 to
-0.8658 V/rad, whose DCO run at the preset's code ran 1.4 MHz slower), and in the dco bench
-f_code_min_ghz went from 2.0953 to 2.0952. The mismatch figures moved by the merge's second
-order and every row stays met:
+Every figure that is not a mismatch figure was compared with a run of 8279e0b on this machine:
+the dco and loop benches at ff above, the model bench at tt and the relock bench at ff and
+125 °C (``signoff sim`` of each on a clean clone of 8279e0b and on the work tree over it). The
+merged and written netlists lie 0.001 mV apart at DC, but a transient of another netlist takes
+other time steps, and with the same start the loop deck's phase drifted 0.43 ps from the unit
+by unit merge's over the first 30 ns at ff (hand runs with ideal code sources), so the figures
+of the transients move within the solver's tolerance. The rest comes from the 1 GOhm rshunt on
+the internal nodes of the drawn deck's extra devices (above). The differences:
+
+- dco bench at ff: f_code_min_ghz 2.0953 against 2.0952 and dac_step_nominal_mhz 14.49
+  against 14.48; every other nominal figure to its printed digits.
+- loop bench at ff: lock_wander_ps 0.161 against 0.150 and model_error_pct 19.07 against
+  19.19, with the fitted detector gain 0.8798 against 0.8658 V/rad, whose DCO run at the
+  preset's code ran 1.4 MHz slower (2.2e-4).
+- model bench at tt: jitter_rms_ps 2.420 against 2.441, most of it the ring's share (0.538
+  against 0.592 ps, the charge-kick transient on the written DAC), bw_min_mhz 4.647 against
+  4.634, bw_max_mhz 4.762 against 4.734, peaking_max_db 0.762 against 0.764, cold_lock_us
+  12.588 against 12.628 and hop_us 0.492 against 0.480. The pending hop_stale_us went from
+  3.132 to 2.092 and pump_offset_sigma_v, a mismatch figure, from 0.1117 to 0.1154 V.
+- relock bench at ff and 125 °C: relock_us 0.666 against 1.250. The bottom of the pump's
+  output range, which sets the lowest lock level, moved from 0.13 to 0.12 V, one step of the
+  fit's 10 mV sweep, and C1's hold leakage there is 4.32 nA against 3.18 nA at 0.13 V. The
+  drawn pump deck's 1 GOhm shunts added about 1 nA to the pump's 20 nA at 0.12 V, just enough
+  to put that point under the range's threshold. With the shunt at 1 TOhm the drawn and merged
+  pump decks agree within 0.02 % and both put the bottom at 0.12 V (hand runs of the fit's
+  pump deck), so 1.25 µs is the nearer figure, and the row (2 µs) is still met.
+
+The mismatch figures moved by the merge's second order and every row stays met:
 
 ==========================  ===========  ===========
 dco bench at ff             8279e0b      merged

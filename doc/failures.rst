@@ -119,6 +119,13 @@ Operating point singular with nodes on off devices only
    With EN low, and at the detector's dummy switches, some nodes connect only to devices that
    are off, and the operating point failed. Every deck sets rshunt = 1 GOhm, which adds 0.7 nA at
    0.7 V to each node and droops the 4 fF hold capacitors by 0.1 % over one reference period.
+   ngspice puts the shunt on the internal nodes of every device too, so a deck of many devices
+   leaks more through it. In the relock bench's block fit at ff and 125 °C the drawn pump drew
+   about 1 nA more than the merged one over its output sweep (20 nA at 0.12 V), which put
+   0.12 V just under the output range's threshold, so the lowest lock level was 0.13 V and
+   relock there 0.666 µs. With the netlists merged the level is 0.12 V, C1 leaks 4.32 nA there
+   and relock takes 1.250 µs. At a 1 TOhm shunt the drawn and merged pump decks agree within
+   0.02 % and both give 0.12 V (hand runs of the fit's pump deck, work tree over 8279e0b).
 
 The whole deck costs 12 ms a time point
    About 650 BSIM-CMG devices take about 15 µs each a step, so 3 ns of the whole deck at a 2 ps

@@ -324,3 +324,23 @@ def test_a_sweep_without_the_pump_range_fails():
     levels = {"vmid": 0.35, "vctrl_min": 0.13, "vctrl_max": 0.57}
     with pytest.raises(MeasureError, match="inside the pump's range"):
         leakage.pump_range(np.array([0.6, 0.7]), levels)
+
+
+# settings held after the wake-ups
+
+def test_runs_that_ended_at_another_code_are_counted():
+    results = [{"relock_code": code} for code in (246, 246, 247, 246, 245)]
+    assert relock.moved_runs(results, "relock_code") == 2
+    assert relock.moved_runs(results[:2], "relock_code") == 0
+
+
+def test_a_level_takes_the_settings_of_its_slowest_run(tmp_path):
+    runs = [{"phase": 0.1, "relock_s": 1e-6, "relock_code": 246, "relock_trim": 5,
+             "relock_gain_counts": 59, "c1_droop_v": -1e-3, "vctrl_move_v": 2e-3},
+            {"phase": 0.2, "relock_s": 3e-6, "relock_code": 247, "relock_trim": 6,
+             "relock_gain_counts": 60, "c1_droop_v": -1e-3, "vctrl_move_v": 2e-3}]
+    currents = leakage.Standby(level="vctrl_min", volts=0.12, c1_a=-1e-3 * 64e-12 / relock.STANDBY_S,
+                               vctrl_a=0.0, vctrl_effective_a=0.0, vctrl_move_v=2e-3)
+    fitted = fit.Fit(corner="ff", vdd=0.735, lpf_c1=64e-12, lpf_c2=1.2e-12)
+    level = relock.relock_at_level(currents, runs, fitted)
+    assert (level.code, level.trim, level.gain) == (247, 6, 60)

@@ -42,12 +42,14 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit b93f196, with an empty HOME, on
-8 cores: 79 minutes in all (4748 s), the specification phase 64.4 minutes and the planted
-faults 14.4. The run of 97e95eb, the same code, gave the same figure in every row. It ended in
-SIGNOFF OPEN: every row of the specification passed at every corner (28
-of 34 items; the six open ones are rows beyond the specification, each on the pending list),
-and the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 08fcced, with an empty HOME, on
+8 cores: 74 minutes in all (4423 s), the specification phase 58.1 minutes and the planted
+faults 15.0. Its specification phase ended in OPEN: every row of the specification passed at
+every corner (28 of 34 items; the six open ones are rows beyond the specification, each on the
+pending list). Its faults check failed 3 of 4, because the relock bench stopped on the filter
+fault where one wake-up ended at the neighbouring code; the bench now counts such runs and
+prints its figure, and its own run and that fault's were made again on the next commit (Run
+time). Only SIGNOFF PASS is signed off, so this is not a sign-off.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -59,8 +61,8 @@ and at both ends of VCTRL's range. The margin is the distance to the nearer limi
 unit. Stretch rows gate nothing, and jitter_stretch is missed at ff (3.20 ps against 3, with
 three recorded attempts). The last nine rows are beyond the specification: the range rows
 under mismatch and hop are met, supply_pushing and pullin_offset are missed and stay on the
-pending list with their recorded attempts, hop_stale gives 3.13 µs at tt and 1.80 at ss and no
-figure at ff, where the sequence does not relock after a hop from an entry stored 20 °C away,
+pending list with their recorded attempts, hop_stale gives 2.09 µs at tt, 1.99 at ss and
+12.79 at ff, where a hop from an entry stored 20 °C away goes through a search,
 standby_power is missed (below), and duty_trimmed and hop_offset are not built yet.
 
 The bias core and outputs, the DAC's reference and minimum source, the mirror and the gm are
@@ -71,25 +73,25 @@ attempts.
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
-| lock_wander_typical | loop | ps | ≤ 2 | 0.076 |  |  | 1.924 |
+| lock_wander_typical | loop | ps | ≤ 2 | 0.033 |  |  | 1.967 |
 | lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_wander | loop | ps | ≤ 2 | 0.076 | 0.129 | 0.161 | 1.839 |
-| model_agreement | loop | % | ≤ 20 | 9.15 | 9.16 | 19.07 | 0.93 |
+| lock_wander | loop | ps | ≤ 2 | 0.033 | 0.107 | 0.15 | 1.85 |
+| model_agreement | loop | % | ≤ 20 | 9.06 | 9.48 | 19.19 | 0.81 |
 | power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
 | power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
 | range_low | dco | GHz | ≤ 3.25 | 2.115 | 1.842 | 2.095 | 1.135 |
 | range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.273 | 10.4 | 1.023 |
 | fine_span | dco | MHz | ≥ 150 | 311.9 | 159.5 | 444.1 | 9.5 |
-| dac_step | dco | MHz | ≤ 50 | 23.29 | 16.64 | 29.49 | 20.51 |
-| duty (stretch) | dco | % | ≤ 3 | 1.78 | 1.77 | 1.75 | 1.22 |
-| jitter | model | ps | ≤ 4 | 2.42 | 1.653 | 3.203 | 0.797 |
-| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.42 | 1.653 | 3.203 | -0.203 |
-| bw_min | model | MHz | ≥ 3 | 4.647 | 3.405 | 4.606 | 0.405 |
-| bw_max | model | MHz | ≤ 6 | 4.762 | 3.434 | 4.863 | 1.137 |
-| peaking | model | dB | ≤ 1.5 | 0.762 | 0.702 | 1.106 | 0.394 |
-| cold_lock | model | us | ≤ 20 | 12.59 | 12.54 | 12.58 | 7.412 |
-| relock | relock | us | ≤ 2 |  |  | 0.666 | 1.334 |
-| ref_spur | spur | dBc | ≤ -35 | -83.48 | -93.66 | -74.12 | 39.12 |
+| dac_step | dco | MHz | ≤ 50 | 23.3 | 16.69 | 29.3 | 20.7 |
+| duty (stretch) | dco | % | ≤ 3 | 1.78 | 1.77 | 1.73 | 1.22 |
+| jitter | model | ps | ≤ 4 | 2.441 | 1.575 | 3.217 | 0.783 |
+| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.575 | 3.217 | -0.217 |
+| bw_min | model | MHz | ≥ 3 | 4.634 | 3.418 | 4.579 | 0.418 |
+| bw_max | model | MHz | ≤ 6 | 4.734 | 3.789 | 4.829 | 1.171 |
+| peaking | model | dB | ≤ 1.5 | 0.764 | 0.7 | 1.111 | 0.389 |
+| cold_lock | model | us | ≤ 20 | 12.63 | 12.53 | 12.58 | 7.372 |
+| relock | relock | us | ≤ 2 |  |  | 1.25 | 0.75 |
+| ref_spur | spur | dBc | ≤ -35 | -83.5 | -93.67 | -74.13 | 39.13 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
 | logic_cases | logic | cases | ≥ 8 | 50 |  |  | 42 |
 | reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
@@ -98,13 +100,13 @@ attempts.
 | hold_slack | flow | ns | ≥ 0 | 0.0256 |  |  | 0.0256 |
 | unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
 | derate | flow | % | ≥ 5 | 5 |  |  | 0 |
-| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.412 | 1.967 | 2.589 | 0.6607 |
-| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.629 | 7.159 | 8.86 | 0.9086 |
-| supply_pushing | dco | MHz/mV | ≤ 1 | 6.495 | 12.34 | 2.89 | -11.34 |
+| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.416 | 1.967 | 2.594 | 0.6562 |
+| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.599 | 7.154 | 8.803 | 0.9045 |
+| supply_pushing | dco | MHz/mV | ≤ 1 | 6.496 | 12.34 | 2.89 | -11.34 |
 | duty_trimmed | dco | % | ≤ 1 |  |  |  | no figure (pending) |
 | pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
-| hop | model | us | ≤ 2 | 0.492 | 1.808 | 0.428 | 0.192 |
-| hop_stale | model | us | ≤ 2 |  |  |  | no figure (pending) |
+| hop | model | us | ≤ 2 | 0.48 | 0.348 | 0.432 | 1.52 |
+| hop_stale | model | us | ≤ 2 | 2.092 | 1.992 | 12.79 | -10.79 |
 | hop_offset | model | us | ≤ 2 |  |  |  | no figure (pending) |
 | standby_power | standby | mW | ≤ 0.2 | 1.805 | 1.635 | 2.046 | -1.846 |
 
@@ -128,19 +130,22 @@ threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 34.4 | 31.7 | 35.0 |
-| dco | 43.1 | 35.3 | 48.9 |
-| flow | 53.3 |  |  |
-| model | 14.6 | 11.6 | 12.6 |
-| spur | 6.5 | 6.0 | 7.3 |
-| relock |  |  | 16.3 (ff, 125 °C) |
-| standby | 0.8 | 0.8 | 0.9 |
-| logic | 4.7 |  |  |
+| loop | 21.5 | 20.9 | 22.6 |
+| dco | 18.3 | 13.6 | 19.3 |
+| flow | 68.4 |  |  |
+| model | 8.0 | 6.9 | 8.3 |
+| spur | 4.1 | 3.8 | 4.6 |
+| relock |  |  | 13.6 (ff, 125 °C) |
+| standby | 0.5 | 0.5 | 0.5 |
+| logic | 5.8 |  |  |
 
-The specification phase used 364 CPU minutes and the faults about 23 more, about 387 in all,
-against our aim of 60 minutes on 8 cores and 200 CPU minutes (ci-wall-time on the pending list).
-The whole run of 070137c, before the transients merged parallel devices, took 103 minutes and
-about 583 CPU minutes, with the loop and dco benches at 355.8 CPU minutes against 228.3 here.
+The benches of the specification phase used 241 CPU minutes, and the whole run about 269 with
+the faults and the tests, against our aim of 60 minutes on 8 cores and 200 CPU minutes
+(ci-wall-time on the pending list). Every deck now merges its equal parallel devices, the
+seeded ones included, and carries the DAC written for its code where the code is static: on
+this machine the dco and loop benches at ff took 49.7 CPU minutes against 107.1 on a clean
+clone of 8279e0b. The flow, which signoff starts last, took 38 wall minutes on two threads from
+20 minutes in and ended the specification phase; every other bench had ended 24 minutes in.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
@@ -149,7 +154,7 @@ Two commands do all the set-up and the work on a fresh machine that has the tool
 
 | Command | What it does |
 | --- | --- |
-| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; 40 to 52 minutes on three cores, the loop bench's time |
+| `make main` | installs what is missing (`make setup`), runs the loop, dco and model benches at tt side by side and draws their plots in `build/main/plots`; as long as the loop bench at tt, which took 21.5 CPU minutes in the whole CI run of 08fcced (`make main` itself took 52.4 minutes on 31a5603 and was not rerun) |
 | `make test` | installs what is missing, runs the tests of the measurements, prints the pending list and runs `signoff run signoff/vioclk.toml` whole, whose last line is the verdict |
 
 `make main` runs the three benches under names that no row judges (`loop_figures`,
