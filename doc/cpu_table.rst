@@ -16,20 +16,27 @@ two threads):
 
 .. include:: cpu_minutes.rst
 
-In that run, of commit b93f196, the whole run took 79 minutes, 64.4 of them the
-specification phase and 14.4 the faults, and about 387 CPU minutes: 364 for the benches of the
-specification phase and about 23 for those of the faults (the filter fault's relock bench 16.0,
-the monitor fault's logic bench 4.8, the flow fault 1.3 and the mirror fault's standby runs
-0.7). The flow, started about 35 minutes in, ended the specification phase. The run of 97e95eb,
-the same code, took 85 minutes and about 384 CPU minutes with a model bench outside CI on the
-machine for its first 25 minutes or so. The whole run of 62.5 minutes and about 360 CPU
-minutes, of d505711, was on blocks without the current path's instances and benches without
-the supply and range figures.
+In that run, of commit 8c0c148 on a clean clone with an empty HOME on 8 cores, the whole run
+took 81.0 minutes, 63.1 of them the specification phase and 17.3 the faults, and about
+301 CPU minutes with the tests: 270 for the benches of the specification phase, and the rest
+the faults and the tests. Two relock benches run by hand shared the machine for its first 17
+minutes. The run of 08fcced, alone on the machine, gave the same figure in every row and took
+74 minutes (the specification phase 58.1, the faults 15.0) and about 269 CPU minutes, 241 of
+them the specification phase, but its faults check failed on the filter fault, where the relock
+bench stopped (design failures, Relock bench stopped on the filter fault). The whole run of
+b93f196, the code of 8279e0b, took 79 minutes and about 387 CPU minutes on another machine
+(364 in the specification phase).
 
-The loop bench is the largest: its 66-cycle settling run of the whole transistor deck is most of
-its 32 to 35 CPU minutes a corner. The dco bench comes close (35 to 49) with its tuning curve,
-the DC sweeps of every code under mismatch, which carry every instance, and the duty runs. The flow is the longest single job in wall time,
-about 22 minutes on two threads, most of it the detailed router on the rate table's flops.
+In both runs the flow ended the specification phase. signoff queues it last, because the
+locked rows that name it come after those of the other benches, so it starts only when the
+transistor benches free a core (20 and 26 minutes in) and then takes 36 to 38 wall minutes on
+two threads, while every other bench had ended 24 and 30 minutes in. Its CPU minutes did not
+change with this work (68.4 and 66.4 here, 53.3 in the run of b93f196 on a faster machine).
+
+The loop bench is the largest of the transistor benches: its 66-cycle settling run of the whole
+deck is most of its 24 to 26 CPU minutes a corner. The dco bench takes 16 to 23 with its tuning
+curve, fine span, DC sweeps of every code under mismatch and duty runs. The flow is the longest
+single job in wall time, most of it the detailed router on the rate table's flops.
 
 Where the time went back
 ------------------------
@@ -113,6 +120,31 @@ the internal nodes of the drawn deck's extra devices (above). The differences:
   to put that point under the range's threshold. With the shunt at 1 TOhm the drawn and merged
   pump decks agree within 0.02 % and both put the bottom at 0.12 V (hand runs of the fit's
   pump deck), so 1.25 µs is the nearer figure, and the row (2 µs) is still met.
+
+The rows of the whole CI run of 8c0c148 against those of b93f196 (the code of 8279e0b), at
+tt, ss and ff, where any printed figure differs:
+
+=====================  ========================  ========================
+Row                    b93f196                   8c0c148
+=====================  ========================  ========================
+lock_wander            0.076, 0.129, 0.161       0.033, 0.107, 0.150
+model_agreement        9.15, 9.16, 19.07         9.06, 9.48, 19.19
+jitter                 2.420, 1.653, 3.203       2.441, 1.575, 3.217
+bw_min                 4.647, 3.405, 4.606       4.634, 3.418, 4.579
+bw_max                 4.762, 3.434, 4.863       4.734, 3.789, 4.829
+peaking                0.762, 0.702, 1.106       0.764, 0.700, 1.111
+cold_lock              12.59, 12.54, 12.58       12.63, 12.53, 12.58
+hop                    0.492, 1.808, 0.428       0.480, 0.348, 0.432
+relock (ff, 125 °C)    0.666                     1.250
+ref_spur               −83.48, −93.66, −74.12    −83.50, −93.67, −74.13
+supply_pushing         6.495, 12.34, 2.89        6.496, 12.34, 2.89
+=====================  ========================  ========================
+
+Every other row of the specification gave the same figure. The loop's wander is a residual of
+30 to 160 fs in a noiseless transient, the size of the time-step differences above. The relock figure is the pump range's step above. The change of bw_max and hop at ss
+(3.434 to 3.789 MHz and 1.808 to 0.348 µs) was not traced to its cause; at N = 25 the loop runs
+at trim 13 from 20 gain counts there, and both rows stay met. hop_stale, on the pending list,
+went from 3.13 µs at tt, 1.80 at ss and no figure at ff to 2.09, 1.99 and 12.79.
 
 The mismatch figures moved by the merge's second order and every row stays met:
 

@@ -301,12 +301,11 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 08fcced, with an empty
-HOME, on 8 cores, which took 74 minutes. Its specification phase ended in OPEN: every row of
-the specification passed at every corner, and the six open items are rows beyond the
-specification on the pending list. Its faults check failed 3 of 4, because the relock bench
-stopped on the filter fault when one wake-up ended at the neighbouring code; the bench now
-counts such runs and prints its figure (Run time). Only SIGNOFF PASS is signed off.
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 8c0c148, with an empty
+HOME, on 8 cores, which took 81.0 minutes. The run of 08fcced gave the same figure in every
+row. It ended in **SIGNOFF OPEN**: every row of the specification passed at every corner, the six
+open items are rows beyond the specification on the pending list, and the faults check
+passed 4 of 4. Only SIGNOFF PASS is signed off.
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -550,12 +549,12 @@ Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-.ci/run on a clean clone of 08fcced they were as follows (one bench and corner on one core, the
-flow on two threads, 8 cores). That run took 74 minutes (the specification phase 58.1, the
-planted faults 15.0), and the benches of the specification phase used 241 CPU minutes, about
-269 in all with the faults and the tests, against the aim of 60 minutes and 200 CPU minutes
-(ci-wall-time on the pending list). The page Run time tells where the time goes, what took it
-back and how the machines' speed varies between runs:
+.ci/run on a clean clone of 8c0c148 they were as follows (one bench and corner on one core, the
+flow on two threads, 8 cores). That run took 81.0 minutes (the specification phase 63.1,
+the planted faults 17.3), and the benches of the specification phase used 270 CPU minutes,
+about 301 in all with the faults and the tests, against the aim of 60 minutes and 200 CPU
+minutes (ci-wall-time on the pending list). The page Run time tells where the time goes, what
+took it back and how the machines' speed varies between runs:
 
 .. include:: cpu_minutes.rst
 

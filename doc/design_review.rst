@@ -584,7 +584,9 @@ the bench or run that covers each case, or says that nothing covers it yet.
        125 °C C1 leaks −3.2 nA at 0.130 V and 2.4 nA at 0.570 V, and the slowest relock is
        0.670 µs, at the bottom of the range (signoff sim of the relock bench at ff and 125 °C
        on commit c4489b4, model), against 0.242 µs with C1 at VMID in the same signoff sim
-       on commit 8700b94.
+       on commit 8700b94. With the block fit's decks merged, which took the drawn deck's
+       shunt leakage out of the pump's range, the bottom level is 0.120 V, where C1 leaks
+       −4.3 nA, and the slowest relock is 1.250 µs (whole CI run of 8c0c148).
      - relock bench, relock_us at ff and 125 °C, the slowest of the three levels
    * - R7-5a
      - moderate
@@ -609,8 +611,9 @@ the bench or run that covers each case, or says that nothing covers it yet.
      - The real-number DCO's fine path is linear at the K_fine of the locked code, so a wake-up
        at an end level differs from the VMID one only in its leakage, not in its loop gain.
      - None in the model. Relock after standby says that only the leakage is taken at each
-       level; the end levels' margin to 2 µs (0.670 µs at the bottom) is large against the
-       gain's spread.
+       level. The slowest end level took 0.670 µs when this was filed and takes 1.250 µs since
+       the fit's decks merge, and CP-5 estimates that the end level's own fine gain would take
+       it past 2 µs, so the margin is no longer large against the gain's spread.
      - relock bench, per-level figures (relock_at_vctrl_min_us and the others)
    * - R7-5d
      - minor

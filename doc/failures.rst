@@ -201,6 +201,16 @@ Relock bench took C1's leakage where the preset gate sees no voltage
    0.670 µs at the bottom of the range, against 0.242 µs before (signoff sim of the relock
    bench at ff and 125 °C on commits c4489b4 and 8700b94, model). The gate is unchanged.
 
+Relock bench stopped on the filter fault
+   The bench required every wake-up of a level to end at one code, trim and gain count, and
+   stopped otherwise. With the lowest lock level at 0.12 V (the note on the shunt under
+   Simulation) and the planted filter fault's 8 pF C1, C1 drooped about 67 mV over the standby,
+   one wake-up ended at code 247 where the others ended at 246, and the bench stopped, so the
+   fault's relock row gave no figure and the faults check failed 3 of 4 (whole CI run of
+   08fcced). Such a wake-up still relocks in phase, and its relock time counts as any other's.
+   A level now takes the code, trim and gain count of its slowest run, which sets its figure,
+   and prints how many runs ended at another code (relock_code_moved_runs_at_LEVEL).
+
 DAC steps under mismatch
 ------------------------
 

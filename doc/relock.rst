@@ -76,11 +76,12 @@ Results
 -------
 
 The figures come from the model, with the leakage, gains and restart time from the schematic
-blocks at the same corner (no layout exists yet). They were made by the signoff sim of the
-relock bench at ff and 125 °C on commit c4489b4
-(``signoff sim signoff/vioclk.toml relock --corner ff --at temp=125 --out build/h2_relock``,
-the ff corner at 0.735 V with passives at 0.8), with BSIM-CMG's gate tunnelling on
-(igcmod = 1), which converged at DC at all three levels.
+blocks at the same corner (no layout exists yet). They were made by the relock bench at ff and
+125 °C in the whole CI run of 8c0c148 (the ff corner at 0.735 V with passives at 0.8), with
+BSIM-CMG's gate tunnelling on (igcmod = 1), which converged at DC at all three levels. Its
+block fit takes every deck with its equal parallel devices merged. Before that, the drawn pump
+deck's 1 GOhm shunts on the internal nodes of its devices put the bottom of the pump's range at
+0.130 V, where C1 leaks 3.18 nA and the relock took 0.666 µs (design failures, Simulation).
 
 .. list-table::
    :header-rows: 1
@@ -93,44 +94,44 @@ the ff corner at 0.735 V with passives at 0.8), with BSIM-CMG's gate tunnelling 
      - Note
    * - lock level of C1 and VCTRL (V)
      - 0.339
-     - 0.130
+     - 0.120
      - 0.570
      - VMID and the pump's range from the fit
    * - relock to 10 ps after 100 µs of standby (µs)
      - 0.110
-     - 0.670
-     - 0.534
+     - 1.250
+     - 0.558
      - limit 2 µs; the zooms ran at the bottom, the other two are their coarse grid's slowest
    * - C1 discharge current (pA)
-     - 31.4
-     - −3185
-     - 2386
-     - −3184 at the bottom with igcmod = 0
+     - 31.2
+     - −4319
+     - 2387
+     - −4318 at the bottom with igcmod = 0
    * - VCTRL discharge current at the level (pA)
-     - −67.9
-     - −858
+     - −67.8
+     - −1144
      - 696
-     - at VMID: filter 10.5, pump 2.3, gm input −80.6; 11.2 with igcmod = 0
+     - at VMID: filter 10.5, pump 2.3, gm input −80.6; 11.0 with igcmod = 0
    * - effective VCTRL current over the standby (pA)
-     - −65.5
-     - −240
-     - 280
+     - −65.4
+     - −248
+     - 281
      - the constant current passed to the model
    * - droop of C1 (mV)
      - 0.049
-     - −4.97
+     - −6.75
      - 3.73
      - C1 from the fit
    * - move of VCTRL in standby (mV)
      - +5.45
-     - +20.0
-     - −23.3
+     - +20.7
+     - −23.4
      - on C2 alone
    * - step of VCTRL after wake-up (mV)
      - +0.052
-     - +5.25
+     - +7.00
      - −4.09
-     - charge-weighted mean of the two; 12.0 MHz at the bottom
+     - charge-weighted mean of the two; 16.0 MHz at the bottom
 
 .. list-table::
    :header-rows: 1
@@ -140,25 +141,25 @@ the ff corner at 0.735 V with passives at 0.8), with BSIM-CMG's gate tunnelling 
      - ff, 125 °C
      - Note
    * - median relock over the 32 coarse restart phases at the bottom (µs)
-     - 0.628
-     - slowest coarse phase 0.666
+     - 1.162
+     - slowest coarse phase 1.198
    * - largest VCTRL current over the pump's range, C1 at VMID (pA)
-     - −2273
+     - −2992
      - at the bottom of the range
    * - ring restart (ns)
      - 0.21
      - from the fit
    * - code / trim / measured gain (counts)
-     - 246 / 5 / 61
-     - as the RTL held them, the same at every level
+     - 246 / 5 / 59
+     - as the RTL held them, the same at every level and in every run
    * - K_fine at the code (GHz/V)
      - 2.29
      -
    * - bandwidth at the locked trim, with BOOST (MHz)
-     - 3.30, 24.0
+     - 3.29, 23.9
      -
    * - CPU minutes, of which the fit and the wake-ups
-     - 11.6, 5.6, 5.8
+     - 16.5, 4.1, 12.3
      - 28 ngspice runs with no rerun, 138 runs of the RTL
 
 The row is judged at ff alone. Before the leakage was taken at the ends of the range, the same
@@ -168,16 +169,16 @@ of 5.11 and 5.28 MHz at trims 10 and 15. Neither corner has been run with the th
 
 At VMID the leakage is small. C1 leaks 31 pA, most of the VCTRL current is gate tunnelling
 into the gm's wide PMOS input pair, and after wake-up the step shrinks to 0.05 mV. The relock
-there is set by the restart phase, from 0.014 µs near lock to 0.110 µs over the coarse grid
-and 0.242 µs half a cycle away (zoomed run of the variant above). At the ends of the range the
-direct preset gate on C1 has 0.21 to 0.23 V across it, and C1 leaks −3.2 nA at the bottom and
-2.4 nA at the top, above the 2 nA that the plan budgeted. Gate tunnelling plays no part there
-(−3.18 nA with igcmod = 0). Over the standby C1 moves by 5.0 and 3.7 mV,
-and VCTRL moves 20 to 23 mV back towards the middle of the range. After wake-up the step is
-5.25 mV (12 MHz) at the bottom and −4.09 mV at the top, and pulling it in with the boosted loop
-takes 0.59 to 0.67 µs at the bottom and 0.44 to 0.53 µs at the top, whatever the restart phase
-(coarse grids of the same run, read again from its traces with the bench's own lock time). The
-slowest relock is a third of the 2 µs limit.
+there is set by the restart phase, up to 0.110 µs over the coarse grid. At the ends of the
+range the direct preset gate on C1 has about 0.22 V across it, and C1 leaks −4.3 nA at the
+bottom and 2.4 nA at the top, above the 2 nA that the plan budgeted. Gate tunnelling plays no
+part there (−4.32 nA with igcmod = 0). Over the standby C1 moves by 6.7 and 3.7 mV, and VCTRL
+moves 21 to 23 mV back towards the middle of the range. After wake-up the step is 7.0 mV
+(16.0 MHz) at the bottom and −4.09 mV at the top, and pulling it in with the boosted loop takes
+1.16 µs at the bottom in the median of the coarse grid and 1.25 µs at the slowest zoomed phase,
+so the restart phase matters little there. The slowest relock is 0.75 µs inside
+the 2 µs limit, and at the bottom the wake-up error is just above the 15 MHz that the boosted
+loop is budgeted to pull in.
 
 What is not modelled
 --------------------

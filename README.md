@@ -42,14 +42,12 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 08fcced, with an empty HOME, on
-8 cores: 74 minutes in all (4423 s), the specification phase 58.1 minutes and the planted
-faults 15.0. Its specification phase ended in OPEN: every row of the specification passed at
-every corner (28 of 34 items; the six open ones are rows beyond the specification, each on the
-pending list). Its faults check failed 3 of 4, because the relock bench stopped on the filter
-fault where one wake-up ended at the neighbouring code; the bench now counts such runs and
-prints its figure, and its own run and that fault's were made again on the next commit (Run
-time). Only SIGNOFF PASS is signed off, so this is not a sign-off.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 8c0c148, with an empty HOME, on
+8 cores: 81.0 minutes in all, the specification phase 63.1 minutes and the planted faults
+17.3. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28 of
+34 items; the six open ones are rows beyond the specification, each on the pending list), and
+the faults check passed 4 of 4. The run of 08fcced gave the same figure in every row. Only
+SIGNOFF PASS is signed off, so this is not a sign-off.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -130,22 +128,24 @@ threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 21.5 | 20.9 | 22.6 |
-| dco | 18.3 | 13.6 | 19.3 |
-| flow | 68.4 |  |  |
-| model | 8.0 | 6.9 | 8.3 |
-| spur | 4.1 | 3.8 | 4.6 |
-| relock |  |  | 13.6 (ff, 125 °C) |
+| loop | 26.0 | 23.6 | 26.4 |
+| dco | 21.0 | 15.5 | 23.0 |
+| flow | 66.4 |  |  |
+| model | 9.8 | 8.5 | 9.5 |
+| spur | 5.9 | 4.6 | 5.4 |
+| relock |  |  | 16.5 (ff, 125 °C) |
 | standby | 0.5 | 0.5 | 0.5 |
-| logic | 5.8 |  |  |
+| logic | 6.4 |  |  |
 
-The benches of the specification phase used 241 CPU minutes, and the whole run about 269 with
-the faults and the tests, against our aim of 60 minutes on 8 cores and 200 CPU minutes
-(ci-wall-time on the pending list). Every deck now merges its equal parallel devices, the
-seeded ones included, and carries the DAC written for its code where the code is static: on
-this machine the dco and loop benches at ff took 49.7 CPU minutes against 107.1 on a clean
-clone of 8279e0b. The flow, which signoff starts last, took 38 wall minutes on two threads from
-20 minutes in and ended the specification phase; every other bench had ended 24 minutes in.
+The benches of the specification phase used 270 CPU minutes, against our aim of 60 minutes on
+8 cores and 200 CPU minutes (ci-wall-time on the pending list); two relock benches run by hand
+shared the machine for the run's first 17 minutes. The run of 08fcced, alone on the machine,
+gave the same figure in every row with 241 CPU minutes in its specification phase (58.1
+minutes). Every deck now merges its equal parallel devices, the seeded ones included, and
+carries the DAC written for its code where the code is static: on this machine the dco and loop
+benches at ff took 49.7 CPU minutes against 107.1 on a clean clone of 8279e0b. The flow, which
+signoff starts last, started 26 minutes in, took about 37 wall minutes on two threads and ended
+the specification phase; every other bench had ended 30 minutes in.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
