@@ -744,8 +744,11 @@ the bench or run that covers each case, or says that nothing covers it yet.
        the mean keeps a seed the same die in the DC sweeps, the step runs and the duty runs. The nominal DC sweep of every code takes the merged cells too, and every
        deck with a static code takes the DAC written for that code. With every seed the dco
        bench's sweep deck has 370 devices, as the merged nominal one, and its duty runs 312
-       (``signoff sim`` of the dco bench at tt on the work tree over 8279e0b). The failures
-       note and R8-6 now say what was done.
+       (``signoff sim`` of the dco bench at tt on the work tree over 8279e0b, and the whole CI
+       run of 8c0c148 at every corner). The model bench's pump-offset deck, seeded on the pump
+       alone, stays drawn: merged, its offset sigma moved by up to a fifth at ff (whole CI run
+       of 08fcced), because the pump's devices run in weak inversion at −40 °C, and the deck
+       costs under a CPU minute. The failures note and R8-6 now say what was done.
      - dco bench, devices_seeded_merged_max and devices_duty_seeded_max at tt, ss and ff;
        tests of a seeded group's merge against its drawn devices on two device laws
    * - CP-5
