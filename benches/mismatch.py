@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import deck
+from benches.noise_sources import read_subckt
 from model.steps import read_sweep
 
 MISMATCH_CELLS = ("bias", "dac", "mirror", "gm")
@@ -114,17 +115,12 @@ def mirror_devices(netlist, pattern):
     """The mirror's devices of one side in the netlist file, as (saved vector, multiplier).
 
     A merged device stands for m drawn ones, and ngspice's ids is that of one of them."""
-    devices, inside = [], False
-    for line in deck.joined_lines(Path(netlist).read_text()):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == "mirror"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and pattern.match(words[0]):
+    devices = []
+    for line in read_subckt(netlist, "mirror").lines:
+        name = line.split()[0]
+        if pattern.match(name):
             multiplier = _MULTIPLIER.search(line)
-            devices.append((f"@n.xpll.xmirror.{keyword}[ids]",
+            devices.append((f"@n.xpll.xmirror.{name.lower()}[ids]",
                             int(multiplier.group(1)) if multiplier else 1))
     if not devices:
         raise deck.BenchError(f"{Path(netlist).name}: no mirror device named like {pattern.pattern}")
