@@ -317,13 +317,13 @@ and a negative one is a miss. Stretch rows gate nothing.
 .. include:: results_table.rst
 
 Every row of the specification is met at every corner. The nearest to their limits are
-model_agreement at ff (19.07 % against 20), the fine span at ss (159.5 MHz against 150), hold
-slack of the routed logic (26 ps), bandwidth at ss (3.41 MHz against 3), jitter at ff
-(3.20 ps against 4; the 3 ps stretch row is missed there, with three attempts in the design
+model_agreement at ff (19.19 % against 20), the fine span at ss (159.5 MHz against 150), hold
+slack of the routed logic (26 ps), bandwidth at ss (3.42 MHz against 3), jitter at ff
+(3.22 ps against 4; the 3 ps stretch row is missed there, with three attempts in the design
 failures) and peaking at ff (1.11 dB against 1.5). The output duty under mismatch is 1.78 % at
 worst against the 3 % stretch row. Of the rows beyond the specification, the range rows under
-mismatch and hop are met at every corner, hop_stale at ss alone (3.13 µs at tt, and at ff the
-sequence does not relock after the hop to 13), supply_pushing is missed (Supply, mismatch and
+mismatch and hop are met at every corner, hop_stale at ss alone (2.09 µs at tt, and at ff the
+hop from 13 to 25 goes through a search, 12.79 µs), supply_pushing is missed (Supply, mismatch and
 temperature), and pullin_offset is missed: the boosted loop alone, with the pump's transfer
 shifted by two sigma of its boosted offset (0.223, 0.243 and 0.261 V), pulls in no hand-over
 error of 5 MHz of both signs. With the frequency check on, those dies lock after one correction
