@@ -27,6 +27,14 @@ bench stopped (design failures, Relock bench stopped on the filter fault). The w
 b93f196, the code of 8279e0b, took 79 minutes and about 387 CPU minutes on another machine
 (364 in the specification phase).
 
+No bench grew with this work, against runs of 8279e0b on the same machine: the dco and loop
+benches at ff fell from 66.7 and 40.4 to 23.6 and 26.1 CPU minutes, the model bench at tt from
+14.5 to 11.7 and the relock bench from 19.7 to 16.6. Inside the relock bench the wake-ups grew
+from 10.7 to 12.2 CPU minutes, because its lowest level is now 0.12 V, where the larger droop
+makes each relock run longer, while its fit fell from 8.4 to 5.4 (``signoff sim`` of each bench
+on clean clones). Against the run of b93f196 on another machine the flow (53.3 to 66.4) and the
+logic bench (4.7 to 6.4) took more with unchanged files, which is the machine's speed.
+
 In both runs the flow ended the specification phase. signoff queues it last, because the
 locked rows that name it come after those of the other benches, so it starts only when the
 transistor benches free a core (20 and 26 minutes in) and then takes 36 to 38 wall minutes on
