@@ -46,49 +46,47 @@ PLOTS ?= build/plots
 PLOT_NAME ?= model bench at tt (signoff sim $(CONFIG) model --corner tt)
 plots:
 	mkdir -p $(PLOTS)
-	$(PYTHON) model/plots.py --loop $(LOOP_RUN) --dco $(DCO_RUN) --out $(PLOTS)
-	$(PYTHON) model/noise.py $(MODEL_RUN)/phase_noise.csv $(PLOTS)/phase_noise_tt.png --run "$(PLOT_NAME)"
+	$(PYTHON) sim/plots.py --loop $(LOOP_RUN) --dco $(DCO_RUN) --noise $(MODEL_RUN)/phase_noise.csv \
+		--run "$(PLOT_NAME)" --out $(PLOTS)
 
 # the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt
 RUN ?= build/signoff/vioclk
 plots-corners:
-	$(PYTHON) model/plots.py --loop $(RUN)/spec/loop/tt --dco $(RUN)/spec/dco/tt $(RUN)/spec/dco/ss \
-		$(RUN)/spec/dco/ff --out doc/plots
-	$(PYTHON) model/noise.py $(RUN)/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
-		--run "$(RUN_NAME)"
+	$(PYTHON) sim/plots.py --loop $(RUN)/spec/loop/tt --dco $(RUN)/spec/dco/tt $(RUN)/spec/dco/ss \
+		$(RUN)/spec/dco/ff --noise $(RUN)/spec/model/tt/phase_noise.csv --run "$(RUN_NAME)" --out doc/plots
 
 # the datasheet's tables of every row at every corner and of each bench's CPU minutes, from a
 # whole signoff run; RUN_NAME is how the tables name that run
 datasheet-tables:
-	$(PYTHON) benches/results.py --run $(RUN) --name "$(RUN_NAME)" --markdown
+	$(PYTHON) sim/results.py --run $(RUN) --name "$(RUN_NAME)" --markdown
 
 # pump transfer (output current against differential input) at tt
 pump:
-	$(PYTHON) benches/pump.py $(PUMP_DIR)
+	$(PYTHON) sim/pump.py $(PUMP_DIR)
 
 # hand decks of every block at one corner
 CORNER ?= tt
 blocks:
-	$(PYTHON) benches/blocks/run.py $(CORNER) $(DECKS)
+	$(PYTHON) sim/blocks/run.py $(CORNER) $(DECKS)
 
 # shortest hand deck of each block at the crossings of the corners, JOBS crossings at a time;
 # not part of CI. CROSSINGS=ss_cold picks one, and crossings-table reprints the last results.
 JOBS ?= 2
 crossings: setup
-	$(PYTHON) benches/blocks/crossings.py run --jobs $(JOBS) $(CROSSINGS)
+	$(PYTHON) sim/blocks/crossings.py run --jobs $(JOBS) $(CROSSINGS)
 
 crossings-table:
-	$(PYTHON) benches/blocks/crossings.py table $(CROSSINGS)
+	$(PYTHON) sim/blocks/crossings.py table $(CROSSINGS)
 
 # every bench with corners rerun with all wire loads doubled (--at wscale=2), and the change of
 # every margin against the last signoff run in doc/wire2_table.rst; not part of CI.
 # WIRE2_BENCHES="loop dco" runs some of them and WIRE2_JOBS=4 four at a time; wire2-table
 # rebuilds the table from earlier runs, against the figures of WIRE2_BASE (a values.csv) if given.
 wire2: setup
-	$(PYTHON) benches/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES)) $(if $(WIRE2_JOBS),--jobs $(WIRE2_JOBS))
+	$(PYTHON) sim/wire2.py $(if $(WIRE2_BENCHES),--benches $(WIRE2_BENCHES)) $(if $(WIRE2_JOBS),--jobs $(WIRE2_JOBS))
 
 wire2-table:
-	$(PYTHON) benches/wire2.py --no-run $(if $(WIRE2_BASE),--base $(WIRE2_BASE)) \
+	$(PYTHON) sim/wire2.py --no-run $(if $(WIRE2_BASE),--base $(WIRE2_BASE)) \
 		$(if $(RUN_NAME),--base-name "$(RUN_NAME)")
 
 # logic: self-checking bench around the real-number models, reset test, lint
@@ -122,7 +120,7 @@ lint:
 RING_NOISE_DIR ?= build/ring_noise
 ring-noise: setup
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(RING_NOISE_DIR)/model
-	$(PYTHON) benches/ring_noise_check.py $(RING_NOISE_DIR)/model/spec/model/$(CORNER) $(RING_NOISE_DIR)/$(CORNER)
+	$(PYTHON) sim/ring_noise_check.py $(RING_NOISE_DIR)/model/spec/model/$(CORNER) $(RING_NOISE_DIR)/$(CORNER)
 
 # tests: the measurements' own tests, the pending list, then sign-off whole
 test: setup pytest pending signoff

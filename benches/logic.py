@@ -2,14 +2,13 @@
 """logic bench: the RTL closed around the real-number models, one self-checking case a run."""
 
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck, rnm_sim  # noqa: E402
+from sim import deck, rnm_sim  # noqa: E402
 from model.lock import LockError, lock_time, read_trace  # noqa: E402
 
 COLD_LOCK_LIMIT_S = 20e-6
@@ -79,23 +78,12 @@ CASES = [
     ("calibrate_out_of_reach", "calibrate_out_of_reach", []),
 ]
 
-VERDICT = re.compile(r"^case (\S+): (pass|fail(?: \((.*)\))?)$")
-
 
 def parameter_file():
     fitted = rnm_sim.ROOT / "rnm" / "params_tt.txt"
     if not fitted.is_file():
         raise SystemExit(f"logic bench: the fitted parameter file {fitted} is missing")
     return fitted
-
-
-def verdict(completed, testbench_case):
-    """(passed, reason) from the testbench's own case line."""
-    lines = [VERDICT.match(line) for line in completed.stdout.splitlines()]
-    lines = [match for match in lines if match]
-    if len(lines) != 1 or lines[0].group(1) != testbench_case:
-        raise rnm_sim.SimulationError(f"case {testbench_case}: no single verdict line in the output")
-    return lines[0].group(2) == "pass", lines[0].group(3) or ""
 
 
 def cold_lock_reason(workdir, completed, n):
@@ -127,7 +115,7 @@ def main():
             n = int(plusargs[0].split("=")[1])
             extra.append(f"+trace={workdir / f'cold_lock_{n}.txt'}")
         completed = rnm_sim.run(executable, workdir, params, [f"+case={testbench_case}"] + extra)
-        passed, reason = verdict(completed, testbench_case)
+        passed, reason = rnm_sim.verdict(completed, testbench_case)
         if testbench_case == "cold_lock":
             phase_reason = cold_lock_reason(workdir, completed, n)
             if phase_reason:

@@ -9,10 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from sim import characterise, deck  # noqa: E402
 from model import compare, fit, measure  # noqa: E402
 from model import loop as loop_model  # noqa: E402
-from benches.preset import find_preset, logic_trim  # noqa: E402
+from sim.preset import find_preset, logic_trim  # noqa: E402
 
 N_RATIO = 25
 F_TARGET = N_RATIO * deck.F_REF
@@ -91,7 +91,7 @@ def main():
 
     # The model needs the DCO at the preset's code alone, so the fit leaves out the other codes.
     before = deck.child_cpu_minutes()
-    result = fit.characterise(corner, codes=[preset["code"]])
+    result = characterise.characterise(corner, codes=[preset["code"]])
     params = fit.loop_params(result)
     if [int(row[0]) for row in params["dco"]] != [preset["code"]]:
         raise deck.BenchError(f"the fit holds codes {[row[0] for row in params['dco']]}, not the "

@@ -11,9 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck, pump_offset, rnm_sim  # noqa: E402
-from benches.logic import verdict  # noqa: E402
-from model import fit, noise  # noqa: E402
+from sim import characterise, deck, phase_noise, pump_offset, rnm_sim  # noqa: E402
+from model import fit  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.lock import LockError, lock_time, lock_times, read_trace  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
@@ -136,7 +135,7 @@ def hop_case(executable, workdir, params_path, case, name, plusargs=()):
     try:
         completed = rnm_sim.run(executable, workdir, params_path,
                                 [f"+case={case}", f"+trace={trace}", *plusargs])
-        passed, reason = verdict(completed, case)
+        passed, reason = rnm_sim.verdict(completed, case)
         if not passed:
             raise deck.BenchError(f"{name}: {reason}")
         return (rnm_sim.hops(completed.stdout), *read_trace(trace))
@@ -218,7 +217,7 @@ def pullin_run(executable, workdir, params_path, via, offset_v, handover_mhz, li
                 f"+cp_offset_v={offset_v:.6f}", f"+via={via}"]
     try:
         completed = rnm_sim.run(executable, workdir, params_path, plusargs)
-        passed, reason = verdict(completed, "pullin")
+        passed, reason = rnm_sim.verdict(completed, "pullin")
         if passed:
             outcome = (f"pass, {rnm_sim.figure(completed, 'pullin_us'):.3f} us, "
                        f"{rnm_sim.figure(completed, 'corrections'):.0f} corrections")
@@ -303,7 +302,7 @@ def loop_figures(params, finals):
 def jitter(corner, params, loop):
     """The random-jitter estimate at 6.25 GHz through the loop that the logic trimmed at N = 25."""
     try:
-        figures = noise.estimate(corner, params, loop, corner.directory)
+        figures = phase_noise.estimate(corner, params, loop, corner.directory)
     except (MeasureError, loop_model.LoopError) as error:
         raise deck.BenchError(f"the noise estimate gives no figure: {error}") from error
     for name, value in figures.items():
@@ -312,7 +311,7 @@ def jitter(corner, params, loop):
 
 def main():
     corner = deck.Corner.from_environment()
-    params_path, _ = fit.fit_at_corner(corner, "model")
+    params_path, _ = characterise.fit_at_corner(corner, "model")
     offset_sigma = pump_offset_sigma(corner)
     finals = cold_lock(params_path, corner.directory)
     started = deck.child_cpu_minutes()

@@ -10,8 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck, leakage, rnm_sim  # noqa: E402
-from benches.logic import verdict  # noqa: E402
+from sim import characterise, deck, leakage, rnm_sim  # noqa: E402
 from model import fit, loop, standby  # noqa: E402
 from model.lock import LockError, lock_time, read_trace  # noqa: E402
 
@@ -60,7 +59,7 @@ def wake_once(executable, params_path, workdir, index, phase, c1_leak_a, vctrl_l
                             ["+case=standby_wake", f"+n={N}", f"+standby_cycles={STANDBY_CYCLES}",
                              f"+wake_phase={phase:.9f}", f"+c1_leak_a={c1_leak_a:.6e}",
                              f"+vctrl_leak_a={vctrl_leak_a:.6e}", f"+trace={trace}"])
-    passed, reason = verdict(completed, "standby_wake")
+    passed, reason = rnm_sim.verdict(completed, "standby_wake")
     if not passed:
         raise deck.BenchError(f"wake-up at restart phase {phase:.9f}: {reason}")
     wake_s = rnm_sim.figure(completed, "wake_s")
@@ -158,7 +157,7 @@ def print_level(relock):
 
 def main():
     corner = deck.Corner.from_environment()
-    params_path, result = fit.fit_at_corner(corner, "relock")
+    params_path, result = characterise.fit_at_corner(corner, "relock")
     print(f"ring_restart_ns = {result.ring_restart * 1e9:.2f}")
 
     # leakage in hold at each lock level

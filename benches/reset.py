@@ -11,11 +11,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from sim import deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FILE_LIST = ROOT / "rtl" / "files.f"
-TESTBENCH = ROOT / "benches" / "reset_tb.sv"
+TESTBENCH = ROOT / "sim" / "logic" / "reset_tb.sv"
 DIV16_MODES = 3
 PORT_MODES = 6
 TIMEOUT_S = 600

@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
-from benches.preset import find_preset, logic_trim  # noqa: E402
+from sim import deck  # noqa: E402
+from sim.preset import find_preset, logic_trim  # noqa: E402
 from model import measure, spur  # noqa: E402
 
 N_RATIO = 25

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from sim import deck  # noqa: E402
 from model import measure  # noqa: E402
 
 # the DAC sinks its current in standby, so the bounds of the code bound the power

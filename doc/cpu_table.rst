@@ -50,7 +50,7 @@ Where the time went back
 ------------------------
 
 Every transient of the whole deck includes the netlist with each group of equal parallel
-devices merged into one device with m= (merge_parallel in benches/deck.py). The DAC alone drew
+devices merged into one device with m= (merge_parallel in sim/deck.py). The DAC alone drew
 574 of the deck's 932 devices, 16 equal devices a unit so that their offsets average, and a
 12 ns run of the loop deck took 134 s as drawn and 76 s merged (hand runs at tt). The loop
 bench fell from 69, 67 and 73 CPU minutes at tt, ss and ff (whole run of 070137c) to 33, 32 and
@@ -68,7 +68,7 @@ a seed stays the same die in the DC sweeps, the step runs and the duty runs. N e
 parallel carry, to first order, N times the current of one device at their mean offset. The
 second order is the members' spread about their mean: the drawn group carries more current, by
 (sigma_w / n Ut)^2 / 2 in weak inversion (about 5 % for sigma_w = 10 mV, n = 1.2 and 25 °C) and by about
-(sigma_w / Vov)^2 in strong inversion. The tests of benches/deck.py check it on both laws over
+(sigma_w / Vov)^2 in strong inversion. The tests of sim/deck.py check it on both laws over
 400 draws of a 16-device group, and they fail for an offset scaled by two or drawn afresh for
 the group. On the whole deck the merged sweep of every code of seed 1 at tt carried 0.67 % less
 ring current than its drawn deck on average (0.81 % at most), its largest step was 2.34 LSB
@@ -78,7 +78,7 @@ sweep of every code takes the merged cells as well.
 
 Where the code is static (every transient of the whole deck, the model and relock benches'
 block decks and the leakage sweep) the DAC is written for its code (dac_for_code in
-benches/deck.py). The unary units that are on are equal parallel branches, and so are those
+sim/deck.py). The unary units that are on are equal parallel branches, and so are those
 that are off, so each group's switch gates go on one control line and its unit nodes on one
 node, with every wire load kept, and the merge makes each group two devices. The deck drives the
 code lines of one level from one kit inverter, which moved the loop's phase by 0.024 ps against

@@ -170,7 +170,7 @@ otherwise.
      - the blocks that it includes
 
 The deck files keep their includes of the drawn blocks, so a deck still runs by hand on them.
-For that run, ``python3 benches/blocks/header.py CORNER FOLDER`` writes the corner header and
+For that run, ``python3 sim/blocks/header.py CORNER FOLDER`` writes the corner header and
 ``.spiceinit`` into a folder, and a copy of the deck with its ``../../blocks/`` includes made
 absolute runs there with ``ngspice -b``. Note that ngspice looks for a relative include in its
 working folder first, and from a folder two levels under ``build/`` the deck's
@@ -181,11 +181,11 @@ work tree on top of 8279e0b:
 
 .. code-block:: sh
 
-   python3 benches/blocks/header.py tt build/handcheck/drawn
+   python3 sim/blocks/header.py tt build/handcheck/drawn
    sed "s#^\.include \.\./\.\./blocks/#.include $PWD/blocks/#" \
-       benches/blocks/dco_enable.sp > build/handcheck/drawn/dco_enable_drawn.sp
+       sim/blocks/dco_enable.sp > build/handcheck/drawn/dco_enable_drawn.sp
    (cd build/handcheck/drawn && ngspice -b dco_enable_drawn.sp > dco_enable_drawn.log)
-   python3 benches/blocks/run.py tt dco_enable --out build/handcheck/merged
+   python3 sim/blocks/run.py tt dco_enable --out build/handcheck/merged
 
 Beside these, the runner's copy was run once with the DAC merged by unit, as dco_tuning gets
 it (``merged/dac.sp`` in place of ``merged/dac_code448.sp``), and both the drawn and the merged

@@ -49,7 +49,7 @@ Hold capacitors of 2 fF still too slow at ss
 
 Pump offset under threshold mismatch
    With 10 mV of delvtrand on every pump device, the input offset was 0.33 V sigma at TRIM 0
-   over 8 seeds (benches/pump_offset.py). The whole bias current runs through the tails and
+   over 8 seeds (sim/pump_offset.py). The whole bias current runs through the tails and
    mirrors in weak inversion, where 10 mV moves a current by about 30 %, and the signal current
    is a small part of it. Longer devices can't help where the gates sit at 0.15 V. The tails
    now follow the degeneration through TRIM[2:0], so the bias is only about 1.2 times the
@@ -73,7 +73,7 @@ Pump offset growing with temperature after the current was cut
    copies accurate the gain fell by 8 %, so the degeneration resistors are 8 % smaller and the
    tails 8 % larger. The zero-current input is now within ±0.035 V at tt, ss and ff over
    -40 to 125 °C, and at the crossings, with the gain and trim steps as before. The decks that
-   show it are the fit's pump transfer at ss and 125 °C, and benches/pump_offset.py for the
+   show it are the fit's pump transfer at ss and 125 °C, and sim/pump_offset.py for the
    mismatch (0.07 to 0.10 V sigma at tt and ss).
 
    Without rshunt, the DC sweep at -40 °C (ss and ff) does not converge, with or without this
@@ -745,7 +745,7 @@ The whole CI run took 103 minutes and about 583 CPU minutes
    offsets average. A 12 ns run of the loop deck took 134 s as drawn and 76 s with each unit's
    devices as one device with m=16, and ended with VCTRL within 2e-8 V of the drawn deck (hand
    runs at tt). Every whole-deck transient now includes the netlist with each group of equal
-   parallel devices merged into one with m= (merge_parallel in benches/deck.py). In a nominal
+   parallel devices merged into one with m= (merge_parallel in sim/deck.py). In a nominal
    run the merged device is the same circuit; a seeded device carries its own offset and never
    merges, so the mismatch runs keep every instance. The dco bench at tt then gave the same
    figures as before (f(0) 2.1149 GHz, DAC step 24.03 MHz, duty 1.78 %) in 36 CPU minutes.

@@ -8,12 +8,13 @@ estimate: we simulate how sensitive the output phase is to each noise source and
 each device makes, and combine the two with the fitted loop. The jitter of a noiseless transient
 is never reported as random jitter.
 
-`model/noise.py` holds the equations and `benches/noise_sources.py` the ngspice decks.
-`noise.estimate(corner, params, loop, folder)` takes the fitted parameter file of the corner and
-the loop at 6.25 GHz after trim, and returns jitter_rms_ps, one jitter figure for each source
-and ring_pn_1mhz_dbc. It writes `phase_noise.csv` (L(f) by source and in total, on 40 points a
-decade) and `noise_sources.txt` (the sensitivities and noise it measured) into the folder, and
-`python3 model/noise.py TABLE PNG --run RUN` draws the table.
+`model/noise.py` holds the equations, `sim/noise_sources.py` the ngspice decks, and
+`sim/phase_noise.py` the runs of each source and the estimate drawn from them.
+`phase_noise.estimate(corner, params, loop, folder)` takes the fitted parameter file of the
+corner and the loop at 6.25 GHz after trim, and returns jitter_rms_ps, one jitter figure for
+each source and ring_pn_1mhz_dbc. It writes `phase_noise.csv` (L(f) by source and in total, on
+40 points a decade) and `noise_sources.txt` (the sensitivities and noise it measured) into the
+folder, and `python3 sim/plots.py --noise TABLE --run RUN --out FOLDER` draws the table.
 
 Sources
 -------
@@ -167,8 +168,8 @@ Results
 
 The figures below come from the blocks and benches of commit 0a316f2, where the DAC's gate line
 is filtered by 200 kΩ and 20 pF (a corner of 36 kHz at tt with the unit gates). Each corner ran
-once through `signoff sim` of a private configuration whose only bench calls
-`fit.characterise` at the corner and then `noise.estimate`. The loop is taken at the code that
+once through `signoff sim` of a private configuration whose only bench runs the block fit at the
+corner and then the noise estimate. The loop is taken at the code that
 the fit gives for 6.25 GHz, with the fine and detector gains there, and with the pump trim that
 the logic's trim law sets from the fine gain it would measure (0, 8 and 0). All figures are
 estimates from the model, in ps rms from 10 kHz to 100 MHz at 6.25 GHz.
@@ -284,7 +285,7 @@ Transient check of the ring
 The ring's row rests on our own method (the ISF from kicks and the noise folded through it), and
 at tt it puts the ring's figure of merit near 167 dB, so we checked it once against a transient
 in which the ring's devices make their noise. `make ring-noise` (CORNER ?= tt) runs the model
-bench for the corner's netlist, header and fit, and then `benches/ring_noise_check.py`, which
+bench for the corner's netlist, header and fit, and then `sim/ring_noise_check.py`, which
 prints the figures below. It is not part of CI.
 
 The deck
@@ -325,7 +326,7 @@ Measurement
 The figures come from the schematic, from one run of the check at tt on the blocks of commit
 d6989de with the check as committed beside this section: the model bench of
 `signoff sim signoff/vioclk.toml model --corner tt` (11.6 CPU minutes, ring at 1 MHz −93.03
-dBc/Hz) and then `benches/ring_noise_check.py` on its folder (35.5 CPU minutes, 21.8 wall
+dBc/Hz) and then `sim/ring_noise_check.py` on its folder (35.5 CPU minutes, 21.8 wall
 minutes with two ngspice runs at a time). L(f) is in dBc/Hz at 1 MHz from 6.25 GHz, free
 running.
 

@@ -23,10 +23,10 @@ Method
 
 The relock bench (``benches/relock.py``) runs at one corner in four steps.
 
-1. The block fit (``model/fit.py``) measures every block at the corner and writes the models'
-   parameter file. The ring's restart time, the pump's output range and R, C1 and C2 come from
+1. The block characterisation (``sim/characterise.py``) measures every block at the corner and
+   writes the models' parameter file. The ring's restart time, the pump's output range and R, C1 and C2 come from
    there.
-2. The leakage deck (``benches/leakage.py``) holds the IP in standby at DC: EN, STBY and HOLD
+2. The leakage deck (``sim/leakage.py``) holds the IP in standby at DC: EN, STBY and HOLD
    high, CPEN and BOOST low, the DAC at its code for 6.25 GHz, with the bias, DAC, mirror, ring,
    gm, pump and filter as transistors. The detector's held outputs are sources at its common
    mode in lock. In standby C1 keeps the level the loop locked at, and VCTRL starts from the

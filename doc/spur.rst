@@ -24,7 +24,7 @@ Bench
 The spur bench (``benches/spur.py``) runs the whole transistor deck at one corner, in the same
 way as the loop bench, and makes seven or eight ngspice runs one after another.
 
-1. The preset search of the loop bench (``benches/preset.py``) finds the DAC code nearest
+1. The preset search of the loop bench (``sim/preset.py``) finds the DAC code nearest
    6.25 GHz with VCTRL at VMID (PRESET high, REF held low), then runs the same code with VCTRL at
    VCAL (CAL high). These two runs give the fine gain K_fine in Hz/V. They also give the fine
    gain per unit of fine current, Δf / ΔI_fine, where I_fine is the drain current of the

@@ -1,21 +1,12 @@
-#!/usr/bin/env python3
-"""Random jitter estimate at 6.25 GHz from simulated sensitivities and device noise, shaped by the loop."""
+"""Random jitter at 6.25 GHz from the sensitivities and device noise of the blocks, shaped by the loop."""
 
-import argparse
-import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from benches import deck  # noqa: E402
-from benches import noise_sources as sources  # noqa: E402
-from benches.preset import free_run  # noqa: E402
-from model import fit, measure, steps  # noqa: E402
-from model import loop as lp  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from model import fit, measure
+from model import loop as lp
+from model.measure import MeasureError
 
 BOLTZMANN = 1.380649e-23
 N_TOP = 25
@@ -247,191 +238,75 @@ def channel_code(params, f_target=F_OUT):
     return code, float(np.interp(code, table[:, 0], table[:, 1]))
 
 
-# the sources, each as L(f) in 1/Hz at the output
+# each source as L(f) in 1/Hz at the output
 
-def ring_cycle(signals, kicks):
-    """The last whole cycle before the first kick: start, period, and the ring's nets over it."""
-    t = signals["time"]
-    differential = signals["ring.P0"] - signals["ring.N0"]
-    rising = measure.crossings(t, differential, 0.0, 1)
-    clean = rising[rising < kicks[0] - sources.KICK_WIDTH]
-    if clean.size < 3:
-        raise MeasureError("fewer than three ring cycles before the first kick")
-    start, period = float(clean[-2]), float(clean[-1] - clean[-2])
-    falling = measure.crossings(t, differential, 0.0, -1)
-    falling = falling[(falling > start) & (falling < start + period)]
-    if falling.size != 1:
-        raise MeasureError(f"{falling.size} falling crossings of P0 - N0 in the bias cycle, not one")
-    cycle = (t >= start) & (t <= start + period)
-    return {"rising": rising, "start": start, "period": period,
-            "supply": float(np.mean(signals["ring.VRING"][cycle])),
-            # the detector samples P0 and N0 where they cross
-            "common": float(np.interp(falling[0], t, signals["ring.P0"]))}
-
-
-def ring_source(corner, runs, signals, kicks, cycle, supply_sensitivity, frequency, notes):
-    """Free-running L(f) of the ring: ISF of P0 from the kicks, device noise at the bias points."""
-    phases, steps = phase_steps(cycle["rising"], kicks, sources.KICK_WIDTH)
-    coefficients = isf_fit(phases, steps / sources.KICK_CHARGE)
-    notes += [f"kick_charge_c {sources.KICK_CHARGE:.3e}"]
-    notes += [f"kick {x:.4f} {step:.6e}" for x, step in zip(phases, steps)]
-    notes += [f"isf_coefficient_rad_per_c {value:.6e}" for value in coefficients]
-
-    bias_phase = 2 * np.pi * np.arange(sources.BIAS_POINTS) / sources.BIAS_POINTS
-    bias_time = cycle["start"] + bias_phase / (2 * np.pi) * cycle["period"]
-    ports = [key.split(".", 1)[1] for key in signals if key.startswith("ring.")]
-    bias = {port: np.interp(bias_time, signals["time"], signals[f"ring.{port}"]) for port in ports}
-    devices, spectra = sources.ring_noise(corner, runs, bias)
-
-    white = np.empty((len(devices), len(spectra)))
-    flicker = np.empty((len(devices), len(spectra), frequency.size))
-    for d, (name, _) in enumerate(devices):
-        vector = sources.noise_vector("xring", name)
-        for x, table in enumerate(spectra):
-            total, slow = table[vector] ** 2, table[vector + "_1overf"] ** 2
-            white[d, x] = float(np.median(total - slow))
-            flicker[d, x] = loglog(frequency, table["frequency"], slow)
-    legs = [supply_sensitivity if other == "VRING" else 0.0 for _, other in devices]
-    free = ring_phase_noise(frequency, isf_value(coefficients, bias_phase), white, flicker, legs)
-    notes += [f"ring_free_dbc {f:.0e} {level:.2f}" for f, level in zip(frequency[::GRID_PER_DECADE],
-                                                                         dbc(free[::GRID_PER_DECADE]))]
-    return free
-
-
-def supply_source(corner, runs, code, cycle, params, loop, notes):
-    """VCTRL-referred noise (V^2/Hz) of DAC, mirror, bias and gm, and the supply's sensitivity.
-
-    The current into VRING is referred to VCTRL through the gain from VCTRL, so the measured fine
-    gain turns it into frequency without a hand value for the ring's gain.
-    """
-    spectra, gain, contributions = sources.supply_noise(corner, runs, code, cycle["supply"],
-                                                        params["vmid_v"])
-    if gain.real <= 0:
-        raise MeasureError(f"VCTRL does not raise the current into the ring's supply ({gain:.4g} A/V)")
-    sensitivity = 2 * np.pi * loop.kfine / gain.real
-    notes += [f"supply_gain_a_per_v {gain.real:.6e}",
-              f"supply_sensitivity_rad_per_c {sensitivity:.6e}"]
-    notes += [f"supply_share {block} {share:.4f}"
-              for block, share in sources.block_shares(contributions).items()]
-    return spectra, sensitivity
-
-
-def vdd_source(corner, runs, code, params, frequency, notes):
-    """Free-running L(f) that a white SUPPLY_NOISE_V on VDD gives through the DCO's pushing.
-
-    The pushing is measured at the channel's code with VCTRL held at VMID, 10 mV either side of
-    the corner's supply, and taken as flat with frequency: L = k^2 S_v / (2 f^2).
-    """
-    moved = {}
-    for sign in (+1, -1):
-        run = free_run(replace(corner, directory=runs), f"vdd_{'high' if sign > 0 else 'low'}",
-                       deck.Controls(code=code), vctrl=params["vmid_v"],
-                       vdd_offset=sign * SUPPLY_STEP_V, stop=2.0e-9, settle=0.6e-9)
-        moved[sign] = run["f"]
-    pushing = steps.pushing(moved[+1], moved[-1], SUPPLY_STEP_V)
-    notes += [f"supply_pushing_hz_per_v {pushing:.6e}",
-              f"supply_noise_v_per_rthz {SUPPLY_NOISE_V:.3e}"]
-    return pushing, pushing ** 2 * SUPPLY_NOISE_V ** 2 / (2 * frequency ** 2)
-
-
-def detector_source(corner, runs, params, loop, cycle, frequency, notes):
+def detector_level(variance, slow, floor, loop):
     """Input-referred L(f) of track-and-hold and pump, in the DCO's phase.
 
-    Each sample holds kT/C, white from one reference cycle to the next, so L = var/Kpd^2 T.
-    The pump's white floor W only flows for the window, and its slow noise F(f) all the time:
-    L = (F(f) + W T/T_cp) / (2 (Kpd g_cp)^2).
+    Each sample holds kT/C of variance var, white from one reference cycle to the next, so
+    L = var / Kpd^2 T. The pump's white floor W only flows for the window, and its slow noise
+    F(f) all the time: L = (F(f) + W T/T_cp) / (2 (Kpd g_cp)^2).
     """
-    trim, boost = pump_setting(params, loop)
-    held = sources.sampler_noise(corner, runs, params, cycle["common"], trim, boost)
-    variance = power_law_integral(held["frequency"], held["onoise_spectrum"] ** 2)
-    pump = sources.pump_noise(corner, runs, params, cycle["common"], trim, boost)
-    floor, slow = split_floor(pump["frequency"], pump["onoise_spectrum"] ** 2)
-    slow = loglog(frequency, pump["frequency"], slow)
-    notes += [f"pump_trim {trim} boost {int(boost)}",
-              f"sampled_common_mode_v {cycle['common']:.6f}",
-              f"held_noise_v_rms {np.sqrt(variance):.6e}",
-              f"pump_floor_a2_per_hz {floor:.6e}"]
     return (variance / loop.kpd ** 2 * loop.t_ref
             + (slow + floor * loop.t_ref / loop.window) / (2 * (loop.kpd * loop.gcp) ** 2))
 
 
-def buffer_source(corner, runs, signals, kicks, cycle, frequency, notes):
-    """L(f) that the output buffer adds.
+def buffer_level(frequency, stages):
+    """L(f) that the output buffer adds, and the edge jitter (s) of its white noise.
 
-    A stage whose node is charged by I at its crossing, with channel noise S over the half swing
-    (time t), moves its edge by var = (S_white/2) t / I^2, white from edge to edge, and its slow
-    noise moves the delay by t i / I. So L = w^2 (sum var / f + sum t^2 F(f) / I^2 / 2).
+    stages lists (t, I, W, F(f)) of each stage: the node is charged by I at its crossing over the
+    half swing in time t, with a channel noise of white floor W and slow part F(f). Its white noise
+    moves the edge by var = (W/2) t / I^2, white from edge to edge, and its slow noise moves the
+    delay by t i / I. So L = w^2 (sum var / f + sum t^2 F(f) / I^2 / 2).
     """
-    stages = sources.buffer_points(signals, kicks[0] - sources.KICK_WIDTH, cycle["period"])
-    currents, spectra = sources.buffer_noise(corner, runs, stages)
     edge = 0.0
     drift = np.zeros_like(frequency)
-    for stage, current, table in zip(stages, currents, spectra):
-        if not current > 0:
-            raise MeasureError(f"no current charges buffer node {stage['node']} at its crossing")
-        rise = stage["swing"] / (2 * stage["slew"])
-        floor, slow = split_floor(table["frequency"], table["onoise_spectrum"] ** 2)
+    for rise, current, floor, slow in stages:
         edge += floor / 2 * rise / current ** 2
-        drift += rise ** 2 * loglog(frequency, table["frequency"], slow) / current ** 2
-        notes.append(f"buffer_stage {stage['node']} half_swing_s {rise:.4e} current_a {current:.4e} "
-                     f"floor_a2_per_hz {floor:.4e}")
-    notes.append(f"buffer_edge_jitter_s {np.sqrt(edge):.4e}")
-    return (2 * np.pi * F_OUT) ** 2 * (edge / F_OUT + drift / 2)
+        drift += rise ** 2 * slow / current ** 2
+    return (2 * np.pi * F_OUT) ** 2 * (edge / F_OUT + drift / 2), np.sqrt(edge)
 
 
-# the estimate
+def supply_level(pushing, frequency):
+    """Free-running L(f) that a white SUPPLY_NOISE_V on VDD gives through a pushing k taken as
+    flat with frequency: L = k^2 S_v / (2 f^2)."""
+    return pushing ** 2 * SUPPLY_NOISE_V ** 2 / (2 * frequency ** 2)
 
-def estimate(corner, params, loop, folder):
-    """Jitter from 10 kHz to 100 MHz at 6.25 GHz by source, and the ring's phase noise at 1 MHz.
 
-    Writes phase_noise.csv (L by source against offset) and noise_sources.txt (the measured
-    sensitivities and noise) into folder. Every figure is an estimate, never a simulated jitter.
+# the loop's shaping
+
+def shaped_levels(loop, frequency, temperature, free):
+    """L(f) of every source at the output, linear (per Hz), with the total of the IP's own.
+
+    free holds each source before the loop: the ring, the buffer and the supply as free-running
+    L(f), the detector's input-referred L(f), and the DAC's noise on VCTRL (V^2/Hz) as "vctrl".
     """
-    folder = Path(folder)
-    runs = folder / "noise"
-    runs.mkdir(parents=True, exist_ok=True)
-    print(f"noise: {NOTE}")
-    frequency = band_grid()
-    code, f_expected = channel_code(params)
-    notes = [f"# vioclk noise sources, {NOTE}",
-             f"# corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
-             f"dac_code {code}"]
-
-    signals, kicks = sources.ring_transient(corner, runs, code, 1 / f_expected)
-    cycle = ring_cycle(signals, kicks)
-    notes += [f"ring_frequency_hz {1 / cycle['period']:.6e}", f"ring_supply_v {cycle['supply']:.6f}"]
-    supply, supply_sensitivity = supply_source(corner, runs, code, cycle, params, loop, notes)
-    ring = ring_source(corner, runs, signals, kicks, cycle, supply_sensitivity, frequency, notes)
-    detector = detector_source(corner, runs, params, loop, cycle, frequency, notes)
-    buffer = buffer_source(corner, runs, signals, kicks, cycle, frequency, notes)
-    pushing, vdd = vdd_source(corner, runs, code, params, frequency, notes)
-
-    # shaping: the DCO's own noise by E = 1/(1+G), the reference side by H = G/(1+G)
+    # the DCO's own noise by E = 1/(1+G), the reference side by H = G/(1+G)
     error = np.abs(lp.error_transfer(loop, frequency)) ** 2
     tracking = np.abs(lp.jitter_transfer(loop, frequency)) ** 2
     # a VCTRL disturbance v gives the DCO the phase 2 pi K_fine v / (2 pi j f)
     vctrl_to_phase = (loop.kfine / frequency) ** 2
-    resistor = (4 * BOLTZMANN * (corner.temp + 273.15) * loop.r
+    resistor = (4 * BOLTZMANN * (temperature + 273.15) * loop.r
                 * np.abs(filter_to_vctrl(frequency, loop.r, loop.c1, loop.c2)) ** 2)
-    vctrl = loglog(frequency, supply["frequency"], supply["inoise_spectrum"] ** 2)
-    levels = {"ring": ring * error,
-              "dac": vctrl * vctrl_to_phase / 2 * error,
+    levels = {"ring": free["ring"] * error,
+              "dac": free["vctrl"] * vctrl_to_phase / 2 * error,
               "resistor": resistor * vctrl_to_phase / 2 * error,
-              "detector": detector * tracking,
-              "buffer": buffer,
+              "detector": free["detector"] * tracking,
+              "buffer": free["buffer"],
               "reference": 10 ** (reference_dbc(frequency) / 10) * N_TOP ** 2 * tracking}
     levels["total"] = sum(levels[name] for name in SOURCES)
-    levels["supply"] = vdd * error
-    table = {name: dbc(value) for name, value in levels.items()}
+    levels["supply"] = free["supply"] * error
+    return levels
 
-    write_table(folder / "phase_noise.csv", frequency, table, corner)
-    (folder / "noise_sources.txt").write_text("\n".join(notes) + "\n")
+
+def jitter_figures(frequency, table, ring, pushing):
+    """Jitter from 10 kHz to 100 MHz by source (table in dBc/Hz), the ring's free-running phase
+    noise at 1 MHz, and the supply's share beside the IP's own total."""
     figures = {"jitter_rms_ps": jitter_rms(frequency, table["total"]) * 1e12}
     for name in SOURCES:
         figures[f"jitter_{name}_ps"] = jitter_rms(frequency, table[name]) * 1e12
     figures["ring_pn_1mhz_dbc"] = float(dbc(loglog(1e6, frequency, ring)))
 
-    # the supply's share, beside the IP's own total
     supply = jitter_rms(frequency, table["supply"]) * 1e12
     figures["supply_pushing_at_channel_mhz_per_mv"] = pushing / 1e9
     figures[f"jitter_supply_{SUPPLY_NOISE_V * 1e9:g}nv_ps"] = supply
@@ -441,7 +316,7 @@ def estimate(corner, params, loop, folder):
     return figures
 
 
-# phase noise table and plot
+# phase noise table
 
 def write_table(path, frequency, table, corner):
     columns = list(COLUMNS)
@@ -469,48 +344,3 @@ def read_table(path):
         raise MeasureError(f"{path}: two rows or more at rising frequencies are needed")
     return {name.removesuffix("_dbc").removesuffix("_hz"): data[:, index]
             for index, name in enumerate(expected)}
-
-
-def plot(table_path, png_path, run):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    table = read_table(table_path)
-    f = table["frequency"]
-    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
-    for index, name in enumerate(SOURCES):
-        label = f"{name}, {jitter_rms(f, table[name]) * 1e12:.2f} ps"
-        axis.semilogx(f, table[name], lw=1.2, color=f"C{index}", label=label)
-    axis.semilogx(f, table["total"], lw=2, color="k",
-                  label=f"total, {jitter_rms(f, table['total']) * 1e12:.2f} ps rms")
-    axis.semilogx(f, table["supply"], lw=1.2, ls="--", color="0.5",
-                  label=f"VDD {SUPPLY_NOISE_V * 1e9:g} nV/rtHz (not in total), "
-                        f"{jitter_rms(f, table['supply']) * 1e12:.2f} ps")
-    axis.set_xlabel("offset from 6.25 GHz (Hz)")
-    axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_ylim(max(np.min(table["total"]) - 40, -180), np.max(table["total"]) + 10)
-    axis.set_title(f"Phase noise by source, estimate (model, {run})", fontsize=9)
-    axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.tight_layout()
-    figure.savefig(png_path)
-    plt.close(figure)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draws phase noise by source from a model bench table.")
-    parser.add_argument("table", type=Path)
-    parser.add_argument("png", type=Path)
-    parser.add_argument("--run", required=True, help="the run that made the table, for the title")
-    args = parser.parse_args(argv)
-    try:
-        plot(args.table, args.png, args.run)
-    except MeasureError as error:
-        print(f"noise plot: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -11,18 +11,23 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.trim_law import gain_counts  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as lp  # noqa: E402
 
+# both DIV16 edges over 512 reference cycles of 4 ns
+COUNT_HZ = 16 / (1024 * 4e-9)
 CROSSOVER = 3.3e6
 BANDS = 8
 BAND_CODES = 128
+
+
+def gain_counts(kfine, vcal, vmid):
+    """The count that the VCAL window reads: both DIV16 edges over 512 reference cycles."""
+    return int(round(kfine * (vcal - vmid) / COUNT_HZ))
 
 
 def entry(params, band):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.blocks import header
+from sim.blocks import header
 
 SCRIPT = Path(header.__file__)
 

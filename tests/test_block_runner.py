@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.blocks import run
+from sim.blocks import run
 
 CASES = Path(__file__).parent / "cases"
 DECK = CASES / "blocks_deck_may_fail.sp"
@@ -97,7 +97,7 @@ def dac_deck(params=".param code=448", control="tran 1p 1n", unary=None):
 @pytest.fixture
 def tree(tmp_path):
     """A checkout with two blocks, a deck folder and a crossing's run folder."""
-    (tmp_path / "benches" / "blocks").mkdir(parents=True)
+    (tmp_path / "sim" / "blocks").mkdir(parents=True)
     (tmp_path / "blocks").mkdir()
     (tmp_path / "blocks" / "bias.sp").write_text(
         ".subckt bias VDD VSS\n"
@@ -111,7 +111,7 @@ def tree(tmp_path):
 
 
 def write_deck(tree, text, name="deck.sp"):
-    deck = tree[0] / "benches" / "blocks" / name
+    deck = tree[0] / "sim" / "blocks" / name
     deck.write_text(text)
     return deck
 
@@ -128,7 +128,7 @@ def device(path, name):
 
 def test_deck_copy_includes_merged_blocks_and_takes_params_last(tree):
     root, folder = tree
-    (root / "benches" / "blocks" / "stimulus.sp").write_text("* stimulus\n")
+    (root / "sim" / "blocks" / "stimulus.sp").write_text("* stimulus\n")
     deck = write_deck(tree, "title\n.include corner.sp\n.include stimulus.sp\n"
                             ".param fck=6.25g vring=0.5\n.include ../../blocks/bias.sp\n"
                             ".control\n.endc\n.end\n", "div16_tran.sp")
@@ -137,7 +137,7 @@ def test_deck_copy_includes_merged_blocks_and_takes_params_last(tree):
     copy = run.deck_with_params(deck, folder, {"fck": 7.5e9}, "div16_tran_high")
     lines = copy.read_text().splitlines()
     assert copy == folder / "div16_tran_high.sp"
-    assert included(copy) == ["corner.sp", str((root / "benches" / "blocks" / "stimulus.sp")),
+    assert included(copy) == ["corner.sp", str((root / "sim" / "blocks" / "stimulus.sp")),
                               "merged/bias.sp"]
     assert lines[-2:] == [".param fck=7.5e+09", ".end"]
     assert device(folder / "merged" / "bias.sp", "Nnm_0").endswith(" m=3")

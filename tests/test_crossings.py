@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from benches.blocks import crossings
+from sim.blocks import crossings
 
 
 def tuning_lines(codes=(0, 512, 1023), vmid=0.32, vcal=0.42, drop=None):

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import deck
-from benches import noise_sources as sources
-from benches.mismatch import seed_netlist
+from sim import deck
+from sim import noise_sources as sources
+from sim.mismatch import seed_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 

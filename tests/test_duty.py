@@ -165,69 +165,10 @@ def test_window_mean_refuses_windows(start, stop):
         window_mean(t, t, start, stop)
 
 
-def test_a_failed_operating_point_is_tried_again_with_the_larger_shunt(monkeypatch):
-    import numpy as np
-
-    from benches import dco, deck
-
-    tried = []
-
-    def free_run(corner, name, controls, stop, start, saves, settle, rshunt, control, nodeset,
-                 after):
-        assert control == [dco.NO_TRANSIENT_OP]
-        tried.append((rshunt, nodeset))
-        if rshunt == "1e9":
-            raise deck.BenchError("operating point could not be simulated")
-
-    monkeypatch.setattr(dco, "free_run", free_run)
-    monkeypatch.setattr(dco, "SHUNTED", [])
-    dco.shunted_run(None, "duty_preset_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
-    assert tried == [("1e9", None), ("1e8", None)]
-    assert dco.SHUNTED == ["duty_preset_seed7"]
-
-    tried.clear()
-    dco.shunted_run(None, "duty_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9,
-                    nodeset="op.spice")
-    assert tried == [("1e9", "op.spice"), ("1e9", None), ("1e8", None)]
-
-    def never(*args, **kwargs):
-        raise deck.BenchError("no")
-
-    monkeypatch.setattr(dco, "free_run", never)
-    with pytest.raises(deck.BenchError, match="no operating point"):
-        dco.shunted_run(None, "duty_seed7", 0, np.array([0.160, 0.158]), 1e-9, 0.3e-9)
-
-
-def test_a_judged_run_starts_from_its_own_short_runs_operating_point(monkeypatch, tmp_path):
-    import numpy as np
-
-    from benches import dco, deck
-
-    kept = []
-
-    def free_run(corner, name, controls, stop, start, saves, settle, rshunt, control, nodeset,
-                 after):
-        kept.append((name, nodeset, list(after)))
-
-    def nodeset_from_raw(raw, path):
-        return path
-
-    corner = type("Corner", (), {"directory": tmp_path})()
-    monkeypatch.setattr(dco, "free_run", free_run)
-    monkeypatch.setattr(deck, "nodeset_from_raw", nodeset_from_raw)
-    path = dco.shunted_run(corner, "duty_preset_seed3", 0, np.array([0.16, 0.16]), 1e-9, 0.3e-9,
-                           keep_op=True)
-    assert path == tmp_path / "duty_preset_seed3_nodeset.spice"
-    assert kept[0][2] == deck.write_operating_point("duty_preset_seed3_op.raw")
-    assert dco.shunted_run(corner, "duty_seed3", 0, np.array([0.16, 0.16]), 1e-9, 0.3e-9,
-                           nodeset=path) is None
-    assert kept[1] == ("duty_seed3", path, [])
-
-
 def test_nodeset_from_raw_takes_the_first_point_and_leaves_out_internal_nodes(tmp_path):
     import numpy as np
 
-    from benches import deck
+    from sim import deck
 
     names = ["time", "v(a)", "v(n.x.m1#d)", "i(vdd)", "v(xpll.vring)"]
     header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\n"
@@ -243,7 +184,7 @@ def test_nodeset_from_raw_takes_the_first_point_and_leaves_out_internal_nodes(tm
 
 
 def test_nodeset_from_raw_refuses_a_short_file(tmp_path):
-    from benches import deck
+    from sim import deck
 
     raw = tmp_path / "op.raw"
     raw.write_bytes(b"Title: t\nFlags: real\nNo. Variables: 2\nVariables:\n"

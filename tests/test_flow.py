@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.flow import FlowReportError, constraint_stop, route_violations, timing_figures
+from sim.flow_reports import FlowReportError, constraint_stop, route_violations, timing_figures
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import deck, model, rnm_sim
+from benches import model
+from sim import deck, rnm_sim
 from model.lock import LockError, lock_times, read_trace
 
 CASES = Path(__file__).parent / "cases"

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.pump import linear_range
-from benches import deck
+from sim.pump import linear_range
+from sim import deck
 
 
 def cubic(vd, gain, bend):
@@ -49,7 +49,7 @@ def test_trim_lines_are_binary_lsb_first():
 
 
 def test_bench_trim_comes_from_the_logic(tmp_path):
-    from benches.preset import logic_trim
+    from sim.preset import logic_trim
 
     vcal, vmid = 0.42214, 0.32394
     low = logic_trim({"kfine": 4.4e9, "code": 100}, vcal, vmid, tmp_path)

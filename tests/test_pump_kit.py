@@ -2,8 +2,8 @@
 
 import pytest
 
-from benches import deck
-from benches.pump import kit_card
+from sim import deck
+from sim.pump import kit_card
 
 
 def test_card_comes_from_pdk_root(tmp_path):

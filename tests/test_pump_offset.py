@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import deck, pump_offset
+from sim import deck, pump_offset
 
 CASES = Path(__file__).parent / "cases"
 

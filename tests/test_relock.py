@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import deck, leakage, relock
+from benches import relock
+from sim import deck, leakage
 from model import fit
 from model.measure import MeasureError
 from model.standby import (droop, node_move, read_leakage, shared_step, worst_phase,

@@ -1,7 +1,7 @@
 import pytest
 
-from benches import results
-from benches.wire2 import Wire2Error
+from sim import results
+from sim.wire2 import Wire2Error
 
 CONFIG = {"corner": [{"name": "tt"}, {"name": "ss"}, {"name": "ff"}],
           "bench": [{"name": "dco"}, {"name": "relock"}],

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import deck
-from benches import ring_noise_check as check
+from sim import deck
+from sim import ring_noise_check as check
 from model import noise
 from model.measure import MeasureError
 

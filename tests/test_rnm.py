@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import rnm_sim
+from sim import rnm_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 

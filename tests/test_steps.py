@@ -7,8 +7,8 @@ import pytest
 
 from types import SimpleNamespace
 
-from benches.mismatch import MISMATCH_CELLS, OUTPUT_CELLS, seed_netlist, write_output_netlists, write_seed_netlists
-from benches.deck import BenchError
+from sim.mismatch import MISMATCH_CELLS, OUTPUT_CELLS, seed_netlist, write_output_netlists, write_seed_netlists
+from sim.deck import BenchError
 from model.measure import MeasureError
 from model import steps
 from model.steps import band_steps, frequency_of_current, largest_step, read_sweep, worst_seed

@@ -2,7 +2,7 @@
 
 import pytest
 
-from benches import trim_law
+from sim import trim_law
 
 BASE_STEP = 1.2 / 7
 
@@ -40,7 +40,3 @@ def test_known_points():
 
 def test_invalid_gain_is_untrimmed_middle():
     assert trim_law.trim_at(400, 0) == 7
-
-
-def test_counts_from_fine_gain():
-    assert trim_law.gain_counts(2.231e9, 0.42214, 0.32394) == 56

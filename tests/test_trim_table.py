@@ -3,7 +3,6 @@
 import numpy as np
 import pytest
 
-from benches.trim_law import gain_counts
 from model import loop as lp
 from model import trim_table
 
@@ -26,7 +25,7 @@ def test_entry_puts_the_crossover_at_its_aim():
     for band in (0, 3, 7):
         code = 128 * band + 64
         kfine, kpd = lp.at_code(fitted, code)
-        counts = gain_counts(kfine, 0.42, 0.32)
+        counts = trim_table.gain_counts(kfine, 0.42, 0.32)
         loop = lp.from_params(fitted, kfine, 0, kpd=kpd).scaled(trim_table.entry(fitted, band) / counts)
         assert lp.phase_margin(loop)[0] == pytest.approx(trim_table.CROSSOVER, rel=0.02)
 
@@ -48,3 +47,7 @@ def test_package_line_puts_band_0_lowest():
 def test_entries_beyond_eight_bits_raise():
     with pytest.raises(ValueError):
         trim_table.entries(params(lambda c: 0.01))
+
+
+def test_counts_from_fine_gain():
+    assert trim_table.gain_counts(2.231e9, 0.42214, 0.32394) == 56

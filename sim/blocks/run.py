@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from header import ROOT, HeaderError, describe, write_header  # noqa: E402
-from benches.deck import (BINARY_BITS, UNARY_UNITS, BenchError, dac_for_code,  # noqa: E402
+from sim.deck import (BINARY_BITS, UNARY_UNITS, BenchError, dac_for_code,  # noqa: E402
                           merge_parallel)
 
 DECKS = Path(__file__).resolve().parent

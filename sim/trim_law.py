@@ -7,17 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "vioclk_pkg.sv", ROOT / "rtl" / "trim.sv",
-           ROOT / "benches" / "logic" / "tb_trim.sv"]
-COUNT_HZ = 16 / (1024 * 4e-9)
+           ROOT / "sim" / "logic" / "tb_trim.sv"]
 
 
 class TrimError(RuntimeError):
     """The RTL could not be compiled or run, or printed no trim."""
-
-
-def gain_counts(kfine, vcal, vmid):
-    """The count that the VCAL window reads: both DIV16 edges over 512 reference cycles."""
-    return int(round(kfine * (vcal - vmid) / COUNT_HZ))
 
 
 def run(plusargs, workdir=None):

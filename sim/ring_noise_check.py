@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Transient check of the ring's phase noise: seeded channel noise on every ring device of the
-running IP, against the ISF estimate of model/noise.py from the same corner."""
+running IP, against the ISF estimate of sim/phase_noise.py from the same corner."""
 
 import argparse
 import re
@@ -14,8 +14,8 @@ from scipy import signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
-from benches import noise_sources as sources  # noqa: E402
+from sim import characterise, deck, phase_noise  # noqa: E402
+from sim import noise_sources as sources  # noqa: E402
 from model import fit, noise  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import measure  # noqa: E402
@@ -240,14 +240,14 @@ def supply_current(corner, folder, code, vring, vmid):
     port = sources.read_subckt(corner.netlist, "mirror").ports.index("IIN")
     mirror[1 + port] = "IIN_M"
     body = ["Ven EN 0 {vdd}", "Vfast FAST 0 0", "Vstby STBY 0 0"]
-    body += [f"V{name} {name} 0 {fit.level(bit)}" for name, bit in deck.code_lines(code).items()]
+    body += [f"V{name} {name} 0 {characterise.level(bit)}" for name, bit in deck.code_lines(code).items()]
     body += [f"Vh_VCTRL VCTRL 0 dc {vmid:.6f}",
              f"Vh_VRING VRING 0 dc {vring:.6f}",
              "Vsense IIN IIN_M 0",
              " ".join(mirror)]
     body += [sources.instance(parent, cell) for cell in ("bias", "dac", "gm")]
-    lines = fit.block_header(corner, "ring noise check, current into the mirror", code=code) + body + [""]
-    lines += fit.control(["op", "print i(Vsense)"], [])
+    lines = characterise.block_header(corner, "ring noise check, current into the mirror", code=code) + body + [""]
+    lines += characterise.control(["op", "print i(Vsense)"], [])
     log, _ = deck.run_ngspice(folder, "supply_current", "\n".join(lines) + "\n")
     return abs(sources.printed(log, "i(vsense)"))
 
@@ -360,17 +360,17 @@ def noise_table(path, times, currents):
     np.savetxt(path, columns, fmt="%.6e")
 
 
-# the estimate, through model/noise.py
+# the estimate, through sim/phase_noise.py
 
 def estimate(corner, folder, params, code, signals, kicks, frequency):
-    """The ring's free-running L(f) as model/noise.py gives it (ring_source), and its white and
+    """The ring's free-running L(f) as sim/phase_noise.py gives it (ring_source), and its white and
     flicker parts from the same kicks and bias points."""
     notes = []
-    cycle = noise.ring_cycle(signals, kicks)
+    cycle = phase_noise.ring_cycle(signals, kicks)
     kfine, kpd = loop_model.at_code(params, code)
     loop = loop_model.from_params(params, kfine, deck.NOMINAL_TRIM, kpd=kpd)
-    _, supply_sensitivity = noise.supply_source(corner, folder, code, cycle, params, loop, notes)
-    total = noise.ring_source(corner, folder, signals, kicks, cycle, supply_sensitivity, frequency, notes)
+    _, supply_sensitivity = phase_noise.supply_source(corner, folder, code, cycle, params, loop, notes)
+    total = phase_noise.ring_source(corner, folder, signals, kicks, cycle, supply_sensitivity, frequency, notes)
 
     # the same steps as ring_source, kept apart
     phases, steps = noise.phase_steps(cycle["rising"], kicks, sources.KICK_WIDTH)
@@ -427,7 +427,7 @@ def run(model_folder, folder, cycles=CYCLES, white_seeds=WHITE_SEEDS, flicker_se
 
     # the estimate's kick run of the whole IP, whose mean supply sets the mirror's current
     signals, kicks = sources.ring_transient(corner, folder / "estimate", code, period)
-    cycle = noise.ring_cycle(signals, kicks)
+    cycle = phase_noise.ring_cycle(signals, kicks)
     current = supply_current(corner, folder / "supply", code, cycle["supply"], params["vmid_v"])
     print(f"whole IP: {1 / cycle['period'] / 1e9:.4f} GHz, VRING {cycle['supply']:.4f} V, "
           f"{current * 1e3:.4f} mA into the mirror's diode")

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from sim import deck  # noqa: E402
 
 LINEAR_TOLERANCE = 0.10
 SWING = 0.5

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import deck
+from sim import characterise, deck
 from model import fit, measure
 from model.measure import MeasureError
 
@@ -145,9 +145,9 @@ def run_noise(folder, name, text):
 
 
 def noise_deck(corner, title, body, analyses, code=None):
-    lines = fit.block_header(corner, f"noise, {title}", options="sparse", code=code)
+    lines = characterise.block_header(corner, f"noise, {title}", options="sparse", code=code)
     lines += body + [""]
-    lines += fit.control(analyses, [])
+    lines += characterise.control(analyses, [])
     return "\n".join(lines) + "\n"
 
 
@@ -294,7 +294,7 @@ def supply_noise(corner, folder, code, vring, vctrl):
             "Ven EN 0 {vdd}",
             "Vfast FAST 0 0",
             "Vstby STBY 0 0"]
-    body += [f"V{name} {name} 0 {fit.level(bit)}" for name, bit in deck.code_lines(code).items()]
+    body += [f"V{name} {name} 0 {characterise.level(bit)}" for name, bit in deck.code_lines(code).items()]
     body += ["", "* loop held open at VCTRL, ring replaced by its supply voltage",
              f"Vh_VCTRL VCTRL 0 dc {vctrl:.6f} ac 1",
              f"Vh_VRING VRING 0 dc {vring:.6f}",
@@ -351,10 +351,10 @@ def detector_body(corner, params, common, sampling, trim, boost):
     inputs = [nets["INP"], nets["INN"]] if sampling else [nets["VSP"], nets["VSN"]]
     body = ["* controls",
             "Ven EN 0 {vdd}",
-            f"Vsmp {nets['SMP']} 0 {fit.level(sampling)}",
-            f"Vcpen CPEN 0 {fit.level(not sampling)}",
-            f"Vboost BOOST 0 {fit.level(boost)}"]
-    body += [f"Vtrim{k} TRIM{k} 0 {fit.level((trim >> k) & 1)}" for k in range(deck.TRIM_BITS)]
+            f"Vsmp {nets['SMP']} 0 {characterise.level(sampling)}",
+            f"Vcpen CPEN 0 {characterise.level(not sampling)}",
+            f"Vboost BOOST 0 {characterise.level(boost)}"]
+    body += [f"Vtrim{k} TRIM{k} 0 {characterise.level((trim >> k) & 1)}" for k in range(deck.TRIM_BITS)]
     body += ["",
              f"Vh_OUT {nets['OUT']} 0 dc {params['vmid_v']:.6f}",
              f"Vh_{inputs[0]} {inputs[0]} 0 dc {common:.6f} ac 1",

@@ -13,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.lock import LockError, read_trace  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TESTBENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
+TESTBENCH = ROOT / "sim" / "logic" / "tb_logic.sv"
 FILE_LISTS = (ROOT / "rtl" / "files.f", ROOT / "rnm" / "files.f")
 EXECUTABLE = "vioclk_rnm.vvp"
+VERDICT = re.compile(r"^case (\S+): (pass|fail(?: \((.*)\))?)$")
 
 
 class SimulationError(RuntimeError):
@@ -138,3 +139,12 @@ def hops(output):
             raise SimulationError(f"hop line with a time that is not finite or positive: {line!r}")
         found.append(Hop(int(match.group(1)), int(match.group(2)), write_s, match.group(4) == "1"))
     return found
+
+
+def verdict(completed, testbench_case):
+    """(passed, reason) from the testbench's own case line."""
+    lines = [VERDICT.match(line) for line in completed.stdout.splitlines()]
+    lines = [match for match in lines if match]
+    if len(lines) != 1 or lines[0].group(1) != testbench_case:
+        raise SimulationError(f"case {testbench_case}: no single verdict line in the output")
+    return lines[0].group(2) == "pass", lines[0].group(3) or ""

@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from benches import deck, trim_law
-from model import measure
+from sim import deck, trim_law
+from model import measure, trim_table
 
 PROBE_STOP = 3.0e-9
 SETTLE = 1.0e-9
@@ -106,7 +106,7 @@ def find_preset(corner, f_target, extra=()):
 
 def logic_trim(preset, vcal, vmid, folder):
     """The trim that the logic sets at the preset code from the gain count its VCAL window reads."""
-    counts = trim_law.gain_counts(preset["kfine"], vcal, vmid)
+    counts = trim_table.gain_counts(preset["kfine"], vcal, vmid)
     try:
         return trim_law.trim_at(preset["code"], counts, folder), counts
     except trim_law.TrimError as error:

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import deck
-from benches.noise_sources import read_subckt
+from sim import deck
+from sim.noise_sources import read_subckt
 from model.steps import read_sweep
 
 MISMATCH_CELLS = ("bias", "dac", "mirror", "gm")

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
+from sim import characterise, deck  # noqa: E402
 from model import fit, standby  # noqa: E402
 
 SWEEP_POINTS = 21
@@ -87,7 +87,7 @@ def leakage_deck(corner, result, tunnelling):
     step = (result.vctrl_max - result.vctrl_min) / (SWEEP_POINTS - 1)
     low = result.vctrl_min - SWEEP_MARGIN_STEPS * step
     high = result.vctrl_max + SWEEP_MARGIN_STEPS * step
-    level = fit.level
+    level = characterise.level
     lines = [f"leakage, filter in hold at {'kit gate tunnelling' if tunnelling else 'igcmod = 0'}",
              f".include {corner.header}",
              f".include {deck.merged_netlist(corner, code=code)}",
@@ -207,7 +207,7 @@ def print_figures(leakage, without, currents):
 
 def main():
     corner = deck.Corner.from_environment()
-    result = fit.characterise(corner)
+    result = characterise.characterise(corner)
     measured, without = measure(corner, result)
     print_figures(measured, without, standby_currents(measured, result.lpf_c2))
 

@@ -369,7 +369,7 @@ TRANSFER_POINTS = 21
 def sscp_measures(lines):
     """Gain, linear range and trim steps of the pump's DC transfer, its output at zero input
     and its leakage with the window closed, from the sscp_dc deck."""
-    from benches.pump import linear_range
+    from sim.pump import linear_range
     import numpy as np
 
     values = named_values(lines)

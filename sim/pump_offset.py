@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import deck  # noqa: E402
-from benches.blocks.header import HeaderError, write_header  # noqa: E402
-from benches.mismatch import seed_netlist  # noqa: E402
+from sim import deck  # noqa: E402
+from sim.blocks.header import HeaderError, write_header  # noqa: E402
+from sim.mismatch import seed_netlist  # noqa: E402
 
 SIGMA = 0.010
 SEEDS = range(1, 9)

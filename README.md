@@ -182,11 +182,11 @@ model bench 14.1 (9.2 wall minutes, its fit's decks side by side on idle cores).
 | `make datasheet-tables RUN=... RUN_NAME="..."` | the datasheet's tables of every row at every corner and of each bench's CPU minutes, from a whole signoff run |
 | `make plots-corners RUN=... RUN_NAME="..."` | the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt |
 
-The pump's offset under mismatch is measured by `benches/pump_offset.py`, which the model bench
+The pump's offset under mismatch is measured by `sim/pump_offset.py`, which the model bench
 runs at its corner (the boosted and unboosted sigma over 8 seeds). The hand decks take the kit
-from a header that `benches/blocks/header.py` writes from `$PDK_ROOT` and the corner table, so
+from a header that `sim/blocks/header.py` writes from `$PDK_ROOT` and the corner table, so
 one deck serves every corner. A corner can be crossed with another's supply, temperature or
-passives, for example `python3 benches/blocks/run.py ss --at temp=-40 div16_tran`. The runs and
+passives, for example `python3 sim/blocks/run.py ss --at temp=-40 div16_tran`. The runs and
 their results are in [Crossing runs](doc/crossings.rst).
 
 ## What the project needs
@@ -212,10 +212,11 @@ matplotlib and pytest from PyPI. It works with an empty HOME.
 | --- | --- |
 | `blocks/` | one hand-written SPICE subcircuit a block, and `vioclk.sp`, which joins them |
 | `rtl/` | the logic in synthesisable SystemVerilog: sequencer, fll, monitor, trim, regs, the rate table, dac_decode and the top `vioclk_logic` |
-| `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that `model/fit.py` measured at tt (a generated file) |
-| `benches/` | the signoff benches (`loop.py`, `dco.py`, `model.py`, `spur.py`, `relock.py`, `standby.py`, `logic.py`, `reset.py`, `flow.py`), the pump's transfer and offset (`pump.py`, `pump_offset.py`), the filter's standby leakage deck (`leakage.py`), the ring's transient noise check (`ring_noise_check.py`), the doubled-wire-load rerun (`wire2.py`), the datasheet's tables (`results.py`), the deck builder and preset search, the mismatch sweeps, the hand decks of each block under `blocks/` and the logic bench under `logic/` |
-| `model/` | the fit of the models to the transistor blocks, the sampled loop model, the noise estimate, the trim table, the product's measurements (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps, reference sidebands) and the plots |
-| `tests/` | pytest tests of the measurements, the fit, the models' checks and the logic, with their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
+| `rnm/` | a real-number model of each analog block, and `params_tt.txt`, the parameters that the block characterisation measured at tt (a generated file) |
+| `model/` | the loop's equations and what is drawn from measured data: the sampled loop model, the block fits and the models' parameter file, the noise estimate's equations, the trim law and its table, and the product's measurements on waveforms (zero crossings, frequency, cycle count, phase error, wander, lock time, DAC steps, reference sidebands). It runs no deck and imports nothing from `sim/` or `benches/`. |
+| `sim/` | building decks and running them: the deck builder and the merged netlists, the mismatch seeding, the preset search, the block characterisation (`characterise.py`), the noise runs and the jitter estimate drawn from them (`noise_sources.py`, `phase_noise.py`), the buffer's start-level runs, the filter's standby leakage, the pump's transfer and offset, the real-number runs of the RTL and its testbenches under `logic/`, the flow's report readers, the hand decks of each block under `blocks/`, the ring's transient noise check, the doubled-wire-load rerun, and the datasheet's tables and plots. It may use `model/`. |
+| `benches/` | the entry points that `signoff/vioclk.toml` names, one a bench: `loop.py`, `dco.py`, `model.py`, `spur.py`, `relock.py`, `standby.py`, `logic.py`, `reset.py` and `flow.py`. Each says which decks it runs, which figures it takes from them and the names it prints them under. |
+| `tests/` | pytest tests of the measurements, the fit, the decks and runs, the models' checks and the logic, with their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `flow/` | the logic's configuration, SDC and hooks for the stock OpenROAD flow, the script that runs it, and the layout plot |
 | `signoff/` | the sign-off configuration, an equal copy of the locked limits, and the pending list |
 | `doc/` | the datasheet, the design review table, the design failures, the run time, the methods (DAC steps, output duty, reference spur, noise, loop, relock), the logic's layout, the crossing runs, the doubled wire loads, the planted faults and the plots |
