@@ -16,33 +16,57 @@ two threads):
 
 .. include:: cpu_minutes.rst
 
-In that run, of commit 8c0c148 on a clean clone with an empty HOME on 8 cores, the whole run
-took 81.0 minutes, 63.1 of them the specification phase and 17.3 the faults, and about
-301 CPU minutes with the tests: 270 for the benches of the specification phase, and the rest
-the faults and the tests. Two relock benches run by hand shared the machine for its first 17
-minutes. The run of 08fcced, alone on the machine, gave the same figure in every row and took
-74 minutes (the specification phase 58.1, the faults 15.0) and about 269 CPU minutes, 241 of
-them the specification phase, but its faults check failed on the filter fault, where the relock
-bench stopped (design failures, Relock bench stopped on the filter fault). The whole run of
-b93f196, the code of 8279e0b, took 79 minutes and about 387 CPU minutes on another machine
-(364 in the specification phase).
+In that run, of commit 17a4817 on a clean clone with an empty HOME on 8 cores, the whole run
+took 83.3 minutes, 62.8 of them the specification phase and 19.9 the faults, and about
+285 CPU minutes with the tests: 253 for the benches of the specification phase, about 31 for the
+faults' runs (the filter fault's relock bench 20.9, the monitor fault's logic bench 7.7, the
+flow fault 1.8 and the clamp fault's two standby runs 0.9), and the rest the tests. The run
+of 8c0c148 took 81.0 minutes and about 301 CPU minutes (270 in the specification phase) with
+two relock benches run by hand beside it for its first 17 minutes, and that of 08fcced, alone
+on the machine, 74 minutes and about 269 CPU minutes (241). All three gave the same figure in
+every row. The whole run of b93f196, the code of 8279e0b, took 79 minutes and about
+387 CPU minutes on another machine (364 in the specification phase).
 
-No bench grew with this work, against runs of 8279e0b on the same machine: the dco and loop
-benches at ff fell from 66.7 and 40.4 to 23.6 and 26.1 CPU minutes, the model bench at tt from
-14.5 to 11.7 and the relock bench from 19.7 to 16.6. Inside the relock bench the wake-ups grew
-from 10.7 to 12.2 CPU minutes, because its lowest level is now 0.12 V, where the larger droop
-makes each relock run longer, while its fit fell from 8.4 to 5.4 (``signoff sim`` of each bench
-on clean clones). Against the run of b93f196 on another machine the flow (53.3 to 66.4) and the
-logic bench (4.7 to 6.4) took more with unchanged files, which is the machine's speed.
+No bench grew with the merge of every deck (Where the time went back), against runs of 8279e0b
+on the same machine: the dco and loop benches at ff fell from 66.7 and 40.4 to 23.6 and 26.1 CPU
+minutes, the model bench at tt from 14.5 to 11.7 and the relock bench from 19.7 to 16.6. Inside
+the relock bench the wake-ups grew from 10.7 to 12.2 CPU minutes, because its lowest level is
+now 0.12 V, where the larger droop makes each relock run longer, while its fit fell from 8.4 to
+5.4 (``signoff sim`` of each bench on clean clones). Against the run of b93f196 on another
+machine the flow (53.3 to 66.4) and the logic bench (4.7 to 6.4) took more with unchanged files,
+which is the machine's speed.
 
-In both runs the flow ended the specification phase. signoff queues it last, because the
-locked rows that name it come after those of the other benches, so it starts only when the
-transistor benches free a core (20 and 26 minutes in) and then takes 36 to 38 wall minutes on
-two threads, while every other bench had ended 24 and 30 minutes in. Its CPU minutes did not
-change with this work (68.4 and 66.4 here, 53.3 in the run of b93f196 on a faster machine).
+The three layers
+~~~~~~~~~~~~~~~~
+
+Commit 17a4817 moved the decks and runs out of ``model/`` and out of the benches into
+``sim/`` and left ``benches/`` with the entry points alone. It changed no deck. The decks and
+parameter files that the loop, dco and model benches wrote at tt (20, 152 and 65 files) were
+byte for byte those of a clean clone of b196b67 but for the clone's path, and every figure that
+the three benches printed was the same, with only their CPU and wall minutes differing
+(``signoff sim signoff/vioclk.toml loop dco model --corner tt`` on clean clones of both, run side
+by side on this machine). The whole CI run of 17a4817 gave the figures of 8c0c148 in every row
+at every corner.
+
+No bench's CPU minutes grew against the run of 8c0c148 but two whose work did not change: the
+model bench at ss (8.53 to 8.59) and the flow (66.4 to 78.2). The CPU minutes of the same decks
+follow the machine's load: the clean clone of b196b67 took 19.9, 16.5 and 8.4 CPU minutes for
+the loop, dco and model benches at tt while its other benches ran beside it, and that of
+17a4817, started a few minutes later with more runs beside it, took 24.4, 21.4 and 9.8 on the
+same decks. Run one after the other beside the faults phase of the whole CI run, the model bench
+at tt took 12.4 CPU minutes on b196b67 and 10.9 on 17a4817. The flow's scripts, RTL and
+constraints did not change, and its bench now only reads the reports through ``sim/``. Run side
+by side on clean clones of b196b67 and 17a4817 with nothing else on the machine, it took 74.9
+and 74.3 CPU minutes and gave the same figures (``signoff sim signoff/vioclk.toml flow``), so its
+78.2 in the whole run is the machine's speed on that day, against 66.4 in the run of 8c0c148.
+
+In the runs of 17a4817, 8c0c148 and 08fcced the flow ended the specification phase. signoff
+queues it last, because the locked rows that name it come after those of the other benches, so
+it starts only when the transistor benches free a core (20 to 26 minutes in) and then takes 36
+to 43 wall minutes on two threads, while every other bench had ended 24 to 30 minutes in.
 
 The loop bench is the largest of the transistor benches: its 66-cycle settling run of the whole
-deck is most of its 24 to 26 CPU minutes a corner. The dco bench takes 16 to 23 with its tuning
+deck is most of its 20 to 26 CPU minutes a corner. The dco bench takes 15 to 23 with its tuning
 curve, fine span, DC sweeps of every code under mismatch and duty runs. The flow is the longest
 single job in wall time, most of it the detailed router on the rate table's flops.
 

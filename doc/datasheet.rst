@@ -301,9 +301,9 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 8c0c148, with an empty
-HOME, on 8 cores, which took 81.0 minutes. The run of 08fcced gave the same figure in every
-row. It ended in **SIGNOFF OPEN**: every row of the specification passed at every corner, the six
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 17a4817, with an empty
+HOME, on 8 cores, which took 83.3 minutes. The runs of 8c0c148 and 08fcced gave the same figure
+in every row. It ended in **SIGNOFF OPEN**: every row of the specification passed at every corner, the six
 open items are rows beyond the specification on the pending list, and the faults check
 passed 4 of 4. Only SIGNOFF PASS is signed off.
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
@@ -549,10 +549,10 @@ Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-.ci/run on a clean clone of 8c0c148 they were as follows (one bench and corner on one core, the
-flow on two threads, 8 cores). That run took 81.0 minutes (the specification phase 63.1,
-the planted faults 17.3), and the benches of the specification phase used 270 CPU minutes,
-about 301 in all with the faults and the tests, against the aim of 60 minutes and 200 CPU
+.ci/run on a clean clone of 17a4817 they were as follows (one bench and corner on one core, the
+flow on two threads, 8 cores). That run took 83.3 minutes (the specification phase 62.8,
+the planted faults 19.9), and the benches of the specification phase used 253 CPU minutes,
+about 285 in all with the faults and the tests, against the aim of 60 minutes and 200 CPU
 minutes (ci-wall-time on the pending list). The page Run time tells where the time goes, what
 took it back and how the machines' speed varies between runs:
 

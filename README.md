@@ -42,12 +42,12 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 8c0c148, with an empty HOME, on
-8 cores: 81.0 minutes in all, the specification phase 63.1 minutes and the planted faults
-17.3. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28 of
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 17a4817, with an empty HOME, on
+8 cores: 83.3 minutes in all, the specification phase 62.8 minutes and the planted faults
+19.9. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28 of
 34 items; the six open ones are rows beyond the specification, each on the pending list), and
-the faults check passed 4 of 4. The run of 08fcced gave the same figure in every row. Only
-SIGNOFF PASS is signed off, so this is not a sign-off.
+the faults check passed 4 of 4. The runs of 8c0c148 and 08fcced gave the same figure in every
+row. Only SIGNOFF PASS is signed off, so this is not a sign-off.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -56,7 +56,7 @@ transistor blocks at the same corner. The flow rows are from the routed logic (s
 flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
 passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C, with C1's hold leakage at VMID
 and at both ends of VCTRL's range. The margin is the distance to the nearer limit in the row's
-unit. Stretch rows gate nothing, and jitter_stretch is missed at ff (3.20 ps against 3, with
+unit. Stretch rows gate nothing, and jitter_stretch is missed at ff (3.22 ps against 3, with
 three recorded attempts). The last nine rows are beyond the specification: the range rows
 under mismatch and hop are met, supply_pushing and pullin_offset are missed and stay on the
 pending list with their recorded attempts, hop_stale gives 2.09 µs at tt, 1.99 at ss and
