@@ -36,6 +36,14 @@ now 0.12 V, where the larger droop makes each relock run longer, while its fit f
 machine the flow (53.3 to 66.4) and the logic bench (4.7 to 6.4) took more with unchanged files,
 which is the machine's speed.
 
+The whole run of 581c45f, whose code is that of 17a4817 and which changed only docs and the
+pending list's text, took 91.5 minutes on a clean clone (the specification phase 71.4, the faults
+19.3) and 297.1 CPU minutes in the benches of the specification phase, against 253.0 for 17a4817.
+It gave the same figure in every row. Every bench ran longer on the same decks and Icarus runs
+(the loop bench 28.4, 23.2 and 27.1 against 21.2, 19.8 and 23.1, the flow 86.1 against 78.2,
+the relock bench 17.3 against 12.2, the logic bench 6.8 against 4.2 and the reset test 0.19
+against 0.13), so the growth is the machine's speed in that session, not the code.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 
