@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import buffer_runs, deck, mismatch  # noqa: E402
+from sim import buffer_runs, deck, duty_detector, duty_search, mismatch  # noqa: E402
 from sim.buffer_runs import bias_error, shunted_run  # noqa: E402
 from sim.preset import free_run  # noqa: E402
 from model import measure, steps  # noqa: E402
@@ -194,13 +194,14 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
 
     stop = DUTY_SETTLE + (DUTY_CYCLES + 2) / DUTY_TARGET
 
-    def judge(run_corner, name, code, start, nodeset):
-        shunted_run(run_corner, name, code, start, stop, DUTY_SETTLE, nodeset=nodeset)
+    def judge(run_corner, name, code, start, nodeset, duty=0):
+        shunted_run(run_corner, name, code, start, stop, DUTY_SETTLE, nodeset=nodeset, duty=duty)
         return measure.output_duty(corner.directory / f"{name}.txt", corner.vdd, DUTY_SETTLE,
                                    DUTY_CYCLES)
 
     nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code, levels,
                                                    nominal_start)
+    dies = {"nominal": (corner, "duty_nominal", nominal_code, levels, nominal_start)}
     print(f"devices_duty_nominal = {deck.device_count(deck.merged_netlist(corner, code=nominal_code))}")
     duties, drifts, runs = {}, {}, {}
     for seed, code in codes.items():
@@ -208,6 +209,7 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
         error, seed_start = bias_error(seeded, f"duty_preset_seed{seed}", code, levels, keep_op=True)
         duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, levels - error / slope,
                                         seed_start)
+        dies[seed] = (seeded, f"duty_seed{seed}", code, levels - error / slope, seed_start)
         duties.update({(seed, output): value for output, value in duty.items()})
         drifts.update({(seed, output): value for output, value in drift.items()})
     seeded_decks = [deck.merged_netlist(dataclasses.replace(corner, netlist=output_netlists[seed]),
@@ -238,7 +240,100 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     print(f"duty_drift_max_pct = {drift:.3f}")
     print(f"duty_cycles = {DUTY_CYCLES}")
     print(f"duty_seeds = {len(codes)}")
+    trimmed_duty(corner, dies, judge)
     print(f"duty_shunted_runs = {len(buffer_runs.SHUNTED)}")
+
+
+def trim_name(name, trim):
+    return name if trim == 0 else f"{name}_trim{'m' if trim < 0 else 'p'}{abs(trim)}"
+
+
+def trimmed_duty(corner, dies, judge):
+    """Duty of every die with the trim that the logic's search reaches from that die's detector.
+
+    The search is the RTL's own (sim/duty_search.py runs it in Icarus). Its decision at a code
+    comes from the transistors: mean(OUTP) - mean(OUTN) over the judged periods of a whole-deck
+    run at that code, against the detector's flip points from a run of the detector alone on
+    the same die. Each code that the search asks for gets its run, so the code it ends on has
+    one, and that run's duty is the trimmed duty. The filters are taken as settled.
+    """
+    vdd = corner.vdd
+    results, total_runs = {}, 0
+    for die, (run_corner, name, code, start, nodeset) in dies.items():
+        path = lambda trim: corner.directory / f"{trim_name(name, trim)}.txt"  # noqa: E731
+        runs = {}
+
+        def mean_difference(trim):
+            if trim not in runs:
+                if trim != 0:
+                    judge(run_corner, trim_name(name, trim), code, start, nodeset, duty=trim)
+                runs[trim] = measure.output_mean_difference(path(trim), DUTY_SETTLE, DUTY_CYCLES)
+            return runs[trim]
+
+        f0, f1 = duty_detector.flip_points(run_corner, run_corner.netlist)
+        found = duty_search.search(corner.directory / f"duty_search_{die}", mean_difference, f0, f1)
+        # a search that ends at a limit restores its start, the untrimmed code
+        if found.code not in runs:
+            mean_difference(found.code)
+        duty, _, frequency = measure.output_duty(path(found.code), vdd, DUTY_SETTLE, DUTY_CYCLES)
+        untrimmed, _, _ = measure.output_duty(path(0), vdd, DUTY_SETTLE, DUTY_CYCLES)
+        total_runs += len(runs) - 1
+        results[die] = dict(trim=found.code, duty=duty, untrimmed=untrimmed, f=frequency,
+                            f0=f0, f1=f1, steps=found.steps, visited=found.visited,
+                            limit=found.limit)
+
+    def modes(duty):
+        a, b = duty["OUTP"] - 50.0, duty["OUTN"] - 50.0
+        return (a + b) / 2, (a - b) / 2
+
+    seeds = [die for die in results if die != "nominal"]
+    errors = {die: measure.worst_duty(results[die]["duty"]) for die in results}
+    worst = max(seeds, key=lambda die: errors[die][2])
+    (output, duty_worst, error_worst) = errors[worst]
+    outputs = list(results[worst]["duty"])
+    # mean difference per percent of differential duty, 2 VDD / 100
+    per_pct = 2 * vdd / 100
+    residuals = {die: (results[die]["f0"] + results[die]["f1"]) / 2 for die in results}
+    spans = {die: max(abs(results[die]["f0"]), abs(results[die]["f1"])) for die in results}
+
+    print(f"duty_trimmed_error_max_pct = {error_worst:.2f}")
+    print(f"duty_trimmed_worst_seed = {worst}")
+    print(f"duty_trimmed_worst_output = {outputs.index(output) + 1}")
+    print(f"duty_trimmed_worst_pct = {duty_worst:.2f}")
+    print(f"duty_trimmed_worst_trim = {results[worst]['trim']}")
+    print(f"duty_trimmed_nominal_error_pct = {errors['nominal'][2]:.2f}")
+    print(f"duty_trimmed_nominal_trim = {results['nominal']['trim']}")
+    for die in seeds:
+        print(f"duty_trim_seed{die} = {results[die]['trim']}")
+    print(f"duty_trim_codes_min = {min(results[die]['trim'] for die in results)}")
+    print(f"duty_trim_codes_max = {max(results[die]['trim'] for die in results)}")
+    print(f"duty_trim_steps_max = {max(results[die]['steps'] for die in results)}")
+    print(f"duty_trim_runs = {total_runs}")
+    print(f"duty_trim_limits = {sum(bool(result['limit']) for result in results.values())}")
+    print(f"duty_common_untrimmed_max_pct = "
+          f"{max(abs(modes(results[die]['untrimmed'])[0]) for die in seeds):.2f}")
+    print(f"duty_differential_untrimmed_max_pct = "
+          f"{max(abs(modes(results[die]['untrimmed'])[1]) for die in seeds):.2f}")
+    print(f"duty_common_trimmed_max_pct = "
+          f"{max(abs(modes(results[die]['duty'])[0]) for die in seeds):.2f}")
+    print(f"duty_differential_trimmed_max_pct = "
+          f"{max(abs(modes(results[die]['duty'])[1]) for die in seeds):.2f}")
+    print(f"duty_detector_flip_max_mv = {max(spans.values()) * 1e3:.2f}")
+    print(f"duty_detector_residual_max_mv = {max(abs(value) for value in residuals.values()) * 1e3:.3f}")
+    print(f"duty_detector_residual_max_pct = "
+          f"{max(abs(value) for value in residuals.values()) / per_pct:.3f}")
+    print(f"duty_detector_flip_sigma_mv = "
+          f"{np.std([results[die]['f0'] for die in seeds], ddof=1) * 1e3:.2f}")
+
+    with open(corner.directory / "duty_trimmed.csv", "w", encoding="ascii") as handle:
+        handle.write("die,trim,steps,f0_mv,f1_mv,f_hz," +
+                     ",".join(f"duty_{name}_pct" for name in outputs) + ",visited\n")
+        for die, result in results.items():
+            handle.write(",".join([str(die), str(result["trim"]), str(result["steps"]),
+                                   f"{result['f0'] * 1e3:.4f}", f"{result['f1'] * 1e3:.4f}",
+                                   f"{result['f']:.6e}"]
+                                  + [f"{result['duty'][name]:.4f}" for name in outputs]
+                                  + [" ".join(str(code) for code in result["visited"])]) + "\n")
 
 
 def period_check(corner):

@@ -76,6 +76,14 @@ CASES = [
     ("table_writes", "table_writes", []),
     ("calibrate_every_rate", "calibrate_every_rate", []),
     ("calibrate_out_of_reach", "calibrate_out_of_reach", []),
+    # The buffer's d crosses zero near trim 4.7 (or -5.9), and the comparator's offset of 10.5 mV
+    # is three sigma of its 3.5 mV.
+    ("duty_search", "duty_search", ["+duty_d0=-1.3", "+duty_offset_mv=10.5"]),
+    ("duty_search_offset_minus", "duty_search", ["+duty_d0=1.6", "+duty_offset_mv=-10.5"]),
+    ("duty_stuck_low", "duty_stuck", ["+duty_stuck=0"]),
+    ("duty_stuck_high", "duty_stuck", ["+duty_stuck=1"]),
+    ("duty_forced", "duty_forced", ["+duty_d0=-1.3", "+duty_offset_mv=10.5"]),
+    ("duty_cut_by_hop", "duty_cut_by_hop", ["+duty_d0=-1.3", "+duty_offset_mv=-10.5"]),
 ]
 
 

@@ -4,7 +4,10 @@
 .subckt vioclk VDD VSS EN FAST STBY REF HOLD PRESET CAL BOOST TRIM0 TRIM1 TRIM2 TRIM3
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + B0 B1 B2 B3 B4
-+ DIV16 OUTP OUTN
++ DTP0 DTP1 DTP2 DTP3 DTP4 DTPB0 DTPB1 DTPB2 DTPB3 DTPB4
++ DTN0 DTN1 DTN2 DTN3 DTN4 DTNB0 DTNB1 DTNB2 DTNB3 DTNB4
++ DCLK SWAP SWAPB
++ DIV16 OUTP OUTN DEC
 
 * reference path
 Xbias VDD VSS EN IB_DAC IB_GM IB_CP VMID VCAL bias
@@ -23,7 +26,13 @@ Xring VDD VSS VRING P0 N0 P1 N1 P2 N2 ring
 
 * ring loads
 Xdiv VDD VSS EN P2 DIV16 div16
-Xbuf VDD VSS EN P1 N1 OUTP OUTN outbuf
+Xbuf VDD VSS EN P1 N1 OUTP OUTN
++ DTP0 DTP1 DTP2 DTP3 DTP4 DTPB0 DTPB1 DTPB2 DTPB3 DTPB4
++ DTN0 DTN1 DTN2 DTN3 DTN4 DTNB0 DTNB1 DTNB2 DTNB3 DTNB4
++ outbuf
+
+* duty detector on the outputs
+Xdet VDD VSS DCLK SWAP SWAPB OUTP OUTN DEC dutydet
 
 * dummies for the phases that carry no buffer or divider input
 * 2+2 fins, the same gate load as the buffer's and divider's first stage
@@ -108,4 +117,28 @@ Cw_B4 B4 VSS {wscale*0.15f}
 Cw_DIV16 DIV16 VSS {wscale*0.15f}
 Cw_OUTP OUTP VSS {wscale*0.15f}
 Cw_OUTN OUTN VSS {wscale*0.15f}
+Cw_DTP0 DTP0 VSS {wscale*0.15f}
+Cw_DTP1 DTP1 VSS {wscale*0.15f}
+Cw_DTP2 DTP2 VSS {wscale*0.15f}
+Cw_DTP3 DTP3 VSS {wscale*0.15f}
+Cw_DTP4 DTP4 VSS {wscale*0.15f}
+Cw_DTPB0 DTPB0 VSS {wscale*0.15f}
+Cw_DTPB1 DTPB1 VSS {wscale*0.15f}
+Cw_DTPB2 DTPB2 VSS {wscale*0.15f}
+Cw_DTPB3 DTPB3 VSS {wscale*0.15f}
+Cw_DTPB4 DTPB4 VSS {wscale*0.15f}
+Cw_DTN0 DTN0 VSS {wscale*0.15f}
+Cw_DTN1 DTN1 VSS {wscale*0.15f}
+Cw_DTN2 DTN2 VSS {wscale*0.15f}
+Cw_DTN3 DTN3 VSS {wscale*0.15f}
+Cw_DTN4 DTN4 VSS {wscale*0.15f}
+Cw_DTNB0 DTNB0 VSS {wscale*0.15f}
+Cw_DTNB1 DTNB1 VSS {wscale*0.15f}
+Cw_DTNB2 DTNB2 VSS {wscale*0.15f}
+Cw_DTNB3 DTNB3 VSS {wscale*0.15f}
+Cw_DTNB4 DTNB4 VSS {wscale*0.15f}
+Cw_DCLK DCLK VSS {wscale*0.15f}
+Cw_SWAP SWAP VSS {wscale*0.15f}
+Cw_SWAPB SWAPB VSS {wscale*0.15f}
+Cw_DEC DEC VSS {wscale*0.15f}
 .ends vioclk

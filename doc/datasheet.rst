@@ -32,6 +32,8 @@ Block diagram
     REF ──► logic ───────────┘ ◄──DIV16── div16 ◄── phase 2 ─────── ring, 3 stages
             sequencer, fll, monitor,                phase 0 ──► sspd
             trim, regs, rate_table, dac_decode      phase 1 ──► outbuf ──► converter
+            duty ◄──────────DEC─── dutydet ◄──OUTP,OUTN──┘  ▲
+              └──DCLK, SWAP───────┘    └──DTP, DTN─────────┘
 
 Ports
 -----
@@ -76,12 +78,29 @@ the logic, whose outputs carry the same names in lower case.
    * - T0 to T30, B0 to B4
      - input
      - DAC code: 31 thermometer lines of 32 LSB and 5 binary weights of 16 to 1 LSB
+   * - DTP0 to DTP4, DTN0 to DTN4
+     - input
+     - the buffer's duty trim, t = DTP − DTN from −31 to +31 (only one of the two nonzero);
+       a positive t raises OUTP's duty against OUTN's
+   * - DTPB0 to DTPB4, DTNB0 to DTNB4
+     - input
+     - complements of DTP and DTN, for the trim's PMOS switches
+   * - DCLK
+     - input
+     - the duty detector's comparator clock, low while no search runs
+   * - SWAP, SWAPB
+     - input
+     - exchanges the detector's comparator inputs, and its complement
    * - DIV16
      - output
      - ring phase 2 divided by 16, to the logic
    * - OUTP, OUTN
      - output
      - the sampling clock, into the converter's clock tree of 100 fF a side
+   * - DEC
+     - output
+     - the duty detector's decision, high while DCLK is high when the plus input's mean is
+       the higher (SWAP low: OUTP's)
 
 The logic is ``vioclk_logic`` in ``rtl/``. It runs on REF, and its DIV16 counters run in their
 own domain and cross in Gray code.
@@ -107,6 +126,12 @@ own domain and cross in Gray code.
    * - en, fast, stby, hold, preset, cal, boost, trim[3:0], t[30:0], b[4:0]
      - output
      - the analog IP's controls, each from a register
+   * - dtp[4:0], dtn[4:0], dtp_b[4:0], dtn_b[4:0], dclk, swap, swap_b
+     - output
+     - the duty trim and the detector's controls, each from a register
+   * - duty_dec
+     - input
+     - DEC, sampled in the middle of DCLK's high phase and then through two flops
    * - locked, fail
      - output
      - status
@@ -193,6 +218,16 @@ Registers
      - read and write
      - the selected entry's DAC step, in counts of a 512-cycle window a 16 codes; a value
        below 8 is refused
+   * - 15
+     - DUTY
+     - 5:0 trim (two's complement), 13 limit, 14 searching, 15 override
+     - read and write, at any time
+     - the duty trim in use, or the trim to force. A write sets the override and the forced
+       trim from bits 15 and 5:0, and a 1 in bit 13 clears the limit flag; −32 is refused and
+       sets the error flag. The override stops the search and holds the forced trim, and
+       releasing it keeps that trim until the next search. The limit flag is set by a search
+       that would leave −31 to +31 or take 64 steps in a phase, and while it is set no search
+       starts
 
 Operation
 ---------
@@ -296,6 +331,66 @@ searched; this is listed as open.
      - 0.436
      - 12.80 (13 to 25 searched)
      - 12.79
+
+Output duty trim
+----------------
+
+The converter samples on both edges of OUTP and OUTN, so their duty is its track and hold time.
+The buffer carries a duty trim at its third stage, four banks of 31 one-fin units that move the
+two outputs' duty in opposite directions, and a detector filters each output (200 kOhm into
+1 pF) and compares the two means in a clocked comparator whose inputs can be swapped. After each
+entry into LOCKED, so after a lock, a hop or a wake, the logic walks the trim one code a step
+toward balance with the inputs straight and then swapped, and ends on the mean of the two edges,
+where the comparator's offset cancels. The search takes about 11 µs (2859 REF cycles in the
+logic bench's duty_search case) and runs after the loop has locked, so it adds nothing to a lock
+or hop time. The common error, both outputs' duty together, is set by the drivers' P/N ratio and
+is not trimmed (Output duty under mismatch, Trim). The method is in Output duty under mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - trim range, differential duty at −31 / +31 (%)
+     - −3.32 / +3.37
+     - −5.47 / +5.55
+     - −2.44 / +2.45
+     - block deck outbuf_trim, drivers of 100 + 90 fins
+   * - largest step (%)
+     - 0.22
+     - 0.38
+     - 0.17
+     - the same runs, next to trim 0
+   * - detector's flip points over 8 seeds, sigma (mV)
+     - 2.29
+     - 2.35
+     - 2.27
+     - dco bench, the detector alone with each seed's offsets
+   * - detector's residual after the swap, largest (mV)
+     - 0.015
+     - 0.009
+     - 0.027
+     - the same runs; 1 mV is 0.07 % of differential duty
+   * - duty untrimmed, worst over 8 seeds (%)
+     - 2.28
+     - 2.54
+     - 2.11
+     - dco bench, stretch row duty, against 3
+   * - duty trimmed, worst over 8 seeds (%)
+     - 0.73
+     - 0.85
+     - 0.64
+     - dco bench, row duty_trimmed, against 1
+
+The dco bench's figures come from ``signoff sim`` of the dco bench at each corner on the
+schematic of the work tree over commit 67c982d, with the drivers of 107 + 90 fins. The
+buffer's wake-up from its disabled state takes 13.3 ns to bring each output's duty within
+0.5 % of its final value and 18.2 ns within 0.1 % (block deck outbuf_wake at tt, ring-like
+source at 6.25 GHz, drivers of 100 + 90 fins), so the first few hundred cycles after EN or a
+wake from standby carry a larger duty error.
 
 Results at every corner
 -----------------------

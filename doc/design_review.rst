@@ -35,7 +35,11 @@ in it, with the rejected designs for the supply at hand; that reading added R8-1
 was made while the instances were being drawn, so R8-1 and R8-7 speak of runs that came after
 it, and the reviewer ran two DC operating points of the bias alone. A reading of the present
 current path and relock bench by a reviewer who had no part in them, with DC operating points and
-sweeps of the whole deck, added CP-1 to CP-5. The last column names
+sweeps of the whole deck, added CP-1 to CP-5. The duty-cycle trim (four banks at the buffer's
+third stage, a detector of the two outputs' means with an input swap, and the logic's search) was
+read against the specification before it was built by a reviewer who had no part in it, with the
+block-deck sensitivities of single added legs at hand; that reading added DT-1 to DT-11, found by
+reading and hand calculation, not by simulation. The last column names
 the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
@@ -759,3 +763,102 @@ the bench or run that covers each case, or says that nothing covers it yet.
        relock at an end would take about 3 µs against the row's 2 (an estimate, not a run).
      - None yet.
      - none yet (relock bench at VMID's gain)
+
+   * - DT-1
+     - high
+     - A single-instance StrongARM behind four transmission gates has an offset of about
+       15 mV sigma, 1.07 % of the differential duty error d. At two sigma a seed with d of
+       −1.16 % puts the search's far edge beyond a ±3 % range, and the trim's compression moves
+       the mean of the two edges off balance by 0.17 to 0.33 %.
+     - Every input and latch device is drawn as 16 instances, and each comparator input
+       carries 50 fF so that the swap removes the kickback (design failures, the detector's
+       swap). Over eight seeds the flip points spread as 2.29, 2.35 and 2.27 mV at tt, ss and
+       ff, and the swap leaves at most 0.028 mV (hand runs of the detector alone, and the dco
+       bench).
+     - dco bench, duty_detector_flip_sigma_mv and duty_detector_residual_max_mv; logic bench,
+       duty_search and duty_search_offset_minus at 10.5 mV
+   * - DT-2
+     - high
+     - The legs' gates add 31 + 31 fins on each of P2 and N2 even with every bank off, so the
+       sensitivities of one added leg do not describe the built buffer.
+     - Measured with all four banks drawn, every code at tt and the key codes at ss and ff
+       (block deck outbuf_trim). Stage 2 is re-tapered to 5 + 5 fins and stage 3 widened to
+       15 + 12 (design failures, the trim banks). The runs with doubled wire loads and at
+       3.25 GHz are not made.
+     - outbuf_trim hand deck; dco bench, duty_error_max_pct and duty_trimmed_error_max_pct
+   * - DT-3
+     - moderate
+     - A 1-fin unit gives about 0.24 % a step and ±3.4 % of reach at tt, leaving little margin
+       over corners, and the reach falls at 3.25 GHz.
+     - The block deck gives ±3.32 / 3.37 % and a largest step of 0.22 % at tt, ±5.5 % and
+       0.38 % at ss, ±2.45 % and 0.17 % at ff. The range at ff and the step at ss miss the
+       design's targets of ±3 % and 0.3 %. No search reached an end of the range on any die
+       (dco bench, duty_trim_limits). 3.25 GHz is not run.
+     - outbuf_trim hand deck; dco bench, duty_trim_codes_min, duty_trim_codes_max and
+       duty_trim_limits
+   * - DT-4
+     - moderate
+     - Leaving the common error c untrimmed has no margin: with \|c\| at 0.5 % and a residual
+       of one step the worst output reaches 0.80 % at tt over only eight seeds, and c at ss and
+       ff had not been measured.
+     - c stays untrimmed. The dco bench prints it before and after the trim: with drivers of
+       100 + 90 fins it reached 1.30 % at ss and the trimmed duty 1.58 %, so the drivers are
+       now 107 + 90 fins, which gave 0.73, 0.85 and 0.64 % at tt, ss and ff (design failures,
+       the trimmed duty at ss). A trim of c through the same banks is measured on the block
+       deck and not built.
+     - dco bench, duty_common_untrimmed_max_pct and duty_common_trimmed_max_pct (pending,
+       duty_trimmed)
+   * - DT-5
+     - moderate
+     - A search cut short by a hop, standby or a lost lock keeps the trim it was walking at,
+       often near an edge, and every hop or wake searches again, for 2 µs and more.
+     - A cut search restores the trim it started from, and the next entry into LOCKED searches
+       again from there. The search runs after the loop is locked, so it does not lengthen a
+       hop or a relock; a wake with an unchanged N searches again, because the trim is taken
+       after each lock. Standby in the middle of a walk takes the same path as a hop and is not
+       run as a case of its own.
+     - logic bench, duty_cut_by_hop
+   * - DT-6
+     - moderate
+     - A stuck detector walks 93 steps across the whole range on every entry into LOCKED, and
+       a SWAP that has no effect ends the search on the first edge, off by the offset.
+     - A phase that would leave −31 to +31 or take 64 steps restores the start trim and sets a
+       sticky limit flag (DUTY bit 13), and no search starts while it is set. A SWAP that has no
+       effect is not detected.
+     - logic bench, duty_stuck_low and duty_stuck_high; none for a SWAP without effect
+   * - DT-7
+     - moderate
+     - 128 cycles a step are 1.78 tau with R and C both 20 % high, and with one decision a step
+       comparator noise can end a walk one or two codes early.
+     - 256 cycles a step (3.6 tau at 288 ns) and a majority of 7 decisions. The dco bench
+       still takes the filters as settled and the comparator as noiseless.
+     - logic bench, duty_search; none for the comparator's noise (pending, duty-search-bench)
+   * - DT-8
+     - moderate
+     - At one whole-deck run for each code that the search visits, nine dies add many runs at
+       each corner.
+     - Each visited code keeps its own whole-deck run, because the decisions must come from
+       the die's transistors; the runs added are counted by the bench (duty_trim_runs) and the
+       CPU table gives the cost.
+     - dco bench, duty_trim_runs; Bench CPU minutes
+   * - DT-9
+     - low
+     - Address 15 is refused by the register port's default branch, and the design does not
+       say when DUTY may be written, which trim holds when the override drops, how the limit
+       clears, or how DEC is constrained.
+     - DUTY is defined at address 15 (datasheet, Registers), DTPB and DTNB reset high, and
+       duty_dec has its input constraint in the flow's SDC.
+     - logic bench, duty_forced; reset bench; flow bench, unconstrained_endpoints
+   * - DT-10
+     - low
+     - A merged 16-unit bit takes one full 10 mV offset, so the 15 to 16 step spreads more than
+       the others and about 12 % of dies would be non-monotonic there.
+     - Each bank is drawn as 31 identical 1-fin units, so a merged bit carries its units' mean
+       offset and spreads as sigma over the square root of its unit count.
+     - tests of the banks' writer; dco bench
+   * - DT-11
+     - low
+     - The mean-based detector is sound: the edge shape is common to both outputs and cancels
+       in d, VDD scales only its gain, and its 200 kOhm load and ripple are negligible.
+     - None needed, because the row's figure is taken from the outputs' crossings.
+     - dco bench, duty_trimmed_error_max_pct

@@ -697,6 +697,47 @@ The DCO's frequency followed its supply
    codes back up, and lets the mirror's device be sized again, with the common-gate devices
    drawn as instances.
 
+Output duty trim
+----------------
+
+The trim banks slowed the buffer's second stage
+   The four banks at stage 3 put 62 fins of gate on each of P2 and N2. With stage 2 at 3 + 3
+   fins the edges at P2 doubled from 11 to 22 ps, and one LSB moved the differential duty by
+   0.52 % at tt (block deck outbuf_trim). Stage 2 is now 5 + 5 fins with 3 + 3 cross-coupled,
+   and stage 3 15 + 12 fins with 6 + 5 cross-coupled, which roughly halves the trim's
+   compression toward its ends; the largest step is then 0.22 % at tt.
+
+The detector's swap left the switches' mismatch
+   With only a few fF on each comparator input, the kickback of a decision recovered through
+   the on switch while the comparator was still integrating, so the switches' own offsets
+   entered the decision. The swap moves the switches along with the inputs, so that part did
+   not cancel, and (f0 + f1)/2 reached 1.9 mV over the eight seeds at tt and ss (hand runs of
+   the detector alone). 50 fF on each input holds it through the decision, so the kickback acts
+   as the comparator's offset, which the swap removes: (f0 + f1)/2 is now 0.028 mV at most.
+
+The search's start signal never rose in Icarus
+   The duty search first took its LOCKED input as the comparison ``state == S_LOCKED`` written
+   into the port connection, and Icarus never updated it, so no search started in the logic
+   bench. The comparison is now a wire of its own.
+
+The trimmed duty at ss stayed at 1.58 %
+   The trim moves the two outputs' duty in opposite directions and leaves their common error c
+   to the drivers' P/N ratio. With drivers of 100 + 90 fins, which centred c at tt on the
+   block deck, the whole deck put the nominal die's c at −0.07 % at tt and −0.68 % at ss, and
+   the seeds' c reached −1.30 % at ss, so the trimmed duty was 0.73, 1.58 and 0.32 % at tt, ss
+   and ff against the row's 1 % (signoff sim of the dco bench at each corner, work tree over
+   67c982d). Drivers of 107 + 90 fins raise the nominal die's c by 0.76 % at ss, 0.47 % at tt
+   and 0.33 % at ff, and gave 0.73, 0.85 and 0.64 %, with c at most 0.76, 0.62 and 0.72 % over
+   the seeds (the
+   same runs with that driver). A third try kept 108 + 90 fins and drew every device of over 4
+   fins as equal instances of at most 4 fins, which narrowed the seeds' c to 0.63 and 0.43 %
+   and gave 0.65 and 0.61 % at tt and ss, but at ff seed 3's start-level run found no
+   operating point and the bench stopped, so it was not kept. The buffer keeps 107 + 90 fins.
+   Still open: a trim of c itself. The same four banks move c alone when the pull-ups of both
+   nodes (or the pull-downs) are switched together, by +1.36 % at 31 units at tt and +1.41 %
+   at ss on the block deck, with d unchanged, but that needs a second detector channel against
+   a reference near VDD/2 and a second walk, which are not built.
+
 Run time
 --------
 

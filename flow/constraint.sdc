@@ -25,6 +25,14 @@ set_input_delay -clock ref_clk -max 1200 $ref_inputs
 set_input_delay -clock ref_clk -min 100 $ref_inputs
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $ref_inputs
 
+# duty detector's decision
+# DEC is launched by the REF edge that raises DCLK and taken at the next one, in the middle of
+# DCLK's high phase. We leave the comparator and its wire half a period. Slower resolution near
+# balance is left to the two flops after the capture, not to timing.
+set_input_delay -clock ref_clk -max 2000 [get_ports duty_dec]
+set_input_delay -clock ref_clk -min 100 [get_ports duty_dec]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [get_ports duty_dec]
+
 # DAC lines
 # The DAC moves only while PRESET or CAL is high, and the search waits 8 REF cycles after each
 # step, so half a period is ample for the wire and the switch drivers.
@@ -38,6 +46,13 @@ set_output_delay -clock ref_clk -min 0 $dac_lines
 set control_lines [get_ports {trim[*] boost hold preset cal en fast stby}]
 set_output_delay -clock ref_clk -max 2000 $control_lines
 set_output_delay -clock ref_clk -min 0 $control_lines
+
+# duty trim banks and detector controls
+# The trim steps at most once in 256 REF cycles and DCLK is a slow clock of four REF periods, so
+# they take the budget of the other block controls.
+set duty_lines [get_ports {dtp[*] dtn[*] dtp_b[*] dtn_b[*] dclk swap swap_b}]
+set_output_delay -clock ref_clk -max 2000 $duty_lines
+set_output_delay -clock ref_clk -min 0 $duty_lines
 
 # register read data and status, taken by the chip's REF-domain logic
 set status_lines [get_ports {rdata[*] locked fail}]

@@ -245,6 +245,29 @@ def output_duty(path, vdd, start, cycles):
     return duties, drifts, float(cycles / periods["OUTP-OUTN"].sum())
 
 
+def output_mean_difference(path, start, cycles):
+    """Mean of OUTP - OUTN (V) over whole periods of OUTP - OUTN from its first rising zero
+    crossing at or after start, the quantity that the duty detector's filters compare.
+
+    For linear edges the mean of a rail-to-rail clock is VDD times its duty at VDD / 2, so this is
+    VDD times the difference of the two outputs' duties.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"mean difference needs a whole number of cycles, not {cycles!r}")
+    wave = read_wrdata(path)
+    missing = [name for name in OUTPUT_COLUMNS if name not in wave]
+    if missing:
+        raise MeasureError(f"{path}: no column " + ", ".join(missing))
+    t = wave["time"]
+    difference = wave["v(outp)"] - wave["v(outn)"]
+    rising = crossings(t, difference, 0.0, 1)
+    rising = rising[rising >= start]
+    if rising.size < int(cycles) + 1:
+        raise MeasureError(f"{rising.size} rising crossings of OUTP - OUTN after {start:g} s, "
+                           f"{int(cycles) + 1} are needed for {cycles} cycles")
+    return window_mean(t, difference, rising[0], rising[int(cycles)])
+
+
 def worst_duty(duties):
     """The duty farthest from 50 %, as (key, duty %, |duty - 50| %), from {key: duty %}."""
     if not duties:

@@ -6,4 +6,5 @@ rnm/sscp.sv
 rnm/lpf.sv
 rnm/dco.sv
 rnm/div16.sv
+rnm/outbuf_duty.sv
 rnm/vioclk_rnm.sv

@@ -6,7 +6,10 @@ module vioclk_rnm (
   input  logic [3:0]  trim,
   input  logic [30:0] t,
   input  logic [4:0]  b,
-  output logic        div16
+  input  logic [4:0]  dtp, dtn, dtp_b, dtn_b,
+  input  logic        dclk, swap, swap_b,
+  output logic        div16,
+  output logic        duty_dec
 );
   import rnm_params::*;
 
@@ -39,6 +42,8 @@ module vioclk_rnm (
 
   div16 divider (.en, .step_t0_s, .step_t1_s, .step_phase0, .step_phase1, .stepped, .div16);
 
+  outbuf_duty duty (.dtp, .dtn, .dtp_b, .dtn_b, .dclk, .swap, .swap_b, .dec(duty_dec));
+
   // no unknown control line while EN is high
   task check_known();
     if (en === 1'b1 && ^{stby, hold, preset, cal, boost, trim, t, b} === 1'bx) begin
@@ -50,6 +55,16 @@ module vioclk_rnm (
 
   always @(negedge ref_clk) check_known();
   always @(posedge en) #1 check_known();
+
+  // duty trim lines once EN is known: never unknown, one bank at a time, exact complements
+  always @(negedge ref_clk)
+    if (!$isunknown(en) && (^{dtp, dtn, dtp_b, dtn_b, dclk, swap, swap_b} === 1'bx
+                            || (dtp != 5'd0 && dtn != 5'd0)
+                            || dtp_b !== ~dtp || dtn_b !== ~dtn || swap_b !== ~swap)) begin
+      $error("vioclk_rnm: bad duty trim lines (dtp %b dtn %b dtp_b %b dtn_b %b dclk %b swap %b swap_b %b)",
+             dtp, dtn, dtp_b, dtn_b, dclk, swap, swap_b);
+      assertion_count++;
+    end
 
   // The code may change only while preset or cal has been high for a cycle, or with EN low.
   logic steady_q = 1'b0, en_q = 1'b0;

@@ -9,4 +9,5 @@ rtl/rate_table.sv
 rtl/sequencer.sv
 rtl/fll.sv
 rtl/monitor.sv
+rtl/duty.sv
 rtl/vioclk_logic.sv

@@ -1,4 +1,5 @@
-// register port: control, status, code and trim overrides, trim table, rate table and measurements
+// register port: control, status, code and trim overrides, trim table, rate table, duty trim and
+// measurements
 module regs
   import vioclk_pkg::*;
 (
@@ -23,6 +24,9 @@ module regs
   input  logic        incomplete_event,
   input  logic [15:0] rate_code_word,
   input  logic [7:0]  rate_lsb_word,
+  input  logic [5:0]  duty_trim,
+  input  logic        duty_searching,
+  input  logic        duty_limit,
 
   output logic        enable,
   output logic        standby,
@@ -37,7 +41,10 @@ module regs
   output logic [63:0] trim_table,
   output logic [4:0]  rate,
   output logic        rate_code_write,
-  output logic        rate_lsb_write
+  output logic        rate_lsb_write,
+  output logic        duty_override,
+  output logic [5:0]  duty_forced,
+  output logic        duty_limit_clear
 );
 
   timeunit 1ns;
@@ -53,11 +60,13 @@ module regs
   logic n_ok;
   logic lsb_ok;
   logic calibrate_ok;
+  logic duty_ok;
   logic [15:0] table_word [4];
 
   assign running = (state != S_OFF) && (state != S_FAIL);
   assign n_ok    = (wdata >= 16'(N_MIN)) && (wdata <= 16'(N_MAX));
   assign lsb_ok  = (wdata >= 16'(LSB_MIN)) && (wdata <= 16'd255);
+  assign duty_ok = wdata[5:0] != 6'b100000;
 
   assign calibrate_ok = running && state != S_STANDBY && !code_override;
 
@@ -80,6 +89,7 @@ module regs
         A_RATE:                                   refused = !n_ok;
         A_RATE_CODE:                              refused = hopping || calibrating;
         A_RATE_LSB:                               refused = hopping || calibrating || !lsb_ok;
+        A_DUTY:                                   refused = !duty_ok;
         default:                                  refused = 1'b1;
       endcase
   end
@@ -93,22 +103,26 @@ module regs
   // control, N and overrides
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enable        <= 1'b0;
-      standby       <= 1'b0;
-      restart       <= 1'b0;
-      calibrate     <= 1'b0;
-      n             <= 5'd25;
-      n_written     <= 1'b0;
-      code_override <= 1'b0;
-      code_value    <= 10'd0;
-      trim_override <= 1'b0;
-      trim_value    <= 4'd0;
-      trim_table    <= TRIM_TABLE_RESET;
-      rate          <= 5'(N_MIN);
+      enable           <= 1'b0;
+      standby          <= 1'b0;
+      restart          <= 1'b0;
+      calibrate        <= 1'b0;
+      n                <= 5'd25;
+      n_written        <= 1'b0;
+      code_override    <= 1'b0;
+      code_value       <= 10'd0;
+      trim_override    <= 1'b0;
+      trim_value       <= 4'd0;
+      trim_table       <= TRIM_TABLE_RESET;
+      rate             <= 5'(N_MIN);
+      duty_override    <= 1'b0;
+      duty_forced      <= 6'd0;
+      duty_limit_clear <= 1'b0;
     end else begin
-      restart   <= 1'b0;
-      calibrate <= 1'b0;
-      n_written <= 1'b0;
+      restart          <= 1'b0;
+      calibrate        <= 1'b0;
+      n_written        <= 1'b0;
+      duty_limit_clear <= 1'b0;
       if (we && !refused)
         case (addr)
           A_CTRL: begin
@@ -134,6 +148,11 @@ module regs
           A_TRIMTAB + 4'd2: trim_table[47:32] <= wdata;
           A_TRIMTAB + 4'd3: trim_table[63:48] <= wdata;
           A_RATE:           rate              <= wdata[4:0];
+          A_DUTY: begin
+            duty_override    <= wdata[15];
+            duty_forced      <= wdata[5:0];
+            duty_limit_clear <= wdata[13];
+          end
           default: ;
         endcase
     end
@@ -181,6 +200,7 @@ module regs
       A_RATE:           rdata = {11'd0, rate};
       A_RATE_CODE:      rdata = rate_code_word;
       A_RATE_LSB:       rdata = {8'd0, rate_lsb_word};
+      A_DUTY:           rdata = {duty_override, duty_searching, duty_limit, 7'd0, duty_trim};
       default:          rdata = 16'd0;
     endcase
 

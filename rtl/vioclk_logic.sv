@@ -2,9 +2,10 @@
 // The sequencer steps the states, the fll searches and calibrates the DAC code and checks the
 // frequency in ACQUIRE, and the monitor judges lock from DIV16, whose edge counts cross from
 // their own domains in Gray code. Each confirmed lock stores its code, trim and LSB in the rate
-// table, from which a later change of N hops. Every line to the analog blocks is a register, and
-// the code only moves while PRESET or CAL has been high for a cycle (or EN has been low), so the
-// DAC never steps under a running loop.
+// table, from which a later change of N hops. Each entry into LOCKED also searches the output
+// buffer's duty-cycle trim. Every line to the analog blocks is a register, and the code only
+// moves while PRESET or CAL has been high for a cycle (or EN has been low), so the DAC never
+// steps under a running loop.
 module vioclk_logic
   import vioclk_pkg::*;
 (
@@ -26,7 +27,15 @@ module vioclk_logic
   output logic [30:0] t,
   output logic [4:0]  b,
   output logic        locked,
-  output logic        fail
+  output logic        fail,
+  input  logic        duty_dec,
+  output logic [4:0]  dtp,
+  output logic [4:0]  dtn,
+  output logic [4:0]  dtp_b,
+  output logic [4:0]  dtn_b,
+  output logic        dclk,
+  output logic        swap,
+  output logic        swap_b
 );
 
   timeunit 1ns;
@@ -66,6 +75,14 @@ module vioclk_logic
   logic [9:0]            entry_code;
   logic [3:0]            entry_trim;
   logic [7:0]            entry_lsb;
+
+  logic                  duty_override;
+  logic [5:0]            duty_forced;
+  logic                  duty_limit_clear;
+  logic signed [5:0]     duty_trim;
+  logic                  duty_searching;
+  logic                  duty_limit;
+  logic                  in_locked;
 
   logic [3:0]            state;
   logic                  enter;
@@ -201,6 +218,9 @@ module vioclk_logic
     .incomplete_event (incomplete),
     .rate_code_word   (rate_code_word),
     .rate_lsb_word    (rate_lsb_word),
+    .duty_trim        (duty_trim),
+    .duty_searching   (duty_searching),
+    .duty_limit       (duty_limit),
     .enable           (enable),
     .standby          (standby),
     .restart          (restart),
@@ -214,7 +234,10 @@ module vioclk_logic
     .trim_table       (trim_table),
     .rate             (rate),
     .rate_code_write  (rate_code_write),
-    .rate_lsb_write   (rate_lsb_write)
+    .rate_lsb_write   (rate_lsb_write),
+    .duty_override    (duty_override),
+    .duty_forced      (duty_forced),
+    .duty_limit_clear (duty_limit_clear)
   );
 
   rate_table u_rate_table (
@@ -313,6 +336,28 @@ module vioclk_logic
     .dead           (dead),
     .window_valid   (monitor_window_valid),
     .window_count   (monitor_window_count)
+  );
+
+  assign in_locked = state == S_LOCKED;
+
+  duty u_duty (
+    .clk             (ref_clk),
+    .rst_n           (rst_sync_n),
+    .locked          (in_locked),
+    .override_enable (duty_override),
+    .forced          (duty_forced),
+    .limit_clear     (duty_limit_clear),
+    .dec             (duty_dec),
+    .trim            (duty_trim),
+    .searching       (duty_searching),
+    .limit           (duty_limit),
+    .dtp             (dtp),
+    .dtn             (dtn),
+    .dtp_b           (dtp_b),
+    .dtn_b           (dtn_b),
+    .dclk            (dclk),
+    .swap            (swap),
+    .swap_b          (swap_b)
   );
 
   trim u_trim (

@@ -26,6 +26,7 @@ package vioclk_pkg;
   localparam logic [3:0] A_RATE      = 4'd12;
   localparam logic [3:0] A_RATE_CODE = 4'd13;
   localparam logic [3:0] A_RATE_LSB  = 4'd14;
+  localparam logic [3:0] A_DUTY      = 4'd15;
 
   // divider ratios, one table entry each
   localparam int N_MIN = 13;

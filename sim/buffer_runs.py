@@ -19,10 +19,10 @@ BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1
                         "v(xpll.xbuf.xn)", "v(xpll.xbuf.n1)"]
 
 
-def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=False):
-    """A free run from the start levels of ring phase 1: from the given operating point first,
-    then without it, then with a 100 MOhm rshunt. With keep_op the run's operating point is
-    kept as a .nodeset file, whose path is returned.
+def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=False, duty=0):
+    """A free run from the start levels of ring phase 1, with the buffer's duty trim at duty:
+    from the given operating point first, then without it, then with a 100 MOhm rshunt. With
+    keep_op the run's operating point is kept as a .nodeset file, whose path is returned.
 
     With mismatch on every device at ff the whole deck's operating point is hard to find: with
     the current path drawn as instances, seed 3's judged run at ff failed gmin and source
@@ -42,7 +42,7 @@ def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=
     failures = []
     for rshunt, start_point in attempts:
         try:
-            free_run(corner, name, deck.Controls(code=code, preset=1), stop=stop,
+            free_run(corner, name, deck.Controls(code=code, preset=1, duty=duty), stop=stop,
                      start=ring_start(levels), saves=BUFFER_SAVES, settle=settle, rshunt=rshunt,
                      control=[NO_TRANSIENT_OP], nodeset=start_point,
                      after=deck.write_operating_point(raw) if keep_op else ())

@@ -20,6 +20,8 @@ T_REF = 1 / F_REF
 UNARY_UNITS = 31
 BINARY_BITS = 5
 TRIM_BITS = 4
+DUTY_BITS = 5
+DUTY_LIMIT = 2 ** DUTY_BITS - 1
 NOMINAL_TRIM = 5
 KIT_INVERTER = "INVx1_ASAP7_75t_L"
 
@@ -86,12 +88,35 @@ def trim_lines(trim):
     return {f"TRIM{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
 
 
+def duty_lines(duty):
+    """Levels of the buffer's trim lines for a signed trim duty = DTP - DTN; the PMOS switches
+    take the complements DTPB and DTNB."""
+    if not -DUTY_LIMIT <= duty <= DUTY_LIMIT:
+        raise BenchError(f"duty trim {duty} is outside -{DUTY_LIMIT}..{DUTY_LIMIT}")
+    levels = {}
+    for side, value in (("DTP", max(duty, 0)), ("DTN", max(-duty, 0))):
+        bits = [(value >> k) & 1 for k in range(DUTY_BITS)]
+        levels.update({f"{side}{k}": bit for k, bit in enumerate(bits)})
+        levels.update({f"{side}B{k}": 1 - bit for k, bit in enumerate(bits)})
+    return levels
+
+
+# the detector idle: comparator clock low, inputs not swapped
+DETECTOR_IDLE = {"DCLK": 0, "SWAP": 0, "SWAPB": 1}
+
+
+def trim_ports():
+    return ([f"DTP{k}" for k in range(DUTY_BITS)] + [f"DTPB{k}" for k in range(DUTY_BITS)]
+            + [f"DTN{k}" for k in range(DUTY_BITS)] + [f"DTNB{k}" for k in range(DUTY_BITS)])
+
+
 def top_ports():
     ports = ["VDD", "0", "EN", "FAST", "STBY", "REF", "HOLD", "PRESET", "CAL", "BOOST"]
     ports += [f"TRIM{k}" for k in range(TRIM_BITS)]
     ports += [f"T{i}" for i in range(UNARY_UNITS)]
     ports += [f"B{k}" for k in range(BINARY_BITS)]
-    ports += ["DIV16", "OUTP", "OUTN"]
+    ports += trim_ports() + list(DETECTOR_IDLE)
+    ports += ["DIV16", "OUTP", "OUTN", "DEC"]
     return ports
 
 
@@ -107,12 +132,16 @@ class Controls:
     preset: int = 0
     cal: int = 0
     boost: int = 0
+    # signed trim of the buffer's duty, DTP - DTN
+    duty: int = 0
 
     def levels(self):
         levels = {"EN": self.enable, "FAST": self.fast, "STBY": self.standby, "HOLD": self.hold,
                   "PRESET": self.preset, "CAL": self.cal, "BOOST": self.boost}
         levels.update(trim_lines(self.trim))
         levels.update(code_lines(self.code))
+        levels.update(duty_lines(self.duty))
+        levels.update(DETECTOR_IDLE)
         return levels
 
 
@@ -238,6 +267,51 @@ def dac_for_code(text, code):
     return "\n".join(lines) + "\n"
 
 
+def outbuf_for_duty(text, duty):
+    """The netlist with the buffer's trim banks written for one static trim.
+
+    Within each bank the bits at one level become equal parallel branches: their switch gates
+    go on the first such bit's control line and their switch nodes (with their strap loads) on
+    its node, so that merge_parallel makes each bank at most two legs and two switches. Every
+    unit of a bank is the same 1-fin leg and switch, so the merge is exact. Outside, the lines
+    of a group must carry one level, as duty_lines gives it.
+    """
+    levels = duty_lines(duty)
+    lines = joined_lines(text)
+    inside, switches, body = False, {}, []
+    for number, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == "outbuf"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword and not keyword.startswith("*"):
+            body.append(number)
+            if is_device(line) and re.fullmatch(r"DT[PN]B?\d", words[2]):
+                switches[words[2]] = words[1]
+    # a netlist without the banks (the behavioural stand-ins, a bench's partial netlist) is
+    # left as it is
+    if not switches:
+        return text
+    if sorted(switches) != sorted(trim_ports()):
+        raise BenchError(f"the netlist's buffer has switches on {len(switches)} trim lines, "
+                         f"not {len(trim_ports())}")
+    rename = {}
+    for side in ("DTP", "DTPB", "DTN", "DTNB"):
+        for level in (1, 0):
+            group = [f"{side}{k}" for k in range(DUTY_BITS) if levels[f"{side}{k}"] == level]
+            for line in group:
+                rename[line] = group[0]
+                rename[switches[line]] = switches[group[0]]
+    for number in body:
+        words = lines[number].split()
+        moved = [words[0]] + [rename.get(word, word) for word in words[1:]]
+        if moved != words:
+            lines[number] = " ".join(moved)
+    return "\n".join(lines) + "\n"
+
+
 def device_count(path):
     """Device lines (BSIM-CMG instances) inside the subcircuits of a netlist file."""
     count, inside = 0, False
@@ -252,18 +326,21 @@ def device_count(path):
     return count
 
 
-def merged_netlist(corner, saves=(), code=None):
-    """Writes the merged copy of corner.netlist beside the runs and returns its path; with a
-    code, the DAC is written for it first (dac_for_code)."""
+def merged_netlist(corner, saves=(), code=None, duty=0):
+    """Writes the merged copy of corner.netlist beside the runs and returns its path. The
+    buffer's trim banks are written for duty (outbuf_for_duty), and with a code the DAC is
+    written for it first (dac_for_code)."""
     keep = {match.group(1).lower() for name in saves for match in [_DEVICE_NAME.search(name)]
             if match}
     text = corner.netlist.read_text()
     if code is not None:
         text = dac_for_code(text, code)
+    text = outbuf_for_duty(text, duty)
     text = merge_parallel(text, keep)
     # one file for each code and keep set, so that benches keeping different devices never
     # share one
-    suffix = ("" if code is None else f"_code{code}") + "".join(f"_{name}" for name in sorted(keep))
+    suffix = ("" if code is None else f"_code{code}") + (f"_duty{duty}" if duty else "")
+    suffix += "".join(f"_{name}" for name in sorted(keep))
     path = corner.directory / f"{corner.netlist.stem}_merged{suffix}.spice"
     corner.directory.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != text:
@@ -286,6 +363,22 @@ def code_drivers(controls):
     return nets, lines
 
 
+def static_drivers(controls):
+    """Nets of the code lines, the buffer's trim lines and the idle detector's lines: the lines
+    of one level share one kit inverter, as in code_drivers."""
+    levels = code_lines(controls.code)
+    levels.update(duty_lines(controls.duty))
+    levels.update(DETECTOR_IDLE)
+    nets, lines = {}, []
+    for name, level in levels.items():
+        net = "CODE_HIGH" if level else "CODE_LOW"
+        if net not in nets.values():
+            lines.append(f"Vd_{net} {net}_B 0 {'0' if level else '{vdd}'}")
+            lines.append(f"Xd_{net} 0 VDDB {net}_B {net} {KIT_INVERTER}")
+        nets[name] = net
+    return nets, lines
+
+
 def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              step="3p", wave_file="wave.txt", rshunt="1e9", vdd_offset=0.0, temp=None,
              control=(), nodeset=None, after=()):
@@ -294,16 +387,17 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
     REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
     ref_first_edge (seconds), and it stays low before that. Every digital input comes from its own
     kit inverter on a separate bench supply, so the IP's supply current is its own. The code is
-    static, so the netlist is included with the DAC written for it (dac_for_code) and its
-    parallel devices merged (merge_parallel), and the code lines of one level share one
-    inverter (code_drivers). vdd_offset (volts) moves
+    static, so the netlist is included with the DAC written for it (dac_for_code), the buffer's
+    trim banks written for the duty trim (outbuf_for_duty) and its parallel devices merged
+    (merge_parallel). The code lines, trim lines and idle detector lines of one level share
+    one inverter (static_drivers). vdd_offset (volts) moves
     the IP's supply alone, and temp (C) replaces the corner's temperature. The lines of control
     go into the control section before the transient and those of after behind it; nodeset is
     a file of .nodeset lines (nodeset_from_raw) that the operating point starts from.
     """
     lines = [f"vioclk {title}",
              f".include {corner.header}",
-             f".include {merged_netlist(corner, saves, code=controls.code)}",
+             f".include {merged_netlist(corner, saves, code=controls.code, duty=controls.duty)}",
              f".include {ROOT / 'blocks' / 'vioclk.sp'}",
              f".options method=trap rshunt={rshunt}",
              *([f".temp {temp:g}"] if temp is not None else []),
@@ -317,19 +411,20 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              "Rref REFSRC REF 100",
              "",
              "* digital inputs, each through its own kit inverter"]
-    nets, drivers = code_drivers(controls)
+    nets, drivers = static_drivers(controls)
     for name, level in controls.levels().items():
         if name in nets:
             continue
         drive = "0" if level else "{vdd}"
         lines.append(f"Vd_{name} {name}_B 0 {drive}")
         lines.append(f"Xd_{name} 0 VDDB {name}_B {name} {KIT_INVERTER}")
-    lines += ["", "* code lines, one inverter a level", *drivers]
+    lines += ["", "* code, trim and detector lines, one inverter a level", *drivers]
     lines += ["",
               "* the IP and its loads",
               "Xpll " + " ".join(nets.get(port, port) for port in top_ports()) + " vioclk",
               "Cload_p OUTP 0 100f",
               "Cload_n OUTN 0 100f",
+              "Cload_dec DEC 0 1f",
               f"Xdiv_load 0 VDDB DIV16 DIV16_Y {KIT_INVERTER}",
               ""]
     if initial:

@@ -11,7 +11,7 @@ from model.steps import read_sweep
 
 MISMATCH_CELLS = ("bias", "dac", "mirror", "gm")
 # the other cells, for the runs that judge the ring and the buffer
-OUTPUT_CELLS = ("ring", "outbuf", "div16", "sspd", "pulser", "sscp", "lpf")
+OUTPUT_CELLS = ("ring", "outbuf", "div16", "sspd", "pulser", "sscp", "lpf", "dutydet")
 CODES = 1024
 
 

@@ -126,6 +126,16 @@ def vioclk():
     return read_subckt(VIOCLK, "vioclk")
 
 
+def trim_nets(buffer):
+    """The buffer's trim lines and the switch nodes of its trim banks. The top deck drives the
+    lines from shared inverters and merges the nodes of one level, so neither is a vector of
+    its transient; the noise decks hold the lines at the trim of 0."""
+    lines = set(deck.trim_ports())
+    nodes = {net for _, drain, gate, source in buffer.devices() if gate in lines
+             for net in (drain, source) if net not in buffer.ports}
+    return lines, nodes
+
+
 def top_net(parent, net):
     """Name of a vioclk net in the deck of deck.top_deck, in ngspice's lower case."""
     if net in parent.ports:
@@ -215,10 +225,13 @@ def ring_transient(corner, folder, code, period):
     # vectors: the ring's nets and every net of the buffer
     names = {port: top_net(parent, net) for port, net in zip(ring.ports, ring_nets) if not is_rail(net)}
     saves = {f"ring.{port}": f"v({net})" for port, net in names.items()}
+    trim_lines, trim_nodes = trim_nets(buffer)
     for port, net in zip(buffer.ports, buffer_nets):
-        if not is_rail(net) and port != "EN":
+        if not is_rail(net) and port != "EN" and port not in trim_lines:
             saves[f"buffer.{port}"] = f"v({top_net(parent, net)})"
     for net in buffer.internal_nets():
+        if net in trim_nodes:
+            continue
         saves[f"buffer.{net}"] = f"v(xpll.{buffer_label.lower()}.{net.lower()})"
 
     times = kick_times(period)
@@ -421,13 +434,17 @@ def buffer_noise(corner, folder, points):
     label, nets = instance_nets(parent, "outbuf")
     buffer = read_subckt(corner.netlist, "outbuf")
     ports = {port: net for port, net in zip(buffer.ports, nets)}
-    held = [port for port in buffer.ports if port not in RAILS and port != "EN"] + buffer.internal_nets()
+    trim_lines, trim_nodes = trim_nets(buffer)
+    held = [port for port in buffer.ports if port not in RAILS and port != "EN" and port not in trim_lines]
+    held += [net for net in buffer.internal_nets() if net not in trim_nodes]
 
     def node(name):
         return ports[name] if name in ports else f"{label.lower()}.{name.lower()}"
 
     first = points[0]["voltages"]
     body = ["Ven EN 0 {vdd}"]
+    body += [f"Vt_{name} {ports[name]} 0 {characterise.level(level)}"
+             for name, level in deck.duty_lines(0).items()]
     body += [f"Vh_{name} {node(name)} 0 dc {first[name]:.6f}" + (" ac 1" if name == BUFFER_INPUT else "")
              for name in held]
     body += [f"Hsense_{stage['node']} SENSE_{stage['node']} 0 Vh_{stage['node']} 1" for stage in points]

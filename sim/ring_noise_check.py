@@ -272,6 +272,8 @@ def ring_deck(corner, name, current, stop, step, table=None, devices=None):
              "Vstby STBY 0 0",
              "Vref REF 0 0",
              f"Iiin IIN 0 dc {current:.6e}",
+             *[f"V{name} {name} 0 {characterise.level(bit)}"
+               for name, bit in deck.duty_lines(0).items()],
              "",
              "* the ring, its supply and its loads",
              *instances,

@@ -21,6 +21,9 @@ module logic_smoke_tb;
   logic [4:0]  b;
   logic        locked;
   logic        fail;
+  logic        duty_dec = 1'b0;
+  logic [4:0]  dtp, dtn, dtp_b, dtn_b;
+  logic        dclk, swap, swap_b;
 
   vioclk_logic dut (.*);
 
@@ -184,9 +187,9 @@ module logic_smoke_tb;
     write(4'd2, 16'h0100);
     read(4'd2, other);
     check(!other[8], "error cleared by writing 1");
-    write(4'd15, 16'h0005);
+    write(4'd15, 16'h0020);
     read(4'd2, other);
-    check(other[8] && dut.state == 3'd5, "unused address refused");
+    check(other[8] && dut.state == 3'd5, "duty trim of -32 refused");
     write(4'd2, 16'h0100);
     write(4'd9, 16'h0005);
     read(4'd9, value);

@@ -255,3 +255,90 @@ def test_the_code_lines_of_one_level_share_a_driver():
     assert nets["T16"] == "CODE_HIGH" and nets["T17"] == "CODE_LOW" and nets["B2"] == "CODE_LOW"
     nets, drivers = deck.code_drivers(deck.Controls(code=0))
     assert set(nets.values()) == {"CODE_LOW"} and len(drivers) == 2
+
+
+# the buffer's duty trim
+
+OUTBUF = (ROOT / "blocks" / "outbuf.sp").read_text()
+
+
+def bank_devices(text):
+    body = text.split(".subckt outbuf", 1)[1].split(".ends", 1)[0]
+    return [line for line in body.splitlines() if line.startswith(("Nl", "Ns"))]
+
+
+def test_the_trim_lines_follow_the_signed_trim():
+    levels = deck.duty_lines(5)
+    assert [levels[f"DTP{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
+    assert [levels[f"DTPB{k}"] for k in range(5)] == [0, 1, 0, 1, 1]
+    assert all(levels[f"DTN{k}"] == 0 and levels[f"DTNB{k}"] == 1 for k in range(5))
+    levels = deck.duty_lines(-31)
+    assert all(levels[f"DTN{k}"] == 1 and levels[f"DTNB{k}"] == 0 for k in range(5))
+    assert all(levels[f"DTP{k}"] == 0 and levels[f"DTPB{k}"] == 1 for k in range(5))
+
+
+@pytest.mark.parametrize("duty", [32, -32])
+def test_a_trim_outside_the_range_is_refused(duty):
+    with pytest.raises(deck.BenchError):
+        deck.Controls(code=0, duty=duty).levels()
+
+
+def test_the_controls_hold_the_detector_idle():
+    levels = deck.Controls(code=555).levels()
+    assert (levels["DCLK"], levels["SWAP"], levels["SWAPB"]) == (0, 0, 1)
+    assert all(levels[f"DTPB{k}"] == 1 and levels[f"DTNB{k}"] == 1 for k in range(5))
+
+
+def test_the_trim_and_detector_ports_sit_before_the_outputs():
+    ports = deck.top_ports()
+    assert ports[-4:] == ["DIV16", "OUTP", "OUTN", "DEC"]
+    start = ports.index("B4") + 1
+    assert ports[start:start + 23] == deck.trim_ports() + ["DCLK", "SWAP", "SWAPB"]
+    buffer = sources.read_subckt(ROOT / "blocks" / "outbuf.sp", "outbuf")
+    assert buffer.ports[7:] == deck.trim_ports()
+    _, nets = sources.instance_nets(sources.vioclk(), "outbuf")
+    assert nets[7:] == deck.trim_ports()
+
+
+def test_the_banks_are_drawn_as_unit_legs_and_switches():
+    devices = bank_devices(OUTBUF)
+    assert len(devices) == 4 * 2 * 31
+    assert all(" nfin=1 " in line for line in devices)
+    merged = bank_devices(deck.merge_parallel(OUTBUF))
+    assert len(merged) == 4 * 2 * 5
+
+
+@pytest.mark.parametrize("duty, count", [(0, 8), (5, 12), (-31, 8)])
+def test_the_units_of_one_level_merge_for_a_static_trim(duty, count):
+    written = deck.merge_parallel(deck.outbuf_for_duty(OUTBUF, duty))
+    devices = bank_devices(written)
+    assert len(devices) == count
+    fins = {}
+    for line in devices:
+        bank = line.split()[0][:3]
+        fins[bank] = fins.get(bank, 0) + (int(line.rsplit("m=", 1)[1]) if " m=" in line else 1)
+    assert fins == {f"N{kind}{bank}": 31 for kind in "ls" for bank in "abcd"}
+    assert written.count("Cw_S") == OUTBUF.count("Cw_S")
+
+
+def test_the_written_trim_switches_follow_their_lines():
+    written = deck.merge_parallel(deck.outbuf_for_duty(OUTBUF, 5))
+    on = [line for line in bank_devices(written) if line.startswith("Nsc") and " m=5" in line]
+    assert len(on) == 1 and on[0].split()[2] == "DTP0"
+
+
+def test_a_buffer_without_the_trim_switches_is_refused():
+    with pytest.raises(deck.BenchError):
+        deck.outbuf_for_duty(OUTBUF.replace(" DTP3 VSS VSS", " X3 VSS VSS"), 0)
+
+
+def test_the_new_lines_share_the_code_drivers():
+    nets, drivers = deck.static_drivers(deck.Controls(code=555, duty=-7))
+    assert sum(line.startswith("X") for line in drivers) == 2
+    assert nets["DTN2"] == "CODE_HIGH" and nets["DTNB2"] == "CODE_LOW"
+    assert nets["SWAPB"] == "CODE_HIGH" and nets["DCLK"] == "CODE_LOW"
+
+
+def test_a_netlist_without_the_banks_is_left_alone():
+    stand_ins = (ROOT / "sim" / "behavioural" / "stand_ins.sp").read_text()
+    assert deck.outbuf_for_duty(stand_ins, 7) == stand_ins

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import MeasureError, duty_cycle, high_times, output_duty, window_mean, worst_duty
+from model.measure import (MeasureError, duty_cycle, high_times, output_duty,
+                           output_mean_difference, window_mean, worst_duty)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 160e-12
@@ -191,3 +192,21 @@ def test_nodeset_from_raw_refuses_a_short_file(tmp_path):
                     b"\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n\x00\x00")
     with pytest.raises(deck.BenchError, match="first point"):
         deck.nodeset_from_raw(raw, tmp_path / "op.spice")
+
+
+# mean difference of the two outputs
+
+def test_mean_difference_is_vdd_times_the_duty_difference(tmp_path):
+    positive = clock(T, 10e-12, 10e-12 + 0.52 * PERIOD)
+    negative = clock(T, 10e-12 + 0.52 * PERIOD, 10e-12 + 0.52 * PERIOD + 0.49 * PERIOD)
+    path = tmp_path / "wave.txt"
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("time v(outp) v(outn)\n")
+        for row in zip(T, positive, negative):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    assert output_mean_difference(path, 0.0, 8) == pytest.approx(SWING * 0.03, abs=2e-4)
+
+
+def test_mean_difference_needs_whole_cycles(tmp_path):
+    with pytest.raises(MeasureError):
+        output_mean_difference(tmp_path / "none.txt", 0.0, 0)

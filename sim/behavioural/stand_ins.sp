@@ -92,8 +92,18 @@ Rout DIV16 VSS 10k
 .ends div16
 
 .subckt outbuf VDD VSS EN INP INN OUTP OUTN
++ DTP0 DTP1 DTP2 DTP3 DTP4 DTPB0 DTPB1 DTPB2 DTPB3 DTPB4
++ DTN0 DTN1 DTN2 DTN3 DTN4 DTNB0 DTNB1 DTNB2 DTNB3 DTNB4
 Cinp INP VSS 0.5f
 Cinn INN VSS 0.5f
 Rp OUTP VSS 10k
 Rn OUTN VSS 10k
 .ends outbuf
+
+.subckt dutydet VDD VSS CLK SWAP SWAPB OUTP OUTN DEC
+Rfp OUTP MP {200k*rscale}
+Cfp MP VSS {1p*cscale}
+Rfn OUTN MN {200k*rscale}
+Cfn MN VSS {1p*cscale}
+Vdec DEC VSS 0
+.ends dutydet

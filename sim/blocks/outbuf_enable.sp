@@ -47,7 +47,13 @@ Venb enb 0 pwl(0 {vdd} {ton} {vdd} {ton+20p} 0)
 Xen 0 vdd enb en kitinv
 Cw_en en 0 {wscale*0.15f}
 
-Xdut vdd 0 en inp inn outp outn outbuf
+* duty trim at 0, every bank off
+Vtrimlow trimlow 0 0
+Vtrimhigh trimhigh 0 {vdd}
+
+Xdut vdd 0 en inp inn outp outn
++ trimlow trimlow trimlow trimlow trimlow trimhigh trimhigh trimhigh trimhigh trimhigh
++ trimlow trimlow trimlow trimlow trimlow trimhigh trimhigh trimhigh trimhigh trimhigh outbuf
 * clock tree, wire included
 Cloadp outp 0 {100f*cscale}
 Cloadn outn 0 {100f*cscale}

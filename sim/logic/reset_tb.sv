@@ -19,6 +19,9 @@ module reset_tb;
   logic [4:0]  b;
   logic        locked;
   logic        fail;
+  logic        duty_dec;
+  logic [4:0]  dtp, dtn, dtp_b, dtn_b;
+  logic        dclk, swap, swap_b;
 
   vioclk_logic dut (.*);
 
@@ -36,6 +39,9 @@ module reset_tb;
       1:       div16 = 1'b1;
       default: div16 = div16_run;
     endcase
+
+  // the duty detector's decision follows DIV16's mode
+  assign duty_dec = div16;
 
   // register port: all low, all high, enable with standby and restart, N write, address sweep
   int port_mode;
@@ -67,6 +73,12 @@ module reset_tb;
     for (int i = 0; i < 31; i++) if ($isunknown(t[i]))     report("t", i);
     for (int i = 0; i < 5; i++)  if ($isunknown(b[i]))     report("b", i);
     for (int i = 0; i < 4; i++)  if ($isunknown(trim[i]))  report("trim", i);
+    for (int i = 0; i < 5; i++) begin
+      if ($isunknown(dtp[i]))   report("dtp", i);
+      if ($isunknown(dtn[i]))   report("dtn", i);
+      if ($isunknown(dtp_b[i])) report("dtp_b", i);
+      if ($isunknown(dtn_b[i])) report("dtn_b", i);
+    end
     if ($isunknown(en))     report("en", 0);
     if ($isunknown(fast))   report("fast", 0);
     if ($isunknown(stby))   report("stby", 0);
@@ -76,6 +88,9 @@ module reset_tb;
     if ($isunknown(boost))  report("boost", 0);
     if ($isunknown(locked)) report("locked", 0);
     if ($isunknown(fail))   report("fail", 0);
+    if ($isunknown(dclk))   report("dclk", 0);
+    if ($isunknown(swap))   report("swap", 0);
+    if ($isunknown(swap_b)) report("swap_b", 0);
   endtask
 
   // reset asserted, checked every cycle, released on a REF edge, then checked twice a cycle

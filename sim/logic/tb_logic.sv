@@ -14,7 +14,12 @@ module tb_logic;
                  STANDBY = 6, FAIL = 7, HOP = 8;
 
   localparam int A_CTRL = 0, A_NDIV = 1, A_STATUS = 2, A_COUNT = 10, A_RATE = 12, A_RATE_CODE = 13,
-                 A_RATE_LSB = 14;
+                 A_RATE_LSB = 14, A_DUTY = 15;
+
+  // a duty search takes 512 cycles and about 290 a step, up to 62 steps in each of its two phases
+  localparam int DUTY_SEARCH_CYCLES = 40000;
+  // DUTY bits that the search moves itself: searching and the trim
+  localparam int DUTY_MOVING = 16'h403f;
 
   // REF, stoppable
   logic ref_clk = 1'b0;
@@ -33,11 +38,15 @@ module tb_logic;
   logic [3:0]  trim;
   logic [30:0] t;
   logic [4:0]  b;
+  logic [4:0]  dtp, dtn, dtp_b, dtn_b;
+  logic        dclk, swap, swap_b, duty_dec;
 
   vioclk_logic logic_i (.ref_clk, .rst_n, .div16, .addr, .wdata, .we, .rdata, .en, .fast, .stby,
-                        .hold, .preset, .cal, .boost, .trim, .t, .b, .locked, .fail);
+                        .hold, .preset, .cal, .boost, .trim, .t, .b, .locked, .fail, .duty_dec,
+                        .dtp, .dtn, .dtp_b, .dtn_b, .dclk, .swap, .swap_b);
 
-  vioclk_rnm analog (.ref_clk, .en, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .div16);
+  vioclk_rnm analog (.ref_clk, .en, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .dtp, .dtn,
+                     .dtp_b, .dtn_b, .dclk, .swap, .swap_b, .div16, .duty_dec);
 
   // state history
   int   visits[16];
@@ -45,6 +54,15 @@ module tb_logic;
   int   harmonic_events = 0, monitor_harmonic_events = 0, lost_events = 0;
   real  en_time_s = -1.0, entered_s[16];
   int   code_at_entry[16];
+
+  // duty searches: count, start trim and the span of trims they walk over
+  int   duty_searches = 0, duty_start = 0, duty_low = 0, duty_high = 0;
+  bit   duty_searching_q = 0;
+  real  duty_ended_s = 0.0;
+
+  function automatic int duty_trim();
+    return int'(dtp) - int'(dtn);
+  endfunction
 
   always @(posedge ref_clk) begin
     #1;
@@ -54,6 +72,18 @@ module tb_logic;
       entered_s[state_q] = $realtime * 1e-12;
       code_at_entry[state_q] = logic_i.code;
     end
+    if (logic_i.duty_searching === 1'b1 && !duty_searching_q) begin
+      duty_searches++;
+      duty_start = logic_i.duty_trim;
+      duty_low = duty_start;
+      duty_high = duty_start;
+    end
+    if (logic_i.duty_searching === 1'b1) begin
+      if (logic_i.duty_trim < duty_low) duty_low = logic_i.duty_trim;
+      if (logic_i.duty_trim > duty_high) duty_high = logic_i.duty_trim;
+    end
+    if (logic_i.duty_searching !== 1'b1 && duty_searching_q) duty_ended_s = $realtime * 1e-12;
+    duty_searching_q = logic_i.duty_searching === 1'b1;
     // every event that sets STATUS bit 5, and the monitor's own
     if (logic_i.u_regs.harmonic_event === 1'b1) harmonic_events++;
     if (logic_i.u_monitor.harmonic === 1'b1) monitor_harmonic_events++;
@@ -324,8 +354,11 @@ module tb_logic;
   // the state, code and trim, which the hop moves itself)
   task automatic expect_refused(input int address, input int data, input string where,
                                 input bit hop_moves);
-    int status;
+    int status, searches;
+    bit searched;
     write(A_STATUS, 16'h0100);
+    searches = duty_searches;
+    searched = logic_i.duty_searching;
     take_snapshot(0);
     write(address, data);
     read(A_STATUS, status);
@@ -333,6 +366,10 @@ module tb_logic;
     if (status[8] !== 1'b1)
       miss($sformatf("write of %h to %0d %s not flagged", data, address, where));
     snapshot[1][A_STATUS] &= ~32'h0100;
+    if (searched || logic_i.duty_searching || duty_searches != searches) begin
+      snapshot[0][A_DUTY] &= ~DUTY_MOVING;
+      snapshot[1][A_DUTY] &= ~DUTY_MOVING;
+    end
     if (hop_moves) begin
       snapshot[0][A_STATUS] &= ~32'h001f;
       snapshot[1][A_STATUS] &= ~32'h001f;
@@ -362,6 +399,51 @@ module tb_logic;
     else if (logic_i.state != kept_state || logic_i.enter)
       miss($sformatf("write of N = %0d in %s left the state", value, where));
     write(2, 16'h0100);
+  endtask
+
+  // the duty search that LOCKED starts, up to its end
+  task automatic wait_duty_start(input int limit, output bit reached);
+    reached = 0;
+    for (int i = 0; i < limit && !reached; i++) begin
+      @(posedge ref_clk);
+      #2;
+      reached = logic_i.duty_searching === 1'b1;
+    end
+  endtask
+
+  task automatic wait_duty_end(output bit reached);
+    reached = 0;
+    for (int i = 0; i < DUTY_SEARCH_CYCLES && !reached; i++) begin
+      @(posedge ref_clk);
+      #2;
+      reached = logic_i.duty_searching === 1'b0;
+    end
+    if (!reached) miss($sformatf("duty search still running after %0d cycles", DUTY_SEARCH_CYCLES));
+    cycles(2);
+  endtask
+
+  // detector lines idle, and DUTY as the pins show it
+  task automatic expect_duty_idle(input string what, input int flags);
+    int word;
+    read(A_DUTY, word);
+    if (dclk !== 1'b0 || swap !== 1'b0 || swap_b !== 1'b1)
+      miss($sformatf("%s: DCLK %b SWAP %b SWAPB %b after the search", what, dclk, swap, swap_b));
+    if (word[15:13] != flags[2:0] || $signed(word[5:0]) != duty_trim())
+      miss($sformatf("%s: DUTY reads %h with the trim at %0d, flags %b expected", what, word,
+                     duty_trim(), flags[2:0]));
+  endtask
+
+  // the balanced trim of the model: within half a code of the crossing of d
+  // The two edges each lie within half a code of their own crossing and the mean is rounded, so
+  // the cases' d0 and offset are chosen where the bound holds. Elsewhere the search can miss by
+  // up to one code.
+  task automatic expect_duty_balanced(input string what);
+    real zero_trim;
+    zero_trim = analog.duty.crossing();
+    $display("duty_trim = %0d", duty_trim());
+    $display("duty_crossing = %.3f", zero_trim);
+    if ($abs(duty_trim() - zero_trim) > 0.5)
+      miss($sformatf("%s: duty trim %0d, d crosses zero at %.3f", what, duty_trim(), zero_trim));
   endtask
 
   int  n, word, earlier[16], later[16];
@@ -649,13 +731,16 @@ module tb_logic;
       lock_at(25, reached);
       cycles(300);
       bad_address = '{1, 1, 3, 4, 9, 10, 11, 12, 14, 15};
-      bad_data = '{12, 26, 16'h8000 | 100, 16'h8003, 7, 7, 7, 1, 5, 1};
+      bad_data = '{12, 26, 16'h8000 | 100, 16'h8003, 7, 7, 7, 1, 5, 16'h0020};
       for (int i = 0; i < 10; i++) begin
         for (int a = 0; a < 16; a++) read(a, earlier[a]);
         write(bad_address[i], bad_data[i]);
         for (int a = 0; a < 16; a++) read(a, later[a]);
         if (later[2][8] !== 1'b1) miss($sformatf("write of %h to %0d not flagged", bad_data[i], bad_address[i]));
         later[2][8] = 1'b0;
+        // the duty search moves its own bits of DUTY meanwhile
+        earlier[A_DUTY] &= ~DUTY_MOVING;
+        later[A_DUTY] &= ~DUTY_MOVING;
         for (int a = 0; a < 16; a++)
           if (a != 10 && later[a] !== earlier[a])
             miss($sformatf("write of %h to %0d changed register %0d from %h to %h", bad_data[i],
@@ -1349,6 +1434,151 @@ module tb_logic;
                  visits[SEARCH] != searches);
         expect_locked(route[i], $sformatf("after the hop to %0d", route[i]));
       end
+    end
+
+    // duty search after a cold lock, the detector offset by about 3 sigma
+    else if (case_name == "duty_search") begin
+      real locked_s;
+      lock_at(25, reached);
+      locked_s = entered_s[LOCKED];
+      wait_duty_start(4, reached);
+      if (!reached) miss("no duty search on the entry into LOCKED");
+      wait_duty_end(reached);
+      $display("duty_search_cycles = %0d", $rtoi((duty_ended_s - locked_s) / T_REF_S));
+      $display("duty_span = %0d %0d", duty_low, duty_high);
+      $display("duty_decisions = %0d", analog.duty.decisions);
+      if (duty_searches != 1) miss($sformatf("%0d duty searches, 1 expected", duty_searches));
+      expect_duty_idle("after the search", 0);
+      expect_duty_balanced("after the search");
+      cycles(1000);
+      if (duty_searches != 1) miss("a second duty search in LOCKED");
+      expect_locked(25, "after the search");
+      expect_phase_settled("after the search");
+    end
+
+    // detector stuck: the search runs into an end, restores its start and sets the limit flag,
+    // and no later entry into LOCKED searches until the flag is cleared
+    else if (case_name == "duty_stuck") begin
+      int stuck, end_trim, searches;
+      if (!$value$plusargs("duty_stuck=%d", stuck)) $fatal(1, "duty_stuck needs +duty_stuck=0 or 1");
+      end_trim = stuck ? -31 : 31;
+      reset();
+      write(A_DUTY, 16'h8005);
+      write(A_DUTY, 16'h0005);
+      if (duty_trim() != 5) miss($sformatf("trim %0d after the override of 5 was released", duty_trim()));
+      write(A_NDIV, 25);
+      write(A_CTRL, 1);
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no LOCKED at 25");
+      wait_duty_start(4, reached);
+      if (!reached) miss("no duty search on the entry into LOCKED");
+      wait_duty_end(reached);
+      $display("duty_span = %0d %0d", duty_low, duty_high);
+      if ((stuck ? duty_low : duty_high) != end_trim)
+        miss($sformatf("the search walked %0d to %0d, not to %0d", duty_low, duty_high, end_trim));
+      if (duty_trim() != 5) miss($sformatf("trim %0d after the limit, start 5", duty_trim()));
+      expect_duty_idle("after the limit", 3'b001);
+
+      // relock through a search of the loop, then clear the flag
+      searches = duty_searches;
+      relock_at(24, reached);
+      cycles(1500);
+      if (duty_searches != searches) miss("a duty search with the limit flag set");
+      if (duty_trim() != 5) miss($sformatf("trim %0d after the relock, 5 expected", duty_trim()));
+      write(A_DUTY, 16'h2000);
+      cycles(600);
+      expect_duty_idle("after the flag was cleared", 3'b000);
+      if (duty_searches != searches) miss("the clear started a duty search");
+
+      // the next entry into LOCKED, by a hop, searches again
+      write(A_NDIV, 25);
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no LOCKED after the hop to 25");
+      wait_duty_start(4, reached);
+      if (!reached || duty_start != 5) miss($sformatf("no duty search from 5 after the flag was cleared (from %0d)", duty_start));
+      wait_duty_end(reached);
+      if (duty_trim() != 5) miss($sformatf("trim %0d after the second limit, start 5", duty_trim()));
+      expect_duty_idle("after the second limit", 3'b001);
+      expect_locked(25, "at the end");
+    end
+
+    // forced trim: written during a search it stops the search, it holds through a relock, -32 is
+    // refused, and the trim stays when the override is released until the next search
+    else if (case_name == "duty_forced") begin
+      int status, searches;
+      lock_at(25, reached);
+      wait_duty_start(4, reached);
+      cycles(800);
+      if (logic_i.duty_searching !== 1'b1) miss("no duty search running 800 cycles into LOCKED");
+      write(A_STATUS, 16'h0100);
+      write(A_DUTY, 16'h8039);
+      cycles(2);
+      read(A_STATUS, status);
+      if (status[8] !== 1'b0) miss("the override refused during a search");
+      if (duty_trim() != -7 || dtn !== 5'd7 || dtp !== 5'd0)
+        miss($sformatf("trim %0d (dtp %0d dtn %0d) under the override of -7", duty_trim(), dtp, dtn));
+      expect_duty_idle("under the override", 3'b100);
+
+      searches = duty_searches;
+      relock_at(24, reached);
+      cycles(1500);
+      if (duty_searches != searches) miss("a duty search under the override");
+      if (duty_trim() != -7) miss($sformatf("trim %0d after the relock, -7 forced", duty_trim()));
+
+      expect_refused(A_DUTY, 16'h8020, "with the override", 0);
+      expect_refused(A_DUTY, 16'h0020, "without the override", 0);
+      if (duty_trim() != -7) miss($sformatf("trim %0d after the refused writes, -7 forced", duty_trim()));
+
+      write(A_DUTY, 16'h0000);
+      cycles(600);
+      if (duty_trim() != -7) miss($sformatf("trim %0d after the release, -7 kept", duty_trim()));
+      if (duty_searches != searches) miss("the release started a duty search");
+      expect_duty_idle("after the release", 3'b000);
+
+      write(A_NDIV, 25);
+      wait_state(LOCKED, COLD_LOCK_CYCLES, reached);
+      if (!reached) miss("no LOCKED after the hop to 25");
+      wait_duty_start(4, reached);
+      if (!reached || duty_start != -7) miss($sformatf("no duty search from -7 after the hop (from %0d)", duty_start));
+      wait_duty_end(reached);
+      expect_duty_idle("after the search", 3'b000);
+      expect_duty_balanced("after the search from -7");
+      expect_locked(25, "at the end");
+    end
+
+    // a hop during a search: the start trim back as LOCKED is left, and a new search after the
+    // hop's lock
+    else if (case_name == "duty_cut_by_hop") begin
+      int searches;
+      lock_at(25, reached);
+      wait_duty_start(4, reached);
+      wait_duty_end(reached);
+      write(A_DUTY, 16'h800c);
+      write(A_DUTY, 16'h000c);
+      relock_at(24, reached);
+      wait_duty_start(4, reached);
+      if (!reached || duty_start != 12) miss($sformatf("no duty search from 12 at 24 (from %0d)", duty_start));
+      for (int i = 0; i < DUTY_SEARCH_CYCLES && duty_trim() > 10; i++) @(posedge ref_clk);
+      if (duty_trim() != 10 || logic_i.duty_searching !== 1'b1)
+        miss($sformatf("the search from 12 did not walk to 10 (trim %0d)", duty_trim()));
+      searches = duty_searches;
+      write(A_NDIV, 25);
+      wait_state(HOP, 4, reached);
+      if (!reached) miss("no HOP after the write of 25");
+      cycles(3);
+      #2;
+      if (duty_trim() != 12) miss($sformatf("trim %0d in HOP, 12 expected", duty_trim()));
+      expect_duty_idle("in HOP", 3'b000);
+      wait_state(LOCKED, 3000, reached);
+      if (!reached) miss("no LOCKED after the hop");
+      wait_duty_start(4, reached);
+      if (!reached || duty_searches != searches + 1 || duty_start != 12)
+        miss($sformatf("no duty search from 12 after the hop (%0d searches, from %0d)",
+                       duty_searches - searches, duty_start));
+      wait_duty_end(reached);
+      expect_duty_idle("after the search", 3'b000);
+      expect_duty_balanced("after the search from 12");
+      expect_locked(25, "at the end");
     end
 
     else $fatal(1, "unknown case %s", case_name);
