@@ -375,18 +375,25 @@ is not trimmed (Output duty under mismatch, Trim). The method is in Output duty 
      - 0.027
      - the same runs; 1 mV is 0.07 % of differential duty
    * - duty untrimmed, worst over 8 seeds (%)
-     - 2.28
-     - 2.54
-     - 2.11
+     - 2.30
+     - 2.62
+     - 2.10
      - dco bench, stretch row duty, against 3
    * - duty trimmed, worst over 8 seeds (%)
-     - 0.73
-     - 0.85
-     - 0.64
+     - 0.71
+     - 0.72
+     - 0.59
      - dco bench, row duty_trimmed, against 1
+   * - trim codes reached, and whole-deck runs added
+     - −3 to 13, 44
+     - −3 to 9, 32
+     - −3 to 17, 58
+     - dco bench, nine dies
 
-The dco bench's figures come from ``signoff sim`` of the dco bench at each corner on the
-schematic of the work tree over commit 67c982d, with the drivers of 107 + 90 fins. The
+The dco bench's figures come from the whole CI run of 519c793 on the schematic. The trimmed
+duty is limited by the common error, which the trim leaves alone: at most 0.64, 0.58 and 0.57 %
+at tt, ss and ff after the trim, while the differential error falls from 1.54, 1.96 and 1.40 %
+to 0.09, 0.14 and 0.06 %. The
 buffer's wake-up from its disabled state takes 13.3 ns to bring each output's duty within
 0.5 % of its final value and 18.2 ns within 0.1 % (block deck outbuf_wake at tt, ring-like
 source at 6.25 GHz, drivers of 100 + 90 fins), so the first few hundred cycles after EN or a
@@ -400,7 +407,11 @@ runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 17a4817, wi
 HOME, on 8 cores, which took 83.3 minutes. The runs of 8c0c148 and 08fcced gave the same figure
 in every row. It ended in **SIGNOFF OPEN**: every row of the specification passed at every corner, the six
 open items are rows beyond the specification on the pending list, and the faults check
-passed 4 of 4. Only SIGNOFF PASS is signed off.
+passed 4 of 4. Only SIGNOFF PASS is signed off. The duty trim came after that run. The whole CI
+run of 519c793, which built it, met duty_trimmed at every corner (Output duty trim) and
+stopped in the model bench at ss on the ring's start (design failures), which the next commit
+mends; no whole run of that commit is recorded here yet, so the table below stays that of
+17a4817.
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -415,8 +426,9 @@ Every row of the specification is met at every corner. The nearest to their limi
 model_agreement at ff (19.19 % against 20), the fine span at ss (159.5 MHz against 150), hold
 slack of the routed logic (26 ps), bandwidth at ss (3.42 MHz against 3), jitter at ff
 (3.22 ps against 4; the 3 ps stretch row is missed there, with three attempts in the design
-failures) and peaking at ff (1.11 dB against 1.5). The output duty under mismatch is 1.78 % at
-worst against the 3 % stretch row. Of the rows beyond the specification, the range rows under
+failures) and peaking at ff (1.11 dB against 1.5). The output duty under mismatch was 1.78 % at
+worst against the 3 % stretch row; with the trim's buffer it is 2.62 % untrimmed and 0.72 %
+trimmed at worst (whole CI run of 519c793). Of the rows beyond the specification, the range rows under
 mismatch and hop are met at every corner, hop_stale at ss alone (2.09 µs at tt, and at ff the
 hop from 13 to 25 goes through a search, 12.79 µs), supply_pushing is missed (Supply, mismatch and
 temperature), and pullin_offset is missed: the boosted loop alone, with the pump's transfer

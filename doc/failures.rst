@@ -738,6 +738,19 @@ The trimmed duty at ss stayed at 1.58 %
    at ss on the block deck, with d unchanged, but that needs a second detector channel against
    a reference near VDD/2 and a second walk, which are not built.
 
+The model bench's fit stopped at ss on the ring's start
+   In the whole CI run of 519c793 the model bench at ss stopped in its fit: at code 0 the
+   free-running ring's periods after the operating point were 412.7, 487.1, 543.1 and
+   543.1 ps, so the periods after 0.6 ns still spread by 10.7 %. With the buffer before the
+   trim they had been 399.7, 544.6, 543.1 and 543.1 ps (whole CI run of 17a4817), settled from
+   the second period. A rerun that judged code 0 from 1.2 ns stopped at code 139, whose periods
+   were 202.2, 208.0, 283.0 and then 314.2 ps (215.8 and then 315.5 before), 10.2 % apart after
+   0.6 ns. The fit's runs start from the operating point with no set ring state, and with the
+   trim's banks and the detector in the deck the ring takes up to two more periods to reach its
+   swing. The fit now judges the ring's periods from 1.0 ns (1.4 ns at code 0) and runs to
+   2.4 ns (3.4 ns at code 0), and its other measurements keep their 0.6 ns. The same stop was
+   met at the ss crossing with passives at 0.8.
+
 Run time
 --------
 

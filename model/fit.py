@@ -35,6 +35,12 @@ RESTART_FRACTION = 0.9
 # the ring is settled to 0.1 % within 0.6 ns of the start
 SETTLE = 0.6e-9
 SETTLED_SPREAD = 0.005
+# The ring starts on its own from the operating point, and with the buffer's trim and the duty
+# detector in the deck it took up to two more periods to settle: at ss the periods after 0.6 ns
+# spread by 10.2 % at code 139 and 10.7 % at code 0 (model bench, whole run of 519c793 and a
+# rerun). The fit's periods therefore count from later, and code 0's from later still.
+RING_SETTLE = 1.0e-9
+RING_SETTLE_LOWEST = 1.4e-9
 
 RING_POINTS = 64
 RING_HARMONICS = 11
@@ -318,13 +324,18 @@ def reference_gain(table, points=5):
 
 # measurements on the DCO's and the pulser's waveforms
 
-def dco_point(wave):
+def ring_settle(code):
+    """Start of the periods that judge a free-running ring at code."""
+    return RING_SETTLE_LOWEST if code == 0 else RING_SETTLE
+
+
+def dco_point(wave, settle=SETTLE):
     late = wave["time"] >= SETTLE
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
-    spread = measure.period_spread(wave["time"], differential, 0.0, SETTLE)
+    spread = measure.period_spread(wave["time"], differential, 0.0, settle)
     if spread > SETTLED_SPREAD:
-        raise MeasureError(f"the ring's periods still spread by {spread:.2%} after {SETTLE * 1e9:g} ns")
-    return {"f": measure.frequency(wave["time"], differential, 0.0, start=SETTLE),
+        raise MeasureError(f"the ring's periods still spread by {spread:.2%} after {settle * 1e9:g} ns")
+    return {"f": measure.frequency(wave["time"], differential, 0.0, start=settle),
             "vctrl": float(np.mean(wave["v(xpll.vctrl)"][late])),
             "vmid": float(np.mean(wave["v(xpll.vmid)"][late])),
             "vcal": float(np.mean(wave["v(xpll.vcal)"][late])),

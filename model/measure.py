@@ -216,6 +216,15 @@ def duty_cycle(t, v, level, start, cycles):
 OUTPUT_COLUMNS = ("v(outp)", "v(outn)")
 
 
+def output_waves(path):
+    """Time, v(outp) and v(outn) from a wrdata file."""
+    wave = read_wrdata(path)
+    missing = [name for name in OUTPUT_COLUMNS if name not in wave]
+    if missing:
+        raise MeasureError(f"{path}: no column " + ", ".join(missing))
+    return wave["time"], wave["v(outp)"], wave["v(outn)"]
+
+
 def output_duty(path, vdd, start, cycles):
     """Duty cycles of the buffer's outputs from a wrdata file with v(outp) and v(outn).
 
@@ -225,12 +234,7 @@ def output_duty(path, vdd, start, cycles):
     """
     if int(cycles) != cycles or cycles < 2:
         raise MeasureError(f"output duty needs 2 whole cycles or more, not {cycles!r}")
-    wave = read_wrdata(path)
-    missing = [name for name in OUTPUT_COLUMNS if name not in wave]
-    if missing:
-        raise MeasureError(f"{path}: no column " + ", ".join(missing))
-    t = wave["time"]
-    positive, negative = wave["v(outp)"], wave["v(outn)"]
+    t, positive, negative = output_waves(path)
     signals = {"OUTP": (positive, vdd / 2), "OUTN": (negative, vdd / 2),
                "OUTP-OUTN": (positive - negative, 0.0)}
 
@@ -254,12 +258,8 @@ def output_mean_difference(path, start, cycles):
     """
     if int(cycles) != cycles or cycles < 1:
         raise MeasureError(f"mean difference needs a whole number of cycles, not {cycles!r}")
-    wave = read_wrdata(path)
-    missing = [name for name in OUTPUT_COLUMNS if name not in wave]
-    if missing:
-        raise MeasureError(f"{path}: no column " + ", ".join(missing))
-    t = wave["time"]
-    difference = wave["v(outp)"] - wave["v(outn)"]
+    t, positive, negative = output_waves(path)
+    difference = positive - negative
     rising = crossings(t, difference, 0.0, 1)
     rising = rising[rising >= start]
     if rising.size < int(cycles) + 1:

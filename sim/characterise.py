@@ -15,8 +15,9 @@ from model import measure  # noqa: E402
 from model.fit import (F_TOP, PUMP_REFERENCE_TRIM, SETTLE, Fit, analysis_temperature,  # noqa: E402
                        band_codes, dco_point, detector_fit, divider_delay, figures, filter_fit,
                        local_ratio, output_range, pulser_timing, read_ac_table, read_table,
-                       restart_time, ring_harmonics, ring_slope, second_temperature, settle_time,
-                       small_signal_slope, temperature_coefficient, wrap_phase, write_params)
+                       restart_time, ring_harmonics, ring_settle, ring_slope, second_temperature,
+                       settle_time, small_signal_slope, temperature_coefficient, wrap_phase,
+                       write_params)
 from model.measure import MeasureError  # noqa: E402
 
 ANCHOR_CODES = (0, 512, 1023)
@@ -45,10 +46,10 @@ DAC_STOP = 2e-6
 RESTART_STBY_FALL = 0.3e-9
 RESTART_STOP = 1.4e-9
 
-# code 0 runs longer to give three whole periods after SETTLE
-DCO_STOP = 2.0e-9
-DCO_STOP_LOWEST = 2.6e-9
-# a run that gives only a frequency stops this many periods after SETTLE
+# three whole periods after the ring's settle, at 1.6 GHz and more for code 0
+DCO_STOP = 2.4e-9
+DCO_STOP_LOWEST = 3.4e-9
+# a run that gives only a frequency stops this many periods after the settle
 COUNTED_PERIODS = 4
 # The DCO's VMID and CAL decks, 18 in a whole fit and over half of its time, run up to three at
 # a time, the others beside the first only while a core is idle (deck.CoreGate): the sign-off
@@ -138,21 +139,22 @@ def full_stop(code):
     return DCO_STOP_LOWEST if code == 0 else DCO_STOP
 
 
-def counted_stop(frequency, longest):
+def counted_stop(frequency, longest, settle=SETTLE):
     """End of a run that only gives the frequency of a ring running near frequency."""
-    return min(longest, SETTLE + COUNTED_PERIODS / frequency)
+    return min(longest, settle + COUNTED_PERIODS / frequency)
 
 
 def mid_run(corner, code):
     wave = dco_run(corner, f"dco_mid_{code}", deck.Controls(code=code, preset=1),
                    stop=full_stop(code))
-    return dco_point(wave), wave
+    return dco_point(wave, ring_settle(code)), wave
 
 
 def cal_run(corner, code, frequency):
     # a CAL run only gives its frequency, so it stops early
-    stop = counted_stop(frequency, full_stop(code))
-    return dco_point(dco_run(corner, f"dco_cal_{code}", deck.Controls(code=code, cal=1), stop=stop))
+    stop = counted_stop(frequency, full_stop(code), ring_settle(code))
+    return dco_point(dco_run(corner, f"dco_cal_{code}", deck.Controls(code=code, cal=1), stop=stop),
+                     ring_settle(code))
 
 
 def measure_dco(corner, fit, codes=None):
@@ -235,8 +237,9 @@ def measure_temperature(corner, code, frequency, fit):
     corner's own."""
     temp = second_temperature(corner.temp)
     wave = dco_run(corner, "dco_temperature", deck.Controls(code=code, preset=1),
-                   stop=counted_stop(frequency, full_stop(code)), temp=temp)
-    fit.dco_tc = temperature_coefficient(frequency, corner.temp, dco_point(wave)["f"], temp)
+                   stop=counted_stop(frequency, full_stop(code), ring_settle(code)), temp=temp)
+    fit.dco_tc = temperature_coefficient(frequency, corner.temp,
+                                         dco_point(wave, ring_settle(code))["f"], temp)
     fit.dco_tc_code, fit.dco_tc_temps = code, (corner.temp, temp)
 
 

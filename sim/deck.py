@@ -238,18 +238,7 @@ def dac_for_code(text, code):
     """
     levels = code_lines(code)
     lines = joined_lines(text)
-    inside, switches, body = False, {}, []
-    for number, line in enumerate(lines):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == "dac"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword and not keyword.startswith("*"):
-            body.append(number)
-            if is_device(line) and re.fullmatch(r"T\d+", words[2]):
-                switches[words[2]] = words[3]
+    body, switches = _switch_lines(lines, "dac", r"T\d+", 3)
     if sorted(switches) != sorted(f"T{i}" for i in range(UNARY_UNITS)):
         raise BenchError(f"the netlist's DAC has switches on {len(switches)} unary lines, "
                          f"not {UNARY_UNITS}")
@@ -259,6 +248,29 @@ def dac_for_code(text, code):
         for line in group:
             rename[line] = group[0]
             rename[switches[line]] = switches[group[0]]
+    return _renamed(lines, body, rename)
+
+
+def _switch_lines(lines, cell, control, node):
+    """Line numbers of the body of the cell's subcircuit, and {control line: the node in word
+    node} of its devices whose gate (word 2) matches the pattern control."""
+    inside, switches, body = False, {}, []
+    for number, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword and not keyword.startswith("*"):
+            body.append(number)
+            if is_device(line) and re.fullmatch(control, words[2]):
+                switches[words[2]] = words[node]
+    return body, switches
+
+
+def _renamed(lines, body, rename):
+    """The lines joined again, with every net of the body lines renamed as rename gives."""
     for number in body:
         words = lines[number].split()
         moved = [words[0]] + [rename.get(word, word) for word in words[1:]]
@@ -278,18 +290,7 @@ def outbuf_for_duty(text, duty):
     """
     levels = duty_lines(duty)
     lines = joined_lines(text)
-    inside, switches, body = False, {}, []
-    for number, line in enumerate(lines):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == "outbuf"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword and not keyword.startswith("*"):
-            body.append(number)
-            if is_device(line) and re.fullmatch(r"DT[PN]B?\d", words[2]):
-                switches[words[2]] = words[1]
+    body, switches = _switch_lines(lines, "outbuf", r"DT[PN]B?\d", 1)
     # a netlist without the banks (the behavioural stand-ins, a bench's partial netlist) is
     # left as it is
     if not switches:
@@ -304,12 +305,7 @@ def outbuf_for_duty(text, duty):
             for line in group:
                 rename[line] = group[0]
                 rename[switches[line]] = switches[group[0]]
-    for number in body:
-        words = lines[number].split()
-        moved = [words[0]] + [rename.get(word, word) for word in words[1:]]
-        if moved != words:
-            lines[number] = " ".join(moved)
-    return "\n".join(lines) + "\n"
+    return _renamed(lines, body, rename)
 
 
 def device_count(path):

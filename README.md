@@ -47,7 +47,10 @@ The figures below come from the whole run of `.ci/run` (`make test`, and so
 19.9. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28 of
 34 items; the six open ones are rows beyond the specification, each on the pending list), and
 the faults check passed 4 of 4. The runs of 8c0c148 and 08fcced gave the same figure in every
-row. Only SIGNOFF PASS is signed off, so this is not a sign-off.
+row. Only SIGNOFF PASS is signed off, so this is not a sign-off. The buffer's duty trim came
+after that run: the two duty rows below are from the dco bench of the whole CI run of 519c793,
+which built the trim, and that run stopped in the model bench at ss on the ring's start (design
+failures), which the next commit mends; its whole run is not recorded here yet.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -61,7 +64,7 @@ three recorded attempts). The last nine rows are beyond the specification: the r
 under mismatch and hop are met, supply_pushing and pullin_offset are missed and stay on the
 pending list with their recorded attempts, hop_stale gives 2.09 µs at tt, 1.99 at ss and
 12.79 at ff, where a hop from an entry stored 20 °C away goes through a search,
-standby_power is missed (below), and duty_trimmed and hop_offset are not built yet.
+standby_power is missed (below), duty_trimmed is met, and hop_offset is not built yet.
 
 The bias core and outputs, the DAC's reference and minimum source, the mirror and the gm are
 drawn as parallel instances, so that each one's threshold offset averages out, and the range
@@ -81,7 +84,7 @@ attempts.
 | range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.273 | 10.4 | 1.023 |
 | fine_span | dco | MHz | ≥ 150 | 311.9 | 159.5 | 444.1 | 9.5 |
 | dac_step | dco | MHz | ≤ 50 | 23.3 | 16.69 | 29.3 | 20.7 |
-| duty (stretch) | dco | % | ≤ 3 | 1.78 | 1.77 | 1.73 | 1.22 |
+| duty (stretch) | dco | % | ≤ 3 | 2.30 | 2.62 | 2.10 | 0.38 |
 | jitter | model | ps | ≤ 4 | 2.441 | 1.575 | 3.217 | 0.783 |
 | jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.575 | 3.217 | -0.217 |
 | bw_min | model | MHz | ≥ 3 | 4.634 | 3.418 | 4.579 | 0.418 |
@@ -101,7 +104,7 @@ attempts.
 | range_low_mismatch | dco | GHz | ≤ 3.25 | 2.416 | 1.967 | 2.594 | 0.6562 |
 | range_high_mismatch | dco | GHz | ≥ 6.25 | 8.599 | 7.154 | 8.803 | 0.9045 |
 | supply_pushing | dco | MHz/mV | ≤ 1 | 6.496 | 12.34 | 2.89 | -11.34 |
-| duty_trimmed | dco | % | ≤ 1 |  |  |  | no figure (pending) |
+| duty_trimmed | dco | % | ≤ 1 | 0.71 | 0.72 | 0.59 | 0.28 |
 | pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
 | hop | model | us | ≤ 2 | 0.48 | 0.348 | 0.432 | 1.52 |
 | hop_stale | model | us | ≤ 2 | 2.092 | 1.992 | 12.79 | -10.79 |
