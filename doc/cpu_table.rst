@@ -44,6 +44,36 @@ It gave the same figure in every row. Every bench ran longer on the same decks a
 the relock bench 17.3 against 12.2, the logic bench 6.8 against 4.2 and the reset test 0.19
 against 0.13), so the growth is the machine's speed in that session, not the code.
 
+The duty trim
+~~~~~~~~~~~~~
+
+The whole CI run of 519c793, which built the duty trim, took 93.0 minutes on a clean clone with
+an empty HOME on 8 cores (the specification phase 74.3, the faults 17.6) and 337.3 CPU minutes
+in the benches of the specification phase, against 253.0 for 17a4817 and 297.1 for 581c45f. It
+is not a clean run: the model bench at ss stopped in its fit (design failures, the model bench's
+fit), which 788a352 mends, so that bench's minutes are missing from the sum. The run grew,
+against the run of the issue before it, and so the wall and CPU minutes are not held.
+
+The dco bench grew most, to 32.1, 25.6 and 42.2 CPU minutes at tt, ss and ff against 19.2, 14.6
+and 20.5 in the run of 17a4817. Each code that a die's duty search visits adds one whole-deck run
+of about 7 s, and the bench made 44, 32 and 58 of them at tt, ss and ff; the most at ff, where
+seed 8 walked to code 17 in 20 steps because the trim compresses toward its ends. The detector's
+flip points add nine runs of about 12 s a corner. The decks also carry the detector and the
+banks written for their trim, 343 devices in a duty run against 312 and 401 in the merged
+nominal sweep against 370. The spur bench at tt, whose deck carries the same additions, took
+5.77 and 5.78 CPU minutes on clean clones of 67c982d and 788a352 run side by side, so those
+devices cost little in a locked run. In the whole run the loop bench took 29.6, 26.6 and
+28.7 CPU minutes against 21.2, 19.8 and 23.1 (28.4, 23.2 and 27.1 in the run of 581c45f on the
+code of 17a4817), the relock bench 19.8 against 12.2, the spur bench 5.4, 5.5 and 7.7 against
+4.6, 3.5 and 4.3, and the flow 85.3 against 78.2 on unchanged work, which is mostly the machine's
+speed in that session. The logic bench's six new cases and its duty model took it from 4.2 to
+7.3 CPU minutes.
+
+788a352 lengthens the fit's free-running ring runs from 2.0 to 2.4 ns (3.4 ns at code 0). On it
+the model bench took 11.8, 10.8 and 12.1 CPU minutes at tt, ss and ff and the relock bench 22.3
+(its fit 6.5, its wake-ups 15.7), in ``signoff sim`` of each bench on clean copies run side by
+side with other work. No whole CI run of 788a352 is recorded yet.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 

@@ -409,8 +409,8 @@ in every row. It ended in **SIGNOFF OPEN**: every row of the specification passe
 open items are rows beyond the specification on the pending list, and the faults check
 passed 4 of 4. Only SIGNOFF PASS is signed off. The duty trim came after that run. The whole CI
 run of 519c793, which built it, met duty_trimmed at every corner (Output duty trim) and
-stopped in the model bench at ss on the ring's start (design failures), which the next commit
-mends; no whole run of that commit is recorded here yet, so the table below stays that of
+stopped in the model bench at ss on the ring's start (design failures), which 788a352
+mends; no whole run of 788a352 is recorded here yet, so the table below stays that of
 17a4817.
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row

@@ -50,7 +50,7 @@ the faults check passed 4 of 4. The runs of 8c0c148 and 08fcced gave the same fi
 row. Only SIGNOFF PASS is signed off, so this is not a sign-off. The buffer's duty trim came
 after that run: the two duty rows below are from the dco bench of the whole CI run of 519c793,
 which built the trim, and that run stopped in the model bench at ss on the ring's start (design
-failures), which the next commit mends; its whole run is not recorded here yet.
+failures), which 788a352 mends; no whole run of 788a352 is recorded here yet.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
