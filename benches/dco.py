@@ -201,7 +201,7 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
 
     nominal_duty, nominal_drift, nominal_f = judge(corner, "duty_nominal", nominal_code, levels,
                                                    nominal_start)
-    dies = {"nominal": (corner, "duty_nominal", nominal_code, levels, nominal_start)}
+    dies = {"nominal": (corner, "duty_nominal", nominal_code, levels, nominal_start, nominal_duty)}
     print(f"devices_duty_nominal = {deck.device_count(deck.merged_netlist(corner, code=nominal_code))}")
     duties, drifts, runs = {}, {}, {}
     for seed, code in codes.items():
@@ -209,7 +209,7 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
         error, seed_start = bias_error(seeded, f"duty_preset_seed{seed}", code, levels, keep_op=True)
         duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, levels - error / slope,
                                         seed_start)
-        dies[seed] = (seeded, f"duty_seed{seed}", code, levels - error / slope, seed_start)
+        dies[seed] = (seeded, f"duty_seed{seed}", code, levels - error / slope, seed_start, duty)
         duties.update({(seed, output): value for output, value in duty.items()})
         drifts.update({(seed, output): value for output, value in drift.items()})
     seeded_decks = [deck.merged_netlist(dataclasses.replace(corner, netlist=output_netlists[seed]),
@@ -249,7 +249,8 @@ def trim_name(name, trim):
 
 
 def trimmed_duty(corner, dies, judge):
-    """Duty of every die with the trim that the logic's search reaches from that die's detector.
+    """Duty of every die with the trim that the logic's search reaches from that die's detector;
+    dies holds each die's run corner, run name, code, start levels, nodeset and untrimmed duty.
 
     The search is the RTL's own (sim/duty_search.py runs it in Icarus). Its decision at a code
     comes from the transistors: mean(OUTP) - mean(OUTN) over the judged periods of a whole-deck
@@ -259,7 +260,7 @@ def trimmed_duty(corner, dies, judge):
     """
     vdd = corner.vdd
     results, total_runs = {}, 0
-    for die, (run_corner, name, code, start, nodeset) in dies.items():
+    for die, (run_corner, name, code, start, nodeset, untrimmed) in dies.items():
         path = lambda trim: corner.directory / f"{trim_name(name, trim)}.txt"  # noqa: E731
         runs = {}
 
@@ -276,7 +277,6 @@ def trimmed_duty(corner, dies, judge):
         if found.code not in runs:
             mean_difference(found.code)
         duty, _, frequency = measure.output_duty(path(found.code), vdd, DUTY_SETTLE, DUTY_CYCLES)
-        untrimmed, _, _ = measure.output_duty(path(0), vdd, DUTY_SETTLE, DUTY_CYCLES)
         total_runs += len(runs) - 1
         results[die] = dict(trim=found.code, duty=duty, untrimmed=untrimmed, f=frequency,
                             f0=f0, f1=f1, steps=found.steps, visited=found.visited,

@@ -330,7 +330,7 @@ def ring_settle(code):
 
 
 def dco_point(wave, settle=SETTLE):
-    late = wave["time"] >= SETTLE
+    late = wave["time"] >= settle
     differential = wave["v(xpll.p0)"] - wave["v(xpll.n0)"]
     spread = measure.period_spread(wave["time"], differential, 0.0, settle)
     if spread > SETTLED_SPREAD:

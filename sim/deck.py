@@ -105,7 +105,7 @@ def duty_lines(duty):
 DETECTOR_IDLE = {"DCLK": 0, "SWAP": 0, "SWAPB": 1}
 
 
-def trim_ports():
+def duty_ports():
     return ([f"DTP{k}" for k in range(DUTY_BITS)] + [f"DTPB{k}" for k in range(DUTY_BITS)]
             + [f"DTN{k}" for k in range(DUTY_BITS)] + [f"DTNB{k}" for k in range(DUTY_BITS)])
 
@@ -115,7 +115,7 @@ def top_ports():
     ports += [f"TRIM{k}" for k in range(TRIM_BITS)]
     ports += [f"T{i}" for i in range(UNARY_UNITS)]
     ports += [f"B{k}" for k in range(BINARY_BITS)]
-    ports += trim_ports() + list(DETECTOR_IDLE)
+    ports += duty_ports() + list(DETECTOR_IDLE)
     ports += ["DIV16", "OUTP", "OUTN", "DEC"]
     return ports
 
@@ -295,9 +295,9 @@ def outbuf_for_duty(text, duty):
     # left as it is
     if not switches:
         return text
-    if sorted(switches) != sorted(trim_ports()):
+    if sorted(switches) != sorted(duty_ports()):
         raise BenchError(f"the netlist's buffer has switches on {len(switches)} trim lines, "
-                         f"not {len(trim_ports())}")
+                         f"not {len(duty_ports())}")
     rename = {}
     for side in ("DTP", "DTPB", "DTN", "DTNB"):
         for level in (1, 0):
@@ -346,22 +346,10 @@ def merged_netlist(corner, saves=(), code=None, duty=0):
     return path
 
 
-def code_drivers(controls):
-    """Nets of the code lines for a DAC written for the code: the lines of one level share
-    one kit inverter, so the deck carries two drivers for them, not one a line."""
-    nets, lines = {}, []
-    for name, level in code_lines(controls.code).items():
-        net = "CODE_HIGH" if level else "CODE_LOW"
-        if net not in nets.values():
-            lines.append(f"Vd_{net} {net}_B 0 {'0' if level else '{vdd}'}")
-            lines.append(f"Xd_{net} 0 VDDB {net}_B {net} {KIT_INVERTER}")
-        nets[name] = net
-    return nets, lines
-
-
 def static_drivers(controls):
-    """Nets of the code lines, the buffer's trim lines and the idle detector's lines: the lines
-    of one level share one kit inverter, as in code_drivers."""
+    """Nets of the code lines for a DAC written for the code, the buffer's trim lines and the
+    idle detector's lines: the lines of one level share one kit inverter, so the deck carries
+    two drivers for them, not one a line."""
     levels = code_lines(controls.code)
     levels.update(duty_lines(controls.duty))
     levels.update(DETECTOR_IDLE)

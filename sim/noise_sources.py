@@ -130,7 +130,7 @@ def trim_nets(buffer):
     """The buffer's trim lines and the switch nodes of its trim banks. The top deck drives the
     lines from shared inverters and merges the nodes of one level, so neither is a vector of
     its transient; the noise decks hold the lines at the trim of 0."""
-    lines = set(deck.trim_ports())
+    lines = set(deck.duty_ports())
     nodes = {net for _, drain, gate, source in buffer.devices() if gate in lines
              for net in (drain, source) if net not in buffer.ports}
     return lines, nodes

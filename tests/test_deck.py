@@ -249,12 +249,13 @@ def test_a_netlist_without_the_unary_switches_is_refused():
 
 
 def test_the_code_lines_of_one_level_share_a_driver():
-    nets, drivers = deck.code_drivers(deck.Controls(code=555))
+    nets, drivers = deck.static_drivers(deck.Controls(code=555))
     assert set(nets.values()) == {"CODE_HIGH", "CODE_LOW"}
     assert sum(line.startswith("X") for line in drivers) == 2
     assert nets["T16"] == "CODE_HIGH" and nets["T17"] == "CODE_LOW" and nets["B2"] == "CODE_LOW"
-    nets, drivers = deck.code_drivers(deck.Controls(code=0))
-    assert set(nets.values()) == {"CODE_LOW"} and len(drivers) == 2
+    nets, drivers = deck.static_drivers(deck.Controls(code=0))
+    assert {nets[name] for name in deck.code_lines(0)} == {"CODE_LOW"}
+    assert sum(line.startswith("X") for line in drivers) == 2
 
 
 # the buffer's duty trim
@@ -293,11 +294,11 @@ def test_the_trim_and_detector_ports_sit_before_the_outputs():
     ports = deck.top_ports()
     assert ports[-4:] == ["DIV16", "OUTP", "OUTN", "DEC"]
     start = ports.index("B4") + 1
-    assert ports[start:start + 23] == deck.trim_ports() + ["DCLK", "SWAP", "SWAPB"]
+    assert ports[start:start + 23] == deck.duty_ports() + ["DCLK", "SWAP", "SWAPB"]
     buffer = sources.read_subckt(ROOT / "blocks" / "outbuf.sp", "outbuf")
-    assert buffer.ports[7:] == deck.trim_ports()
+    assert buffer.ports[7:] == deck.duty_ports()
     _, nets = sources.instance_nets(sources.vioclk(), "outbuf")
-    assert nets[7:] == deck.trim_ports()
+    assert nets[7:] == deck.duty_ports()
 
 
 def test_the_banks_are_drawn_as_unit_legs_and_switches():
@@ -332,7 +333,7 @@ def test_a_buffer_without_the_trim_switches_is_refused():
         deck.outbuf_for_duty(OUTBUF.replace(" DTP3 VSS VSS", " X3 VSS VSS"), 0)
 
 
-def test_the_new_lines_share_the_code_drivers():
+def test_the_trim_and_detector_lines_share_the_code_drivers():
     nets, drivers = deck.static_drivers(deck.Controls(code=555, duty=-7))
     assert sum(line.startswith("X") for line in drivers) == 2
     assert nets["DTN2"] == "CODE_HIGH" and nets["DTNB2"] == "CODE_LOW"
