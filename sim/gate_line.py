@@ -1,0 +1,194 @@
+"""The DAC's filtered gate line with the kit's gate tunnelling: the drop that the unit gates'
+leakage leaves across the filter once FAST falls, and the line's time constant."""
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from sim import deck
+from model.fit import read_ac_table
+from model.measure import MeasureError
+
+# A 1 GOhm shunt on the gate line draws 0.5 nA, as much as the unit gates leak at ff, so these
+# operating points use a shunt a thousand times weaker.
+RSHUNT = "1e12"
+# the line's pole lies near 30 kHz; the fit uses the points where it is well resolved
+AC_START = 1e2
+AC_STOP = 1e8
+AC_POINTS_A_DECADE = 20
+FIT_LOW = 0.2
+FIT_HIGH = 5.0
+
+POINT = re.compile(r"^point (\w+) (\S+) (\S+) (\S+) (\S+)$", re.M)
+POINT_NAMES = ("fast_vmid", "settled_vmid", "settled_vcal")
+
+
+@dataclass(frozen=True)
+class GateLine:
+    code: int
+    ib_dac_v: float
+    gate_fast_v: float
+    gate_settled_v: float
+    dac_fast_a: float
+    dac_settled_a: float
+    fine_gain_a_per_v: float
+    tau_s: float
+
+    @property
+    def drop_v(self):
+        """How far the gate line settles below its level with FAST high."""
+        return self.gate_fast_v - self.gate_settled_v
+
+    @property
+    def lost_a(self):
+        """DAC current lost once the line has settled with FAST low."""
+        return self.dac_fast_a - self.dac_settled_a
+
+    @property
+    def drift_v(self):
+        """The loss as the VCTRL step that would take the same current out of the mirror."""
+        return self.lost_a / self.fine_gain_a_per_v
+
+    def gate_after(self, seconds):
+        """The line's level this long after FAST falls."""
+        return self.gate_settled_v + self.drop_v * math.exp(-seconds / self.tau_s)
+
+
+def deck_text(corner, code, vring, vmid, vcal):
+    """Bias, DAC at the code, gm and mirror with VRING held, in three operating points (FAST high
+    at VMID, FAST low at VMID and at VCAL) and an ac run of the line with FAST low."""
+    lines = [f"DAC gate line at code {code} with the kit's gate tunnelling",
+             f".include {corner.header}",
+             f".include {deck.merged_netlist(corner, code=code)}",
+             f".options method=trap rshunt={RSHUNT}",
+             "",
+             "Vdd VDD 0 {vdd}",
+             "Vbench VDDB 0 {vdd}",
+             "Venb EN_B 0 0",
+             f"Xen 0 VDDB EN_B EN {deck.KIT_INVERTER}",
+             "Vfastb FAST_B 0 0",
+             f"Xfast 0 VDDB FAST_B FAST {deck.KIT_INVERTER}",
+             "Vstby STBY 0 0",
+             "Vcodehigh CODE_HIGH 0 {vdd}",
+             "Vcodelow CODE_LOW 0 0",
+             f"Vctrl VCTRL 0 {vmid:.6f}",
+             "Iac 0 IB_DAC dc 0 ac 1",
+             "",
+             "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
+             deck.dac_instance("IDAC").replace(
+                 " ".join(f"T{i}" for i in range(deck.UNARY_UNITS)) + " "
+                 + " ".join(f"B{k}" for k in range(deck.BINARY_BITS)),
+                 " ".join("CODE_HIGH" if level else "CODE_LOW"
+                          for level in deck.code_lines(code).values())),
+             "Vdac IIN IDAC 0",
+             "Vfine IIN IFINE 0",
+             "Xgm VDD 0 EN VCTRL VMID IB_GM IFINE gm",
+             "Xmirror VDD 0 STBY IIN VRING mirror",
+             f"Vring VRING 0 {vring:.6f}",
+             "Ncp IB_CP IB_CP 0 0 nmos_lvt l=200n nfin=2",
+             "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+
+    def point(name):
+        return ["op",
+                "let dac = i(Vdac)",
+                "let fine = i(Vfine)",
+                "let ib = v(ib_dac)",
+                "let gate = v(xdac.gate)",
+                f'echo "point {name} $&dac $&fine $&ib $&gate"']
+
+    lines += point("fast_vmid")
+    lines += [f"alter vfastb dc={corner.vdd:.6g}"]
+    lines += point("settled_vmid")
+    lines += [f"alter vctrl dc={vcal:.6f}"]
+    lines += point("settled_vcal")
+    lines += [f"alter vctrl dc={vmid:.6f}",
+              f"ac dec {AC_POINTS_A_DECADE} {AC_START:g} {AC_STOP:g}",
+              "let line = v(xdac.gate) / v(ib_dac)",
+              "let linere = real(line)",
+              "let lineim = imag(line)",
+              "wrdata gate_line_ac.txt linere lineim",
+              "echo VIOCLK_RUN_COMPLETE",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_points(log):
+    """{name: (dac A, fine A, IB_DAC V, gate V)} of the three operating points in a run's log."""
+    found = {}
+    for match in POINT.finditer(log):
+        name = match.group(1)
+        if name in found:
+            raise MeasureError(f"operating point {name} printed twice")
+        try:
+            values = tuple(float(match.group(k)) for k in range(2, 6))
+        except ValueError:
+            raise MeasureError(f"garbled operating point line: {match.group(0)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"operating point {name} is not finite")
+        found[name] = values
+    missing = [name for name in POINT_NAMES if name not in found]
+    if missing:
+        raise MeasureError("the run printed no operating point " + ", ".join(missing))
+    return found
+
+
+def time_constant(frequency, real, imaginary, low=FIT_LOW, high=FIT_HIGH):
+    """The time constant of a first-order low pass from its response: tan of the phase lag is
+    omega tau, fitted through the origin over the points where omega tau lies from low to high."""
+    frequency, real, imaginary = (np.asarray(values, dtype=float)
+                                  for values in (frequency, real, imaginary))
+    if frequency.ndim != 1 or frequency.size < 3 or not (frequency.shape == real.shape == imaginary.shape):
+        raise MeasureError("the ac response needs three points or more, with equal columns")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(real))
+            and np.all(np.isfinite(imaginary))):
+        raise MeasureError("the ac response holds a value that is not finite")
+    omega = 2 * np.pi * frequency
+    with np.errstate(divide="ignore", invalid="ignore"):
+        lag = -imaginary / real
+    usable = (real > 0) & np.isfinite(lag)
+    if np.count_nonzero(usable) < 3:
+        raise MeasureError("the ac response has no low-pass part")
+    rough = float(np.median(lag[usable] / omega[usable]))
+    chosen = usable & (lag >= low) & (lag <= high)
+    if rough <= 0 or np.count_nonzero(chosen) < 3:
+        raise MeasureError(f"the ac response resolves no pole between omega tau {low:g} and {high:g}")
+    tau = float(np.sum(lag[chosen] * omega[chosen]) / np.sum(omega[chosen] ** 2))
+    spread = np.max(np.abs(lag[chosen] / omega[chosen] / tau - 1))
+    if spread > 0.05:
+        raise MeasureError(f"the gate line is not first order: omega tau strays {spread:.1%} "
+                           "from one time constant")
+    return tau
+
+
+def from_run(code, log, ac_table, vmid, vcal):
+    """A GateLine from the run's log and its ac table (frequency, real, imaginary)."""
+    points = read_points(log)
+    fast, settled, cal = (points[name] for name in POINT_NAMES)
+    if not vcal > vmid:
+        raise MeasureError(f"VCAL {vcal:g} V must lie above VMID {vmid:g} V")
+    fine_gain = (cal[1] - settled[1]) / (vcal - vmid)
+    if not fine_gain > 0:
+        raise MeasureError(f"the fine transconductor's current does not rise from VMID to VCAL "
+                           f"({settled[1]:.6g} to {cal[1]:.6g} A)")
+    tau = time_constant(ac_table[:, 0], ac_table[:, 1], ac_table[:, 2])
+    return GateLine(code=code, ib_dac_v=settled[2], gate_fast_v=fast[3], gate_settled_v=settled[3],
+                    dac_fast_a=fast[0], dac_settled_a=settled[0], fine_gain_a_per_v=fine_gain,
+                    tau_s=tau)
+
+
+def measure_line(corner, code, vring, vmid, vcal, name=None):
+    """Runs the gate line's deck at the code and returns its GateLine."""
+    name = name or f"gate_line_{code}"
+    deck.RUN_COUNT["runs"] += 1
+    text = deck_text(corner, code, vring, vmid, vcal).replace("gate_line_ac.txt", f"{name}_ac.txt")
+    log, _ = deck.run_ngspice(corner.directory, name, text)
+    try:
+        return from_run(code, log, read_ac_table(corner.directory / f"{name}_ac.txt"), vmid, vcal)
+    except MeasureError as error:
+        raise deck.BenchError(f"{name}: {error}") from error

@@ -1,0 +1,95 @@
+"""Tests of the gate line's measurement on runs with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model.measure import MeasureError
+from sim import gate_line
+
+
+def response(tau, start=1e2, stop=1e8, per_decade=20):
+    frequency = np.logspace(math.log10(start), math.log10(stop),
+                            int(per_decade * math.log10(stop / start)) + 1)
+    h = 1 / (1 + 2j * np.pi * frequency * tau)
+    return frequency, h.real, h.imag
+
+
+def log_text(points):
+    return "\n".join(f"point {name} {dac:.6g} {fine:.6g} {ib:.6g} {gate:.6g}"
+                     for name, (dac, fine, ib, gate) in points.items())
+
+
+POINTS = {"fast_vmid": (1.1140e-3, 10e-6, 0.536967, 0.536967),
+          "settled_vmid": (1.1066e-3, 10e-6, 0.536955, 0.535558),
+          "settled_vcal": (1.1066e-3, 42.7e-6, 0.536955, 0.535558)}
+
+
+@pytest.mark.parametrize("tau", [5.85e-6, 1.2e-6, 40e-6])
+def test_time_constant_of_a_first_order_low_pass(tau):
+    assert gate_line.time_constant(*response(tau)) == pytest.approx(tau, rel=1e-6)
+
+
+def test_time_constant_tells_a_factor_of_two():
+    frequency, real, imaginary = response(5e-6)
+    assert gate_line.time_constant(frequency, real, imaginary) != pytest.approx(10e-6, rel=0.1)
+    # the phase's sign decides: a lead is no low pass
+    with pytest.raises(MeasureError):
+        gate_line.time_constant(frequency, real, -imaginary)
+
+
+def test_time_constant_refuses_a_second_pole():
+    frequency = np.logspace(2, 8, 121)
+    s = 2j * np.pi * frequency
+    h = 1 / ((1 + s * 5e-6) * (1 + s * 2e-6))
+    with pytest.raises(MeasureError, match="first order"):
+        gate_line.time_constant(frequency, h.real, h.imag)
+
+
+def test_time_constant_refuses_short_and_garbled_tables():
+    frequency, real, imaginary = response(5e-6)
+    with pytest.raises(MeasureError):
+        gate_line.time_constant(frequency[:2], real[:2], imaginary[:2])
+    real = real.copy()
+    real[10] = np.nan
+    with pytest.raises(MeasureError):
+        gate_line.time_constant(frequency, real, imaginary)
+    # a sweep that stops below the pole resolves nothing
+    with pytest.raises(MeasureError, match="resolves no pole"):
+        gate_line.time_constant(*response(5e-6, start=1e2, stop=2e3))
+
+
+def test_from_run_gives_the_drop_the_loss_and_its_vctrl_step():
+    line = gate_line.from_run(693, log_text(POINTS), np.column_stack(response(5.85e-6)),
+                              vmid=0.305, vcal=0.398)
+    assert line.drop_v == pytest.approx(1.409e-3, rel=1e-3)
+    assert line.lost_a == pytest.approx(7.4e-6, rel=1e-3)
+    assert line.fine_gain_a_per_v == pytest.approx(32.7e-6 / 0.093, rel=1e-4)
+    assert line.drift_v == pytest.approx(7.4e-6 / (32.7e-6 / 0.093), rel=1e-3)
+    assert line.tau_s == pytest.approx(5.85e-6, rel=1e-6)
+    # the level this long after FAST falls, from the top of the drop toward the settled level
+    assert line.gate_after(0.0) == pytest.approx(0.536967, abs=1e-9)
+    assert line.gate_after(5.85e-6) == pytest.approx(0.535558 + 1.409e-3 / math.e, abs=1e-9)
+
+
+def test_from_run_refuses_a_missing_twice_printed_or_garbled_point():
+    table = np.column_stack(response(5.85e-6))
+    for name in POINTS:
+        partial = {key: value for key, value in POINTS.items() if key != name}
+        with pytest.raises(MeasureError, match=name):
+            gate_line.from_run(693, log_text(partial), table, 0.305, 0.398)
+    with pytest.raises(MeasureError, match="twice"):
+        gate_line.from_run(693, log_text(POINTS) + "\n" + log_text({"fast_vmid": POINTS["fast_vmid"]}),
+                           table, 0.305, 0.398)
+    with pytest.raises(MeasureError):
+        gate_line.from_run(693, log_text(POINTS).replace("0.536967", "nan", 1), table, 0.305, 0.398)
+
+
+def test_from_run_refuses_a_fine_path_that_does_not_rise():
+    flat = dict(POINTS)
+    flat["settled_vcal"] = POINTS["settled_vmid"]
+    with pytest.raises(MeasureError, match="does not rise"):
+        gate_line.from_run(693, log_text(flat), np.column_stack(response(5.85e-6)), 0.305, 0.398)
+    with pytest.raises(MeasureError, match="above VMID"):
+        gate_line.from_run(693, log_text(POINTS), np.column_stack(response(5.85e-6)), 0.398, 0.305)
