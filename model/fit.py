@@ -84,6 +84,9 @@ class Fit:
     dco_tc: float = 0.0
     dco_tc_code: int = 0
     dco_tc_temps: tuple = (0.0, 0.0)
+    dac_drift: list = field(default_factory=list)
+    dac_drift_tau: float = 0.0
+    dac_drift_tau_code: int = 0
 
 
 # fitting functions
@@ -506,6 +509,9 @@ def write_params(path, fit, run):
              "from SMP falling.",
              f"# dco_tc_per_k: fractional change of f at VMID per kelvin at code {fit.dco_tc_code}, "
              f"from {fit.dco_tc_temps[0]:g} C to {fit.dco_tc_temps[1]:g} C.",
+             "# dac_drift: code, the DAC current that the gate line loses once it settles after FAST",
+             "# falls, as the VCTRL step (V) that takes as much out of the mirror.",
+             f"# dac_drift_tau_s: the gate line's time constant at code {fit.dac_drift_tau_code}.",
              f"corner {fit.corner}",
              f"vdd_v {fit.vdd:.6g}",
              f"vmid_v {fit.vmid:.6g}",
@@ -530,14 +536,16 @@ def write_params(path, fit, run):
               f"dac_settle_s {fit.dac_settle:.6e}",
               f"fine_local_ratio {fit.fine_local_ratio:.5f}",
               f"dco_tc_per_k {fit.dco_tc:.6e}"]
+    lines += [f"dac_drift {code} {volts:.6e}" for code, volts in fit.dac_drift]
+    lines += [f"dac_drift_tau_s {fit.dac_drift_tau:.6e}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 SCALARS = ("vdd_v", "vmid_v", "vcal_v", "kpd_v_per_rad", "pd_swing_v", "sample_delay_s",
            "cp_window_s", "cp_delay_s", "cp_boost", "vctrl_min_v", "vctrl_max_v", "lpf_r_ohm", "lpf_c1_f",
            "lpf_c2_f", "div_delay_s", "ring_restart_s", "dac_settle_s", "fine_local_ratio",
-           "dco_tc_per_k")
-TABLES = {"dco": 3, "kpd": 2, "cp": 2, "cp_scale": 2}
+           "dco_tc_per_k", "dac_drift_tau_s")
+TABLES = {"dco": 3, "kpd": 2, "cp": 2, "cp_scale": 2, "dac_drift": 2}
 
 
 def read_params(path):
@@ -578,6 +586,10 @@ def read_params(path):
         raise MeasureError(f"{path}: dco needs 9 ascending codes or more, from 0 to 1023")
     if [row[0] for row in params["kpd"]] != codes:
         raise MeasureError(f"{path}: kpd needs one row for each dco code")
+    if [row[0] for row in params["dac_drift"]] != codes:
+        raise MeasureError(f"{path}: dac_drift needs one row for each dco code")
+    if not params["dac_drift_tau_s"] > 0:
+        raise MeasureError(f"{path}: dac_drift_tau_s must be positive")
     if len(params["cp"]) < 21:
         raise MeasureError(f"{path}: cp needs 21 points or more")
     if sorted(int(row[0]) for row in params["cp_scale"]) != list(range(16)):
@@ -599,7 +611,23 @@ def figures(fit):
             "fit_cp_boost_trim3": fit.cp_boost_trim3,
             "fit_sample_delay_ps": fit.sample_delay * 1e12,
             "fit_dco_tc_ppm_per_k": fit.dco_tc * 1e6,
-            "fit_dco_tc_mhz_per_k": fit.dco_tc * tc_frequency(fit) / 1e6}
+            "fit_dco_tc_mhz_per_k": fit.dco_tc * tc_frequency(fit) / 1e6,
+            "fit_dac_drift_mv_6g25": drift_at(fit, code) * 1e3,
+            "fit_gate_line_tau_us": gate_line_tau(fit) * 1e6}
+
+
+def drift_at(fit, code):
+    """The gate line's drift (V of VCTRL) at a fractional code, linear between the DCO codes."""
+    codes = [row[0] for row in fit.dco]
+    if [row[0] for row in fit.dac_drift] != codes:
+        raise MeasureError("the gate line's drift needs one value for each DCO code")
+    return float(np.interp(code, codes, [volts for _, volts in fit.dac_drift]))
+
+
+def gate_line_tau(fit):
+    if not fit.dac_drift_tau > 0:
+        raise MeasureError("the gate line has no time constant")
+    return fit.dac_drift_tau
 
 
 def tc_frequency(fit):

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sim import deck  # noqa: E402
+from sim import deck, gate_line  # noqa: E402
 from model import measure  # noqa: E402
 from model.fit import (F_TOP, PUMP_REFERENCE_TRIM, SETTLE, Fit, analysis_temperature,  # noqa: E402
                        band_codes, dco_point, detector_fit, divider_delay, figures, filter_fit,
@@ -519,12 +519,28 @@ def measure_fine(corner, fit):
     fit.fine_local_ratio = local_ratio(table[:, 0], table[:, 1], fit.vmid, fit.vcal)
 
 
+# DAC gate line with gate tunnelling
+
+def measure_gate_line(corner, fit, points, top):
+    """The gate line's drift at every code of the DCO table, each at its own VRING, and its time
+    constant at the top code."""
+    lines = {code: gate_line.measure_line(corner, code, points[code]["vring"], fit.vmid, fit.vcal)
+             for code, _, _ in fit.dco}
+    fit.dac_drift = [(code, lines[code].drift_v) for code, _, _ in fit.dco]
+    fit.dac_drift_tau, fit.dac_drift_tau_code = lines[top].tau_s, top
+    taus = [line.tau_s for line in lines.values()]
+    print(f"gate_line_tau_us_min = {min(taus) * 1e6:.3f}")
+    print(f"gate_line_tau_us_max = {max(taus) * 1e6:.3f}")
+    for code, line in lines.items():
+        print(f"gate_line_drift_mv_code{code} = {line.drift_v * 1e3:.3f}")
+
+
 # the whole fit
 
 def characterise(corner, codes=None):
     """Every block at the corner. With codes, the DCO is measured at those codes alone and the
-    DAC's settling, the ring's restart and the DCO's temperature coefficient are left out, as
-    the loop bench needs none of them."""
+    DAC's settling, the ring's restart, the DCO's temperature coefficient and the gate line's
+    drift are left out, as the loop bench needs none of them."""
     fit = Fit(corner=corner.name, vdd=corner.vdd)
     top, points, waves = measure_dco(corner, fit, codes)
     fit.div_delay = divider_delay(waves[top])
@@ -540,6 +556,7 @@ def characterise(corner, codes=None):
         measure_dac(corner, points[DAC_SETTLE_CODE]["vring"], fit)
         measure_restart(corner, top, fit)
         measure_temperature(corner, top, points[top]["f"], fit)
+        measure_gate_line(corner, fit, points, top)
     return fit
 
 

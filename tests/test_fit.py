@@ -319,6 +319,8 @@ def sample_fit():
     result.lpf_r, result.lpf_c1, result.lpf_c2 = 5050.0, 80e-12, 1.5e-12
     result.div_delay, result.ring_restart, result.dac_settle = 141e-12, 0.2e-9, 0.97e-6
     result.dco_tc, result.dco_tc_code, result.dco_tc_temps = 1.4e-3, 600, (25.0, 45.0)
+    result.dac_drift = [(code, 3.6e-3 + 16e-3 * min(code, 500) / 500) for code, _, _ in result.dco]
+    result.dac_drift_tau, result.dac_drift_tau_code = 5.85e-6, 600
     return result
 
 
@@ -331,6 +333,10 @@ def test_parameter_file_round_trip(tmp_path):
     assert params["dco"][-1] == pytest.approx([1023, 2e9 + 7e6 * 1023, 2e9])
     assert len(params["cp"]) == 31 and params["cp_scale"][15] == pytest.approx([15, 2.0])
     assert params["dco_tc_per_k"] == pytest.approx(1.4e-3)
+    assert params["dac_drift"][0] == pytest.approx([0, 3.6e-3])
+    assert params["dac_drift"][6] == pytest.approx([600, 19.6e-3])
+    assert [row[0] for row in params["dac_drift"]] == [row[0] for row in params["dco"]]
+    assert params["dac_drift_tau_s"] == pytest.approx(5.85e-6)
     assert path.read_text().splitlines()[0].startswith("# ")
 
 
@@ -343,6 +349,13 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda text: text.replace("corner tt", "vdd_v 0.7"), "corner"),
     (lambda text: text.replace("cp_scale 3 ", "cp_scale 2 "), "cp_scale"),
     (lambda text: text.replace("kpd 500 ", "kpd 501 "), "kpd"),
+    (lambda text: text.replace("\ndac_drift_tau_s", "\n# dac_drift_tau_s"), "missing"),
+    (lambda text: text.replace("dac_drift_tau_s 5.85", "dac_drift_tau_s -5.85"), "positive"),
+    (lambda text: text.replace("\ndac_drift ", "\n# dac_drift "), "dac_drift"),
+    (lambda text: text.replace("dac_drift 500 ", "# dac_drift 500 "), "dac_drift"),
+    (lambda text: text.replace("dac_drift 500 ", "dac_drift 501 "), "dac_drift"),
+    (lambda text: text.replace("dac_drift 0 ", "dac_drift 0 2e-3 "), "dac_drift takes 2"),
+    (lambda text: text + "dac_drift 1023 1e-3\n", "dac_drift"),
 ])
 def test_parameter_file_refuses_a_broken_file(tmp_path, edit, message):
     path = tmp_path / "params.txt"
@@ -379,3 +392,27 @@ def test_loop_params_at_one_code_give_that_code_everywhere():
     params = fit.loop_params(one)
     assert loop_model.at_code(params, 444) == pytest.approx((2.23e9, 0.84))
     assert loop_model.at_code(params, 460) == pytest.approx((2.23e9, 0.84))
+
+
+# figures
+
+def test_figures_give_the_drift_at_the_top_code_and_the_line_s_time_constant():
+    result = sample_fit()
+    figures = fit.figures(result)
+    # 6.25 GHz sits at code (6.25e9 - 2e9) / 7e6 = 607.1, where the drift is flat at 19.6 mV
+    assert figures["fit_code_6g25"] == pytest.approx(607.14, abs=0.01)
+    assert figures["fit_dac_drift_mv_6g25"] == pytest.approx(19.6, rel=1e-9)
+    assert figures["fit_gate_line_tau_us"] == pytest.approx(5.85)
+    # between two rows the drift is interpolated in the code
+    assert fit.drift_at(result, 250) == pytest.approx(3.6e-3 + 16e-3 * 0.5)
+
+
+def test_figures_refuse_a_fit_without_its_gate_line():
+    result = sample_fit()
+    result.dac_drift = result.dac_drift[:-1]
+    with pytest.raises(MeasureError, match="drift"):
+        fit.figures(result)
+    result = sample_fit()
+    result.dac_drift_tau = 0.0
+    with pytest.raises(MeasureError, match="time constant"):
+        fit.figures(result)
