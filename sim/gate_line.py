@@ -23,6 +23,11 @@ FIT_HIGH = 5.0
 
 POINT = re.compile(r"^point (\w+) (\S+) (\S+) (\S+) (\S+)$", re.M)
 POINT_NAMES = ("fast_vmid", "settled_vmid", "settled_vcal")
+SWEPT = re.compile(r"^swept_to (\S+)$", re.M)
+# From scratch the operating point at VCAL found no solution at ff (code 217), so VCTRL is
+# swept up to it from VMID in these steps, each point starting from the one before.
+VCAL_STEPS = 10
+SWEPT_TOLERANCE = 2e-6
 
 
 @dataclass(frozen=True)
@@ -58,7 +63,8 @@ class GateLine:
 
 def deck_text(corner, code, vring, vmid, vcal):
     """Bias, DAC at the code, gm and mirror with VRING held, in three operating points (FAST high
-    at VMID, FAST low at VMID and at VCAL) and an ac run of the line with FAST low."""
+    at VMID, FAST low at VMID and, at the end of a sweep, at VCAL) and an ac run of the line with
+    FAST low."""
     lines = [f"DAC gate line at code {code} with the kit's gate tunnelling",
              f".include {corner.header}",
              f".include {deck.merged_netlist(corner, code=code)}",
@@ -93,19 +99,21 @@ def deck_text(corner, code, vring, vmid, vcal):
              "set wr_singlescale",
              "set wr_vecnames"]
 
-    def point(name):
-        return ["op",
-                "let dac = i(Vdac)",
-                "let fine = i(Vfine)",
-                "let ib = v(ib_dac)",
-                "let gate = v(xdac.gate)",
+    def point(name, index=""):
+        return [f"let dac = i(Vdac){index}",
+                f"let fine = i(Vfine){index}",
+                f"let ib = v(ib_dac){index}",
+                f"let gate = v(xdac.gate){index}",
                 f'echo "point {name} $&dac $&fine $&ib $&gate"']
 
-    lines += point("fast_vmid")
+    lines += ["op"] + point("fast_vmid")
     lines += [f"alter vfastb dc={corner.vdd:.6g}"]
-    lines += point("settled_vmid")
-    lines += [f"alter vctrl dc={vcal:.6f}"]
-    lines += point("settled_vcal")
+    lines += ["op"] + point("settled_vmid")
+    lines += [f"dc Vctrl {vmid:.6f} {vcal:.6f} {(vcal - vmid) / VCAL_STEPS:.9g}",
+              "let last = length(i(Vdac)) - 1"]
+    lines += point("settled_vcal", "[last]")
+    lines += ["let swept = v(vctrl)[last]",
+              'echo "swept_to $&swept"']
     lines += [f"alter vctrl dc={vmid:.6f}",
               f"ac dec {AC_POINTS_A_DECADE} {AC_START:g} {AC_STOP:g}",
               "let line = v(xdac.gate) / v(ib_dac)",
@@ -166,12 +174,29 @@ def time_constant(frequency, real, imaginary, low=FIT_LOW, high=FIT_HIGH):
     return tau
 
 
+def read_swept(log):
+    """Where the sweep toward VCAL ended, as the run printed it."""
+    found = SWEPT.findall(log)
+    if len(found) != 1:
+        raise MeasureError(f"the run printed {len(found)} ends of the sweep to VCAL, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"garbled end of the sweep to VCAL: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError("the sweep to VCAL ends at a value that is not finite")
+    return value
+
+
 def from_run(code, log, ac_table, vmid, vcal):
     """A GateLine from the run's log and its ac table (frequency, real, imaginary)."""
     points = read_points(log)
     fast, settled, cal = (points[name] for name in POINT_NAMES)
     if not vcal > vmid:
         raise MeasureError(f"VCAL {vcal:g} V must lie above VMID {vmid:g} V")
+    swept = read_swept(log)
+    if abs(swept - vcal) > SWEPT_TOLERANCE:
+        raise MeasureError(f"the sweep to VCAL {vcal:.6f} V ended at {swept:.6f} V")
     fine_gain = (cal[1] - settled[1]) / (vcal - vmid)
     if not fine_gain > 0:
         raise MeasureError(f"the fine transconductor's current does not rise from VMID to VCAL "

@@ -16,9 +16,9 @@ def response(tau, start=1e2, stop=1e8, per_decade=20):
     return frequency, h.real, h.imag
 
 
-def log_text(points):
-    return "\n".join(f"point {name} {dac:.6g} {fine:.6g} {ib:.6g} {gate:.6g}"
-                     for name, (dac, fine, ib, gate) in points.items())
+def log_text(points, swept=0.398):
+    return "\n".join([f"point {name} {dac:.6g} {fine:.6g} {ib:.6g} {gate:.6g}"
+                      for name, (dac, fine, ib, gate) in points.items()] + [f"swept_to {swept}"])
 
 
 POINTS = {"fast_vmid": (1.1140e-3, 10e-6, 0.536967, 0.536967),
@@ -93,3 +93,16 @@ def test_from_run_refuses_a_fine_path_that_does_not_rise():
         gate_line.from_run(693, log_text(flat), np.column_stack(response(5.85e-6)), 0.305, 0.398)
     with pytest.raises(MeasureError, match="above VMID"):
         gate_line.from_run(693, log_text(POINTS), np.column_stack(response(5.85e-6)), 0.398, 0.305)
+
+
+def test_from_run_refuses_a_sweep_that_stops_short_of_vcal():
+    table = np.column_stack(response(5.85e-6))
+    assert gate_line.from_run(693, log_text(POINTS, swept=0.398001), table, 0.305, 0.398).tau_s > 0
+    with pytest.raises(MeasureError, match="ended at 0.388"):
+        gate_line.from_run(693, log_text(POINTS, swept=0.3887), table, 0.305, 0.398)
+    for text in (log_text(POINTS).replace("swept_to 0.398", ""),
+                 log_text(POINTS).replace("swept_to 0.398", "swept_to nan"),
+                 log_text(POINTS).replace("swept_to 0.398", "swept_to 0,398"),
+                 log_text(POINTS) + "\nswept_to 0.398"):
+        with pytest.raises(MeasureError, match="sweep to VCAL"):
+            gate_line.from_run(693, text, table, 0.305, 0.398)
