@@ -109,7 +109,9 @@ def deck_text(corner, code, vring, vmid, vcal):
     lines += ["op"] + point("fast_vmid")
     lines += [f"alter vfastb dc={corner.vdd:.6g}"]
     lines += ["op"] + point("settled_vmid")
-    lines += [f"dc Vctrl {vmid:.6f} {vcal:.6f} {(vcal - vmid) / VCAL_STEPS:.9g}",
+    # the sweep stops half a step past VCAL, so rounding can neither drop nor add a point
+    step = (vcal - vmid) / VCAL_STEPS
+    lines += [f"dc Vctrl {vmid:.9f} {vcal + step / 2:.9f} {step:.9g}",
               "let last = length(i(Vdac)) - 1"]
     lines += point("settled_vcal", "[last]")
     lines += ["let swept = v(vctrl)[last]",
