@@ -4,9 +4,11 @@
 // The DAC current, the 1:4 mirror, the fine transconductor and the ring are one block here,
 // because only their joint f(code, VCTRL) is fitted (the dco table). The phase is kept in ring
 // cycles and integrated exactly over the VCTRL segments of the filter, in steps of at most a
-// reference period and at every eighth cycle, where DIV16 toggles.
+// reference period and at every eighth cycle, where DIV16 toggles. When FAST falls, the DAC's
+// gate line drifts toward its leakage-loaded level and takes drift_v of VCTRL off the fine path
+// with the line's time constant. FAST high or EN low holds the line at the bias level.
 module dco (
-  input  logic        en, stby,
+  input  logic        en, fast, stby,
   input  logic [30:0] t,
   input  logic [4:0]  b,
   input  real         settle,
@@ -35,8 +37,8 @@ module dco (
   real temp_offset_k = 0.0; // kelvin away from the fit's temperature
 
   int  code, code_q;
-  logic run_q, stby_q;
-  real integral_q, restart_s;
+  logic run_q, stby_q, drifting;
+  real integral_q, restart_s, released_s;
 
   function automatic int dac_code(logic [30:0] unary, logic [4:0] binary);
     int units = 0;
@@ -57,8 +59,19 @@ module dco (
     return seg_a + seg_c * age + (seg_tau_s > 0 ? seg_b * $exp(-age / seg_tau_s) : 0.0);
   endfunction
 
-  // free-running frequency at VMID and fine gain of the code in use, hooks included
-  real table_f_hz, table_k_hz_per_v;
+  // free-running frequency at VMID, fine gain and gate-line drift of the code in use
+  real table_f_hz, table_k_hz_per_v, table_drift_v;
+
+  // share of the drift reached at now, and its integral over a step from t0 to t1
+  function real drift_fraction(real now);
+    return drifting ? 1.0 - $exp(-(now - released_s) / dac_drift_tau_s) : 0.0;
+  endfunction
+
+  function real drift_integral(real t0, real t1);
+    if (!drifting) return 0.0;
+    return (t1 - t0) - dac_drift_tau_s * ($exp(-(t0 - released_s) / dac_drift_tau_s)
+                                        - $exp(-(t1 - released_s) / dac_drift_tau_s));
+  endfunction
 
   function real coarse_hz();
     return step_code >= 0 && code_q >= step_code ? table_f_hz + step_hz : table_f_hz;
@@ -74,9 +87,10 @@ module dco (
     return 1.0 + dco_tc_per_k * temp_offset_k;
   endfunction
 
-  function real frequency(real vctrl);
+  function real frequency(real vctrl, real now);
     real f;
-    f = scale * temperature_factor() * settle * (coarse_hz() + gain_hz_per_v() * (vctrl - vmid_v))
+    f = scale * temperature_factor() * settle
+        * (coarse_hz() + gain_hz_per_v() * (vctrl - vmid_v - table_drift_v * drift_fraction(now)))
         + offset_hz;
     return f > 0 ? f : 0.0;
   endfunction
@@ -92,8 +106,9 @@ module dco (
     if (run_q === 1'b1 && now > from) begin
       span = now - from;
       cycles = scale * temperature_factor() * settle * (coarse_hz() * span
-               + gain_hz_per_v() * (integral_now - integral_q - vmid_v * (now - phase_time_s))
-                 * span / (now - phase_time_s))
+               + gain_hz_per_v() * ((integral_now - integral_q - vmid_v * (now - phase_time_s))
+                                    * span / (now - phase_time_s)
+                                    - table_drift_v * drift_integral(from, now)))
                + offset_hz * span;
       if (cycles < 0) cycles = 0.0;
     end
@@ -114,13 +129,16 @@ module dco (
     if (stby_q === 1'b1 && stby === 1'b0 && en === 1'b1) restart_s = now + ring_restart_s;
     stby_q = stby;
     run_q = en === 1'b1 && stby === 1'b0;
+    if (en === 1'b1 && fast === 1'b0 && !drifting) released_s = now;
+    drifting = en === 1'b1 && fast === 1'b0;
     if (code != code_q) begin
       code_q = code;
       table_f_hz = dco_lookup(code_q, 0);
       table_k_hz_per_v = dco_lookup(code_q, 1);
+      table_drift_v = drift_lookup(code_q);
     end
     running = run_q && now >= restart_s;
-    freq_hz = running ? frequency(vctrl_at(now)) : 0.0;
+    freq_hz = running ? frequency(vctrl_at(now), now) : 0.0;
   endtask
 
   assign code = dac_code(t, b);
@@ -129,12 +147,13 @@ module dco (
     load();
     phase_cycles = 0.0; phase_time_s = 0.0; freq_hz = 0.0; running = 0; stepped = 0;
     integral_q = 0.0; restart_s = 0.0; run_q = 0; stby_q = 0; code_q = 0;
-    table_f_hz = dco_lookup(0, 0); table_k_hz_per_v = dco_lookup(0, 1);
+    drifting = 0; released_s = 0.0;
+    table_f_hz = dco_lookup(0, 0); table_k_hz_per_v = dco_lookup(0, 1); table_drift_v = drift_lookup(0);
     step_t0_s = 0; step_t1_s = 0; step_phase0 = 0; step_phase1 = 0;
   end
 
   // controls
-  always @(en or stby or code or settle) begin
+  always @(en or fast or stby or code or settle) begin
     advance();
     refresh();
   end

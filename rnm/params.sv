@@ -12,6 +12,7 @@ package rnm_params;
   real dco_tc_per_k;
   real vctrl_min_v, vctrl_max_v, lpf_r_ohm, lpf_c1_f, lpf_c2_f;
   real div_delay_s, ring_restart_s, dac_settle_s;
+  real dac_drift_tau_s;
 
   int  dco_count = 0;
   real dco_code[TABLE_MAX];
@@ -22,6 +23,11 @@ package rnm_params;
   int  kpd_count = 0;
   real kpd_code[TABLE_MAX];
   real kpd_table_v[TABLE_MAX];
+
+  // gate line's drift after FAST falls, as a VCTRL step at each dco code
+  int  drift_count = 0;
+  real drift_code[TABLE_MAX];
+  real drift_v[TABLE_MAX];
 
   int  cp_count = 0;
   real cp_vin_v[TABLE_MAX];
@@ -86,6 +92,13 @@ package rnm_params;
         kpd_count++;
         continue;
       end
+      if (name == "dac_drift") begin
+        if (fields != 3) $fatal(1, "%s:%0d: dac_drift needs CODE VOLTS", path, number);
+        if (drift_count == TABLE_MAX) $fatal(1, "%s:%0d: dac_drift table too long", path, number);
+        drift_code[drift_count] = x; drift_v[drift_count] = y;
+        drift_count++;
+        continue;
+      end
       if (name == "cp") begin
         if (fields != 3) $fatal(1, "%s:%0d: cp needs VIN IOUT", path, number);
         if (cp_count == TABLE_MAX) $fatal(1, "%s:%0d: cp table too long", path, number);
@@ -122,6 +135,7 @@ package rnm_params;
       // the loop model's figure; the fine path here keeps the secant gain of the dco table
       else if (name == "fine_local_ratio") begin fine_local_ratio = x; seen[17] = 1; end
       else if (name == "dco_tc_per_k") begin dco_tc_per_k = x; seen[18] = 1; end
+      else if (name == "dac_drift_tau_s") begin dac_drift_tau_s = x; seen[19] = 1; end
       else $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
     end
     $fclose(fd);
@@ -135,6 +149,7 @@ package rnm_params;
     need(seen[12], "lpf_c2_f");      need(seen[13], "div_delay_s");  need(seen[14], "ring_restart_s");
     need(seen[15], "dac_settle_s");   need(seen[16], "cp_delay_s");
     need(seen[17], "fine_local_ratio"); need(seen[18], "dco_tc_per_k");
+    need(seen[19], "dac_drift_tau_s");  need(drift_count != 0, "dac_drift");
     for (int i = 0; i < 16; i++) if (!cp_scale_seen[i]) need(0, $sformatf("cp_scale %0d", i));
     if (missing != 0) $fatal(1, "%s: %0d parameters missing", path, missing);
 
@@ -145,6 +160,12 @@ package rnm_params;
     for (int i = 1; i < dco_count; i++)
       if (dco_code[i] <= dco_code[i - 1]) $fatal(1, "%s: dco codes do not ascend", path);
     if (kpd_count != dco_count) $fatal(1, "%s: kpd table has %0d rows, dco %0d", path, kpd_count, dco_count);
+    if (drift_count != dco_count)
+      $fatal(1, "%s: dac_drift table has %0d rows, dco %0d", path, drift_count, dco_count);
+    for (int i = 0; i < dco_count; i++)
+      if (drift_code[i] != dco_code[i])
+        $fatal(1, "%s: dac_drift code %0g is not dco code %0g", path, drift_code[i], dco_code[i]);
+    if (dac_drift_tau_s <= 0) $fatal(1, "%s: dac_drift_tau_s must be positive", path);
     if (cp_count < 21) $fatal(1, "%s: cp table has %0d rows, 21 or more needed", path, cp_count);
     for (int i = 1; i < cp_count; i++)
       if (cp_vin_v[i] <= cp_vin_v[i - 1]) $fatal(1, "%s: cp inputs do not ascend", path);
@@ -166,6 +187,18 @@ package rnm_params;
     w = (code - dco_code[i - 1]) / (dco_code[i] - dco_code[i - 1]);
     if (gain) return dco_k_hz_per_v[i - 1] + w * (dco_k_hz_per_v[i] - dco_k_hz_per_v[i - 1]);
     return dco_f_hz[i - 1] + w * (dco_f_hz[i] - dco_f_hz[i - 1]);
+  endfunction
+
+  // gate line's drift at a code, linear between rows like the dco table
+  function automatic real drift_lookup(real code);
+    int i;
+    real w;
+    if (code <= 0) return drift_v[0];
+    if (code >= 1023) return drift_v[drift_count - 1];
+    i = 1;
+    while (drift_code[i] < code) i++;
+    w = (code - drift_code[i - 1]) / (drift_code[i] - drift_code[i - 1]);
+    return drift_v[i - 1] + w * (drift_v[i] - drift_v[i - 1]);
   endfunction
 
   // pump output at TRIM 0 without BOOST, flat beyond the table

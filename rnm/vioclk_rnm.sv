@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 
 module vioclk_rnm (
-  input  logic        ref_clk, en, stby, hold, preset, cal, boost,
+  input  logic        ref_clk, en, fast, stby, hold, preset, cal, boost,
   input  logic [3:0]  trim,
   input  logic [30:0] t,
   input  logic [4:0]  b,
@@ -36,7 +36,7 @@ module vioclk_rnm (
   lpf lpf (.en, .hold, .preset, .cal, .i_in(i_pump), .vctrl_v,
            .seg_t0_s, .seg_a, .seg_b, .seg_c, .seg_tau_s, .seg_int0, .range_errors);
 
-  dco dco (.en, .stby, .t, .b, .settle, .seg_t0_s, .seg_a, .seg_b, .seg_c, .seg_tau_s, .seg_int0,
+  dco dco (.en, .fast, .stby, .t, .b, .settle, .seg_t0_s, .seg_a, .seg_b, .seg_c, .seg_tau_s, .seg_int0,
            .phase_cycles, .phase_time_s, .freq_hz(f_dco_hz), .running,
            .step_t0_s, .step_t1_s, .step_phase0, .step_phase1, .stepped);
 

@@ -45,7 +45,7 @@ module tb_logic;
                         .hold, .preset, .cal, .boost, .trim, .t, .b, .locked, .fail, .duty_dec,
                         .dtp, .dtn, .dtp_b, .dtn_b, .dclk, .swap, .swap_b);
 
-  vioclk_rnm analog (.ref_clk, .en, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .dtp, .dtn,
+  vioclk_rnm analog (.ref_clk, .en, .fast, .stby, .hold, .preset, .cal, .boost, .trim, .t, .b, .dtp, .dtn,
                      .dtp_b, .dtn_b, .dclk, .swap, .swap_b, .div16, .duty_dec);
 
   // state history
@@ -199,7 +199,7 @@ module tb_logic;
 
   // DCO frequency once VCTRL has joined C1, which is where the loop starts from
   function automatic real handover_hz();
-    return analog.dco.frequency(analog.lpf.v1);
+    return analog.dco.frequency(analog.lpf.v1, $realtime * 1e-12);
   endfunction
 
   // code whose free-running frequency at VMID is nearest the target

@@ -4,7 +4,7 @@
 module dco_temperature_tb;
   import rnm_params::*;
 
-  logic        en = 1'b1, stby = 1'b0;
+  logic        en = 1'b1, fast = 1'b1, stby = 1'b0;
   logic [30:0] t = (31'd1 << 13) - 1;
   logic [4:0]  b = 5'd28;
   real         seg_a, seg_b = 0.0, seg_c = 0.0, seg_tau_s = 0.0, seg_int0 = 0.0, seg_t0_s = 0.0;
@@ -13,7 +13,7 @@ module dco_temperature_tb;
   logic        running, stepped;
   real         offset_k, at_fit_hz, time0_s, phase0;
 
-  dco dut (.en, .stby, .t, .b, .settle(1.0), .seg_t0_s, .seg_a, .seg_b, .seg_c, .seg_tau_s,
+  dco dut (.en, .fast, .stby, .t, .b, .settle(1.0), .seg_t0_s, .seg_a, .seg_b, .seg_c, .seg_tau_s,
            .seg_int0, .phase_cycles, .phase_time_s, .freq_hz, .running, .step_t0_s, .step_t1_s,
            .step_phase0, .step_phase1, .stepped);
 
