@@ -14,11 +14,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sim import characterise, deck, phase_noise, pump_offset, rnm_sim  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as loop_model  # noqa: E402
-from model.lock import LockError, lock_time, lock_times, read_trace  # noqa: E402
+from model.lock import (LockError, held_lock_reason, lock_time, lock_times,  # noqa: E402
+                        read_trace)
 from model.measure import MeasureError  # noqa: E402
 
 CHANNELS = range(13, 26)
 LOOP_CHANNELS = (13, 25)
+
+# a cold lock counts as held where LOCKED lasts this long to the end of the 30 us run
+COLD_LOCK_HELD_S = 10e-6
 
 OFFSET_SIGMAS = 2
 
@@ -66,8 +70,10 @@ def pump_offset_sigma(corner):
 
 
 def cold_lock(params_path, folder):
-    """Lock time of every channel from EN, taken from the model's phase error, and the logic's
-    code, gain and trim at the end of each run."""
+    """Lock time of every channel from EN, taken from the model's phase error, the same figure
+    for the runs that hold LOCKED to their end, and the logic's code, gain and trim at the end
+    of each run. A channel that gives no figure leaves out the worst of that figure, so its row
+    fails as not measured, while the runs' finals still serve the loop figures."""
     # one folder, so the RTL and the models compile once for every channel
     workdir = folder / "cold_lock"
     logic_executable(workdir)
@@ -76,33 +82,54 @@ def cold_lock(params_path, folder):
 
     def one(n):
         with gate.slot():
-            time_s, phase_error_s, en_time_s, final = rnm_sim.cold_lock(params_path, n, workdir)
-        return float(lock_time(time_s, phase_error_s, en_time_s)), final
+            return rnm_sim.cold_lock(params_path, n, workdir)
 
-    times, finals, failures = {}, {}, []
+    runs = {}
     pool = ThreadPoolExecutor(max_workers=RTL_WORKERS)
     try:
         futures = {n: pool.submit(one, n) for n in CHANNELS}
         for n in CHANNELS:
             try:
-                locked, finals[n] = futures[n].result()
-            except (rnm_sim.SimulationError, LockError) as error:
-                failures.append(f"N = {n}: {error}")
-                continue
-            if not np.isfinite(locked) or locked < 0:
-                failures.append(f"N = {n}: lock time {locked} s")
-                continue
-            times[n] = locked
-            print(f"cold_lock_us_n{n} = {times[n] * 1e6:.3f}")
+                runs[n] = futures[n].result()
+            except rnm_sim.SimulationError as error:
+                print(f"cold lock at N {n}: {error}", file=sys.stderr)
     finally:
         pool.shutdown(cancel_futures=True)
 
-    if failures:
-        raise deck.BenchError("cold lock fails on " + "; ".join(failures))
+    times, held = {}, {}
+    for n in CHANNELS:
+        if n not in runs:
+            print(f"cold_lock_n{n}: no run (see the bench's error output)")
+            continue
+        run = runs[n]
+        reasons = [held_lock_reason(run.history, COLD_LOCK_HELD_S)]
+        try:
+            times[n] = float(lock_time(run.time_s, run.phase_error_s, run.en_time_s))
+            print(f"cold_lock_us_n{n} = {times[n] * 1e6:.3f}")
+        except LockError as error:
+            print(f"cold_lock_n{n}: no lock time, {error}")
+            reasons.append("no lock time")
+        reason = ", ".join(reason for reason in reasons if reason)
+        if reason:
+            print(f"cold_lock_held_n{n}: not counted, {reason}")
+        else:
+            held[n] = times[n]
+            print(f"cold_lock_held_us_n{n} = {held[n] * 1e6:.3f}")
+
+    print_worst("cold_lock", times)
+    print_worst("cold_lock_held", held)
+    return {n: run.finals for n, run in runs.items()}
+
+
+def print_worst(name, times):
+    """The worst of a figure over the channels, printed only when every channel gave one."""
+    missing = [n for n in CHANNELS if n not in times]
+    if missing:
+        print(f"{name}: no figure, no value at N " + ", ".join(str(n) for n in missing))
+        return
     worst = max(times, key=times.get)
-    print(f"cold_lock_us = {times[worst] * 1e6:.3f}")
-    print(f"cold_lock_worst_n = {worst}")
-    return finals
+    print(f"{name}_us = {times[worst] * 1e6:.3f}")
+    print(f"{name}_worst_n = {worst}")
 
 
 # rate hops
@@ -278,6 +305,8 @@ def loop_figures(params, finals):
     the loops."""
     bandwidths, peakings, loops = {}, {}, {}
     for n in LOOP_CHANNELS:
+        if n not in finals:
+            raise deck.BenchError(f"the loop at N = {n} gives no figure: its cold lock run failed")
         state = finals[n]
         kfine, kpd = loop_model.at_code(params, state["final_code"])
         try:

@@ -1,10 +1,63 @@
 """Lock time from the model's phase error at each sampling instant."""
 
+import math
+from dataclasses import dataclass
+
 import numpy as np
+
+# the sequencer's code for LOCKED
+LOCKED_STATE = 5
 
 
 class LockError(ValueError):
-    """A phase-error trace that gives no lock time."""
+    """A phase-error trace or state history that gives no lock time."""
+
+
+@dataclass(frozen=True)
+class StateHistory:
+    """What the logic did in one run: its state entries, flags and the state it ended in."""
+    search_entries: int
+    locked_entries: int
+    locked_at_s: float
+    end_s: float
+    final_state: int
+    lost_events: int
+    harmonic_events: int
+
+    def __post_init__(self):
+        counts = (self.search_entries, self.locked_entries, self.final_state, self.lost_events,
+                  self.harmonic_events)
+        if not all(isinstance(count, int) and count >= 0 for count in counts):
+            raise LockError(f"state counts must be whole numbers of zero or more: {counts}")
+        if not (math.isfinite(self.locked_at_s) and math.isfinite(self.end_s) and self.end_s > 0):
+            raise LockError(f"the LOCKED entry at {self.locked_at_s} s and the end at {self.end_s} s "
+                            "must be finite, the end positive")
+        if self.locked_entries and not 0 <= self.locked_at_s <= self.end_s:
+            raise LockError(f"LOCKED entered at {self.locked_at_s} s, outside the run of "
+                            f"{self.end_s} s")
+
+
+def held_lock_reason(history, hold_s):
+    """Why a cold lock does not count as held, or an empty string: the run must enter SEARCH
+    once and LOCKED once, raise neither flag, and stay in LOCKED from that entry to its end for
+    at least hold_s."""
+    if not (math.isfinite(hold_s) and hold_s > 0):
+        raise LockError(f"the hold must be finite and positive, not {hold_s}")
+    reasons = []
+    if history.search_entries != 1:
+        reasons.append(f"SEARCH entered {history.search_entries} times")
+    if history.locked_entries != 1:
+        reasons.append(f"LOCKED entered {history.locked_entries} times")
+    if history.lost_events:
+        reasons.append("lost flag raised")
+    if history.harmonic_events:
+        reasons.append("harmonic flag raised")
+    if history.final_state != LOCKED_STATE:
+        reasons.append(f"state {history.final_state} at the end, not LOCKED")
+    elif history.locked_entries == 1 and history.end_s - history.locked_at_s < hold_s:
+        reasons.append(f"in LOCKED for {(history.end_s - history.locked_at_s) * 1e6:.3f} us at "
+                       f"the end, {hold_s * 1e6:.3f} us needed")
+    return ", ".join(reasons)
 
 
 def read_trace(path):

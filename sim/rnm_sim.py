@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.lock import LockError, read_trace  # noqa: E402
+from model.lock import LockError, StateHistory, read_trace  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "sim" / "logic" / "tb_logic.sv"
@@ -82,14 +82,41 @@ def figure(completed, name):
 
 
 FINALS = ("final_code", "final_gain_counts", "final_trim")
+COUNTS = ("search_entries", "locked_entries", "final_state", "lost_events", "harmonic_events")
+
+
+@dataclass(frozen=True)
+class ColdLock:
+    time_s: object
+    phase_error_s: object
+    en_time_s: float
+    finals: dict
+    history: StateHistory
+
+
+def whole(completed, name):
+    value = figure(completed, name)
+    if not value.is_integer():
+        raise SimulationError(f"{name} is {value}, not a whole number")
+    return int(value)
+
+
+def state_history(completed):
+    """The logic's state entries, flags and final state as the cold lock case prints them."""
+    try:
+        return StateHistory(**{name: whole(completed, name) for name in COUNTS},
+                            locked_at_s=figure(completed, "locked_at_s"),
+                            end_s=figure(completed, "end_s"))
+    except LockError as error:
+        raise SimulationError(f"the run's state history: {error}") from error
 
 
 def cold_lock(params_path, n, workdir):
-    """Cold start at N from EN; returns (time_s, phase_error_s, en_time_s, finals) of the model,
-    with finals the logic's code, measured gain and pump trim at the end of the run.
+    """Cold start at N from EN; returns the model's phase error at every sampling instant, the
+    logic's code, measured gain and pump trim at the end of the run, and its state history.
 
-    The run lasts 7500 REF cycles (30 us), the phase error is taken at every sampling instant,
-    and the run's own verdict on states and flags is kept in its log in workdir.
+    The run lasts 7500 REF cycles (30 us), and its own verdict on states and flags is kept in
+    its log in workdir.
     """
     if not 13 <= int(n) <= 25:
         raise SimulationError(f"N = {n} is outside 13..25")
@@ -103,11 +130,12 @@ def cold_lock(params_path, n, workdir):
     finals = {name: int(figure(completed, name)) for name in FINALS}
     if en_time < 0:
         raise SimulationError("EN never rose")
+    history = state_history(completed)
     try:
         time_s, error_s = read_trace(trace)
     except LockError as error:
         raise SimulationError(str(error)) from error
-    return time_s, error_s, en_time, finals
+    return ColdLock(time_s, error_s, en_time, finals, history)
 
 
 HOP_LINE = re.compile(r"^hop from (\d+) to (\d+) write_s (\S+) searched ([01])$")

@@ -3,6 +3,7 @@
 import re
 import subprocess
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,8 @@ import pytest
 
 from benches import model
 from sim import deck, rnm_sim
-from model.lock import LockError, lock_times, read_trace
+from model.lock import (LOCKED_STATE, LockError, StateHistory, held_lock_reason, lock_times,
+                        read_trace)
 
 CASES = Path(__file__).parent / "cases"
 HOP_TRACE = CASES / "hop_trace_good.txt"
@@ -282,22 +284,32 @@ def test_hop_case_that_fails_its_own_checks_fails(monkeypatch, tmp_path, capsys)
 
 # runs side by side: the figures come out in a fixed order whatever order the runs end in
 
-def cold_lock_stand_in(failing=()):
-    """Cold locks that end in reverse order of N; the lock is (N - 10) us after EN at 1 us."""
+HELD = StateHistory(search_entries=1, locked_entries=1, locked_at_s=12e-6, end_s=30e-6,
+                    final_state=LOCKED_STATE, lost_events=0, harmonic_events=0)
+
+
+def cold_lock_stand_in(failing=(), lock_us=lambda n: n - 10, histories=None):
+    """Cold locks that end in reverse order of N; the lock is lock_us(N) us after EN at 1 us."""
     def run(params_path, n, workdir):
         time.sleep((26 - n) * 0.002)
         if n in failing:
             raise rnm_sim.SimulationError(f"no trace at N = {n}")
         time_s = np.linspace(0, 30e-6, 3001)
-        error_s = np.where(time_s < (n - 9) * 1e-6, 50e-12, 1e-12)
-        return time_s, error_s, 1e-6, {"final_code": n, "final_gain_counts": 20, "final_trim": 7}
+        error_s = np.where(time_s < (lock_us(n) + 1) * 1e-6, 50e-12, 1e-12)
+        history = (histories or {}).get(n, HELD)
+        return rnm_sim.ColdLock(time_s, error_s, 1e-6,
+                                {"final_code": n, "final_gain_counts": 20, "final_trim": 7}, history)
     return run
 
 
-def test_cold_locks_are_printed_in_channel_order(monkeypatch, capsys, tmp_path):
+def stand_in_cold_locks(monkeypatch, **options):
     monkeypatch.setattr(deck, "idle_cores", lambda: 8)
     monkeypatch.setattr(model, "logic_executable", stand_in_executable)
-    monkeypatch.setattr(rnm_sim, "cold_lock", cold_lock_stand_in())
+    monkeypatch.setattr(rnm_sim, "cold_lock", cold_lock_stand_in(**options))
+
+
+def test_cold_locks_are_printed_in_channel_order(monkeypatch, capsys, tmp_path):
+    stand_in_cold_locks(monkeypatch)
     finals = model.cold_lock(tmp_path / "params.txt", tmp_path)
     output = capsys.readouterr().out
     names = re.findall(r"^cold_lock_us_n(\d+) = ", output, re.M)
@@ -306,15 +318,121 @@ def test_cold_locks_are_printed_in_channel_order(monkeypatch, capsys, tmp_path):
     assert figures["cold_lock_us_n13"] == pytest.approx(3.0, abs=0.02)
     assert figures["cold_lock_us"] == pytest.approx(15.0, abs=0.02)
     assert figures["cold_lock_worst_n"] == 25
+    assert figures["cold_lock_held_us_n14"] == pytest.approx(4.0, abs=0.02)
+    assert figures["cold_lock_held_us"] == pytest.approx(15.0, abs=0.02)
+    assert figures["cold_lock_held_worst_n"] == 25
     assert sorted(finals) == list(model.CHANNELS) and finals[14]["final_code"] == 14
 
 
-def test_a_failed_cold_lock_fails_the_bench(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
-    monkeypatch.setattr(rnm_sim, "cold_lock", cold_lock_stand_in(failing=(16,)))
-    with pytest.raises(deck.BenchError, match="N = 16: no trace"):
-        model.cold_lock(tmp_path / "params.txt", tmp_path)
-    assert "cold_lock_us =" not in capsys.readouterr().out
+@pytest.mark.parametrize("lock_us, worst", [(lambda n: n - 10, 25), (lambda n: 18 - n / 2, 13)])
+def test_cold_lock_picks_the_worst_channel_either_way(monkeypatch, capsys, tmp_path, lock_us, worst):
+    stand_in_cold_locks(monkeypatch, lock_us=lock_us)
+    model.cold_lock(tmp_path / "params.txt", tmp_path)
+    figures = printed(capsys.readouterr().out)
+    for name in ("cold_lock", "cold_lock_held"):
+        assert figures[f"{name}_worst_n"] == worst
+        assert figures[f"{name}_us"] == pytest.approx(lock_us(worst), abs=0.02)
+
+
+def test_a_failed_cold_lock_leaves_out_the_worst_and_keeps_the_finals(monkeypatch, capsys, tmp_path):
+    stand_in_cold_locks(monkeypatch, failing=(16,))
+    finals = model.cold_lock(tmp_path / "params.txt", tmp_path)
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert "cold_lock_us" not in figures and "cold_lock_held_us" not in figures
+    assert "cold_lock_us_n16" not in figures and figures["cold_lock_us_n17"] == pytest.approx(7.0, abs=0.02)
+    assert "cold_lock_n16: no run" in captured.out and "no trace at N = 16" in captured.err
+    assert sorted(finals) == [n for n in model.CHANNELS if n != 16]
+
+
+def test_a_trace_that_ends_outside_leaves_out_the_worst(monkeypatch, capsys, tmp_path):
+    stand_in_cold_locks(monkeypatch, lock_us=lambda n: 40 if n == 20 else n - 10)
+    finals = model.cold_lock(tmp_path / "params.txt", tmp_path)
+    output = capsys.readouterr().out
+    assert "cold_lock_n20: no lock time, the phase error ends" in output
+    assert re.search(r"^cold_lock_held_n20: not counted, no lock time$", output, re.M)
+    assert "cold_lock_us" not in printed(output) and "cold_lock_held_us" not in printed(output)
+    assert sorted(finals) == list(model.CHANNELS)
+
+
+def test_a_lock_that_is_not_held_counts_only_for_the_lock_time(monkeypatch, capsys, tmp_path):
+    lost = replace(HELD, search_entries=3, locked_entries=2, lost_events=2, locked_at_s=27e-6)
+    stand_in_cold_locks(monkeypatch, histories={19: lost})
+    model.cold_lock(tmp_path / "params.txt", tmp_path)
+    output = capsys.readouterr().out
+    figures = printed(output)
+    assert figures["cold_lock_us"] == pytest.approx(15.0, abs=0.02)
+    assert "cold_lock_held_us" not in figures and "cold_lock_held_us_n19" not in figures
+    assert figures["cold_lock_held_us_n18"] == pytest.approx(8.0, abs=0.02)
+    assert re.search(r"^cold_lock_held_n19: not counted, SEARCH entered 3 times, LOCKED entered "
+                     r"2 times, lost flag raised$", output, re.M)
+    assert "cold_lock_held: no figure, no value at N 19" in output
+
+
+# held lock on known histories
+
+@pytest.mark.parametrize("change, reason", [
+    ({}, ""),
+    ({"search_entries": 2}, "SEARCH entered 2 times"),
+    ({"locked_entries": 0, "locked_at_s": -1.0, "final_state": 2},
+     "LOCKED entered 0 times, state 2 at the end, not LOCKED"),
+    ({"locked_entries": 2}, "LOCKED entered 2 times"),
+    ({"lost_events": 1}, "lost flag raised"),
+    ({"harmonic_events": 3}, "harmonic flag raised"),
+    ({"final_state": 4}, "state 4 at the end, not LOCKED"),
+    ({"locked_at_s": 20.5e-6}, "in LOCKED for 9.500 us at the end, 10.000 us needed"),
+    ({"locked_at_s": 19.5e-6}, ""),
+])
+def test_held_lock_of_known_histories(change, reason):
+    assert held_lock_reason(replace(HELD, **change), 10e-6) == reason
+
+
+def test_held_lock_refuses_a_bad_hold():
+    for hold_s in (0.0, -1e-6, float("nan")):
+        with pytest.raises(LockError):
+            held_lock_reason(HELD, hold_s)
+
+
+@pytest.mark.parametrize("change", [{"search_entries": -1}, {"lost_events": 1.5},
+                                    {"end_s": float("nan")}, {"locked_at_s": 31e-6},
+                                    {"end_s": 0.0}])
+def test_garbled_state_history_is_refused(change):
+    with pytest.raises(LockError):
+        replace(HELD, **change)
+
+
+COLD_LOCK_OUTPUT = """handover_mhz = -3.28
+en_time_s = 5.000000000e-08
+locked_at_s = 1.374600100e-05
+final_code = 445
+final_gain_counts = 56
+final_trim = 5
+end_s = 3.000200000e-05
+final_state = 5
+search_entries = 1
+locked_entries = 1
+lost_events = 0
+harmonic_events = 0
+case cold_lock: pass
+"""
+
+
+def test_state_history_from_the_testbench_output():
+    history = rnm_sim.state_history(completed(COLD_LOCK_OUTPUT))
+    assert history == replace(HELD, locked_at_s=13.746001e-6, end_s=30.002e-6)
+    assert held_lock_reason(history, model.COLD_LOCK_HELD_S) == ""
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("locked_entries = 1\n", ""),
+    lambda text: text.replace("search_entries = 1", "search_entries = one"),
+    lambda text: text.replace("lost_events = 0", "lost_events = 0.5"),
+    lambda text: text.replace("end_s = 3.000200000e-05", "end_s = nan"),
+    lambda text: text.replace("final_state = 5", "final_state = -5"),
+])
+def test_garbled_testbench_history_fails(edit):
+    with pytest.raises(rnm_sim.SimulationError):
+        rnm_sim.state_history(completed(edit(COLD_LOCK_OUTPUT)))
 
 
 def test_pullin_walks_print_in_a_fixed_order(monkeypatch, capsys, tmp_path):

@@ -55,7 +55,8 @@ def test_missing_parameter_file_fails(executable, tmp_path):
 
 
 def test_cold_lock_returns_the_trace(executable):
-    time_s, error_s, en_time, finals = rnm_sim.cold_lock(parameters(), 25, executable.parent)
+    run = rnm_sim.cold_lock(parameters(), 25, executable.parent)
+    time_s, error_s, en_time, finals = run.time_s, run.phase_error_s, run.en_time_s, run.finals
     assert en_time == pytest.approx(50e-9, abs=8e-9)
     assert time_s.size > 7000
     assert np.all(np.diff(time_s) > 3.9e-9)
@@ -66,6 +67,7 @@ def test_cold_lock_returns_the_trace(executable):
     assert 0 < finals["final_code"] < 1024
     assert finals["final_gain_counts"] > 0
     assert 0 <= finals["final_trim"] <= 15
+    assert run.history.search_entries >= 1 and run.history.end_s == pytest.approx(30e-6, abs=10e-9)
 
 
 def test_cold_lock_refuses_a_channel_outside_the_range(tmp_path):
