@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.lock import LockError, StateHistory, read_trace  # noqa: E402
@@ -87,8 +89,8 @@ COUNTS = ("search_entries", "locked_entries", "final_state", "lost_events", "har
 
 @dataclass(frozen=True)
 class ColdLock:
-    time_s: object
-    phase_error_s: object
+    time_s: np.ndarray
+    phase_error_s: np.ndarray
     en_time_s: float
     finals: dict
     history: StateHistory
