@@ -365,7 +365,7 @@ def static_drivers(controls):
 
 def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
              step="3p", wave_file="wave.txt", rshunt="1e9", vdd_offset=0.0, temp=None,
-             control=(), nodeset=None, after=()):
+             control=(), nodeset=None, after=(), gate_tunnelling=False):
     """The whole IP with its bench around it.
 
     REF is a 250 MHz square wave with 20 ps edges through 100 ohm; its first rising edge comes at
@@ -377,7 +377,8 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
     one inverter (static_drivers). vdd_offset (volts) moves
     the IP's supply alone, and temp (C) replaces the corner's temperature. The lines of control
     go into the control section before the transient and those of after behind it; nodeset is
-    a file of .nodeset lines (nodeset_from_raw) that the operating point starts from.
+    a file of .nodeset lines (nodeset_from_raw) that the operating point starts from. With
+    gate_tunnelling the kit's gate tunnelling current stays on (GATE_TUNNELLING_OFF is left out).
     """
     lines = [f"vioclk {title}",
              f".include {corner.header}",
@@ -418,7 +419,7 @@ def top_deck(corner, title, controls, ref_first_edge, stop, saves, initial=None,
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              *GATE_TUNNELLING_OFF,
+              *([] if gate_tunnelling else GATE_TUNNELLING_OFF),
               *device_saves(saves),
               *control,
               f"tran {step} {stop:.6e} 0 {step}",

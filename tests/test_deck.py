@@ -343,3 +343,31 @@ def test_the_trim_and_detector_lines_share_the_code_drivers():
 def test_a_netlist_without_the_banks_is_left_alone():
     stand_ins = (ROOT / "sim" / "behavioural" / "stand_ins.sp").read_text()
     assert deck.outbuf_for_duty(stand_ins, 7) == stand_ins
+
+
+# gate tunnelling
+
+@pytest.fixture
+def dac_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DAC)
+    return deck.Corner(name="ss", vdd=0.665, temp=125, directory=tmp_path,
+                       header=tmp_path / "header.spice", netlist=netlist)
+
+
+def plain_deck(corner, **keywords):
+    return deck.top_deck(corner, "test", deck.Controls(code=697), ref_first_edge=2e-9,
+                         stop=10e-9, saves=["v(xpll.p0)"], **keywords)
+
+
+def test_gate_tunnelling_is_off_unless_asked(dac_corner):
+    default = plain_deck(dac_corner)
+    on = plain_deck(dac_corner, gate_tunnelling=True)
+    for line in deck.GATE_TUNNELLING_OFF:
+        assert default.splitlines().count(line) == 1
+        assert line not in on
+    assert "altermod" not in on
+    # nothing else differs
+    assert [line for line in default.splitlines()
+            if line not in deck.GATE_TUNNELLING_OFF] == on.splitlines()
+    assert plain_deck(dac_corner, gate_tunnelling=False) == default
