@@ -131,11 +131,44 @@ def phase_errors(ref_edges, crossings_times, period):
     return errors
 
 
+def continuous_errors(errors, period):
+    """Phase errors taken to the nearest crossing, which wrap at half a period, made continuous
+    again. A step of more than a quarter period from one error to the next is refused, because
+    its wrap could go either way."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise MeasureError("a phase history needs two errors or more")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not finite")
+    if not period > 0:
+        raise MeasureError(f"the period must be positive, not {period!r}")
+    steps = np.diff(errors)
+    steps -= period * np.round(steps / period)
+    if np.any(np.abs(steps) > period / 4):
+        index = int(np.argmax(np.abs(steps) > period / 4))
+        raise MeasureError(f"phase error {index + 1} steps {steps[index]:.4g} s from the one "
+                           f"before, more than a quarter period")
+    return errors[0] + np.concatenate([[0.0], np.cumsum(steps)])
+
+
 def wander(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0:
         raise MeasureError("no phase errors to take the wander of")
     return float(np.max(np.abs(errors - errors.mean())))
+
+
+def line_slope(x, y):
+    """Slope of the least-squares straight line through the points (x, y)."""
+    x, y = _samples(x, y)
+    if x.size < 3:
+        raise MeasureError(f"{x.size} points, at least 3 are needed for a slope")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a point of the line is not finite")
+    spread = x - x.mean()
+    if not np.any(spread):
+        raise MeasureError("every point lies at one x, so the line has no slope")
+    return float(np.sum(spread * (y - y.mean())) / np.sum(spread ** 2))
 
 
 def lock_figures(t, ref, osc_p, osc_n, n_ratio, ref_level, cycles=10, f_ref=250e6):

@@ -7,9 +7,11 @@ import pytest
 
 from model.measure import (
     MeasureError,
+    continuous_errors,
     crossings,
     cycle_count,
     frequency,
+    line_slope,
     lock_figures,
     period_spread,
     phase_errors,
@@ -249,3 +251,69 @@ def test_period_spread_of_a_steady_sine_is_nil_and_needs_two_periods():
     assert period_spread(t, v, 0.0, 0.1e-9) < 1e-6
     with pytest.raises(MeasureError):
         period_spread(t, v, 0.0, 0.8e-9)
+
+
+# straight lines and phase histories
+
+@pytest.mark.parametrize("slope", [0.47e-3, -0.47e-3, 2e-6])
+def test_line_slope_of_a_straight_line(slope):
+    x = 150e-9 + 4e-9 * np.arange(38)
+    assert line_slope(x, 12e-12 + slope * x) == pytest.approx(slope, rel=1e-9)
+
+
+def test_line_slope_through_a_ripple_of_whole_periods():
+    # a ripple of two whole periods over the points, as a settling tail's ringing would leave
+    x = np.arange(40.0)
+    y = 0.5 * x + 3.0 * np.cos(2 * np.pi * x / 20)
+    slope = line_slope(x, y)
+    assert slope == pytest.approx(0.5, rel=0.1)
+    assert slope != pytest.approx(0.25, rel=0.1) and slope > 0
+
+
+def test_line_slope_unequal_points_in_both_orders():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 2.0, 4.0, 6.0])
+    assert line_slope(x[::-1], y[::-1]) == pytest.approx(2.0)
+    assert line_slope(x, y[::-1]) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("x, y, message", [
+    ([0.0, 1.0], [0.0, 1.0], "at least 3"),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0], "NaN"),
+    ([0.0, 1.0, 2.0], [0.0, np.inf, 2.0], "not finite"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "shape"),
+    ([1.0, 1.0, 1.0], [0.0, 1.0, 2.0], "one x"),
+])
+def test_line_slope_refuses_short_garbled_and_flat_input(x, y, message):
+    with pytest.raises(MeasureError, match=message):
+        line_slope(np.array(x), np.array(y))
+
+
+PERIOD = 160e-12
+
+
+def wrapped(errors):
+    return (errors + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+@pytest.mark.parametrize("rate", [1.9e-12, -1.9e-12])
+def test_continuous_errors_follow_a_walk_past_half_a_period(rate):
+    true = 20e-12 + rate * np.arange(100)
+    assert np.ptp(wrapped(true)) > PERIOD / 2
+    np.testing.assert_allclose(continuous_errors(wrapped(true), PERIOD), true, rtol=0, atol=1e-18)
+
+
+def test_continuous_errors_keep_a_history_that_never_wraps():
+    errors = np.array([20e-12, 12e-12, 3e-12, -1e-12, 0.5e-12])
+    np.testing.assert_allclose(continuous_errors(errors, PERIOD), errors, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("errors, period, message", [
+    ([10e-12], PERIOD, "two errors"),
+    ([10e-12, np.nan, 12e-12], PERIOD, "not finite"),
+    ([10e-12, 12e-12], 0.0, "positive"),
+    ([0.0, 45e-12, 50e-12], PERIOD, "quarter period"),
+])
+def test_continuous_errors_refuse_short_garbled_and_jumping_histories(errors, period, message):
+    with pytest.raises(MeasureError, match=message):
+        continuous_errors(np.array(errors), period)
