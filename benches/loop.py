@@ -24,6 +24,16 @@ JUDGED_CYCLES = 10
 SAVES = ["v(REF)", "v(xpll.smp)", "v(xpll.p0)", "v(xpll.n0)", "v(xpll.vctrl)", "i(Vdd)"]
 
 
+def first_edge_ahead(crossings, delay):
+    """The first REF edge after 2 ns whose sampling instant, delay after it, comes SAMPLE_LEAD
+    ahead of one of the free-running ring's falling crossings."""
+    crossings = np.asarray(crossings, dtype=float)
+    usable = crossings[crossings > 2.0e-9 + delay + SAMPLE_LEAD]
+    if usable.size == 0:
+        raise deck.BenchError("the free-running preset run shows no falling crossing after 2 ns")
+    return float(usable[0] - SAMPLE_LEAD - delay)
+
+
 def closed_loop(corner, preset, trim):
     """Runs the loop from the preset with the first sample SAMPLE_LEAD ahead of a falling crossing.
 
@@ -31,11 +41,7 @@ def closed_loop(corner, preset, trim):
     crossing times of that run tell where the ring will be. The loop locks the falling zero
     crossing of P0 - N0 to the sampling instant, which trails REF by the pulser's delay.
     """
-    crossings = preset["falling"]
-    usable = crossings[crossings > 2.0e-9 + preset["delay"] + SAMPLE_LEAD]
-    if usable.size == 0:
-        raise deck.BenchError("the free-running preset run shows no falling crossing after 2 ns")
-    first_edge = usable[0] - SAMPLE_LEAD - preset["delay"]
+    first_edge = first_edge_ahead(preset["falling"], preset["delay"])
     stop = first_edge + REF_CYCLES * deck.T_REF + 0.2e-9
     deck.simulate(corner.directory, "closed_loop", lambda step: deck.top_deck(
         corner, "loop bench: closed loop from a reference phase error",
