@@ -21,12 +21,13 @@ ACQUIRE = ACQUIRE_CYCLES * deck.T_REF
 # BOOST falls half a period after the 37th edge past the first, about 150 ns in, so that no
 # pump window sees it switch
 BOOST_CYCLES = 37
-# At ss the phase settled within 24 cycles of the fall and then tracked the line's drift within
-# 0.6 ps, so the ten judged cycles start 30 cycles after it. The slope takes the last 37.
+# In a 100-cycle run at ss the phase settled within 24 cycles of the fall and then followed the
+# line's drift within 0.6 ps, so the ten judged cycles start 30 cycles after it. The slope
+# takes the last 37.
 AFTER_CYCLES = 40
 SLOPE_CYCLES = 37
-# Gate tunnelling draws about 5 nA from the gate line at ss, so the 1 nA of a 1 GOhm shunt would
-# hide a fifth of it.
+# Gate tunnelling draws about 6 nA through the gate line's resistor at ss, and the 0.5 nA of a
+# 1 GOhm shunt on the line would cut that by a tenth.
 RSHUNT = "1e12"
 # a tenth of the line's drift still to come after the shortest ACQUIRE at ss
 IB_DAC_TOLERANCE = 0.1e-3
