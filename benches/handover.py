@@ -95,8 +95,8 @@ def boost_fall_time(wave, corner, planned):
 
 
 def handover_figures(wave, corner, fall):
-    """Lock over the last JUDGED_CYCLES sampling instants as the loop bench judges it, and the
-    phase and VCTRL after BOOST's fall."""
+    """Lock over the last JUDGED_CYCLES sampling instants as the loop bench judges it, the
+    wander over as many before BOOST's fall, and the phase and VCTRL after it."""
     lock, _, edges = loop.figures(wave, corner)
     # the walk can pass half a DCO period, where the nearest crossing changes side
     errors = measure.continuous_errors(loop.error_history(wave, corner, edges), 1 / loop.F_TARGET)
@@ -115,6 +115,8 @@ def handover_figures(wave, corner, fall):
     boosted = slice(last_boosted - SLOPE_CYCLES // 2, last_boosted + 1)
     return {"lock": lock, "edges": edges, "errors": errors, "vctrl": vctrl,
             "walk": float(errors[-1] - errors[last_boosted]),
+            "boosted_wander": measure.wander(
+                errors[last_boosted - loop.JUDGED_CYCLES:last_boosted + 1]),
             "slope": measure.line_slope(edges[late], errors[late]),
             "vctrl_rise": measure.line_slope(edges[late], vctrl[late]),
             "vctrl_rise_boosted": measure.line_slope(edges[boosted], vctrl[boosted]),
@@ -166,6 +168,7 @@ def main():
     print(f"boost_fall_ns = {fall * 1e9:.3f}")
     print(f"lock_cycles_off = {lock['cycles_off']}")
     print(f"lock_wander_ps = {lock['wander_ps']:.3f}")
+    print(f"boosted_wander_ps = {result['boosted_wander'] * 1e12:.3f}")
     print(f"phase_walk_ps = {result['walk'] * 1e12:.2f}")
     print(f"phase_slope_ps_per_ns = {result['slope'] * 1e3:.4f}")
     print(f"end_frequency_error_ppm = {(result['f_end'] / loop.F_TARGET - 1) * 1e6:.1f}")

@@ -148,6 +148,7 @@ def test_the_figures_of_a_walk_past_half_a_period(slow_ppm):
     # the walk passes half a DCO period, so only the continuous history gives it
     assert abs(result["walk"]) > 80e-12
     assert result["walk"] == pytest.approx(expected[-1] - expected[37], abs=0.1e-12)
+    assert result["boosted_wander"] < 0.05e-12
     # a slow ring's crossings come later at each instant
     rate = loop.F_TARGET / f_slow - 1
     assert result["slope"] == pytest.approx(rate, rel=5e-3)
@@ -157,6 +158,15 @@ def test_the_figures_of_a_walk_past_half_a_period(slow_ppm):
     assert result["vctrl_rise_boosted"] == pytest.approx(1000.0, rel=1e-3)
     # the last ten cycles wander by half the slope times their span
     assert result["lock"]["wander_ps"] == pytest.approx(abs(rate) * 20e-9 * 1e12, rel=0.01)
+
+
+def test_the_wander_before_the_fall_is_that_of_the_boosted_cycles():
+    # the ring slow from the start, so the ten cycles before the fall wander as the last ten do
+    wave, samples, fall, f_slow = walking_wave(400.0, fall_cycles=0.0)
+    result = handover.handover_figures(wave, walking_corner(), fall + 37.5 * deck.T_REF)
+    rate = loop.F_TARGET / f_slow - 1
+    assert result["boosted_wander"] == pytest.approx(rate * 20e-9, rel=0.01)
+    assert result["lock"]["wander_ps"] == pytest.approx(rate * 20e-9 * 1e12, rel=0.01)
 
 
 def test_a_locked_ring_gives_no_walk():
