@@ -11,9 +11,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop  # noqa: E402
-from sim import deck, gate_line  # noqa: E402
+from sim import characterise, deck, gate_line  # noqa: E402
 from sim.preset import find_preset, logic_trim  # noqa: E402
 from model import measure  # noqa: E402
+from model.fit import Fit  # noqa: E402
 
 # the shortest ACQUIRE: the monitor's 64-cycle settle and its first 256-cycle window
 ACQUIRE_CYCLES = 64 + 256
@@ -34,8 +35,45 @@ IB_DAC_TOLERANCE = 0.1e-3
 IC_TOLERANCE = 10e-6
 GATE = "v(xpll.xdac.gate)"
 IB_DAC = "v(xpll.ib_dac)"
-SAVES = loop.SAVES + ["v(BOOST)", IB_DAC, GATE]
+SAVES = loop.SAVES + ["v(BOOST)", IB_DAC, GATE, "v(xpll.vsp)", "v(xpll.vsn)"]
 HELD_BOOST = "Vd_BOOST BOOST_B 0 0"
+
+
+def pump_reach_deck(corner, trim, common, swing, vout):
+    """The unboosted pump at the trim, its window open and its output held at vout, with the
+    detector's outputs swung to either end of the ring's sampled swing about their common mode."""
+    lines = characterise.block_header(corner, "handover bench: the unboosted pump's reach")
+    lines += ["Ven EN 0 {vdd}",
+              "Vcpen CPEN 0 {vdd}",
+              "Vboost BOOST 0 0"]
+    lines += [f"Vtrim{k} TRIM{k} 0 {characterise.level((trim >> k) & 1)}" for k in range(4)]
+    lines += ["Vd VD 0 0",
+              f"Vcm CM 0 {common:.6f}",
+              "Ep VSP CM VD 0 0.5",
+              "En VSN CM VD 0 -0.5",
+              f"Vout OUT 0 {vout:.6f}",
+              "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
+              "Xsscp VDD 0 EN VSP VSN CPEN TRIM0 TRIM1 TRIM2 TRIM3 BOOST IB_CP OUT sscp",
+              ""]
+    lines += characterise.control([f"dc Vd {-swing:.6f} {swing * 1.001:.6f} {swing:.6f}"],
+                                  ["wrdata pump_reach.txt i(Vout)"])
+    return "\n".join(lines) + "\n"
+
+
+def pump_reach(corner, trim, common, swing, vout):
+    """The largest current that the unboosted pump drives into VCTRL with the detector at the edge
+    of its swing, of the sign that raises VCTRL."""
+    characterise.run_fixed(corner, "pump_reach", pump_reach_deck(corner, trim, common, swing, vout))
+    table = characterise.read_table(corner.directory / "pump_reach.txt", 2)
+    if table.shape[0] != 3 or abs(table[0, 0] + swing) > 1e-6 or abs(table[-1, 0] - swing) > 1e-6:
+        raise deck.BenchError(f"the pump's reach deck gave inputs {table[:, 0].tolist()}, not "
+                              f"-{swing:g}, 0 and {swing:g} V")
+    into_vctrl = table[:, 1]
+    reach = float(np.max(into_vctrl))
+    if reach <= 0 or into_vctrl[-1] * into_vctrl[0] >= 0:
+        raise deck.BenchError(f"the pump drives {into_vctrl.tolist()} A at -swing, 0 and +swing, "
+                              "not of opposite signs at the two ends")
+    return reach
 
 
 def boost_falling(text, fall):
@@ -150,6 +188,15 @@ def main():
     window = result["edges"][[-SLOPE_CYCLES - 1, -1]]
     lost = np.diff([line.gate_after(ACQUIRE + time) for time in window])[0] / line.drop_v
     needed = -lost * line.drift_v / (window[1] - window[0])
+    # what the drift asks of the unboosted pump at the shortest ACQUIRE's end, against its reach
+    late = wave["time"] >= result["edges"][-loop.JUDGED_CYCLES - 1]
+    common = float(np.mean(wave["v(xpll.vsp)"][late] + wave["v(xpll.vsn)"][late]) / 2)
+    differential = wave["v(xpll.p0)"][late] - wave["v(xpll.n0)"][late]
+    swing = float(np.max(differential) - np.min(differential)) / 2
+    reach = pump_reach(corner, trim, common, swing, at_mid["vmid"])
+    filter_fit = Fit(corner=corner.name, vdd=corner.vdd, vmid=at_mid["vmid"], vcal=at_mid["vcal"])
+    characterise.measure_filter(corner, filter_fit)
+    asked = filter_fit.lpf_c1 * line.drift_v * np.exp(-ACQUIRE / line.tau_s) / line.tau_s
     np.savetxt(corner.directory / "phase_error.txt",
                np.column_stack([result["edges"], result["errors"], result["vctrl"]]),
                header="ref_edge_s phase_error_s vctrl_v")
@@ -175,6 +222,12 @@ def main():
     print(f"vctrl_rise_boosted_mv_per_us = {result['vctrl_rise_boosted'] * 1e-3:.3f}")
     print(f"vctrl_rise_mv_per_us = {result['vctrl_rise'] * 1e-3:.3f}")
     print(f"vctrl_needed_mv_per_us = {needed * 1e-3:.3f}")
+    print(f"ring_sampled_swing_v = {swing:.4f}")
+    print(f"detector_common_v = {common:.4f}")
+    print(f"pump_reach_na = {reach * 1e9:.2f}")
+    print(f"c1_pf = {filter_fit.lpf_c1 * 1e12:.2f}")
+    print(f"drift_current_na = {asked * 1e9:.3f}")
+    print(f"pump_margin = {reach / asked:.3g}")
     print(f"transient_step_ps = {float(step.rstrip('p')):g}")
     print(f"transient_cpu_minutes = {minutes:.2f}")
 

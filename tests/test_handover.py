@@ -205,3 +205,30 @@ def test_boost_must_fall_once_at_its_planned_time():
     twice = dict(wave, **{"v(boost)": np.where(wave["time"] > fall + 1e-9, VDD, wave["v(boost)"])})
     with pytest.raises(deck.BenchError, match="rises 1"):
         handover.boost_fall_time(twice, walking_corner(), fall)
+
+
+# the unboosted pump's reach
+
+def fake_reach(monkeypatch, rows):
+    def run_fixed(corner, name, text):
+        assert "Vboost BOOST 0 0" in text and "Vtrim3 TRIM3 0 {vdd}" in text
+        body = "\n".join(f"{vin:.6e} {current:.6e}" for vin, current in rows)
+        (corner.directory / "pump_reach.txt").write_text("v-sweep i(vout)\n" + body + "\n")
+    monkeypatch.setattr(handover.characterise, "run_fixed", run_fixed)
+
+
+def test_pump_reach_is_the_current_that_raises_vctrl(corner, monkeypatch):
+    fake_reach(monkeypatch, [(-0.4, -150e-9), (0.0, 3e-9), (0.4, 192e-9)])
+    assert handover.pump_reach(corner, 12, 0.21, 0.4, VMID) == pytest.approx(192e-9)
+    # the other way round the larger end is the one below
+    fake_reach(monkeypatch, [(-0.4, 180e-9), (0.0, -3e-9), (0.4, -120e-9)])
+    assert handover.pump_reach(corner, 12, 0.21, 0.4, VMID) == pytest.approx(180e-9)
+
+
+def test_pump_reach_refuses_a_dead_pump_or_a_wrong_sweep(corner, monkeypatch):
+    fake_reach(monkeypatch, [(-0.4, 10e-9), (0.0, 20e-9), (0.4, 30e-9)])
+    with pytest.raises(deck.BenchError, match="opposite signs"):
+        handover.pump_reach(corner, 12, 0.21, 0.4, VMID)
+    fake_reach(monkeypatch, [(-0.2, -150e-9), (0.0, 3e-9), (0.2, 192e-9)])
+    with pytest.raises(deck.BenchError, match="not -0.4"):
+        handover.pump_reach(corner, 12, 0.21, 0.4, VMID)
