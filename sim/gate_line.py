@@ -3,6 +3,7 @@ leakage leaves across the filter once FAST falls, and the line's time constant."
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,8 +13,13 @@ from model.fit import read_ac_table
 from model.measure import MeasureError
 
 # A 1 GOhm shunt on the gate line draws 0.5 nA, as much as the unit gates leak at ff, so these
-# operating points use a shunt a thousand times weaker.
-RSHUNT = "1e12"
+# operating points use far weaker ones. With gate tunnelling on, an operating point that finds no
+# solution at one shunt often finds it at another, so a deck that fails runs again at the next;
+# the weakest draws 5 % of the leakage at ff.
+RSHUNTS = ("1e11", "1e12", "1e10")
+# The drop is tens of microvolts on a 0.5 V line, far below ngspice's default tolerances, so
+# the operating points are solved to a part in a million.
+TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 # the line's pole lies near 30 kHz; the fit uses the points where it is well resolved
 AC_START = 1e2
 AC_STOP = 1e8
@@ -61,21 +67,21 @@ class GateLine:
         return self.gate_settled_v + self.drop_v * math.exp(-seconds / self.tau_s)
 
 
-def deck_text(corner, code, vring, vmid, vcal):
+def deck_text(corner, code, vring, vmid, vcal, rshunt=RSHUNTS[0]):
     """Bias, DAC at the code, gm and mirror with VRING held, in three operating points (FAST high
     at VMID, FAST low at VMID and, at the end of a sweep, at VCAL) and an ac run of the line with
     FAST low."""
     lines = [f"DAC gate line at code {code} with the kit's gate tunnelling",
              f".include {corner.header}",
              f".include {deck.merged_netlist(corner, code=code)}",
-             f".options method=trap rshunt={RSHUNT}",
+             f".options method=trap rshunt={rshunt} {TOLERANCES}",
              "",
              "Vdd VDD 0 {vdd}",
-             "Vbench VDDB 0 {vdd}",
-             "Venb EN_B 0 0",
-             f"Xen 0 VDDB EN_B EN {deck.KIT_INVERTER}",
-             "Vfastb FAST_B 0 0",
-             f"Xfast 0 VDDB FAST_B FAST {deck.KIT_INVERTER}",
+             # Direct sources: with gate tunnelling on, the operating point failed in the
+             # internal nodes of the kit inverters that the transient benches drive EN and
+             # FAST through, and a DC run needs no edges.
+             "Ven EN 0 {vdd}",
+             "Vfast FAST 0 {vdd}",
              "Vstby STBY 0 0",
              "Vcodehigh CODE_HIGH 0 {vdd}",
              "Vcodelow CODE_LOW 0 0",
@@ -107,7 +113,7 @@ def deck_text(corner, code, vring, vmid, vcal):
                 f'echo "point {name} $&dac $&fine $&ib $&gate"']
 
     lines += ["op"] + point("fast_vmid")
-    lines += [f"alter vfastb dc={corner.vdd:.6g}"]
+    lines += ["alter vfast dc=0"]
     lines += ["op"] + point("settled_vmid")
     # the sweep stops half a step past VCAL, so rounding can neither drop nor add a point
     step = (vcal - vmid) / VCAL_STEPS
@@ -210,12 +216,24 @@ def from_run(code, log, ac_table, vmid, vcal):
 
 
 def measure_line(corner, code, vring, vmid, vcal, name=None):
-    """Runs the gate line's deck at the code and returns its GateLine."""
+    """Runs the gate line's deck at the code, at the first shunt that completes, and returns its
+    GateLine."""
     name = name or f"gate_line_{code}"
     deck.RUN_COUNT["runs"] += 1
-    text = deck_text(corner, code, vring, vmid, vcal).replace("gate_line_ac.txt", f"{name}_ac.txt")
-    log, _ = deck.run_ngspice(corner.directory, name, text)
-    try:
-        return from_run(code, log, read_ac_table(corner.directory / f"{name}_ac.txt"), vmid, vcal)
-    except MeasureError as error:
-        raise deck.BenchError(f"{name}: {error}") from error
+    failures = []
+    for rshunt in RSHUNTS:
+        text = deck_text(corner, code, vring, vmid, vcal, rshunt).replace(
+            "gate_line_ac.txt", f"{name}_ac.txt")
+        try:
+            log, _ = deck.run_ngspice(corner.directory, name, text)
+            line = from_run(code, log, read_ac_table(corner.directory / f"{name}_ac.txt"),
+                            vmid, vcal)
+        except (deck.BenchError, MeasureError) as error:
+            failures.append(f"rshunt {rshunt}: {error}")
+            continue
+        if failures:
+            with deck.RUN_COUNT_LOCK:
+                deck.RUN_COUNT["reruns"] += 1
+            print(f"{name}: ran at rshunt {rshunt} after: " + "; ".join(failures), file=sys.stderr)
+        return line
+    raise deck.BenchError(f"{name}: failed at every shunt: " + "; ".join(failures))

@@ -106,3 +106,45 @@ def test_from_run_refuses_a_sweep_that_stops_short_of_vcal():
                  log_text(POINTS) + "\nswept_to 0.398"):
         with pytest.raises(MeasureError, match="sweep to VCAL"):
             gate_line.from_run(693, text, table, 0.305, 0.398)
+
+
+# the deck and its retries
+
+def fake_runs(monkeypatch, tmp_path, failing):
+    """run_ngspice on a known gate line, failing at the shunts named in failing; returns the shunts
+    that the runs were given."""
+    from sim import deck
+
+    given = []
+
+    def run_ngspice(directory, name, text):
+        shunt = text.split("rshunt=", 1)[1].split()[0]
+        given.append(shunt)
+        if shunt in failing:
+            raise deck.BenchError(f"{name}: ngspice reported 'timestep too small'")
+        np.savetxt(directory / f"{name}_ac.txt", np.column_stack(response(5.85e-6)),
+                   header="frequency linere lineim", comments="")
+        return log_text(POINTS), 0.1
+
+    monkeypatch.setattr(deck, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(gate_line, "deck_text",
+                        lambda corner, code, vring, vmid, vcal, rshunt: f"* rshunt={rshunt} x")
+    corner = deck.Corner(name="ss", vdd=0.665, temp=125, directory=tmp_path,
+                         header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    return corner, given
+
+
+def test_a_failed_deck_runs_again_at_the_next_shunt(monkeypatch, tmp_path):
+    corner, given = fake_runs(monkeypatch, tmp_path, failing={gate_line.RSHUNTS[0]})
+    line = gate_line.measure_line(corner, 693, 0.38, 0.305, 0.398)
+    assert given == list(gate_line.RSHUNTS[:2])
+    assert line.drop_v == pytest.approx(1.409e-3, rel=1e-3)
+
+
+def test_a_deck_that_fails_at_every_shunt_fails(monkeypatch, tmp_path):
+    from sim import deck
+
+    corner, given = fake_runs(monkeypatch, tmp_path, failing=set(gate_line.RSHUNTS))
+    with pytest.raises(deck.BenchError, match="every shunt"):
+        gate_line.measure_line(corner, 693, 0.38, 0.305, 0.398)
+    assert given == list(gate_line.RSHUNTS)
