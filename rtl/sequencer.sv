@@ -48,8 +48,9 @@ module sequencer
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam int BIAS_CYCLES      = 256;
-  localparam int OVERRIDE_CYCLES  = 768;
+  // BIAS covers the DAC reference's start-up, 1.7 us to 0.1 % with ss devices at -40 C
+  localparam int BIAS_CYCLES      = 512;
+  localparam int OVERRIDE_CYCLES  = 1024;
   localparam int HOP_CYCLES       = 64;
   localparam int ACQUIRE_WINDOWS  = 4;
   localparam int ATTEMPTS         = 3;

@@ -41,7 +41,7 @@ FILTER_STOP = 2e8
 
 DAC_SETTLE_CODE = 512
 DAC_ENABLE = 20e-9
-DAC_STOP = 2e-6
+DAC_STOP = 4e-6
 
 RESTART_STBY_FALL = 0.3e-9
 RESTART_STOP = 1.4e-9
@@ -501,7 +501,7 @@ def fine_deck(corner, fit):
     lines = block_header(corner, "fit, fine transconductor's current against VCTRL")
     lines += ["Ven EN 0 {vdd}",
               "Xbias VDD 0 EN IB_DAC IB_GM IB_CP VMID VCAL bias",
-              "Ndac IB_DAC IB_DAC 0 0 nmos_lvt l=600n nfin=32",
+              "Ndac IB_DAC IB_DAC 0 0 nmos_lvt l=600n nfin=320",
               "Ncp IB_CP IB_CP 0 0 nmos_lvt l=200n nfin=2",
               f"Vctrl VCTRL 0 {fit.vmid:.6f}",
               "Vout IFINE 0 {vdd/2}",

@@ -484,7 +484,7 @@ LIMITS = [
     ("dco_tuning", "kfine_min_ghz_v", "fine gain VMID to VCAL, lowest (GHz/V)", "{:.2f}", None, None, ""),
     ("dco_tuning", "kfine_max_ghz_v", "fine gain VMID to VCAL, highest (GHz/V)", "{:.2f}", None, None, ""),
     ("dco_enable", "settle_01pct_us", "ring current within 0.1 % after EN (us)", "{:.3f}", "max",
-     1.024, "BIAS state"),
+     2.048, "BIAS state"),
     ("dco_enable", "settle_1pct_us", "ring current within 1 % after EN (us)", "{:.3f}", None, None, ""),
     ("dco_enable", "bias_start_ns", "IB_DAC at 90 % after EN (ns)", "{:.1f}", None, None, ""),
     ("dco_enable", "vmid_v", "VMID (V)", "{:.3f}", None, None, ""),

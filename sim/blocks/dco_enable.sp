@@ -74,18 +74,18 @@ Cw_VCAL VCAL VSS {wscale*0.15f}
 * point is singular without a shunt. 1 Gohm adds under 1 nA a node.
 .options method=trap rshunt=1e9
 .control
-tran 0.2n 3u 0 0.2n
+tran 0.2n 4u 0 0.2n
 meas tran idd_off avg i(Vdd) from=10n to=45n
-meas tran iring_end find i(Vpring) at=3u
-meas tran vibdac find v(IB_DAC) at=3u
+meas tran iring_end find i(Vpring) at=4u
+meas tran vibdac find v(IB_DAC) at=4u
 let vdac90 = 0.9*vibdac
 meas tran t_dac when v(IB_DAC)=$&vdac90 rise=1
 let ifinal = iring_end
 meas tran t_1pct when i(Vpring)={0.99*ifinal} rise=1
 meas tran t_01pct when i(Vpring)={0.999*ifinal} rise=1
-meas tran vmid find v(VMID) at=3u
-meas tran vcal find v(VCAL) at=3u
-meas tran idd_on avg i(Vdd) from=2.9u to=3u
+meas tran vmid find v(VMID) at=4u
+meas tran vcal find v(VCAL) at=4u
+meas tran idd_on avg i(Vdd) from=3.9u to=4u
 let ioff_ua = -idd_off*1e6
 let iring_ma = iring_end*1e3
 echo idd_off_ua=$&ioff_ua iring_ma=$&iring_ma t_ibdac_10pct=$&t_dac t_1pct=$&t_1pct t_01pct=$&t_01pct vmid=$&vmid vcal=$&vcal

@@ -1294,7 +1294,7 @@ module tb_logic;
       cycles(100);
       searches = visits[SEARCH];
       write(A_CTRL, 1);
-      wait_state(HOP, 400, reached);
+      wait_state(HOP, 656, reached);
       if (!reached) miss($sformatf("no HOP after enable (state %0d)", logic_i.state));
       cycles(4);
       if (logic_i.code != code_word[9:0]) miss($sformatf("code %0d in HOP, entry %0d", logic_i.code, code_word[9:0]));
