@@ -123,6 +123,7 @@ def main():
     print(f"preset_code = {preset['code']}")
     print(f"preset_vctrl_v = {preset['vctrl']:.4f}")
     print(f"preset_f_ghz = {preset['f_free'] / 1e9:.5f}")
+    print(f"preset_offset_mhz = {(preset['f_free'] - F_TARGET) / 1e6:.3f}")
     print(f"kfine_ghz_per_v = {preset['kfine'] / 1e9:.4f}")
     print(f"sample_delay_ps = {preset['delay'] * 1e12:.1f}")
     print(f"gain_counts = {counts}")

@@ -91,7 +91,10 @@ pulser's deck runs before the pump's charge deck, which takes its hold instant.
 The limits come from the specification where it has a row (the DCO's range and fine span) and
 otherwise from the plan, the loop design, the design review or the deck. The divider must divide
 by 16 at both ends of the range. The DAC's current must be within 0.1 % of its final value by
-the end of the BIAS state, which is 256 reference cycles (1.024 µs) after EN. The pulser's
+the end of the BIAS state, which is 512 reference cycles (2.048 µs) after EN. The runs below
+were judged against the 256 cycles (1.024 µs) that BIAS lasted then, on the blocks before the
+gate line's mend; on the mended blocks the enable deck alone was run, at the corners and at two
+crossings (design failures, the DAC current drifted after FAST fell). The pulser's
 aperture and window must both be present, the window must open after the hold and close before
 the next aperture opens, and SMP and CPEN must stay below 1 mV in standby (design review, R3-6).
 The pump window runs from the hold to the next REF edge, so the loop design takes it as the

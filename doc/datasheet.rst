@@ -35,6 +35,15 @@ Block diagram
             duty ◄──────────DEC─── dutydet ◄──OUTP,OUTN──┘  ▲
               └──DCLK, SWAP───────┘    └──DTP, DTN─────────┘
 
+The DAC's units take their gates from a line filtered by 10 kΩ and 440 pF (36 kHz at tt with the
+unit gates), which cuts the bias generator's noise before the loop stops removing it, and FAST
+bypasses the resistor while the code may move. Once FAST falls, the units' gate tunnelling
+current flows through the resistor, so the DAC current drifts down with the line's time constant
+(6.3 µs at ss), by 0.03 % at ss and code 693, slowly enough for the unboosted loop to follow.
+The reference puts 640 µA into the DAC's diode, ten times what its ratio needs, so that the line
+charges and settles within the BIAS state. Resistors and capacitors are ideal; the 440 pF stands
+for a metal capacitor, because a thin-oxide one would leak far more than the units' gates.
+
 Ports
 -----
 
@@ -232,7 +241,7 @@ Registers
 Operation
 ---------
 
-After EN the logic holds BIAS for 256 reference cycles, searches the DAC code from the MSB down
+After EN the logic holds BIAS for 512 reference cycles, searches the DAC code from the MSB down
 on DIV16 counts with VCTRL at VMID, measures the fine gain from one window at VCAL, corrects the
 code once by the measured slope and checks it in a verify window. It then enters ACQUIRE with
 the band's trim scaled by the measured gain and BOOST high. The monitor confirms lock when DIV16,

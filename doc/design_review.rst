@@ -39,7 +39,11 @@ sweeps of the whole deck, added CP-1 to CP-5. The duty-cycle trim (four banks at
 third stage, a detector of the two outputs' means with an input swap, and the logic's search) was
 read against the specification before it was built by a reviewer who had no part in it, with the
 block-deck sensitivities of single added legs at hand; that reading added DT-1 to DT-11, found by
-reading and hand calculation, not by simulation. The last column names
+reading and hand calculation, not by simulation. The mend of the DAC's gate line (a filter of
+lower resistance and larger capacitance with a larger reference) was read, in its first form of
+five times the reference with 40 kOhm and 110 pF, by a reviewer who had no part in it, with hand
+decks of the blocks at the corners and crossings and gate tunnelling on; that reading added GL-1
+to GL-6, and GL-0 is the fault that the mend answers. The last column names
 the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
@@ -862,3 +866,55 @@ the bench or run that covers each case, or says that nothing covers it yet.
        in d, VDD scales only its gain, and its 200 kOhm load and ripple are negligible.
      - None needed, because the row's figure is taken from the outputs' crossings.
      - dco bench, duty_trimmed_error_max_pct
+   * - GL-0
+     - serious
+     - At ss the unit gates' tunnelling current pulled the 200 kOhm gate line 1.4 mV down after
+       FAST fell, faster than the unboosted pump could follow after the shortest ACQUIRE, and
+       every channel lost lock.
+     - Filter of 10 kOhm and 440 pF with the same corner, a 640 uA reference, BIAS of 512
+       cycles (design failures, the DAC current drifted after FAST fell).
+     - model bench, cold_lock_held; handover bench, handover_margin
+   * - GL-1
+     - moderate
+     - In standby the DAC keeps its reference, so the larger one adds to the standby power (the
+       bias alone 0.26 mW at tt with five times the reference), and a standby mend that keeps
+       only the bias on could no longer meet 0.2 mW.
+     - None in this change. The built reference is ten times the ratio's current, and the
+       standby rows give its cost.
+     - standby bench (standby_power, pending); pending, standby-dac-current
+   * - GL-2
+     - moderate
+     - No sign-off run could see the fault or the mend: every bench ran with igcmod = 0, and a
+       1 GOhm shunt on the line reads 0.18 mV at ff where the leakage makes 0.03 mV.
+     - The fit measures the line with tunnelling on and a shunt of 100 GOhm or weaker, the DCO
+       model carries the drift, and the handover bench runs the hand-over at ss on transistors
+       with tunnelling on.
+     - model bench, cold_lock_held; handover bench, handover_cycles, handover_wander and
+       handover_margin
+   * - GL-3
+     - minor
+     - Scaling the bias output and the diode together leaves the bias core's noise on the line
+       unchanged, so the DAC path's noise does not halve; with 100 pF the corner rose to 39 kHz
+       at tt.
+     - No claim of halved noise is made. The built filter keeps the corner at 36 kHz at tt.
+     - model bench, jitter at every corner
+   * - GL-4
+     - minor
+     - Comments on the diode, the bias outputs and the corner were stale, and the wider bypass
+       kept the junction areas of 8 and 4 fins.
+     - Comments and junction areas follow the built sizes.
+     - none (netlist text)
+   * - GL-5
+     - minor
+     - The filter capacitor must not leak: 100 pF of thin-oxide gate leaks 0.5 uA at ss, a
+       drop many times the one being mended.
+     - Cflt is an ideal capacitor here and stands for a metal one (datasheet, Block diagram).
+     - none (pre-layout)
+   * - GL-6
+     - minor
+     - The leakage is largest with ss devices at 125 °C and 0.735 V, 1.4 times that of the ss
+       corner, and the old ff devices at 125 °C leaked as much as ss.
+     - None; the built mend's factor of twenty leaves about 14 there against the 11 to 12.5
+       that the hop at 3.25 GHz needs at ss (model what-if). The relock bench's fit at ff and
+       125 °C carries its own drift.
+     - relock bench; pending, gate-line-hot-supply

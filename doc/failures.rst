@@ -182,6 +182,21 @@ Loop model slower than the transistors at ff
    table is aimed with it. The real-number DCO keeps the secant, which the pending list
    records under fine-gain-local.
 
+The loop bench's phase step carried a frequency step at ff
+   After the gate line's mend the loop bench's gap to the model at ff was 21.93 % against 20
+   (whole CI run of 6bcb6ee). The preset search set VCTRL in one step on the fine gain between
+   VMID and VCAL, which left the DCO 0.92 MHz fast at code 387, so the settling run started with
+   a frequency step as well as the phase step that the model is given. Its history fell below
+   the final phase and turned back before the run's end, and the tail fit took a final phase
+   4 ps too low. With VCTRL's change taken out, the ring's frequency in that run stayed within
+   0.1 MHz of the free-running probe's, so the probe's figure was right; giving the model that
+   offset still made the gap larger, 28.9, 19.7 and 24.2 % at ff, tt and ss (signoff sim of the
+   loop bench at each corner on the work tree over 6bcb6ee). The search now takes a second
+   step on the secant between its two free runs near the target, which leaves the DCO 0.08,
+   0.14 and 0.27 MHz off at ff, tt and ss, and the gap is 13.33, 13.93 and 13.08 % (signoff sim
+   of the loop bench at each corner, same work tree). The gap at tt rose from 8.83 %, which
+   suggests that the frequency step there had partly hidden the model's own gap.
+
 C1's direct preset gate pulls VMID along
    A hop presets C1 for only 64 reference cycles, while C1 relaxes to VMID through R with a time
    constant of 0.71 µs at tt (lpf_preset block deck), which left 81 % of its old offset. A direct
@@ -266,8 +281,9 @@ DAC settles to 0.1 % after the BIAS state at −40 °C
    had to follow after the bias started. Mended: the FAST bypass now ties the gate line to the
    diode during BIAS, and the current settles in 0.97 µs with ss devices at −40 °C and 0.92 µs
    with ff devices and passives at 1.2 (hand runs of bias, dac, gm and mirror after enable,
-   commit 0a316f2). The margin is small because the diode's 64 µA must now charge the filter's
-   20 pF.
+   commit 0a316f2). The margin was small because the diode's 64 µA had to charge the filter's
+   20 pF. The gate line's later mend changed the filter and the reference, and BIAS is now 512
+   cycles (the note on the DAC current's drift after FAST fell).
 
 Pump gain 28 % above tt with ss devices at −40 °C
    g_cp·rscale left the plan's ±15 %, and the trim's span fell from 4.6 to 3.1 times. The cause
@@ -498,7 +514,7 @@ Jitter estimate over the limit from the DAC's reference
    specification's 4 ps (noise estimate at each corner, model). Nearly all of it is the noise of
    the bias generator and of the 60 kΩ gate-line resistor in the DAC. Their filter's corner lies
    inside the loop's bandwidth, so the DAC's gain and the 1:4 mirror carry the noise to the
-   ring. The gate line is now filtered by 200 kΩ and 20 pF (36 kHz at tt with the unit gates),
+   ring. The gate line was then filtered by 200 kΩ and 20 pF (36 kHz at tt with the unit gates),
    and a PMOS switch with a half-size dummy bypasses the resistor while FAST is high, so the DAC
    still settles within BIAS. The estimate is now 2.99, 1.51 and 3.59 ps (noise runs of commit
    0a316f2 with the fit at each corner). A first cut with 10 pF gave 4.62 ps at ff, because the
@@ -511,20 +527,40 @@ DAC code steps settle in 140 to 200 ns with FAST high
    of bias, dac, gm and mirror, code 256 to 768 and back). Each unit that switches moves about
    3 fC into the gate line through its gate-drain capacitance, and the diode (about 2.3 kΩ) must
    then recharge the whole 22 pF of the line. With the unit gates alone on the line the same
-   step settles in 18 to 21 ns at tt. Still open: the filter capacitor could hang from the gate
-   line through a switch at its bottom plate, attached in BIAS, ACQUIRE and after, and detached
-   in SEARCH and CALIBRATE. That needs a second control from the logic, because FAST is already
-   high in BIAS, where the capacitor must charge.
+   step settles in 18 to 21 ns at tt. The gate line's later mend (the note on the DAC current's
+   drift after FAST fell) put the diode at a tenth of its impedance, and the same step at ss now
+   stays within 0.1 % throughout, with a tenth of the current error's integral (hand run of
+   bias, dac, gm and mirror). tt and ff were not rerun.
 
-Gate tunnelling would shift the filtered gate line
-   Every bench runs with gate tunnelling off, so none of them sees this. A DC operating point of
-   bias and dac at code 444 with tunnelling on gives a drop of 0.59, 1.73 and 0.17 mV across the
-   200 kΩ at tt, ss and ff, which lowers the DAC current by 3.9, 7.2 and 1.6 µA once FAST falls.
-   At the 6.25 GHz code that is a drift of about 11, 27 and 4 MHz with the filter's time constant of 3 to
-   6 µs, which the boosted loop must follow and which takes that much of the fine range. The
-   bypass step itself is under 0.3 MHz at every corner. In the hand runs the 1 GΩ rshunt on GATE
-   adds a drift of 2 to 4 MHz of its own, which is an artefact of the option. Still open: a
-   smaller resistor with a larger capacitor, or a replica that supplies the unit gates' leakage.
+The DAC current drifted after FAST fell, faster than the unboosted loop could follow
+   Every bench ran with gate tunnelling off, and no model carried a drift, so none of them saw
+   this. With the kit's tunnelling on, the unit gates leak about 6 nA at ss, and the 200 kΩ of
+   the old gate-line filter turned that into a drop of 1.4 mV once FAST fell (7.4 µA of DAC
+   current at code 693, a DC operating point), reached with the line's time constant of
+   5.9 µs. LOCKED drops BOOST after the shortest ACQUIRE, 1.28 µs after FAST falls, and there
+   following the drift still asked 276 nA of C1, against the 210 nA that the unboosted pump
+   gives at the edge of the ring's sampled swing (handover bench at ss on 9dd887a, margin 0.76).
+   With the drift in the DCO model, its size taken at every DCO code from operating points with
+   tunnelling on and its time constant from the line's ac response, every channel at ss lost
+   LOCKED after its first lock and searched again, and at tt the hop from 13 to 25 took 2.07 µs
+   (model bench at each corner on the blocks of 9dd887a). The handover bench's transistor run held
+   lock over its 40 cycles after BOOST fell (0.43 ps of wander), because the shortfall takes
+   longer than that to slip the phase.
+
+   The drift's rate goes as the leakage over the line's capacitance and its size as the
+   leakage times the resistor, so the filter is now 10 kΩ and 440 pF, with the same corner,
+   and both are a twentieth of what they were: 0.07 mV at ss and code 693, margin 16.4 in the
+   handover bench. A reduction of five (40 kΩ and 110 pF with a 320 µA reference) was tried first.
+   It held every cold lock, but at ss the hop from 25 to 13 took 2.29 µs, because at 3.25 GHz
+   the trim's lower pump gain turns the same drift into a larger static phase error, and a
+   what-if with the drift scaled in the ss parameter file put the threshold between 11 and 12.5
+   times. So that the larger capacitor still charges and settles, the reference is 640 µA into
+   a diode of 320 instances, the bypass is 160 fins, and BIAS lasts 512 cycles. The ring
+   current is then within 0.1 % of its final value 1.09, 1.38 and 0.75 µs after EN at tt, ss
+   and ff, 1.71 µs with ss devices at −40 °C and 0.61 µs with ff devices at 125 °C and
+   0.665 V (enable hand deck). A 1.28 mA reference with BIAS unchanged took 1.12 µs with ss
+   devices at −40 °C, past the old BIAS state of 1.024 µs, because its 1360 output devices load
+   the bias core's gate line, and it would have cost 0.85 mW.
 
 The ring kept running in standby at high codes
    The mirror's standby pull-up carries the whole DAC current, so at code 1023 it leaves the
@@ -562,6 +598,17 @@ The whole deck's operating point failed for one mismatch seed at ff
    with 100 MΩ; ngspice's transient operating point stays off. The dco bench at ff then ran
    to its end with no run on the larger shunt (``signoff sim`` of the dco bench at ff on
    commit 0057a81).
+
+Seed 3's short duty run at ff found no operating point after the gate line's mend
+   With the gate line's 440 pF filter, the 640 µA reference into its 320-instance diode and the
+   160-fin bypass, the short run of seed 3's duty at ff and −40 °C failed gmin and source
+   stepping with 1 GΩ and with 100 MΩ, and the dco bench stopped (whole CI run of 6bcb6ee).
+   The same deck solved in 15 s by source stepping from the operating point of seed 2's short
+   run as a ``.nodeset``, while the nominal die's, seed 1's, more gmin and source steps and
+   500 iterations did not help (hand runs of that deck). A short run that fails now tries the
+   operating points of the dies solved before it, the latest first, before the larger shunt,
+   and the dco bench at ff ran to its end with seed 3 on seed 2's point (``signoff sim`` of the
+   dco bench at ff on the work tree over 6bcb6ee).
 
 The loop bench's settling run at ff outran one ngspice run's time-out
    The whole CI run of 3d8c5ca ran on a host that took 1.6 to 1.9 times the CPU minutes of the
@@ -631,6 +678,10 @@ The jitter stretch row stays missed at ff
       corner adds to the core's. Both left FAST's falling edge a step under 1.5 MHz. Not
       built; the filter needs a line that does not load the core while the bias starts, or a
       stronger start-up, and neither was tried.
+
+   The gate line's later mend (the note on the DAC current's drift after FAST fell) cut the
+   resistor's noise on the DAC's gate line, and the estimate at ff came to 2.997 ps (whole CI
+   run of 6bcb6ee), so the stretch row is met, by 0.003 ps.
 
 The DCO's frequency followed its supply
    The free-running DCO at the 6.25 GHz code with VCTRL held moved 6.49 MHz/mV at tt (dco

@@ -77,8 +77,9 @@ model bench's own fit. The final phase comes from a fit of
 final + a·exp(−k/τ) to the last 60 % of the transistor history; the bench prints how far the
 last sample still is from it (tail_distance_ps). model_error_pct is the largest gap between the
 two histories over the whole run, as a share of the step. The model starts with no frequency
-error. The preset search leaves the DCO 0.2 to 2 MHz off its target, but a 3 ns free-running
-probe does not give the frequency that the settling run starts with well enough to use (the
-DAC's bias is still settling). On the histories of the earlier design (the whole CI run of
-commit a728063), giving the model that offset made the gap larger, 34 % against 8 % at tt. The model also keeps a slow mode (the zero at 1/(2πRC1)), whose tail after a phase
+error, so the preset search sets VCTRL in two steps, the first on the fine gain between VMID and
+VCAL and the second on the secant between its two free runs near the target. That leaves the
+DCO 0.08, 0.14 and 0.27 MHz off the target at ff, tt and ss (loop bench, ``signoff sim`` at each
+corner on the work tree over 6bcb6ee), where one step had left up to 0.9 MHz (design failures,
+the loop bench's phase step carried a frequency step at ff). The model also keeps a slow mode (the zero at 1/(2πRC1)), whose tail after a phase
 step it prints as model_distance_ps.

@@ -1,6 +1,7 @@
 """Free runs of the whole deck with the buffer's AC-coupled inputs started at their running bias."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -19,10 +20,13 @@ BUFFER_SAVES = SAVES + ["v(OUTP)", "v(OUTN)", "v(xpll.xbuf.xp)", "v(xpll.xbuf.p1
                         "v(xpll.xbuf.xn)", "v(xpll.xbuf.n1)"]
 
 
-def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=False, duty=0):
+def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=False, duty=0,
+                neighbours=()):
     """A free run from the start levels of ring phase 1, with the buffer's duty trim at duty:
-    from the given operating point first, then without it, then with a 100 MOhm rshunt. With
-    keep_op the run's operating point is kept as a .nodeset file, whose path is returned.
+    from the given operating point first, then without it, then from each of the neighbours'
+    operating points (.nodeset files of other dies at the same corner) in turn, then with a
+    100 MOhm rshunt. With keep_op the run's operating point is kept as a .nodeset file, whose
+    path is returned.
 
     With mismatch on every device at ff the whole deck's operating point is hard to find: with
     the current path drawn as instances, seed 3's judged run at ff failed gmin and source
@@ -36,8 +40,15 @@ def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=
     buffer's input bias, by about 1 % of its 1 MOhm feedback. ngspice's transient operating
     point, tried after gmin and source stepping, is left out: on the whole deck at ff it ran
     about 6.5 minutes a run and then failed.
+
+    With the gate line's 440 pF filter and 640 uA reference, seed 3's short run at ff found no
+    operating point with either shunt, by gmin or by source stepping (whole CI run of 6bcb6ee).
+    Started from the operating point of seed 2's short run it solved by source stepping in 15 s,
+    while the nominal die's and seed 1's did not help (hand runs of its deck), so a die's short
+    run falls back on the dies solved before it, the latest first.
     """
-    attempts = ([("1e9", nodeset)] if nodeset else []) + [("1e9", None), ("1e8", None)]
+    attempts = ([("1e9", nodeset)] if nodeset else []) + [("1e9", None)]
+    attempts += [("1e9", neighbour) for neighbour in reversed(list(neighbours))] + [("1e8", None)]
     raw = f"{name}_op.raw"
     failures = []
     for rshunt, start_point in attempts:
@@ -47,10 +58,10 @@ def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=
                      control=[NO_TRANSIENT_OP], nodeset=start_point,
                      after=deck.write_operating_point(raw) if keep_op else ())
         except deck.BenchError as error:
-            failures.append(f"rshunt {rshunt}{' from the nodeset' if start_point else ''}: {error}")
+            failures.append(f"rshunt {rshunt}{start_label(start_point)}: {error}")
             continue
         if failures:
-            print(f"{name}: ran with rshunt = {rshunt}{' from the nodeset' if start_point else ''}"
+            print(f"{name}: ran with rshunt = {rshunt}{start_label(start_point)}"
                   " after: " + "; ".join(failures), file=sys.stderr)
             if rshunt != "1e9":
                 SHUNTED.append(name)
@@ -61,11 +72,16 @@ def shunted_run(corner, name, code, levels, stop, settle, nodeset=None, keep_op=
     raise deck.BenchError(f"{name}: no operating point: " + "; ".join(failures))
 
 
-def bias_error(corner, name, code, levels, keep_op=False):
+def start_label(start_point):
+    return f" from {Path(start_point).name}" if start_point else ""
+
+
+def bias_error(corner, name, code, levels, keep_op=False, neighbours=()):
     """Mean of (stage output - gate) of the buffer's two input stages over whole ring cycles of a
     short run from the given start levels of ring phase 1, and the run's operating point as a
-    nodeset file when keep_op."""
-    nodeset = shunted_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE, keep_op=keep_op)
+    nodeset file when keep_op; neighbours are those of shunted_run."""
+    nodeset = shunted_run(corner, name, code, levels, PRESET_STOP, PRESET_SETTLE, keep_op=keep_op,
+                          neighbours=neighbours)
     wave = measure.read_wrdata(corner.directory / f"{name}.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave["v(xpll.p0)"] - wave["v(xpll.n0)"], 0.0, 1)

@@ -97,8 +97,16 @@ def find_preset(corner, f_target, extra=()):
     free = free_run(corner, "preset_1", deck.Controls(code=code), vctrl=vctrl,
                     ref_edge=DELAY_EDGE)
     delay = free["delay"]
-    vctrl += (f_target - free["f"]) / kfine
+    # Two steps: the first on the fine gain between VMID and VCAL, the second on the secant
+    # between the two free runs near the target, where the gain differs from that wide secant
+    # (at ff the first step alone left the DCO 0.9 MHz fast, and the settling run's phase step
+    # then carried a frequency step that the model's step response does not).
+    vctrl_1, f_1 = vctrl, free["f"]
+    vctrl += (f_target - f_1) / kfine
     free = free_run(corner, "preset_2", deck.Controls(code=code), vctrl=vctrl)
+    local = (free["f"] - f_1) / (vctrl - vctrl_1) if vctrl != vctrl_1 else 0.0
+    vctrl += (f_target - free["f"]) / (local if local > 0 else kfine)
+    free = free_run(corner, "preset_3", deck.Controls(code=code), vctrl=vctrl)
     return {"code": code, "vctrl": vctrl, "kfine": kfine, "f_mid": at_mid["f"],
             "f_free": free["f"], "falling": free["falling"], "delay": delay, "vring": free["vring"],
             "initial": {**RING_START, "xpll.vctrl": vctrl}, "at_mid": at_mid, "at_cal": at_cal}

@@ -55,3 +55,27 @@ def test_a_judged_run_starts_from_its_own_short_runs_operating_point(monkeypatch
     assert buffer_runs.shunted_run(corner, "duty_seed3", 0, np.array([0.16, 0.16]), 1e-9, 0.3e-9,
                                    nodeset=path) is None
     assert kept[1] == ("duty_seed3", path, [])
+
+
+def test_a_short_run_falls_back_on_the_dies_solved_before_it_the_latest_first(monkeypatch):
+    tried = []
+
+    def free_run(corner, name, controls, stop, start, saves, settle, rshunt, control, nodeset,
+                 after):
+        tried.append((rshunt, nodeset))
+        if nodeset != "seed2_op.spice":
+            raise deck.BenchError("operating point could not be simulated")
+
+    monkeypatch.setattr(buffer_runs, "free_run", free_run)
+    monkeypatch.setattr(buffer_runs, "SHUNTED", [])
+    buffer_runs.shunted_run(None, "duty_preset_seed3", 0, np.array([0.16, 0.16]), 1e-9, 0.3e-9,
+                            neighbours=["nominal_op.spice", "seed1_op.spice", "seed2_op.spice"])
+    assert tried == [("1e9", None), ("1e9", "seed2_op.spice")]
+    assert buffer_runs.SHUNTED == []
+
+    tried.clear()
+    with pytest.raises(deck.BenchError, match="from seed1_op.spice"):
+        buffer_runs.shunted_run(None, "duty_preset_seed3", 0, np.array([0.16, 0.16]), 1e-9,
+                                0.3e-9, neighbours=["nominal_op.spice", "seed1_op.spice"])
+    assert tried == [("1e9", None), ("1e9", "seed1_op.spice"), ("1e9", "nominal_op.spice"),
+                     ("1e8", None)]

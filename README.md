@@ -21,7 +21,7 @@ REF ──► pulser ──SMP──► sspd ──VSP,VSN──► sscp ──�
          EN, STBY to every block
 ```
 
-The logic runs on REF. After EN it holds BIAS for 256 cycles, searches the DAC code by
+The logic runs on REF. After EN it holds BIAS for 512 cycles, searches the DAC code by
 successive approximation on DIV16 counts, measures the fine gain from a window at VCAL, corrects
 the code once by the measured slope, checks it in a verify window and hands over to the boosted
 sampling loop in ACQUIRE. The monitor confirms lock by count and by the DIV16 pattern sampled at
