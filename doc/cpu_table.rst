@@ -16,8 +16,8 @@ two threads):
 
 .. include:: cpu_minutes.rst
 
-In that run, of commit 17a4817 on a clean clone with an empty HOME on 8 cores, the whole run
-took 83.3 minutes, 62.8 of them the specification phase and 19.9 the faults, and about
+The table's run is that of commit 82986eb (The DAC's gate line, below). The whole run of
+commit 17a4817 on a clean clone with an empty HOME on 8 cores took 83.3 minutes, 62.8 of them the specification phase and 19.9 the faults, and about
 285 CPU minutes with the tests: 253 for the benches of the specification phase, about 31 for the
 faults' runs (the filter fault's relock bench 20.9, the monitor fault's logic bench 7.7, the
 flow fault 1.8 and the clamp fault's two standby runs 0.9), and the rest the tests. The run
@@ -73,6 +73,26 @@ speed in that session. The logic bench's six new cases and its duty model took i
 the model bench took 11.8, 10.8 and 12.1 CPU minutes at tt, ss and ff and the relock bench 22.3
 (its fit 6.5, its wake-ups 15.7), in ``signoff sim`` of each bench on clean copies run side by
 side with other work. No whole CI run of 788a352 is recorded yet.
+
+The DAC's gate line
+~~~~~~~~~~~~~~~~~~~
+
+The whole CI run of 82986eb, which holds the gate line's mend, the handover bench and the
+preset's second step, took 78.5 minutes on a clean clone with an empty HOME on 8 cores (the
+specification phase 62.3, the faults 15.7) and 315.5 CPU minutes in the benches of the
+specification phase. It ended in SIGNOFF OPEN with every row of the specification met.
+
+The handover bench is new and took 22.5 CPU minutes at ss, 20.8 of them its transient of the
+whole deck with gate tunnelling on, 77 reference cycles through the fall of BOOST, which the
+handover rows need to see the unboosted loop follow the gate line's drift. Against the run of
+519c793 no other bench grew: the dco bench took 27.7, 21.1 and 36.0 CPU minutes at tt, ss and
+ff against 32.1, 25.6 and 42.2, the loop bench 23.8, 21.9 and 24.5 against 29.6, 26.6 and
+28.7 (its preset adds one free run of 3 ns, about 15 s), the model bench 8.8, 7.8 and 9.8, the
+relock bench 18.1 against 19.8, the logic bench 6.7 against 7.3 and the flow 68.1 against
+85.3. The dco bench at ff now tries seed 3's short duty run without a start point first, which
+fails at each of the three steps, before seed 2's point solves it. The flow
+started 24.6 minutes in, took 38.0 wall minutes on two threads and ended the specification
+phase; the handover bench ended 49.3 minutes in and every other bench 36.8 minutes in.
 
 The three layers
 ~~~~~~~~~~~~~~~~

@@ -412,15 +412,10 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 17a4817, with an empty
-HOME, on 8 cores, which took 83.3 minutes. The runs of 8c0c148 and 08fcced gave the same figure
-in every row. It ended in **SIGNOFF OPEN**: every row of the specification passed at every corner, the six
-open items are rows beyond the specification on the pending list, and the faults check
-passed 4 of 4. Only SIGNOFF PASS is signed off. The duty trim came after that run. The whole CI
-run of 519c793, which built it, met duty_trimmed at every corner (Output duty trim) and
-stopped in the model bench at ss on the ring's start (design failures), which 788a352
-mends; no whole run of 788a352 is recorded here yet, so the table below stays that of
-17a4817.
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 82986eb, with an empty
+HOME, on 8 cores, which took 78.5 minutes. It ended in **SIGNOFF OPEN**: every row of the
+specification passed at every corner, the five open items are rows beyond the specification
+on the pending list, and the faults check passed 4 of 4. Only SIGNOFF PASS is signed off.
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
 0.8; relock is judged at ff and 125 °C, and the logic's rows once, at tt. The bench of each row
 says where the figure comes from: dco, spur, loop and standby are the schematic (the loop row
@@ -432,15 +427,15 @@ and a negative one is a miss. Stretch rows gate nothing.
 .. include:: results_table.rst
 
 Every row of the specification is met at every corner. The nearest to their limits are
-model_agreement at ff (19.19 % against 20), the fine span at ss (159.5 MHz against 150), hold
-slack of the routed logic (26 ps), bandwidth at ss (3.42 MHz against 3), jitter at ff
-(3.22 ps against 4; the 3 ps stretch row is missed there, with three attempts in the design
-failures) and peaking at ff (1.11 dB against 1.5). The output duty under mismatch was 1.78 % at
-worst against the 3 % stretch row; with the trim's buffer it is 2.62 % untrimmed and 0.72 %
-trimmed at worst (whole CI run of 519c793). Of the rows beyond the specification, the range rows under
-mismatch and hop are met at every corner, hop_stale at ss alone (2.09 µs at tt, and at ff the
-hop from 13 to 25 goes through a search, 12.79 µs), supply_pushing is missed (Supply, mismatch and
-temperature), and pullin_offset is missed: the boosted loop alone, with the pump's transfer
+hold slack of the routed logic (22 ps), the fine span at ss (159 MHz against 150), bandwidth at
+ss (3.41 MHz against 3), peaking at ff (1.10 dB against 1.5) and jitter at ff (2.997 ps
+against 4; the 3 ps stretch row is met there by 0.003 ps). The output duty under mismatch is 2.62 %
+untrimmed and 0.72 % trimmed at worst. Of the rows beyond the specification, the range rows
+under mismatch, hop, duty_trimmed, cold_lock_held and the three handover rows are met,
+hop_stale is missed at every corner (2.09 µs at tt, 2.80 at
+ss, and at ff the hop from 13 to 25 goes through a search, 12.78 µs), supply_pushing is missed
+(Supply, mismatch and temperature), standby_power is missed (Power and standby), hop_offset is
+not built yet, and pullin_offset is missed: the boosted loop alone, with the pump's transfer
 shifted by two sigma of its boosted offset (0.223, 0.243 and 0.261 V), pulls in no hand-over
 error of 5 MHz of both signs. With the frequency check on, those dies lock after one correction
 (logic bench, hand-over cases at ±0.22 V). The three attempts at the loop's own figure are in
@@ -457,8 +452,9 @@ In standby the ring stops, the pulser holds SMP and CPEN low and C1 is held, but
 sinking its current through the mirror's pull-up so that its bias stays settled, and that
 current sets the standby power. The standby bench holds the whole transistor deck in standby at
 the lowest and highest code, with REF running. The standby power row beyond the
-specification (0.2 mW) judges it and is open; the figures below are from the whole run of
-be1f4b1 (schematic):
+specification (0.2 mW) judges it and is open; the figures below are from the whole CI run of
+82986eb (schematic). About 0.4 mW at every code is the DAC reference's 640 µA, which lets the
+DAC's 440 pF gate line settle within BIAS:
 
 .. list-table::
    :header-rows: 1
@@ -468,16 +464,16 @@ be1f4b1 (schematic):
      - code 1023 (mW)
      - VRING at code 1023 (mV)
    * - tt
-     - 0.40
-     - 1.81
+     - 0.82
+     - 2.23
      - 0.8
    * - ss
-     - 0.34
-     - 1.64
-     - 22.5
+     - 0.66
+     - 1.96
+     - 22.7
    * - ff
-     - 0.47
-     - 2.05
+     - 0.94
+     - 2.53
      - 0.0
 
 A channel's code lies between the two, so its standby power does too. The ring's swing in
@@ -506,7 +502,7 @@ corner's temperature to the ends of the range. The supply noise is an estimate (
 30 nV/√Hz on VDD, taken through the pushing at the channel's code with VCTRL at VMID as flat
 with frequency and shaped by the loop, gives the jitter below, outside the IP's own total. The
 allowed level is the white noise that brings the total to the jitter row's 4 ps. Every figure
-is from the whole CI run of 97e95eb.
+is from the whole CI run of 82986eb.
 
 .. list-table::
    :header-rows: 1
@@ -520,31 +516,31 @@ is from the whole CI run of 97e95eb.
      - Jitter of 30 nV/√Hz on VDD (ps)
      - Supply noise the jitter row allows (nV/√Hz)
    * - tt
-     - 2.41
-     - 8.63
+     - 2.38
+     - 8.59
      - +6.50
-     - 445, 0.323
-     - −570 / +214
-     - 3.70
-     - 26
+     - 443, 0.325
+     - −566 / +211
+     - 3.71
+     - 27
    * - ss
-     - 1.97
-     - 7.16
-     - +12.34
-     - 697, 0.307
-     - −54 / —
-     - 8.28
-     - 13
+     - 1.99
+     - 7.13
+     - +12.33
+     - 695, 0.308
+     - −49 / —
+     - 7.96
+     - 14
    * - ff
-     - 2.59
-     - 8.86
+     - 2.50
+     - 8.79
      - +2.89
-     - 388, 0.341
-     - — / +1245
-     - 1.63
-     - 44
+     - 387, 0.341
+     - — / +1243
+     - 1.62
+     - 49
 
-The supply must carry no more than about 13 nV/√Hz of white noise for the jitter row to
+The supply must carry no more than about 14 nV/√Hz of white noise for the jitter row to
 hold at every corner. The pushing is the IP's largest open point for its users: at ss a slow
 move of 6 mV after calibration is about 74 MHz, half the fine span, so the loop
 slips and searches again. The merged netlist that the transients use lay within
@@ -665,12 +661,12 @@ Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-.ci/run on a clean clone of 17a4817 they were as follows (one bench and corner on one core, the
-flow on two threads, 8 cores). That run took 83.3 minutes (the specification phase 62.8,
-the planted faults 19.9), and the benches of the specification phase used 253 CPU minutes,
-about 285 in all with the faults and the tests, against the aim of 60 minutes and 200 CPU
-minutes (ci-wall-time on the pending list). The page Run time tells where the time goes, what
-took it back and how the machines' speed varies between runs:
+.ci/run on a clean clone of 82986eb they were as follows (one bench and corner on one core, the
+flow on two threads, 8 cores). That run took 78.5 minutes (the specification phase 62.3,
+the planted faults 15.7), and the benches of the specification phase used 315.5 CPU minutes,
+against the aim of 60 minutes and 200 CPU minutes (ci-wall-time on the pending list). The page
+Run time tells where the time goes, what took it back and how the machines' speed varies
+between runs:
 
 .. include:: cpu_minutes.rst
 
@@ -678,7 +674,7 @@ Plots
 -----
 
 The tuning curves at every corner and the lock transient at tt with the loop model's history
-beside it and the phase noise by source at tt come from the whole CI run of 97e95eb (``make
+beside it and the phase noise by source at tt come from the whole CI run of 82986eb (``make
 plots-corners RUN=...``).
 
 .. image:: plots/tuning_corners.png

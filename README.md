@@ -42,15 +42,11 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 17a4817, with an empty HOME, on
-8 cores: 83.3 minutes in all, the specification phase 62.8 minutes and the planted faults
-19.9. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (28 of
-34 items; the six open ones are rows beyond the specification, each on the pending list), and
-the faults check passed 4 of 4. The runs of 8c0c148 and 08fcced gave the same figure in every
-row. Only SIGNOFF PASS is signed off, so this is not a sign-off. The buffer's duty trim came
-after that run: the two duty rows below are from the dco bench of the whole CI run of 519c793,
-which built the trim, and that run stopped in the model bench at ss on the ring's start (design
-failures), which 788a352 mends; no whole run of 788a352 is recorded here yet.
+`signoff run signoff/vioclk.toml`) on a clean clone of commit 82986eb, with an empty HOME, on
+8 cores: 78.5 minutes in all, the specification phase 62.3 minutes and the planted faults
+15.7. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (33 of
+38 items; the five open ones are rows beyond the specification, each on the pending list), and
+the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
@@ -59,12 +55,15 @@ transistor blocks at the same corner. The flow rows are from the routed logic (s
 flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
 passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C, with C1's hold leakage at VMID
 and at both ends of VCTRL's range. The margin is the distance to the nearer limit in the row's
-unit. Stretch rows gate nothing, and jitter_stretch is missed at ff (3.22 ps against 3, with
-three recorded attempts). The last nine rows are beyond the specification: the range rows
-under mismatch and hop are met, supply_pushing and pullin_offset are missed and stay on the
-pending list with their recorded attempts, hop_stale gives 2.09 µs at tt, 1.99 at ss and
-12.79 at ff, where a hop from an entry stored 20 °C away goes through a search,
-standby_power is missed (below), duty_trimmed is met, and hop_offset is not built yet.
+unit. Stretch rows gate nothing; jitter_stretch is met at ff by 0.003 ps. The last thirteen
+rows are beyond the specification: the range rows under mismatch, hop, duty_trimmed,
+cold_lock_held (the model's cold lock judged to the end of a run that keeps LOCKED for 10 µs,
+with the DCO carrying the drift of the DAC current after FAST falls) and the three handover
+rows (a transistor run at ss with the kit's gate tunnelling on through the fall of BOOST at
+LOCKED) are met; supply_pushing and pullin_offset are missed and stay on the pending list with
+their recorded attempts; hop_stale gives 2.09 µs at tt, 2.80 at ss and 12.78 at ff, where a
+hop from an entry stored 20 °C away goes through a search; standby_power is missed (below);
+and hop_offset is not built yet.
 
 The bias core and outputs, the DAC's reference and minimum source, the mirror and the gm are
 drawn as parallel instances, so that each one's threshold offset averages out, and the range
@@ -74,47 +73,51 @@ attempts.
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
-| lock_wander_typical | loop | ps | ≤ 2 | 0.033 |  |  | 1.967 |
+| lock_wander_typical | loop | ps | ≤ 2 | 0.062 |  |  | 1.938 |
 | lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_wander | loop | ps | ≤ 2 | 0.033 | 0.107 | 0.15 | 1.85 |
-| model_agreement | loop | % | ≤ 20 | 9.06 | 9.48 | 19.19 | 0.81 |
-| power | loop | mW | ≤ 20 | 4.832 |  |  | 15.17 |
-| power_every_corner (stretch) | loop | mW | ≤ 20 | 4.832 | 4.814 | 5.093 | 14.91 |
-| range_low | dco | GHz | ≤ 3.25 | 2.115 | 1.842 | 2.095 | 1.135 |
-| range_high | dco | GHz | ≥ 6.25 | 9.281 | 7.273 | 10.4 | 1.023 |
-| fine_span | dco | MHz | ≥ 150 | 311.9 | 159.5 | 444.1 | 9.5 |
-| dac_step | dco | MHz | ≤ 50 | 23.3 | 16.69 | 29.3 | 20.7 |
-| duty (stretch) | dco | % | ≤ 3 | 2.30 | 2.62 | 2.10 | 0.38 |
-| jitter | model | ps | ≤ 4 | 2.441 | 1.575 | 3.217 | 0.783 |
-| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.441 | 1.575 | 3.217 | -0.217 |
-| bw_min | model | MHz | ≥ 3 | 4.634 | 3.418 | 4.579 | 0.418 |
-| bw_max | model | MHz | ≤ 6 | 4.734 | 3.789 | 4.829 | 1.171 |
-| peaking | model | dB | ≤ 1.5 | 0.764 | 0.7 | 1.111 | 0.389 |
-| cold_lock | model | us | ≤ 20 | 12.63 | 12.53 | 12.58 | 7.372 |
-| relock | relock | us | ≤ 2 |  |  | 1.25 | 0.75 |
-| ref_spur | spur | dBc | ≤ -35 | -83.5 | -93.67 | -74.13 | 39.13 |
+| lock_wander | loop | ps | ≤ 2 | 0.062 | 0.326 | 0.041 | 1.674 |
+| model_agreement | loop | % | ≤ 20 | 13.93 | 13.08 | 13.33 | 6.07 |
+| power | loop | mW | ≤ 20 | 5.315 |  |  | 14.68 |
+| power_every_corner (stretch) | loop | mW | ≤ 20 | 5.315 | 5.19 | 5.64 | 14.36 |
+| range_low | dco | GHz | ≤ 3.25 | 2.117 | 1.844 | 2.098 | 1.133 |
+| range_high | dco | GHz | ≥ 6.25 | 9.292 | 7.279 | 10.42 | 1.029 |
+| fine_span | dco | MHz | ≥ 150 | 311.3 | 159 | 443.4 | 9 |
+| dac_step | dco | MHz | ≤ 50 | 26.01 | 18.82 | 32.23 | 17.77 |
+| duty (stretch) | dco | % | ≤ 3 | 2.3 | 2.62 | 2.09 | 0.38 |
+| jitter | model | ps | ≤ 4 | 2.295 | 1.447 | 2.997 | 1.003 |
+| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.295 | 1.447 | 2.997 | 0.003 |
+| bw_min | model | MHz | ≥ 3 | 4.649 | 3.408 | 4.63 | 0.408 |
+| bw_max | model | MHz | ≤ 6 | 4.75 | 3.79 | 4.898 | 1.102 |
+| peaking | model | dB | ≤ 1.5 | 0.762 | 0.702 | 1.102 | 0.398 |
+| cold_lock | model | us | ≤ 20 | 13.6 | 14.98 | 13.6 | 5.024 |
+| relock | relock | us | ≤ 2 |  |  | 1.138 | 0.862 |
+| ref_spur | spur | dBc | ≤ -35 | -83.29 | -94.09 | -74.26 | 39.26 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
-| logic_cases | logic | cases | ≥ 8 | 50 |  |  | 42 |
+| logic_cases | logic | cases | ≥ 8 | 56 |  |  | 48 |
 | reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
 | route_violations | flow | violations | ≤ 0 | 0 |  |  | 0 |
-| setup_slack | flow | ns | ≥ 0 | 0.3603 |  |  | 0.3603 |
-| hold_slack | flow | ns | ≥ 0 | 0.0256 |  |  | 0.0256 |
+| setup_slack | flow | ns | ≥ 0 | 0.3652 |  |  | 0.3652 |
+| hold_slack | flow | ns | ≥ 0 | 0.0219 |  |  | 0.0219 |
 | unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
 | derate | flow | % | ≥ 5 | 5 |  |  | 0 |
-| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.416 | 1.967 | 2.594 | 0.6562 |
-| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.599 | 7.154 | 8.803 | 0.9045 |
-| supply_pushing | dco | MHz/mV | ≤ 1 | 6.496 | 12.34 | 2.89 | -11.34 |
+| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.382 | 1.985 | 2.496 | 0.7537 |
+| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.59 | 7.128 | 8.789 | 0.8781 |
+| supply_pushing | dco | MHz/mV | ≤ 1 | 6.495 | 12.33 | 2.887 | -11.33 |
 | duty_trimmed | dco | % | ≤ 1 | 0.71 | 0.72 | 0.59 | 0.28 |
 | pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
-| hop | model | us | ≤ 2 | 0.48 | 0.348 | 0.432 | 1.52 |
-| hop_stale | model | us | ≤ 2 | 2.092 | 1.992 | 12.79 | -10.79 |
+| hop | model | us | ≤ 2 | 0.324 | 0.336 | 0.364 | 1.636 |
+| hop_stale | model | us | ≤ 2 | 2.092 | 2.8 | 12.78 | -10.78 |
 | hop_offset | model | us | ≤ 2 |  |  |  | no figure (pending) |
-| standby_power | standby | mW | ≤ 0.2 | 1.805 | 1.635 | 2.046 | -1.846 |
-
+| standby_power | standby | mW | ≤ 0.2 | 2.228 | 1.957 | 2.526 | -2.326 |
+| cold_lock_held | model | us | ≤ 20 | 13.6 | 14.98 | 13.6 | 5.024 |
+| handover_cycles | handover | cycles | ≤ 0 |  | 0 |  | 0 |
+| handover_wander | handover | ps | ≤ 2 |  | 0.978 |  | 1.022 |
+| handover_margin | handover | times | ≥ 2 |  | 16.4 |  | 14.4 |
 
 In standby the DAC keeps its current, which sets the standby power: the standby bench of the
-same run gives 1.81, 1.64 and 2.05 mW at tt, ss and ff at code 1023 (schematic), against the
-0.2 mW of the standby power row, which is open and on the pending list.
+same run gives 2.23, 1.96 and 2.53 mW at tt, ss and ff at code 1023 (schematic), against the
+0.2 mW of the standby power row, which is open and on the pending list. About 0.4 mW of it is
+the DAC reference's 640 µA, which lets the DAC's 440 pF gate line settle within BIAS.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the ports, the registers, every row
 with its margin, the stored codes and hops, the change of every margin with doubled wire loads,
@@ -124,31 +127,31 @@ the crossing runs and the planted faults. The measurement methods are in
 [DAC steps under mismatch](doc/dac_steps.rst) and [Logic layout](doc/flow.rst). The plots in
 [doc/plots](doc/plots) are the tuning curves at every corner and the lock transient at tt with
 the model's history beside it and the phase noise by source at tt, from the whole CI run of
-97e95eb, and the routed logic.
+82986eb, and the routed logic.
 
 CPU minutes of each bench in the same run (one bench and corner on one core, the flow on two
 threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 26.0 | 23.6 | 26.4 |
-| dco | 21.0 | 15.5 | 23.0 |
-| flow | 66.4 |  |  |
-| model | 9.8 | 8.5 | 9.5 |
-| spur | 5.9 | 4.6 | 5.4 |
-| relock |  |  | 16.5 (ff, 125 °C) |
-| standby | 0.5 | 0.5 | 0.5 |
-| logic | 6.4 |  |  |
+| loop | 23.8 | 21.9 | 24.5 |
+| handover |  | 22.5 |  |
+| dco | 27.7 | 21.1 | 36.0 |
+| flow | 68.1 |  |  |
+| model | 8.8 | 7.8 | 9.8 |
+| spur | 5.9 | 5.0 | 6.0 |
+| relock |  |  | 18.1 (ff, 125 °C) |
+| standby | 0.5 | 0.5 | 0.6 |
+| logic | 6.7 |  |  |
+| reset | 0.3 |  |  |
 
-The benches of the specification phase used 270 CPU minutes, against our aim of 60 minutes on
-8 cores and 200 CPU minutes (ci-wall-time on the pending list); two relock benches run by hand
-shared the machine for the run's first 17 minutes. The run of 08fcced, alone on the machine,
-gave the same figure in every row with 241 CPU minutes in its specification phase (58.1
-minutes). Every deck now merges its equal parallel devices, the seeded ones included, and
-carries the DAC written for its code where the code is static: on this machine the dco and loop
-benches at ff took 49.7 CPU minutes against 107.1 on a clean clone of 8279e0b. The flow, which
-signoff starts last, started 26 minutes in, took about 37 wall minutes on two threads and ended
-the specification phase; every other bench had ended 30 minutes in.
+The benches of the specification phase used 315.5 CPU minutes, against our aim of 60 minutes on
+8 cores and 200 CPU minutes (ci-wall-time on the pending list). The handover bench, new with
+the gate line's mend, took 22.5 of them, most of it its transient of the whole deck with gate
+tunnelling on; no other bench grew against the run of 519c793, and the dco bench's duty search
+keeps it above the 241 CPU minutes of the run of 08fcced. The flow, which signoff starts last,
+started 24.6 minutes in, took 38.0 wall minutes on two threads and ended the specification
+phase; the handover bench ended 49.3 minutes in and every other bench 36.8 minutes in.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
