@@ -204,12 +204,11 @@ def output_duty(corner, curve, netlists, frequencies, nominal):
     dies = {"nominal": (corner, "duty_nominal", nominal_code, levels, nominal_start, nominal_duty)}
     print(f"devices_duty_nominal = {deck.device_count(deck.merged_netlist(corner, code=nominal_code))}")
     duties, drifts, runs = {}, {}, {}
-    solved = [nominal_start]
     for seed, code in codes.items():
         seeded = dataclasses.replace(corner, netlist=output_netlists[seed])
+        solved = [die[4] for die in dies.values()]
         error, seed_start = bias_error(seeded, f"duty_preset_seed{seed}", code, levels, keep_op=True,
                                        neighbours=solved)
-        solved.append(seed_start)
         duty, drift, runs[seed] = judge(seeded, f"duty_seed{seed}", code, levels - error / slope,
                                         seed_start)
         dies[seed] = (seeded, f"duty_seed{seed}", code, levels - error / slope, seed_start, duty)

@@ -187,15 +187,17 @@ The loop bench's phase step carried a frequency step at ff
    (whole CI run of 6bcb6ee). The preset search set VCTRL in one step on the fine gain between
    VMID and VCAL, which left the DCO 0.92 MHz fast at code 387, so the settling run started with
    a frequency step as well as the phase step that the model is given. Its history fell below
-   the final phase and turned back before the run's end, and the tail fit took a final phase
-   4 ps too low. With VCTRL's change taken out, the ring's frequency in that run stayed within
-   0.1 MHz of the free-running probe's, so the probe's figure was right; giving the model that
-   offset still made the gap larger, 28.9, 19.7 and 24.2 % at ff, tt and ss (signoff sim of the
+   the final phase and turned back before the run's end, and the tail fit, which takes one
+   decaying mode, put the final phase below that turning point. With VCTRL's change taken out at that fine gain, the ring's frequency in that
+   run lay 0.8 to 1.5 MHz above the target, and 0.8 to 0.9 MHz over its second half (a reading
+   of its waveform), so the offset was in the run; giving the model the probe's offset still
+   made the gap larger, 28.9, 19.7 and 24.2 % at ff, tt and ss (signoff sim of the
    loop bench at each corner on the work tree over 6bcb6ee). The search now takes a second
    step on the secant between its two free runs near the target, which leaves the DCO 0.08,
    0.14 and 0.27 MHz off at ff, tt and ss, and the gap is 13.33, 13.93 and 13.08 % (signoff sim
-   of the loop bench at each corner, same work tree). The gap at tt rose from 8.83 %, which
-   suggests that the frequency step there had partly hidden the model's own gap.
+   of the loop bench at each corner, same work tree). At tt and ss the gap rose, from 8.83 % at
+   the lower of the two (whole CI run of 6bcb6ee), which suggests that the frequency step there
+   had partly hidden the model's own gap.
 
 C1's direct preset gate pulls VMID along
    A hop presets C1 for only 64 reference cycles, while C1 relaxes to VMID through R with a time

@@ -97,10 +97,9 @@ def find_preset(corner, f_target, extra=()):
     free = free_run(corner, "preset_1", deck.Controls(code=code), vctrl=vctrl,
                     ref_edge=DELAY_EDGE)
     delay = free["delay"]
-    # Two steps: the first on the fine gain between VMID and VCAL, the second on the secant
-    # between the two free runs near the target, where the gain differs from that wide secant
-    # (at ff the first step alone left the DCO 0.9 MHz fast, and the settling run's phase step
-    # then carried a frequency step that the model's step response does not).
+    # Two steps, so that the loop bench's settling run starts with a phase step alone: the first
+    # on the fine gain between VMID and VCAL, the second on the secant between the two free runs
+    # near the target, where the slope differs from that wide secant.
     vctrl_1, f_1 = vctrl, free["f"]
     vctrl += (f_target - f_1) / kfine
     free = free_run(corner, "preset_2", deck.Controls(code=code), vctrl=vctrl)

@@ -50,8 +50,8 @@ def test_a_secant_that_does_not_rise_falls_back_on_the_fine_gain(monkeypatch):
     found = preset.find_preset(None, F_TARGET)
     kfine = 4e6 / (VCAL - VMID)
     assert found["vctrl"] == pytest.approx(VMID + (2e6 + 1e6 + 1e6) / kfine)
-    with pytest.raises(deck.BenchError):
-        monkeypatch.setattr(preset, "free_run", lambda *a, **k: {"f": 6.0e9, "vctrl": VCAL,
-                                                                "delay": 0, "falling": [],
-                                                                "vring": 0})
+    monkeypatch.setattr(preset, "free_run", lambda *a, **k: {"f": 6.0e9, "vctrl": VCAL,
+                                                            "delay": 0, "falling": [],
+                                                            "vring": 0})
+    with pytest.raises(deck.BenchError, match="no positive gain"):
         preset.find_preset(None, F_TARGET)
