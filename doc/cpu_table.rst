@@ -94,6 +94,15 @@ fails at each of the three steps, before seed 2's point solves it. The flow
 started 24.6 minutes in, took 38.0 wall minutes on two threads and ended the specification
 phase; the handover bench ended 49.3 minutes in and every other bench 36.8 minutes in.
 
+The whole CI run of abe5ce7, whose benches differ from those of 82986eb only in how the dco
+bench lists the dies a failing short run falls back on, took 72.9 minutes on a clean clone with
+an empty HOME on 8 cores (the specification phase 56.6, the faults 15.7) and 283.4 CPU minutes
+in the benches of the specification phase, and every bench printed the same figures as in the
+run of 82986eb. No bench grew: each took 1 to 26 % fewer CPU minutes on the same decks (the
+loop bench 21.3, 20.5 and 22.2, the dco bench 25.0, 19.7 and 31.8, the handover bench 20.7, the
+relock bench 14.4 and the flow 63.2), which is the machine's speed in that session. The flow
+started 22.2 minutes in and took 35.0 wall minutes; the handover bench ended 44.8 minutes in.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 

@@ -38,8 +38,10 @@ Block diagram
 The DAC's units take their gates from a line filtered by 10 kΩ and 440 pF (36 kHz at tt with the
 unit gates), which cuts the bias generator's noise before the loop stops removing it, and FAST
 bypasses the resistor while the code may move. Once FAST falls, the units' gate tunnelling
-current flows through the resistor, so the DAC current drifts down with the line's time constant
-(6.3 µs at ss), by 0.03 % at ss and code 693, slowly enough for the unboosted loop to follow.
+current flows through the resistor, so the DAC current drifts down with the line's time
+constant: at ss and code 695 the line settles 0.072 mV below IB_DAC with 6.3 µs, and the
+unboosted pump reaches 16.4 times the current into C1 that following it asks (handover bench,
+schematic with gate tunnelling on, whole CI run of abe5ce7).
 The reference puts 640 µA into the DAC's diode, ten times what its ratio needs, so that the line
 charges and settles within the BIAS state. Resistors and capacitors are ideal; the 440 pF stands
 for a metal capacitor, because a thin-oxide one would leak far more than the units' gates.

@@ -868,11 +868,9 @@ the bench or run that covers each case, or says that nothing covers it yet.
      - dco bench, duty_trimmed_error_max_pct
    * - GL-0
      - serious
-     - At ss the unit gates' tunnelling current pulled the 200 kOhm gate line 1.4 mV down after
-       FAST fell, faster than the unboosted pump could follow after the shortest ACQUIRE, and
-       every channel lost lock.
-     - Filter of 10 kOhm and 440 pF with the same corner, a 640 uA reference, BIAS of 512
-       cycles (design failures, the DAC current drifted after FAST fell).
+     - At ss the unit gates' leakage drooped the 200 kOhm gate line after FAST fell, faster
+       than the unboosted pump followed; every channel lost lock.
+     - 10 kOhm and 440 pF, a 640 uA reference, BIAS of 512 cycles.
      - model bench, cold_lock_held; handover bench, handover_margin
    * - GL-1
      - moderate

@@ -152,6 +152,8 @@ tunnelling on; no other bench grew against the run of 519c793, and the dco bench
 keeps it above the 241 CPU minutes of the run of 08fcced. The flow, which signoff starts last,
 started 24.6 minutes in, took 38.0 wall minutes on two threads and ended the specification
 phase; the handover bench ended 49.3 minutes in and every other bench 36.8 minutes in.
+The whole run of abe5ce7, with the same decks, gave the same figure in every row in 72.9 minutes
+and 283.4 CPU minutes, on the same machine in a faster session.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
