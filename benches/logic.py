@@ -37,9 +37,9 @@ CASES = [
     ("jitter_second_sample_120ps", "jitter_delay_sweep", ["+late_ps=120", "+sweep_steps=16"]),
     ("handover_15mhz_high", "handover_15mhz_high", []),
     ("handover_15mhz_low", "handover_15mhz_low", []),
-    # Pump input offset of two sigma of the boosted pump at tt (0.112 V over 8 mismatch seeds at
-    # TRIM 0). On the side where the offset's drift runs away, the frequency check corrects the
-    # code through HOP.
+    # Pump input offset of 0.22 V, about three sigma of the pump over 32 mismatch seeds at TRIM 0
+    # (0.078 V unboosted, 0.053 V boosted, at tt). On the side where the offset's drift runs
+    # away, the frequency check corrects the code through HOP.
     ("handover_15mhz_high_offset_plus", "handover_15mhz_high", ["+cp_offset_v=0.22"]),
     ("handover_15mhz_high_offset_minus", "handover_15mhz_high", ["+cp_offset_v=-0.22"]),
     ("handover_15mhz_low_offset_plus", "handover_15mhz_low", ["+cp_offset_v=0.22"]),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model bench: every block and the pump's offset at the corner, then the logic with the
-real-number models (cold lock, rate hops, pull-in), and the sampled loop at the channels' ends."""
+real-number models (cold lock, rate hops, pull-in, cold lock under the pump's offset), and the
+sampled loop at the channels' ends."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +26,11 @@ LOOP_CHANNELS = (13, 25)
 COLD_LOCK_HELD_S = 10e-6
 
 OFFSET_SIGMAS = 2
+# the pump's offset at which every channel must still lock, and the seeds that give its sigma
+LOCK_OFFSET_SIGMAS = 3
+PUMP_OFFSET_SEEDS = 32
+# a die's offset leaves a static phase, taken as the mean over the run's last microsecond
+FINAL_PHASE_S = 1e-6
 
 HOPS = ((13, 25), (25, 13), (13, 14))
 HOP_HOLD_S = 1e-6
@@ -50,15 +56,17 @@ def logic_executable(workdir):
 
 
 def pump_offset_sigma(corner):
-    """The pump's input-offset sigma over the mismatch seeds at the corner, the largest over the
-    trims and both BOOST levels."""
-    missing = [name for name in ("mcseeds", "vtsigma") if name not in corner.params]
+    """The pump's input-offset sigma over PUMP_OFFSET_SEEDS seeds at the corner, the largest over
+    the trims and both BOOST levels."""
+    missing = [name for name in ("vtsigma",) if name not in corner.params]
     if missing:
         raise deck.BenchError("no corner parameter " + ", ".join(missing) + " for the mismatch seeds")
     started = deck.child_cpu_minutes()
+    # 32 seeds, not the corner's short run: the first 8 gave sigmas up to 28 % below
+    # those of 32 on both pumps (hand runs at tt)
     offsets = pump_offset.measure(corner.directory / "pump_offset", corner.header,
                                   corner.netlist.read_text(), corner.params["vtsigma"],
-                                  range(1, int(corner.params["mcseeds"]) + 1))
+                                  range(1, PUMP_OFFSET_SEEDS + 1))
     sigmas = pump_offset.spread(offsets)
     for (trim, boost), sigma in sigmas.items():
         print(f"pump_offset_sigma_v_trim_{trim}_boost_{boost} = {sigma:.4f}")
@@ -300,6 +308,69 @@ def pullin_figures(params_path, folder, offset_v):
     print(f"pullin_offset_worst: via {worst[0]}, offset {worst[1] * offset_v:+.4f} V")
 
 
+# cold lock on a die whose pump offset is three sigma of its mismatch
+
+def settled_lock_time(run):
+    """Time from EN to within 10 ps of the phase that the run ends at, and that phase."""
+    late = run.time_s >= run.time_s[-1] - FINAL_PHASE_S
+    if np.count_nonzero(late) < 2:
+        raise LockError(f"fewer than 2 samples in the run's last {FINAL_PHASE_S * 1e6:g} us")
+    final = float(np.mean(run.phase_error_s[late]))
+    return float(lock_time(run.time_s, run.phase_error_s - final, run.en_time_s)), final
+
+
+def offset_lock(params_path, folder, offset_v):
+    """Cold lock at every channel with the pump's transfer shifted by +offset_v and by -offset_v.
+    A run counts where it holds LOCKED as cold_lock_held asks; its time is that to within 10 ps
+    of the static phase that the offset leaves. Any run that does not count leaves out the
+    worst figure, so its row fails as not measured."""
+    workdir = folder / "offset_lock"
+    logic_executable(workdir)
+    gate = deck.CoreGate()
+    cases = [(n, sign, label) for n in CHANNELS for sign, label in ((1, "plus"), (-1, "minus"))]
+
+    def one(n, sign):
+        with gate.slot():
+            return rnm_sim.cold_lock(params_path, n, workdir, offset_v=sign * offset_v)
+
+    print(f"offset_lock_applied_v = {offset_v:.4f}")
+    times, failed = {}, []
+    pool = ThreadPoolExecutor(max_workers=RTL_WORKERS)
+    try:
+        futures = {(n, sign): pool.submit(one, n, sign) for n, sign, _ in cases}
+        for n, sign, label in cases:
+            name = f"n{n}_{label}"
+            try:
+                run = futures[n, sign].result()
+            except rnm_sim.SimulationError as error:
+                print(f"offset lock at N {n}, offset {sign * offset_v:+.4f} V: {error}",
+                      file=sys.stderr)
+                print(f"offset_lock_{name}: no run (see the bench's error output)")
+                failed.append(name)
+                continue
+            reasons = [held_lock_reason(run.history, COLD_LOCK_HELD_S)]
+            try:
+                seconds, final = settled_lock_time(run)
+                print(f"offset_lock_final_ps_{name} = {final * 1e12:.2f}")
+            except LockError as error:
+                reasons.append(f"no lock time, {error}")
+            reason = ", ".join(reason for reason in reasons if reason)
+            if reason:
+                print(f"offset_lock_{name}: not counted, {reason}")
+                failed.append(name)
+            else:
+                times[name] = seconds
+                print(f"offset_lock_us_{name} = {seconds * 1e6:.3f}")
+    finally:
+        pool.shutdown(cancel_futures=True)
+    if failed:
+        print(f"offset_lock: {len(failed)} of {len(cases)} runs do not count ({', '.join(failed)})")
+        return
+    worst = max(times, key=times.get)
+    print(f"offset_lock_us = {times[worst] * 1e6:.3f}")
+    print(f"offset_lock_worst: {worst}")
+
+
 def loop_figures(params, finals):
     """Bandwidth and peaking of the sampled loop at each end of the range, after trim; returns
     the loops."""
@@ -348,6 +419,10 @@ def main():
     with unjudged("pullin_offset"):
         pullin_figures(params_path, corner.directory, OFFSET_SIGMAS * offset_sigma)
     print(f"hop_pullin_cpu_minutes = {deck.child_cpu_minutes() - started:.2f}")
+    started = deck.child_cpu_minutes()
+    with unjudged("offset_lock"):
+        offset_lock(params_path, corner.directory, LOCK_OFFSET_SIGMAS * offset_sigma)
+    print(f"offset_lock_cpu_minutes = {deck.child_cpu_minutes() - started:.2f}")
     params = fit.read_params(params_path)
     loops = loop_figures(params, finals)
     jitter(corner, params, loops[25])

@@ -278,8 +278,12 @@ LSB, at most 16 codes, and goes through HOP again. An error of 30 counts (234 MH
 code beyond the DAC or a fourth correction sends the logic to SEARCH as a failed attempt. An
 error of 30 to 34 counts is a lock on the neighbouring channel, give or take the count's ends,
 and also sets HARMONIC in STATUS. The check also
-brings a die to lock whose pump offset keeps the boosted loop from pulling in, as long as the
-check is on; the pullin_offset row judges the loop with it off.
+brings to lock a die whose pump offset keeps the boosted loop from pulling in, where the
+offset's drift carries the count to 3 while ACQUIRE lasts. That holds for every hand-over error
+within ±15 MHz at N = 13, 19 and 25 with the pump's transfer shifted by up to 0.04 V, and at
+0.20 and 0.24 V. Between 0.08 and 0.16 V, an error of 10 to 15 MHz against the offset goes back
+to SEARCH (model with the logic, what-if runs on the fit of a model bench run at tt of this
+pump). The pullin_offset row judges the loop with the check off.
 
 A stored code drifts with temperature. The model bench measures the DCO at its 6.25 GHz code
 20 °C toward the middle of the range and the models carry that coefficient (schematic, model
@@ -488,6 +492,15 @@ commit a725d46 and in the whole run above). The ring restarts within 0.21 ns of 
 
 Supply, mismatch and temperature
 --------------------------------
+
+The pump's mirrors, tails and bias are 1-fin units, three times as many in the mirrors as their
+currents need, so that the pump's input offset averages. Over 32 seeds at TRIM 0 its sigma is
+0.053, 0.054 and 0.054 V with BOOST high and 0.078, 0.081 and 0.079 V with BOOST low, at tt, ss
+and ff (pump offset decks of the model bench, schematic, in its runs at each corner on this
+pump). The offset_lock row locks every channel in the model with the pump's transfer shifted by
+three sigma of the largest over the trims and both levels. The offset_die_cycles row hands over, at
+its own code for 3.25 GHz, the transistor deck of the drawn die with the largest boosted offset
+of 32 at tt. 3.25 GHz is the lowest rate, where the ring's sampled swing is smallest.
 
 The bias core and outputs, the DAC's reference diode and minimum source, the mirror and the gm
 are drawn as parallel instances of their devices. The specification gives every device its own

@@ -43,8 +43,9 @@ reading and hand calculation, not by simulation. The mend of the DAC's gate line
 lower resistance and larger capacitance with a larger reference) was read, in its first form of
 five times the reference with 40 kOhm and 110 pF, by a reviewer who had no part in it, with hand
 decks of the blocks at the corners and crossings and gate tunnelling on; that reading added GL-1
-to GL-6, and GL-0 is the fault that the mend answers. The last column names
-the bench or run that covers each case, or says that nothing covers it yet.
+to GL-6, and GL-0 is the fault that the mend answers. PO-0 is a fault whose mend, the pump's
+devices as more and smaller units, changes no block's function and had no separate reading. The
+last column names the bench or run that covers each case, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -413,9 +414,10 @@ the bench or run that covers each case, or says that nothing covers it yet.
        −15 and −13 MHz needed a second search, and at 0.14 V −10 MHz failed, inside the verify
        window's own acceptance. On silicon the search returns the same code, so the third
        attempt ends in FAIL. With BOOST high the sigma is 0.112 to 0.130 V.
-     - The frequency check of L-1 brings these dies to lock with one correction. The boosted
-       loop's own pull-in at two sigma is 0 to 5 MHz against the 15 MHz row, which stays
-       pending with three recorded attempts (design failures, pull-in under the pump's offset).
+     - The frequency check of L-1 brings the cases at ±0.22 V to lock with one correction, but
+       not every error of 10 to 15 MHz against an offset of 0.08 to 0.16 V (see PO-0). The
+       boosted loop's own pull-in at two sigma is 0 to 5 MHz against the 15 MHz row, which
+       stays pending (design failures, pull-in under the pump's offset).
      - logic bench, handover_15mhz_{high,low}_offset_{plus,minus} at ±0.22 V; model bench,
        pullin_offset at every corner (correction off)
    * - L-3
@@ -916,3 +918,9 @@ the bench or run that covers each case, or says that nothing covers it yet.
        that the hop at 3.25 GHz needs at ss (model what-if). The relock bench's fit at ff and
        125 °C carries its own drift.
      - relock bench; pending, gate-line-hot-supply
+   * - PO-0
+     - serious
+     - A drawn die's boosted pump offset (-0.37 V) lay beyond the ring's ±0.33 V swing at
+       3.25 GHz; it never locked.
+     - Every pump mirror, tail and bias device as more 1-fin units; boosted sigma 0.054 V.
+     - offset_die bench; model bench, offset_lock

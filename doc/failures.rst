@@ -81,6 +81,64 @@ Pump offset growing with temperature after the current was cut
    the kit's BSIM-CMG gets no gmin from ngspice. With rshunt = 1e9, as the fit runs it, the
    pump works there with the right sign.
 
+A drawn die never locked at 3.25 GHz
+   At tt the seed with the largest boosted pump offset of 32 (-0.367 V at TRIM 0, -0.354 V at
+   TRIM 2, the trim that the logic sets at its code) was handed over at its own code for
+   3.25 GHz with C1 and VCTRL at VMID and BOOST high. The ring's sampled swing there is
+   ±0.330 V, so the boosted pump's zero lay beyond it. Over 75 reference cycles the ring kept
+   slipping: the last ten were one DCO cycle off, and it ended 29.6 MHz above the channel
+   (offset_die bench at tt on the old pump). In the model with the logic, the pump's transfer
+   shifted by three sigma (0.401 V) left every channel searching again on one side of the
+   offset (model bench at tt on the old pump, offset_lock).
+
+   The offset came from the pump's mirrors and its bias. BOOST's share and its TRIM3 share
+   were one 10-fin and one 15-fin device a side, each with a whole 10 mV offset. The 5 uA
+   diode, its 1 uA copy and the tails' diode were single devices, so one offset moved every
+   tail unit together. Every other group had the 12 units that the currents need.
+
+   Every one of these is now a 1-fin unit: the mirror groups have three times as many (36 to a
+   diode) and the tails twice as many (12 a side at TRIM 0). Over 32 seeds at TRIM 0, tt, ss
+   and ff (pump_offset.py, hand runs of both pumps):
+
+   - boosted sigma: 0.134, 0.131 and 0.141 V before, 0.053, 0.054 and 0.054 V now;
+   - unboosted sigma: 0.112, 0.107 and 0.118 V before, 0.078, 0.081 and 0.079 V now.
+
+   With the transfer shifted by three sigma of the largest (0.233, 0.242 and 0.236 V), every
+   channel locks at every corner, in 17.0 µs at worst (model bench runs of the new pump at
+   each corner, offset_lock). The drawn die with the largest boosted offset of 32 at tt on the new
+   pump (-0.140 V at TRIM 0, -0.121 V at TRIM 2 with its units merged as the deck carries
+   them) locks at its code for 3.25 GHz, 3.9 MHz below the channel: no cycle off over the last
+   ten, and 0.04 MHz off at the end (offset_die bench at tt).
+
+   Costs of the units:
+
+   - A mirror unit carries a third of the current, so a step of the pump's input settles to
+     90 % in 0.63 ns, against 0.25 ns before (pump deck at tt by hand). That is well inside the
+     4 ns window.
+   - The pump's gain rose by 5 to 10 % (10 % at tt on the hand deck, 5.4 % in the fit at ss),
+     by a path not traced. The fit carries it.
+   - The nominal pump's zero-current input lies between -0.047 and +0.021 V over -40 to 125 °C
+     at tt, ss and ff, against -0.022 to +0.031 V before. It is largest at 125 °C (hand sweeps
+     of both pumps).
+   - The pump has 486 devices where it had 183. The merged decks carry the same groups, but the
+     model bench's 32 drawn offset decks take about 10 CPU minutes a corner.
+   - The DCO's fitted frequencies at ss moved by up to 0.17 MHz with the new pump in the deck,
+     by a path not traced. With them the phase after the hop from 25 to 13 at ss stays above
+     10 ps after BOOST falls until 1.94 µs, against 0.30 µs before. The old fit with only its
+     DCO table taken from the new one gives 1.93 µs (model bench at ss with both pumps, and
+     the hop case on the mixed fits).
+
+   The frequency check does not make up for the loop's own pull-in in every case. With the
+   check on, at tt, every hand-over error within ±15 MHz locks at N = 13, 19 and 25 with the
+   transfer shifted by 0.04, 0.20 or 0.24 V. Between 0.08 and 0.16 V, an error of 10 to 15 MHz
+   against the offset goes back to SEARCH, and the check made no correction in those runs (model
+   what-if runs on the fit of the new pump at tt).
+
+   The offset deck's ideal 5 uA source also let some seeds' operating points at ff put IB_CP
+   near 11 V, and the sweep up from -0.8 V stayed on that branch. The ff sigma therefore read
+   0.159 V for the old pump where 0.141 V is right. The deck's source now falls away near VDD,
+   as the bias block's output does.
+
 Divider and output buffer
 -------------------------
 

@@ -29,8 +29,8 @@ def sweep_file(trim, boost):
 
 
 def offset_deck(header, netlist, trims=TRIMS, boosts=BOOSTS):
-    """The pump alone with an ideal 5 uA bias, its window held open, swept at each trim and
-    BOOST level."""
+    """The pump alone with a 5 uA bias, its window held open, swept at each trim and BOOST
+    level."""
     lines = ["pump offset under mismatch",
              f".include {header}",
              f".include {netlist}",
@@ -43,7 +43,9 @@ def offset_deck(header, netlist, trims=TRIMS, boosts=BOOSTS):
              "Vcp CPEN 0 {vdd}",
              "Vbst BOOST 0 0",
              *[f"Vt{k} TRIM{k} 0 0" for k in range(deck.TRIM_BITS)],
-             "Ibias VDD IB_CP 5u",
+             "* 5 uA that falls away within tens of millivolts of VDD, as the bias block's output does:",
+             "* an ideal source let some seeds' operating points at ff put IB_CP near 11 V",
+             "Bbias VDD IB_CP I = 5u * tanh(max(v(VDD) - v(IB_CP), 0) / 0.03)",
              "",
              "* differential input around the detector's common mode",
              "Vd VD 0 0",

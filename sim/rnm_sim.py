@@ -113,12 +113,13 @@ def state_history(completed):
         raise SimulationError(f"the run's state history: {error}") from error
 
 
-def cold_lock(params_path, n, workdir):
+def cold_lock(params_path, n, workdir, offset_v=None):
     """Cold start at N from EN; returns the model's phase error at every sampling instant, the
     logic's code, measured gain and pump trim at the end of the run, and its state history.
 
-    The run lasts 7500 REF cycles (30 us), and its own verdict on states and flags is kept in
-    its log in workdir.
+    With offset_v (volts) the pump's transfer is shifted by that input offset. The run lasts
+    7500 REF cycles (30 us), and its own verdict on states and flags is kept in its log in
+    workdir.
     """
     if not 13 <= int(n) <= 25:
         raise SimulationError(f"N = {n} is outside 13..25")
@@ -126,8 +127,13 @@ def cold_lock(params_path, n, workdir):
     executable = workdir / EXECUTABLE
     if not executable.is_file():
         executable = compile(workdir)
-    trace = workdir / f"cold_lock_{n}.txt"
-    completed = run(executable, workdir, params_path, ["+case=cold_lock", f"+n={n}", f"+trace={trace}"])
+    plusargs = ["+case=cold_lock", f"+n={n}"]
+    name = f"cold_lock_{n}"
+    if offset_v is not None:
+        plusargs.append(f"+cp_offset_v={offset_v:.6f}")
+        name += f"_offset_{offset_v:+.6f}"
+    trace = workdir / f"{name}.txt"
+    completed = run(executable, workdir, params_path, plusargs + [f"+trace={trace}"])
     en_time = figure(completed, "en_time_s")
     finals = {name: int(figure(completed, name)) for name in FINALS}
     if en_time < 0:

@@ -457,3 +457,45 @@ def test_pullin_walks_print_in_a_fixed_order(monkeypatch, capsys, tmp_path):
     # each walk's runs stay together, in the walks' order
     assert runs == sorted(runs, key=lambda run: (model.PULLIN_VIAS.index(run[0]), run[1] == "-"))
     assert printed(output)["pullin_offset_mhz"] == 10
+
+
+# cold lock under the pump's offset
+
+def offset_lock_stand_in(static_ps=20.0, lost=(), failing=()):
+    """Cold locks that settle 5 us after EN at 1 us to a static phase of static_ps times the
+    offset's sign; the runs at (N, sign) in lost end outside LOCKED, those in failing raise."""
+    def run(params_path, n, workdir, offset_v=None):
+        sign = 1 if offset_v > 0 else -1
+        if (n, sign) in failing:
+            raise rnm_sim.SimulationError(f"no trace at N = {n}")
+        time_s = np.linspace(0, 30e-6, 3001)
+        error_s = np.where(time_s < 6e-6 + n * 1e-8, 80e-12, sign * static_ps * 1e-12)
+        history = HELD if (n, sign) not in lost else replace(HELD, final_state=3, locked_entries=2)
+        return rnm_sim.ColdLock(time_s, error_s, 1e-6, {}, history)
+    return run
+
+
+def test_offset_lock_times_settle_to_the_static_phase(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(deck, "idle_cores", lambda: 8)
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "cold_lock", offset_lock_stand_in())
+    model.offset_lock(tmp_path / "params.txt", tmp_path, 0.25)
+    output = capsys.readouterr().out
+    figures = printed(output)
+    assert figures["offset_lock_applied_v"] == pytest.approx(0.25)
+    assert figures["offset_lock_final_ps_n13_minus"] == pytest.approx(-20.0)
+    assert figures["offset_lock_us_n13_plus"] == pytest.approx(5.13, abs=0.02)
+    assert figures["offset_lock_us"] == pytest.approx(5.25, abs=0.02)
+    assert "offset_lock_worst: n25_" in output
+
+
+@pytest.mark.parametrize("options", [{"lost": ((13, -1),)}, {"failing": ((20, 1),)}])
+def test_an_offset_lock_that_does_not_count_leaves_out_the_worst(monkeypatch, capsys, tmp_path,
+                                                                 options):
+    monkeypatch.setattr(deck, "idle_cores", lambda: 8)
+    monkeypatch.setattr(model, "logic_executable", stand_in_executable)
+    monkeypatch.setattr(rnm_sim, "cold_lock", offset_lock_stand_in(**options))
+    model.offset_lock(tmp_path / "params.txt", tmp_path, 0.3)
+    output = capsys.readouterr().out
+    assert "offset_lock_us" not in printed(output)
+    assert "offset_lock: 1 of 26 runs do not count" in output

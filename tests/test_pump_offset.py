@@ -89,3 +89,11 @@ def test_spread_is_the_sample_deviation_of_each_setting():
 def test_spread_refuses_a_single_seed():
     with pytest.raises(deck.BenchError):
         pump_offset.spread({(0, 0): [0.1]})
+
+
+def test_the_bias_falls_away_before_vdd():
+    # an ideal source let some operating points put IB_CP far above the supply
+    lines = pump_offset.offset_deck("corner.sp", "sscp.sp").splitlines()
+    bias = [line for line in lines if line.split()[:3] == ["Bbias", "VDD", "IB_CP"]]
+    assert len(bias) == 1 and "tanh(max(v(VDD) - v(IB_CP), 0)" in bias[0]
+    assert not any(line.startswith("Ibias") for line in lines)

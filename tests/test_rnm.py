@@ -70,6 +70,16 @@ def test_cold_lock_returns_the_trace(executable):
     assert run.history.search_entries >= 1 and run.history.end_s == pytest.approx(30e-6, abs=10e-9)
 
 
+def test_cold_lock_with_an_offset_keeps_a_static_phase(executable):
+    # the detector's slope at N = 13 is about 0.7 V/rad, so 0.2 V leaves about 14 ps
+    runs = {offset: rnm_sim.cold_lock(parameters(), 13, executable.parent, offset_v=offset)
+            for offset in (0.2, -0.2)}
+    late = {offset: np.mean(run.phase_error_s[run.time_s > 29e-6]) for offset, run in runs.items()}
+    assert late[0.2] * late[-0.2] < 0
+    assert 8e-12 < abs(late[0.2]) < 25e-12 and 8e-12 < abs(late[-0.2]) < 25e-12
+    assert (executable.parent / "cold_lock_13_offset_+0.200000.txt").is_file()
+
+
 def test_cold_lock_refuses_a_channel_outside_the_range(tmp_path):
     with pytest.raises(rnm_sim.SimulationError):
         rnm_sim.cold_lock(parameters(), 26, tmp_path)

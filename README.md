@@ -191,7 +191,7 @@ model bench 14.1 (9.2 wall minutes, its fit's decks side by side on idle cores).
 | `make plots-corners RUN=... RUN_NAME="..."` | the datasheet's plots from a whole signoff run: tuning at every corner, lock and phase noise at tt |
 
 The pump's offset under mismatch is measured by `sim/pump_offset.py`, which the model bench
-runs at its corner (the boosted and unboosted sigma over 8 seeds). The hand decks take the kit
+runs at its corner (the boosted and unboosted sigma over 32 seeds). The hand decks take the kit
 from a header that `sim/blocks/header.py` writes from `$PDK_ROOT` and the corner table, so
 one deck serves every corner. A corner can be crossed with another's supply, temperature or
 passives, for example `python3 sim/blocks/run.py ss --at temp=-40 div16_tran`. The runs and
