@@ -16,7 +16,7 @@ two threads):
 
 .. include:: cpu_minutes.rst
 
-The table's run is that of commit 82986eb (The DAC's gate line, below). The whole run of
+The table's run is that of commit ae6f137 (The pump's units, below). The whole run of
 commit 17a4817 on a clean clone with an empty HOME on 8 cores took 83.3 minutes, 62.8 of them the specification phase and 19.9 the faults, and about
 285 CPU minutes with the tests: 253 for the benches of the specification phase, about 31 for the
 faults' runs (the filter fault's relock bench 20.9, the monitor fault's logic bench 7.7, the
@@ -102,6 +102,28 @@ run of 82986eb. No bench grew: each took 1 to 26 % fewer CPU minutes on the same
 loop bench 21.3, 20.5 and 22.2, the dco bench 25.0, 19.7 and 31.8, the handover bench 20.7, the
 relock bench 14.4 and the flow 63.2), which is the machine's speed in that session. The flow
 started 22.2 minutes in and took 35.0 wall minutes; the handover bench ended 44.8 minutes in.
+
+The pump's units
+~~~~~~~~~~~~~~~~
+
+The whole CI run of ae6f137, which draws every mirror, tail and bias device of the pump as more
+1-fin units and adds the offset_die bench and the model bench's cold locks under the pump's
+offset, took 86.6 minutes on a clean clone with an empty HOME on 8 cores (the specification
+phase 69.3, the faults 16.4) and 400.0 CPU minutes in the benches of the specification phase,
+against 315.5 for 82986eb and 283.4 for abe5ce7. It ended in SIGNOFF OPEN with every row of the
+specification met.
+
+Two benches grew with the change. The model bench took 22.7, 19.9 and 21.5 CPU minutes at tt,
+ss and ff against 8.8, 7.8 and 9.8: about 10 of them are the pump's offset decks, now 32 seeds
+of a pump with 486 devices drawn where there were 8 seeds of 183, and about 1 the 26 cold locks
+under three sigma of that offset. The offset_die bench is new and took 22.2 CPU minutes at tt,
+17.7 of them its 75-cycle transient of the whole deck at 3.25 GHz. The merged pump in every
+other deck has 69 devices, as before. Those benches ran 1.1 to 1.3 times as long as in the run
+of 82986eb (the loop bench 25.3, 23.7 and 26.4 against 23.8, 21.9 and 24.5, the dco bench 35.3,
+26.6 and 41.0 against 27.7, 21.1 and 36.0), which is the machine's speed in this session. The
+model bench at ff waited for a core until 21 minutes in, and the flow, which signoff queues
+after it, started 31 minutes in instead of 24.6, took 38 wall minutes and ended the
+specification phase; every other bench had ended by 57 minutes in.
 
 The three layers
 ~~~~~~~~~~~~~~~~

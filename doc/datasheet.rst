@@ -418,8 +418,8 @@ Results at every corner
 -----------------------
 
 Every figure in this section comes from the whole run of ``.ci/run`` (``make test``, which
-runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit 82986eb, with an empty
-HOME, on 8 cores, which took 78.5 minutes. It ended in **SIGNOFF OPEN**: every row of the
+runs ``signoff run signoff/vioclk.toml``) on a clean clone of commit ae6f137, with an empty
+HOME, on 8 cores, which took 86.6 minutes. It ended in **SIGNOFF OPEN**: every row of the
 specification passed at every corner, the five open items are rows beyond the specification
 on the pending list, and the faults check passed 4 of 4. Only SIGNOFF PASS is signed off.
 Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C, with R and C at 1.0, 1.2 and
@@ -434,18 +434,18 @@ and a negative one is a miss. Stretch rows gate nothing.
 
 Every row of the specification is met at every corner. The nearest to their limits are
 hold slack of the routed logic (22 ps), the fine span at ss (159 MHz against 150), bandwidth at
-ss (3.41 MHz against 3), peaking at ff (1.10 dB against 1.5) and jitter at ff (2.997 ps
-against 4; the 3 ps stretch row is met there by 0.003 ps). The output duty under mismatch is 2.62 %
-untrimmed and 0.72 % trimmed at worst. Of the rows beyond the specification, the range rows
-under mismatch, hop, duty_trimmed, cold_lock_held and the three handover rows are met,
-hop_stale is missed at every corner (2.09 µs at tt, 2.80 at
-ss, and at ff the hop from 13 to 25 goes through a search, 12.78 µs), supply_pushing is missed
-(Supply, mismatch and temperature), standby_power is missed (Power and standby), hop_offset is
-not built yet, and pullin_offset is missed: the boosted loop alone, with the pump's transfer
-shifted by two sigma of its boosted offset (0.223, 0.243 and 0.261 V), pulls in no hand-over
-error of 5 MHz of both signs. With the frequency check on, those dies lock after one correction
-(logic bench, hand-over cases at ±0.22 V). The three attempts at the loop's own figure are in
-the design failures.
+ss (3.60 MHz against 3), peaking at ff (1.08 dB against 1.5) and jitter at ff (2.953 ps
+against 4; the 3 ps stretch row is met there by 0.047 ps). The output duty under mismatch is 2.13 %
+untrimmed and 0.83 % trimmed at worst. Of the rows beyond the specification, the range rows
+under mismatch, hop (1.936 µs at ss, against 2), duty_trimmed, cold_lock_held, the three
+handover rows, offset_lock and offset_die_cycles are met, hop_stale is missed at tt and ff
+(3.18 µs at tt and, at ff, where the hop from 13 to 25 goes through a search, 12.90 µs) and met
+at ss (1.76 µs), supply_pushing is missed (Supply, mismatch and temperature), standby_power is
+missed (Power and standby), hop_offset is not built yet, and pullin_offset is missed: the
+boosted loop alone, with the pump's transfer shifted by two sigma of its input offset (0.155,
+0.161 and 0.157 V), pulls in 5, 0 and 5 MHz of both signs. With the frequency check on, the
+logic bench's hand-over cases at ±0.22 V lock after one correction, but not every die (Stored
+codes and rate hops). The four attempts at the loop's own figure are in the design failures.
 
 Power and standby
 -----------------
@@ -496,8 +496,7 @@ Supply, mismatch and temperature
 The pump's mirrors, tails and bias are 1-fin units, three times as many in the mirrors as their
 currents need, so that the pump's input offset averages. Over 32 seeds at TRIM 0 its sigma is
 0.053, 0.054 and 0.054 V with BOOST high and 0.078, 0.081 and 0.079 V with BOOST low, at tt, ss
-and ff (pump offset decks of the model bench, schematic, in its runs at each corner on this
-pump). The offset_lock row locks every channel in the model with the pump's transfer shifted by
+and ff (pump offset decks of the model bench, schematic, whole CI run of ae6f137). The offset_lock row locks every channel in the model with the pump's transfer shifted by
 three sigma of the largest over the trims and both levels. The offset_die_cycles row hands over, at
 its own code for 3.25 GHz, the transistor deck of the drawn die with the largest boosted offset
 of 32 at tt. 3.25 GHz is the lowest rate, where the ring's sampled swing is smallest.

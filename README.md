@@ -42,10 +42,10 @@ and searches again.
 ## Results
 
 The figures below come from the whole run of `.ci/run` (`make test`, and so
-`signoff run signoff/vioclk.toml`) on a clean clone of commit 82986eb, with an empty HOME, on
-8 cores: 78.5 minutes in all, the specification phase 62.3 minutes and the planted faults
-15.7. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (33 of
-38 items; the five open ones are rows beyond the specification, each on the pending list), and
+`signoff run signoff/vioclk.toml`) on a clean clone of commit ae6f137, with an empty HOME, on
+8 cores: 86.6 minutes in all, the specification phase 69.3 minutes and the planted faults
+16.4. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (35 of
+40 items; the five open ones are rows beyond the specification, each on the pending list), and
 the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
@@ -55,13 +55,16 @@ transistor blocks at the same corner. The flow rows are from the routed logic (s
 flow, slow and fast Liberty). Corners: tt 0.70 V 25 °C, ss 0.665 V 125 °C, ff 0.735 V −40 °C,
 passives at 1.0, 1.2 and 0.8; relock is judged at ff and 125 °C, with C1's hold leakage at VMID
 and at both ends of VCTRL's range. The margin is the distance to the nearer limit in the row's
-unit. Stretch rows gate nothing; jitter_stretch is met at ff by 0.003 ps. The last thirteen
+unit. Stretch rows gate nothing; jitter_stretch is met at ff by 0.047 ps. The last fifteen
 rows are beyond the specification: the range rows under mismatch, hop, duty_trimmed,
 cold_lock_held (the model's cold lock judged to the end of a run that keeps LOCKED for 10 µs,
 with the DCO carrying the drift of the DAC current after FAST falls) and the three handover
 rows (a transistor run at ss with the kit's gate tunnelling on through the fall of BOOST at
-LOCKED) are met; supply_pushing and pullin_offset are missed and stay on the pending list with
-their recorded attempts; hop_stale gives 2.09 µs at tt, 2.80 at ss and 12.78 at ff, where a
+LOCKED), offset_lock (the model's cold lock at every channel with the pump's transfer shifted
+by three sigma of its input offset) and offset_die_cycles (a transistor run at tt of the drawn
+die with the largest boosted pump offset of 32, handed over at its code for 3.25 GHz with BOOST
+high) are met; supply_pushing and pullin_offset are missed and stay on the pending list with
+their recorded attempts; hop_stale gives 3.18 µs at tt, 1.76 at ss and 12.90 at ff, where a
 hop from an entry stored 20 °C away goes through a search; standby_power is missed (below);
 and hop_offset is not built yet.
 
@@ -73,25 +76,25 @@ attempts.
 | Row | Bench | Unit | Limit | tt | ss | ff | Least margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | lock_cycles_typical | loop | cycles | ≤ 0 | 0 |  |  | 0 |
-| lock_wander_typical | loop | ps | ≤ 2 | 0.062 |  |  | 1.938 |
+| lock_wander_typical | loop | ps | ≤ 2 | 0.053 |  |  | 1.947 |
 | lock_cycles | loop | cycles | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_wander | loop | ps | ≤ 2 | 0.062 | 0.326 | 0.041 | 1.674 |
-| model_agreement | loop | % | ≤ 20 | 13.93 | 13.08 | 13.33 | 6.07 |
+| lock_wander | loop | ps | ≤ 2 | 0.053 | 0.181 | 0.132 | 1.819 |
+| model_agreement | loop | % | ≤ 20 | 11.51 | 9.98 | 13.95 | 6.05 |
 | power | loop | mW | ≤ 20 | 5.315 |  |  | 14.68 |
-| power_every_corner (stretch) | loop | mW | ≤ 20 | 5.315 | 5.19 | 5.64 | 14.36 |
-| range_low | dco | GHz | ≤ 3.25 | 2.117 | 1.844 | 2.098 | 1.133 |
+| power_every_corner (stretch) | loop | mW | ≤ 20 | 5.315 | 5.191 | 5.64 | 14.36 |
+| range_low | dco | GHz | ≤ 3.25 | 2.117 | 1.845 | 2.098 | 1.133 |
 | range_high | dco | GHz | ≥ 6.25 | 9.292 | 7.279 | 10.42 | 1.029 |
 | fine_span | dco | MHz | ≥ 150 | 311.3 | 159 | 443.4 | 9 |
-| dac_step | dco | MHz | ≤ 50 | 26.01 | 18.82 | 32.23 | 17.77 |
-| duty (stretch) | dco | % | ≤ 3 | 2.3 | 2.62 | 2.09 | 0.38 |
-| jitter | model | ps | ≤ 4 | 2.295 | 1.447 | 2.997 | 1.003 |
-| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.295 | 1.447 | 2.997 | 0.003 |
-| bw_min | model | MHz | ≥ 3 | 4.649 | 3.408 | 4.63 | 0.408 |
-| bw_max | model | MHz | ≤ 6 | 4.75 | 3.79 | 4.898 | 1.102 |
-| peaking | model | dB | ≤ 1.5 | 0.762 | 0.702 | 1.102 | 0.398 |
-| cold_lock | model | us | ≤ 20 | 13.6 | 14.98 | 13.6 | 5.024 |
-| relock | relock | us | ≤ 2 |  |  | 1.138 | 0.862 |
-| ref_spur | spur | dBc | ≤ -35 | -83.29 | -94.09 | -74.26 | 39.26 |
+| dac_step | dco | MHz | ≤ 50 | 26.01 | 18.81 | 32.23 | 17.77 |
+| duty (stretch) | dco | % | ≤ 3 | 1.74 | 2.13 | 1.57 | 0.87 |
+| jitter | model | ps | ≤ 4 | 2.259 | 1.401 | 2.953 | 1.047 |
+| jitter_stretch (stretch) | model | ps | ≤ 3 | 2.259 | 1.401 | 2.953 | 0.047 |
+| bw_min | model | MHz | ≥ 3 | 4.836 | 3.598 | 4.771 | 0.598 |
+| bw_max | model | MHz | ≤ 6 | 4.944 | 4.02 | 5.01 | 0.99 |
+| peaking | model | dB | ≤ 1.5 | 0.742 | 0.676 | 1.078 | 0.422 |
+| cold_lock | model | us | ≤ 20 | 13.51 | 13.57 | 13.63 | 6.372 |
+| relock | relock | us | ≤ 2 |  |  | 1.158 | 0.842 |
+| ref_spur | spur | dBc | ≤ -35 | -80.82 | -90.32 | -72.22 | 37.22 |
 | logic_failures | logic | cases | ≤ 0 | 0 |  |  | 0 |
 | logic_cases | logic | cases | ≥ 8 | 56 |  |  | 48 |
 | reset_unknowns | reset | outputs | ≤ 0 | 0 |  |  | 0 |
@@ -100,19 +103,21 @@ attempts.
 | hold_slack | flow | ns | ≥ 0 | 0.0219 |  |  | 0.0219 |
 | unconstrained | flow | endpoints | ≤ 0 | 0 |  |  | 0 |
 | derate | flow | % | ≥ 5 | 5 |  |  | 0 |
-| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.382 | 1.985 | 2.496 | 0.7537 |
-| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.59 | 7.128 | 8.789 | 0.8781 |
-| supply_pushing | dco | MHz/mV | ≤ 1 | 6.495 | 12.33 | 2.887 | -11.33 |
-| duty_trimmed | dco | % | ≤ 1 | 0.71 | 0.72 | 0.59 | 0.28 |
-| pullin_offset | model | MHz | ≥ 15 | 0 | 0 | 0 | -15 |
-| hop | model | us | ≤ 2 | 0.324 | 0.336 | 0.364 | 1.636 |
-| hop_stale | model | us | ≤ 2 | 2.092 | 2.8 | 12.78 | -10.78 |
+| range_low_mismatch | dco | GHz | ≤ 3.25 | 2.382 | 1.986 | 2.496 | 0.7536 |
+| range_high_mismatch | dco | GHz | ≥ 6.25 | 8.59 | 7.128 | 8.789 | 0.8782 |
+| supply_pushing | dco | MHz/mV | ≤ 1 | 6.495 | 12.33 | 2.888 | -11.33 |
+| duty_trimmed | dco | % | ≤ 1 | 0.76 | 0.83 | 0.72 | 0.17 |
+| pullin_offset | model | MHz | ≥ 15 | 5 | 0 | 5 | -15 |
+| hop | model | us | ≤ 2 | 0.32 | 1.936 | 0.364 | 0.064 |
+| hop_stale | model | us | ≤ 2 | 3.176 | 1.756 | 12.9 | -10.9 |
 | hop_offset | model | us | ≤ 2 |  |  |  | no figure (pending) |
 | standby_power | standby | mW | ≤ 0.2 | 2.228 | 1.957 | 2.526 | -2.326 |
-| cold_lock_held | model | us | ≤ 20 | 13.6 | 14.98 | 13.6 | 5.024 |
+| cold_lock_held | model | us | ≤ 20 | 13.51 | 13.57 | 13.63 | 6.372 |
 | handover_cycles | handover | cycles | ≤ 0 |  | 0 |  | 0 |
-| handover_wander | handover | ps | ≤ 2 |  | 0.978 |  | 1.022 |
-| handover_margin | handover | times | ≥ 2 |  | 16.4 |  | 14.4 |
+| handover_wander | handover | ps | ≤ 2 |  | 0.57 |  | 1.43 |
+| handover_margin | handover | times | ≥ 2 |  | 19.3 |  | 17.3 |
+| offset_lock | model | us | ≤ 20 | 14.01 | 15.27 | 17.02 | 2.984 |
+| offset_die_cycles | offset_die | cycles | ≤ 0 | 0 |  |  | 0 |
 
 In standby the DAC keeps its current, which sets the standby power: the standby bench of the
 same run gives 2.23, 1.96 and 2.53 mW at tt, ss and ff at code 1023 (schematic), against the
@@ -127,33 +132,35 @@ the crossing runs and the planted faults. The measurement methods are in
 [DAC steps under mismatch](doc/dac_steps.rst) and [Logic layout](doc/flow.rst). The plots in
 [doc/plots](doc/plots) are the tuning curves at every corner and the lock transient at tt with
 the model's history beside it and the phase noise by source at tt, from the whole CI run of
-82986eb, and the routed logic.
+ae6f137, and the routed logic.
 
 CPU minutes of each bench in the same run (one bench and corner on one core, the flow on two
 threads, 8 cores):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 23.8 | 21.9 | 24.5 |
-| handover |  | 22.5 |  |
-| dco | 27.7 | 21.1 | 36.0 |
-| flow | 68.1 |  |  |
-| model | 8.8 | 7.8 | 9.8 |
-| spur | 5.9 | 5.0 | 6.0 |
-| relock |  |  | 18.1 (ff, 125 °C) |
-| standby | 0.5 | 0.5 | 0.6 |
-| logic | 6.7 |  |  |
+| loop | 25.3 | 23.7 | 26.4 |
+| handover |  | 23.5 |  |
+| offset_die | 22.2 |  |  |
+| dco | 35.3 | 26.6 | 41.0 |
+| flow | 67.5 |  |  |
+| model | 22.7 | 19.9 | 21.5 |
+| spur | 6.3 | 5.2 | 6.4 |
+| relock |  |  | 17.5 (ff, 125 °C) |
+| standby | 0.7 | 0.5 | 0.6 |
+| logic | 7.1 |  |  |
 | reset | 0.3 |  |  |
 
-The benches of the specification phase used 315.5 CPU minutes, against our aim of 60 minutes on
-8 cores and 200 CPU minutes (ci-wall-time on the pending list). The handover bench, new with
-the gate line's mend, took 22.5 of them, most of it its transient of the whole deck with gate
-tunnelling on; no other bench grew against the run of 519c793, and the dco bench's duty search
-keeps it above the 241 CPU minutes of the run of 08fcced. The flow, which signoff starts last,
-started 24.6 minutes in, took 38.0 wall minutes on two threads and ended the specification
-phase; the handover bench ended 49.3 minutes in and every other bench 36.8 minutes in.
-The whole run of abe5ce7, with the same decks, gave the same figure in every row in 72.9 minutes
-and 283.4 CPU minutes, on the same machine in a faster session.
+The benches of the specification phase used 400.0 CPU minutes, against our aim of 60 minutes on
+8 cores and 200 CPU minutes (ci-wall-time on the pending list). Two benches grew with the pump's
+units: the model bench, to 19.9 to 22.7 CPU minutes a corner from 7.8 to 9.8, as it now takes
+the pump's offset over 32 seeds of a pump with 486 devices drawn (about 10 CPU minutes), and the
+new offset_die bench took 22.2, most of it its 75-cycle transient of the whole deck. The
+merged pump has 69 devices, as before, and the other benches ran 1.1 to 1.3 times as long as in
+the run of 82986eb (the dco bench 35.3, 26.6 and 41.0 against 27.7, 21.1 and 36.0), which is the
+machine's speed in this session. The flow, which signoff starts last, started 31 minutes in, took 38 wall minutes
+on two threads and ended the specification phase; the offset_die bench ended 56 minutes in and
+every other bench 57 minutes in.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
