@@ -159,8 +159,8 @@ new offset_die bench took 22.2, most of it its 75-cycle transient of the whole d
 merged pump has 69 devices, as before, and the other benches ran 1.1 to 1.3 times as long as in
 the run of 82986eb (the dco bench 35.3, 26.6 and 41.0 against 27.7, 21.1 and 36.0), which is the
 machine's speed in this session. The flow, which signoff starts last, started 31 minutes in, took 38 wall minutes
-on two threads and ended the specification phase; the offset_die bench ended 56 minutes in and
-every other bench 57 minutes in.
+on two threads and ended the specification phase; the handover bench ended 57 minutes in, the
+offset_die bench 56 and every other bench by 42.
 [Run time](doc/cpu_table.rst) tells where the time goes and what took it back.
 
 ## Running it
