@@ -125,6 +125,13 @@ model bench at ff waited for a core until 21 minutes in, and the flow, which sig
 after it, started 31 minutes in instead of 24.6, took 38 wall minutes and ended the
 specification phase; every other bench had ended by 57 minutes in.
 
+The whole CI run of f6db2c9, which adds only the results of that run, its plots and the tt
+parameter file refitted on the new pump, took 90.8 minutes on a clean clone with an empty HOME
+on 8 cores (the specification phase 72.7, the faults 17.0) and 425.2 CPU minutes in the benches
+of the specification phase. Every bench printed the same figures as in the run of ae6f137, and
+each took 0.96 to 1.13 times its CPU minutes there (the flow 75.8 against 67.5, the offset_die
+bench 25.0 against 22.2), which is the machine's speed.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 
