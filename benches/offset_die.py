@@ -60,9 +60,8 @@ def merged_offset(corner, die, trim):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "die_merged.spice"
     netlist.write_text(deck.merge_parallel(die.netlist.read_text()))
-    deck.run_ngspice(folder, "offset_merged",
-                     pump_offset.offset_deck(corner.header, netlist.name, (trim,), (1,)))
-    return pump_offset.zero_input(*pump_offset.read_sweep(folder / pump_offset.sweep_file(trim, 1)))
+    return pump_offset.run_offsets(folder, "offset_merged", corner.header, netlist.name, (trim,),
+                                   (1,))[trim, 1]
 
 
 def handover(corner, preset, trim):

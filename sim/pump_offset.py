@@ -110,12 +110,19 @@ def measure(directory, header, source, sigma=SIGMA, seeds=SEEDS, trims=TRIMS, bo
         # second order moved the offset sigma by up to a fifth at ff (whole CI run of 08fcced),
         # and this deck costs under a CPU minute
         netlist.write_text(text)
-        deck.RUN_COUNT["runs"] += 1
-        deck.run_ngspice(directory, f"offset_seed{seed}",
-                         offset_deck(header, netlist.name, trims, boosts))
-        for trim, boost in offsets:
-            offsets[trim, boost].append(zero_input(*read_sweep(directory / sweep_file(trim, boost))))
+        for key, value in run_offsets(directory, f"offset_seed{seed}", header, netlist.name,
+                                      trims, boosts).items():
+            offsets[key].append(value)
     return offsets
+
+
+def run_offsets(directory, name, header, netlist, trims=TRIMS, boosts=BOOSTS):
+    """Zero-input offset of the pump in netlist (a file name in directory) at each trim and
+    BOOST level, as {(trim, boost): volts}, from one run of the offset deck."""
+    deck.RUN_COUNT["runs"] += 1
+    deck.run_ngspice(directory, name, offset_deck(header, netlist, trims, boosts))
+    return {(trim, boost): zero_input(*read_sweep(Path(directory) / sweep_file(trim, boost)))
+            for boost in boosts for trim in trims}
 
 
 def spread(offsets):
