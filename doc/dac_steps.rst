@@ -31,7 +31,7 @@ Current to frequency
    every seed is mapped through it.
 
 Figure
-   dac_step_max_mhz is the largest |f(c+1) − f(c)| over every code, both signs and every seed.
+   dac_step_max_mhz is the largest ``|f(c+1) − f(c)|`` over every code, both signs and every seed.
    The bench also prints the seed, code and sign of that step, and the largest step without
    mismatch.
 
@@ -44,89 +44,86 @@ Transient of the worst step
 Results
 -------
 
-From single `signoff sim signoff/vioclk.toml dco --corner CORNER` runs at each corner on commit
-a797fad, on the schematic, with each unary unit built of 16 two-fin devices and each binary
-weight of one-fin devices:
+From the dco bench at each corner in the whole CI run of ae6f137, on the schematic, with each
+unary unit built of 16 two-fin devices and each binary weight of one-fin devices. Every figure
+is the worst of the eight dies drawn (seeds 1 to 8); a larger sample of dies would give larger
+steps, and no run with more seeds is made.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest step, DC map (MHz)
+     - Largest step over the eight dies, DC map (MHz)
      - Worst seed, code, sign
      - Same step in a transient (MHz)
      - Gap (MHz)
      - Largest step without mismatch (MHz)
    * - tt
-     - 23.30
-     - 5, 223 to 224, rising
-     - 23.29
-     - −0.02
-     - 13.73
+     - 26.01
+     - 1, 31 to 32, rising
+     - 25.55
+     - −0.46
+     - 13.59
    * - ss
-     - 17.37
-     - 1, 15 to 16, rising
-     - 17.33
-     - −0.04
-     - 11.68
+     - 18.81
+     - 1, 31 to 32, rising
+     - 18.75
+     - −0.07
+     - 11.54
    * - ff
-     - 32.94
-     - 5, 223 to 224, rising
-     - 33.00
-     - 0.06
-     - 14.63
+     - 32.23
+     - 1, 31 to 32, rising
+     - 32.20
+     - −0.03
+     - 14.51
 
-The gap is the transient's step less the mapped one. Each corner made 62 ngspice runs (9 DC
-sweeps, the tuning curve, the fine span and the two step transients) with no rerun, in 31.3,
-26.2 and 33.9 CPU minutes at tt, ss and ff, with six other benches sharing the 8 cores.
+The gap is the transient's step less the mapped one. The step without mismatch is largest at
+code 0 to 1 at every corner. The dco bench, of which these runs are a part, made 153, 137 and
+165 ngspice runs with no rerun at tt, ss and ff, in 35.3, 26.6 and 41.0 CPU minutes.
 
-The limit is 50 MHz, so ff keeps 34 % of margin. The worst steps are still carries: at tt and ff
-from B[4:0] = 31 into the seventh unit, and at ss from B[3:0] = 15 into B4. With the earlier DAC
-(units of 8 four-fin devices, fin-scaled binary devices) the same bench gave 35.49, 27.09 and
-45.11 MHz in the whole CI run of commit 585e11a, and 36.40, 24.37 and 50.89 MHz in that of
-commit 3f79735, after devices added ahead of the units had moved every seed's draw. The design
-failures give the cause and the choice of the unit.
+The limit is 50 MHz; the largest step of the eight dies drawn at ff, 32.23 MHz, is 17.77 MHz
+inside it. At every corner the worst step is the same carry on the same die, from B[4:0] = 31
+into the first unit, at 2.49, 2.19 and 2.45 GHz at tt, ss and ff, below the channels' band.
+The design failures give the earlier DACs, the cause of their larger steps and the choice of
+the unit.
 
 Over the steps whose span from f(c) to f(c+1) reaches into the channels' band, 3.25 to
 6.25 GHz, the bench prints the largest forward and backward step, through model/steps.py's
 band_steps, as dac_step_band_forward_mhz and dac_step_band_backward_mhz with their seed and
 code. The frequency is the seed's own at the lower code, read from the run's dac_codes.csv.
+These too are the worst of the eight dies drawn.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest step in the band (MHz)
+     - Largest step in the band over the eight dies (MHz)
      - Seed, code, frequency
-     - Largest backward step in the band (MHz), seed, code, frequency
+     - Largest backward step in the band over the eight dies (MHz), seed, code, frequency
    * - tt
-     - +23.30
-     - 5, 223, 5.55 GHz
-     - −5.58; 4, 127, 3.33 GHz
+     - +19.12
+     - 8, 111, 3.54 GHz
+     - −3.25; 5, 351, 5.42 GHz
    * - ss
-     - +16.38
-     - 5, 223, 4.26 GHz
-     - −0.06; 4, 671, 6.22 GHz
+     - +12.24
+     - 8, 175, 3.48 GHz
+     - −0.71; 5, 351, 4.57 GHz
    * - ff
-     - +28.02
-     - 6, 319, 5.27 GHz
-     - −6.67; 6, 159, 3.70 GHz
+     - +26.08
+     - 8, 79, 3.31 GHz
+     - −7.97; 5, 351, 5.69 GHz
 
 The plan budgets the handover at ±15 MHz: the logic bench's handover_15mhz_high and
 handover_15mhz_low cases hand over 15 MHz off, and its dac_step_below and dac_step_above cases
-run a 20 MHz backward step beside a channel. A channel inside the largest forward gap, 28.02 MHz
-at ff, is at most 14.01 MHz from a code, and the largest backward step, 6.67 MHz, is smaller
-than the one those cases run. With the earlier DAC the gaps were 39 to 51 MHz at ff and a
-backward step reached 30 MHz, beyond both cases.
+run a 20 MHz backward step beside a channel. On the worst of the eight dies drawn, a channel
+inside the largest forward gap, 26.08 MHz at ff, is at most 13.04 MHz from a code, and the
+largest backward step, 7.97 MHz, is smaller than the one those cases run. A die beyond the
+eight can have a wider gap or a larger backward step than these.
 
-The same tables show how far mismatch moves the whole tuning curve, not only its steps. The
-current that the ring gets at code 0 ranges from 0.63 to 1.80 times the nominal one over the
-eight seeds at ff, and at code 1023 from 0.74 to 1.30 times, so seed 5 at ff maps to 3.32 GHz
-at code 0, above the band's 3.25 GHz, while the range rows are judged without mismatch. Most
-of it comes from the constant-gm bias core: at code 0 and ff its current is 8.23 µA on the
-nominal netlist, 11.82 µA on seed 5 and 7.20 µA on seed 2 (DC operating points of the same
-run's netlists), and the DAC's reference and the fine transconductor follow it. The core, the
-bias outputs, the DAC's reference and minimum source, the mirror and the gm are now drawn as
-parallel instances, and the range rows under mismatch judge the ends on a die three sigma out:
-2.59 GHz at code 0 and 8.86 GHz at code 1023 at ff, from eight seeds (dco bench, whole CI run
-of 97e95eb).
+The same tables show how far mismatch moves the whole tuning curve, not only its steps. Over
+the eight seeds at ff, the current that the ring gets ranges from 0.82 to 1.02 times the
+nominal one at code 0 and from 0.89 to 1.10 times at code 1023 (the run's dac_codes.csv). The
+bias core, the bias outputs, the DAC's reference and minimum source, the mirror and the gm are
+drawn as parallel instances, so that their offsets average, and the range rows under mismatch
+judge the ends on a die three sigma out of the eight seeds: 2.50 GHz at code 0 and 8.79 GHz at
+code 1023 at ff (the same run).

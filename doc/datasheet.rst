@@ -484,11 +484,15 @@ DAC's 440 pF gate line settle within BIAS:
 
 A channel's code lies between the two, so its standby power does too. The ring's swing in
 standby stays under a millivolt at every corner (the bench fails above 50 mV). Wake-up is the
-relock row: the phase error is within 10 ps 0.670 µs after STBY falls, after 100 µs of standby
-at ff and 125 °C, with the loop locked at the bottom of VCTRL's range, where C1 leaks most
-(model, with the filter's hold leakage at VMID and at both ends of VCTRL's range from the
-relock bench's transistor deck; the same figure in the signoff sim of the relock bench on
-commit a725d46 and in the whole run above). The ring restarts within 0.21 ns of STBY falling (relock bench's fit).
+relock row: the phase error is within 10 ps 1.158 µs after STBY falls, after 100 µs of standby
+at ff and 125 °C, with C1's hold leakage that of the top of VCTRL's range, where C1 leaks most
+(4.19 nA). The figure is the model's, with the filter's hold leakage at VMID and at both ends
+of VCTRL's range from the relock bench's transistor deck (relock bench, schematic blocks,
+whole CI run of ae6f137). It is taken with VMID's fine gain at every level: the model's loop
+locks near VMID, and only the leakage is that of the level. The DCO's fine gain at the ends of
+the range is about a fifth of VMID's (design review, CP-5), so the figure is not that of a loop
+locked at an end, and no run gives that one (Relock after standby, What is not modelled). The
+ring restarts within 0.21 ns of STBY falling (relock bench's fit).
 
 Supply, mismatch and temperature
 --------------------------------
@@ -665,19 +669,19 @@ only if it turns from pass to fail:
      - unconstrained row (flow stopped after the floorplan), 18 endpoints
 
 The figures in the last column are from single runs of the benches on the faulted copies; the
-planted faults notes give them with their runs. In the whole run above, the faults check
-passed 4 of 4 in 585 s: each fault turned its check from pass to fail (relock 3.038 µs at ff and
-125 °C with the filter fault, the logic bench's harmonic hand-over case, 18 unconstrained
-endpoints with the flow stopped after the floorplan, and a ring swing of 381.1 mV in standby at
-ss).
+planted faults notes give them with their runs. In the whole CI run of ae6f137, the faults
+check passed 4 of 4 in 984 s: each fault turned its check from pass to fail (relock 3.046 µs at
+ff and 125 °C with the filter fault, the logic bench's harmonic hand-over case, 18
+unconstrained endpoints with the flow stopped after the floorplan, and a ring swing of
+382.7 mV in standby at ss).
 
 Bench CPU minutes
 -----------------
 
 Each bench prints the CPU minutes of its ngspice, Icarus and flow runs. In the whole run of
-.ci/run on a clean clone of 82986eb they were as follows (one bench and corner on one core, the
-flow on two threads, 8 cores). That run took 78.5 minutes (the specification phase 62.3,
-the planted faults 15.7), and the benches of the specification phase used 315.5 CPU minutes,
+.ci/run on a clean clone of ae6f137 they were as follows (one bench and corner on one core, the
+flow on two threads, 8 cores). That run took 86.6 minutes (the specification phase 69.3,
+the planted faults 16.4), and the benches of the specification phase used 400.0 CPU minutes,
 against the aim of 60 minutes and 200 CPU minutes (ci-wall-time on the pending list). The page
 Run time tells where the time goes, what took it back and how the machines' speed varies
 between runs:
@@ -688,7 +692,7 @@ Plots
 -----
 
 The tuning curves at every corner and the lock transient at tt with the loop model's history
-beside it and the phase noise by source at tt come from the whole CI run of 82986eb (``make
+beside it and the phase noise by source at tt come from the whole CI run of ae6f137 (``make
 plots-corners RUN=...``).
 
 .. image:: plots/tuning_corners.png

@@ -621,9 +621,10 @@ last column names the bench or run that covers each case, or says that nothing c
      - The real-number DCO's fine path is linear at the K_fine of the locked code, so a wake-up
        at an end level differs from the VMID one only in its leakage, not in its loop gain.
      - None in the model. Relock after standby says that only the leakage is taken at each
-       level. The slowest end level took 0.670 µs when this was filed and takes 1.250 µs since
-       the fit's decks merge, and CP-5 estimates that the end level's own fine gain would take
-       it past 2 µs, so the margin is no longer large against the gain's spread.
+       level. The slowest end level took 0.670 µs when this was filed; in the whole CI run of
+       ae6f137 it is the top of the range, at 1.158 µs, and CP-5 estimates that the end level's
+       own fine gain would take it past 2 µs, so the margin is not large against the gain's
+       spread.
      - relock bench, per-level figures (relock_at_vctrl_min_us and the others)
    * - R7-5d
      - minor

@@ -22,7 +22,7 @@ move a figure past its limit.
      - loop filter (circuit, model row)
      - C1 written as 8 pF in place of 80 pF
      - relock (relock bench at ff and 125 °C), at most 2 µs
-     - 0.670 / 3.038 µs
+     - 1.158 / 3.046 µs
      - relock bench at ff and 125 °C, schematic blocks and model
    * - ``monitor_harmonic_low``
      - lock monitor (logic)
@@ -59,13 +59,13 @@ How each is caught
 
    The entry names the relock row, which catches the same slip at its one corner for about a
    third of the CPU of the model bench at three corners. In standby C1 holds the level the
-   loop locked at, and at the ends of VCTRL's range C1's hold leakage is 3.2 nA at the bottom
-   and 2.4 nA at the top at ff and 125 °C (leakage deck of the relock bench). On 8 pF in place of 80
-   it droops C1 ten times as far over the 100 µs of standby, so the wake-up starts about ten
-   times further off, and the slowest relock rises from 0.670 to 3.038 µs at the top of the
-   range (2.990 µs at the bottom, 0.178 µs at VMID), against the row's 2 µs. With C1's
-   leakage taken at VMID alone, as the bench did before, the slip gave 0.178 µs and went
-   uncaught by that row.
+   loop locked at, and at the ends of VCTRL's range C1's hold leakage is −2.35 nA at the bottom
+   and 4.19 nA at the top at ff and 125 °C (leakage deck of the relock bench). On 8 pF in place
+   of 80 it droops C1 ten times as far over the 100 µs of standby, so the wake-up starts about
+   ten times further off, and the slowest relock rises from 1.158 µs at the top of the range to
+   3.046 µs at the bottom (2.998 µs at the top, 0.154 µs at VMID), against the row's 2 µs. With
+   C1's leakage taken at VMID alone the slip gives 0.154 µs, inside the row, so only the levels
+   at the ends of the range catch it.
 
 ``monitor_harmonic_low``
    The monitor takes a count of 16(N ± 1), give or take one, as a harmonic false lock. The slip
@@ -108,13 +108,12 @@ tt (no layout exists). The model bench took 12.3 CPU minutes with the fault and 
 (31 ngspice runs each, no rerun), and the logic bench 9.3 and 8.6. Only tt was run for the
 filter fault here. When the entry named the peaking row, signoff's own fault run repeated the
 model bench at ss and ff as well, about 35 CPU minutes in a whole run; the relock row that it
-names now runs the relock bench at its one corner, about 12.
+names now runs the relock bench at its one corner, about 18.
 
-The relock figures of ``filter_c1_value`` are from ``signoff sim signoff/vioclk.toml relock
---corner ff --at temp=125``, run on a clone of commit 764e9f1 with the patch applied (11.4 CPU
-minutes, 9.0 wall minutes) and on a clean clone of commit a725d46, whose leakage sweep adds its
-margin past the pump's range (11.6 CPU minutes, the same 0.670 µs), each from the model with
-its parameters fitted to the schematic blocks.
+The relock figures of ``filter_c1_value`` are from the whole CI run of ae6f137: its relock
+bench at ff and 125 °C (17.5 CPU minutes) and the faults check's run of the same bench on the
+copy with the patch applied (18.2 CPU minutes, 16.3 wall minutes), each from the model with its
+parameters fitted to the schematic blocks and VMID's fine gain at every level.
 
 The ``mirror_clamp_8_fins`` figure is from ``signoff sim signoff/vioclk.toml standby --corner ss``
 on a clone of commit 6c0b30a with the patch applied (the ring swung 380.7 mV at code 1023); the

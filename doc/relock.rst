@@ -66,8 +66,9 @@ range). Its zooms took VMID from 0.110 to 0.242 µs and left the top of the rang
 0.534 µs. Where the leakage is large, the relock is set by pulling in the frequency error at
 wake-up and changes little with the phase, so the coarse grid already ranks the levels. Where
 it is small, as at VMID, the slowest run sits on a sharp peak that only the zoom finds, so such
-a level can hide a slower run than its coarse grid shows. At ff and 125 °C the bottom of the
-range is 0.43 µs slower than VMID's zoomed figure, so that does not decide the figure here.
+a level can hide a slower run than its coarse grid shows. In the run below the slowest end
+level is 1.05 µs slower than VMID's coarse grid, far more than the 0.13 µs that VMID's zooms
+added in that variant, so a zoom at VMID would not change the figure.
 
 The bandwidth is that of the sampled loop model at the code and trim that the RTL held in
 LOCKED, with K_fine at that code from the fit, both at the locked trim and with BOOST.
@@ -77,11 +78,11 @@ Results
 
 The figures come from the model, with the leakage, gains and restart time from the schematic
 blocks at the same corner (no layout exists yet). They were made by the relock bench at ff and
-125 °C in the whole CI run of 8c0c148 (the ff corner at 0.735 V with passives at 0.8), with
+125 °C in the whole CI run of ae6f137 (the ff corner at 0.735 V with passives at 0.8), with
 BSIM-CMG's gate tunnelling on (igcmod = 1), which converged at DC at all three levels. Its
-block fit takes every deck with its equal parallel devices merged. Before that, the drawn pump
-deck's 1 GOhm shunts on the internal nodes of its devices put the bottom of the pump's range at
-0.130 V, where C1 leaks 3.18 nA and the relock took 0.666 µs (design failures, Simulation).
+block fit takes every deck with its equal parallel devices merged. At every level the model's
+loop locks near VMID with VMID's fine gain, and only the leakage is that of the level (What is
+not modelled).
 
 .. list-table::
    :header-rows: 1
@@ -94,44 +95,44 @@ deck's 1 GOhm shunts on the internal nodes of its devices put the bottom of the 
      - Note
    * - lock level of C1 and VCTRL (V)
      - 0.339
-     - 0.120
-     - 0.570
+     - 0.140
+     - 0.590
      - VMID and the pump's range from the fit
    * - relock to 10 ps after 100 µs of standby (µs)
-     - 0.110
-     - 1.250
-     - 0.558
-     - limit 2 µs; the zooms ran at the bottom, the other two are their coarse grid's slowest
+     - 0.106
+     - 0.358
+     - 1.158
+     - limit 2 µs; the zooms ran at the top, the other two are their coarse grid's slowest
    * - C1 discharge current (pA)
-     - 31.2
-     - −4319
-     - 2387
-     - −4318 at the bottom with igcmod = 0
+     - 31.0
+     - −2350
+     - 4191
+     - 4175 at the top with igcmod = 0
    * - VCTRL discharge current at the level (pA)
      - −67.8
-     - −1144
-     - 696
+     - −655
+     - 1187
      - at VMID: filter 10.5, pump 2.3, gm input −80.6; 11.0 with igcmod = 0
    * - effective VCTRL current over the standby (pA)
      - −65.4
-     - −248
-     - 281
+     - −234
+     - 312
      - the constant current passed to the model
    * - droop of C1 (mV)
-     - 0.049
-     - −6.75
-     - 3.73
+     - 0.048
+     - −3.67
+     - 6.55
      - C1 from the fit
    * - move of VCTRL in standby (mV)
      - +5.45
-     - +20.7
-     - −23.4
+     - +19.5
+     - −26.0
      - on C2 alone
    * - step of VCTRL after wake-up (mV)
-     - +0.052
-     - +7.00
-     - −4.09
-     - charge-weighted mean of the two; 16.0 MHz at the bottom
+     - +0.053
+     - +3.96
+     - −6.91
+     - charge-weighted mean of the two; 15.8 MHz at the top
 
 .. list-table::
    :header-rows: 1
@@ -140,27 +141,27 @@ deck's 1 GOhm shunts on the internal nodes of its devices put the bottom of the 
    * - Figure
      - ff, 125 °C
      - Note
-   * - median relock over the 32 coarse restart phases at the bottom (µs)
-     - 1.162
-     - slowest coarse phase 1.198
+   * - median relock over the 32 coarse restart phases at the top (µs)
+     - 1.120
+     - slowest coarse phase 1.158
    * - largest VCTRL current over the pump's range, C1 at VMID (pA)
-     - −2992
-     - at the bottom of the range
+     - 2559
+     - at the top of the range
    * - ring restart (ns)
      - 0.21
      - from the fit
    * - code / trim / measured gain (counts)
-     - 246 / 5 / 59
-     - as the RTL held them, the same at every level and in every run
+     - 245 / 5 / 60
+     - code and trim as the RTL held them, the same at every level and in every run; the gain at the top
    * - K_fine at the code (GHz/V)
      - 2.29
      -
    * - bandwidth at the locked trim, with BOOST (MHz)
-     - 3.29, 23.9
+     - 3.48, 25.4
      -
    * - CPU minutes, of which the fit and the wake-ups
-     - 16.5, 4.1, 12.3
-     - 28 ngspice runs with no rerun, 138 runs of the RTL
+     - 17.5, 4.7, 12.7
+     - 37 ngspice runs with no rerun, 138 runs of the RTL
 
 The row is judged at ff alone. Before the leakage was taken at the ends of the range, the same
 bench run with ``--corner tt`` and ``--corner ss`` (signoff applies the row's 125 °C there too)
@@ -169,16 +170,16 @@ of 5.11 and 5.28 MHz at trims 10 and 15. Neither corner has been run with the th
 
 At VMID the leakage is small. C1 leaks 31 pA, most of the VCTRL current is gate tunnelling
 into the gm's wide PMOS input pair, and after wake-up the step shrinks to 0.05 mV. The relock
-there is set by the restart phase, up to 0.110 µs over the coarse grid. At the ends of the
-range the direct preset gate on C1 has about 0.22 V across it, and C1 leaks −4.3 nA at the
-bottom and 2.4 nA at the top, above the 2 nA that the plan budgeted. Gate tunnelling plays no
-part there (−4.32 nA with igcmod = 0). Over the standby C1 moves by 6.7 and 3.7 mV, and VCTRL
-moves 21 to 23 mV back towards the middle of the range. After wake-up the step is 7.0 mV
-(16.0 MHz) at the bottom and −4.09 mV at the top, and pulling it in with the boosted loop takes
-1.16 µs at the bottom in the median of the coarse grid and 1.25 µs at the slowest zoomed phase,
-so the restart phase matters little there. The slowest relock is 0.75 µs inside
-the 2 µs limit, and at the bottom the wake-up error is just above the 15 MHz that the boosted
-loop is budgeted to pull in.
+there is set by the restart phase, up to 0.106 µs over the coarse grid. At the ends of the
+range the direct preset gate on C1 has 0.20 V across it at the bottom and 0.25 V at the top,
+and C1 leaks −2.35 nA at the bottom and 4.19 nA at the top, both above the 2 nA that the plan
+budgeted. Gate tunnelling plays little part there (4.18 nA at the top with igcmod = 0). Over
+the standby C1 moves by 3.7 and 6.5 mV, and VCTRL moves 19.5 and 26.0 mV back towards the
+middle of the range. After wake-up the step is 3.96 mV at the bottom and −6.91 mV (15.8 MHz) at the top,
+and pulling it in with the boosted loop takes 1.120 µs at the top in the median of the coarse
+grid and 1.158 µs at the slowest phase, which the zooms did not better, so the restart phase
+matters little there. The slowest relock is 0.84 µs inside the 2 µs limit, and at the top the
+wake-up error is just above the 15 MHz that the boosted loop is budgeted to pull in.
 
 What is not modelled
 --------------------
@@ -189,19 +190,9 @@ no charge injection from the T-switch or the pump's steering switches at the HOL
 edges, and the detector's held value does not droop. C2 is the filter's own, without the gm's
 input capacitance, which overstates the move of VCTRL. The model's loop locks where its own
 DCO table puts VCTRL, near VMID, at every level, and only the leakage currents are those of
-the level, so the fine gain at the ends of the range is not used. On transistors the pulser
-has no STBY input yet, so the pump is still live in standby there, and no transistor run
-covers the wake-up.
-
-Present blocks
---------------
-
-On the blocks of commit 3f79735 (track-and-hold, pump window to the next REF edge, pump at a twelfth of its
-current with BOOST six times, and the DAC's filtered gate line), the whole CI run of that
-commit gave a relock of 0.238 µs at ff and 125 °C, with C1 leaking 10.9 pA (0.017 mV of droop
-over 100 µs), a bandwidth of 3.31 MHz at the locked trim and 24.1 MHz with BOOST. That figure is
-from the model, with the leakage, gains and ring restart taken from the schematic blocks at that
-corner.
-
-With the DAC's units split into 16 two-fin devices (commit a797fad), the whole CI run of
-commit aa8dc54 gave 0.230 µs, with the same leakage (10.9 pA), 3.31 MHz and 24.0 MHz.
+the level, so the fine gain at the ends of the range is not used. When the design review
+read it (CP-5), the ring's current at ff, 125 °C and code 246 moved 3.12 mA/V at VMID and
+0.68 and 0.55 mA/V at the two ends, about a fifth as much, so the figures at the ends are not
+those of a loop locked there, and no run gives that relock. On transistors the pulser has no
+STBY input yet, so the pump is still live in standby there, and no transistor run covers the
+wake-up.
