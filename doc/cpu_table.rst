@@ -132,6 +132,16 @@ of the specification phase. Every bench printed the same figures as in the run o
 each took 0.96 to 1.13 times its CPU minutes there (the flow 75.8 against 67.5, the offset_die
 bench 25.0 against 22.2), which is the machine's speed.
 
+The whole CI run of b3a02d5, which changes only documents and the pending list's text over
+0c4eb37 (and 0c4eb37 only routes the offset_die bench's merged-pump offset through the offset
+deck's own run), took 95.4 minutes on a clean clone with an empty HOME on 8 cores (the
+specification phase 76.3, the faults 18.2) and 440.7 CPU minutes in the benches of the
+specification phase. Every bench printed the same figures as in the run of f6db2c9, but for
+the offset_die bench's run count (44 against 43, the offset deck's run now counted). Each bench
+took 0.59 to 1.20 times its CPU minutes in the run of ae6f137 (the reset bench 0.16 against
+0.27, the handover bench 28.3 against 23.5, the flow 78.4 against 67.5, the offset_die bench
+25.9 against 22.2), with no change to its decks, which is the machine's speed.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 
