@@ -278,12 +278,16 @@ LSB, at most 16 codes, and goes through HOP again. An error of 30 counts (234 MH
 code beyond the DAC or a fourth correction sends the logic to SEARCH as a failed attempt. An
 error of 30 to 34 counts is a lock on the neighbouring channel, give or take the count's ends,
 and also sets HARMONIC in STATUS. The check also
-brings to lock a die whose pump offset keeps the boosted loop from pulling in, where the
-offset's drift carries the count to 3 while ACQUIRE lasts. That holds for every hand-over error
-within ±15 MHz at N = 13, 19 and 25 with the pump's transfer shifted by up to 0.04 V, and at
-0.20 and 0.24 V. Between 0.08 and 0.16 V, an error of 10 to 15 MHz against the offset goes back
-to SEARCH (model with the logic, what-if runs on the fit of a model bench run at tt of this
-pump). The pullin_offset row judges the loop with the check off.
+brings to lock a die whose pump offset keeps the boosted loop from pulling in where the
+offset's drift carries the count to 3 while ACQUIRE lasts, but it sets no bound on the hand-over
+error that locks. Model what-if runs at tt, with the pump's transfer shifted by 0.08 to 0.16 V,
+sent errors of 10 to 15 MHz against the offset back to SEARCH. A die whose boosted offset at its
+trim lies at the top of that band can fail to lock at 3.25 GHz even from a small hand-over
+error: the ring slips cycles, the offset's drift can leave the DCO short of the count at which
+the check corrects, and ACQUIRE does not confirm. The model what-if runs are optimistic at the
+low rates, because the models clip the detector at the top code's swing, which is wider than
+the ring's sampled swing at 3.25 GHz (pending list, detector-swing-one-code). The pullin_offset
+row judges the loop with the check off.
 
 A stored code drifts with temperature. The model bench measures the DCO at its 6.25 GHz code
 20 °C toward the middle of the range and the models carry that coefficient (schematic, model
@@ -432,8 +436,9 @@ and a negative one is a miss. Stretch rows gate nothing.
 
 .. include:: results_table.rst
 
-Every row of the specification is met at every corner. The nearest to their limits are
-hold slack of the routed logic (22 ps), the fine span at ss (159 MHz against 150), bandwidth at
+Every row of the specification is met at every corner as its bench judges it, but the relock
+row is not met at every lock level (Power and standby). The nearest to their limits are hold
+slack of the routed logic (22 ps), the fine span at ss (159 MHz against 150), bandwidth at
 ss (3.60 MHz against 3), peaking at ff (1.08 dB against 1.5) and jitter at ff (2.953 ps
 against 4; the 3 ps stretch row is met there by 0.047 ps). The output duty under mismatch is 2.13 %
 untrimmed and 0.83 % trimmed at worst. Of the rows beyond the specification, the range rows
@@ -489,10 +494,12 @@ at ff and 125 °C, with C1's hold leakage that of the top of VCTRL's range, wher
 (4.19 nA). The figure is the model's, with the filter's hold leakage at VMID and at both ends
 of VCTRL's range from the relock bench's transistor deck (relock bench, schematic blocks,
 whole CI run of ae6f137). It is taken with VMID's fine gain at every level: the model's loop
-locks near VMID, and only the leakage is that of the level. The DCO's fine gain at the ends of
-the range is about a fifth of VMID's (design review, CP-5), so the figure is not that of a loop
-locked at an end, and no run gives that one (Relock after standby, What is not modelled). The
-ring restarts within 0.21 ns of STBY falling (relock bench's fit).
+locks near VMID, and only the leakage is that of the level. At the ends of the range the ring's
+current moves about a fifth as much with VCTRL as at VMID (design review, CP-5). Relock with the
+loop locked at the top of VCTRL's range, with that level's own fine gain, misses the 2 µs row:
+the boosted loop slips cycles on wake-up and ACQUIRE can time out into a new search (Relock
+after standby; pending list, relock-top-own-gain). The ring restarts within 0.21 ns of STBY
+falling (relock bench's fit).
 
 Supply, mismatch and temperature
 --------------------------------

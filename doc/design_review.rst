@@ -622,9 +622,8 @@ last column names the bench or run that covers each case, or says that nothing c
        at an end level differs from the VMID one only in its leakage, not in its loop gain.
      - None in the model. Relock after standby says that only the leakage is taken at each
        level. The slowest end level took 0.670 µs when this was filed; in the whole CI run of
-       ae6f137 it is the top of the range, at 1.158 µs, and CP-5 estimates that the end level's
-       own fine gain would take it past 2 µs, so the margin is not large against the gain's
-       spread.
+       ae6f137 it is the top of the range, at 1.158 µs. With the top's own fine gain relock
+       there misses the row (CP-5; pending, relock-top-own-gain).
      - relock bench, per-level figures (relock_at_vctrl_min_us and the others)
    * - R7-5d
      - minor
@@ -925,3 +924,9 @@ last column names the bench or run that covers each case, or says that nothing c
        3.25 GHz; it never locked.
      - Every pump mirror, tail and bias device as more 1-fin units; boosted sigma 0.054 V.
      - offset_die bench; model bench, offset_lock
+   * - PO-1
+     - serious
+     - A drawn die with a large boosted offset at its trim slipped cycles at 3.25 GHz from a
+       small hand-over error and stopped short of the frequency check's threshold.
+     - None yet; pullin_offset stays pending.
+     - none yet

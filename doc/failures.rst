@@ -139,6 +139,18 @@ A drawn die never locked at 3.25 GHz
    0.159 V for the old pump where 0.141 V is right. The deck's source now falls away near VDD,
    as the bias block's output does.
 
+A die with a large boosted offset did not lock from a small hand-over error
+   At tt and N = 13, the die with the largest boosted pump offset of a draw of 32 other than the
+   offset_die bench's, 10 mV of threshold sigma on every device of the pump and its bias, was
+   handed over at its own code for 3.25 GHz, a little below the channel, with C1 at VMID and
+   BOOST high as in ACQUIRE (transistor run outside the benches). The ring slipped cycles, and
+   the offset's mean current carried the DCO above the channel but short of the error at which
+   the frequency check corrects, so ACQUIRE could not confirm. The models clip the detector at
+   the top code's swing, which is wider than the ring's sampled swing at 3.25 GHz
+   (detector-swing-one-code), so their runs at the low rates, the check's what-if runs among
+   them, are optimistic there. Still open: the datasheet gives no bound on the hand-over error
+   that the check brings to lock, and pullin_offset stays pending.
+
 Divider and output buffer
 -------------------------
 
@@ -285,6 +297,17 @@ Relock bench stopped on the filter fault
    08fcced). Such a wake-up still relocks in phase, and its relock time counts as any other's.
    A level now takes the code, trim and gain count of its slowest run, which sets its figure,
    and prints how many runs ended at another code (relock_code_moved_runs_at_LEVEL).
+
+Relock at the top of VCTRL's range missed 2 µs with that level's own fine gain
+   The relock bench's loop locks near VMID with VMID's fine gain at every level and takes only
+   the leakage of each level, so its 1.158 µs at the top of the range (whole CI run of
+   ae6f137) is not the relock of a loop locked there. A model run of the wake-up at ff and
+   125 °C outside the benches, with the DCO's fine gain taken as its local slope at the level
+   and the loop brought to lock at the top of the range by a slow drift of the DCO after
+   calibration, missed the 2 µs row there and met it at the bottom. With far less fine gain
+   than at VMID, the boosted loop did not pull in the wake-up error: the ring slipped cycles
+   through ACQUIRE, and ACQUIRE timed out into a new search on most restart phases. Still open:
+   the relock row is not met at the top of the range (pending list, relock-top-own-gain).
 
 DAC steps under mismatch
 ------------------------

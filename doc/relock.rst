@@ -82,7 +82,10 @@ blocks at the same corner (no layout exists yet). They were made by the relock b
 BSIM-CMG's gate tunnelling on (igcmod = 1), which converged at DC at all three levels. Its
 block fit takes every deck with its equal parallel devices merged. At every level the model's
 loop locks near VMID with VMID's fine gain, and only the leakage is that of the level (What is
-not modelled).
+not modelled). Relock with the loop locked at the top of VCTRL's range, with that level's own
+fine gain, misses the 2 µs row: the boosted loop slips cycles on wake-up and ACQUIRE can time
+out into a new search. The figures below do not show it, and the pending list holds it
+(relock-top-own-gain).
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +181,9 @@ the standby C1 moves by 3.7 and 6.5 mV, and VCTRL moves 19.5 and 26.0 mV back to
 middle of the range. After wake-up the step is 3.96 mV at the bottom and −6.91 mV (15.8 MHz) at the top,
 and pulling it in with the boosted loop takes 1.120 µs at the top in the median of the coarse
 grid and 1.158 µs at the slowest phase, which the zooms did not better, so the restart phase
-matters little there. The slowest relock is 0.84 µs inside the 2 µs limit, and at the top the
-wake-up error is just above the 15 MHz that the boosted loop is budgeted to pull in.
+matters little there. With VMID's fine gain the slowest relock is 0.84 µs inside the 2 µs
+limit, and at the top the wake-up error is just above the 15 MHz that the boosted loop is
+budgeted to pull in.
 
 What is not modelled
 --------------------
@@ -193,6 +197,5 @@ DCO table puts VCTRL, near VMID, at every level, and only the leakage currents a
 the level, so the fine gain at the ends of the range is not used. When the design review
 read it (CP-5), the ring's current at ff, 125 °C and code 246 moved 3.12 mA/V at VMID and
 0.68 and 0.55 mA/V at the two ends, about a fifth as much, so the figures at the ends are not
-those of a loop locked there, and no run gives that relock. On transistors the pulser has no
-STBY input yet, so the pump is still live in standby there, and no transistor run covers the
-wake-up.
+those of a loop locked there, and at the top of the range such a loop misses the row
+(Results). No transistor run covers the wake-up.

@@ -47,6 +47,9 @@ The figures below come from the whole run of `.ci/run` (`make test`, and so
 16.4. It ended in SIGNOFF OPEN: every row of the specification passed at every corner (35 of
 40 items; the five open ones are rows beyond the specification, each on the pending list), and
 the faults check passed 4 of 4. Only SIGNOFF PASS is signed off, so this is not a sign-off.
+The relock row is not met at every lock level: its figure is taken with VMID's fine gain, and
+relock with the loop locked at the top of VCTRL's range, with that level's own fine gain,
+misses the 2 µs row (pending list, relock-top-own-gain).
 
 Transistor figures are from the schematic (no analog layout exists), simulated in ngspice 45.
 Model figures are from the sampled loop of model/loop.py and from the RTL in Icarus Verilog
