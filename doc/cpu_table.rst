@@ -142,6 +142,16 @@ took 0.59 to 1.20 times its CPU minutes in the run of ae6f137 (the reset bench 0
 0.27, the handover bench 28.3 against 23.5, the flow 78.4 against 67.5, the offset_die bench
 25.9 against 22.2), with no change to its decks, which is the machine's speed.
 
+The whole CI run of fcbdb43, which changes only documents and the pending list over b3a02d5,
+took 54.6 minutes on a clean clone with an empty HOME on 8 cores (the specification phase
+45.0, the faults 8.9) and 281.4 CPU minutes in the benches of the specification phase. It ended
+in SIGNOFF OPEN with the same five open items, and the faults check passed 4 of 4. Every row's
+figure is that of the run of ae6f137 (the results table made from it differs only in its run
+name), and the offset_die bench made 44 runs, as in the run of b3a02d5. Each bench took 0.37 to
+0.83 times its CPU minutes in the run of ae6f137 (the reset bench 0.10 against 0.27, the flow
+38.5 against 67.5, the loop bench at ss 19.7 against 23.7), with no change to its decks, which
+is the machine's speed.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 
