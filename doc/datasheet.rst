@@ -279,8 +279,8 @@ code beyond the DAC or a fourth correction sends the logic to SEARCH as a failed
 error of 30 to 34 counts is a lock on the neighbouring channel, give or take the count's ends,
 and also sets HARMONIC in STATUS. The check also
 brings to lock a die whose pump offset keeps the boosted loop from pulling in where the
-offset's drift carries the count to 3 while ACQUIRE lasts, but it sets no bound on the hand-over
-error that locks. Model what-if runs at tt, with the pump's transfer shifted by 0.08 to 0.16 V,
+offset's drift carries the count to 3 while ACQUIRE lasts, but no hand-over error is known
+below which every die locks. Model what-if runs at tt, with the pump's transfer shifted by 0.08 to 0.16 V,
 sent errors of 10 to 15 MHz against the offset back to SEARCH. A die whose boosted offset at its
 trim lies at the top of that band can fail to lock at 3.25 GHz even from a small hand-over
 error: the ring slips cycles, the offset's drift can leave the DCO short of the count at which
