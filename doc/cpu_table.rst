@@ -152,6 +152,15 @@ name), and the offset_die bench made 44 runs, as in the run of b3a02d5. Each ben
 38.5 against 67.5, the loop bench at ss 19.7 against 23.7), with no change to its decks, which
 is the machine's speed.
 
+The whole CI run of 30230a7, which changes only documents over fcbdb43, took 43.3 minutes on a
+clean clone with an empty HOME on 8 cores (the specification phase 35.2, the faults 7.5) and
+215.9 CPU minutes in the benches of the specification phase. It ended in SIGNOFF OPEN with the
+same five open items, the faults check passed 4 of 4, every row's figure is that of the run of
+ae6f137, and the offset_die bench made 44 runs. No bench grew: each took 0.38 to 0.58 times its
+CPU minutes in the run of ae6f137 (the standby bench at tt 0.28 against 0.73, the dco bench at
+ss 15.3 against 26.6, the flow 33.4 against 67.5), with no change to its decks, which is the
+machine's speed.
+
 The three layers
 ~~~~~~~~~~~~~~~~
 
